@@ -1,0 +1,41 @@
+PYTHON ?= python3
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GALLERY := cells/gallery.toml
+CELLS := $(shell $(PYTHON) -m myskyclassdcells.gallery $(GALLERY) --list)
+SOURCES := $(wildcard myskyclassdcells/*.py myskyclassdcells/*/*.py myskyclassdcells/data/*)
+
+.PHONY: all primitives symbols signoff test check clean
+
+all: primitives signoff
+
+primitives: $(CELLS:%=build/gds/%.gds)
+
+build/.views: $(GALLERY) $(SOURCES)
+	$(PYTHON) -m myskyclassdcells.gallery $(GALLERY) --build build
+	touch $@
+
+build/tcl/%.tcl build/spice/%.spice build/sym/%.sym: build/.views
+	@test -f $@
+
+build/gds/%.gds: build/tcl/%.tcl
+	@mkdir -p build/mag build/gds build/log
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/log/$*.magic.log 2>&1 </dev/null
+	@test -s $@ || { tail -20 build/log/$*.magic.log; exit 1; }
+
+symbols: $(CELLS:%=build/sym/%.sym)
+	cp $^ xschem/primitives/
+
+signoff: primitives
+	signoff run signoff/primitives.toml
+
+test: primitives
+	$(PYTHON) -m pytest -q tests
+
+check: primitives
+	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

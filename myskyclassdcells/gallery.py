@@ -1,0 +1,66 @@
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+from .primitives.base import PrimitiveError
+from .primitives.bridge_switch import bridge_switch
+from .primitives.ring import guard_ring
+from .primitives.switch_in_ring import switch_in_ring
+
+PRIMITIVES = {"bridge_switch": bridge_switch, "guard_ring": guard_ring, "switch_in_ring": switch_in_ring}
+
+
+class GalleryError(ValueError):
+    pass
+
+
+def read_gallery(path):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise GalleryError(f"cannot read {path}: {error}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise GalleryError(f"{path} is not valid TOML: {error}") from error
+    cells = data.get("cell")
+    if not isinstance(cells, list) or not cells:
+        raise GalleryError(f"{path} lists no [[cell]]")
+    names = [cell.get("name") for cell in cells]
+    if len(set(names)) != len(names):
+        raise GalleryError(f"{path} names a cell twice")
+    return cells
+
+
+def build_instance(entry):
+    entry = dict(entry)
+    primitive = entry.pop("primitive", None)
+    if primitive not in PRIMITIVES:
+        raise GalleryError(f"cell {entry.get('name')!r}: unknown primitive {primitive!r}")
+    try:
+        return PRIMITIVES[primitive](**entry)
+    except TypeError as error:
+        raise GalleryError(f"cell {entry.get('name')!r}: {error}") from error
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m myskyclassdcells.gallery")
+    parser.add_argument("gallery")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--list", action="store_true", help="print the cell names and write nothing")
+    args = parser.parse_args(argv)
+    try:
+        cells = read_gallery(args.gallery)
+        if args.list:
+            print(" ".join(cell["name"] for cell in cells))
+            return 0
+        instances = [build_instance(cell) for cell in cells]
+    except (GalleryError, PrimitiveError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for instance in instances:
+        instance.write(args.build)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,88 @@
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "sky130A"
+DEVICE_PREFIX = "sky130_fd_pr__"
+GRID_NM = 5
+
+
+@dataclass(frozen=True)
+class Rule:
+    value: int
+    kit_rule: str
+
+
+# drawn values in nm; contacts are Magic contact areas (cut plus border)
+RULES = {
+    "mv_gate_length": Rule(500, "poly.13"),
+    "poly_endcap": Rule(130, "poly.8"),
+    "poly_tap_space": Rule(55, "poly.5"),
+    "mv_diff_tap_space": Rule(370, "diff/tap.15b"),
+    "nwell_tap_enclosure": Rule(330, "diff/tap.19"),
+    "nwell_width": Rule(840, "nwell.1"),
+    "licon": Rule(170, "licon.1"),
+    "licon_gate_space": Rule(55, "licon.11"),
+    "diff_licon_enclosure": Rule(60, "licon.5c"),
+    "tap_licon_enclosure": Rule(120, "licon.7"),
+    "poly_licon_enclosure": Rule(50, "licon.8"),
+    "poly_licon_end": Rule(80, "licon.8a"),
+    "pc_pdiff_space": Rule(235, "licon.9 + psdm.5a"),
+    "li_width": Rule(170, "li.1"),
+    "li_space": Rule(170, "li.3"),
+    "li_licon_end": Rule(80, "li.5"),
+    "mcon": Rule(170, "mcon.1"),
+    "met1_mcon_end": Rule(60, "met1.5"),
+    "met1_space": Rule(140, "met1.2"),
+    "via1": Rule(260, "via.1a + 2 * via.4a"),
+    "via2": Rule(280, "via2.1a + 2 * via2.4"),
+    "via3": Rule(320, "via3.1 + 2 * via3.4"),
+    "met3_wide_space": Rule(400, "met3.3d"),
+    "latchup_tap_distance": Rule(15000, "LU.2, LU.3"),
+}
+
+# Magic cif output: border, cut size and cut spacing of each contact type
+CUT_ARRAYS = {
+    "licon": (0, 170, 170),
+    "mcon": (0, 170, 190),
+    "via1": (55, 150, 170),
+    "via2": (40, 200, 200),
+    "via3": (60, 200, 200),
+}
+
+# bins of the kit's models, in nm
+MODEL_LIMITS = {
+    "nfet_g5v0d10v5": {"w": (420, 100000), "l": (500, 20000)},
+    "pfet_g5v0d10v5": {"w": (420, 100000), "l": (500, 20000)},
+}
+
+# Magic layer names by role
+MAGIC = {
+    "nfet_g5v0d10v5": {"diff": "mvndiff", "diffc": "mvndiffc", "tap": "mvpsubdiff",
+                       "tapc": "mvpsubdiffcont", "well": None},
+    "pfet_g5v0d10v5": {"diff": "mvpdiff", "diffc": "mvpdiffc", "tap": "mvnsubdiff",
+                       "tapc": "mvnsubdiffcont", "well": "nwell"},
+}
+
+
+def cut_count(contact, length):
+    border, size, space = CUT_ARRAYS[contact]
+    usable = length - 2 * border
+    if usable < size:
+        return 0
+    return (usable + space) // (size + space)
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise EnvironmentError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def magic_techfile():
+    return pdk_root() / KIT / "libs.tech" / "magic" / f"{KIT}.tech"
+
+
+def magic_rcfile():
+    return pdk_root() / KIT / "libs.tech" / "magic" / f"{KIT}.magicrc"
