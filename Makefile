@@ -7,6 +7,7 @@ CELLS := $(shell $(PYTHON) -m myskyclassdcells.gallery $(GALLERY) --list)
 SOURCES := $(wildcard myskyclassdcells/*.py myskyclassdcells/*/*.py myskyclassdcells/data/*)
 
 .PHONY: all primitives symbols signoff test check clean
+.SECONDARY:
 
 all: primitives signoff
 

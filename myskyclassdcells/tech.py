@@ -35,6 +35,7 @@ RULES = {
     "met1_mcon_end": Rule(60, "met1.5"),
     "met1_space": Rule(140, "met1.2"),
     "via1": Rule(260, "via.1a + 2 * via.4a"),
+    "met1_via1_end": Rule(30, "via.5a - via.4a"),
     "via2": Rule(280, "via2.1a + 2 * via2.4"),
     "via3": Rule(320, "via3.1 + 2 * via3.4"),
     "met3_wide_space": Rule(400, "met3.3d"),

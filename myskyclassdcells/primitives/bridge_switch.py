@@ -11,12 +11,12 @@ STACK = ["li1", "met1", "met2", "met3", "met4"]
 VIAS = ["licon", "mcon", "via1", "via2", "via3"]
 MAX_FINGERS = 400
 
-# vertical plan below and above the diffusion, in nm
+# vertical plan below and above the diffusion, in nm; contact columns stop COLUMN_END inside the diffusion
 COLUMN_END = 100
-STRAP_END = 40
-LI_END = 20
+LI_END = COLUMN_END - RULES["li_licon_end"].value
+STRAP_END = COLUMN_END - RULES["met1_mcon_end"].value
 GATE_BAR_GAP = 300
-GATE_BAR = 270
+GATE_BAR = RULES["licon"].value + 2 * RULES["poly_licon_enclosure"].value
 TAP_CLEARANCE = 500
 POLY_TAP_CLEARANCE = 300
 MIN_STRAP = 400
@@ -123,14 +123,15 @@ def draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma
 
     # source and drain stripes, stacked li1 to met4
     column = (COLUMN_END, width_nm - COLUMN_END)
+    half = {via: width // 2 for via, width in _contact_widths().items()}
     for xc, _ in stripes:
-        layout.paint(names["diffc"], Rect(xc - 85, column[0], xc + 85, column[1]))
-        layout.paint("locali", Rect(xc - 85, LI_END, xc + 85, width_nm - LI_END))
-        layout.paint("viali", Rect(xc - 85, column[0], xc + 85, column[1]))
+        layout.paint(names["diffc"], Rect(xc - half["licon"], column[0], xc + half["licon"], column[1]))
+        layout.paint("locali", Rect(xc - half["licon"], LI_END, xc + half["licon"], width_nm - LI_END))
+        layout.paint("viali", Rect(xc - half["mcon"], column[0], xc + half["mcon"], column[1]))
         for metal in ("metal1", "metal2"):
             layout.paint(metal, Rect(xc - strap // 2, STRAP_END, xc + strap // 2, width_nm - STRAP_END))
-        layout.paint("via1", Rect(xc - 130, column[0], xc + 130, column[1]))
-        layout.paint("via2", Rect(xc - 140, column[0], xc + 140, column[1]))
+        layout.paint("via1", Rect(xc - half["via1"], column[0], xc + half["via1"], column[1]))
+        layout.paint("via2", Rect(xc - half["via2"], column[0], xc + half["via2"], column[1]))
 
     # gate strap: poly contacts and li1 on each bar, met1 and met2 across the row
     for bar in bars:
@@ -139,9 +140,13 @@ def draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma
         layout.paint("polycont", pc)
         layout.paint("locali", Rect(bar.x0, pc.y0, bar.x1, pc.y1))
         layout.paint("viali", pc)
-    gate_strap = Rect(bars[0].x0 + 20, pc.y0 - 60, bars[-1].x1 - 20, pc.y1 + 60)
+    enclosure = RULES["met1_mcon_end"].value
+    inset = RULES["poly_licon_end"].value - enclosure
+    gate_strap = Rect(bars[0].x0 + inset, pc.y0 - enclosure, bars[-1].x1 - inset, pc.y1 + enclosure)
     layout.paint("metal1", gate_strap)
-    layout.paint("via1", Rect(bars[0].x0 + 50, gate_strap.y0 + 15, bars[-1].x1 - 50, gate_strap.y1 - 15))
+    margin = (gate_strap.height - RULES["via1"].value) // 2
+    layout.paint("via1", Rect(gate_strap.x0 + RULES["met1_via1_end"].value, gate_strap.y0 + margin,
+                              gate_strap.x1 - RULES["met1_via1_end"].value, gate_strap.y1 - margin))
     layout.paint("metal2", gate_strap)
 
     # body tie ring, with tap columns between groups that join its top side above the gate strap
@@ -176,7 +181,7 @@ def draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma
             rect = Rect(xc - strap // 2, STRAP_END, xc + strap // 2, buses["D"].y1)
         layout.paint("metal3", rect)
         layout.paint("metal4", rect)
-        layout.paint("via3", Rect(xc - 160, column[0], xc + 160, column[1]))
+        layout.paint("via3", Rect(xc - half["via3"], column[0], xc + half["via3"], column[1]))
     for bus in buses.values():
         layout.paint("metal3", bus)
         layout.paint("metal4", bus)
