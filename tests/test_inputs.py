@@ -84,3 +84,13 @@ def test_unknown_primitive_and_garbled_gallery(tmp_path):
     assert gallery.main([str(bad), "--build", str(tmp_path / "build")]) == 1
     assert gallery.main([str(tmp_path / "missing.toml"), "--build", str(tmp_path / "build")]) == 1
     assert not (tmp_path / "build").exists()
+
+
+def test_ring_cut_check_just_past_limit():
+    from myskyclassdcells.primitives.ring import check_cuts
+    enough = {"current_ma": 1.0, "licon": {"needed": 10, "drawn": 10}, "mcon": {"needed": 10, "drawn": 11}}
+    check_cuts(enough, "current_ma")
+    for via in ("licon", "mcon"):
+        short = {**enough, via: {"needed": 12, "drawn": 11}}
+        with pytest.raises(PrimitiveError, match=f"current_ma: .*{via}"):
+            check_cuts(short, "current_ma")

@@ -4,7 +4,7 @@ from ..geometry import Layout, Rect, snap_up, to_nm
 from ..limits import cuts_needed, load_limits, stack_width_um
 from ..tech import CUT_ARRAYS, DEVICE_PREFIX, MAGIC, MODEL_LIMITS, RULES, cut_count
 from .base import Device, Instance, PrimitiveError, check_device, check_name, check_number
-from .ring import MIN_WIDTH, draw_tap_ring, ring_sizing
+from .ring import MIN_WIDTH, check_cuts, draw_tap_ring, ring_sizing, sized_width
 
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 STACK = ["li1", "met1", "met2", "met3", "met4"]
@@ -22,6 +22,7 @@ POLY_TAP_CLEARANCE = 300
 MIN_STRAP = 400
 MIN_BUS = 1000
 LATCHUP_MARGIN = 1000
+BODY_CURRENT_SHARE = 0.01
 
 
 def _contact_widths():
@@ -70,7 +71,8 @@ def size_fingers(limits, width_nm, length_nm, fingers, current_ma):
 
 
 def size_bus(limits, current_ma, length_nm):
-    height = max(snap_up(stack_width_um(limits, current_ma, ["met3", "met4"]) * 1000, 10), MIN_BUS)
+    width_needed = stack_width_um(limits, current_ma, ["met3", "met4"]) * 1000
+    height = max(snap_up(width_needed, 10), MIN_BUS)
     border, size, space = CUT_ARRAYS["via3"]
     across = cut_count("via3", length_nm - 2 * COLUMN_END)
     needed = cuts_needed(limits, "via3", current_ma)
@@ -78,7 +80,7 @@ def size_bus(limits, current_ma, length_nm):
     array_height = rows * (size + space) - space + 2 * border
     if array_height > height - 2 * COLUMN_END:
         height = snap_up(array_height + 2 * COLUMN_END, 10)
-    return {"height_nm": height, "width_needed_nm": round(stack_width_um(limits, current_ma, ["met3", "met4"]) * 1000),
+    return {"height_nm": height, "width_needed_nm": round(width_needed),
             "via3": {"needed": needed, "drawn": rows * across}, "via3_rows": rows, "via3_array_height_nm": array_height}
 
 
@@ -96,7 +98,7 @@ def draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma
     plan = size_fingers(limits, width_nm, length_nm, fingers, current_ma)
     sd, pitch, strap = plan["sd_width_nm"], plan["pitch_nm"], plan["strap_width_nm"]
     groups = finger_groups(fingers, length_nm, sd)
-    ring_width_nm = max(ring_width_nm, snap_up(stack_width_um(limits, body_current_ma, ["li1", "met1"]) * 1000, 10))
+    ring_width_nm = sized_width(limits, body_current_ma, ring_width_nm)
     tap_width = ring_width_nm
     bar_top = -GATE_BAR_GAP
     bar_bottom = bar_top - GATE_BAR
@@ -163,10 +165,7 @@ def draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma
         layout.paint("metal1", Rect(tap.x0, gate_strap.y1 + RULES["met1_space"].value, tap.x1, inner.y1))
         strips.append(contacts)
     body = ring_sizing(limits, ring_width_nm, body_current_ma, strips)
-    for via in ("licon", "mcon"):
-        if body[via]["needed"] > body[via]["drawn"]:
-            raise PrimitiveError("body_current_ma", f"{body_current_ma} mA needs {body[via]['needed']} {via} "
-                                                    f"cuts in the body ring, it holds {body[via]['drawn']}")
+    check_cuts(body, "body_current_ma")
     ring_outer = inner.grown(ring_width_nm)
 
     # source bus below, drain bus above, each on met3 and met4
@@ -214,12 +213,12 @@ def bridge_switch(name=None, device=None, w=None, l=None, fingers=None, current_
                   body_current_ma=None, ring_width=MIN_WIDTH / 1000, limits=None):
     """One row of 5 V fingers with shared source and drain, body tie ring, gate strap and met3/met4 buses.
 
-    body_current_ma defaults to 1 % of current_ma: the body diodes conduct the load current only during
+    body_current_ma defaults to BODY_CURRENT_SHARE of current_ma: the body diodes conduct the load current only during
     the dead time, at most 2 x 6 ns of a 2.84 us carrier period (0.4 %).
     """
     short, width_nm, length_nm, fingers = check_inputs(name, device, w, l, fingers, current_ma)
     if body_current_ma is None:
-        body_current_ma = current_ma / 100
+        body_current_ma = current_ma * BODY_CURRENT_SHARE
     check_number("body_current_ma", body_current_ma, positive=True)
     check_number("ring_width", ring_width, minimum=MIN_WIDTH / 1000)
     limits = limits or load_limits()

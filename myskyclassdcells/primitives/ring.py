@@ -1,4 +1,4 @@
-from ..geometry import Layout, Rect
+from ..geometry import Layout, Rect, snap_up
 from ..limits import cuts_needed, load_limits, stack_width_um
 from ..tech import RULES, cut_count
 from .base import Instance, check_name, check_number, require, PrimitiveError
@@ -67,6 +67,18 @@ def ring_sizing(limits, width, current_ma, strips):
     }
 
 
+def sized_width(limits, current_ma, minimum_nm):
+    """Ring width for current_ma on stacked li1 and met1, never below minimum_nm."""
+    return max(minimum_nm, snap_up(stack_width_um(limits, current_ma, ["li1", "met1"]) * 1000, 10))
+
+
+def check_cuts(sizing, parameter):
+    for via in ("licon", "mcon"):
+        if sizing[via]["needed"] > sizing[via]["drawn"]:
+            raise PrimitiveError(parameter, f"{sizing['current_ma']} mA needs {sizing[via]['needed']} {via} "
+                                            f"cuts, the ring holds {sizing[via]['drawn']}")
+
+
 def guard_ring(name=None, kind=None, inner_width=None, inner_height=None, current_ma=None,
                width=MIN_WIDTH / 1000, limits=None):
     """A closed p-tap ring, or an n-tap ring in a closed n-well ring, around a box centred at 0, 0."""
@@ -94,10 +106,7 @@ def guard_ring(name=None, kind=None, inner_width=None, inner_height=None, curren
     if sizing["width_needed_nm"] > width_nm:
         raise PrimitiveError("width", f"{width} um cannot carry {current_ma} mA, "
                                       f"{sizing['width_needed_nm'] / 1000} um is needed")
-    for via in ("licon", "mcon"):
-        if sizing[via]["needed"] > sizing[via]["drawn"]:
-            raise PrimitiveError("current_ma", f"{current_ma} mA needs {sizing[via]['needed']} {via} cuts, "
-                                               f"the ring holds {sizing[via]['drawn']}")
+    check_cuts(sizing, "current_ma")
 
     port = KINDS[kind]["port"]
     top = band(inner, width_nm)[1]
