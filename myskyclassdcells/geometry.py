@@ -1,10 +1,12 @@
+import math
 from dataclasses import dataclass, field
 
 from .tech import GRID_NM
 
 
 def snap_up(value_nm, grid=GRID_NM):
-    return -(-int(round(value_nm)) // grid) * grid
+    """The next grid step at or above value_nm; float noise below a millionth of a nm is ignored."""
+    return math.ceil(value_nm / grid - 1e-6 / grid) * grid
 
 
 def to_nm(value_um):

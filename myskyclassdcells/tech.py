@@ -21,6 +21,7 @@ RULES = {
     "mv_diff_tap_space": Rule(370, "diff/tap.15b"),
     "nwell_tap_enclosure": Rule(330, "diff/tap.19"),
     "nwell_width": Rule(840, "nwell.1"),
+    "mv_nwell_space": Rule(2000, "nwell.8"),
     "licon": Rule(170, "licon.1"),
     "licon_gate_space": Rule(55, "licon.11"),
     "diff_licon_enclosure": Rule(60, "licon.5c"),
@@ -34,10 +35,14 @@ RULES = {
     "mcon": Rule(170, "mcon.1"),
     "met1_mcon_end": Rule(60, "met1.5"),
     "met1_space": Rule(140, "met1.2"),
+    "met1_wide_space": Rule(280, "met1.3b"),
+    "wide_metal": Rule(3000, "met1.3b"),
     "via1": Rule(260, "via.1a + 2 * via.4a"),
     "met1_via1_end": Rule(30, "via.5a - via.4a"),
     "via2": Rule(280, "via2.1a + 2 * via2.4"),
+    "met2_via2_end": Rule(45, "via2.4a - via2.4"),
     "via3": Rule(320, "via3.1 + 2 * via3.4"),
+    "met3_via3_end": Rule(30, "via3.5 - via3.4"),
     "met3_wide_space": Rule(400, "met3.3d"),
     "latchup_tap_distance": Rule(15000, "LU.2, LU.3"),
 }
@@ -72,6 +77,16 @@ def cut_count(contact, length):
     if usable < size:
         return 0
     return (usable + space) // (size + space)
+
+
+def contact_width(contact, columns):
+    """Width of a Magic contact area that holds the given number of cut columns."""
+    border, size, space = CUT_ARRAYS[contact]
+    return 2 * border + columns * size + (columns - 1) * space
+
+
+def cuts_in(contact, rect):
+    return cut_count(contact, rect.width) * cut_count(contact, rect.height)
 
 
 def pdk_root():

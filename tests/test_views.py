@@ -14,8 +14,10 @@ from myskyclassdcells.tech import magic_rcfile
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 CUT_LAYERS = {"licon": (66, 44), "mcon": (67, 44), "via1": (68, 44), "via2": (69, 44), "via3": (70, 44)}
-CELLS = [cell["name"] for cell in read_gallery(ROOT / "cells" / "gallery.toml")]
-SWITCHES = ["bsw_n_small", "bsw_p_small", "bsw_n_driver", "bsw_p_driver"]
+GALLERY = read_gallery(ROOT / "cells" / "gallery.toml")
+CELLS = [cell["name"] for cell in GALLERY]
+SWITCHES = [cell["name"] for cell in GALLERY if cell["primitive"] in ("bridge_switch", "switch_in_ring")]
+RINGS = [cell["name"] for cell in GALLERY if cell["primitive"] == "guard_ring"]
 
 
 def built(cell, kind):
@@ -24,13 +26,15 @@ def built(cell, kind):
     return path
 
 
-def cuts_in(cell, layer, box):
+def cuts_in(cell, layer, box=None):
     layout = db.Layout()
     layout.read(str(built(cell, "gds")))
     top = layout.cell(cell)
     assert top is not None, f"no cell {cell} in its GDS"
     index = layout.layer(*CUT_LAYERS[layer])
-    region = db.Region(top.begin_shapes_rec(index)) & db.Region(db.Box(*box))
+    region = db.Region(top.begin_shapes_rec(index))
+    if box is not None:
+        region &= db.Region(db.Box(*box))
     return region.count()
 
 
@@ -39,11 +43,19 @@ def test_drawn_stripe_cuts_equal_the_sizing(cell):
     sizing = json.loads(built(cell, "json").read_text())
     plan = sizing["fingers"]
     width_nm = round(sizing["w_um"] * 1000)
+    half = plan["strap_width_nm"] // 2
     for stripe in (0, 1):
         xc = stripe * plan["pitch_nm"] + plan["sd_width_nm"] // 2
-        box = (xc - 200, 0, xc + 200, width_nm)
+        box = (xc - half, 0, xc + half, width_nm)
         for layer, count in plan["columns"].items():
             assert cuts_in(cell, layer, box) == count["drawn"] >= count["needed"], (cell, stripe, layer)
+
+
+@pytest.mark.parametrize("cell", RINGS)
+def test_drawn_ring_cuts_equal_the_sizing(cell):
+    ring = json.loads(built(cell, "json").read_text())["ring"]
+    for layer in ("licon", "mcon"):
+        assert cuts_in(cell, layer) == ring[layer]["drawn"] >= ring[layer]["needed"], (cell, layer)
 
 
 @pytest.mark.parametrize("cell", SWITCHES)
@@ -61,12 +73,12 @@ def test_one_device_line_per_finger(cell):
     sizing = json.loads(built(cell, "json").read_text())
     lines = built(cell, "spice").read_text().splitlines()
     devices = [line for line in lines if line.startswith("XM")]
-    assert len(devices) == [c for c in read_gallery(ROOT / "cells" / "gallery.toml") if c["name"] == cell][0]["fingers"]
+    assert len(devices) == [c for c in GALLERY if c["name"] == cell][0]["fingers"]
     assert all(re.search(rf"\bW={sizing['w_um']:g}\b", line) for line in devices)
     assert not any(re.search(r"\bm\s*=", line) for line in lines)
 
 
-@pytest.mark.parametrize("cell, port", [("ring_ptap", "VSS"), ("ring_nwell", "VDD")])
+@pytest.mark.parametrize("cell, port", [("ring_ptap", "VSS"), ("ring_nwell", "VDD"), ("ring_nwell_sized", "VDD")])
 def test_ring_extracts_to_one_port_net(cell, port, tmp_path):
     shutil.copy(built(cell, "mag"), tmp_path)
     script = f"load {cell}\nextract all\next2spice lvs\next2spice\nquit -noprompt\n"

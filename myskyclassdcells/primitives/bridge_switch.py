@@ -2,9 +2,9 @@ import math
 
 from ..geometry import Layout, Rect, snap_up, to_nm
 from ..limits import cuts_needed, load_limits, stack_width_um
-from ..tech import CUT_ARRAYS, DEVICE_PREFIX, MAGIC, MODEL_LIMITS, RULES, cut_count
+from ..tech import CUT_ARRAYS, DEVICE_PREFIX, MAGIC, MODEL_LIMITS, RULES, contact_width, cut_count
 from .base import Device, Instance, PrimitiveError, check_device, check_name, check_number
-from .ring import MIN_WIDTH, check_cuts, draw_tap_ring, ring_sizing, sized_width
+from .ring import contact_strips, draw_tap_ring, fit_ring, given_width
 
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 STACK = ["li1", "met1", "met2", "met3", "met4"]
@@ -24,10 +24,9 @@ MIN_BUS = 1000
 LATCHUP_MARGIN = 1000
 BODY_CURRENT_SHARE = 0.01
 
-
-def _contact_widths():
-    return {"licon": RULES["licon"].value, "mcon": RULES["mcon"].value, "via1": RULES["via1"].value,
-            "via2": RULES["via2"].value, "via3": RULES["via3"].value}
+# metal beyond a via contact area on each side of the strap
+STRAP_ENDS = {"mcon": RULES["met1_mcon_end"].value, "via1": RULES["met1_via1_end"].value,
+              "via2": RULES["met2_via2_end"].value, "via3": RULES["met3_via3_end"].value}
 
 
 def check_inputs(name, device, w, l, fingers, current_ma):
@@ -48,26 +47,34 @@ def check_inputs(name, device, w, l, fingers, current_ma):
 
 
 def size_fingers(limits, width_nm, length_nm, fingers, current_ma):
+    """Contact columns, strap width, source and drain width and row-end clearance of one stripe."""
     stripe_current = current_ma * (2 if fingers > 1 else 1) / fingers
-    strap = stack_width_um(limits, stripe_current, STACK, {"li1": RULES["li_width"].value / 1000}) * 1000
-    strap = max(snap_up(strap, 10), MIN_STRAP)
-    sd_width = max(2 * RULES["licon_gate_space"].value + RULES["licon"].value,
-                   strap + RULES["met3_wide_space"].value - length_nm)
-    sd_width = snap_up(sd_width, 10)
-
     column = width_nm - 2 * COLUMN_END
-    if column < max(_contact_widths().values()):
+    shortest = max(contact_width(via, 1) for via in VIAS)
+    if column < shortest:
         raise PrimitiveError("w", f"{width_nm / 1000} um fingers are too short for the strap via columns, "
-                                  f"at least {(max(_contact_widths().values()) + 2 * COLUMN_END) / 1000} um")
+                                  f"at least {(shortest + 2 * COLUMN_END) / 1000} um")
     columns = {}
     for via in VIAS:
-        columns[via] = {"needed": cuts_needed(limits, via, stripe_current), "drawn": cut_count(via, column)}
-        if columns[via]["needed"] > columns[via]["drawn"]:
-            raise PrimitiveError("current_ma", f"{current_ma} mA over {fingers} fingers needs "
-                                               f"{columns[via]['needed']} {via} cuts a stripe, "
-                                               f"a {width_nm / 1000} um finger holds {columns[via]['drawn']}")
-    return {"stripe_current_ma": stripe_current, "strap_width_nm": strap, "sd_width_nm": sd_width,
-            "pitch_nm": length_nm + sd_width, "columns": columns}
+        per_column = cut_count(via, column)
+        needed = cuts_needed(limits, via, stripe_current)
+        count = max(1, math.ceil(needed / per_column))
+        columns[via] = {"needed": needed, "columns": count, "drawn": count * per_column,
+                        "width_nm": contact_width(via, count)}
+
+    li_width = max(columns["licon"]["width_nm"], columns["mcon"]["width_nm"])
+    strap = stack_width_um(limits, stripe_current, STACK, {"li1": li_width / 1000}) * 1000
+    strap = max([snap_up(strap, 10), MIN_STRAP] +
+                [snap_up(columns[via]["width_nm"] + 2 * end, 10) for via, end in STRAP_ENDS.items()])
+    sd_width = snap_up(max(li_width + 2 * RULES["licon_gate_space"].value,
+                           strap + RULES["met3_wide_space"].value - length_nm), 10)
+
+    # at a long channel the strap is wider than the diffusion it sits on and reaches past the row end; the
+    # taps may be wide metal, so the wide spacing is kept to them
+    clearance = max(TAP_CLEARANCE, snap_up((strap - sd_width) / 2 + RULES["met1_wide_space"].value, 10))
+    return {"stripe_current_ma": stripe_current, "strap_width_nm": strap, "li_width_nm": li_width,
+            "sd_width_nm": sd_width, "pitch_nm": length_nm + sd_width, "tap_clearance_nm": clearance,
+            "columns": columns}
 
 
 def size_bus(limits, current_ma, length_nm):
@@ -80,37 +87,96 @@ def size_bus(limits, current_ma, length_nm):
     array_height = rows * (size + space) - space + 2 * border
     if array_height > height - 2 * COLUMN_END:
         height = snap_up(array_height + 2 * COLUMN_END, 10)
-    return {"height_nm": height, "width_needed_nm": round(width_needed),
+    return {"height_nm": height, "width_needed_nm": snap_up(width_needed, 1),
             "via3": {"needed": needed, "drawn": rows * across}, "via3_rows": rows, "via3_array_height_nm": array_height}
 
 
-def finger_groups(fingers, length_nm, sd_width):
+def met1_space(*widths):
+    wide = max(widths) >= RULES["wide_metal"].value
+    return RULES["met1_wide_space" if wide else "met1_space"].value
+
+
+def latchup_reach(plan):
+    return RULES["latchup_tap_distance"].value - LATCHUP_MARGIN - plan["tap_clearance_nm"]
+
+
+def fits_latchup(plan, width_nm, length_nm):
+    """A one-finger group lies within the latch-up distance of the taps at its ends or above and below it."""
+    below = GATE_BAR_GAP + GATE_BAR + POLY_TAP_CLEARANCE
+    above = RULES["poly_endcap"].value + POLY_TAP_CLEARANCE
+    vertical = width_nm + below + above <= 2 * (RULES["latchup_tap_distance"].value - LATCHUP_MARGIN)
+    return vertical or length_nm + 2 * plan["sd_width_nm"] <= 2 * latchup_reach(plan)
+
+
+def finger_groups(fingers, length_nm, plan):
     """Split the row so that no diffusion lies farther than the latch-up distance from a tap."""
-    reach = RULES["latchup_tap_distance"].value - LATCHUP_MARGIN - TAP_CLEARANCE
-    per_group = max(1, (2 * reach - sd_width) // (length_nm + sd_width))
+    sd = plan["sd_width_nm"]
+    per_group = max(1, (2 * latchup_reach(plan) - sd) // (length_nm + sd))
     count = math.ceil(fingers / per_group)
     return [fingers // count + (1 if index < fingers % count else 0) for index in range(count)]
 
 
+def plan_fingers(limits, width_nm, length_nm, fingers, current_ma):
+    """The stripe plan, or an error naming the finger count that the current needs."""
+    plan = size_fingers(limits, width_nm, length_nm, fingers, current_ma)
+    if fits_latchup(plan, width_nm, length_nm):
+        return plan
+    for more in range(fingers + 1, MAX_FINGERS + 1):
+        if fits_latchup(size_fingers(limits, width_nm, length_nm, more, current_ma), width_nm, length_nm):
+            raise PrimitiveError("fingers", f"{current_ma} mA in {fingers} fingers of {width_nm / 1000} um needs "
+                                            f"contact columns wider than the latch-up distance to a tap allows, "
+                                            f"at least {more} fingers are needed")
+    raise PrimitiveError("w", f"{current_ma} mA needs more than {MAX_FINGERS} fingers of {width_nm / 1000} um")
+
+
+def row_plan(groups, length_nm, plan, tap_width):
+    """x origin of each finger group and x extent of each tap column between groups, and the row length."""
+    sd, clearance = plan["sd_width_nm"], plan["tap_clearance_nm"]
+    origins, taps, x = [], [], 0
+    for number, count in enumerate(groups):
+        if number:
+            taps.append((x + clearance, x + clearance + tap_width))
+            x += 2 * clearance + tap_width
+        origins.append(x)
+        x += count * length_nm + (count + 1) * sd
+    return origins, taps, x
+
+
 def draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma, ring_width_nm, limits):
+    """Layout, devices and sizing of the switch; ring_width_nm of None sizes the body ring from its current."""
     names = MAGIC[short]
     kind = "nwell" if names["well"] else "ptap"
-    plan = size_fingers(limits, width_nm, length_nm, fingers, current_ma)
+    plan = plan_fingers(limits, width_nm, length_nm, fingers, current_ma)
     sd, pitch, strap = plan["sd_width_nm"], plan["pitch_nm"], plan["strap_width_nm"]
-    groups = finger_groups(fingers, length_nm, sd)
-    ring_width_nm = sized_width(limits, body_current_ma, ring_width_nm)
-    tap_width = ring_width_nm
+    clearance = plan["tap_clearance_nm"]
+    groups = finger_groups(fingers, length_nm, plan)
     bar_top = -GATE_BAR_GAP
     bar_bottom = bar_top - GATE_BAR
+    margin = RULES["tap_licon_enclosure"].value
+    gate_strap_top = bar_top - RULES["poly_licon_enclosure"].value + RULES["met1_mcon_end"].value
+
+    # a tap column's met1 keeps the wide-metal space to the gate strap, and its contacts stay inside that met1
+    def tap_contacts(x0, x1):
+        bottom = max(0, gate_strap_top + met1_space(x1 - x0) + RULES["met1_mcon_end"].value)
+        return Rect(x0 + margin, bottom, x1 - margin, width_nm)
+
+    # body ring and tap columns, as wide as the body current needs
+    def body_inner(row_length):
+        return Rect(-clearance, bar_bottom - POLY_TAP_CLEARANCE, row_length + clearance,
+                    width_nm + RULES["poly_endcap"].value + POLY_TAP_CLEARANCE)
+
+    def body_strips(ring):
+        _, taps, row_length = row_plan(groups, length_nm, plan, ring)
+        return contact_strips(body_inner(row_length), ring) + [tap_contacts(x0, x1) for x0, x1 in taps]
+
+    ring_width_nm, body = fit_ring(limits, body_current_ma, body_strips, ring_width_nm, "ring_width")
+    origins, taps, row_length = row_plan(groups, length_nm, plan, ring_width_nm)
+    inner = body_inner(row_length)
     layout = Layout()
 
     # diffusion, gates and gate bar of each group
-    stripes, bars, taps = [], [], []
-    x = 0
-    for number, count in enumerate(groups):
-        if number:
-            taps.append(Rect(x + TAP_CLEARANCE, 0, x + TAP_CLEARANCE + tap_width, width_nm))
-            x += 2 * TAP_CLEARANCE + tap_width
+    stripes, bars = [], []
+    for x, count in zip(origins, groups):
         row = count * length_nm + (count + 1) * sd
         layout.paint(names["diff"], Rect(x, 0, x + row, width_nm))
         for finger in range(count):
@@ -120,15 +186,14 @@ def draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma
         layout.paint("poly", bar)
         bars.append(bar)
         stripes += [(x + index * pitch + sd // 2, "S" if index % 2 == 0 else "D") for index in range(count + 1)]
-        x += row
-    row_length = x
 
-    # source and drain stripes, stacked li1 to met4
+    # source and drain stripes, stacked li1 to met4, with as many contact columns as the current needs
     column = (COLUMN_END, width_nm - COLUMN_END)
-    half = {via: width // 2 for via, width in _contact_widths().items()}
+    half = {via: entry["width_nm"] // 2 for via, entry in plan["columns"].items()}
+    li_half = plan["li_width_nm"] // 2
     for xc, _ in stripes:
         layout.paint(names["diffc"], Rect(xc - half["licon"], column[0], xc + half["licon"], column[1]))
-        layout.paint("locali", Rect(xc - half["licon"], LI_END, xc + half["licon"], width_nm - LI_END))
+        layout.paint("locali", Rect(xc - li_half, LI_END, xc + li_half, width_nm - LI_END))
         layout.paint("viali", Rect(xc - half["mcon"], column[0], xc + half["mcon"], column[1]))
         for metal in ("metal1", "metal2"):
             layout.paint(metal, Rect(xc - strap // 2, STRAP_END, xc + strap // 2, width_nm - STRAP_END))
@@ -146,26 +211,20 @@ def draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma
     inset = RULES["poly_licon_end"].value - enclosure
     gate_strap = Rect(bars[0].x0 + inset, pc.y0 - enclosure, bars[-1].x1 - inset, pc.y1 + enclosure)
     layout.paint("metal1", gate_strap)
-    margin = (gate_strap.height - RULES["via1"].value) // 2
-    layout.paint("via1", Rect(gate_strap.x0 + RULES["met1_via1_end"].value, gate_strap.y0 + margin,
-                              gate_strap.x1 - RULES["met1_via1_end"].value, gate_strap.y1 - margin))
+    via_margin = (gate_strap.height - RULES["via1"].value) // 2
+    layout.paint("via1", Rect(gate_strap.x0 + RULES["met1_via1_end"].value, gate_strap.y0 + via_margin,
+                              gate_strap.x1 - RULES["met1_via1_end"].value, gate_strap.y1 - via_margin))
     layout.paint("metal2", gate_strap)
 
     # body tie ring, with tap columns between groups that join its top side above the gate strap
-    inner = Rect(-TAP_CLEARANCE, bar_bottom - POLY_TAP_CLEARANCE, row_length + TAP_CLEARANCE,
-                 width_nm + RULES["poly_endcap"].value + POLY_TAP_CLEARANCE)
-    strips = draw_tap_ring(layout, inner, ring_width_nm, kind, well=False)
-    margin = RULES["tap_licon_enclosure"].value
-    for tap in taps:
-        layout.paint(names["tap"], Rect(tap.x0, inner.y0, tap.x1, inner.y1))
-        contacts = Rect(tap.x0 + margin, tap.y0, tap.x1 - margin, tap.y1)
+    draw_tap_ring(layout, inner, ring_width_nm, kind, well=False)
+    for x0, x1 in taps:
+        layout.paint(names["tap"], Rect(x0, inner.y0, x1, inner.y1))
+        contacts = tap_contacts(x0, x1)
         layout.paint(names["tapc"], contacts)
-        layout.paint("locali", Rect(tap.x0, gate_strap.y1 + RULES["li_space"].value, tap.x1, inner.y1))
+        layout.paint("locali", Rect(x0, gate_strap.y1 + RULES["li_space"].value, x1, inner.y1))
         layout.paint("viali", contacts)
-        layout.paint("metal1", Rect(tap.x0, gate_strap.y1 + RULES["met1_space"].value, tap.x1, inner.y1))
-        strips.append(contacts)
-    body = ring_sizing(limits, ring_width_nm, body_current_ma, strips)
-    check_cuts(body, "body_current_ma")
+        layout.paint("metal1", Rect(x0, gate_strap_top + met1_space(x1 - x0), x1, inner.y1))
     ring_outer = inner.grown(ring_width_nm)
 
     # source bus below, drain bus above, each on met3 and met4
@@ -181,12 +240,12 @@ def draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma
         layout.paint("metal3", rect)
         layout.paint("metal4", rect)
         layout.paint("via3", Rect(xc - half["via3"], column[0], xc + half["via3"], column[1]))
+    array_half = bus_plan["via3_array_height_nm"] // 2
     for bus in buses.values():
         layout.paint("metal3", bus)
         layout.paint("metal4", bus)
         ymid = (bus.y0 + bus.y1) // 2
-        half = bus_plan["via3_array_height_nm"] // 2
-        layout.paint("via3", Rect(bus.x0 + COLUMN_END, ymid - half, bus.x1 - COLUMN_END, ymid + half))
+        layout.paint("via3", Rect(bus.x0 + COLUMN_END, ymid - array_half, bus.x1 - COLUMN_END, ymid + array_half))
 
     if names["well"]:
         layout.paint(names["well"], ring_outer.grown(RULES["nwell_tap_enclosure"].value))
@@ -205,24 +264,25 @@ def draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma
               "design_current_ma": current_ma, "ring_outer_nm": [ring_outer.x0, ring_outer.y0,
                                                                  ring_outer.x1, ring_outer.y1],
               "body_inner_nm": [inner.x0, inner.y0, inner.x1, inner.y1], "finger_groups": groups,
-              "tap_columns_nm": [[tap.x0, tap.x1] for tap in taps]}
+              "tap_columns_nm": [list(tap) for tap in taps]}
     return layout, devices, sizing
 
 
 def bridge_switch(name=None, device=None, w=None, l=None, fingers=None, current_ma=None,
-                  body_current_ma=None, ring_width=MIN_WIDTH / 1000, limits=None):
+                  body_current_ma=None, ring_width=None, limits=None):
     """One row of 5 V fingers with shared source and drain, body tie ring, gate strap and met3/met4 buses.
 
     body_current_ma defaults to BODY_CURRENT_SHARE of current_ma: the body diodes conduct the load current only during
-    the dead time, at most 2 x 6 ns of a 2.84 us carrier period (0.4 %).
+    the dead time, at most 2 x 6 ns of a 2.84 us carrier period (0.4 %). Without ring_width the body ring is drawn
+    as wide as the body current needs.
     """
     short, width_nm, length_nm, fingers = check_inputs(name, device, w, l, fingers, current_ma)
     if body_current_ma is None:
         body_current_ma = current_ma * BODY_CURRENT_SHARE
     check_number("body_current_ma", body_current_ma, positive=True)
-    check_number("ring_width", ring_width, minimum=MIN_WIDTH / 1000)
+    ring_nm = given_width("ring_width", ring_width)
     limits = limits or load_limits()
     layout, devices, sizing = draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma,
-                                          to_nm(ring_width), limits)
+                                          ring_nm, limits)
     sizing.update({"primitive": "bridge_switch", "device": short, "w_um": w, "l_um": l})
     return Instance(name, ["D", "G", "S", "B"], layout, devices, sizing)

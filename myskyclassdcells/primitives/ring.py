@@ -1,6 +1,6 @@
-from ..geometry import Layout, Rect, snap_up
+from ..geometry import Layout, Rect, snap_up, to_nm
 from ..limits import cuts_needed, load_limits, stack_width_um
-from ..tech import RULES, cut_count
+from ..tech import RULES, cuts_in
 from .base import Instance, check_name, check_number, require, PrimitiveError
 
 KINDS = {
@@ -9,6 +9,11 @@ KINDS = {
 }
 MIN_WIDTH = RULES["licon"].value + 2 * RULES["tap_licon_enclosure"].value
 CORNER_GAP = 200
+
+# an n-well ring's hole is the inner box less the well's enclosure of the tap, and must meet the well spacing
+MIN_INNER = {"ptap": 2 * CORNER_GAP + RULES["licon"].value,
+             "nwell": 2 * RULES["nwell_tap_enclosure"].value + RULES["mv_nwell_space"].value}
+WIDTH_STEP = 10
 
 
 def band(inner, width):
@@ -56,32 +61,70 @@ def draw_tap_ring(layout, inner, width, kind, well=True):
 def ring_sizing(limits, width, current_ma, strips):
     """Cut counts and stacked li1 and met1 width of a ring that carries current_ma."""
     need_width = stack_width_um(limits, current_ma, ["li1", "met1"]) * 1000
-    licons = sum(cut_count("licon", max(rect.width, rect.height)) for rect in strips)
-    mcons = sum(cut_count("mcon", max(rect.width, rect.height)) for rect in strips)
     return {
         "current_ma": current_ma,
         "width_nm": width,
-        "width_needed_nm": round(need_width),
-        "licon": {"needed": cuts_needed(limits, "licon", current_ma), "drawn": licons},
-        "mcon": {"needed": cuts_needed(limits, "mcon", current_ma), "drawn": mcons},
+        "width_needed_nm": snap_up(need_width, 1),
+        "licon": {"needed": cuts_needed(limits, "licon", current_ma),
+                  "drawn": sum(cuts_in("licon", rect) for rect in strips)},
+        "mcon": {"needed": cuts_needed(limits, "mcon", current_ma),
+                 "drawn": sum(cuts_in("mcon", rect) for rect in strips)},
     }
 
 
-def sized_width(limits, current_ma, minimum_nm):
-    """Ring width for current_ma on stacked li1 and met1, never below minimum_nm."""
-    return max(minimum_nm, snap_up(stack_width_um(limits, current_ma, ["li1", "met1"]) * 1000, 10))
-
-
-def check_cuts(sizing, parameter):
+def shortfall(sizing):
+    """What a ring's width or cuts lack for its current, or None."""
+    if sizing["width_needed_nm"] > sizing["width_nm"]:
+        return (f"{sizing['width_nm'] / 1000} um cannot carry {sizing['current_ma']} mA, "
+                f"{sizing['width_needed_nm'] / 1000} um is needed")
     for via in ("licon", "mcon"):
         if sizing[via]["needed"] > sizing[via]["drawn"]:
-            raise PrimitiveError(parameter, f"{sizing['current_ma']} mA needs {sizing[via]['needed']} {via} "
-                                            f"cuts, the ring holds {sizing[via]['drawn']}")
+            return (f"{sizing['current_ma']} mA needs {sizing[via]['needed']} {via} cuts, "
+                    f"the ring holds {sizing[via]['drawn']}")
+    return None
 
 
-def guard_ring(name=None, kind=None, inner_width=None, inner_height=None, current_ma=None,
-               width=MIN_WIDTH / 1000, limits=None):
-    """A closed p-tap ring, or an n-tap ring in a closed n-well ring, around a box centred at 0, 0."""
+def check_ring(sizing, parameter):
+    problem = shortfall(sizing)
+    if problem:
+        raise PrimitiveError(parameter, problem)
+
+
+def fit_ring(limits, current_ma, strips_of, width_nm=None, parameter="width"):
+    """Width and sizing of a ring that carries current_ma.
+
+    strips_of(width) gives the ring's contact strips at that width. Without width_nm the narrowest ring
+    that carries the current in its wires and cuts is taken; a given width_nm that cannot carry it raises.
+    """
+    if width_nm is not None:
+        sizing = ring_sizing(limits, width_nm, current_ma, strips_of(width_nm))
+        check_ring(sizing, parameter)
+        return width_nm, sizing
+    width = max(MIN_WIDTH, snap_up(stack_width_um(limits, current_ma, ["li1", "met1"]) * 1000, WIDTH_STEP))
+    while True:
+        sizing = ring_sizing(limits, width, current_ma, strips_of(width))
+        if shortfall(sizing) is None:
+            return width, sizing
+        width += WIDTH_STEP
+
+
+def given_width(parameter, value):
+    """A ring width given by the caller, in nm, or None where the ring is to be sized from its current."""
+    if value is None:
+        return None
+    check_number(parameter, value, minimum=MIN_WIDTH / 1000)
+    try:
+        return to_nm(value)
+    except ValueError as error:
+        raise PrimitiveError(parameter, str(error)) from error
+
+
+def guard_ring(name=None, kind=None, inner_width=None, inner_height=None, current_ma=None, width=None,
+               limits=None):
+    """A closed p-tap ring, or an n-tap ring in a closed n-well ring, around a box centred at 0, 0.
+
+    Without width the ring is drawn as wide as its current needs.
+    """
     check_name(name)
     require("kind", kind)
     if kind not in KINDS:
@@ -89,25 +132,21 @@ def guard_ring(name=None, kind=None, inner_width=None, inner_height=None, curren
     check_number("inner_width", inner_width, positive=True)
     check_number("inner_height", inner_height, positive=True)
     check_number("current_ma", current_ma, positive=True)
-    check_number("width", width, minimum=MIN_WIDTH / 1000)
+    width_nm = given_width("width", width)
     limits = limits or load_limits()
 
-    inner_w, inner_h = round(inner_width * 1000), round(inner_height * 1000)
-    if inner_w % 10 or inner_h % 10 or inner_w < 2 * CORNER_GAP + 170 or inner_h < 2 * CORNER_GAP + 170:
-        raise PrimitiveError("inner_width", "inner box must be at least 0.57 um and on a 10 nm step")
-    inner = Rect(-inner_w // 2, -inner_h // 2, inner_w // 2, inner_h // 2)
-    width_nm = round(width * 1000)
-    if width_nm % 5:
-        raise PrimitiveError("width", "off the 5 nm grid")
+    sides = []
+    for parameter, value in (("inner_width", inner_width), ("inner_height", inner_height)):
+        nm = round(value * 1000)
+        if abs(value * 1000 - nm) > 1e-6 or nm % 10 or nm < MIN_INNER[kind]:
+            raise PrimitiveError(parameter, f"{value} um: the inner box of a {kind} ring must be at least "
+                                            f"{MIN_INNER[kind] / 1000} um and on a 10 nm step")
+        sides.append(nm)
+    inner = Rect(-sides[0] // 2, -sides[1] // 2, sides[0] // 2, sides[1] // 2)
+    width_nm, sizing = fit_ring(limits, current_ma, lambda ring: contact_strips(inner, ring), width_nm)
 
     layout = Layout()
-    strips = draw_tap_ring(layout, inner, width_nm, kind)
-    sizing = ring_sizing(limits, width_nm, current_ma, strips)
-    if sizing["width_needed_nm"] > width_nm:
-        raise PrimitiveError("width", f"{width} um cannot carry {current_ma} mA, "
-                                      f"{sizing['width_needed_nm'] / 1000} um is needed")
-    check_cuts(sizing, "current_ma")
-
+    draw_tap_ring(layout, inner, width_nm, kind)
     port = KINDS[kind]["port"]
     top = band(inner, width_nm)[1]
     layout.label(port, "metal1", top)

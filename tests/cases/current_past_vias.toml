@@ -1,5 +1,5 @@
 [[cell]]
-name = "good"
+name = "one_via1_column"
 primitive = "bridge_switch"
 device = "nfet_g5v0d10v5"
 w = 10
@@ -8,7 +8,7 @@ fingers = 4
 current_ma = 4
 
 [[cell]]
-name = "bad"
+name = "two_via1_columns"
 primitive = "bridge_switch"
 device = "nfet_g5v0d10v5"
 w = 10

@@ -14,3 +14,4 @@ kind = "ptap"
 inner_width = 20
 inner_height = 10
 current_ma = 0.6
+width = 0.41

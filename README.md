@@ -23,15 +23,19 @@ The project needs Magic, netgen, ngspice, KLayout (the Python module klayout.db)
 
 | primitive | function | parameters |
 | --- | --- | --- |
-| `bridge_switch` | one row of nfet_g5v0d10v5 or pfet_g5v0d10v5 fingers with shared source and drain diffusion, a body tie ring with tap columns between finger groups, a gate strap, and source and drain buses on met3 and met4 | `device`, `w` and `l` of one finger (um), `fingers`, `current_ma` |
-| `guard_ring` | a closed p-tap ring, or an n-tap ring in a closed n-well ring, with a met1 strap, around a box centred on the origin | `kind` (`ptap` or `nwell`), `inner_width`, `inner_height` (um), `current_ma` |
-| `switch_in_ring` | an NMOS bridge switch inside a p-tap guard ring that is tied to its body | as `bridge_switch` |
+| `bridge_switch` | one row of nfet_g5v0d10v5 or pfet_g5v0d10v5 fingers with shared source and drain diffusion, a body tie ring with tap columns between finger groups, a gate strap, and source and drain buses on met3 and met4 | `device`, `w` and `l` of one finger (um), `fingers`, `current_ma`, and optionally `body_current_ma` (1 % of `current_ma` if not given) and `ring_width` (um) |
+| `guard_ring` | a closed p-tap ring, or an n-tap ring in a closed n-well ring, with a met1 strap, around a box centred on the origin | `kind` (`ptap` or `nwell`), `inner_width`, `inner_height` (um), `current_ma`, and optionally `width` (um) |
+| `switch_in_ring` | an NMOS bridge switch inside a p-tap guard ring that is tied to its body by a met1 bridge | as `bridge_switch` without `body_current_ma`, and optionally `clearance` (um, at least 1) |
 
-Each primitive checks its input and raises an error that names the parameter before anything is written.
+Each primitive draws what its design current needs. A width that is not given (`width`, `ring_width`) is sized from the current, and a width that is given and too narrow for the current raises an error. Each primitive checks its input and raises an error that names the parameter before anything is written.
 
-The source and drain stripes of the bridge switch stack li1 and met1 to met4 over the whole finger, with a via column at every level. The stripe width and the cut count of every column are computed from the design current. Stacked layers are taken to share a stripe's current in proportion to their sheet conductance, and every via level is taken to carry the whole stripe current. The buses are sized for the whole design current flowing to one end. The current limits are in `myskyclassdcells/data/current_limits.toml`. Metal and via limits are read at run time from the kit's technology LEF (sky130_fd_sc_hd__nom.tlef), licon and li1 limits are stated there with their reasoning, and every limit is derated from 90 C to 125 C. The sizing of each built instance is written to build/sizing.
+The source and drain stripes of the bridge switch stack li1 and met1 to met4 over the whole finger, with contact and via columns at every level. The number of columns at each level, the strap width and the diffusion width between gates are computed from the design current, so a stripe that one column of cuts cannot feed gets as many columns as it needs. Stacked layers are taken to share a stripe's current in proportion to their sheet conductance, and every via level is taken to carry the whole stripe current. The buses are sized for the whole design current flowing to one end. The body ring, the guard ring and the bridge between them are sized for the body current in the same way, with the cut count of the ring's contact arrays checked as well as its width. The current limits are in `myskyclassdcells/data/current_limits.toml`. Metal and via limits are read at run time from the kit's technology LEF (sky130_fd_sc_hd__nom.tlef), licon and li1 limits are stated there with their reasoning, and every limit is derated from 90 C to 125 C. The sizing of each built instance is written to build/sizing.
 
-Fingers are split into groups with a tap column between groups, so that no diffusion lies more than 15 um from a tap (latch-up rules LU.2 and LU.3 of Magic's deck).
+Fingers are split into groups with a tap column between groups, so that no diffusion lies more than 15 um from a tap (latch-up rules LU.2 and LU.3 of Magic's deck). A finger up to 26.7 um wide is within that distance of the ring above and below it, whatever the row length. A wider finger whose source and drain columns would place diffusion out of reach of any tap is refused, and the error gives the finger count that the current needs.
+
+At long channels the strap is wider than the diffusion it sits on and reaches past the end of the row. The space from the row end to the body ring and to each tap column is therefore taken from the strap width and the wide-metal spacing of met1 (met1.3b), not from a fixed distance.
+
+The inner box of a guard ring must be at least 0.57 um on each side for a p-tap ring and 2.66 um for an n-well ring, whose hole must keep the 2.0 um spacing of high-voltage n-well (nwell.8).
 
 ## Gallery
 
@@ -44,6 +48,10 @@ Fingers are split into groups with a tap column between groups, so that no diffu
 | bsw_p_driver | the driver's PMOS switch, 144 fingers of 50 um, L = 0.5 um, 200 mA |
 | ring_ptap, ring_nwell | a guard ring alone around a 20 um by 10 um box |
 | bsw_n_small_ringed | bsw_n_small inside its p-tap guard ring |
+| bsw_n_long_ringed | 5 NMOS fingers of 28.47 um, L = 1.89 um, 15.97 mA, inside its p-tap guard ring |
+| bsw_p_long | 12 PMOS fingers of 40 um, L = 3 um, 40 mA, in two groups with a tap column between them |
+| bsw_n_columns | 4 NMOS fingers of 10 um, L = 0.5 um, 12 mA, with two or three contact columns a stripe |
+| ring_nwell_sized | an n-well ring around a 20 um by 10 um box at 3.203 mA, sized 4.02 um wide |
 
 ## Files
 
