@@ -123,7 +123,8 @@ def plan_fingers(limits, width_nm, length_nm, fingers, current_ma):
         return plan
     for more in range(fingers + 1, MAX_FINGERS + 1):
         if fits_latchup(size_fingers(limits, width_nm, length_nm, more, current_ma), width_nm, length_nm):
-            raise PrimitiveError("fingers", f"{current_ma} mA in {fingers} fingers of {width_nm / 1000} um needs "
+            noun = "finger" if fingers == 1 else "fingers"
+            raise PrimitiveError("fingers", f"{current_ma} mA in {fingers} {noun} of {width_nm / 1000} um needs "
                                             f"contact columns wider than the latch-up distance to a tap allows, "
                                             f"at least {more} fingers are needed")
     raise PrimitiveError("w", f"{current_ma} mA needs more than {MAX_FINGERS} fingers of {width_nm / 1000} um")
