@@ -98,7 +98,7 @@ def test_strap_overhang_keeps_met1_space_to_the_taps():
         sizing = instance.sizing
         straps = [rect for layer, rect in instance.layout.shapes
                   if layer == "metal1" and rect.width == sizing["fingers"]["strap_width_nm"]]
-        space = 280 if sizing["fingers"]["strap_width_nm"] >= 3000 else 140
+        space = 280
         inner = sizing["body_inner_nm"]
         assert min(rect.x0 for rect in straps) - inner[0] >= space
         assert inner[2] - max(rect.x1 for rect in straps) >= space
@@ -106,6 +106,16 @@ def test_strap_overhang_keeps_met1_space_to_the_taps():
             assert min(abs(rect.x1 - x0) for rect in straps if rect.x1 <= x0) >= space
             assert min(abs(rect.x0 - x1) for rect in straps if rect.x0 >= x1) >= space
     assert bridge_switch("sw", "pfet_g5v0d10v5", 40, 3, 12, 40).sizing["tap_columns_nm"]
+
+
+def test_off_grid_sizes_name_their_parameter():
+    from myskyclassdcells.primitives.switch_in_ring import switch_in_ring
+    with pytest.raises(PrimitiveError, match="clearance"):
+        switch_in_ring("sw", "nfet_g5v0d10v5", 10, 0.5, 4, 4, clearance=1.0025)
+    with pytest.raises(PrimitiveError, match="ring_width"):
+        bridge_switch("sw", "nfet_g5v0d10v5", 10, 0.5, 4, 4, ring_width=0.4125)
+    with pytest.raises(PrimitiveError, match="inner_width"):
+        guard_ring("ring", "ptap", 20.0025, 10, 0.1)
 
 
 @pytest.mark.parametrize("value", [None, 0, -1, float("nan"), "4", True])

@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..geometry import Layout
+from ..geometry import Layout, to_nm
 from ..tech import DEVICE_PREFIX, MODEL_LIMITS
 from ..writers.magic import magic_script
 from ..writers.spice import subcircuit
@@ -71,6 +71,14 @@ def check_number(parameter, value, minimum=None, maximum=None, positive=False, i
     if maximum is not None and value > maximum:
         raise PrimitiveError(parameter, f"{value} is above the maximum {maximum}")
     return value
+
+
+def grid_nm(parameter, value):
+    """A size in um as whole nm on the layout grid, or an error naming the parameter."""
+    try:
+        return to_nm(value)
+    except ValueError as error:
+        raise PrimitiveError(parameter, str(error)) from error
 
 
 def check_device(device, allowed):

@@ -1,9 +1,9 @@
 import math
 
-from ..geometry import Layout, Rect, snap_up, to_nm
+from ..geometry import Layout, Rect, snap_up
 from ..limits import cuts_needed, load_limits, stack_width_um
 from ..tech import CUT_ARRAYS, DEVICE_PREFIX, MAGIC, MODEL_LIMITS, RULES, contact_width, cut_count
-from .base import Device, Instance, PrimitiveError, check_device, check_name, check_number
+from .base import Device, Instance, PrimitiveError, check_device, check_name, check_number, grid_nm
 from .ring import contact_strips, draw_tap_ring, fit_ring, given_width
 
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
@@ -24,6 +24,10 @@ MIN_BUS = 1000
 LATCHUP_MARGIN = 1000
 BODY_CURRENT_SHARE = 0.01
 
+# body ring's inner edge below and above the diffusion
+BODY_BELOW = GATE_BAR_GAP + GATE_BAR + POLY_TAP_CLEARANCE
+BODY_ABOVE = RULES["poly_endcap"].value + POLY_TAP_CLEARANCE
+
 # metal beyond a via contact area on each side of the strap
 STRAP_ENDS = {"mcon": RULES["met1_mcon_end"].value, "via1": RULES["met1_via1_end"].value,
               "via2": RULES["met2_via2_end"].value, "via3": RULES["met3_via3_end"].value}
@@ -37,13 +41,7 @@ def check_inputs(name, device, w, l, fingers, current_ma):
     check_number("l", l, minimum=bins["l"][0] / 1000, maximum=bins["l"][1] / 1000)
     check_number("fingers", fingers, minimum=1, maximum=MAX_FINGERS, integer=True)
     check_number("current_ma", current_ma, positive=True)
-    sizes = []
-    for parameter, value in (("w", w), ("l", l)):
-        try:
-            sizes.append(to_nm(value))
-        except ValueError as error:
-            raise PrimitiveError(parameter, str(error)) from error
-    return short, sizes[0], sizes[1], int(fingers)
+    return short, grid_nm("w", w), grid_nm("l", l), int(fingers)
 
 
 def size_fingers(limits, width_nm, length_nm, fingers, current_ma):
@@ -102,9 +100,7 @@ def latchup_reach(plan):
 
 def fits_latchup(plan, width_nm, length_nm):
     """A one-finger group lies within the latch-up distance of the taps at its ends or above and below it."""
-    below = GATE_BAR_GAP + GATE_BAR + POLY_TAP_CLEARANCE
-    above = RULES["poly_endcap"].value + POLY_TAP_CLEARANCE
-    vertical = width_nm + below + above <= 2 * (RULES["latchup_tap_distance"].value - LATCHUP_MARGIN)
+    vertical = width_nm + BODY_BELOW + BODY_ABOVE <= 2 * (RULES["latchup_tap_distance"].value - LATCHUP_MARGIN)
     return vertical or length_nm + 2 * plan["sd_width_nm"] <= 2 * latchup_reach(plan)
 
 
@@ -154,7 +150,9 @@ def draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma
     bar_top = -GATE_BAR_GAP
     bar_bottom = bar_top - GATE_BAR
     margin = RULES["tap_licon_enclosure"].value
-    gate_strap_top = bar_top - RULES["poly_licon_enclosure"].value + RULES["met1_mcon_end"].value
+    enclosure = RULES["met1_mcon_end"].value
+    contact_y = (bar_bottom + RULES["poly_licon_enclosure"].value, bar_top - RULES["poly_licon_enclosure"].value)
+    gate_strap_top = contact_y[1] + enclosure
 
     # a tap column's met1 keeps the wide-metal space to the gate strap, and its contacts stay inside that met1
     def tap_contacts(x0, x1):
@@ -163,8 +161,7 @@ def draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma
 
     # body ring and tap columns, as wide as the body current needs
     def body_inner(row_length):
-        return Rect(-clearance, bar_bottom - POLY_TAP_CLEARANCE, row_length + clearance,
-                    width_nm + RULES["poly_endcap"].value + POLY_TAP_CLEARANCE)
+        return Rect(-clearance, -BODY_BELOW, row_length + clearance, width_nm + BODY_ABOVE)
 
     def body_strips(ring):
         _, taps, row_length = row_plan(groups, length_nm, plan, ring)
@@ -203,14 +200,13 @@ def draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma
 
     # gate strap: poly contacts and li1 on each bar, met1 and met2 across the row
     for bar in bars:
-        pc = Rect(bar.x0 + RULES["poly_licon_end"].value, bar_bottom + RULES["poly_licon_enclosure"].value,
-                  bar.x1 - RULES["poly_licon_end"].value, bar_top - RULES["poly_licon_enclosure"].value)
+        pc = Rect(bar.x0 + RULES["poly_licon_end"].value, contact_y[0], bar.x1 - RULES["poly_licon_end"].value,
+                  contact_y[1])
         layout.paint("polycont", pc)
         layout.paint("locali", Rect(bar.x0, pc.y0, bar.x1, pc.y1))
         layout.paint("viali", pc)
-    enclosure = RULES["met1_mcon_end"].value
     inset = RULES["poly_licon_end"].value - enclosure
-    gate_strap = Rect(bars[0].x0 + inset, pc.y0 - enclosure, bars[-1].x1 - inset, pc.y1 + enclosure)
+    gate_strap = Rect(bars[0].x0 + inset, contact_y[0] - enclosure, bars[-1].x1 - inset, gate_strap_top)
     layout.paint("metal1", gate_strap)
     via_margin = (gate_strap.height - RULES["via1"].value) // 2
     layout.paint("via1", Rect(gate_strap.x0 + RULES["met1_via1_end"].value, gate_strap.y0 + via_margin,
@@ -223,7 +219,7 @@ def draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma
         layout.paint(names["tap"], Rect(x0, inner.y0, x1, inner.y1))
         contacts = tap_contacts(x0, x1)
         layout.paint(names["tapc"], contacts)
-        layout.paint("locali", Rect(x0, gate_strap.y1 + RULES["li_space"].value, x1, inner.y1))
+        layout.paint("locali", Rect(x0, gate_strap_top + RULES["li_space"].value, x1, inner.y1))
         layout.paint("viali", contacts)
         layout.paint("metal1", Rect(x0, gate_strap_top + met1_space(x1 - x0), x1, inner.y1))
     ring_outer = inner.grown(ring_width_nm)

@@ -1,7 +1,7 @@
-from ..geometry import Layout, Rect, snap_up, to_nm
+from ..geometry import Layout, Rect, snap_up
 from ..limits import cuts_needed, load_limits, stack_width_um
 from ..tech import RULES, cuts_in
-from .base import Instance, check_name, check_number, require, PrimitiveError
+from .base import Instance, check_name, check_number, grid_nm, require, PrimitiveError
 
 KINDS = {
     "ptap": {"tap": "mvpsubdiff", "tapc": "mvpsubdiffcont", "well": None, "port": "VSS"},
@@ -58,13 +58,17 @@ def draw_tap_ring(layout, inner, width, kind, well=True):
     return strips
 
 
+def width_needed(limits, current_ma):
+    """Stacked li1 and met1 width that carries current_ma, in whole nm."""
+    return snap_up(stack_width_um(limits, current_ma, ["li1", "met1"]) * 1000, 1)
+
+
 def ring_sizing(limits, width, current_ma, strips):
     """Cut counts and stacked li1 and met1 width of a ring that carries current_ma."""
-    need_width = stack_width_um(limits, current_ma, ["li1", "met1"]) * 1000
     return {
         "current_ma": current_ma,
         "width_nm": width,
-        "width_needed_nm": snap_up(need_width, 1),
+        "width_needed_nm": width_needed(limits, current_ma),
         "licon": {"needed": cuts_needed(limits, "licon", current_ma),
                   "drawn": sum(cuts_in("licon", rect) for rect in strips)},
         "mcon": {"needed": cuts_needed(limits, "mcon", current_ma),
@@ -100,7 +104,7 @@ def fit_ring(limits, current_ma, strips_of, width_nm=None, parameter="width"):
         sizing = ring_sizing(limits, width_nm, current_ma, strips_of(width_nm))
         check_ring(sizing, parameter)
         return width_nm, sizing
-    width = max(MIN_WIDTH, snap_up(stack_width_um(limits, current_ma, ["li1", "met1"]) * 1000, WIDTH_STEP))
+    width = max(MIN_WIDTH, snap_up(width_needed(limits, current_ma), WIDTH_STEP))
     while True:
         sizing = ring_sizing(limits, width, current_ma, strips_of(width))
         if shortfall(sizing) is None:
@@ -113,10 +117,7 @@ def given_width(parameter, value):
     if value is None:
         return None
     check_number(parameter, value, minimum=MIN_WIDTH / 1000)
-    try:
-        return to_nm(value)
-    except ValueError as error:
-        raise PrimitiveError(parameter, str(error)) from error
+    return grid_nm(parameter, value)
 
 
 def guard_ring(name=None, kind=None, inner_width=None, inner_height=None, current_ma=None, width=None,
@@ -137,8 +138,8 @@ def guard_ring(name=None, kind=None, inner_width=None, inner_height=None, curren
 
     sides = []
     for parameter, value in (("inner_width", inner_width), ("inner_height", inner_height)):
-        nm = round(value * 1000)
-        if abs(value * 1000 - nm) > 1e-6 or nm % 10 or nm < MIN_INNER[kind]:
+        nm = grid_nm(parameter, value)
+        if nm % 10 or nm < MIN_INNER[kind]:
             raise PrimitiveError(parameter, f"{value} um: the inner box of a {kind} ring must be at least "
                                             f"{MIN_INNER[kind] / 1000} um and on a 10 nm step")
         sides.append(nm)

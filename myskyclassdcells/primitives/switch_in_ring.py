@@ -1,6 +1,6 @@
-from ..geometry import Layout, Rect, snap_up, to_nm
+from ..geometry import Layout, Rect, snap_up
 from ..limits import load_limits, stack_width_um
-from .base import Instance, PrimitiveError, check_number
+from .base import Instance, PrimitiveError, check_number, grid_nm
 from .bridge_switch import BODY_CURRENT_SHARE, check_inputs, draw_switch
 from .ring import contact_strips, draw_tap_ring, fit_ring, given_width
 
@@ -18,6 +18,7 @@ def switch_in_ring(name=None, device=None, w=None, l=None, fingers=None, current
     if short not in RING_KINDS:
         raise PrimitiveError("device", f"{short} has no guard ring that may be tied to its body")
     check_number("clearance", clearance, minimum=1.0)
+    clearance_nm = grid_nm("clearance", clearance)
     ring_nm = given_width("ring_width", ring_width)
     limits = limits or load_limits()
     body_current = current_ma * BODY_CURRENT_SHARE
@@ -26,7 +27,7 @@ def switch_in_ring(name=None, device=None, w=None, l=None, fingers=None, current
                                           ring_nm, limits)
     layout = Layout()
     layout.add(switch)
-    inner = switch.bbox().grown(to_nm(clearance))
+    inner = switch.bbox().grown(clearance_nm)
     guard_nm, guard = fit_ring(limits, body_current, lambda ring: contact_strips(inner, ring), ring_nm,
                                "ring_width")
     draw_tap_ring(layout, inner, guard_nm, RING_KINDS[short])
