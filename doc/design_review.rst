@@ -34,7 +34,8 @@ work began. Each row gives the fix that the plan now contains and the test or ru
        (Ea = 0.9 eV, n = 2), a factor of 0.282. A layer in a current path without a limit fails the check.
      - The data file and its pytest cases are built. The cases fail a missing or garbled limits file, a missing or garbled LEF and a layer
        without a limit, and compare strap width and via count with a hand calculation. The ``current_density`` row
-       of the geometry bench, with a strip just past each limit, is not built yet.
+       of the geometry bench is built and met on the gallery, and its cases hold a strap one grid step and a via
+       array one cut each side of the limit.
    * - 3
      - At zero input the matched bridge has no differential 217 Hz output, so the ``psrr`` row passes by symmetry.
        Rfb/Rin mismatch between the sides is the real path. It turns the output common-mode ripple (50 mV for

@@ -85,6 +85,12 @@ def contact_width(contact, columns):
     return 2 * border + columns * size + (columns - 1) * space
 
 
+def columns_in(contact, width):
+    """Most cut columns of a contact area that fits in the given width."""
+    border, size, space = CUT_ARRAYS[contact]
+    return max(0, (width - 2 * border + space) // (size + space))
+
+
 def cuts_in(contact, rect):
     return cut_count(contact, rect.width) * cut_count(contact, rect.height)
 

@@ -68,15 +68,18 @@ def test_current_just_past_one_via_column(tmp_path):
     assert one["columns"]["via1"] == {"needed": 25, "columns": 1, "drawn": 30, "width_nm": 260}
     assert two["columns"]["via1"] == {"needed": 31, "columns": 2, "drawn": 60, "width_nm": 580}
     assert two["columns"]["mcon"]["columns"] == 1
-    # met1 must reach 30 nm past the via1 area on each side (via.5a - via.4a)
-    assert one["strap_width_nm"] == 400 and two["strap_width_nm"] == 640
+    # beyond the diffusion met3 and met4 alone carry the stripe current, 2 mA and 2.475 mA at 1.921 mA/um each,
+    # so the straps are 0.521 um and 0.644 um on a 10 nm step; two via1 columns need 0.58 + 2 x 0.03 um of met1
+    assert one["strap_width_nm"] == 530 and two["strap_width_nm"] == 650
 
 
 def test_fingers_just_short_for_latchup():
     # 193 mA in few 98.9 um fingers needs source and drain columns too wide for the 15 um latch-up distance
-    with pytest.raises(PrimitiveError, match="fingers: .*at least 6 fingers"):
+    with pytest.raises(PrimitiveError, match="fingers: .*at least 8 fingers"):
         bridge_switch("sw", "nfet_g5v0d10v5", 98.9, 1.0, 5, 192.926)
-    plan = bridge_switch("sw", "nfet_g5v0d10v5", 98.9, 1.0, 6, 192.926).sizing["fingers"]
+    with pytest.raises(PrimitiveError, match="fingers: .*at least 8 fingers"):
+        bridge_switch("sw", "nfet_g5v0d10v5", 98.9, 1.0, 7, 192.926)
+    plan = bridge_switch("sw", "nfet_g5v0d10v5", 98.9, 1.0, 8, 192.926).sizing["fingers"]
     assert 1000 + 2 * plan["sd_width_nm"] <= 2 * (15000 - 1000 - plan["tap_clearance_nm"])
 
 
@@ -90,10 +93,10 @@ def test_narrow_fingers_are_held_by_the_taps_above_and_below():
 
 
 def test_strap_overhang_keeps_met1_space_to_the_taps():
-    # at L = 1.89 um the 1.21 um strap is wider than the 0.28 um diffusion and reaches past the row end, and at
-    # 68 mA in two 94.5 um fingers the strap is wider than 3 um, which needs 0.28 um to unrelated met1
+    # at L = 1.89 um the strap is wider than the 0.28 um diffusion and reaches past the row end, and at
+    # 68 mA in three 94.5 um fingers the strap is wider than 3 um, which needs 0.28 um to unrelated met1
     for args in (("nfet_g5v0d10v5", 28.47, 1.89, 5, 15.97), ("pfet_g5v0d10v5", 40, 3, 12, 40),
-                 ("nfet_g5v0d10v5", 94.53, 1.3, 2, 68.492), ("nfet_g5v0d10v5", 12.28, 2.66, 5, 42.991)):
+                 ("nfet_g5v0d10v5", 94.53, 1.3, 3, 68.492), ("nfet_g5v0d10v5", 12.28, 2.66, 5, 42.991)):
         instance = bridge_switch("sw", *args)
         sizing = instance.sizing
         straps = [rect for layer, rect in instance.layout.shapes

@@ -39,16 +39,24 @@ def test_driver_stripe_by_hand():
     derate = hand_derating()
     current = 2 * 200 / 48
     g_li, g_m1, g_m3 = (1 / SHEET[layer] for layer in ("li1", "met1", "met3"))
-    # met3 is the layer nearest its limit: g3 I / sum(g w) <= J3
-    width = (g_m3 * current / (LEF_MET3 * derate) - g_li * 0.17) / (2 * g_m1 + 2 * g_m3)
-    assert width == pytest.approx(1.576, abs=0.002)
+    # over the diffusion met3 is the layer nearest its limit: g3 I / sum(g w) <= J3
+    stacked = (g_m3 * current / (LEF_MET3 * derate) - g_li * 0.17) / (2 * g_m1 + 2 * g_m3)
+    assert stacked == pytest.approx(1.576, abs=0.002)
+    # beyond it the met3 and met4 run to the bus carries the whole stripe current, which needs more
+    run = current / (2 * LEF_MET3 * derate)
+    assert run == pytest.approx(2.169, abs=0.002)
 
     sizing = bridge_switch("sw", "nfet_g5v0d10v5", 50, 0.5, 48, 200).sizing["fingers"]
     assert sizing["stripe_current_ma"] == pytest.approx(current)
-    assert width * 1000 <= sizing["strap_width_nm"] < width * 1000 + 10
+    assert run * 1000 <= sizing["strap_width_nm"] < run * 1000 + 10
     assert sizing["columns"]["via1"]["needed"] == math.ceil(current / (LEF_VIA1 * derate)) == 102
     assert sizing["columns"]["mcon"]["needed"] == math.ceil(current / (LEF_MCON * derate)) == 82
     assert sizing["columns"]["licon"]["needed"] == 82
+    # licon fills the 2.07 um stripe less 0.055 um to each gate, at 0.34 um a column: 6 columns, 0.17 um each
+    assert sizing["sd_width_nm"] == 2070
+    assert sizing["columns"]["licon"]["columns"] == (2070 - 2 * 55 + 170) // 340 == 6
+    # mcon fills the same room under the strap less 0.06 um of met1 each side, at 0.36 um a column
+    assert sizing["columns"]["mcon"]["columns"] == (min(2070 - 2 * 55, 2170 - 2 * 60) + 190) // 360 == 5
 
 
 def test_driver_bus_by_hand():

@@ -2,12 +2,13 @@ import math
 
 from ..geometry import Layout, Rect, snap_up
 from ..limits import cuts_needed, load_limits, stack_width_um
-from ..tech import CUT_ARRAYS, DEVICE_PREFIX, MAGIC, MODEL_LIMITS, RULES, contact_width, cut_count
+from ..tech import CUT_ARRAYS, DEVICE_PREFIX, MAGIC, MODEL_LIMITS, RULES, columns_in, contact_width, cut_count
 from .base import Device, Instance, PrimitiveError, check_device, check_name, check_number, grid_nm
-from .ring import contact_strips, draw_tap_ring, fit_ring, given_width
+from .ring import contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
 
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 STACK = ["li1", "met1", "met2", "met3", "met4"]
+RUN = ["met3", "met4"]
 VIAS = ["licon", "mcon", "via1", "via2", "via3"]
 MAX_FINGERS = 400
 
@@ -60,12 +61,24 @@ def size_fingers(limits, width_nm, length_nm, fingers, current_ma):
         columns[via] = {"needed": needed, "columns": count, "drawn": count * per_column,
                         "width_nm": contact_width(via, count)}
 
+    # beyond the diffusion only the met3 and met4 run to the bus carries the stripe current
     li_width = max(columns["licon"]["width_nm"], columns["mcon"]["width_nm"])
-    strap = stack_width_um(limits, stripe_current, STACK, {"li1": li_width / 1000}) * 1000
+    strap = 1000 * max(stack_width_um(limits, stripe_current, STACK, {"li1": li_width / 1000}),
+                       stack_width_um(limits, stripe_current, RUN))
     strap = max([snap_up(strap, 10), MIN_STRAP] +
                 [snap_up(columns[via]["width_nm"] + 2 * end, 10) for via, end in STRAP_ENDS.items()])
     sd_width = snap_up(max(li_width + 2 * RULES["licon_gate_space"].value,
                            strap + RULES["met3_wide_space"].value - length_nm), 10)
+
+    # licon and mcon fill the stripe between the gates and under the strap: at 185 ohm (n) and 585 ohm (p) a
+    # cut, the contacts and the diffusion between them and the gate set most of the layout's on-resistance
+    between_gates = sd_width - 2 * RULES["licon_gate_space"].value
+    room = {"licon": between_gates, "mcon": min(between_gates, strap - 2 * RULES["met1_mcon_end"].value)}
+    for via, space in room.items():
+        count = max(columns[via]["columns"], columns_in(via, space))
+        columns[via].update({"columns": count, "drawn": count * cut_count(via, column),
+                             "width_nm": contact_width(via, count)})
+    li_width = max(columns["licon"]["width_nm"], columns["mcon"]["width_nm"])
 
     # at a long channel the strap is wider than the diffusion it sits on and reaches past the row end; the
     # taps may be wide metal, so the wide spacing is kept to them
@@ -173,10 +186,11 @@ def draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma
     layout = Layout()
 
     # diffusion, gates and gate bar of each group
-    stripes, bars = [], []
+    stripes, bars, rows = [], [], []
     for x, count in zip(origins, groups):
         row = count * length_nm + (count + 1) * sd
-        layout.paint(names["diff"], Rect(x, 0, x + row, width_nm))
+        rows.append(Rect(x, 0, x + row, width_nm))
+        layout.paint(names["diff"], rows[-1])
         for finger in range(count):
             x0 = x + sd + finger * pitch
             layout.paint("poly", Rect(x0, bar_bottom, x0 + length_nm, width_nm + RULES["poly_endcap"].value))
@@ -261,7 +275,9 @@ def draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma
               "design_current_ma": current_ma, "ring_outer_nm": [ring_outer.x0, ring_outer.y0,
                                                                  ring_outer.x1, ring_outer.y1],
               "body_inner_nm": [inner.x0, inner.y0, inner.x1, inner.y1], "finger_groups": groups,
-              "tap_columns_nm": [list(tap) for tap in taps]}
+              "tap_columns_nm": [list(tap) for tap in taps],
+              "terminals_ma": {"D": current_ma, "G": 0, "S": current_ma, "B": body_current_ma},
+              "rings": [ring_entry("body", "ntap" if names["well"] else "ptap", "B", rows, ring_outer)]}
     return layout, devices, sizing
 
 

@@ -120,6 +120,18 @@ def given_width(parameter, value):
     return grid_nm(parameter, value)
 
 
+def ring_entry(name, kind, port, boxes, outer):
+    """What the ring rule checks: the ring's kind and port, the boxes that its holes must hold, and its outer edge."""
+    return {"name": name, "kind": kind, "port": port,
+            "boxes_nm": [[box.x0, box.y0, box.x1, box.y1] for box in boxes],
+            "outer_nm": [outer.x0, outer.y0, outer.x1, outer.y1]}
+
+
+def guarded_box(inner, kind):
+    """The box that a ring guards: its inner edge, or for an n-well ring the hole of its well."""
+    return inner.grown(-RULES["nwell_tap_enclosure"].value) if KINDS[kind]["well"] else inner
+
+
 def guard_ring(name=None, kind=None, inner_width=None, inner_height=None, current_ma=None, width=None,
                limits=None):
     """A closed p-tap ring, or an n-tap ring in a closed n-well ring, around a box centred at 0, 0.
@@ -151,7 +163,9 @@ def guard_ring(name=None, kind=None, inner_width=None, inner_height=None, curren
     port = KINDS[kind]["port"]
     top = band(inner, width_nm)[1]
     layout.label(port, "metal1", top)
+    box = guarded_box(inner, kind)
     return Instance(name, [port], layout, [], {
-        "primitive": "guard_ring", "kind": kind, "guarded_box_nm": [inner.x0, inner.y0, inner.x1, inner.y1],
-        "ring": sizing, "derating": limits.derating,
+        "primitive": "guard_ring", "kind": kind, "guarded_box_nm": [box.x0, box.y0, box.x1, box.y1],
+        "ring": sizing, "derating": limits.derating, "terminals_ma": {port: current_ma},
+        "rings": [ring_entry("guard", kind, port, [box], inner.grown(width_nm))],
     })

@@ -2,7 +2,7 @@ from ..geometry import Layout, Rect, snap_up
 from ..limits import load_limits, stack_width_um
 from .base import Instance, PrimitiveError, check_number, grid_nm
 from .bridge_switch import BODY_CURRENT_SHARE, check_inputs, draw_switch
-from .ring import contact_strips, draw_tap_ring, fit_ring, given_width
+from .ring import contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
 
 RING_KINDS = {"nfet_g5v0d10v5": "ptap"}
 MIN_BRIDGE = 1000
@@ -44,4 +44,5 @@ def switch_in_ring(name=None, device=None, w=None, l=None, fingers=None, current
     sizing.update({"primitive": "switch_in_ring", "device": short, "w_um": w, "l_um": l,
                    "guard_ring": guard, "bridge_height_nm": height,
                    "guarded_box_nm": [inner.x0, inner.y0, inner.x1, inner.y1]})
+    sizing["rings"].append(ring_entry("guard", RING_KINDS[short], "B", [inner], inner.grown(guard_nm)))
     return Instance(name, ["D", "G", "S", "B"], layout, devices, sizing)

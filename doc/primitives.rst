@@ -1,0 +1,234 @@
+Primitives
+==========
+
+This datasheet gives the figures of the gallery instances of the bridge switch and the guard ring. Unless a
+row says otherwise, a figure comes from the sign-off run ``signoff run signoff/primitives.toml`` of 2026-12-21
+(``make check``), on the layouts that ``make primitives`` built from ``cells/gallery.toml``. The extracted
+figures use Magic's extraction through sign-off, with wire resistance (``parasitics = "rc"``) for
+``bsw_n_driver`` and ``bsw_p_driver``.
+
+Bridge switch
+-------------
+
+The bridge switch is one row of 5 V fingers (nfet_g5v0d10v5 or pfet_g5v0d10v5) with shared source and drain
+stripes, a body tie ring with tap columns between finger groups, a gate strap on met1 and met2, and a source
+bus below and a drain bus above the row on met3 and met4. Every stripe stacks li1 and met1 to met4 with contact
+and via columns at every level. Its strap is sized so that the met3 and met4 run from the row to the bus
+carries the stripe current alone, and its licon and mcon columns fill the diffusion between the gates.
+
+.. list-table:: Drawn sizes
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - W x fingers (um)
+     - L (um)
+     - Groups
+     - Design current (mA)
+     - Strap (um)
+     - Stripe (um)
+     - licon, mcon, via1, via2, via3 columns
+     - Bus height (um)
+     - Area (um2)
+   * - bsw_n_small
+     - nfet
+     - 10 x 4
+     - 0.5
+     - 1
+     - 4
+     - 0.53
+     - 0.43
+     - 1, 1, 1, 1, 1
+     - 1.32
+     - 93.6
+   * - bsw_p_small
+     - pfet
+     - 10 x 4
+     - 0.5
+     - 1
+     - 3
+     - 0.40
+     - 0.30
+     - 1, 1, 1, 1, 1
+     - 1.00
+     - 84.4
+   * - bsw_n_driver
+     - nfet
+     - 50 x 48
+     - 0.5
+     - 6
+     - 200
+     - 2.17
+     - 2.07
+     - 6, 5, 1, 1, 1
+     - 52.06
+     - 25625
+   * - bsw_p_driver
+     - pfet
+     - 50 x 144
+     - 0.5
+     - 7
+     - 200
+     - 0.73
+     - 0.63
+     - 2, 1, 1, 1, 1
+     - 52.06
+     - 31265
+   * - bsw_n_long_ringed
+     - nfet
+     - 28.47 x 5
+     - 1.89
+     - 1
+     - 15.97
+     - 1.67
+     - 0.28
+     - 1, 1, 1, 1, 1
+     - 4.16
+     - 723
+   * - bsw_p_long
+     - pfet
+     - 40 x 12
+     - 3
+     - 2
+     - 40
+     - 1.74
+     - 0.28
+     - 1, 1, 1, 1, 1
+     - 10.42
+     - 2915
+   * - bsw_n_columns
+     - nfet
+     - 10 x 4
+     - 0.5
+     - 1
+     - 12
+     - 1.57
+     - 1.47
+     - 4, 4, 3, 2, 2
+     - 3.13
+     - 212
+
+Strap, stripe, columns and bus height are those of the sizing records in ``build/sizing``. The area is the
+``area_um2`` figure of the sign-off run.
+
+On-resistance
+~~~~~~~~~~~~~
+
+The bench ``benches/switch_ron.sp`` drives the gate fully on (VDD for the NMOS switch, 0 V for the PMOS switch),
+holds the body at its source and puts 50 mV across the channel. The limits are the design's 0.9 ohm (NMOS) and
+1.0 ohm (PMOS) with 10 % for the switch's own contacts, stripes and buses. Neither is met on the extracted
+netlist, and both rows are pending.
+
+.. list-table:: On-resistance (ohm)
+   :header-rows: 1
+
+   * - Switch
+     - Limit
+     - tt, extracted
+     - slow_cold, extracted
+     - fast_hot, extracted
+     - tt, devices only
+     - slow_cold, devices only
+     - fast_hot, devices only
+   * - bsw_n_driver
+     - 1.0
+     - 1.027
+     - 1.036
+     - 1.078
+     - 0.866
+     - 0.875
+     - 0.917
+   * - bsw_p_driver
+     - 1.1
+     - 1.128
+     - 1.246
+     - 1.052
+     - 0.875
+     - 0.995
+     - 0.799
+
+The devices-only values come from ``signoff sim signoff/primitives.toml switch_ron --schematic`` of the same
+day. The extraction adds 0.163 ohm to the NMOS switch and 0.253 ohm to the PMOS switch at every corner. An
+operating-point analysis of the extracted netlists at slow_cold puts 0.149 ohm and 0.234 ohm of that in the
+resistors that Magic places between each finger's terminals and its stripe, and 0.015 ohm and 0.019 ohm in the
+metal. A hand estimate of the drawn licon columns and of the diffusion between them and the gate gives about
+0.03 ohm (NMOS) and 0.06 ohm (PMOS). The difference is not resolved.
+
+Current density
+~~~~~~~~~~~~~~~
+
+The least margin of each cell in the geometry bench of the sign-off run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Least margin
+     - Where
+   * - bsw_n_small, bsw_n_small_ringed
+     - 1.8 %
+     - source stripe run out of the row
+   * - bsw_p_small
+     - 2.5 %
+     - source stripe run out of the row
+   * - bsw_n_driver, bsw_p_driver
+     - 0.007 %
+     - source bus, met3 and met4
+   * - bsw_n_long_ringed, bsw_p_long
+     - 0.1 %
+     - source bus, met3 and met4
+   * - bsw_n_columns
+     - 0.2 %
+     - source bus, met3 and met4
+
+A margin near zero is expected, because each width is the least that the current needs, rounded up to a 10 nm
+step.
+
+Guard ring
+----------
+
+The guard ring is a closed p-tap ring, or an n-tap ring in a closed n-well ring, with li1 and met1 over the whole
+ring and contact strips on every side, around a box centred on the origin. Its width and its cuts are sized from
+its current when no width is given. An n-well ring guards the hole of its well, 0.33 um inside the tap's inner
+edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Kind
+     - Inner box (um)
+     - Current (mA)
+     - Width (um)
+     - licon, mcon drawn
+     - Least margin
+     - Area (um2)
+   * - ring_ptap
+     - p-tap
+     - 20 x 10
+     - 0.2
+     - 0.41
+     - 174, 166
+     - 63.7 %
+     - 238
+   * - ring_nwell
+     - n-well
+     - 20 x 10
+     - 0.2
+     - 0.41
+     - 174, 166
+     - 63.7 %
+     - 247
+   * - ring_nwell_sized
+     - n-well
+     - 20 x 10
+     - 3.203
+     - 4.02
+     - 1914, 1826
+     - 0.2 %
+     - 537
+
+All 13 rings of the gallery (three guard rings alone, the body rings of the eight switches, and the guard rings of
+the two ringed switches) are closed under the ring rule in the same run (``open_rings = 0``). The planted fault
+``tests/faults/ring_gap.patch`` cuts the left side of ring_ptap's diffusion by 1 um under whole metal, and the
+faults check of the run found it through the ``rings`` row.

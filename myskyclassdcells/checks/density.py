@@ -1,0 +1,329 @@
+import math
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from ..limits import LimitsError
+from .layout import CUTS, WIRES, CellLayout, LayoutCheckError, Net, Pin
+
+NM = 1000.0
+FAR = 10 ** 9
+
+
+@dataclass
+class Item:
+    cell: str
+    terminal: str
+    what: str
+    current_ma: float
+    capacity_ma: float
+
+    @property
+    def margin_pct(self):
+        return (self.capacity_ma / self.current_ma - 1) * 100
+
+
+def worst(items):
+    """The item of least margin; ties keep the first."""
+    if not items:
+        raise LayoutCheckError("no current path was checked")
+    least = items[0]
+    for item in items[1:]:
+        if item.margin_pct < least.margin_pct:
+            least = item
+    return least
+
+
+def stack_capacity(limits, widths_nm):
+    """Current that layers stacked side by side carry, each taking its share by sheet conductance."""
+    present = {layer: width for layer, width in widths_nm.items() if width > 0}
+    if not present:
+        return 0.0
+    total = sum(limits.conductance(layer) * width / NM for layer, width in present.items())
+    return min(limits.wire(layer) * total / limits.conductance(layer) for layer in present)
+
+
+def cut_capacity(limits, layer, count):
+    return limits.cut(layer) * count
+
+
+def narrowest(region):
+    """Narrowest width of a Manhattan region in nm.
+
+    An opening by a square of side 2 h keeps a part of width w whole only while 2 h < w, so the region is
+    doubled in size and the largest h that loses nothing is one less than the narrowest width.
+    """
+    region = region.merged()
+    if region.is_empty():
+        return 0
+    doubled = region.transformed(db.ICplxTrans(2.0))
+    box = region.bbox()
+    low, high = 0, max(box.width(), box.height()) + 1
+    while high - low > 1:
+        half = (low + high) // 2
+        if (doubled - doubled.sized(-half).sized(half)).is_empty():
+            low = half
+        else:
+            high = half
+    return low + 1
+
+
+def extents(region, axis, start, stop):
+    """Width of region across axis on every interval of axis between start and stop, as (low, high, width)."""
+    low, high = min(start, stop), max(start, stop)
+    coordinates = {low, high}
+    for polygon in region.each():
+        for point in polygon.each_point_hull():
+            value = point.y if axis == "y" else point.x
+            if low < value < high:
+                coordinates.add(value)
+        if not polygon.is_rectilinear():
+            raise LayoutCheckError("a wire that is not Manhattan cannot be cut into cross-sections")
+    ordered = sorted(coordinates)
+    result = []
+    for a, b in zip(ordered, ordered[1:]):
+        slab = db.Box(-FAR, a, FAR, b) if axis == "y" else db.Box(a, -FAR, b, FAR)
+        result.append((a, b, (region & db.Region(slab)).area() / (b - a)))
+    return result
+
+
+def box_polygons(region, what):
+    boxes = []
+    for polygon in region.each():
+        if not polygon.is_box():
+            raise LayoutCheckError(f"{what} is not a rectangle")
+        boxes.append(polygon.bbox())
+    return boxes
+
+
+def rotated(cell):
+    """The cell turned by 90 degrees, so that gates that run across the x axis run along it."""
+    turn = db.Trans(db.Trans.R90)
+    nets = [Net(net.name, {layer: region.transformed(turn) for layer, region in net.regions.items()})
+            for net in cell.nets]
+    pins = [Pin(pin.name, pin.layer, turn * pin.point) for pin in cell.pins]
+    return CellLayout(cell.name, {layer: region.transformed(turn) for layer, region in cell.regions.items()},
+                      nets, pins)
+
+
+def channels(cell):
+    """Gates as boxes, after turning the cell so that every gate lies between diffusion on its left and right."""
+    gates = box_polygons((cell.regions["diff"] & cell.regions["poly"]).merged(), f"{cell.name}: a gate")
+    if not gates:
+        return cell, []
+    def across(box, sides):
+        left = sides.overlapping(db.Region(db.Box(box.left - 1, box.bottom + 1, box.left, box.top - 1)))
+        right = sides.overlapping(db.Region(db.Box(box.right, box.bottom + 1, box.right + 1, box.top - 1)))
+        return not left.is_empty() and not right.is_empty()
+
+    if all(across(box, cell.regions["sd"]) for box in gates):
+        return cell, gates
+    turned = rotated(cell)
+    gates = box_polygons((turned.regions["diff"] & turned.regions["poly"]).merged(), f"{cell.name}: a gate")
+    if all(across(box, turned.regions["sd"]) for box in gates):
+        return turned, gates
+    raise LayoutCheckError(f"{cell.name}: gates do not all lie between source and drain on two opposite sides")
+
+
+def touching(gate, stripe):
+    """Width that a gate shares with a stripe on its left or right side, in nm."""
+    if gate.right != stripe.left and gate.left != stripe.right:
+        return 0
+    return max(0, min(gate.top, stripe.top) - max(gate.bottom, stripe.bottom))
+
+
+def stripe_stack(limits, cell, net, stripe, current, name, items):
+    """Cuts and stacked straps over one source or drain stripe; returns the wire pieces of the stack."""
+    band = db.Region(db.Box(-FAR, stripe.bottom, FAR, stripe.top))
+    lower = db.Region(stripe)
+    pieces, widths = {}, {}
+    for layer in WIRES:
+        cuts = net.on(CUTS[layer]).inside(lower)
+        if cuts.is_empty():
+            if layer == "li1":
+                raise LayoutCheckError(f"{cell.name}: {name} has no contact")
+            break
+        piece = (net.on(layer) & band).overlapping(cuts)
+        count = cuts.inside(piece).count()
+        items.append(Item(cell.name, net.name, f"{name} {CUTS[layer]}", current,
+                          cut_capacity(limits, CUTS[layer], count)))
+        pieces[layer] = piece
+        widths[layer] = sum(box.width() for box in box_polygons(piece, f"{cell.name}: {name} {layer} strap"))
+        lower = piece
+    items.append(Item(cell.name, net.name, f"{name} strap over the diffusion", current,
+                      stack_capacity(limits, widths)))
+    return pieces
+
+
+def stripe_exits(limits, cell, net, stripe, pieces, current, name, items):
+    """Each side of the row where the stripe's straps leave it; every such run carries the stripe current."""
+    exits = []
+    for side, edge in (("below", stripe.bottom), ("above", stripe.top)):
+        runs = {}
+        for layer, piece in pieces.items():
+            box = piece.bbox()
+            whole = net.on(layer).overlapping(piece)
+            far = whole.bbox().bottom if side == "below" else whole.bbox().top
+            if (far < edge) if side == "below" else (far > edge):
+                runs[layer] = whole & db.Region(db.Box(box.left, min(far, edge), box.right, max(far, edge)))
+        if not runs:
+            continue
+        reach = db.Region()
+        for run in runs.values():
+            reach += run
+        span = reach.bbox()
+        start, stop = (span.bottom, edge) if side == "below" else (edge, span.top)
+        layered = {layer: extents(run, "y", start, stop) for layer, run in runs.items()}
+        breaks = sorted({value for cuts in layered.values() for a, b, _ in cuts for value in (a, b)})
+        least = math.inf
+        for a, b in zip(breaks, breaks[1:]):
+            middle = (a + b) / 2
+            widths = {layer: next((w for lo, hi, w in cuts if lo <= middle < hi), 0.0)
+                      for layer, cuts in layered.items()}
+            least = min(least, stack_capacity(limits, widths))
+        items.append(Item(cell.name, net.name, f"{name} run {side} the row", current, least))
+        exits.append((side, edge))
+    if not exits:
+        raise LayoutCheckError(f"{cell.name}: {name} has no strap that leaves the row")
+    return exits
+
+
+def bus(limits, cell, net, side, edge, current, items):
+    """Wires of a terminal beyond one edge of its row carry the whole terminal current along the row."""
+    half = db.Region(db.Box(-FAR, -FAR, FAR, edge) if side == "below" else db.Box(-FAR, edge, FAR, FAR))
+    layers = {layer: net.on(layer) & half for layer in WIRES if not (net.on(layer) & half).is_empty()}
+    reach = db.Region()
+    for region in layers.values():
+        reach += region
+    span = reach.bbox()
+    layered = {layer: extents(region, "x", span.left, span.right) for layer, region in layers.items()}
+    breaks = sorted({value for cuts in layered.values() for a, b, _ in cuts for value in (a, b)})
+    least = math.inf
+    for a, b in zip(breaks, breaks[1:]):
+        middle = (a + b) / 2
+        widths = {layer: next((w for lo, hi, w in cuts if lo <= middle < hi), 0.0)
+                  for layer, cuts in layered.items()}
+        least = min(least, stack_capacity(limits, widths))
+    where = f"bus {side} the row"
+    items.append(Item(cell.name, net.name, f"{where}, {'/'.join(layers)}", current, least))
+    for lower, upper in zip(WIRES, WIRES[1:]):
+        if lower in layers and upper in layers:
+            cuts = net.on(CUTS[upper]).inside(layers[lower] & layers[upper])
+            items.append(Item(cell.name, net.name, f"{where}, {CUTS[upper]}", current,
+                              cut_capacity(limits, CUTS[upper], cuts.count())))
+    return layers
+
+
+def device_terminal(limits, cell, net, gates, current, items):
+    stripes = box_polygons(net.on("sd"), f"{cell.name}: a stripe of {net.name}")
+    shares = [[touching(gate, stripe) for gate in gates] for stripe in stripes]
+    widths = [max(row[index] for row in shares) for index in range(len(gates))]
+    total = sum(widths)
+    if total == 0:
+        raise LayoutCheckError(f"{cell.name}: {net.name} touches no gate")
+    exits = set()
+    order = sorted(range(len(stripes)), key=lambda index: (stripes[index].left, stripes[index].bottom))
+    for number, index in enumerate(order, 1):
+        stripe = stripes[index]
+        stripe_current = current * sum(widths[g] for g, share in enumerate(shares[index]) if share) / total
+        if stripe_current == 0:
+            continue
+        name = f"stripe {number}"
+        pieces = stripe_stack(limits, cell, net, stripe, stripe_current, name, items)
+        exits.update(stripe_exits(limits, cell, net, stripe, pieces, stripe_current, name, items))
+    found = False
+    for side, edge in sorted(exits):
+        layers = bus(limits, cell, net, side, edge, current, items)
+        for pin in cell.pins:
+            if pin.name == net.name and pin.layer in layers:
+                spot = db.Region(db.Box(pin.point.x - 1, pin.point.y - 1, pin.point.x + 1, pin.point.y + 1))
+                found = found or (spot - layers[pin.layer]).is_empty()
+    if not found:
+        raise LayoutCheckError(f"{cell.name}: the pin {net.name} is not on the bus of its stripes")
+
+
+def tie_terminal(limits, cell, net, current, items):
+    for layer in WIRES[2:]:
+        if not net.on(layer).is_empty():
+            raise LayoutCheckError(f"{cell.name}: tie {net.name} has {layer}, which no tie path covers")
+    taps = list(net.on("tap").each())
+    covered = db.Region()
+    for number, polygon in enumerate(sorted(taps, key=lambda p: (p.bbox().left, p.bbox().bottom)), 1):
+        tap = db.Region(polygon)
+        covered += tap
+        name = f"tap {number}"
+        li1, met1 = net.on("li1") & tap, net.on("met1") & tap
+        licon = net.on("licon").inside(tap & li1)
+        mcon = net.on("mcon").inside(li1 & met1)
+        items.append(Item(cell.name, net.name, f"{name} licon", current, cut_capacity(limits, "licon", licon.count())))
+        items.append(Item(cell.name, net.name, f"{name} mcon", current, cut_capacity(limits, "mcon", mcon.count())))
+        items.append(Item(cell.name, net.name, f"{name} li1/met1", current,
+                          stack_capacity(limits, {"li1": narrowest(li1), "met1": narrowest(met1)})))
+    # wires between taps: li1 and met1 that lie on each other share the current
+    rest = {layer: net.on(layer) - covered for layer in ("li1", "met1")}
+    links = (rest["li1"] + rest["met1"]).merged()
+    for number, polygon in enumerate(links.each(), 1):
+        link = db.Region(polygon)
+        axis = link_axis(link, covered)
+        widths = {layer: section(region & link, axis) for layer, region in rest.items()}
+        items.append(Item(cell.name, net.name, f"link {number} {'/'.join(l for l, w in widths.items() if w)}",
+                          current, stack_capacity(limits, widths)))
+
+
+def link_axis(link, covered):
+    """The axis along which a wire between taps carries current: from where it meets one tap to the next."""
+    meets = [polygon.bbox().center() for polygon in (link.sized(1) & covered).merged().each()]
+    if len(meets) < 2:
+        return None
+    across = max(point.x for point in meets) - min(point.x for point in meets)
+    along = max(point.y for point in meets) - min(point.y for point in meets)
+    return "x" if across >= along else "y"
+
+
+def section(region, axis):
+    """Least cross-section of a wire that carries current along axis; its narrowest width if no axis is known."""
+    if region.is_empty():
+        return 0
+    if axis is None:
+        return narrowest(region)
+    box = region.bbox()
+    start, stop = (box.left, box.right) if axis == "x" else (box.bottom, box.top)
+    return min(width for _, _, width in extents(region, axis, start, stop))
+
+
+def check_density(limits, cell, terminals):
+    """Current-density items of every path of a cell, or an error where a path cannot be followed."""
+    if not isinstance(terminals, dict) or not terminals:
+        raise LayoutCheckError(f"{cell.name}: no design current is given for any terminal")
+    for name, value in terminals.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise LayoutCheckError(f"{cell.name}: terminal {name} has no valid design current: {value!r}")
+    cell, gates = channels(cell)
+    pins = {pin.name for pin in cell.pins}
+    for pin in sorted(pins - set(terminals)):
+        raise LayoutCheckError(f"{cell.name}: terminal {pin} has no design current")
+    for name in sorted(set(terminals) - pins):
+        raise LayoutCheckError(f"{cell.name}: the design current names {name}, which no pin carries")
+
+    items = []
+    try:
+        for net in cell.nets:
+            carries = not net.on("sd").is_empty() or not net.on("tap").is_empty()
+            if net.name not in terminals:
+                if carries:
+                    raise LayoutCheckError(f"{cell.name}: net {net.name} reaches diffusion and has no pin")
+                continue
+            current = terminals[net.name]
+            if current == 0:
+                if carries:
+                    raise LayoutCheckError(f"{cell.name}: {net.name} reaches diffusion but carries no design current")
+                continue
+            if not net.on("sd").is_empty():
+                device_terminal(limits, cell, net, gates, current, items)
+            elif not net.on("tap").is_empty():
+                tie_terminal(limits, cell, net, current, items)
+            else:
+                raise LayoutCheckError(f"{cell.name}: {net.name} carries {current} mA but reaches no diffusion")
+    except LimitsError as error:
+        raise LayoutCheckError(f"{cell.name}: {error}") from error
+    return items

@@ -1,0 +1,168 @@
+import argparse
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from ..gallery import GalleryError, read_gallery
+from ..limits import DEFAULT_FILE, LimitsError, load_limits
+from .density import channels, check_density, worst
+from .layout import LABELS, LayoutCheckError, cell_layout, read_layout, top_cell
+from .rings import check_ring
+
+PIN_DATATYPE = 16
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def read_intent(path):
+    try:
+        data = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise LayoutCheckError(f"cannot read {path}: {error}") from error
+    except json.JSONDecodeError as error:
+        raise LayoutCheckError(f"{path} is not valid JSON: {error}") from error
+    if not isinstance(data, dict):
+        raise LayoutCheckError(f"{path} is not a sizing record")
+    return data
+
+
+def placed_cells(layout, top, expected):
+    """The gallery cells placed once each in the top, apart from each other, with nothing else drawn there."""
+    labels = {layout.find_layer(number, datatype) for number, datatype in LABELS.values()}
+    labels |= {layout.find_layer(number, PIN_DATATYPE) for number, _ in LABELS.values()}
+    for index in layout.layer_indexes():
+        if index not in labels and not top.shapes(index).is_empty():
+            raise LayoutCheckError(f"{top.name} draws on {layout.get_info(index)} itself, which no check covers")
+    boxes = {}
+    for instance in top.each_inst():
+        name = layout.cell(instance.cell_index).name
+        if name in boxes or instance.is_regular_array():
+            raise LayoutCheckError(f"{top.name} places {name} more than once")
+        boxes[name] = instance.bbox()
+    if sorted(boxes) != sorted(expected):
+        raise LayoutCheckError(f"{top.name} places {', '.join(sorted(boxes)) or 'nothing'}, "
+                               f"expected {', '.join(sorted(expected))}")
+    names = sorted(boxes)
+    for number, first in enumerate(names):
+        for second in names[number + 1:]:
+            if boxes[first].touches(boxes[second]):
+                raise LayoutCheckError(f"{top.name} places {first} and {second} against each other")
+    return [layout.cell(name) for name in expected]
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        raise LayoutCheckError(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def netlist_devices(path):
+    """Count and total width in um of the MOS devices of a flat extracted netlist, by n or p."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LayoutCheckError(f"cannot read the extracted netlist {path}: {error}") from error
+    scale = re.search(r"^\s*\.option\s+.*\bscale\s*=\s*(\S+)", text, re.M | re.I)
+    scale = spice_number(scale.group(1)) * 1e6 if scale else 1.0
+    devices = {"n": [0, 0.0], "p": [0, 0.0]}
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if not words or words[0][0].lower() not in "xm":
+            continue
+        models = [word for word in words if re.search(r"[np]fet", word.lower())]
+        if not models:
+            continue
+        params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        if "w" not in params:
+            raise LayoutCheckError(f"{path}: a device without w: {line.strip()}")
+        width = spice_number(params["w"]) * scale * spice_number(params.get("m", "1"))
+        kind = "p" if "pfet" in models[0].lower() else "n"
+        devices[kind][0] += int(spice_number(params.get("m", "1")))
+        devices[kind][1] += width
+    if not any(count for count, _ in devices.values()):
+        raise LayoutCheckError(f"{path} holds no MOS device")
+    return devices
+
+
+def drawn_devices(cell):
+    """Count and total width in um of the gates of a cell, by n or p, as the density check finds them."""
+    turned, gates = channels(cell)
+    devices = {"n": [0, 0.0], "p": [0, 0.0]}
+    for gate in gates:
+        kind = "p" if not (turned.regions["nwell"] & db.Region(gate)).is_empty() else "n"
+        devices[kind][0] += 1
+        devices[kind][1] += gate.height() / 1000
+    return devices
+
+
+def compare_devices(drawn, extracted):
+    for kind in ("n", "p"):
+        (count, width), (other_count, other_width) = drawn[kind], extracted[kind]
+        if count != other_count or not math.isclose(width, other_width, rel_tol=1e-3, abs_tol=1e-3):
+            raise LayoutCheckError(f"the density check found {count} {kind}-channel gates, {width:.3f} um wide, "
+                                   f"where the extracted netlist holds {other_count}, {other_width:.3f} um wide")
+
+
+def check_cell(limits, cell, intent):
+    """Ring results and current-density items of one cell."""
+    rings = intent.get("rings")
+    if not isinstance(rings, list):
+        raise LayoutCheckError(f"{cell.name}: the sizing record lists no rings")
+    return [check_ring(cell, ring) for ring in rings], check_density(limits, cell, intent.get("terminals_ma"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m myskyclassdcells.checks.geometry")
+    parser.add_argument("gallery")
+    parser.add_argument("--top", required=True, help="GDS of the top cell that places every gallery cell")
+    parser.add_argument("--netlist", help="flat extracted netlist of that top cell, to compare the devices")
+    parser.add_argument("--sizing", default="build/sizing/{cell}.json")
+    parser.add_argument("--limits", default=str(DEFAULT_FILE))
+    args = parser.parse_args(argv)
+
+    try:
+        limits = load_limits(args.limits)
+        names = [entry["name"] for entry in read_gallery(args.gallery)]
+        layout = read_layout(args.top)
+        top = top_cell(layout, args.top)
+        rings, items = [], []
+        drawn = {"n": [0, 0.0], "p": [0, 0.0]}
+        for child in placed_cells(layout, top, names):
+            cell = cell_layout(layout, child)
+            cell_rings, cell_items = check_cell(limits, cell, read_intent(args.sizing.format(cell=child.name)))
+            rings += cell_rings
+            items += cell_items
+            for kind, (count, width) in drawn_devices(cell).items():
+                drawn[kind][0] += count
+                drawn[kind][1] += width
+            least = worst(cell_items)
+            print(f"# {child.name}: {sum(ring.closed for ring in cell_rings)} of {len(cell_rings)} rings closed, "
+                  f"{len(cell_items)} path items, least margin {least.margin_pct:.1f} % "
+                  f"at {least.terminal} {least.what}")
+            for ring in cell_rings:
+                if not ring.closed:
+                    print(f"# {child.name}: ring {ring.ring} is open: {ring.problem}")
+        least = worst(items)
+        if args.netlist is not None:
+            compare_devices(drawn, netlist_devices(args.netlist))
+            print(f"# the gates agree with the extracted netlist of {top.name}: "
+                  f"{drawn['n'][0]} n and {drawn['p'][0]} p")
+        else:
+            print("# no extracted netlist given, so the gates were not compared with one")
+    except (GalleryError, LimitsError, LayoutCheckError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"# least margin over all cells: {least.cell} {least.terminal} {least.what}, "
+          f"{least.current_ma:.4g} mA against {least.capacity_ma:.4g} mA")
+    print(f"open_rings = {sum(not ring.closed for ring in rings)}")
+    print(f"em_margin_pct = {least.margin_pct:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

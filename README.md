@@ -29,13 +29,29 @@ The project needs Magic, netgen, ngspice, KLayout (the Python module klayout.db)
 
 Each primitive draws what its design current needs. A width that is not given (`width`, `ring_width`) is sized from the current, and a width that is given and too narrow for the current raises an error. Each primitive checks its input and raises an error that names the parameter before anything is written.
 
-The source and drain stripes of the bridge switch stack li1 and met1 to met4 over the whole finger, with contact and via columns at every level. The number of columns at each level, the strap width and the diffusion width between gates are computed from the design current, so a stripe that one column of cuts cannot feed gets as many columns as it needs. Stacked layers are taken to share a stripe's current in proportion to their sheet conductance, and every via level is taken to carry the whole stripe current. The buses are sized for the whole design current flowing to one end. The body ring, the guard ring and the bridge between them are sized for the body current in the same way, with the cut count of the ring's contact arrays checked as well as its width. The current limits are in `myskyclassdcells/data/current_limits.toml`. Metal and via limits are read at run time from the kit's technology LEF (sky130_fd_sc_hd__nom.tlef), licon and li1 limits are stated there with their reasoning, and every limit is derated from 90 C to 125 C. The sizing of each built instance is written to build/sizing.
+The source and drain stripes of the bridge switch stack li1 and met1 to met4 over the whole finger, with contact and via columns at every level. The number of columns at each level, the strap width and the diffusion width between gates are computed from the design current, so a stripe that one column of cuts cannot feed gets as many columns as it needs. Stacked layers are taken to share a stripe's current in proportion to their sheet conductance, and every via level is taken to carry the whole stripe current. Beyond the diffusion only the met3 and met4 run to the bus carries the stripe current, and the strap is sized for that run. licon and mcon columns fill the stripe between the gates, because the contacts (185 ohm a cut on n-diffusion and 585 ohm on p-diffusion in the kit's extraction rules) and the diffusion between them and the gate set most of the layout's share of the on-resistance. The buses are sized for the whole design current flowing to one end. The body ring, the guard ring and the bridge between them are sized for the body current in the same way, with the cut count of the ring's contact arrays checked as well as its width. The current limits are in `myskyclassdcells/data/current_limits.toml`. Metal and via limits are read at run time from the kit's technology LEF (sky130_fd_sc_hd__nom.tlef), licon and li1 limits are stated there with their reasoning, and every limit is derated from 90 C to 125 C. The sizing of each built instance is written to build/sizing.
 
 Fingers are split into groups with a tap column between groups, so that no diffusion lies more than 15 um from a tap (latch-up rules LU.2 and LU.3 of Magic's deck). A finger up to 26.7 um wide is within that distance of the ring above and below it, whatever the row length. A wider finger whose source and drain columns would place diffusion out of reach of any tap is refused, and the error gives the finger count that the current needs.
 
 At long channels the strap is wider than the diffusion it sits on and reaches past the end of the row. The space from the row end to the body ring and to each tap column is therefore taken from the strap width and the wide-metal spacing of met1 (met1.3b), not from a fixed distance.
 
 The inner box of a guard ring must be at least 0.57 um on each side for a p-tap ring and 2.66 um for an n-well ring, whose hole must keep the 2.0 um spacing of high-voltage n-well (nwell.8).
+
+## Geometry checks
+
+Two invariants of every generated instance are checked on the GDS by the library's own code in `myskyclassdcells/checks`, with KLayout's Python module. The geometry bench (`python3 -m myskyclassdcells.checks.geometry`) runs both on every gallery cell as placed in `primitives_gallery` and prints `open_rings` and `em_margin_pct`, which sign-off holds to the rows `rings` and `current_density`.
+
+The ring rule takes each ring that a cell's sizing record lists, with its kind, its outer edge and the boxes that it guards. The tap diffusion under its implant that overlaps the ring's outer box, less what lies inside a guarded box, must be exactly one polygon with one hole for each guarded box, and each box must lie in its own hole. For an n-well ring the n-well must meet the same rule. The body ring of a bridge switch holds each finger group in its own hole between the tap columns. An n-well ring guards the hole of its well, 0.33 um inside the inner edge of its tap.
+
+The density check follows each terminal's current on the connectivity that KLayout extracts from the GDS. Gates are found as poly over diffusion, and a terminal's current is shared among its gates by width. A source or drain stripe carries the current of the gates beside it, through its licon, mcon and via columns, its stacked straps over the diffusion, and the run of the straps out of the row. Beyond the row the wires of the terminal carry the whole current along the row, and the cuts between the bus layers carry it too. A tie terminal (a ring or a body tie) carries its whole current through the licon and mcon of each tap, the stacked li1 and met1 over it, and every wire between taps, measured across the direction from one tap to the next. The margin of each item is its capacity at the limits of `myskyclassdcells/data/current_limits.toml` over its current, and `em_margin_pct` is the least margin of all items of all cells. A terminal without a design current, a pin without a net, a layer without a limit, a stripe that is not a rectangle or that has no path out of the row, and an unreadable GDS, sizing record, limits file or LEF stop the bench with an error and print no figure. The bench also compares the gates that it found with the devices of the extracted netlist of `primitives_gallery`, count and width, n and p apart.
+
+`primitives_gallery` places every gallery cell in one row, 20 um apart, labels each port as CELL_PORT, and joins every port of a p-tap ring as VSS, because the substrate joins them. It is built by `python3 -m myskyclassdcells.top` and signed off like the other cells.
+
+## Benches
+
+| bench | what it measures |
+| --- | --- |
+| `benches/switch_ron.sp` | on-resistance of bsw_n_driver and bsw_p_driver, gate driven fully on, 50 mV across the channel, on the netlist extracted with wire resistance (`parasitics = "rc"`) |
 
 ## Gallery
 
@@ -52,14 +68,16 @@ The inner box of a guard ring must be at least 0.57 um on each side for a p-tap 
 | bsw_p_long | 12 PMOS fingers of 40 um, L = 3 um, 40 mA, in two groups with a tap column between them |
 | bsw_n_columns | 4 NMOS fingers of 10 um, L = 0.5 um, 12 mA, with two or three contact columns a stripe |
 | ring_nwell_sized | an n-well ring around a 20 um by 10 um box at 3.203 mA, sized 4.02 um wide |
+| primitives_gallery | every cell above, placed in one top cell |
 
 ## Files
 
 | path | content |
 | --- | --- |
-| myskyclassdcells/ | the library: technology data, geometry, Magic Tcl, SPICE and xschem writers, current limits, primitives |
+| myskyclassdcells/ | the library: technology data, geometry, Magic Tcl, SPICE and xschem writers, current limits, primitives, the gallery top cell and the geometry checks |
 | cells/ | instance lists |
 | xschem/primitives/ | generated symbols, committed |
 | signoff/ | primitives.toml, the locked limits and the pending list |
-| doc/ | the project's design review |
-| tests/ | pytest suites, with own inputs in tests/cases |
+| benches/ | ngspice decks |
+| doc/ | the project's design review and the primitives' datasheet (primitives.rst) |
+| tests/ | pytest suites, with own inputs in tests/cases and planted faults in tests/faults |
