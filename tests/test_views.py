@@ -120,3 +120,15 @@ def test_symbol_pin_order_matches_subcircuit(tmp_path):
     instance = re.search(r"^x1 (.+)$", netlist, re.M | re.I)
     assert instance, netlist
     assert instance.group(1).split() == [f"net_{port.lower()}" for port in ports] + [cell]
+
+
+@pytest.mark.parametrize("entry", GALLERY, ids=CELLS)
+def test_design_currents_of_the_checks_are_the_gallery_currents(entry):
+    # the geometry bench takes its currents from the sizing record, so they must be the gallery's own
+    terminals = json.loads(built(entry["name"], "json").read_text())["terminals_ma"]
+    current = entry["current_ma"]
+    if entry["primitive"] == "guard_ring":
+        assert terminals == {"VSS" if entry["kind"] == "ptap" else "VDD": current}
+    else:
+        body = entry.get("body_current_ma", current * 0.01)
+        assert terminals == {"D": current, "S": current, "G": 0, "B": pytest.approx(body)}
