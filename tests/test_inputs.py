@@ -109,6 +109,10 @@ def test_strap_overhang_keeps_met1_space_to_the_taps():
             assert min(abs(rect.x1 - x0) for rect in straps if rect.x1 <= x0) >= space
             assert min(abs(rect.x0 - x1) for rect in straps if rect.x0 >= x1) >= space
     assert bridge_switch("sw", "pfet_g5v0d10v5", 40, 3, 12, 40).sizing["tap_columns_nm"]
+    # two such fingers were drawable while the strap was sized over the diffusion alone; its run to the bus now
+    # needs stripes too wide for the latch-up distance
+    with pytest.raises(PrimitiveError, match="fingers: .*at least 3 fingers"):
+        bridge_switch("sw", "nfet_g5v0d10v5", 94.53, 1.3, 2, 68.492)
 
 
 def test_off_grid_sizes_name_their_parameter():
