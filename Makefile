@@ -37,7 +37,7 @@ signoff: primitives
 	signoff run signoff/primitives.toml
 
 test: primitives
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 check: primitives
 	$(MAKE) --no-print-directory test

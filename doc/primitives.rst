@@ -151,8 +151,46 @@ The devices-only values come from ``signoff sim signoff/primitives.toml switch_r
 day. The extraction adds 0.163 ohm to the NMOS switch and 0.253 ohm to the PMOS switch at every corner. An
 operating-point analysis of the extracted netlists at slow_cold puts 0.149 ohm and 0.234 ohm of that in the
 resistors that Magic places between each finger's terminals and its stripe, and 0.015 ohm and 0.019 ohm in the
-metal. A hand estimate of the drawn licon columns and of the diffusion between them and the gate gives about
-0.03 ohm (NMOS) and 0.06 ohm (PMOS). The difference is not resolved.
+metal.
+
+This extraction is not physical for these stripes. bsw_p_driver was drawn twice, once with one licon column a
+stripe and once with two, with nothing else changed, and extracted at 1.156 ohm and 1.246 ohm at slow_cold
+(``signoff sim`` on a trial configuration, 2026-12-21). Adding cuts can only lower a resistance.
+
+The own estimate in ``myskyclassdcells/checks/switch_ron.py`` stands in. It takes the kit's extraction values in
+the resistance style of each corner (nominal at tt, high at slow_cold, low at fast_hot). Each finger's current
+enters the diffusion along the whole gate edge and meets the licon columns of its stripe in turn. The stripes,
+their runs and the buses are taken as evenly fed lines. ``tests/test_switch_ron.py`` adds it to the
+devices-only values.
+
+.. list-table:: Own estimate (ohm)
+   :header-rows: 1
+
+   * - Switch
+     - Wiring, tt
+     - Wiring, slow_cold
+     - Wiring, fast_hot
+     - Total, tt
+     - Total, slow_cold
+     - Total, fast_hot
+   * - bsw_n_driver
+     - 0.071
+     - 0.101
+     - 0.048
+     - 0.937
+     - 0.976
+     - 0.964
+   * - bsw_p_driver
+     - 0.089
+     - 0.125
+     - 0.058
+     - 0.965
+     - 1.120
+     - 0.857
+
+The NMOS switch meets its limit at every corner. The PMOS switch misses it at slow_cold, where a licon cut on
+p-diffusion is 840 ohm. The metal part of the estimate is 1.7 times (NMOS) and 1.5 times (PMOS) Magic's metal
+share.
 
 Current density
 ~~~~~~~~~~~~~~~
