@@ -5,12 +5,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .checks.layout import LABELS
+from .checks.layout import LABELS, PIN_DATATYPE
 from .gallery import GalleryError, read_gallery
 from .primitives.base import GENERATOR
 
 SPACE_NM = 20000
-PIN_DATATYPE = 16
 SUBSTRATE = "VSS"
 
 

@@ -284,7 +284,7 @@ def test_bench_fails_on_a_garbled_sizing_record(tmp_path, capsys):
 
 
 def test_top_ties_ptap_ports_to_the_substrate(tmp_path):
-    gallery, _ = one_cell_top(tmp_path)
+    one_cell_top(tmp_path)
     text = (tmp_path / "spice" / "top.spice").read_text()
     assert ".subckt top VSS" in text and "Xring_ptap VSS ring_ptap" in text
 
@@ -314,7 +314,7 @@ def test_top_placing_a_cell_twice_or_drawing_fails(tmp_path):
 
 
 def test_cells_placed_against_each_other_fail(tmp_path):
-    gallery, top = one_cell_top(tmp_path)
+    _, top = one_cell_top(tmp_path)
     layout = db.Layout()
     layout.read(str(top))
     ring = layout.cell("ring_ptap")

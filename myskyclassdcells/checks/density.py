@@ -87,6 +87,20 @@ def extents(region, axis, start, stop):
     return result
 
 
+def least_capacity(limits, layered):
+    """Least stacked capacity over every interval where any layer's cross-section changes.
+
+    layered maps each layer to its extents; a layer absent on an interval adds nothing there.
+    """
+    breaks = sorted({value for cuts in layered.values() for a, b, _ in cuts for value in (a, b)})
+    least = math.inf
+    for a, b in zip(breaks, breaks[1:]):
+        middle = (a + b) / 2
+        widths = {layer: next((w for lo, hi, w in cuts if lo <= middle < hi), 0.0) for layer, cuts in layered.items()}
+        least = min(least, stack_capacity(limits, widths))
+    return least
+
+
 def box_polygons(region, what):
     boxes = []
     for polygon in region.each():
@@ -111,6 +125,7 @@ def channels(cell):
     gates = box_polygons((cell.regions["diff"] & cell.regions["poly"]).merged(), f"{cell.name}: a gate")
     if not gates:
         return cell, []
+
     def across(box, sides):
         left = sides.overlapping(db.Region(db.Box(box.left - 1, box.bottom + 1, box.left, box.top - 1)))
         right = sides.overlapping(db.Region(db.Box(box.right, box.bottom + 1, box.right + 1, box.top - 1)))
@@ -174,14 +189,8 @@ def stripe_exits(limits, cell, net, stripe, pieces, current, name, items):
         span = reach.bbox()
         start, stop = (span.bottom, edge) if side == "below" else (edge, span.top)
         layered = {layer: extents(run, "y", start, stop) for layer, run in runs.items()}
-        breaks = sorted({value for cuts in layered.values() for a, b, _ in cuts for value in (a, b)})
-        least = math.inf
-        for a, b in zip(breaks, breaks[1:]):
-            middle = (a + b) / 2
-            widths = {layer: next((w for lo, hi, w in cuts if lo <= middle < hi), 0.0)
-                      for layer, cuts in layered.items()}
-            least = min(least, stack_capacity(limits, widths))
-        items.append(Item(cell.name, net.name, f"{name} run {side} the row", current, least))
+        items.append(Item(cell.name, net.name, f"{name} run {side} the row", current,
+                          least_capacity(limits, layered)))
         exits.append((side, edge))
     if not exits:
         raise LayoutCheckError(f"{cell.name}: {name} has no strap that leaves the row")
@@ -197,15 +206,9 @@ def bus(limits, cell, net, side, edge, current, items):
         reach += region
     span = reach.bbox()
     layered = {layer: extents(region, "x", span.left, span.right) for layer, region in layers.items()}
-    breaks = sorted({value for cuts in layered.values() for a, b, _ in cuts for value in (a, b)})
-    least = math.inf
-    for a, b in zip(breaks, breaks[1:]):
-        middle = (a + b) / 2
-        widths = {layer: next((w for lo, hi, w in cuts if lo <= middle < hi), 0.0)
-                  for layer, cuts in layered.items()}
-        least = min(least, stack_capacity(limits, widths))
     where = f"bus {side} the row"
-    items.append(Item(cell.name, net.name, f"{where}, {'/'.join(layers)}", current, least))
+    items.append(Item(cell.name, net.name, f"{where}, {'/'.join(layers)}", current,
+                      least_capacity(limits, layered)))
     for lower, upper in zip(WIRES, WIRES[1:]):
         if lower in layers and upper in layers:
             cuts = net.on(CUTS[upper]).inside(layers[lower] & layers[upper])
@@ -300,10 +303,11 @@ def check_density(limits, cell, terminals):
             raise LayoutCheckError(f"{cell.name}: terminal {name} has no valid design current: {value!r}")
     cell, gates = channels(cell)
     pins = {pin.name for pin in cell.pins}
-    for pin in sorted(pins - set(terminals)):
-        raise LayoutCheckError(f"{cell.name}: terminal {pin} has no design current")
-    for name in sorted(set(terminals) - pins):
-        raise LayoutCheckError(f"{cell.name}: the design current names {name}, which no pin carries")
+    if pins - set(terminals):
+        raise LayoutCheckError(f"{cell.name}: terminal {min(pins - set(terminals))} has no design current")
+    if set(terminals) - pins:
+        raise LayoutCheckError(f"{cell.name}: the design current names {min(set(terminals) - pins)}, "
+                               f"which no pin carries")
 
     items = []
     try:

@@ -10,10 +10,9 @@ import klayout.db as db
 from ..gallery import GalleryError, read_gallery
 from ..limits import DEFAULT_FILE, LimitsError, load_limits
 from .density import channels, check_density, worst
-from .layout import LABELS, LayoutCheckError, cell_layout, read_layout, top_cell
+from .layout import LABELS, PIN_DATATYPE, LayoutCheckError, cell_layout, read_layout, top_cell
 from .rings import check_ring
 
-PIN_DATATYPE = 16
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 

@@ -11,6 +11,7 @@ DRAWN = {
     "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
 }
 LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+PIN_DATATYPE = 16
 
 # cut layer below each wiring layer, bottom up
 WIRES = ["li1", "met1", "met2", "met3", "met4", "met5"]

@@ -33,7 +33,7 @@ def enclosure_problem(region, boxes, outer, what):
     guarded = db.Region()
     for box in boxes:
         guarded.insert(box)
-    candidates = region.overlapping(db.Region(outer)) - region.inside(guarded)
+    candidates = region.overlapping(db.Region(outer)).not_inside(guarded)
     polygons = list(candidates.each())
     if len(polygons) != 1:
         return f"the {what} is {len(polygons)} pieces, not one"
