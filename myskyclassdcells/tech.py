@@ -60,6 +60,7 @@ CUT_ARRAYS = {
 MODEL_LIMITS = {
     "nfet_g5v0d10v5": {"w": (420, 100000), "l": (500, 20000)},
     "pfet_g5v0d10v5": {"w": (420, 100000), "l": (500, 20000)},
+    "nfet_05v0_nvt": {"w": (420, 100000), "l": (900, 20000)},
 }
 
 # Magic layer names by role
@@ -68,6 +69,8 @@ MAGIC = {
                        "tapc": "mvpsubdiffcont", "well": None},
     "pfet_g5v0d10v5": {"diff": "mvpdiff", "diffc": "mvpdiffc", "tap": "mvnsubdiff",
                        "tapc": "mvnsubdiffcont", "well": "nwell"},
+    "nfet_05v0_nvt": {"diff": "mvndiff", "diffc": "mvndiffc", "tap": "mvpsubdiff",
+                      "tapc": "mvpsubdiffcont", "well": None, "channel": "mvnnfet"},
 }
 
 

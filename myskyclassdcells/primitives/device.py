@@ -1,0 +1,41 @@
+from ..limits import load_limits
+from .arrangement import Role, arrange, expand
+from .base import Instance, check_device, check_name, check_number, grid_nm
+from .matched import BODY_CURRENT_SHARE, check_dummies, check_size, draw_matched, matched_record
+from .ring import given_width
+
+DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5", "nfet_05v0_nvt")
+
+
+def device(name=None, device=None, w=None, l=None, fingers=None, current_ma=None, rows=1, dummies=1,
+           body_current_ma=None, ring_width=None, limits=None):
+    """One multi-finger 5 V MOS in one or more rows, with dummies at every row end and a body ring.
+
+    Without ring_width the body ring is drawn as wide as the body current needs, 1 % of current_ma unless
+    body_current_ma is given.
+    """
+    check_name(name)
+    short = check_device(device, DEVICES)
+    check_size(short, w, l)
+    check_number("fingers", fingers, minimum=1, integer=True)
+    check_number("rows", rows, minimum=1, maximum=8, integer=True)
+    check_number("current_ma", current_ma, positive=True)
+    dummies = check_dummies(dummies)
+    if body_current_ma is None:
+        body_current_ma = current_ma * BODY_CURRENT_SHARE
+    check_number("body_current_ma", body_current_ma, positive=True)
+    ring_nm = given_width("ring_width", ring_width)
+    width_nm, length_nm = grid_nm("w", w), grid_nm("l", l)
+    limits = limits or load_limits()
+
+    roles = {"A": Role("A", "G", "D", "S", current_ma)}
+    units = arrange("single", {"A": int(fingers)}, int(rows))
+    rows_spec = [{"device": short, "width_nm": width_nm, "length_nm": length_nm, "fingers": expand(row, 1)}
+                 for row in units]
+    currents = {"D": current_ma, "S": current_ma, "G": 0}
+    layout, devices, sizing = draw_matched(rows_spec, roles, dummies, currents, body_current_ma, ring_nm, limits)
+    sizing.update({"primitive": "device", "device": short, "w_um": w, "l_um": l, "fingers": int(fingers),
+                   "design_current_ma": current_ma,
+                   "terminals_ma": dict(currents, B=body_current_ma),
+                   "matched": matched_record("single", roles, sizing["rows"], [])})
+    return Instance(name, ["D", "G", "S", "B"], layout, devices, sizing)
