@@ -48,3 +48,34 @@ def write_case(case, path):
         top.shapes(layout.layer(*LABELS[label["layer"]])).insert(db.Text(label["text"], db.Trans(x, y)))
     layout.write(str(path))
     return path
+
+
+def write_fingers(case, path):
+    """GDS of rows of fingers: each gate and stripe gets its own li1 with a label of its net, all in nm."""
+    length, width, sd = case["length"], case["width"], case["sd"]
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(case["cell"])
+    layers = {name: layout.layer(*DRAWN[name]) for name in ("diff", "poly", "licon", "li1")}
+    label_layer = layout.layer(*LABELS["li1"])
+    for number, row in enumerate(case["row"]):
+        y0 = number * 8000
+        shifts = row.get("shift", [0] * len(row["gates"]))
+        edges = [(sd + index * (length + sd) + shift, sd + index * (length + sd) + shift + length)
+                 for index, shift in enumerate(shifts)]
+        right = sd + len(row["gates"]) * (length + sd)
+        top.shapes(layers["diff"]).insert(db.Box(0, y0, right, y0 + width))
+        for (x0, x1), net in zip(edges, row["gates"]):
+            xc = (x0 + x1) // 2
+            top.shapes(layers["poly"]).insert(db.Box(x0, y0 - 300, x1, y0 + width + 800))
+            top.shapes(layers["licon"]).insert(db.Box(xc - 85, y0 + width + 400, xc + 85, y0 + width + 570))
+            top.shapes(layers["li1"]).insert(db.Box(xc - 85, y0 + width + 320, xc + 85, y0 + width + 650))
+            top.shapes(label_layer).insert(db.Text(net, db.Trans(xc, y0 + width + 485)))
+        bounds = [0] + [edge for pair in edges for edge in pair] + [right]
+        for index, net in enumerate(row["stripes"]):
+            xc = (bounds[2 * index] + bounds[2 * index + 1]) // 2
+            top.shapes(layers["licon"]).insert(db.Box(xc - 85, y0 + 100, xc + 85, y0 + 270))
+            top.shapes(layers["li1"]).insert(db.Box(xc - 85, y0 - 1500, xc + 85, y0 + 350))
+            top.shapes(label_layer).insert(db.Text(net, db.Trans(xc, y0 - 1000)))
+    layout.write(str(path))
+    return path

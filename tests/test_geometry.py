@@ -265,22 +265,29 @@ def test_bench_fails_on_a_bad_limits_file(limits_file, capsys):
     assert "em_margin_pct" not in capsys.readouterr().out
 
 
-def one_cell_top(tmp_path, cell="ring_ptap"):
-    for folder, suffix in (("gds", "gds"), ("sizing", "json")):
-        (tmp_path / folder).mkdir(exist_ok=True)
-        shutil.copy(ROOT / "build" / folder / f"{cell}.{suffix}", tmp_path / folder)
+def one_cell_top(tmp_path, cells=("ring_ptap",)):
+    for cell in cells:
+        for folder, suffix in (("gds", "gds"), ("sizing", "json")):
+            (tmp_path / folder).mkdir(exist_ok=True)
+            shutil.copy(ROOT / "build" / folder / f"{cell}.{suffix}", tmp_path / folder)
     gallery = tmp_path / "gallery.toml"
-    gallery.write_text(f'[[cell]]\nname = "{cell}"\nprimitive = "guard_ring"\n')
-    compose([cell], tmp_path, "top")
+    gallery.write_text("".join(f'[[cell]]\nname = "{cell}"\n' for cell in cells))
+    compose(list(cells), tmp_path, "top")
     return gallery, tmp_path / "gds" / "top.gds"
 
 
 def test_bench_fails_on_a_garbled_sizing_record(tmp_path, capsys):
-    gallery, top = one_cell_top(tmp_path)
+    gallery, top = one_cell_top(tmp_path, ("ring_ptap", "pair_n_abba"))
     assert main([str(gallery), "--top", str(top), "--sizing", str(tmp_path / "sizing" / "{cell}.json")]) == 0
     (tmp_path / "sizing" / "ring_ptap.json").write_text("{garbled")
     assert main([str(gallery), "--top", str(top), "--sizing", str(tmp_path / "sizing" / "{cell}.json")]) == 1
     assert "not valid JSON" in capsys.readouterr().err
+
+
+def test_bench_fails_without_a_matched_cell(tmp_path, capsys):
+    gallery, top = one_cell_top(tmp_path)
+    assert main([str(gallery), "--top", str(top), "--sizing", str(tmp_path / "sizing" / "{cell}.json")]) == 1
+    assert "no cell states a pattern" in capsys.readouterr().err
 
 
 def test_top_ties_ptap_ports_to_the_substrate(tmp_path):

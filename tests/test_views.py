@@ -129,6 +129,16 @@ def test_design_currents_of_the_checks_are_the_gallery_currents(entry):
     current = entry["current_ma"]
     if entry["primitive"] == "guard_ring":
         assert terminals == {"VSS" if entry["kind"] == "ptap" else "VDD": current}
+    elif entry["primitive"] == "current_mirror":
+        ratio = [int(part) for part in entry["ratio"].split(":")]
+        drains = {f"D{k + 1}": pytest.approx(current * value / ratio[0]) for k, value in enumerate(ratio)}
+        total = current * sum(ratio) / ratio[0]
+        gate = {} if entry.get("diode", True) else {"G": 0}
+        assert terminals == {**drains, **gate, "S": pytest.approx(total), "B": pytest.approx(total * 0.01)}
+    elif entry["primitive"] == "differential_pair":
+        tail = {"GT": 0, "ST": current} if "tail_fingers" in entry else {}
+        assert terminals == {"DA": current, "DB": current, "GA": 0, "GB": 0, "S": current, **tail,
+                             "B": pytest.approx(current * 0.01)}
     else:
         body = entry.get("body_current_ma", current * 0.01)
         assert terminals == {"D": current, "S": current, "G": 0, "B": pytest.approx(body)}

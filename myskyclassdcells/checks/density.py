@@ -220,6 +220,10 @@ def bus(limits, cell, net, side, edge, current, items):
 def device_terminal(limits, cell, net, gates, current, items):
     stripes = box_polygons(net.on("sd"), f"{cell.name}: a stripe of {net.name}")
     shares = [[touching(gate, stripe) for gate in gates] for stripe in stripes]
+
+    # a gate with this net on both sides is shorted, a dummy, and carries none of its current
+    shorted = [sum(1 for row in shares if row[index]) > 1 for index in range(len(gates))]
+    shares = [[0 if shorted[index] else share for index, share in enumerate(row)] for row in shares]
     widths = [max(row[index] for row in shares) for index in range(len(gates))]
     total = sum(widths)
     if total == 0:

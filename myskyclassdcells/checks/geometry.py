@@ -11,6 +11,7 @@ from ..gallery import GalleryError, read_gallery
 from ..limits import DEFAULT_FILE, LimitsError, load_limits
 from .density import channels, check_density, worst
 from .layout import LABELS, PIN_DATATYPE, LayoutCheckError, cell_layout, read_layout, top_cell
+from .pattern import check_pattern, worst_centroid
 from .rings import check_ring
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -128,11 +129,18 @@ def main(argv=None):
         names = [entry["name"] for entry in read_gallery(args.gallery)]
         layout = read_layout(args.top)
         top = top_cell(layout, args.top)
-        rings, items = [], []
+        rings, items, patterns = [], [], []
         drawn = {"n": [0, 0.0], "p": [0, 0.0]}
         for child in placed_cells(layout, top, names):
             cell = cell_layout(layout, child)
-            cell_rings, cell_items = check_cell(limits, cell, read_intent(args.sizing.format(cell=child.name)))
+            intent = read_intent(args.sizing.format(cell=child.name))
+            cell_rings, cell_items = check_cell(limits, cell, intent)
+            if "matched" in intent:
+                found = check_pattern(cell, intent["matched"])
+                patterns.append(found)
+                centroid = "" if found.centroid_error_nm is None else f", centroid error {found.centroid_error_nm:.3f} nm"
+                print(f"# {child.name}: {found.pattern_errors} fingers out of the stated order, "
+                      f"{found.missing_dummies} row ends without a dummy{centroid}")
             rings += cell_rings
             items += cell_items
             for kind, (count, width) in drawn_devices(cell).items():
@@ -146,6 +154,9 @@ def main(argv=None):
                 if not ring.closed:
                     print(f"# {child.name}: ring {ring.ring} is open: {ring.problem}")
         least = worst(items)
+        if not patterns:
+            raise LayoutCheckError("no cell states a pattern of matched devices")
+        most = worst_centroid(patterns)
         if args.netlist is not None:
             compare_devices(drawn, netlist_devices(args.netlist))
             print(f"# the gates agree with the extracted netlist of {top.name}: "
@@ -158,6 +169,10 @@ def main(argv=None):
 
     print(f"# least margin over all cells: {least.cell} {least.terminal} {least.what}, "
           f"{least.current_ma:.4g} mA against {least.capacity_ma:.4g} mA")
+    print(f"# largest centroid error: {most.cell}")
+    print(f"pattern_errors = {sum(found.pattern_errors for found in patterns)}")
+    print(f"centroid_error_nm = {most.centroid_error_nm:.3f}")
+    print(f"missing_dummies = {sum(found.missing_dummies for found in patterns)}")
     print(f"open_rings = {sum(not ring.closed for ring in rings)}")
     print(f"em_margin_pct = {least.margin_pct:.3f}")
     return 0

@@ -1,0 +1,18 @@
+# ABBA stated with dummies, drawn without the dummy at its right end
+cell = "abba_no_right_dummy"
+length = 500
+width = 2000
+sd = 400
+
+[record]
+pattern = "abba"
+centroid_devices = ["A", "B"]
+rows = [["dummy", "A", "B", "B", "A", "dummy"]]
+
+[record.devices]
+A = {gate = "GA", drain = "DA", source = "S"}
+B = {gate = "GB", drain = "DB", source = "S"}
+
+[[row]]
+gates = ["S", "GA", "GB", "GB", "GA"]
+stripes = ["DA", "DA", "S", "DB", "S", "DA"]
