@@ -66,7 +66,9 @@ def arrange(pattern, counts, rows):
         return [[first] * half + [second] * half, [second] * half + [first] * half]
     if pattern == "single":
         (name, count), = counts.items()
-        return split_rows([name] * count, rows)
+        if count < rows:
+            raise PrimitiveError("rows", f"{count} fingers cannot fill {rows} rows")
+        return [[name] * (count // rows + (index < count % rows)) for index in range(rows)]
     raise PrimitiveError("pattern", f"unknown pattern {pattern!r}")
 
 

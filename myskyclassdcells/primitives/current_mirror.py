@@ -25,15 +25,24 @@ def read_ratio(ratio):
 
 
 def realisable(pattern, counts, rows, fingers, roles):
-    """Rows of fingers for these unit counts, or the error that stops them."""
-    try:
-        units = arrange(pattern, counts, rows)
-        fingered = [expand(row, fingers) for row in units]
-        for row in fingered:
-            stripe_nets(row, roles)
-        return fingered, None
-    except PrimitiveError as error:
-        return None, error
+    """Rows of fingers for these unit counts, or the first error that stops them.
+
+    Units are placed one by one, or else in adjacent pairs, which gives every run of one device between others
+    an even number of fingers.
+    """
+    first = None
+    for group in (1, 2):
+        if any(count % group for count in counts.values()):
+            continue
+        try:
+            units = arrange(pattern, {name: count // group for name, count in counts.items()}, rows)
+            fingered = [expand(row, fingers * group) for row in units]
+            for row in fingered:
+                stripe_nets(row, roles)
+            return fingered, None
+        except PrimitiveError as error:
+            first = first or error
+    return None, first
 
 
 def current_mirror(name=None, device=None, w=None, l=None, fingers=None, ratio=None, pattern=None,
@@ -69,16 +78,17 @@ def current_mirror(name=None, device=None, w=None, l=None, fingers=None, ratio=N
     roles = {NAMES[k]: Role(NAMES[k], gate, f"D{k + 1}", "S", current_ma * value / ratio[0])
              for k, value in enumerate(ratio)}
     if units is None:
+        errors = []
         for multiple in range(1, MAX_MULTIPLE + 1):
             counts = {NAMES[k]: value * multiple for k, value in enumerate(ratio)}
             fingered, error = realisable(pattern, counts, rows, fingers, roles)
             if fingered:
                 units = multiple
                 break
-            first = first if multiple > 1 else error
+            errors.append(error)
         else:
-            raise PrimitiveError(first.parameter, f"{pattern} cannot realise {':'.join(map(str, ratio))} in "
-                                                  f"{rows} rows with {fingers} fingers a unit: {first}")
+            raise PrimitiveError(errors[0].parameter, f"{pattern} cannot realise {':'.join(map(str, ratio))} in "
+                                                      f"{rows} rows with {fingers} fingers a unit: {errors[0]}")
     else:
         check_number("units", units, minimum=1, maximum=MAX_MULTIPLE, integer=True)
         units = int(units)

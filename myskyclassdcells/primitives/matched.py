@@ -182,9 +182,12 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
         row["bottom"] = HOLE_MARGIN + below + GATE_GAP
         row["height"] = row["bottom"] + row["width_nm"] + STRIPE_GAP + above + HOLE_MARGIN
         middle = min(max(row["height"] / 2, row["bottom"]), row["bottom"] + row["width_nm"])
-        if min(middle, row["height"] - middle) + margin + RULES["licon"].value / 2 > reach:
+        to_contact = margin + RULES["licon"].value / 2
+        if min(middle, row["height"] - middle) + to_contact > reach:
+            widest = 2 * (reach - to_contact) - (row["height"] - row["width_nm"])
             raise PrimitiveError("w", f"{row['width_nm'] / 1000} um fingers with their tracks leave diffusion "
-                                      f"farther than {reach / 1000} um from the body taps above and below the row")
+                                      f"farther than {reach / 1000} um from the body taps above and below the row; "
+                                      f"at most {math.floor(widest / 10) / 100} um fits")
 
     def holes(ring):
         result, y = [], 0
