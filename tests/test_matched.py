@@ -25,6 +25,10 @@ def test_common_centroid_is_point_symmetric(counts, rows, expected):
     assert arrange("common_centroid", counts, rows) == expected
 
 
+def test_a_single_device_folds_into_rows_of_unequal_length():
+    assert arrange("single", {"A": 7}, 3) == [["A"] * 3, ["A"] * 2, ["A"] * 2]
+
+
 def test_abba_and_cross_quad():
     assert arrange("abba", {"A": 2, "B": 2}, 1) == [["A", "B", "B", "A"]]
     assert arrange("cross_quad", {"A": 4, "B": 4}, 2) == [["A", "A", "B", "B"], ["B", "B", "A", "A"]]
@@ -87,8 +91,14 @@ def test_mirror_refuses_units_that_the_pattern_cannot_realise():
 
 
 def test_mirror_refuses_single_fingers_interdigitated_between_others():
-    with pytest.raises(PrimitiveError, match="cannot realise 1:4 .* even number of fingers"):
-        current_mirror("m", "nfet_g5v0d10v5", 2, 1, 1, "1:4", "interdigitated", 0.01)
+    with pytest.raises(PrimitiveError, match="even number of fingers"):
+        current_mirror("m", "nfet_g5v0d10v5", 2, 1, 1, "1:4", "interdigitated", 0.01, units=1)
+
+
+def test_mirror_pairs_single_finger_units_that_cannot_stand_alone():
+    mirror = current_mirror("m", "nfet_g5v0d10v5", 2, 1, 1, "1:4", "interdigitated", 0.01)
+    assert mirror.sizing["units"] == 2
+    assert mirror.sizing["matched"]["rows"] == [[DUMMY] + list("BBBBAABBBB") + [DUMMY]]
 
 
 @pytest.mark.parametrize("pattern", ["centroid", None, "ABBA"])
@@ -115,7 +125,8 @@ def test_pair_needs_an_even_unit_count():
     ({"fingers": 0}, "fingers"),
     ({"current_ma": 0}, "current_ma"),
     ({"dummies": 0}, "dummies"),
-    ({"rows": 3, "fingers": 4}, "rows"),
+    ({"rows": 5, "fingers": 4}, "rows"),
+    ({"rows": 9, "fingers": 40}, "rows"),
 ])
 def test_device_refuses_invalid_parameters(parameters, parameter):
     arguments = {"name": "d", "device": "nfet_g5v0d10v5", "w": 2, "l": 1, "fingers": 4, "current_ma": 0.1}
