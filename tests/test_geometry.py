@@ -195,7 +195,7 @@ def test_switch_items_by_hand(limits):
     # met3 and met4 at 6.8 mA/um each (LEF, 90 C), via2 at 0.48 mA a cut, all derated to 125 C
     sizing = json.loads((ROOT / "build" / "sizing" / "bsw_n_small.json").read_text())
     items = {(item.terminal, item.what): item for item in switch_items(limits, "bsw_n_small")}
-    bus = items[("S", "bus below the row, met3/met4")]
+    bus = items[("S", "bus below the row at 0, met3/met4")]
     assert bus.current_ma == 4
     assert bus.capacity_ma == pytest.approx(2 * 6.8 * DERATE * sizing["bus"]["height_nm"] / 1000, rel=1e-3)
     run = items[("S", "stripe 2 run below the row")]
@@ -205,6 +205,75 @@ def test_switch_items_by_hand(limits):
     assert via2.capacity_ma == pytest.approx(sizing["fingers"]["columns"]["via2"]["drawn"] * 0.48 * DERATE, rel=1e-3)
     end = items[("S", "stripe 1 licon")]
     assert end.current_ma == pytest.approx(1.0)
+
+
+def matched_items(limits, cell_name, edit=None, tmp_path=None):
+    gds = ROOT / "build" / "gds" / f"{cell_name}.gds"
+    if edit is not None:
+        layout = db.Layout()
+        layout.read(str(gds))
+        edit(layout, layout.top_cell())
+        gds = tmp_path / f"{cell_name}.gds"
+        layout.write(str(gds))
+    intent = json.loads((ROOT / "build" / "sizing" / f"{cell_name}.json").read_text())
+    items = check_density(limits, read_cell(gds), intent["terminals_ma"])
+    return {(item.terminal, item.what): item for item in items}, intent
+
+
+def test_dummies_take_none_of_a_device_current(limits):
+    # dev_n: 4 fingers at 0.5 mA; stripe 1 lies between the row end and a dummy, stripe 2 between a dummy and
+    # one finger, stripe 3 between two fingers
+    items, _ = matched_items(limits, "dev_n")
+    assert ("S", "stripe 1 licon") not in items
+    assert items[("S", "stripe 2 licon")].current_ma == pytest.approx(0.125)
+    assert items[("S", "stripe 3 licon")].current_ma == pytest.approx(0.25)
+
+
+def test_each_row_of_a_folded_device_carries_its_own_share(limits):
+    # dev_n_rows: 4 fingers in the lower row and 3 in the upper one, 4 mA in all
+    items, _ = matched_items(limits, "dev_n_rows")
+    buses = sorted(item.current_ma for (net, what), item in items.items()
+                   if net == "D" and what.startswith("bus") and what.endswith("met1/met2/met3"))
+    assert buses == [pytest.approx(4 * 3 / 7), pytest.approx(4 * 4 / 7)]
+    beside = [item for (net, what), item in items.items() if net == "D" and what.startswith("wires beside")]
+    assert len(beside) == 1 and beside[0].current_ma == pytest.approx(4 * 4 / 7)
+
+
+def test_a_pair_source_carries_the_tail_current_once(limits):
+    # either side of pair_n_abba may carry the whole 20 uA, but the source never more than that
+    items, intent = matched_items(limits, "pair_n_abba")
+    assert intent["terminals_ma"]["S"] == 0.02
+    assert max(item.current_ma for (net, _), item in items.items() if net == "S") == pytest.approx(0.02)
+
+
+def test_stripe_landing_one_via1_short(limits, tmp_path):
+    # dev_n_rows: the via1 array where the first drain stripe of the lower row lands on its track
+    _, intent = matched_items(limits, "dev_n_rows")
+    row = intent["rows"][0]
+    plan = row["stripe_plan"]
+    xc = row["stripes"].index("D") * plan["pitch_nm"] + plan["sd_width_nm"] // 2
+    hole = intent["rings"][0]["boxes_nm"][0]
+    needed = math.ceil(plan["stripe_current_ma"] / limits.cut("via1"))
+
+    def keep(count):
+        def edit(layout, top):
+            via1 = top.shapes(layout.find_layer(68, 44))
+            landing = sorted((shape for shape in via1.each()
+                              if abs(shape.bbox().center().x - xc) < plan["strap_width_nm"] // 2
+                              and hole[1] < shape.bbox().center().y < hole[3]),
+                             key=lambda shape: (shape.bbox().bottom, shape.bbox().left))
+            assert len(landing) >= needed
+            for shape in landing[count:]:
+                via1.erase(shape)
+        return edit
+
+    # the lower row's first drain stripe comes first among the drain stripes, left to right and bottom up
+    name = ("D", "stripe 1 via1 onto met2 above the row")
+    items, _ = matched_items(limits, "dev_n_rows", keep(needed), tmp_path)
+    assert items[name].current_ma == pytest.approx(plan["stripe_current_ma"])
+    assert items[name].margin_pct >= 0
+    items, _ = matched_items(limits, "dev_n_rows", keep(needed - 1), tmp_path)
+    assert items[name].margin_pct < 0
 
 
 def test_turned_switch_gives_the_same_margins(limits, tmp_path):

@@ -191,22 +191,42 @@ def stripe_exits(limits, cell, net, stripe, pieces, current, name, items):
         layered = {layer: extents(run, "y", start, stop) for layer, run in runs.items()}
         items.append(Item(cell.name, net.name, f"{name} run {side} the row", current,
                           least_capacity(limits, layered)))
+
+        # where the run lands on a wire of the layer above it, those cuts carry the stripe current
+        top = max(runs, key=WIRES.index)
+        if top != WIRES[-1]:
+            upper = WIRES[WIRES.index(top) + 1]
+            landing = runs[top] & net.on(upper)
+            if not landing.is_empty():
+                cuts = net.on(CUTS[upper]).inside(landing)
+                items.append(Item(cell.name, net.name, f"{name} {CUTS[upper]} onto {upper} {side} the row", current,
+                                  cut_capacity(limits, CUTS[upper], cuts.count())))
         exits.append((side, edge))
     if not exits:
         raise LayoutCheckError(f"{cell.name}: {name} has no strap that leaves the row")
     return exits
 
 
+def band_beyond(cell, side, edge):
+    """Everything beyond one edge of a row up to the next row of diffusion."""
+    if side == "below":
+        tops = [polygon.bbox().top for polygon in cell.regions["diff"].each() if polygon.bbox().top < edge]
+        return db.Box(-FAR, max(tops, default=-FAR), FAR, edge)
+    bottoms = [polygon.bbox().bottom for polygon in cell.regions["diff"].each() if polygon.bbox().bottom > edge]
+    return db.Box(-FAR, edge, FAR, min(bottoms, default=FAR))
+
+
 def bus(limits, cell, net, side, edge, current, items):
-    """Wires of a terminal beyond one edge of its row carry the whole terminal current along the row."""
-    half = db.Region(db.Box(-FAR, -FAR, FAR, edge) if side == "below" else db.Box(-FAR, edge, FAR, FAR))
-    layers = {layer: net.on(layer) & half for layer in WIRES if not (net.on(layer) & half).is_empty()}
+    """Wires of a terminal beyond one edge of its row, up to the next row, carry along the row the current of the
+    stripes that leave the row there; li1 is only a landing and carries none of it."""
+    band = db.Region(band_beyond(cell, side, edge))
+    layers = {layer: net.on(layer) & band for layer in WIRES[1:] if not (net.on(layer) & band).is_empty()}
     reach = db.Region()
     for region in layers.values():
         reach += region
     span = reach.bbox()
     layered = {layer: extents(region, "x", span.left, span.right) for layer, region in layers.items()}
-    where = f"bus {side} the row"
+    where = f"bus {side} the row at {edge}"
     items.append(Item(cell.name, net.name, f"{where}, {'/'.join(layers)}", current,
                       least_capacity(limits, layered)))
     for lower, upper in zip(WIRES, WIRES[1:]):
@@ -217,36 +237,107 @@ def bus(limits, cell, net, side, edge, current, items):
     return layers
 
 
-def device_terminal(limits, cell, net, gates, current, items):
+def crossings(limits, cell, net, exits, terminal, items):
+    """Wires of a terminal that pass a row of diffusion beside it carry the current of the stripes that leave
+    rows on the far side from the terminal's pin."""
+    pins = [pin.point.y for pin in cell.pins if pin.name == net.name]
+    levels = sorted({(polygon.bbox().bottom, polygon.bbox().top) for polygon in cell.regions["diff"].each()})
+    for bottom, top in levels:
+        beside = db.Region(db.Box(-FAR, bottom, FAR, top))
+        for polygon in cell.regions["diff"].each():
+            box = polygon.bbox()
+            if box.bottom < top and box.top > bottom:
+                beside -= db.Region(db.Box(box.left, -FAR, box.right, FAR))
+        layers = {layer: net.on(layer) & beside for layer in WIRES[1:] if not (net.on(layer) & beside).is_empty()}
+        if not layers:
+            continue
+        if pins and min(pins) >= top:
+            current = sum(value for (_, edge), value in exits.items() if edge <= bottom)
+        elif pins and max(pins) <= bottom:
+            current = sum(value for (_, edge), value in exits.items() if edge >= top)
+        else:
+            current = sum(exits.values())
+        current = min(current, terminal)
+        if current > 0:
+            layered = {layer: extents(region, "y", bottom, top) for layer, region in layers.items()}
+            items.append(Item(cell.name, net.name, f"wires beside the row from {bottom} to {top}, "
+                                                   f"{'/'.join(layers)}", current, least_capacity(limits, layered)))
+
+
+def gate_sides(cell, gates):
+    """Gate net and the nets of the diffusion left and right of each gate."""
+    def one(layer, box, gate):
+        found = [net.name for net in cell.nets if not net.on(layer).interacting(db.Region(box)).is_empty()]
+        if len(found) != 1:
+            raise LayoutCheckError(f"{cell.name}: the gate at {gate.center()} touches {len(found)} nets on {layer}")
+        return found[0]
+
+    return [(one("poly", gate, gate),
+             one("sd", db.Box(gate.left - 1, gate.bottom + 1, gate.left, gate.top - 1), gate),
+             one("sd", db.Box(gate.right, gate.bottom + 1, gate.right + 1, gate.top - 1), gate)) for gate in gates]
+
+
+def channel_currents(cell, gates, terminals):
+    """Design current of each gate's channel, or None where it follows from the terminal of a net.
+
+    Gates with one gate net between the same two nets are one device. A device with a net that no other device
+    touches carries that net's terminal current, shared among its gates by width. A gate with one net on both
+    sides is a dummy and carries nothing.
+    """
+    sides = gate_sides(cell, gates)
+    devices = {}
+    for index, (gate, left, right) in enumerate(sides):
+        if left != right:
+            devices.setdefault((gate, frozenset((left, right))), []).append(index)
+    owners = {}
+    for key in devices:
+        for name in key[1]:
+            owners.setdefault(name, set()).add(key)
+    currents = [0.0 if left == right else None for _, left, right in sides]
+    for key, members in devices.items():
+        own = [terminals[name] for name in key[1] if owners[name] == {key} and name in terminals]
+        if own:
+            width = sum(gates[index].height() for index in members)
+            for index in members:
+                currents[index] = max(own) * gates[index].height() / width
+    return currents
+
+
+def device_terminal(limits, cell, net, gates, channel, current, items):
     stripes = box_polygons(net.on("sd"), f"{cell.name}: a stripe of {net.name}")
     shares = [[touching(gate, stripe) for gate in gates] for stripe in stripes]
-
-    # a gate with this net on both sides is shorted, a dummy, and carries none of its current
-    shorted = [sum(1 for row in shares if row[index]) > 1 for index in range(len(gates))]
-    shares = [[0 if shorted[index] else share for index, share in enumerate(row)] for row in shares]
     widths = [max(row[index] for row in shares) for index in range(len(gates))]
-    total = sum(widths)
-    if total == 0:
-        raise LayoutCheckError(f"{cell.name}: {net.name} touches no gate")
-    exits = set()
+    total = sum(width for index, width in enumerate(widths) if channel[index] is None)
+    if not any(widths[index] and channel[index] != 0 for index in range(len(gates))):
+        raise LayoutCheckError(f"{cell.name}: {net.name} touches no gate that conducts")
+
+    def gate_current(index, share):
+        if channel[index] is not None:
+            return channel[index] * share / gates[index].height()
+        return current * share / total
+
+    exits = {}
     order = sorted(range(len(stripes)), key=lambda index: (stripes[index].left, stripes[index].bottom))
     for number, index in enumerate(order, 1):
         stripe = stripes[index]
-        stripe_current = current * sum(widths[g] for g, share in enumerate(shares[index]) if share) / total
+        # a net carries at most its terminal current, though the devices beside it may each carry that much
+        stripe_current = min(current, sum(gate_current(g, share) for g, share in enumerate(shares[index]) if share))
         if stripe_current == 0:
             continue
         name = f"stripe {number}"
         pieces = stripe_stack(limits, cell, net, stripe, stripe_current, name, items)
-        exits.update(stripe_exits(limits, cell, net, stripe, pieces, stripe_current, name, items))
+        for way in stripe_exits(limits, cell, net, stripe, pieces, stripe_current, name, items):
+            exits[way] = min(current, exits.get(way, 0.0) + stripe_current)
     found = False
-    for side, edge in sorted(exits):
-        layers = bus(limits, cell, net, side, edge, current, items)
+    for (side, edge), through in sorted(exits.items()):
+        layers = bus(limits, cell, net, side, edge, through, items)
         for pin in cell.pins:
             if pin.name == net.name and pin.layer in layers:
                 spot = db.Region(db.Box(pin.point.x - 1, pin.point.y - 1, pin.point.x + 1, pin.point.y + 1))
                 found = found or (spot - layers[pin.layer]).is_empty()
     if not found:
         raise LayoutCheckError(f"{cell.name}: the pin {net.name} is not on the bus of its stripes")
+    crossings(limits, cell, net, exits, current, items)
 
 
 def tie_terminal(limits, cell, net, current, items):
@@ -306,6 +397,7 @@ def check_density(limits, cell, terminals):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
             raise LayoutCheckError(f"{cell.name}: terminal {name} has no valid design current: {value!r}")
     cell, gates = channels(cell)
+    channel = channel_currents(cell, gates, terminals)
     pins = {pin.name for pin in cell.pins}
     if pins - set(terminals):
         raise LayoutCheckError(f"{cell.name}: terminal {min(pins - set(terminals))} has no design current")
@@ -327,7 +419,7 @@ def check_density(limits, cell, terminals):
                     raise LayoutCheckError(f"{cell.name}: {net.name} reaches diffusion but carries no design current")
                 continue
             if not net.on("sd").is_empty():
-                device_terminal(limits, cell, net, gates, current, items)
+                device_terminal(limits, cell, net, gates, channel, current, items)
             elif not net.on("tap").is_empty():
                 tie_terminal(limits, cell, net, current, items)
             else:

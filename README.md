@@ -2,7 +2,7 @@
 
 myskyclassdcells is a Python library of SKY130 analog layout primitives and a filterless class-D headphone driver (32 ohm, 2.7 V to 5.5 V, -40 C to 125 C) that is to be built from those primitives alone. Each primitive is described by a few parameters (device, W, L, fingers and a design current) and writes three views of one instance: a Magic Tcl script, from which Magic paints every shape and writes a .mag and a GDS, a SPICE subcircuit, and an xschem symbol.
 
-The primitives built so far are the 5 V bridge switch and the guard ring. The driver is not built yet. Every item that is not built or not met is listed in `signoff/pending`, which CI prints.
+The primitives built so far are the 5 V bridge switch, the guard ring, the single device, the current mirror and the differential pair. The driver is not built yet. Every item that is not built or not met is listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
@@ -26,6 +26,9 @@ The project needs Magic, netgen, ngspice, KLayout (the Python module klayout.db)
 | `bridge_switch` | one row of nfet_g5v0d10v5 or pfet_g5v0d10v5 fingers with shared source and drain diffusion, a body tie ring with tap columns between finger groups, a gate strap, and source and drain buses on met3 and met4 | `device`, `w` and `l` of one finger (um), `fingers`, `current_ma`, and optionally `body_current_ma` (1 % of `current_ma` if not given) and `ring_width` (um) |
 | `guard_ring` | a closed p-tap ring, or an n-tap ring in a closed n-well ring, with a met1 strap, around a box centred on the origin | `kind` (`ptap` or `nwell`), `inner_width`, `inner_height` (um), `current_ma`, and optionally `width` (um) |
 | `switch_in_ring` | an NMOS bridge switch inside a p-tap guard ring that is tied to its body by a met1 bridge | as `bridge_switch` without `body_current_ma`, and optionally `clearance` (um, at least 1) |
+| `device` | one multi-finger nfet_g5v0d10v5, pfet_g5v0d10v5 or nfet_05v0_nvt in one or more rows, with dummies at every row end and a body ring | `device`, `w` and `l` of one finger (um), `fingers`, `current_ma`, and optionally `rows` (1 to 8), `dummies` (1 to 4 at each row end), `body_current_ma` and `ring_width` |
+| `current_mirror` | a mirror of 2 to 8 devices in a ratio such as 1:4 or 2:3, interdigitated or common-centroid, in one or two rows, the first device diode-connected | as `device`, with `fingers` a unit, `ratio`, `pattern` (`interdigitated` or `common_centroid`), `current_ma` of the first device, and optionally `rows` (1 or 2), `units` a ratio step and `diode` |
+| `differential_pair` | a pair with a common source, ABBA in one row or cross-quad in two, with an optional tail device in its own row | as `device`, with `fingers` a unit, `pattern` (`abba` or `cross_quad`), `current_ma` of the tail, and optionally `units` a device (even, 2 if not given), `tail_fingers`, `tail_w` and `tail_l` |
 
 Each primitive draws what its design current needs. A width that is not given (`width`, `ring_width`) is sized from the current, and a width that is given and too narrow for the current raises an error. Each primitive checks its input and raises an error that names the parameter before anything is written.
 
@@ -35,15 +38,19 @@ Fingers are split into groups with a tap column between groups, so that no diffu
 
 At long channels the strap is wider than the diffusion it sits on and reaches past the end of the row. The space from the row end to the body ring and to each tap column is therefore taken from the strap width and the wide-metal spacing of met1 (met1.3b), not from a fixed distance.
 
+The device, the mirror and the pair share one generator of matched rows. Each row is one diffusion strip of fingers of equal W and L with a dummy (or more) at each end. Fingers of different devices meet at a shared source stripe, and each device has its own drain stripes, so a run of one device's fingers between other devices must hold an even number of fingers. A mirror that is given no `units` takes the least multiple of its ratio that its pattern can realise, placing units in adjacent pairs where single units cannot share a source. A dummy's two stripes are on the net of the stripe beside it and its gate is on the row's source, so it never conducts. Gates are contacted one by one below the row onto met2 gate tracks, one for each gate net of the row, and every source and drain stripe has a met1 strap up to a met2 track of its net above the row. A net with tracks in more than one place has a met3 riser to the left of the rows. Each row sits in its own hole of the body ring, with a tap bar between rows, and a finger whose middle would lie more than 14 um from the contacts of the taps above and below it is refused with the widest finger that fits. Tracks, straps, cut counts and risers are sized from the design currents. In a pair each side is sized for the whole tail current, which it carries at full imbalance. The nfet_05v0_nvt pair takes an nfet_g5v0d10v5 tail.
+
 The inner box of a guard ring must be at least 0.57 um on each side for a p-tap ring and 2.66 um for an n-well ring, whose hole must keep the 2.0 um spacing of high-voltage n-well (nwell.8).
 
 ## Geometry checks
 
-Two invariants of every generated instance are checked on the GDS by the library's own code in `myskyclassdcells/checks`, with KLayout's Python module. The geometry bench (`python3 -m myskyclassdcells.checks.geometry`) runs both on every gallery cell as placed in `primitives_gallery` and prints `open_rings` and `em_margin_pct`, which sign-off holds to the rows `rings` and `current_density`.
+Three invariants of every generated instance are checked on the GDS by the library's own code in `myskyclassdcells/checks`, with KLayout's Python module. The geometry bench (`python3 -m myskyclassdcells.checks.geometry`) runs all three on every gallery cell as placed in `primitives_gallery`, and prints `pattern_errors`, `centroid_error_nm`, `missing_dummies`, `open_rings` and `em_margin_pct`, which sign-off holds to the rows `pattern`, `centroid`, `dummies`, `rings` and `current_density`.
 
 The ring rule takes each ring that a cell's sizing record lists, with its kind, its outer edge and the boxes that it guards. The tap diffusion under its implant that overlaps the ring's outer box, less what lies inside a guarded box, must be exactly one polygon with one hole for each guarded box, and each box must lie in its own hole. For an n-well ring the n-well must meet the same rule. The body ring of a bridge switch holds each finger group in its own hole between the tap columns. An n-well ring guards the hole of its well, 0.33 um inside the inner edge of its tap.
 
-The density check follows each terminal's current on the connectivity that KLayout extracts from the GDS. Gates are found as poly over diffusion, and a terminal's current is shared among its gates by width. A source or drain stripe carries the current of the gates beside it, through its licon, mcon and via columns, its stacked straps over the diffusion, and the run of the straps out of the row. Beyond the row the wires of the terminal carry the whole current along the row, and the cuts between the bus layers carry it too. A tie terminal (a ring or a body tie) carries its whole current through the licon and mcon of each tap, the stacked li1 and met1 over it, and every wire between taps, measured across the direction from one tap to the next. The margin of each item is its capacity at the limits of `myskyclassdcells/data/current_limits.toml` over its current, and `em_margin_pct` is the least margin of all items of all cells. A terminal without a design current, a pin without a net, a layer without a limit, a stripe that is not a rectangle or that has no path out of the row, and an unreadable GDS, sizing record, limits file or LEF stop the bench with an error and print no figure. The bench also compares the gates that it found with the devices of the extracted netlist of `primitives_gallery`, count and width, n and p apart.
+The density check follows each terminal's current on the connectivity that KLayout extracts from the GDS. Gates are found as poly over diffusion. Gates with one gate net between the same two nets form a device, and a device with a net that no other device touches carries that net's design current, shared among its gates by width. A gate with one net on both sides is a dummy and carries nothing. The gates of a device without a net of its own share the terminal's current by width. A source or drain stripe carries the current of the gates beside it, at most the terminal's current, through its licon, mcon and via columns, its stacked straps over the diffusion, the run of the straps out of the row, and the cuts where the run lands on the next wiring layer up. Beyond each edge of a row, up to the next row of diffusion, the wires of the terminal (met1 and above, because li1 is only a landing) carry along the row the current of the stripes that leave the row there, and the cuts between those layers carry it too. Where a cell has rows above one another, the wires of a terminal that pass beside a row carry the current of the stripes that leave rows on the far side from the terminal's pin. A tie terminal (a ring or a body tie) carries its whole current through the licon and mcon of each tap, the stacked li1 and met1 over it, and every wire between taps, measured across the direction from one tap to the next. The margin of each item is its capacity at the limits of `myskyclassdcells/data/current_limits.toml` over its current, and `em_margin_pct` is the least margin of all items of all cells. A terminal without a design current, a pin without a net, a layer without a limit, a stripe that is not a rectangle or that has no path out of the row, and an unreadable GDS, sizing record, limits file or LEF stop the bench with an error and print no figure. The bench also compares the gates that it found with the devices of the extracted netlist of `primitives_gallery`, count and width, n and p apart.
+
+The pattern check reads every cell whose sizing record states a pattern of matched devices. It finds each gate as poly over diffusion, takes the nets of its gate and of the diffusion on both sides, and assigns it to the stated device whose gate, drain and source nets those are. A gate with one net on both sides cannot conduct and is a dummy. Gates on one diffusion polygon form a row, rows are read bottom up and fingers left to right, and every finger whose device differs from the stated order counts as a pattern error, as does every finger that one list holds and the other lacks. Each row end whose finger is not a dummy counts as a missing dummy. In a common-centroid cell the centroid of each device is the area-weighted centre of its gates, and the centroid error is the largest distance between two of them. The bench prints `pattern_errors` and `missing_dummies` summed over all cells, and `centroid_error_nm` of the worst cell. A device with no finger found stops the bench with an error.
 
 `primitives_gallery` places every gallery cell in one row, 20 um apart, labels each port as CELL_PORT, and joins every port of a p-tap ring as VSS, because the substrate joins them. It is built by `python3 -m myskyclassdcells.top` and signed off like the other cells.
 
@@ -70,6 +77,17 @@ Magic's resistance extraction rises when licon cuts are added to these stripes, 
 | bsw_p_long | 12 PMOS fingers of 40 um, L = 3 um, 40 mA, in two groups with a tap column between them |
 | bsw_n_columns | 4 NMOS fingers of 10 um, L = 0.5 um, 12 mA, with two or three contact columns a stripe |
 | ring_nwell_sized | an n-well ring around a 20 um by 10 um box at 3.203 mA, sized 4.02 um wide |
+| dev_n | an nfet_g5v0d10v5 device, 4 fingers of 5 um, L = 1 um, 0.5 mA |
+| dev_p_min | a pfet_g5v0d10v5 device of one finger at the least W and L (0.42 um, 0.5 um), 0.01 mA |
+| dev_n_rows | 7 nfet_g5v0d10v5 fingers of 4 um, L = 0.5 um, in rows of 4 and 3 fingers, 4 mA, with two contact columns a stripe |
+| mirror_n_1to4 | NMOS mirror 1:4, interdigitated, units of 2 fingers of 4 um by 4 um, 5 uA reference |
+| mirror_p_1to1_cc | PMOS mirror 1:1, common-centroid in one row, units of 2 fingers of 8 um by 4 um, 7.4 uA |
+| mirror_n_1to2_cc2 | NMOS mirror 1:2, common-centroid in two rows, units of 2 fingers of 4 um by 4 um, 7.4 uA reference |
+| mirror_n_outputs | NMOS mirror 2:1:1:2, common-centroid, gate as a port, units of 2 fingers of 2 um by 2 um |
+| pair_n_abba | nfet_g5v0d10v5 pair, ABBA, 4 fingers of 5 um by 2 um a device, 20 uA tail |
+| pair_n_crossquad | nfet_g5v0d10v5 pair, cross-quad, with a tail row of 4 fingers, L = 4 um |
+| pair_nvt | the comparators' nfet_05v0_nvt pair, ABBA, 4 fingers of 5 um by 1 um a device, with an nfet_g5v0d10v5 tail |
+| pair_opamp | the opamp's input pair, cross-quad, 4 fingers of 20 um by 10 um, 800 um2 a device |
 | primitives_gallery | every cell above, placed in one top cell |
 
 ## Files
