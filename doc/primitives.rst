@@ -1,9 +1,10 @@
 Primitives
 ==========
 
-This datasheet gives the figures of the gallery instances of the bridge switch and the guard ring. Unless a
-row says otherwise, a figure comes from the sign-off run ``signoff run signoff/primitives.toml`` of 2026-12-21
-(``make check``), on the layouts that ``make primitives`` built from ``cells/gallery.toml``. The extracted
+This datasheet gives the figures of the gallery instances of the bridge switch and the guard ring, and the
+mismatch of the gallery's current mirrors and differential pairs. Unless a row or a section says otherwise, a
+figure comes from the sign-off run ``signoff run signoff/primitives.toml`` of 2026-12-21 (``make check``), on the
+layouts that ``make primitives`` built from ``cells/gallery.toml``. The extracted
 figures use Magic's extraction through sign-off, with wire resistance (``parasitics = "rc"``) for
 ``bsw_n_driver`` and ``bsw_p_driver``.
 
@@ -270,3 +271,122 @@ All 13 rings of the gallery (three guard rings alone, the body rings of the eigh
 the two ringed switches) are closed under the ring rule in the same run (``open_rings = 0``). The planted fault
 ``tests/faults/ring_gap.patch`` cuts the left side of ring_ptap's diffusion by 1 um under whole metal, and the
 faults check of the run found it through the ``rings`` row.
+
+Mismatch of mirrors and pairs
+-----------------------------
+
+The bench ``benches/mismatch.sp`` runs every current mirror and differential pair of the gallery at its design
+current, once for each mismatch sample at tt. Each mirror takes its reference current from an ideal source into
+its diode (out of it for mirror_p_1to1_cc), and each output is held at the diode's voltage, so that output
+conductance adds no systematic error. mirror_n_outputs has its gate port tied to D1, which makes D1 its diode.
+The ratio error is I_out / (ratio x I_ref) - 1, in %. gm/Id of each reference is taken from its diode voltage at
+0.5 % below and above its current. Each pair has an ideal 20 uA tail (10 uA for pair_nvt) into S, its tail device
+off (GT tied to ST), a common mode of 1.35 V and both drains at VDD/2. The offset is the differential gate voltage
+at which both drain currents are equal, found by a sweep in steps of 0.05 mV.
+
+The hand calculation in ``myskyclassdcells/mismatch.py`` takes the threshold mismatch of two devices as
+A_VT x sqrt(1/A1 + 1/A2), with A_VT = 8.2 mV um for nfet_g5v0d10v5, 12.0 mV um for pfet_g5v0d10v5 and 6.0 mV um
+for nfet_05v0_nvt, which the kit's models give the coefficient of the 1.8 V native device. The kit models no other
+mismatch for these devices. A pair's offset sigma is that difference at the area of one device, and a mirror's
+ratio sigma is gm/Id times it. Gate areas are counted from the fingers of each device in the sizing record.
+
+The limits are 1.3 times the hand value, rounded up to two significant figures, except pair_offset_opamp, whose
+0.5 mV is the input pair's share of the offset budget (myskyclassdcells architecture, section Offset). A sigma
+from 30 samples scatters about 13 %. The 30-sample figures are those of ``signoff sim signoff/primitives.toml
+mismatch --samples 30`` of 2026-12-21, and the 300-sample figures those of the same command with
+``--samples 300`` on the same day. ``tests/test_mismatch.py`` holds each 30-sample sigma within 30 % of its hand
+value.
+
+.. list-table:: Sigma of the mirror ratio error (%) and of the pair offset (mV) at tt
+   :header-rows: 1
+
+   * - Row
+     - Cell
+     - gm/Id (1/V)
+     - Hand
+     - 30 samples
+     - Ratio to hand
+     - 300 samples
+     - Limit
+   * - mirror_ratio_n14
+     - mirror_n_1to4
+     - 8.30
+     - 1.35
+     - 1.21
+     - 0.90
+     - 1.37
+     - 1.8
+   * - mirror_ratio_p11
+     - mirror_p_1to1_cc
+     - 8.70
+     - 1.31
+     - 1.31
+     - 1.00
+     - 1.31
+     - 1.7
+   * - mirror_ratio_n12
+     - mirror_n_1to2_cc2
+     - 9.48
+     - 1.19
+     - 1.05
+     - 0.88
+     - 1.11
+     - 1.6
+   * - mirror_ratio_out2
+     - mirror_n_outputs, D2
+     - 11.11
+     - 2.79
+     - 3.02
+     - 1.08
+     - 2.75
+     - 3.7
+   * - mirror_ratio_out3
+     - mirror_n_outputs, D3
+     - 11.11
+     - 2.79
+     - 2.36
+     - 0.85
+     - 2.95
+     - 3.7
+   * - mirror_ratio_out4
+     - mirror_n_outputs, D4
+     - 11.11
+     - 2.28
+     - 2.85
+     - 1.25
+     - 2.37
+     - 3.0
+   * - pair_offset_opamp
+     - pair_opamp
+     -
+     - 0.41
+     - 0.484
+     - 1.18
+     - 0.435
+     - 0.5
+   * - pair_offset_abba
+     - pair_n_abba
+     -
+     - 1.83
+     - 1.33
+     - 0.73
+     - 1.83
+     - 2.4
+   * - pair_offset_crossquad
+     - pair_n_crossquad
+     -
+     - 1.83
+     - 2.05
+     - 1.12
+     - 1.68
+     - 2.4
+   * - pair_offset_nvt
+     - pair_nvt
+     -
+     - 1.90
+     - 1.64
+     - 0.86
+     - 1.82
+     - 2.5
+
+pair_offset_opamp meets its 0.5 mV with 3 % to spare on these 30 samples, although its hand value leaves 18 %.

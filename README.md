@@ -52,6 +52,7 @@ The density check follows each terminal's current on the connectivity that KLayo
 | bench | what it measures |
 | --- | --- |
 | `benches/switch_ron.sp` | on-resistance of bsw_n_driver and bsw_p_driver, gate driven fully on, 50 mV across the channel, on the netlist extracted with wire resistance (`parasitics = "rc"`) |
+| `benches/mismatch.sp` | ratio error of the gallery's current mirrors and input offset of its differential pairs at their design currents, one mismatch sample a run, held as sigmas over 30 samples at tt against the hand calculation of `myskyclassdcells/mismatch.py` |
 
 Magic's resistance extraction rises when licon cuts are added to these stripes, so the on-resistance rows are held open. `myskyclassdcells/checks/switch_ron.py` estimates the wiring resistance of a bridge switch from its sizing record and the kit's extraction values, and `tests/test_switch_ron.py` adds it to the devices-only on-resistance at each corner. pytest lists a case that misses its limit as xfailed with its reason.
 
