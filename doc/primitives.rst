@@ -293,7 +293,7 @@ ratio sigma is gm/Id times it. Gate areas are counted from the fingers of each d
 The limits are 1.3 times the hand value, rounded up to two significant figures, except pair_offset_opamp, whose
 0.5 mV is the input pair's share of the offset budget (myskyclassdcells architecture, section Offset). A sigma
 from 30 samples scatters about 13 %. The 30-sample figures are those of ``signoff sim signoff/primitives.toml
-mismatch --samples 30`` of 2026-12-21, and the 300-sample figures those of the same command with
+mismatch --samples 30`` of 2026-12-22, and the 300-sample figures those of the same command with
 ``--samples 300`` on the same day. ``tests/test_mismatch.py`` holds each 30-sample sigma within 30 % of its hand
 value.
 

@@ -10,7 +10,7 @@ from myskyclassdcells.mismatch import (MismatchError, device_areas, mirror_ratio
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "mismatch.sp"
 
-# sigma over 30 samples at tt, from 'signoff sim signoff/primitives.toml mismatch --samples 30' of 2026-12-21
+# sigma over 30 samples at tt, from 'signoff sim signoff/primitives.toml mismatch --samples 30' of 2026-12-22 (UTC)
 SIGMA = {"mirror_ratio_n14": 1.2147, "mirror_ratio_p11": 1.3110, "mirror_ratio_n12": 1.0526,
          "mirror_ratio_out2": 3.0153, "mirror_ratio_out3": 2.3576, "mirror_ratio_out4": 2.8479,
          "pair_offset_opamp": 0.48423, "pair_offset_abba": 1.3294, "pair_offset_crossquad": 2.0524,
