@@ -73,7 +73,9 @@ work began. Each row gives the fix that the plan now contains and the test or ru
        g5v0d10v5 NMOS pair with body effect and its tail needs 1.21 V to 1.34 V.
      - medium
      - Port common mode from VDD/2 - 0.1 V to VDD/2 + 0.3 V. The pair runs near 0.2 uA/um in weak inversion.
-       nfet_05v0_nvt is kept out of the opamp because the kit has no mismatch model for it.
+       nfet_05v0_nvt is kept out of the opamp because the kit has no mismatch model for it. Its model in the
+       kit does vary its threshold, but with the coefficient of the 1.8 V native device (6.0 mV um), not one
+       measured on nfet_05v0_nvt.
      - ``input_cm_low`` case at slow_cold (a row if met, listed if not) and the opamp headroom bench at slow_cold.
        Not built yet.
    * - 8
@@ -91,6 +93,9 @@ work began. Each row gives the fix that the plan now contains and the test or ru
      - Input sigma at most 0.7 mV, split in ``sizing.py`` into 0.5 mV for the pair (at least 540 um2 per device),
        0.4 mV for the PMOS sources and 0.25 mV for the NMOS sinks.
      - ``sizing.py`` offset split against a hand calculation and ``offset`` row over 30 samples. Not built yet.
+       The pair's share is the primitives' row ``pair_offset_opamp`` (at most 0.5 mV over 30 samples at tt) on
+       pair_opamp, a cross-quad pair of 800 um2 a device, which gave 0.484 mV in the sign-off run of 2026-12-22
+       against a hand value of 0.410 mV.
    * - 10
      - Magic's resistance extraction keeps the 384 bridge fingers on the strap network, about 330 s per simulated
        millisecond for the bridge alone. The binding benches alone would take 89 minutes on two cores, and trims

@@ -267,10 +267,136 @@ edge.
      - 0.2 %
      - 537
 
-All 13 rings of the gallery (three guard rings alone, the body rings of the eight switches, and the guard rings of
-the two ringed switches) are closed under the ring rule in the same run (``open_rings = 0``). The planted fault
+All 24 rings of the gallery (three guard rings alone, the body rings of the eight switches and of the eleven
+matched cells, and the guard rings of the two ringed switches) are closed under the ring rule in the same run (``open_rings = 0``). The planted fault
 ``tests/faults/ring_gap.patch`` cuts the left side of ring_ptap's diffusion by 1 um under whole metal, and the
 faults check of the run found it through the ``rings`` row.
+
+Matched devices
+---------------
+
+The single device (``device``), the current mirror (``current_mirror``) and the differential pair
+(``differential_pair``) are drawn by one generator of matched rows. A row is one strip of diffusion holding
+fingers of equal W and L, with one or more dummies at each end. Fingers of different devices meet at a shared
+source stripe and each device has drain stripes of its own, so a run of one device's fingers between other
+devices holds an even number of fingers. A dummy's two stripes are on the net of the stripe beside it and its
+gate is on the row's source, so it never conducts. Every gate is contacted on its own below the row and lands
+on a met2 gate track of its net, and every source and drain stripe has a met1 strap up to a met2 track of its
+net above the row. A net with more than one track has a met3 riser to the left of the rows. Each row sits in
+its own hole of the body ring, with a tap bar between rows. Strap widths, cut counts, track heights and risers
+are sized from the design currents, and each side of a pair is sized for the whole tail current.
+
+A common-centroid arrangement is a palindrome in row-major order, which makes every device's centroid the
+centre of rows of equal length. An interdigitated arrangement spreads each device's units evenly along the
+rows. ABBA puts half of A's units at each end of one row around B's, and cross-quad puts A then B in the lower
+row and B then A in the upper one. A mirror given no ``units`` takes the least multiple of its ratio that its
+pattern can realise, and places units in adjacent pairs where single units could not share a source.
+
+.. list-table:: Gallery instances (d is a dummy; rows bottom up)
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - Finger W x L (um)
+     - Pattern
+     - Fingers in each row
+     - Design current
+     - Area (um2)
+   * - dev_n
+     - nfet_g5v0d10v5
+     - 5 x 1
+     - one device
+     - dAAAAd
+     - 0.5 mA
+     - 143
+   * - dev_p_min
+     - pfet_g5v0d10v5
+     - 0.42 x 0.5
+     - one device
+     - dAd
+     - 10 uA
+     - 32
+   * - dev_n_rows
+     - nfet_g5v0d10v5
+     - 4 x 0.5
+     - one device in two rows
+     - dAAAAd, dAAAd
+     - 4 mA
+     - DEV_N_ROWS_AREA
+   * - mirror_n_1to4
+     - nfet_g5v0d10v5
+     - 4 x 4
+     - 1:4 interdigitated
+     - dBBBBAABBBBd
+     - 5 uA reference
+     - 518
+   * - mirror_p_1to1_cc
+     - pfet_g5v0d10v5
+     - 8 x 4
+     - 1:1 common-centroid
+     - dAABBBBAAd
+     - 7.4 uA
+     - 642
+   * - mirror_n_1to2_cc2
+     - nfet_g5v0d10v5
+     - 4 x 4
+     - 1:2 common-centroid, two rows
+     - dBBAABBd, dBBAABBd
+     - 7.4 uA reference
+     - 700
+   * - mirror_n_outputs
+     - nfet_g5v0d10v5
+     - 2 x 2
+     - 2:1:1:2 common-centroid
+     - dAADDBBCCAADDDDAACCBBDDAAd
+     - 10 uA reference
+     - 537
+   * - pair_n_abba
+     - nfet_g5v0d10v5
+     - 5 x 2
+     - ABBA
+     - dAABBBBAAd
+     - 20 uA tail
+     - 287
+   * - pair_n_crossquad
+     - nfet_g5v0d10v5, tail L = 4
+     - 5 x 2
+     - cross-quad over a tail row
+     - dTTTTd, dAABBd, dBBAAd
+     - 20 uA tail
+     - 992
+   * - pair_nvt
+     - nfet_05v0_nvt, nfet_g5v0d10v5 tail 4 x 4
+     - 5 x 1
+     - ABBA over a tail row
+     - dTTd, dAABBBBAAd
+     - 10 uA tail
+     - 402
+   * - pair_opamp
+     - nfet_g5v0d10v5
+     - 20 x 10
+     - cross-quad
+     - dAABBd, dBBAAd
+     - 20 uA tail
+     - 3489
+
+Every cell above passes DRC, LVS and extraction in the sign-off run. In the geometry bench of the same run each
+cell has no finger out of its stated order and no row end without a dummy, and every common-centroid cell
+(the two common-centroid mirrors, the three-output mirror and the four pairs) has a centroid error of 0.000 nm
+(``pattern_errors = 0``, ``missing_dummies = 0``, ``centroid_error_nm = 0.000``). The least current-density
+margin of these cells is 0.4 % (dev_n_rows, a source stripe's run out of the row) and 1.2 % (dev_n); those of
+the mirrors and pairs, at microampere currents, are above 200 %.
+
+Three planted faults show that the pattern rows see what DRC and LVS cannot. ``tests/faults/abba_halves.patch``
+draws every ABBA pair as AABB and states that order, so only the centroid differs, and the run's faults check
+found it through the ``centroid`` row. ``tests/faults/dummy_dropped.patch`` leaves out the dummies at the right
+end of every row and states the shorter rows, and the ``dummies`` row found it. ``tests/faults/gates_swapped.patch``
+wires the gates of the first and last active fingers of every row to each other's track, which in a cross-quad
+row gives two fingers that no stated device owns, and the ``pattern`` row found it.
+
+A finger whose middle would lie more than 14 um from the contacts of the taps above and below its row is
+refused with the widest finger that fits, because the taps are only above and below each row. With the least
+tracks this is about 23.7 um, and less where tall tracks carry a large current.
 
 Mismatch of mirrors and pairs
 -----------------------------
