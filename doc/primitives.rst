@@ -412,8 +412,9 @@ at which both drain currents are equal, found by a sweep in steps of 0.05 mV.
 
 The hand calculation in ``myskyclassdcells/mismatch.py`` takes the threshold mismatch of two devices as
 A_VT x sqrt(1/A1 + 1/A2), with A_VT = 8.2 mV um for nfet_g5v0d10v5, 12.0 mV um for pfet_g5v0d10v5 and 6.0 mV um
-for nfet_05v0_nvt, which the kit's models give the coefficient of the 1.8 V native device. The kit models no other
-mismatch for these devices. A pair's offset sigma is that difference at the area of one device, and a mirror's
+for nfet_05v0_nvt. The kit has no mismatch coefficient of its own for nfet_05v0_nvt. Its model applies that of
+the 1.8 V native device, so the figures of pair_nvt below rest on a borrowed coefficient and are not a measured
+property of the device. The kit models no other mismatch for these devices. A pair's offset sigma is that difference at the area of one device, and a mirror's
 ratio sigma is gm/Id times it. Gate areas are counted from the fingers of each device in the sizing record.
 
 The limits are 1.3 times the hand value, rounded up to two significant figures, except pair_offset_opamp, whose
