@@ -1,12 +1,13 @@
 Primitives
 ==========
 
-This datasheet gives the figures of the gallery instances of the bridge switch and the guard ring, and the
-mismatch of the gallery's current mirrors and differential pairs. Unless a row or a section says otherwise, a
-figure comes from the sign-off run ``signoff run signoff/primitives.toml`` of 2026-12-21 (``make check``), on the
-layouts that ``make primitives`` built from ``cells/gallery.toml``. The extracted
-figures use Magic's extraction through sign-off, with wire resistance (``parasitics = "rc"``) for
-``bsw_n_driver`` and ``bsw_p_driver``.
+This datasheet gives the figures of the gallery instances of the bridge switch, the guard ring and the matched
+devices (single device, current mirror and differential pair), and the mismatch of the gallery's current mirrors
+and differential pairs. Unless a row or a section says otherwise, a figure comes from the sign-off run
+``signoff run signoff/primitives.toml`` of 2026-12-22 (``make check``), on the layouts that ``make primitives``
+built from ``cells/gallery.toml``. The bridge switch and guard ring figures are the same as in the run of
+2026-12-21. The extracted figures use Magic's extraction through sign-off, with wire resistance
+(``parasitics = "rc"``) for ``bsw_n_driver`` and ``bsw_p_driver``.
 
 Bridge switch
 -------------
@@ -322,7 +323,7 @@ pattern can realise, and places units in adjacent pairs where single units could
      - one device in two rows
      - dAAAAd, dAAAd
      - 4 mA
-     - DEV_N_ROWS_AREA
+     - 1019
    * - mirror_n_1to4
      - nfet_g5v0d10v5
      - 4 x 4
@@ -384,8 +385,9 @@ Every cell above passes DRC, LVS and extraction in the sign-off run. In the geom
 cell has no finger out of its stated order and no row end without a dummy, and every common-centroid cell
 (the two common-centroid mirrors, the three-output mirror and the four pairs) has a centroid error of 0.000 nm
 (``pattern_errors = 0``, ``missing_dummies = 0``, ``centroid_error_nm = 0.000``). The least current-density
-margin of these cells is 0.4 % (dev_n_rows, a source stripe's run out of the row) and 1.2 % (dev_n); those of
-the mirrors and pairs, at microampere currents, are above 200 %.
+margin of these cells is 0.4 % (dev_n_rows, a source stripe's run out of the row) and 1.2 % (dev_n). Those of
+the mirrors and pairs, at microampere currents, are 352 % and more. dev_n_rows takes 1019 um2 for 14 um2 of
+gates, because its 4 mA needs met2 tracks 5 um high above each row.
 
 Three planted faults show that the pattern rows see what DRC and LVS cannot. ``tests/faults/abba_halves.patch``
 draws every ABBA pair as AABB and states that order, so only the centroid differs, and the run's faults check

@@ -83,11 +83,6 @@ def plan_stripes(limits, width_nm, length_nm, current_ma):
                                                            10))}
 
 
-def via_block(via, width, height):
-    """Columns and rows of a contact area that fits in width by height."""
-    return columns_in(via, width), columns_in(via, height)
-
-
 def track_height(limits, current_ma, strap, stripe_ma):
     """A met2 track wide enough for its net's current and for the via1 rows that one stripe needs."""
     height = max(MIN_TRACK, snap_up(stack_width_um(limits, current_ma, ["met2"]) * 1000, 10))
