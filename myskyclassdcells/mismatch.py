@@ -2,6 +2,8 @@ import json
 import math
 from pathlib import Path
 
+from .primitives.current_mirror import NAMES
+
 # Threshold mismatch of one device in mV um, from sw_mm_vth0_* in the kit's models_global.spice. The kit's
 # models_fet.spice varies only the threshold of these devices, because their deltox lines are commented out.
 THRESHOLD_MV_UM = {
@@ -11,8 +13,6 @@ THRESHOLD_MV_UM = {
     # sw_mm_vth0_sky130_fd_pr__nfet_01v8_nat
     "nfet_05v0_nvt": 6.0,
 }
-
-LETTERS = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"
 
 
 class MismatchError(ValueError):
@@ -63,7 +63,7 @@ def device_areas(record):
         device, fingers, units = record["device"], record["fingers"], record["units"]
         width, length, rows = record["w_um"], record["l_um"], record["rows"]
         shares = record.get("ratio", [1, 1])
-        counts = {name: 0 for name in LETTERS[:len(shares)]}
+        counts = {name: 0 for name in NAMES[:len(shares)]}
         for row in rows:
             matched = [name for name in row["fingers"] if name in counts]
             if matched and (row["device"] != device or row["w_um"] != width or row["l_um"] != length):

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .density import channels
+from .density import channels, gate_sides
 from .layout import LayoutCheckError
 
 DUMMY = "dummy"
@@ -27,14 +27,6 @@ class PatternResult:
     centroid_error_nm: float = None
 
 
-def net_at(nets, layer, box, what):
-    """Name of the one net whose shapes on layer overlap box."""
-    found = {net.name for net in nets if not net.on(layer).interacting(db.Region(box)).is_empty()}
-    if len(found) != 1:
-        raise LayoutCheckError(f"{what} touches {len(found)} nets on {layer}, expected one")
-    return found.pop()
-
-
 def read_fingers(cell):
     """Gates with their nets, in rows: gates on one diffusion polygon, rows bottom up, fingers left to right."""
     turned, gates = channels(cell)
@@ -42,14 +34,9 @@ def read_fingers(cell):
         raise LayoutCheckError(f"{cell.name} has no gate")
     rows = {}
     diffusion = list(turned.regions["diff"].each())
-    for gate in gates:
-        where = f"{cell.name}: the gate at {gate.center()}"
-        left = db.Box(gate.left - 1, gate.bottom + 1, gate.left, gate.top - 1)
-        right = db.Box(gate.right, gate.bottom + 1, gate.right + 1, gate.top - 1)
-        finger = Finger(gate, net_at(turned.nets, "poly", gate, where), net_at(turned.nets, "sd", left, where),
-                        net_at(turned.nets, "sd", right, where))
+    for gate, (net, left, right) in zip(gates, gate_sides(turned, gates)):
         owner = [index for index, polygon in enumerate(diffusion) if polygon.bbox().contains(gate.center())]
-        rows.setdefault(owner[0], []).append(finger)
+        rows.setdefault(owner[0], []).append(Finger(gate, net, left, right))
     ordered = sorted(rows.values(), key=lambda row: (min(f.box.bottom for f in row), min(f.box.left for f in row)))
     return [sorted(row, key=lambda finger: finger.box.left) for row in ordered]
 

@@ -1,10 +1,8 @@
 import re
 
-from ..limits import load_limits
 from .arrangement import MAX_MULTIPLE, Role, arrange, expand, stripe_nets
-from .base import Instance, PrimitiveError, check_device, check_name, check_number, grid_nm
-from .matched import BODY_CURRENT_SHARE, check_dummies, check_size, draw_matched, matched_record
-from .ring import given_width
+from .base import Instance, PrimitiveError, check_device, check_name, check_number
+from .matched import check_size, draw_matched, matched_record, shared_inputs
 
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5", "nfet_05v0_nvt")
 PATTERNS = ("interdigitated", "common_centroid")
@@ -65,14 +63,9 @@ def current_mirror(name=None, device=None, w=None, l=None, fingers=None, ratio=N
     check_number("current_ma", current_ma, positive=True)
     if not isinstance(diode, bool):
         raise PrimitiveError("diode", f"not true or false: {diode!r}")
-    dummies = check_dummies(dummies)
-    if body_current_ma is None:
-        body_current_ma = current_ma * sum(ratio) / ratio[0] * BODY_CURRENT_SHARE
-    check_number("body_current_ma", body_current_ma, positive=True)
-    ring_nm = given_width("ring_width", ring_width)
-    width_nm, length_nm = grid_nm("w", w), grid_nm("l", l)
+    dummies, body_current_ma, ring_nm, width_nm, length_nm, limits = shared_inputs(
+        w, l, dummies, body_current_ma, current_ma * sum(ratio) / ratio[0], ring_width, limits)
     fingers, rows = int(fingers), int(rows)
-    limits = limits or load_limits()
 
     gate = "D1" if diode else "G"
     roles = {NAMES[k]: Role(NAMES[k], gate, f"D{k + 1}", "S", current_ma * value / ratio[0])

@@ -1,8 +1,6 @@
-from ..limits import load_limits
 from .arrangement import Role, arrange, expand
-from .base import Instance, check_device, check_name, check_number, grid_nm
-from .matched import BODY_CURRENT_SHARE, check_dummies, check_size, draw_matched, matched_record
-from .ring import given_width
+from .base import Instance, check_device, check_name, check_number
+from .matched import check_size, draw_matched, matched_record, shared_inputs
 
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5", "nfet_05v0_nvt")
 
@@ -20,13 +18,8 @@ def device(name=None, device=None, w=None, l=None, fingers=None, current_ma=None
     check_number("fingers", fingers, minimum=1, integer=True)
     check_number("rows", rows, minimum=1, maximum=8, integer=True)
     check_number("current_ma", current_ma, positive=True)
-    dummies = check_dummies(dummies)
-    if body_current_ma is None:
-        body_current_ma = current_ma * BODY_CURRENT_SHARE
-    check_number("body_current_ma", body_current_ma, positive=True)
-    ring_nm = given_width("ring_width", ring_width)
-    width_nm, length_nm = grid_nm("w", w), grid_nm("l", l)
-    limits = limits or load_limits()
+    dummies, body_current_ma, ring_nm, width_nm, length_nm, limits = shared_inputs(
+        w, l, dummies, body_current_ma, current_ma, ring_width, limits)
 
     roles = {"A": Role("A", "G", "D", "S", current_ma)}
     units = arrange("single", {"A": int(fingers)}, int(rows))

@@ -1,8 +1,6 @@
-from ..limits import load_limits
 from .arrangement import MAX_MULTIPLE, Role, arrange, expand
 from .base import Instance, PrimitiveError, check_device, check_name, check_number, grid_nm
-from .matched import BODY_CURRENT_SHARE, check_dummies, check_size, draw_matched, matched_record
-from .ring import given_width
+from .matched import check_size, draw_matched, matched_record, shared_inputs
 
 DEVICES = ("nfet_g5v0d10v5", "nfet_05v0_nvt", "pfet_g5v0d10v5")
 TAIL_DEVICES = {"nfet_g5v0d10v5": "nfet_g5v0d10v5", "nfet_05v0_nvt": "nfet_g5v0d10v5",
@@ -29,13 +27,8 @@ def differential_pair(name=None, device=None, w=None, l=None, fingers=None, curr
     check_number("units", units, minimum=2, maximum=2 * MAX_MULTIPLE, integer=True)
     if units % 2:
         raise PrimitiveError("units", f"{pattern} needs an even number of units a device, got {units}")
-    dummies = check_dummies(dummies)
-    if body_current_ma is None:
-        body_current_ma = current_ma * BODY_CURRENT_SHARE
-    check_number("body_current_ma", body_current_ma, positive=True)
-    ring_nm = given_width("ring_width", ring_width)
-    width_nm, length_nm = grid_nm("w", w), grid_nm("l", l)
-    limits = limits or load_limits()
+    dummies, body_current_ma, ring_nm, width_nm, length_nm, limits = shared_inputs(
+        w, l, dummies, body_current_ma, current_ma, ring_width, limits)
 
     roles = {"A": Role("A", "GA", "DA", "S", current_ma), "B": Role("B", "GB", "DB", "S", current_ma)}
     rows = [{"device": short, "width_nm": width_nm, "length_nm": length_nm, "fingers": expand(row, int(fingers))}

@@ -1,16 +1,14 @@
 import math
 
-from ..geometry import Layout, Rect, snap_up
-from ..limits import cuts_needed, stack_width_um
+from ..geometry import Layout, Rect, centered, snap_up
+from ..limits import cuts_needed, load_limits, stack_width_um
 from ..tech import DEVICE_PREFIX, MAGIC, MODEL_LIMITS, RULES, columns_in, contact_width, cut_count
 from .arrangement import DUMMY, stripe_nets, with_dummies
-from .base import Device, PrimitiveError, check_number
-from .ring import CORNER_GAP, contact_strips, draw_tap_ring, fit_ring, ring_entry
+from .base import Device, PrimitiveError, check_number, grid_nm
+from .bridge_switch import BODY_CURRENT_SHARE, COLUMN_END, LATCHUP_MARGIN, LI_END, STRAP_END
+from .ring import CORNER_GAP, contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
 
-# vertical plan of a row, in nm: contact columns stop COLUMN_END inside the diffusion
-COLUMN_END = 100
-LI_END = COLUMN_END - RULES["li_licon_end"].value
-STRAP_END = COLUMN_END - RULES["met1_mcon_end"].value
+# vertical plan of a row, in nm
 GATE_GAP = 400
 STRIPE_GAP = 400
 TRACK_SPACE = 300
@@ -20,8 +18,6 @@ END_CLEARANCE = 500
 RISER_SPACE = 400
 RISER_ENCLOSURE = 60
 MIN_STRAP = RULES["via1"].value
-LATCHUP_MARGIN = 1000
-BODY_CURRENT_SHARE = 0.01
 MAX_FINGERS = 400
 
 # gate contact: poly contact, li1 pad along the finger, mcon, met1 pad and via1 onto the gate track
@@ -35,9 +31,15 @@ def check_size(short, w, l):
     check_number("l", l, minimum=bins["l"][0] / 1000, maximum=bins["l"][1] / 1000)
 
 
-def check_dummies(dummies):
+def shared_inputs(w, l, dummies, body_current_ma, design_current_ma, ring_width, limits):
+    """Dummies, body current, ring width, W and L in nm, and the current limits, as every matched primitive
+    takes them; the body current defaults to BODY_CURRENT_SHARE of the design current."""
     check_number("dummies", dummies, minimum=1, maximum=4, integer=True)
-    return int(dummies)
+    if body_current_ma is None:
+        body_current_ma = design_current_ma * BODY_CURRENT_SHARE
+    check_number("body_current_ma", body_current_ma, positive=True)
+    return (int(dummies), body_current_ma, given_width("ring_width", ring_width), grid_nm("w", w), grid_nm("l", l),
+            limits or load_limits())
 
 
 def finger_currents(rows, roles):
@@ -233,17 +235,16 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
             xc = x0 + length_nm // 10 * 5
             track = places[("gate", gate)]
             yc = (track.y0 + track.y1) // 2
-            contact = square(xc, yc, RULES["licon"].value)
+            contact = centered(xc, yc, RULES["licon"].value, RULES["licon"].value)
             layout.paint("poly", Rect(x0, contact.y0 - RULES["poly_licon_end"].value, x0 + length_nm,
                                       y1 + RULES["poly_endcap"].value))
             if names.get("channel"):
                 layout.paint(names["channel"], Rect(x0, y0, x0 + length_nm, y1))
             layout.paint("polycont", contact)
-            layout.paint("locali", Rect(xc - PAD_LI[0] // 2, yc - PAD_LI[1] // 2, xc + PAD_LI[0] // 2,
-                                        yc + PAD_LI[1] // 2))
+            layout.paint("locali", centered(xc, yc, *PAD_LI))
             layout.paint("viali", contact)
-            layout.paint("metal1", square(xc, yc, PAD_MET1))
-            layout.paint("via1", square(xc, yc, RULES["via1"].value))
+            layout.paint("metal1", centered(xc, yc, PAD_MET1, PAD_MET1))
+            layout.paint("via1", centered(xc, yc, RULES["via1"].value, RULES["via1"].value))
 
             counters[name] = counters.get(name, 0) + 1
             if name == DUMMY:
@@ -308,18 +309,12 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
     return layout, devices, sizing
 
 
-def square(xc, yc, side):
-    return Rect(xc - side // 2, yc - side // 2, xc - side // 2 + side, yc - side // 2 + side)
-
-
 def via_area(via, xc, track, width, height):
     """The largest contact area of a via that fits width by height, centred at xc on a track."""
     across, high = columns_in(via, width), columns_in(via, height)
     if not across or not high:
         raise PrimitiveError("current_ma", f"no {via} fits {width} by {height} nm")
-    width, height = contact_width(via, across), contact_width(via, high)
-    yc = (track.y0 + track.y1) // 2
-    return Rect(xc - width // 2, yc - height // 2, xc - width // 2 + width, yc - height // 2 + height)
+    return centered(xc, (track.y0 + track.y1) // 2, contact_width(via, across), contact_width(via, high))
 
 
 def matched_record(pattern, roles, rows, centred):
