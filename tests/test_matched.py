@@ -1,6 +1,7 @@
 import pytest
 
-from myskyclassdcells.primitives.arrangement import DUMMY, Role, arrange, spread, stripe_nets, with_dummies
+from myskyclassdcells.primitives.arrangement import (DUMMY, Role, arrange, drain_shares, interleave_errors, spread,
+                                                     stripe_nets, with_dummies)
 from myskyclassdcells.primitives.base import PrimitiveError
 from myskyclassdcells.primitives.current_mirror import current_mirror, read_ratio
 from myskyclassdcells.primitives.device import device
@@ -79,9 +80,11 @@ def test_garbled_ratios_are_refused(text):
 
 
 def test_mirror_takes_the_least_units_that_the_pattern_realises():
+    # at 2 units of one finger the row ABBA has stripes DA S DB S DA, which gives A four drain stripes with its
+    # dummies against B's one, and single fingers cannot share a source between others, so 4 units in pairs
     mirror = current_mirror("m", "nfet_g5v0d10v5", 2, 1, 1, "1:1", "common_centroid", 0.01)
-    assert mirror.sizing["units"] == 2
-    assert mirror.sizing["matched"]["rows"] == [[DUMMY, "A", "B", "B", "A", DUMMY]]
+    assert mirror.sizing["units"] == 4
+    assert mirror.sizing["matched"]["rows"] == [[DUMMY] + list("AABBBBAA") + [DUMMY]]
 
 
 def test_mirror_refuses_units_that_the_pattern_cannot_realise():
@@ -136,10 +139,41 @@ def test_device_refuses_invalid_parameters(parameters, parameter):
 
 
 def test_a_finger_too_wide_for_the_taps_above_and_below_is_refused():
-    # holes of 27.3 um and 27.6 um: their middles lie 13.855 um and 14.005 um from the contacts of the taps
-    device("d", "nfet_g5v0d10v5", 23.5, 1, 2, 0.1)
-    with pytest.raises(PrimitiveError, match="farther than 14.0 um from the body taps"):
-        device("d", "nfet_g5v0d10v5", 23.8, 1, 2, 0.1)
+    # a gate track of 0.32 um below and source and drain tracks of 0.48 um above: the diffusion starts
+    # 0.4 + 0.32 + 0.4 = 1.12 um above the hole's bottom and ends 0.4 + 0.48 + 0.3 + 0.48 + 0.4 = 2.06 um below
+    # its top, so its middle lies (1.12 + w + 2.06) / 2 + 0.205 um from the tap contacts, 14 um at w = 24.41 um
+    row = device("d", "nfet_g5v0d10v5", 24.41, 1, 2, 0.1).sizing["rows"][0]
+    assert row["hole_nm"] == [1120, 1120 + 24410, 1120 + 24410 + 2060]
+    with pytest.raises(PrimitiveError, match="w: .*farther than 14.0 um from the body taps.*at most 24.41 um fits"):
+        device("d", "nfet_g5v0d10v5", 24.415, 1, 2, 0.1)
+
+
+def test_the_widest_finger_under_tall_tracks_above():
+    # at 10 mA the source and drain tracks are so tall that the hole's middle lies above the diffusion, whose
+    # top is then the point farthest from the taps: the old formula, which took the row as centred in its hole,
+    # gave a negative width here
+    with pytest.raises(PrimitiveError) as error:
+        device("d", "nfet_g5v0d10v5", 13, 0.5, 1, 10)
+    widest = float(str(error.value).rsplit("at most ", 1)[1].split(" um")[0])
+    assert error.value.parameter == "w" and widest > 10
+    row = device("d", "nfet_g5v0d10v5", widest, 0.5, 1, 10).sizing["rows"][0]
+    bottom, top, height = row["hole_nm"]
+    assert height - top > bottom + widest * 1000 and top + 205 <= 14000
+    with pytest.raises(PrimitiveError, match=f"at most {widest} um fits"):
+        device("d", "nfet_g5v0d10v5", round(widest + 0.005, 3), 0.5, 1, 10)
+
+
+def test_a_tail_too_wide_for_the_taps_names_tail_w():
+    with pytest.raises(PrimitiveError) as error:
+        differential_pair("p", "nfet_g5v0d10v5", 1, 0.5, 1, 0.01, "abba", tail_fingers=1, tail_w=30)
+    assert error.value.parameter == "tail_w"
+    widest = float(str(error.value).rsplit("at most ", 1)[1].split(" um")[0])
+    differential_pair("p", "nfet_g5v0d10v5", 1, 0.5, 1, 0.01, "abba", tail_fingers=1, tail_w=widest)
+    with pytest.raises(PrimitiveError, match="tail_w: .*at most"):
+        differential_pair("p", "nfet_g5v0d10v5", 1, 0.5, 1, 0.01, "abba", tail_fingers=1,
+                          tail_w=round(widest + 0.005, 3))
+    with pytest.raises(PrimitiveError, match="^w: "):
+        differential_pair("p", "nfet_g5v0d10v5", 30, 0.5, 2, 0.01, "abba", tail_fingers=1, tail_w=1)
 
 
 def test_a_given_ring_width_too_narrow_for_the_body_current_is_refused():
@@ -156,7 +190,79 @@ def test_a_nvt_pair_gets_a_g5v0d10v5_tail():
     assert len(tail) == 2 and all(entry.nets == ("S", "GT", "ST", "B") for entry in tail)
 
 
-def test_dummies_are_shorted_and_tied_off_to_the_row_source():
-    pair = differential_pair("p", "nfet_g5v0d10v5", 2, 1, 1, 0.01, "abba")
+def test_dummies_are_tied_to_the_stripes_beside_them():
+    # cross-quad rows of one finger a device, DA S DB and DB S DA, end on drains
+    pair = differential_pair("p", "nfet_g5v0d10v5", 2, 1, 1, 0.01, "cross_quad")
     dummies = [entry for entry in pair.devices if entry.name.startswith("XDUMMY")]
-    assert [entry.nets for entry in dummies] == [("DA", "S", "DA", "B"), ("DA", "S", "DA", "B")]
+    assert [entry.nets for entry in dummies] == [("DA", "DA", "DA", "B"), ("DB", "DB", "DB", "B"),
+                                                 ("DB", "DB", "DB", "B"), ("DA", "DA", "DA", "B")]
+    pair = differential_pair("p", "nfet_g5v0d10v5", 2, 1, 2, 0.01, "abba")
+    dummies = [entry for entry in pair.devices if entry.name.startswith("XDUMMY")]
+    assert [entry.nets for entry in dummies] == [("S", "S", "S", "B")] * 2
+
+
+@pytest.mark.parametrize("rows, errors", [
+    ([list("ABAB")], 0),
+    ([list("ABBA")], 4),
+    ([list("AABB")], 4),
+    ([list("BBABB")], 0),
+    ([list("BABB")], 1),
+    ([list("BABBBABB")], 0),
+    ([list("AB"), list("BA")], 0),
+    ([list("AB"), list("AB")], 4),
+    ([list("A"), list("B")], 2),
+    ([list("BABB"), list("BBAB")], 0),
+])
+def test_the_interdigitated_rule(rows, errors):
+    assert interleave_errors(rows) == errors
+
+
+@pytest.mark.parametrize("ratio, rows, expected", [
+    ("1:1", 1, ["AABBAABB"]),
+    ("1:1", 2, ["AABB", "BBAA"]),
+    ("1:3", 1, ["BBAABBBBBBAABBBB"]),
+    ("1:3", 2, ["BBAABBBB", "BBBBAABB"]),
+    ("1:4", 1, ["BBBBAABBBB"]),
+])
+def test_an_interdigitated_mirror_without_units_interleaves(ratio, rows, expected):
+    mirror = current_mirror("m", "nfet_g5v0d10v5", 4, 4, 2, ratio, "interdigitated", 0.005, rows=rows)
+    drawn = ["".join(name for name in row if name != DUMMY) for row in mirror.sizing["matched"]["rows"]]
+    assert drawn == expected
+    assert mirror.sizing["matched"]["unit_fingers"] == 2 and not mirror.sizing["matched"]["centroid_held"]
+
+
+def test_two_interdigitated_rows_are_point_symmetric():
+    # the second row is the first reversed, so every device's centroid is the middle of the two rows
+    mirror = current_mirror("m", "nfet_g5v0d10v5", 2, 2, 2, "2:1:1:2", "interdigitated", 0.005, rows=2)
+    first, second = mirror.sizing["matched"]["rows"]
+    assert second == first[::-1]
+
+
+def test_a_ratio_that_no_interdigitation_spreads_is_refused():
+    with pytest.raises(PrimitiveError) as error:
+        current_mirror("m", "nfet_g5v0d10v5", 2, 2, 2, "1:2:3", "interdigitated", 0.005)
+    assert error.value.parameter == "ratio"
+
+
+def test_drain_shares_by_hand():
+    roles = {"A": Role("A", "GA", "DA", "S", 1.0), "B": Role("B", "GB", "DB", "S", 1.0)}
+    # DA S DB S DA with a dummy at each end on DA: four DA stripes for two A fingers, one DB for two B
+    shares = drain_shares([list("ABBA")], roles, 1)
+    assert (shares["A"], shares["B"]) == (2, 0.5)
+    assert drain_shares([list("AABBBBAA")], roles, 2) == {"A": 0.5, "B": 0.5}
+
+
+def test_an_odd_abba_takes_four_units_so_that_both_sides_have_equal_drains():
+    pair = differential_pair("p", "nfet_g5v0d10v5", 4, 1, 1, 0.01, "abba")
+    assert pair.sizing["units"] == 4
+    assert pair.sizing["matched"]["rows"] == [[DUMMY] + list("AABBBBAA") + [DUMMY]]
+    stripes = pair.sizing["rows"][0]["stripes"]
+    assert stripes.count("DA") == stripes.count("DB") == 2
+
+
+@pytest.mark.parametrize("fingers, units", [(1, 2), (3, 2), (3, 6)])
+def test_an_odd_abba_with_its_units_given_is_refused(fingers, units):
+    with pytest.raises(PrimitiveError) as error:
+        differential_pair("p", "nfet_g5v0d10v5", 4, 1, fingers, 0.01, "abba", units=units)
+    assert error.value.parameter == "fingers"
+    differential_pair("p", "nfet_g5v0d10v5", 4, 1, fingers, 0.01, "abba", units=2 * units)

@@ -120,3 +120,44 @@ def test_more_rows_drawn_than_stated_are_errors(tmp_path):
     data["record"]["rows"] = data["record"]["rows"][:1]
     assert measure(tmp_path, data).pattern_errors == 6
     assert math.isclose(measure(tmp_path, case("cross_quad")).centroid_error_nm, 0.0)
+
+
+def test_interdigitated_units_spread_through_the_row(tmp_path):
+    result = measure(tmp_path, case("interdigitated"))
+    assert (result.pattern_errors, result.missing_dummies) == (0, 0)
+    # A's units at places 0 and 2, B's at 1 and 3 of 1.8 um each: one unit apart, and the centroid is not held
+    assert result.centroid_error_nm == pytest.approx(1800.0)
+    assert not result.held
+
+
+def test_two_units_of_one_device_side_by_side_break_interdigitation(tmp_path):
+    # stated as drawn, so only the rule counts: A's gaps 3 and 1 and B's 1 and 3 around the row, four units
+    result = measure(tmp_path, case("interdigitated_adjacent"))
+    assert result.pattern_errors == 4
+
+
+def test_a_lone_unit_off_the_middle_breaks_interdigitation(tmp_path):
+    assert measure(tmp_path, case("interdigitated_lone")).pattern_errors == 1
+
+
+def test_an_interdigitated_record_without_its_unit_fails(tmp_path):
+    data = case("interdigitated")
+    del data["record"]["unit_fingers"]
+    with pytest.raises(LayoutCheckError, match="no usable pattern"):
+        measure(tmp_path, data)
+    data = case("interdigitated")
+    data["record"]["unit_fingers"] = 0
+    with pytest.raises(LayoutCheckError, match="no usable pattern"):
+        measure(tmp_path, data)
+
+
+def test_a_unit_of_two_devices_is_an_error(tmp_path):
+    data = case("interdigitated")
+    data["record"]["unit_fingers"] = 3
+    assert measure(tmp_path, data).pattern_errors > 0
+
+
+def test_an_interdigitated_centroid_is_not_the_worst_held():
+    results = [PatternResult("cc", [], 0, 0, 1.0), PatternResult("id", [], 0, 0, 9000.0, held=False)]
+    assert worst_centroid(results).cell == "cc"
+    assert worst_centroid(results[::-1]).cell == "cc"

@@ -138,7 +138,8 @@ def main(argv=None):
             if "matched" in intent:
                 found = check_pattern(cell, intent["matched"])
                 patterns.append(found)
-                centroid = "" if found.centroid_error_nm is None else f", centroid error {found.centroid_error_nm:.3f} nm"
+                centroid = "" if found.centroid_error_nm is None else \
+                    f", centroid error {found.centroid_error_nm:.3f} nm{'' if found.held else ' (not held)'}"
                 print(f"# {child.name}: {found.pattern_errors} fingers out of the stated order, "
                       f"{found.missing_dummies} row ends without a dummy{centroid}")
             rings += cell_rings

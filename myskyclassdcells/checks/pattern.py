@@ -3,6 +3,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from ..primitives.arrangement import interleave_errors
 from .density import channels, gate_sides
 from .layout import LayoutCheckError
 
@@ -25,6 +26,7 @@ class PatternResult:
     pattern_errors: int
     missing_dummies: int
     centroid_error_nm: float = None
+    held: bool = True
 
 
 def read_fingers(cell):
@@ -78,14 +80,46 @@ def centroid_error(rows, names):
     return max((math.dist(points[a], points[b]) for a in names for b in names), default=0.0)
 
 
+def unit_rows(labels, unit_fingers):
+    """Rows of units from rows of finger labels: the active fingers cut into units of unit_fingers, a unit
+    named for its device, or None where its fingers are of more than one device or too few."""
+    rows = []
+    for row in labels:
+        active = [label for label in row if label != DUMMY]
+        units = [active[start:start + unit_fingers] for start in range(0, len(active), unit_fingers)]
+        rows.append([unit[0] if len(unit) == unit_fingers and len(set(unit)) == 1 else None for unit in units])
+    return rows
+
+
+def interdigitation_errors(labels, unit_fingers):
+    """Units that break the interdigitated rule (arrangement.interleave_errors), each unit that is not one
+    device's counting once."""
+    rows = unit_rows(labels, unit_fingers)
+    broken = sum(unit is None for row in rows for unit in row)
+    if broken:
+        return broken + interleave_errors([[unit for unit in row if unit is not None] for row in rows])
+    return interleave_errors(rows)
+
+
 def check_pattern(cell, record):
-    """Pattern errors, row ends without a dummy and centroid error of one cell against its stated pattern."""
+    """Pattern errors, row ends without a dummy and centroid error of one cell against its stated pattern.
+
+    In an interdigitated cell the units that break the interdigitated rule count as pattern errors too.
+    """
     try:
         devices, stated, centred = record["devices"], record["rows"], record["centroid_devices"]
         if not isinstance(devices, dict) or not devices or not isinstance(stated, list) or not stated:
             raise TypeError("empty devices or rows")
         if any(not {"gate", "drain", "source"} <= set(nets) for nets in devices.values()):
             raise KeyError("the nets of a device")
+        interdigitated = record.get("pattern") == "interdigitated"
+        if interdigitated:
+            unit_fingers = record["unit_fingers"]
+            if isinstance(unit_fingers, bool) or not isinstance(unit_fingers, int) or unit_fingers < 1:
+                raise TypeError(f"unit_fingers is not a whole number of fingers: {unit_fingers!r}")
+        held = record.get("centroid_held", True)
+        if not isinstance(held, bool):
+            raise TypeError(f"centroid_held is not true or false: {held!r}")
     except (KeyError, TypeError) as error:
         raise LayoutCheckError(f"{cell.name}: the sizing record states no usable pattern: {error}") from error
     rows = read_fingers(cell)
@@ -94,15 +128,18 @@ def check_pattern(cell, record):
             finger.device = assign(finger, devices)
     labels = [[finger.device for finger in row] for row in rows]
     missing = sum((row[0].device != DUMMY) + (row[-1].device != DUMMY) for row in rows)
-    result = PatternResult(cell.name, labels, order_errors(labels, stated), missing)
+    errors = order_errors(labels, stated)
+    if interdigitated:
+        errors += interdigitation_errors(labels, unit_fingers)
+    result = PatternResult(cell.name, labels, errors, missing, held=held)
     if centred:
         result.centroid_error_nm = centroid_error(rows, centred)
     return result
 
 
 def worst_centroid(results):
-    """The result of largest centroid error among those of common-centroid cells; ties keep the first."""
-    measured = [result for result in results if result.centroid_error_nm is not None]
+    """The result of largest centroid error among the cells whose centroid the row holds; ties keep the first."""
+    measured = [result for result in results if result.centroid_error_nm is not None and result.held]
     if not measured:
         raise LayoutCheckError("no common-centroid cell was measured")
     most = measured[0]

@@ -1,6 +1,6 @@
 import re
 
-from .arrangement import MAX_MULTIPLE, Role, arrange, expand, stripe_nets
+from .arrangement import MAX_MULTIPLE, Role, arrange, balanced, expand, stripe_nets
 from .base import Instance, PrimitiveError, check_device, check_name, check_number
 from .matched import check_size, draw_matched, matched_record, shared_inputs
 
@@ -22,11 +22,12 @@ def read_ratio(ratio):
     return [int(value) for value in ratio]
 
 
-def realisable(pattern, counts, rows, fingers, roles):
-    """Rows of fingers for these unit counts, or the first error that stops them.
+def realisable(pattern, counts, rows, fingers, roles, dummies):
+    """Rows of fingers for these unit counts and the fingers of one placed unit, or the first error that stops
+    them.
 
     Units are placed one by one, or else in adjacent pairs, which gives every run of one device between others
-    an even number of fingers.
+    an even number of fingers. Rows in which the devices have unequal drain diffusion a finger are refused.
     """
     first = None
     for group in (1, 2):
@@ -37,10 +38,13 @@ def realisable(pattern, counts, rows, fingers, roles):
             fingered = [expand(row, fingers * group) for row in units]
             for row in fingered:
                 stripe_nets(row, roles)
-            return fingered, None
+            if not balanced(fingered, roles, dummies):
+                raise PrimitiveError("fingers", f"{fingers} finger{'s' * (fingers != 1)} a unit end a row on a "
+                                                f"drain, which gives the devices unequal drain diffusion a finger")
+            return fingered, fingers * group, None
         except PrimitiveError as error:
             first = first or error
-    return None, first
+    return None, None, first
 
 
 def current_mirror(name=None, device=None, w=None, l=None, fingers=None, ratio=None, pattern=None,
@@ -74,7 +78,7 @@ def current_mirror(name=None, device=None, w=None, l=None, fingers=None, ratio=N
         errors = []
         for multiple in range(1, MAX_MULTIPLE + 1):
             counts = {NAMES[k]: value * multiple for k, value in enumerate(ratio)}
-            fingered, error = realisable(pattern, counts, rows, fingers, roles)
+            fingered, unit_fingers, error = realisable(pattern, counts, rows, fingers, roles, dummies)
             if fingered:
                 units = multiple
                 break
@@ -86,7 +90,7 @@ def current_mirror(name=None, device=None, w=None, l=None, fingers=None, ratio=N
         check_number("units", units, minimum=1, maximum=MAX_MULTIPLE, integer=True)
         units = int(units)
         counts = {NAMES[k]: value * units for k, value in enumerate(ratio)}
-        fingered, error = realisable(pattern, counts, rows, fingers, roles)
+        fingered, unit_fingers, error = realisable(pattern, counts, rows, fingers, roles, dummies)
         if error:
             raise error
 
@@ -96,10 +100,10 @@ def current_mirror(name=None, device=None, w=None, l=None, fingers=None, ratio=N
         currents["G"] = 0
     rows_spec = [{"device": short, "width_nm": width_nm, "length_nm": length_nm, "fingers": row} for row in fingered]
     layout, devices, sizing = draw_matched(rows_spec, roles, dummies, currents, body_current_ma, ring_nm, limits)
-    centred = list(roles) if pattern == "common_centroid" else []
+    held = pattern == "common_centroid"
     sizing.update({"primitive": "current_mirror", "device": short, "w_um": w, "l_um": l, "fingers": fingers,
                    "ratio": ratio, "units": units, "pattern": pattern, "diode": diode,
                    "design_current_ma": current_ma, "terminals_ma": dict(currents, B=body_current_ma),
-                   "matched": matched_record(pattern, roles, sizing["rows"], centred)})
+                   "matched": matched_record(pattern, roles, sizing["rows"], list(roles), held, unit_fingers)})
     ports = [role.drain for role in roles.values()] + ([] if diode else ["G"]) + ["S", "B"]
     return Instance(name, ports, layout, devices, sizing)

@@ -30,5 +30,5 @@ def device(name=None, device=None, w=None, l=None, fingers=None, current_ma=None
     sizing.update({"primitive": "device", "device": short, "w_um": w, "l_um": l, "fingers": int(fingers),
                    "design_current_ma": current_ma,
                    "terminals_ma": dict(currents, B=body_current_ma),
-                   "matched": matched_record("single", roles, sizing["rows"], [])})
+                   "matched": matched_record("single", roles, sizing["rows"], [], False, 1)})
     return Instance(name, ["D", "G", "S", "B"], layout, devices, sizing)

@@ -1,4 +1,4 @@
-from .arrangement import MAX_MULTIPLE, Role, arrange, expand
+from .arrangement import MAX_MULTIPLE, Role, arrange, balanced, drain_shares, expand
 from .base import Instance, PrimitiveError, check_device, check_name, check_number, grid_nm
 from .matched import check_size, draw_matched, matched_record, shared_inputs
 
@@ -9,12 +9,13 @@ PATTERNS = ("abba", "cross_quad")
 
 
 def differential_pair(name=None, device=None, w=None, l=None, fingers=None, current_ma=None, pattern=None,
-                      units=2, tail_fingers=None, tail_w=None, tail_l=None, dummies=1, body_current_ma=None,
+                      units=None, tail_fingers=None, tail_w=None, tail_l=None, dummies=1, body_current_ma=None,
                       ring_width=None, limits=None):
     """Differential pair with a common source, ABBA in one row or cross-quad in two, and an optional tail row.
 
-    Each device has units units of fingers fingers. current_ma is the tail current, which either side may carry
-    whole. With tail_fingers a tail device (nfet_g5v0d10v5 under an n-channel pair, pfet_g5v0d10v5 under a
+    Each device has units units of fingers fingers; without units the least even count is taken at which both
+    sides have the same drain diffusion (2, or 4 where an odd number of fingers would end the row on a drain).
+    current_ma is the tail current, which either side may carry whole. With tail_fingers a tail device (nfet_g5v0d10v5 under an n-channel pair, pfet_g5v0d10v5 under a
     p-channel one) is drawn in its own row below the pair, of tail_w and tail_l (w and l if not given).
     """
     check_name(name)
@@ -24,15 +25,28 @@ def differential_pair(name=None, device=None, w=None, l=None, fingers=None, curr
     check_number("current_ma", current_ma, positive=True)
     if pattern not in PATTERNS:
         raise PrimitiveError("pattern", f"unknown pattern {pattern!r}, expected one of {', '.join(PATTERNS)}")
-    check_number("units", units, minimum=2, maximum=2 * MAX_MULTIPLE, integer=True)
-    if units % 2:
-        raise PrimitiveError("units", f"{pattern} needs an even number of units a device, got {units}")
+    if units is not None:
+        check_number("units", units, minimum=2, maximum=2 * MAX_MULTIPLE, integer=True)
+        if units % 2:
+            raise PrimitiveError("units", f"{pattern} needs an even number of units a device, got {units}")
     dummies, body_current_ma, ring_nm, width_nm, length_nm, limits = shared_inputs(
         w, l, dummies, body_current_ma, current_ma, ring_width, limits)
 
     roles = {"A": Role("A", "GA", "DA", "S", current_ma), "B": Role("B", "GB", "DB", "S", current_ma)}
-    rows = [{"device": short, "width_nm": width_nm, "length_nm": length_nm, "fingers": expand(row, int(fingers))}
-            for row in arrange(pattern, {"A": int(units), "B": int(units)}, 2 if pattern == "cross_quad" else 1)]
+    row_count = 2 if pattern == "cross_quad" else 1
+    for count in [int(units)] if units is not None else range(2, 2 * MAX_MULTIPLE + 1, 2):
+        fingered = [expand(row, int(fingers)) for row in arrange(pattern, {"A": count, "B": count}, row_count)]
+        if balanced(fingered, roles, dummies):
+            break
+    else:
+        shares = drain_shares(fingered, roles, dummies)
+        raise PrimitiveError("fingers", f"{pattern} with {fingers} finger{'s' * (fingers != 1)} a unit and "
+                                        f"{count} units ends its rows on a drain of A, which gives A "
+                                        f"{float(shares['A']):g} drain stripes a finger against B's "
+                                        f"{float(shares['B']):g}; use an even number of fingers, or units a "
+                                        f"multiple of 4")
+    units = count
+    rows = [{"device": short, "width_nm": width_nm, "length_nm": length_nm, "fingers": row} for row in fingered]
     currents = {"DA": current_ma, "DB": current_ma, "S": current_ma, "GA": 0, "GB": 0}
     ports = ["DA", "DB", "GA", "GB", "S"]
     tail = None
@@ -44,13 +58,14 @@ def differential_pair(name=None, device=None, w=None, l=None, fingers=None, curr
         check_size(tail, tail_w, tail_l)
         roles["T"] = Role("T", "GT", "S", "ST", current_ma)
         rows.insert(0, {"device": tail, "width_nm": grid_nm("tail_w", tail_w), "length_nm": grid_nm("tail_l", tail_l),
-                        "fingers": ["T"] * int(tail_fingers)})
+                        "fingers": ["T"] * int(tail_fingers), "width_parameter": "tail_w"})
         currents.update({"GT": 0, "ST": current_ma})
         ports += ["GT", "ST"]
 
-    layout, devices, sizing = draw_matched(rows, roles, dummies, currents, body_current_ma, ring_nm, limits)
+    partners = {"GA": "GB", "GB": "GA", "DA": "DB", "DB": "DA"}
+    layout, devices, sizing = draw_matched(rows, roles, dummies, currents, body_current_ma, ring_nm, limits, partners)
     sizing.update({"primitive": "differential_pair", "device": short, "w_um": w, "l_um": l,
                    "fingers": int(fingers), "units": int(units), "pattern": pattern, "tail_device": tail,
                    "design_current_ma": current_ma, "terminals_ma": dict(currents, B=body_current_ma),
-                   "matched": matched_record(pattern, roles, sizing["rows"], ["A", "B"])})
+                   "matched": matched_record(pattern, roles, sizing["rows"], ["A", "B"], True, int(fingers))})
     return Instance(name, ports + ["B"], layout, devices, sizing)

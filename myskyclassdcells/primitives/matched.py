@@ -2,7 +2,7 @@ import math
 
 from ..geometry import Layout, Rect, centered, snap_up
 from ..limits import cuts_needed, load_limits, stack_width_um
-from ..tech import DEVICE_PREFIX, MAGIC, MODEL_LIMITS, RULES, columns_in, contact_width, cut_count
+from ..tech import DEVICE_PREFIX, GRID_NM, MAGIC, MODEL_LIMITS, RULES, columns_in, contact_width, cut_count
 from .arrangement import DUMMY, stripe_nets, with_dummies
 from .base import Device, PrimitiveError, check_number, grid_nm
 from .bridge_switch import BODY_CURRENT_SHARE, COLUMN_END, LATCHUP_MARGIN, LI_END, STRAP_END
@@ -23,6 +23,7 @@ MAX_FINGERS = 400
 # gate contact: poly contact, li1 pad along the finger, mcon, met1 pad and via1 onto the gate track
 PAD_LI = (RULES["licon"].value, RULES["licon"].value + 2 * RULES["li_licon_end"].value)
 PAD_MET1 = MIN_TRACK
+PIN_HALF = 100
 
 
 def check_size(short, w, l):
@@ -111,12 +112,92 @@ def ordered(names):
     return list(dict.fromkeys(names))
 
 
-def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width_nm, limits):
+def other_side(side):
+    return "above" if side == "below" else "below"
+
+
+def track_sides(fingers, roles, shielded):
+    """Nets of the tracks below and above one row, nearest first, and the side of each active finger's gate.
+
+    A row of one device keeps its gates below and its stripes above. In a row of several devices the source has
+    a track on both sides, each device's drain track lies on one side and its gate track on the other, the
+    sides alternating from device to device, and gate tracks lie beyond the stripe tracks, so that no strap
+    passes a gate contact. A pair's two sides thus see mirrored stacks, and in two rows the cell is its own
+    mirror image about the line between the rows, with A and B exchanged. Where shielded, a second source track
+    lies beyond the gate tracks on both sides, so that no gate track faces the tracks of another row.
+    """
+    active = [name for name in roles if name in fingers]
+    if len(active) == 1:
+        role = roles[active[0]]
+        stripes = ordered(net for net in stripe_nets(fingers, roles))
+        return {"below": [role.gate], "above": stripes}, {active[0]: "below"}
+    drain_side = {name: ("above", "below")[index % 2] for index, name in enumerate(active)}
+    gate_side = {name: other_side(side) for name, side in drain_side.items()}
+    stacks = {}
+    for side in ("below", "above"):
+        nets = [roles[active[0]].source] + [roles[name].drain for name in active if drain_side[name] == side]
+        nets += [roles[name].gate for name in active if gate_side[name] == side]
+        stacks[side] = ordered(nets) + [roles[active[0]].source] * shielded
+    return stacks, gate_side
+
+
+def plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, width_nm):
+    """Fingers, stripes, stripe plan, tracks and vertical plan of one row at a finger width."""
+    nets = stripe_nets(spec["fingers"], roles)
+    fingers, stripes = with_dummies(spec["fingers"], nets, dummies)
+    if len(fingers) > MAX_FINGERS:
+        raise PrimitiveError("fingers", f"a row of {len(fingers)} fingers is longer than {MAX_FINGERS}")
+    currents = [stripe_current(fingers, index, per_finger) for index in range(len(stripes))]
+    plan = plan_stripes(limits, width_nm, spec["length_nm"], max(currents))
+    stacks, gate_side = track_sides(spec["fingers"], roles, shielded)
+    heights = {}
+    for side, names in stacks.items():
+        heights[side] = []
+        for position, net in enumerate(names):
+            if net in stripes and net not in names[:position]:
+                stripe_ma = max(current for current, name in zip(currents, stripes) if name == net)
+                heights[side].append(track_height(limits, net_currents[net], plan["strap_width_nm"], stripe_ma))
+            else:
+                heights[side].append(MIN_TRACK)
+    gates, contacts = [], []
+    middle = len(fingers) / 2
+    for index, name in enumerate(fingers):
+        if name == DUMMY:
+            net = stripes[index]
+            sides = [side for side in ("below", "above") if net in stacks[side]]
+            side = sides[0] if len(sides) == 1 else ("below" if index < middle else "above")
+            gates.append(net)
+            contacts.append(side)
+        else:
+            gates.append(roles[name].gate)
+            contacts.append(gate_side[name])
+    below = sum(height + TRACK_SPACE for height in heights["below"]) - TRACK_SPACE
+    above = sum(height + TRACK_SPACE for height in heights["above"]) - TRACK_SPACE
+    bottom = HOLE_MARGIN + below + GATE_GAP
+    return dict(spec, width_nm=width_nm, fingers=fingers, stripes=stripes, gates=gates, contacts=contacts,
+                currents=currents, plan=plan, stacks=stacks, heights=heights, bottom=bottom,
+                height=bottom + width_nm + STRIPE_GAP + above + HOLE_MARGIN,
+                length=len(fingers) * spec["length_nm"] + (len(fingers) + 1) * plan["sd_width_nm"])
+
+
+def farthest_from_taps(row):
+    """Distance from the tap contacts below and above a row's hole to the point of its diffusion farthest from
+    both, in nm: the diffusion runs from bottom to bottom + w in a hole of height h."""
+    bottom, width, top = row["bottom"], row["width_nm"], row["height"] - row["bottom"] - row["width_nm"]
+    to_contact = RULES["tap_licon_enclosure"].value + RULES["licon"].value / 2
+    return min(bottom + width, top + width, (bottom + width + top) / 2) + to_contact
+
+
+def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width_nm, limits, partners=None):
     """Layout, devices and sizing of rows of fingers of matched devices in one body ring.
 
-    Each row gives its device, finger width and length in nm, and its active fingers by device name; the bottom
-    row comes first. Every row sits in its own hole of the body ring, with gate tracks below it and source and
-    drain tracks above it on met2, and every net with more than one track has a met3 riser left of the rows.
+    Each row gives its device, finger width and length in nm, its active fingers by device name, and optionally
+    the parameter that set its width (w if not given); the bottom row comes first. Every row sits in its own hole
+    of the body ring between met2 tracks below and above it (track_sides), and a dummy's gate is tied to the
+    stripes beside it. Every net with tracks in more than one place has a met3 riser on each side of the rows,
+    running the whole height of the tracks so that every riser crosses every track; partners maps each net of a
+    pair to its other side's, whose riser takes its place on the right. Each net's pin is at the middle of its
+    topmost track.
     """
     wells = {MAGIC[row["device"]]["well"] for row in rows}
     if len(wells) > 1:
@@ -125,66 +206,65 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
     kind = "nwell" if well else "ptap"
     per_finger = finger_currents([row["fingers"] for row in rows], roles)
 
-    # fingers, stripes, stripe plan and tracks of every row
+    # every row's plan, with the latch-up reach from the taps below and above it
+    reach = RULES["latchup_tap_distance"].value - LATCHUP_MARGIN
     laid = []
+    kinds = {len(set(spec["fingers"])) > 1 for spec in rows}
     for spec in rows:
-        nets = stripe_nets(spec["fingers"], roles)
-        fingers, stripes = with_dummies(spec["fingers"], nets, dummies)
-        if len(fingers) > MAX_FINGERS:
-            raise PrimitiveError("fingers", f"a row of {len(fingers)} fingers is longer than {MAX_FINGERS}")
-        dummy_gate = roles[spec["fingers"][0]].source
-        gates = [dummy_gate if name == DUMMY else roles[name].gate for name in fingers]
-        currents = [stripe_current(fingers, index, per_finger) for index in range(len(stripes))]
-        plan = plan_stripes(limits, spec["width_nm"], spec["length_nm"], max(currents))
-        row = dict(spec, fingers=fingers, stripes=stripes, gates=gates, currents=currents, plan=plan,
-                   length=len(fingers) * spec["length_nm"] + (len(fingers) + 1) * plan["sd_width_nm"], heights={})
-        for net in ordered(gates):
-            row["heights"][("gate", net)] = MIN_TRACK
-        for net in ordered(stripes):
-            stripe_ma = max(current for current, name in zip(currents, stripes) if name == net)
-            row["heights"][("stripe", net)] = track_height(limits, net_currents[net], plan["strap_width_nm"],
-                                                           stripe_ma)
+        shielded = len(kinds) > 1 and len(set(spec["fingers"])) > 1
+
+        def plan(width, spec=spec, shielded=shielded):
+            return plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, width)
+
+        row = plan(spec["width_nm"])
+        if farthest_from_taps(row) > reach:
+            parameter = spec.get("width_parameter", "w")
+            least = MODEL_LIMITS[spec["device"]]["w"][0]
+            low, high = least // GRID_NM, spec["width_nm"] // GRID_NM
+            if farthest_from_taps(plan(low * GRID_NM)) > reach:
+                raise PrimitiveError(parameter, f"even {least / 1000} um fingers with their tracks leave diffusion "
+                                                f"farther than {reach / 1000} um from the body taps above and below "
+                                                f"the row")
+            while high - low > 1:
+                middle = (low + high) // 2
+                low, high = (middle, high) if farthest_from_taps(plan(middle * GRID_NM)) <= reach else (low, middle)
+            raise PrimitiveError(parameter, f"{spec['width_nm'] / 1000} um fingers with their tracks leave diffusion "
+                                            f"farther than {reach / 1000} um from the body taps above and below the "
+                                            f"row; at most {low * GRID_NM / 1000} um fits")
         laid.append(row)
 
+    entries = [(net, height) for row in laid for side in ("below", "above")
+               for net, height in zip(row["stacks"][side], row["heights"][side])]
     track_count = {}
-    for row in laid:
-        for _, net in row["heights"]:
-            track_count[net] = track_count.get(net, 0) + 1
-    riser_nets = [net for net in ordered(net for row in laid for _, net in row["heights"]) if track_count[net] > 1]
+    for net, _ in entries:
+        track_count[net] = track_count.get(net, 0) + 1
+    riser_nets = [net for net in ordered(net for net, _ in entries) if track_count[net] > 1]
     risers = {}
     for net in riser_nets:
-        heights = [height for row in laid for (_, name), height in row["heights"].items() if name == net]
-        risers[net] = riser_width(limits, net_currents[net], heights)
+        risers[net] = riser_width(limits, net_currents[net], [height for name, height in entries if name == net])
 
-    # horizontal plan: rows from x = 0, risers to the left
+    # horizontal plan: rows centred on the longest, which starts at x = 0, and risers on both sides, the nearest
+    # net first on each
     clearance = max(row["plan"]["end_clearance_nm"] for row in laid)
     overhang = max(max(0, (row["plan"]["strap_width_nm"] - row["plan"]["sd_width_nm"]) // 2) for row in laid)
-    x = -clearance
-    riser_x = {}
-    for net in riser_nets:
-        x -= risers[net]
-        riser_x[net] = (x, x + risers[net])
-        x -= RISER_SPACE
     longest = max(row["length"] for row in laid)
-    track_left = min([-overhang] + [x0 for x0, _ in riser_x.values()]) - 100
-    track_right = longest + overhang + 100
-    inner_x = (min(-clearance, track_left - HOLE_MARGIN), longest + clearance)
+    riser_x = {net: [] for net in riser_nets}
+    right_order = [(partners or {}).get(net, net) for net in riser_nets]
+    if sorted(right_order) != sorted(riser_nets):
+        right_order = riser_nets
+    left, right = -clearance, longest + clearance
+    for net in riser_nets:
+        riser_x[net].append((left - risers[net], left))
+        left -= risers[net] + RISER_SPACE
+    for net in right_order:
+        riser_x[net].append((right, right + risers[net]))
+        right += risers[net] + RISER_SPACE
+    spans = [span for pair in riser_x.values() for span in pair]
+    track_left = min([-overhang] + [x0 for x0, _ in spans]) - 100
+    track_right = max([longest + overhang] + [x1 for _, x1 in spans]) + 100
+    inner_x = (min(-clearance, track_left - HOLE_MARGIN), max(longest + clearance, track_right + HOLE_MARGIN))
 
-    # vertical plan of each row's hole, and the latch-up reach from the taps below and above it
     margin = RULES["tap_licon_enclosure"].value
-    reach = RULES["latchup_tap_distance"].value - LATCHUP_MARGIN
-    for row in laid:
-        below = sum(h + TRACK_SPACE for (side, _), h in row["heights"].items() if side == "gate") - TRACK_SPACE
-        above = sum(h + TRACK_SPACE for (side, _), h in row["heights"].items() if side == "stripe") - TRACK_SPACE
-        row["bottom"] = HOLE_MARGIN + below + GATE_GAP
-        row["height"] = row["bottom"] + row["width_nm"] + STRIPE_GAP + above + HOLE_MARGIN
-        middle = min(max(row["height"] / 2, row["bottom"]), row["bottom"] + row["width_nm"])
-        to_contact = margin + RULES["licon"].value / 2
-        if min(middle, row["height"] - middle) + to_contact > reach:
-            widest = 2 * (reach - to_contact) - (row["height"] - row["width_nm"])
-            raise PrimitiveError("w", f"{row['width_nm'] / 1000} um fingers with their tracks leave diffusion "
-                                      f"farther than {reach / 1000} um from the body taps above and below the row; "
-                                      f"at most {math.floor(widest / 10) / 100} um fits")
 
     def holes(ring):
         result, y = [], 0
@@ -213,72 +293,86 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
         sd, pitch, strap = plan["sd_width_nm"], plan["pitch_nm"], plan["strap_width_nm"]
         y0 = box.y0 + row["bottom"]
         y1 = y0 + width_nm
-        model = {"L": length_nm / 1000, "W": width_nm / 1000}
+        shift = (longest - row["length"]) // (2 * GRID_NM) * GRID_NM
 
-        # track rectangles, gate tracks down from the row and stripe tracks up from it
+        # track rectangles down from the row and up from it, the nearest first
         places = {}
-        low, high = y0 - GATE_GAP, y1 + STRIPE_GAP
-        for (side, net), height in row["heights"].items():
-            if side == "gate":
-                rect = Rect(track_left, low - height, track_right, low)
-                low -= height + TRACK_SPACE
-            else:
-                rect = Rect(track_left, high, track_right, high + height)
-                high += height + TRACK_SPACE
-            tracks.setdefault(net, []).append(rect)
-            places[(side, net)] = rect
+        for side, start, step in (("below", y0 - GATE_GAP, -1), ("above", y1 + STRIPE_GAP, 1)):
+            edge = start
+            for net, height in zip(row["stacks"][side], row["heights"][side]):
+                rect = Rect(track_left, edge - height, track_right, edge) if step < 0 else \
+                    Rect(track_left, edge, track_right, edge + height)
+                edge += step * (height + TRACK_SPACE)
+                tracks.setdefault(net, []).append(rect)
+                places.setdefault((side, net), rect)
 
-        # diffusion, gates and gate contacts
-        layout.paint(names["diff"], Rect(0, y0, row["length"], y1))
-        for index, (name, gate) in enumerate(zip(row["fingers"], row["gates"])):
-            x0 = sd + index * pitch
+        # diffusion, gates and gate contacts; a dummy's met1 pad joins the straps of the stripes beside it
+        layout.paint(names["diff"], Rect(shift, y0, shift + row["length"], y1))
+        model = {"L": length_nm / 1000, "W": width_nm / 1000}
+        for index, (name, gate, side) in enumerate(zip(row["fingers"], row["gates"], row["contacts"])):
+            x0 = shift + sd + index * pitch
             xc = x0 + length_nm // 10 * 5
-            track = places[("gate", gate)]
+            track = places[(side, gate)]
             yc = (track.y0 + track.y1) // 2
             contact = centered(xc, yc, RULES["licon"].value, RULES["licon"].value)
-            layout.paint("poly", Rect(x0, contact.y0 - RULES["poly_licon_end"].value, x0 + length_nm,
-                                      y1 + RULES["poly_endcap"].value))
+            if side == "below":
+                poly = Rect(x0, contact.y0 - RULES["poly_licon_end"].value, x0 + length_nm,
+                            y1 + RULES["poly_endcap"].value)
+            else:
+                poly = Rect(x0, y0 - RULES["poly_endcap"].value, x0 + length_nm,
+                            contact.y1 + RULES["poly_licon_end"].value)
+            layout.paint("poly", poly)
             if names.get("channel"):
                 layout.paint(names["channel"], Rect(x0, y0, x0 + length_nm, y1))
             layout.paint("polycont", contact)
             layout.paint("locali", centered(xc, yc, *PAD_LI))
             layout.paint("viali", contact)
-            layout.paint("metal1", centered(xc, yc, PAD_MET1, PAD_MET1))
-            layout.paint("via1", centered(xc, yc, RULES["via1"].value, RULES["via1"].value))
-
             counters[name] = counters.get(name, 0) + 1
             if name == DUMMY:
+                left, right = x0 - sd // 2, x0 + length_nm + sd // 2
+                layout.paint("metal1", Rect(left - strap // 2, yc - PAD_MET1 // 2, right + strap // 2,
+                                            yc + PAD_MET1 // 2))
                 nets = (row["stripes"][index], gate, row["stripes"][index + 1], "B")
                 devices.append(Device(f"XDUMMY{counters[name]}", nets, DEVICE_PREFIX + row["device"], model))
             else:
+                layout.paint("metal1", centered(xc, yc, PAD_MET1, PAD_MET1))
+                layout.paint("via1", centered(xc, yc, RULES["via1"].value, RULES["via1"].value))
                 role = roles[name]
                 devices.append(Device(f"XM{name}{counters[name]}", (role.drain, role.gate, role.source, "B"),
                                       DEVICE_PREFIX + row["device"], model))
 
-        # source and drain stripes with their straps up to their tracks
+        # source and drain stripes with their straps to their tracks on one side or both
         for index, net in enumerate(row["stripes"]):
-            xc = index * pitch + sd // 2
-            track = places[("stripe", net)]
+            xc = shift + index * pitch + sd // 2
             for layer, key in ((names["diffc"], "licon_width_nm"), ("viali", "mcon_width_nm")):
                 half = plan[key] // 2
                 layout.paint(layer, Rect(xc - half, y0 + COLUMN_END, xc + half, y1 - COLUMN_END))
             half = plan["li_width_nm"] // 2
             layout.paint("locali", Rect(xc - half, y0 + LI_END, xc + half, y1 - LI_END))
-            layout.paint("metal1", Rect(xc - strap // 2, y0 + STRAP_END, xc + strap // 2, track.y1))
-            layout.paint("via1", via_area("via1", xc, track, strap,
-                                          track.height - 2 * RULES["met1_via1_end"].value))
+            low, high = y0 + STRAP_END, y1 - STRAP_END
+            for side in ("below", "above"):
+                track = places.get((side, net))
+                if track is None:
+                    continue
+                if side == "below":
+                    low = track.y0
+                else:
+                    high = track.y1
+                layout.paint("via1", via_area("via1", xc, track, strap,
+                                              track.height - 2 * RULES["met1_via1_end"].value))
+            layout.paint("metal1", Rect(xc - strap // 2, low, xc + strap // 2, high))
 
     # tracks and risers
+    lowest = min(rect.y0 for rects in tracks.values() for rect in rects) - RISER_ENCLOSURE
+    highest = max(rect.y1 for rects in tracks.values() for rect in rects) + RISER_ENCLOSURE
     for net, rects in tracks.items():
         for rect in rects:
             layout.paint("metal2", rect)
-        if net not in riser_x:
-            continue
-        x0, x1 = riser_x[net]
-        layout.paint("metal3", Rect(x0, min(rect.y0 for rect in rects) - RISER_ENCLOSURE, x1,
-                                    max(rect.y1 for rect in rects) + RISER_ENCLOSURE))
-        for rect in rects:
-            layout.paint("via2", via_area("via2", (x0 + x1) // 2, rect, x1 - x0 - 2 * RISER_ENCLOSURE, rect.height))
+        for x0, x1 in riser_x.get(net, []):
+            layout.paint("metal3", Rect(x0, lowest, x1, highest))
+            for rect in rects:
+                layout.paint("via2", via_area("via2", (x0 + x1) // 2, rect, x1 - x0 - 2 * RISER_ENCLOSURE,
+                                              rect.height))
 
     # body ring with a tap bar between rows
     names = MAGIC[laid[0]["device"]]
@@ -295,16 +389,19 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
     if well:
         layout.paint(well, outer.grown(RULES["nwell_tap_enclosure"].value))
 
+    middle = (track_left + track_right) // (2 * GRID_NM) * GRID_NM
     for net in ordered(net for row in laid for net in row["stripes"] + row["gates"]):
-        layout.label(net, "metal2", max(tracks[net], key=lambda rect: rect.y1))
+        top = max(tracks[net], key=lambda rect: rect.y1)
+        layout.label(net, "metal2", Rect(middle - PIN_HALF, top.y0, middle + PIN_HALF, top.y1))
     layout.label("B", "metal1", Rect(outer.x0, inner.y1, outer.x1, outer.y1))
 
     sizing = {"body_ring": body, "derating": limits.derating,
               "ring_outer_nm": [outer.x0, outer.y0, outer.x1, outer.y1],
               "rows": [{"device": row["device"], "w_um": row["width_nm"] / 1000, "l_um": row["length_nm"] / 1000,
                         "fingers": row["fingers"], "stripes": row["stripes"], "gates": row["gates"],
-                        "stripe_plan": row["plan"]} for row in laid],
-              "risers": {net: list(span) for net, span in riser_x.items()},
+                        "tracks": row["stacks"], "stripe_plan": row["plan"],
+                        "hole_nm": [row["bottom"], row["bottom"] + row["width_nm"], row["height"]]} for row in laid],
+              "risers": {net: [list(span) for span in spans] for net, spans in riser_x.items()},
               "rings": [ring_entry("body", "ntap" if well else "ptap", "B", boxes, outer)]}
     return layout, devices, sizing
 
@@ -317,9 +414,11 @@ def via_area(via, xc, track, width, height):
     return centered(xc, (track.y0 + track.y1) // 2, contact_width(via, across), contact_width(via, high))
 
 
-def matched_record(pattern, roles, rows, centred):
-    """What the pattern check compares with the layout: the devices' nets and the stated order of fingers."""
-    return {"pattern": pattern, "centroid_devices": list(centred),
+def matched_record(pattern, roles, rows, centred, held, unit_fingers):
+    """What the pattern check compares with the layout: the devices' nets, the stated order of fingers, the
+    devices whose centroids are measured, whether the centroid row holds them, and the fingers of one unit."""
+    return {"pattern": pattern, "centroid_devices": list(centred), "centroid_held": held,
+            "unit_fingers": unit_fingers,
             "devices": {name: {"gate": role.gate, "drain": role.drain, "source": role.source}
                         for name, role in roles.items()},
             "rows": [row["fingers"] for row in rows]}

@@ -61,7 +61,7 @@ The pattern check reads every cell whose sizing record states a pattern of match
 | `benches/switch_ron.sp` | on-resistance of bsw_n_driver and bsw_p_driver, gate driven fully on, 50 mV across the channel, on the netlist extracted with wire resistance (`parasitics = "rc"`) |
 | `benches/mismatch.sp` | ratio error of the gallery's current mirrors and input offset of its differential pairs at their design currents, one mismatch sample a run, held as sigmas over 30 samples at tt against the hand calculation of `myskyclassdcells/mismatch.py` |
 
-Magic's resistance extraction rises when licon cuts are added to these stripes, so the on-resistance rows are held open. `myskyclassdcells/checks/switch_ron.py` estimates the wiring resistance of a bridge switch from its sizing record and the kit's extraction values, and `tests/test_switch_ron.py` adds it to the devices-only on-resistance at each corner. pytest lists a case that misses its limit as xfailed with its reason.
+signoff extracts from the GDS, where the kit's input rules for licon and mcon merge licon cuts 0.17 um apart and mcon cuts 0.19 um apart into one contact area. Magic's resistance extraction gives each merged area one node at its centre, so the diffusion is charged at full sheet resistance out to that centre and li1 carries the stripe current to it. bsw_n_driver's 6 licon and 5 mcon columns a stripe merge in this way, and it extracts over its 1.0 ohm limit. bsw_p_driver extracted higher with two licon columns a stripe than with one, although added cuts can only lower a resistance. The wiring is extracted once, at nominal resistance, for every corner. The on-resistance rows are therefore held open. `myskyclassdcells/checks/switch_ron.py` estimates the wiring resistance of a bridge switch from its sizing record and the kit's extraction values, and `tests/test_switch_ron.py` adds it to the devices-only on-resistance at each corner. pytest lists a case that misses its limit as xfailed with its reason.
 
 ## Gallery
 
