@@ -49,6 +49,12 @@ def test_patterns_that_cannot_be_realised(pattern, counts, rows, parameter):
     assert error.value.parameter == parameter
 
 
+def test_a_dummy_inside_a_row_ends_the_runs_beside_it():
+    assert stripe_nets(["A", "A", DUMMY, DUMMY, "A", "A"], ROLES) == ["S", "D1", "S", "S", "S", "D1", "S"]
+    with pytest.raises(PrimitiveError, match="dummy inside the row"):
+        stripe_nets(["A", DUMMY, "B"], ROLES)
+
+
 def test_stripes_share_the_source_between_devices():
     assert stripe_nets(["A", "B", "B", "A"], ROLES) == ["D1", "S", "D2", "S", "D1"]
     assert stripe_nets(["A", "A", "A"], ROLES) == ["S", "D1", "S", "D1"]
@@ -198,7 +204,7 @@ def test_dummies_are_tied_to_the_stripes_beside_them():
                                                  ("DB", "DB", "DB", "B"), ("DA", "DA", "DA", "B")]
     pair = differential_pair("p", "nfet_g5v0d10v5", 2, 1, 2, 0.01, "abba")
     dummies = [entry for entry in pair.devices if entry.name.startswith("XDUMMY")]
-    assert [entry.nets for entry in dummies] == [("S", "S", "S", "B")] * 2
+    assert [entry.nets for entry in dummies] == [("S", "S", "S", "B")] * 3
 
 
 @pytest.mark.parametrize("rows, errors", [
@@ -255,9 +261,17 @@ def test_drain_shares_by_hand():
 def test_an_odd_abba_takes_four_units_so_that_both_sides_have_equal_drains():
     pair = differential_pair("p", "nfet_g5v0d10v5", 4, 1, 1, 0.01, "abba")
     assert pair.sizing["units"] == 4
-    assert pair.sizing["matched"]["rows"] == [[DUMMY] + list("AABBBBAA") + [DUMMY]]
+    assert pair.sizing["matched"]["rows"] == [[DUMMY] + list("AABB") + [DUMMY] + list("BBAA") + [DUMMY]]
     stripes = pair.sizing["rows"][0]["stripes"]
     assert stripes.count("DA") == stripes.count("DB") == 2
+
+
+def test_an_abba_row_has_a_dummy_in_the_middle_so_that_every_source_is_shared_alike():
+    # each side then has one finger a half whose source it shares with a dummy, as the row ends give A
+    pair = differential_pair("p", "nfet_g5v0d10v5", 4, 1, 2, 0.01, "abba", dummies=2)
+    row = pair.sizing["rows"][0]
+    assert row["fingers"] == [DUMMY] * 2 + list("AABB") + [DUMMY] * 2 + list("BBAA") + [DUMMY] * 2
+    assert row["stripes"] == ["S"] * 3 + ["DA", "S", "DB"] + ["S"] * 3 + ["DB", "S", "DA"] + ["S"] * 3
 
 
 @pytest.mark.parametrize("fingers, units", [(1, 2), (3, 2), (3, 6)])

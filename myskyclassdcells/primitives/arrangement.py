@@ -223,11 +223,21 @@ def arrange(pattern, counts, rows):
 
 
 def stripe_nets(row, roles):
-    """Net of every source and drain stripe of a row of active fingers.
+    """Net of every source and drain stripe of a row of fingers.
 
     Fingers of different devices meet at a shared source, so a run of one device between two others must have
-    an even number of fingers. A run at a row end starts from its source side and may end on its drain.
+    an even number of fingers. A run at a row end starts from its source side and may end on its drain. A dummy
+    inside the row ends the runs on either side, as a row end does, and must have one net on both sides.
     """
+    if DUMMY in row:
+        cut = row.index(DUMMY)
+        rest = cut
+        while row[rest] == DUMMY:
+            rest += 1
+        left, right = stripe_nets(row[:cut], roles), stripe_nets(row[rest:], roles)
+        if left[-1] != right[0]:
+            raise PrimitiveError("fingers", f"a dummy inside the row would lie between {left[-1]} and {right[0]}")
+        return left + [left[-1]] * (rest - cut - 1) + right
     count = len(row)
     nets = [None] * (count + 1)
     start = 0
@@ -268,10 +278,10 @@ def drain_shares(rows, roles, dummies):
     """Drain stripes of each device per finger, the dummies' stripes included, over rows of several devices."""
     stripes, fingers = {}, {}
     for row in rows:
-        if len(set(row)) < 2:
+        if len(set(row) - {DUMMY}) < 2:
             continue
         _, drawn = with_dummies(row, stripe_nets(row, roles), dummies)
-        for name in dict.fromkeys(row):
+        for name in dict.fromkeys(name for name in row if name != DUMMY):
             fingers[name] = fingers.get(name, 0) + row.count(name)
             stripes[name] = stripes.get(name, 0) + drawn.count(roles[name].drain)
     return {name: Fraction(stripes[name], fingers[name]) for name in fingers}

@@ -1,4 +1,4 @@
-from .arrangement import MAX_MULTIPLE, Role, arrange, balanced, drain_shares, expand
+from .arrangement import DUMMY, MAX_MULTIPLE, Role, arrange, balanced, drain_shares, expand
 from .base import Instance, PrimitiveError, check_device, check_name, check_number, grid_nm
 from .matched import check_size, draw_matched, matched_record, shared_inputs
 
@@ -36,6 +36,9 @@ def differential_pair(name=None, device=None, w=None, l=None, fingers=None, curr
     row_count = 2 if pattern == "cross_quad" else 1
     for count in [int(units)] if units is not None else range(2, 2 * MAX_MULTIPLE + 1, 2):
         fingered = [expand(row, int(fingers)) for row in arrange(pattern, {"A": count, "B": count}, row_count)]
+        if pattern == "abba":
+            middle = len(fingered[0]) // 2
+            fingered = [fingered[0][:middle] + [DUMMY] * dummies + fingered[0][middle:]]
         if balanced(fingered, roles, dummies):
             break
     else:

@@ -48,7 +48,8 @@ def finger_currents(rows, roles):
     counts = {}
     for row in rows:
         for name in row:
-            counts[name] = counts.get(name, 0) + 1
+            if name != DUMMY:
+                counts[name] = counts.get(name, 0) + 1
     return {name: roles[name].current_ma / count for name, count in counts.items()}
 
 
@@ -209,9 +210,9 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
     # every row's plan, with the latch-up reach from the taps below and above it
     reach = RULES["latchup_tap_distance"].value - LATCHUP_MARGIN
     laid = []
-    kinds = {len(set(spec["fingers"])) > 1 for spec in rows}
+    kinds = {len(set(spec["fingers"]) - {DUMMY}) > 1 for spec in rows}
     for spec in rows:
-        shielded = len(kinds) > 1 and len(set(spec["fingers"])) > 1
+        shielded = len(kinds) > 1 and len(set(spec["fingers"]) - {DUMMY}) > 1
 
         def plan(width, spec=spec, shielded=shielded):
             return plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, width)
