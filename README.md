@@ -38,7 +38,15 @@ Fingers are split into groups with a tap column between groups, so that no diffu
 
 At long channels the strap is wider than the diffusion it sits on and reaches past the end of the row. The space from the row end to the body ring and to each tap column is therefore taken from the strap width and the wide-metal spacing of met1 (met1.3b), not from a fixed distance.
 
-The device, the mirror and the pair share one generator of matched rows. Each row is one diffusion strip of fingers of equal W and L with a dummy (or more) at each end. Fingers of different devices meet at a shared source stripe, and each device has its own drain stripes, so a run of one device's fingers between other devices must hold an even number of fingers. A mirror that is given no `units` takes the least multiple of its ratio that its pattern can realise, placing units in adjacent pairs where single units cannot share a source. A dummy's two stripes are on the net of the stripe beside it and its gate is on the row's source, so it never conducts. Gates are contacted one by one below the row onto met2 gate tracks, one for each gate net of the row, and every source and drain stripe has a met1 strap up to a met2 track of its net above the row. A net with tracks in more than one place has a met3 riser to the left of the rows. Each row sits in its own hole of the body ring, with a tap bar between rows, and a finger whose middle would lie more than 14 um from the contacts of the taps above and below it is refused with the widest finger that fits. Tracks, straps, cut counts and risers are sized from the design currents. In a pair each side is sized for the whole tail current, which it carries at full imbalance. The nfet_05v0_nvt pair takes an nfet_g5v0d10v5 tail.
+The device, the mirror and the pair share one generator of matched rows. Each row is one diffusion strip of fingers of equal W and L with a dummy (or more) at each end. Fingers of different devices meet at a shared source stripe, and each device has its own drain stripes, so a run of one device's fingers between other devices must hold an even number of fingers. A dummy's two stripes are on the net of the stripe beside it, and so is its gate, so it never conducts.
+
+A matched cell is matched in what it draws as well as in the order of its gates. Every device has the same drain diffusion a finger, counting the stripes of the dummies beside it, so a row that would end on one device's drain is not drawn. A mirror that is given no `units` takes the least multiple of its ratio that its pattern realises in this way, placing units in adjacent pairs where single units cannot share a source. A pair that is given no `units` takes 2, or 4 where an odd number of fingers at each end of an ABBA row would end it on A's drain, and a given `units` that ends a row so is refused with an error that names `fingers`. An ABBA row has a dummy in its middle, so that each side has as many fingers whose source is shared with a dummy as the other.
+
+In a row of one device the gates are contacted below the row onto a met2 track and the source and drain stripes have met1 straps up to met2 tracks above it. In a row of several devices the source has a track on both sides of the row, each device's drain track lies on one side and its gate track on the other, the sides alternating from device to device, and the gate tracks lie beyond the stripe tracks, so that no strap passes a gate contact. The two sides of a pair thus see mirrored stacks, and a cross-quad is its own mirror image about the line between its rows with A and B exchanged. Where a pair has a tail row, every pair row has a second source track beyond its gate tracks on both sides, so that no gate track faces the tail's tracks. A net with tracks in more than one place has a met3 riser on each side of the rows, and every riser runs the whole height of the tracks, so that it crosses every track. On the right the risers of a pair's two sides trade places. Rows are centred on the longest, and each net's pin is a label at the middle of its topmost track.
+
+Each row sits in its own hole of the body ring, with a tap bar between rows. A finger is refused where the point of its diffusion farthest from the tap contacts below and above its hole lies more than 14 um from them. That point is the middle of the hole, or the edge of the diffusion nearest it where the tracks on one side are tall. The error names the parameter that set the width (`w`, or `tail_w` for a tail row) and gives the widest finger that fits, found on the 5 nm grid with the tracks that that width needs. Tracks, straps, cut counts and risers are sized from the design currents. In a pair each side is sized for the whole tail current, which it carries at full imbalance. The nfet_05v0_nvt pair takes an nfet_g5v0d10v5 tail.
+
+An interdigitated arrangement spreads every device through every row. In each row the gaps between a device's consecutive units, counted around the row as a ring, differ by at most one unit. A device with one unit in a row sits in its middle unit, which needs an odd number of units, or in a two-row cell in the place mirrored from its one unit in the other row, and every device has a unit in every row. A row with the same units as the row below it is that row reversed, which puts every device's centroid at the centre of the two rows. Of the arrangements that keep the rule, the one with the least distance between device centroids is drawn, and a mirror given no `units` takes the least multiple of its ratio at which one exists. A common-centroid arrangement is a palindrome in row-major order.
 
 The inner box of a guard ring must be at least 0.57 um on each side for a p-tap ring and 2.66 um for an n-well ring, whose hole must keep the 2.0 um spacing of high-voltage n-well (nwell.8).
 
