@@ -1,0 +1,7 @@
+[[cell]]
+name = "ring"
+primitive = "guard_ring"
+
+[[cell]]
+name = "pa"
+primitive = "differential_pair"

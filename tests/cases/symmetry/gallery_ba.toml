@@ -1,0 +1,7 @@
+[[cell]]
+name = "pb"
+primitive = "differential_pair"
+
+[[cell]]
+name = "pa"
+primitive = "differential_pair"

@@ -1,0 +1,3 @@
+[[cell]]
+name = "ring"
+primitive = "guard_ring"

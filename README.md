@@ -63,6 +63,10 @@ The pattern check reads every cell whose sizing record states a pattern of match
 
 Magic's resistance extraction rises when licon cuts are added to these stripes, so the on-resistance rows are held open. `myskyclassdcells/checks/switch_ron.py` estimates the wiring resistance of a bridge switch from its sizing record and the kit's extraction values, and `tests/test_switch_ron.py` adds it to the devices-only on-resistance at each corner. pytest lists a case that misses its limit as xfailed with its reason.
 
+The symmetry bench (`python3 -m myskyclassdcells.checks.symmetry`) compares the two sides of every differential pair of the gallery on the flat extracted netlist of `primitives_gallery`. Side A is GA and DA, and side B is GB and DB. The mirror image of a net exchanges GA with GB and DA with DB and keeps every other net, including the body, which is VSS for a pair in a p-tap ring. The capacitance between two nets is the sum of every capacitor between them, in either order of its nodes. For GA and DA the capacitance to each other net of the cell is compared with the capacitance between the mirror images of the two nets, except where the mirror image is the same two nets (GA with GB, DA with DB). The tolerance of a comparison is 5 % of the larger value or 0.5 fF, whichever is larger. The bench prints the worst comparison of each cell and `cap_asymmetry`, the largest difference over its tolerance, which sign-off holds to at most 1 in the row `cap_symmetry` at tt. A netlist that cannot be read, a line that cannot be parsed, a gallery without a differential pair, a pair net that is on no element of the netlist, a pair without a capacitor on GA, GB, DA or DB and a missing sizing record stop the bench with an error and print no figure. `tests/test_symmetry.py` also extracts one met2 track over field with Magic and compares it with the kit's area and perimeter capacitance of metal2.
+
+The row is unmet on the current layout, in every pair cell of the gallery, and stands in the pending list with the figure of its run.
+
 ## Gallery
 
 `cells/gallery.toml` is the fixed list of instances that are built and signed off in CI.
