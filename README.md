@@ -68,8 +68,12 @@ The pattern check reads every cell whose sizing record states a pattern of match
 | --- | --- |
 | `benches/switch_ron.sp` | on-resistance of bsw_n_driver and bsw_p_driver, gate driven fully on, 50 mV across the channel, on the netlist extracted with wire resistance (`parasitics = "rc"`) |
 | `benches/mismatch.sp` | ratio error of the gallery's current mirrors and input offset of its differential pairs at their design currents, one mismatch sample a run, held as sigmas over 30 samples at tt against the hand calculation of `myskyclassdcells/mismatch.py` |
+| `benches/systematic.sp` | systematic ratio error of every mirror and input offset of every pair of the gallery, without mismatch, on the netlists extracted with wire resistance, under the conditions of `benches/mismatch.sp`; its figures are printed in doc/primitives.rst and held by no row |
+| `myskyclassdcells/checks/symmetry.py` | side-to-side extracted capacitance of every pair of the gallery, held by the row `cap_symmetry` |
 
 signoff extracts from the GDS, where the kit's input rules for licon and mcon merge licon cuts 0.17 um apart and mcon cuts 0.19 um apart into one contact area. Magic's resistance extraction gives each merged area one node at its centre, so the diffusion is charged at full sheet resistance out to that centre and li1 carries the stripe current to it. bsw_n_driver's 6 licon and 5 mcon columns a stripe merge in this way, and it extracts over its 1.0 ohm limit. bsw_p_driver extracted higher with two licon columns a stripe than with one, although added cuts can only lower a resistance. The wiring is extracted once, at nominal resistance, for every corner. The on-resistance rows are therefore held open. `myskyclassdcells/checks/switch_ron.py` estimates the wiring resistance of a bridge switch from its sizing record and the kit's extraction values, and `tests/test_switch_ron.py` adds it to the devices-only on-resistance at each corner. pytest lists a case that misses its limit as xfailed with its reason.
+
+The symmetry bench (`python3 -m myskyclassdcells.checks.symmetry`) compares the two sides of every differential pair of the gallery on the flat extracted netlist of `primitives_gallery`. Side A is GA and DA, and side B is GB and DB. The mirror image of a net exchanges GA with GB and DA with DB and keeps every other net, including the body, which is VSS for a pair in a p-tap ring. The capacitance between two nets is the sum of every capacitor between them, in either order of its nodes. For GA and DA the capacitance to each other net of the cell is compared with the capacitance between the mirror images of the two nets, except where the mirror image is the same two nets (GA with GB, DA with DB). The tolerance of a comparison is 5 % of the larger value or 0.5 fF, whichever is larger. The bench prints the worst comparison of each cell and `cap_asymmetry`, the largest difference over its tolerance, which sign-off holds to at most 1 in the row `cap_symmetry` at tt. A netlist that cannot be read, a line that cannot be parsed, a gallery without a differential pair, a pair net that is on no element of the netlist, a pair without a capacitor on GA, GB, DA or DB and a missing sizing record stop the bench with an error and print no figure. `tests/test_symmetry.py` also extracts one met2 track over field with Magic and compares it with the kit's area and perimeter capacitance of metal2.
 
 ## Gallery
 
