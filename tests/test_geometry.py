@@ -416,6 +416,13 @@ def test_netlist_without_devices_or_file_fails(tmp_path):
             netlist_devices(path)
 
 
+def test_a_garbled_width_fails(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt top A\nX1 A A A A sky130_fd_pr__nfet_g5v0d10v5 w=1.2.3u l=0.5u\n.ends\n")
+    with pytest.raises(LayoutCheckError, match="not a number"):
+        netlist_devices(garbled)
+
+
 def test_gates_compared_with_the_netlist_in_both_orders():
     same = {"n": [3, 30.0], "p": [1, 20.0]}
     compare_devices(same, {"n": [3, 30.0], "p": [1, 20.0]})

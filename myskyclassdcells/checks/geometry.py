@@ -55,9 +55,10 @@ def placed_cells(layout, top, expected):
 
 def spice_number(text):
     match = re.fullmatch(r"([-+0-9.eE]+)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not match:
-        raise LayoutCheckError(f"not a number: {text!r}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    try:
+        return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    except (AttributeError, ValueError) as error:
+        raise LayoutCheckError(f"not a number: {text!r}") from error
 
 
 def netlist_devices(path):

@@ -101,6 +101,9 @@ The symmetry bench (`python3 -m myskyclassdcells.checks.symmetry`) compares the 
 | pair_n_crossquad | nfet_g5v0d10v5 pair, cross-quad, with a tail row of 4 fingers, L = 4 um |
 | pair_nvt | the comparators' nfet_05v0_nvt pair, ABBA, 4 fingers of 5 um by 1 um a device, with an nfet_g5v0d10v5 tail |
 | pair_opamp | the opamp's input pair, cross-quad, 4 fingers of 20 um by 10 um, 800 um2 a device |
+| pair_n_abba_f1 | nfet_g5v0d10v5 pair, ABBA, units of one finger of 4 um by 1 um, 10 uA tail, which takes 4 units a device so that both sides have equal drain diffusion |
+| mirror_n_1to1_id, mirror_n_1to1_id2 | NMOS mirror 1:1, interdigitated, in one row and in two, units of 2 fingers of 4 um by 4 um, 7.4 uA |
+| mirror_n_1to3_id, mirror_n_1to3_id2 | NMOS mirror 1:3, interdigitated, in one row and in two, units of 2 fingers of 4 um by 4 um, 5 uA reference |
 | primitives_gallery | every cell above, placed in one top cell |
 
 ## Files
