@@ -155,9 +155,17 @@ operating-point analysis of the extracted netlists at slow_cold puts 0.149 ohm a
 resistors that Magic places between each finger's terminals and its stripe, and 0.015 ohm and 0.019 ohm in the
 metal.
 
-This extraction is not physical for these stripes. bsw_p_driver was drawn twice, once with one licon column a
-stripe and once with two, with nothing else changed, and extracted at 1.156 ohm and 1.246 ohm at slow_cold
-(``signoff sim`` on a trial configuration, 2026-12-21). Adding cuts can only lower a resistance.
+The extracted wiring resistance is the kit's nominal value at every corner, because sign-off extracts one
+wiring netlist for all corners, so the extracted columns differ from each other by the devices alone.
+
+This extraction is not physical for these stripes. Sign-off extracts from the GDS, and the kit's input rules
+for licon and mcon in Magic's technology file grow and shrink each cut by 0.085 um and 0.095 um, which merges
+licon cuts 0.17 um apart and mcon cuts 0.19 um apart into one contact area. Magic's resistance extraction gives
+each merged area one node at its centre, so the diffusion is charged at full sheet resistance out to that centre
+and li1 carries the stripe current to it. bsw_n_driver's 6 licon and 5 mcon columns a stripe merge in this way.
+bsw_p_driver was drawn twice, once with one licon column a stripe and once with two, with nothing else changed,
+and extracted at 1.156 ohm and 1.246 ohm at slow_cold (``signoff sim`` on a trial configuration, 2026-12-21),
+although adding cuts can only lower a resistance.
 
 The own estimate in ``myskyclassdcells/checks/switch_ron.py`` stands in. It takes the kit's extraction values in
 the resistance style of each corner (nominal at tt, high at slow_cold, low at fast_hot). Each finger's current

@@ -18,6 +18,7 @@ GALLERY = read_gallery(ROOT / "cells" / "gallery.toml")
 CELLS = [cell["name"] for cell in GALLERY]
 SWITCHES = [cell["name"] for cell in GALLERY if cell["primitive"] in ("bridge_switch", "switch_in_ring")]
 RINGS = [cell["name"] for cell in GALLERY if cell["primitive"] == "guard_ring"]
+PAIRS = [cell["name"] for cell in GALLERY if cell["primitive"] == "differential_pair"]
 
 
 def built(cell, kind):
@@ -142,3 +143,12 @@ def test_design_currents_of_the_checks_are_the_gallery_currents(entry):
     else:
         body = entry.get("body_current_ma", current * 0.01)
         assert terminals == {"D": current, "S": current, "G": 0, "B": pytest.approx(body)}
+
+
+@pytest.mark.parametrize("cell", PAIRS)
+def test_both_sides_of_a_pair_have_equal_drain_diffusion(cell):
+    from myskyclassdcells.checks.layout import read_cell
+    drawn = read_cell(built(cell, "gds"))
+    drains = {name: drawn.net(name).on("sd") for name in ("DA", "DB")}
+    assert drains["DA"].count() == drains["DB"].count() > 0
+    assert drains["DA"].area() == drains["DB"].area()
