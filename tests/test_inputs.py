@@ -26,11 +26,18 @@ INVALID = {
     "ringed_pfet": "device",
     "ring_nwell_box_too_small": "inner_height",
     "switch_ring_width_too_narrow": "ring_width",
+    "switch_ring_width_too_narrow_in_channel": "ring_width",
     "fingers_past_latchup": "fingers",
 }
 
+# cases whose design current the channel cannot conduct, so current_ma is refused before the parameter they test
+PAST_CHANNEL = {"switch_ring_width_too_narrow": "listed miss: 40 mA is more than 4 fingers of 10 um by 0.5 um "
+                                                "conduct (38.1 mA), so current_ma is refused first"}
 
-@pytest.mark.parametrize("case", sorted(INVALID))
+
+@pytest.mark.parametrize("case", [
+    pytest.param(case, marks=pytest.mark.xfail(strict=True, reason=PAST_CHANNEL[case])) if case in PAST_CHANNEL
+    else case for case in sorted(INVALID)])
 def test_invalid_cell_writes_nothing(case, tmp_path, capsys):
     build = tmp_path / "build"
     assert gallery.main([str(CASES / f"{case}.toml"), "--build", str(build)]) == 1
@@ -83,6 +90,9 @@ def test_fingers_just_short_for_latchup():
     assert 1000 + 2 * plan["sd_width_nm"] <= 2 * (15000 - 1000 - plan["tap_clearance_nm"])
 
 
+@pytest.mark.xfail(strict=True, raises=PrimitiveError,
+                   reason="listed miss: 400 mA is more than one finger of 26.7 um by 0.5 um conducts (25.4 mA), so "
+                          "current_ma is refused before the latch-up plan")
 def test_narrow_fingers_are_held_by_the_taps_above_and_below():
     # taps lie 0.87 um below and 0.43 um above the finger, so up to w = 2 x 14 - 1.3 = 26.7 um every point of
     # it is within the latch-up distance, however wide its source and drain columns
@@ -92,22 +102,40 @@ def test_narrow_fingers_are_held_by_the_taps_above_and_below():
         bridge_switch("sw", "nfet_g5v0d10v5", 26.705, 0.5, 1, 400)
 
 
-def test_strap_overhang_keeps_met1_space_to_the_taps():
-    # at L = 1.89 um the strap is wider than the 0.28 um diffusion and reaches past the row end, and at
-    # 68 mA in three 94.5 um fingers the strap is wider than 3 um, which needs 0.28 um to unrelated met1
-    for args in (("nfet_g5v0d10v5", 28.47, 1.89, 5, 15.97), ("pfet_g5v0d10v5", 40, 3, 12, 40),
-                 ("nfet_g5v0d10v5", 94.53, 1.3, 3, 68.492), ("nfet_g5v0d10v5", 12.28, 2.66, 5, 42.991)):
-        instance = bridge_switch("sw", *args)
-        sizing = instance.sizing
-        straps = [rect for layer, rect in instance.layout.shapes
-                  if layer == "metal1" and rect.width == sizing["fingers"]["strap_width_nm"]]
-        space = 280
-        inner = sizing["body_inner_nm"]
-        assert min(rect.x0 for rect in straps) - inner[0] >= space
-        assert inner[2] - max(rect.x1 for rect in straps) >= space
-        for x0, x1 in sizing["tap_columns_nm"]:
-            assert min(abs(rect.x1 - x0) for rect in straps if rect.x1 <= x0) >= space
-            assert min(abs(rect.x0 - x1) for rect in straps if rect.x0 >= x1) >= space
+def test_narrow_fingers_plan_within_reach_of_the_taps_above_and_below():
+    # the same finger and current as above, planned without the channel check
+    from myskyclassdcells.limits import load_limits
+    from myskyclassdcells.primitives.bridge_switch import plan_fingers
+    limits = load_limits()
+    plan = plan_fingers(limits, 26700, 500, 1, 400)
+    assert 500 + 2 * plan["sd_width_nm"] > 2 * 14000
+    with pytest.raises(PrimitiveError, match="fingers"):
+        plan_fingers(limits, 26705, 500, 1, 400)
+
+
+# at L = 1.89 um the strap is wider than the 0.28 um diffusion and reaches past the row end, and at
+# 68 mA in three 94.5 um fingers the strap is wider than 3 um, which needs 0.28 um to unrelated met1
+@pytest.mark.parametrize("args", [
+    ("nfet_g5v0d10v5", 28.47, 1.89, 5, 15.97), ("pfet_g5v0d10v5", 40, 3, 12, 40),
+    ("nfet_g5v0d10v5", 94.53, 1.3, 3, 68.492),
+    pytest.param(("nfet_g5v0d10v5", 12.28, 2.66, 5, 42.991), marks=pytest.mark.xfail(
+        strict=True, raises=PrimitiveError, reason="listed miss: 42.991 mA is more than 5 fingers of 12.28 um by "
+                                                   "2.66 um conduct (27.6 mA), so current_ma is refused first"))])
+def test_strap_overhang_keeps_met1_space_to_the_taps(args):
+    instance = bridge_switch("sw", *args)
+    sizing = instance.sizing
+    straps = [rect for layer, rect in instance.layout.shapes
+              if layer == "metal1" and rect.width == sizing["fingers"]["strap_width_nm"]]
+    space = 280
+    inner = sizing["body_inner_nm"]
+    assert min(rect.x0 for rect in straps) - inner[0] >= space
+    assert inner[2] - max(rect.x1 for rect in straps) >= space
+    for x0, x1 in sizing["tap_columns_nm"]:
+        assert min(abs(rect.x1 - x0) for rect in straps if rect.x1 <= x0) >= space
+        assert min(abs(rect.x0 - x1) for rect in straps if rect.x0 >= x1) >= space
+
+
+def test_long_fingers_get_tap_columns_and_wide_straps_need_more_fingers():
     assert bridge_switch("sw", "pfet_g5v0d10v5", 40, 3, 12, 40).sizing["tap_columns_nm"]
     # two such fingers were drawable while the strap was sized over the diffusion alone; its run to the bus now
     # needs stripes too wide for the latch-up distance

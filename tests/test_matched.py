@@ -142,9 +142,17 @@ def test_a_finger_too_wide_for_the_taps_above_and_below_is_refused():
         device("d", "nfet_g5v0d10v5", 23.8, 1, 2, 0.1)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: 10 mA is more than 4 fingers of 2 um by 1 um conduct (5.5 mA), "
+                                       "so current_ma is refused first")
 def test_a_given_ring_width_too_narrow_for_the_body_current_is_refused():
     with pytest.raises(PrimitiveError) as error:
         device("d", "nfet_g5v0d10v5", 2, 1, 4, 10, body_current_ma=5, ring_width=0.5)
+    assert error.value.parameter == "ring_width"
+
+
+def test_a_given_ring_width_too_narrow_at_a_current_the_channel_carries():
+    with pytest.raises(PrimitiveError) as error:
+        device("d", "nfet_g5v0d10v5", 2, 1, 4, 5, body_current_ma=5, ring_width=0.5)
     assert error.value.parameter == "ring_width"
 
 

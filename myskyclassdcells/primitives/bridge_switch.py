@@ -1,5 +1,6 @@
 import math
 
+from ..channel import check_channel
 from ..geometry import Layout, Rect, snap_up
 from ..limits import cuts_needed, load_limits, stack_width_um
 from ..tech import CUT_ARRAYS, DEVICE_PREFIX, MAGIC, MODEL_LIMITS, RULES, columns_in, contact_width, cut_count
@@ -42,7 +43,9 @@ def check_inputs(name, device, w, l, fingers, current_ma):
     check_number("l", l, minimum=bins["l"][0] / 1000, maximum=bins["l"][1] / 1000)
     check_number("fingers", fingers, minimum=1, maximum=MAX_FINGERS, integer=True)
     check_number("current_ma", current_ma, positive=True)
-    return short, grid_nm("w", w), grid_nm("l", l), int(fingers)
+    width_nm, length_nm = grid_nm("w", w), grid_nm("l", l)
+    check_channel(short, width_nm, length_nm, int(fingers), current_ma)
+    return short, width_nm, length_nm, int(fingers)
 
 
 def size_fingers(limits, width_nm, length_nm, fingers, current_ma):

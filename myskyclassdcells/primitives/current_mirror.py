@@ -1,5 +1,6 @@
 import re
 
+from ..channel import check_channel
 from .arrangement import MAX_MULTIPLE, Role, arrange, expand, stripe_nets
 from .base import Instance, PrimitiveError, check_device, check_name, check_number
 from .matched import check_size, draw_matched, matched_record, shared_inputs
@@ -90,6 +91,10 @@ def current_mirror(name=None, device=None, w=None, l=None, fingers=None, ratio=N
         if error:
             raise error
 
+    for value in ratio:
+        check_channel(short, width_nm, length_nm, fingers, current_ma * value / ratio[0], per_step=value * units,
+                      note=f" at units = {units}",
+                      builds=lambda more: realisable(pattern, counts, rows, more, roles)[0] is not None)
     currents = {"S": sum(role.current_ma for role in roles.values())}
     currents.update({role.drain: role.current_ma for role in roles.values()})
     if not diode:

@@ -1,3 +1,4 @@
+from ..channel import check_channel
 from .arrangement import Role, arrange, expand
 from .base import Instance, check_device, check_name, check_number
 from .matched import check_size, draw_matched, matched_record, shared_inputs
@@ -20,6 +21,7 @@ def device(name=None, device=None, w=None, l=None, fingers=None, current_ma=None
     check_number("current_ma", current_ma, positive=True)
     dummies, body_current_ma, ring_nm, width_nm, length_nm, limits = shared_inputs(
         w, l, dummies, body_current_ma, current_ma, ring_width, limits)
+    check_channel(short, width_nm, length_nm, int(fingers), current_ma)
 
     roles = {"A": Role("A", "G", "D", "S", current_ma)}
     units = arrange("single", {"A": int(fingers)}, int(rows))

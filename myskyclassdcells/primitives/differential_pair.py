@@ -1,3 +1,4 @@
+from ..channel import check_channel
 from .arrangement import MAX_MULTIPLE, Role, arrange, expand
 from .base import Instance, PrimitiveError, check_device, check_name, check_number, grid_nm
 from .matched import check_size, draw_matched, matched_record, shared_inputs
@@ -48,6 +49,10 @@ def differential_pair(name=None, device=None, w=None, l=None, fingers=None, curr
         currents.update({"GT": 0, "ST": current_ma})
         ports += ["GT", "ST"]
 
+    check_channel(short, width_nm, length_nm, int(fingers), current_ma, per_step=int(units))
+    if tail:
+        check_channel(tail, rows[0]["width_nm"], rows[0]["length_nm"], int(tail_fingers), current_ma,
+                      parameter="tail_fingers")
     layout, devices, sizing = draw_matched(rows, roles, dummies, currents, body_current_ma, ring_nm, limits)
     sizing.update({"primitive": "differential_pair", "device": short, "w_um": w, "l_um": l,
                    "fingers": int(fingers), "units": int(units), "pattern": pattern, "tail_device": tail,
