@@ -25,11 +25,13 @@ INVALID = {
     "ring_too_narrow": "width",
     "ringed_pfet": "device",
     "ring_nwell_box_too_small": "inner_height",
-    "switch_ring_width_too_narrow": "ring_width",
+    "switch_ring_width_too_narrow": "current_ma",
+    "switch_ring_width_too_narrow_in_channel": "ring_width",
     "fingers_past_latchup": "fingers",
 }
 
-
+# switch_ring_width_too_narrow asks 40 mA of 4 fingers of 10 um by 0.5 um, which conduct 38.1 mA, so its current
+# is refused before its ring width; switch_ring_width_too_narrow_in_channel tests the ring width at 38 mA
 @pytest.mark.parametrize("case", sorted(INVALID))
 def test_invalid_cell_writes_nothing(case, tmp_path, capsys):
     build = tmp_path / "build"
@@ -85,29 +87,48 @@ def test_fingers_just_short_for_latchup():
 
 def test_narrow_fingers_are_held_by_the_taps_above_and_below():
     # taps lie 0.87 um below and 0.43 um above the finger, so up to w = 2 x 14 - 1.3 = 26.7 um every point of
-    # it is within the latch-up distance, however wide its source and drain columns
-    instance = bridge_switch("sw", "nfet_g5v0d10v5", 26.7, 0.5, 1, 400)
-    assert 500 + 2 * instance.sizing["fingers"]["sd_width_nm"] > 2 * 14000
+    # it is within the latch-up distance, however wide its source and drain columns; one finger of 26.7 um by
+    # 0.5 um conducts 25.4 mA, so 400 mA is refused on its current first, and the plan is tested below
+    with pytest.raises(PrimitiveError, match="current_ma"):
+        bridge_switch("sw", "nfet_g5v0d10v5", 26.7, 0.5, 1, 400)
+
+
+def test_narrow_fingers_plan_within_reach_of_the_taps_above_and_below():
+    # the same finger and current as above, planned without the channel check
+    from myskyclassdcells.limits import load_limits
+    from myskyclassdcells.primitives.bridge_switch import plan_fingers
+    limits = load_limits()
+    plan = plan_fingers(limits, 26700, 500, 1, 400)
+    assert 500 + 2 * plan["sd_width_nm"] > 2 * 14000
     with pytest.raises(PrimitiveError, match="fingers"):
-        bridge_switch("sw", "nfet_g5v0d10v5", 26.705, 0.5, 1, 400)
+        plan_fingers(limits, 26705, 500, 1, 400)
 
 
-def test_strap_overhang_keeps_met1_space_to_the_taps():
-    # at L = 1.89 um the strap is wider than the 0.28 um diffusion and reaches past the row end, and at
-    # 68 mA in three 94.5 um fingers the strap is wider than 3 um, which needs 0.28 um to unrelated met1
-    for args in (("nfet_g5v0d10v5", 28.47, 1.89, 5, 15.97), ("pfet_g5v0d10v5", 40, 3, 12, 40),
-                 ("nfet_g5v0d10v5", 94.53, 1.3, 3, 68.492), ("nfet_g5v0d10v5", 12.28, 2.66, 5, 42.991)):
-        instance = bridge_switch("sw", *args)
-        sizing = instance.sizing
-        straps = [rect for layer, rect in instance.layout.shapes
-                  if layer == "metal1" and rect.width == sizing["fingers"]["strap_width_nm"]]
-        space = 280
-        inner = sizing["body_inner_nm"]
-        assert min(rect.x0 for rect in straps) - inner[0] >= space
-        assert inner[2] - max(rect.x1 for rect in straps) >= space
-        for x0, x1 in sizing["tap_columns_nm"]:
-            assert min(abs(rect.x1 - x0) for rect in straps if rect.x1 <= x0) >= space
-            assert min(abs(rect.x0 - x1) for rect in straps if rect.x0 >= x1) >= space
+# at L = 1.89 um the strap is wider than the 0.28 um diffusion and reaches past the row end, and at
+# 68 mA in three 94.5 um fingers the strap is wider than 3 um, which needs 0.28 um to unrelated met1
+@pytest.mark.parametrize("args", [("nfet_g5v0d10v5", 28.47, 1.89, 5, 15.97), ("pfet_g5v0d10v5", 40, 3, 12, 40),
+                                  ("nfet_g5v0d10v5", 94.53, 1.3, 3, 68.492)])
+def test_strap_overhang_keeps_met1_space_to_the_taps(args):
+    instance = bridge_switch("sw", *args)
+    sizing = instance.sizing
+    straps = [rect for layer, rect in instance.layout.shapes
+              if layer == "metal1" and rect.width == sizing["fingers"]["strap_width_nm"]]
+    space = 280
+    inner = sizing["body_inner_nm"]
+    assert min(rect.x0 for rect in straps) - inner[0] >= space
+    assert inner[2] - max(rect.x1 for rect in straps) >= space
+    for x0, x1 in sizing["tap_columns_nm"]:
+        assert min(abs(rect.x1 - x0) for rect in straps if rect.x1 <= x0) >= space
+        assert min(abs(rect.x0 - x1) for rect in straps if rect.x0 >= x1) >= space
+
+
+def test_a_strap_overhang_case_past_the_channel_is_refused_on_its_current():
+    # 5 fingers of 12.28 um by 2.66 um conduct 27.6 mA
+    with pytest.raises(PrimitiveError, match="current_ma"):
+        bridge_switch("sw", "nfet_g5v0d10v5", 12.28, 2.66, 5, 42.991)
+
+
+def test_long_fingers_get_tap_columns_and_wide_straps_need_more_fingers():
     assert bridge_switch("sw", "pfet_g5v0d10v5", 40, 3, 12, 40).sizing["tap_columns_nm"]
     # two such fingers were drawable while the strap was sized over the diffusion alone; its run to the bus now
     # needs stripes too wide for the latch-up distance

@@ -183,8 +183,15 @@ def test_a_tail_too_wide_for_the_taps_names_tail_w():
 
 
 def test_a_given_ring_width_too_narrow_for_the_body_current_is_refused():
+    # 4 fingers of 2 um by 1 um conduct 5.5 mA, so 10 mA is refused on its current before the ring width
     with pytest.raises(PrimitiveError) as error:
         device("d", "nfet_g5v0d10v5", 2, 1, 4, 10, body_current_ma=5, ring_width=0.5)
+    assert error.value.parameter == "current_ma"
+
+
+def test_a_given_ring_width_too_narrow_at_a_current_the_channel_carries():
+    with pytest.raises(PrimitiveError) as error:
+        device("d", "nfet_g5v0d10v5", 2, 1, 4, 5, body_current_ma=5, ring_width=0.5)
     assert error.value.parameter == "ring_width"
 
 
@@ -280,3 +287,13 @@ def test_an_odd_abba_with_its_units_given_is_refused(fingers, units):
         differential_pair("p", "nfet_g5v0d10v5", 4, 1, fingers, 0.01, "abba", units=units)
     assert error.value.parameter == "fingers"
     differential_pair("p", "nfet_g5v0d10v5", 4, 1, fingers, 0.01, "abba", units=2 * units)
+
+
+def test_rows_too_tall_for_mirrored_stacks_keep_their_tracks_on_one_side():
+    # a 1:4 mirror of 2.76 mA: its 13.8 mA of source needs met2 tracks 17.4 um high, which on both sides of the
+    # row would leave any finger out of the taps' reach, so the stripes keep to one side as a single device's do
+    mirror = current_mirror("m", "nfet_g5v0d10v5", 2, 1, 1, "1:4", "interdigitated", 2.7583)
+    row = mirror.sizing["rows"][0]
+    assert row["one_sided"] and row["tracks"] == {"below": ["D1"], "above": ["S", "D2", "D1"]}
+    small = current_mirror("m", "nfet_g5v0d10v5", 2, 1, 1, "1:4", "interdigitated", 0.005).sizing["rows"][0]
+    assert not small["one_sided"] and small["tracks"]["below"][0] == small["tracks"]["above"][0] == "S"

@@ -1,3 +1,4 @@
+from ..channel import check_channel
 from .arrangement import DUMMY, MAX_MULTIPLE, Role, arrange, balanced, drain_shares, expand
 from .base import Instance, PrimitiveError, check_device, check_name, check_number, grid_nm
 from .matched import check_size, draw_matched, matched_record, shared_inputs
@@ -6,6 +7,17 @@ DEVICES = ("nfet_g5v0d10v5", "nfet_05v0_nvt", "pfet_g5v0d10v5")
 TAIL_DEVICES = {"nfet_g5v0d10v5": "nfet_g5v0d10v5", "nfet_05v0_nvt": "nfet_g5v0d10v5",
                 "pfet_g5v0d10v5": "pfet_g5v0d10v5"}
 PATTERNS = ("abba", "cross_quad")
+
+
+def pair_rows(pattern, units, fingers, dummies):
+    """Rows of fingers of a pair; an ABBA row has dummies in its middle, so that each side has as many fingers
+    whose source it shares with a dummy as the other."""
+    counts = {"A": units, "B": units}
+    rows = [expand(row, fingers) for row in arrange(pattern, counts, 2 if pattern == "cross_quad" else 1)]
+    if pattern == "abba":
+        middle = len(rows[0]) // 2
+        rows = [rows[0][:middle] + [DUMMY] * dummies + rows[0][middle:]]
+    return rows
 
 
 def differential_pair(name=None, device=None, w=None, l=None, fingers=None, current_ma=None, pattern=None,
@@ -33,12 +45,8 @@ def differential_pair(name=None, device=None, w=None, l=None, fingers=None, curr
         w, l, dummies, body_current_ma, current_ma, ring_width, limits)
 
     roles = {"A": Role("A", "GA", "DA", "S", current_ma), "B": Role("B", "GB", "DB", "S", current_ma)}
-    row_count = 2 if pattern == "cross_quad" else 1
     for count in [int(units)] if units is not None else range(2, 2 * MAX_MULTIPLE + 1, 2):
-        fingered = [expand(row, int(fingers)) for row in arrange(pattern, {"A": count, "B": count}, row_count)]
-        if pattern == "abba":
-            middle = len(fingered[0]) // 2
-            fingered = [fingered[0][:middle] + [DUMMY] * dummies + fingered[0][middle:]]
+        fingered = pair_rows(pattern, count, int(fingers), dummies)
         if balanced(fingered, roles, dummies):
             break
     else:
@@ -48,7 +56,7 @@ def differential_pair(name=None, device=None, w=None, l=None, fingers=None, curr
                                         f"{float(shares['A']):g} drain stripes a finger against B's "
                                         f"{float(shares['B']):g}; use an even number of fingers, or units a "
                                         f"multiple of 4")
-    units = count
+    given, units = units, count
     rows = [{"device": short, "width_nm": width_nm, "length_nm": length_nm, "fingers": row} for row in fingered]
     currents = {"DA": current_ma, "DB": current_ma, "S": current_ma, "GA": 0, "GB": 0}
     ports = ["DA", "DB", "GA", "GB", "S"]
@@ -65,6 +73,12 @@ def differential_pair(name=None, device=None, w=None, l=None, fingers=None, curr
         currents.update({"GT": 0, "ST": current_ma})
         ports += ["GT", "ST"]
 
+    check_channel(short, width_nm, length_nm, int(fingers), current_ma, per_step=int(units),
+                  builds=None if given is None else
+                  lambda more: balanced(pair_rows(pattern, units, more, dummies), roles, dummies))
+    if tail:
+        check_channel(tail, rows[0]["width_nm"], rows[0]["length_nm"], int(tail_fingers), current_ma,
+                      parameter="tail_fingers")
     partners = {"GA": "GB", "GB": "GA", "DA": "DB", "DB": "DA"}
     layout, devices, sizing = draw_matched(rows, roles, dummies, currents, body_current_ma, ring_nm, limits, partners)
     sizing.update({"primitive": "differential_pair", "device": short, "w_um": w, "l_um": l,

@@ -117,21 +117,24 @@ def other_side(side):
     return "above" if side == "below" else "below"
 
 
-def track_sides(fingers, roles, shielded):
-    """Nets of the tracks below and above one row, nearest first, and the side of each active finger's gate.
+def track_sides(fingers, roles, shielded, one_sided=False):
+    """Nets of the tracks below and above one row, nearest first, the side of each active finger's gate, and the
+    sides on which each stripe net's straps land.
 
     A row of one device keeps its gates below and its stripes above. In a row of several devices the source has
     a track on both sides, each device's drain track lies on one side and its gate track on the other, the
     sides alternating from device to device, and gate tracks lie beyond the stripe tracks, so that no strap
     passes a gate contact. A pair's two sides thus see mirrored stacks, and in two rows the cell is its own
     mirror image about the line between the rows, with A and B exchanged. Where shielded, a second source track
-    lies beyond the gate tracks on both sides, so that no gate track faces the tracks of another row.
+    lies beyond the gate tracks on both sides, so that no gate track faces the tracks of another row. One-sided,
+    the row keeps its gates below and its stripes above, as a row of one device does.
     """
     active = [name for name in roles if name in fingers]
-    if len(active) == 1:
-        role = roles[active[0]]
+    if len(active) == 1 or one_sided:
+        gates = ordered(roles[name].gate for name in fingers if name != DUMMY)
         stripes = ordered(net for net in stripe_nets(fingers, roles))
-        return {"below": [role.gate], "above": stripes}, {active[0]: "below"}
+        return ({"below": gates, "above": stripes}, {name: "below" for name in active},
+                {net: ("above",) for net in stripes})
     drain_side = {name: ("above", "below")[index % 2] for index, name in enumerate(active)}
     gate_side = {name: other_side(side) for name, side in drain_side.items()}
     stacks = {}
@@ -139,10 +142,12 @@ def track_sides(fingers, roles, shielded):
         nets = [roles[active[0]].source] + [roles[name].drain for name in active if drain_side[name] == side]
         nets += [roles[name].gate for name in active if gate_side[name] == side]
         stacks[side] = ordered(nets) + [roles[active[0]].source] * shielded
-    return stacks, gate_side
+    landing = {roles[active[0]].source: ("below", "above")}
+    landing.update({roles[name].drain: (drain_side[name],) for name in active})
+    return stacks, gate_side, landing
 
 
-def plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, width_nm):
+def plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, width_nm, one_sided=False):
     """Fingers, stripes, stripe plan, tracks and vertical plan of one row at a finger width."""
     nets = stripe_nets(spec["fingers"], roles)
     fingers, stripes = with_dummies(spec["fingers"], nets, dummies)
@@ -150,12 +155,12 @@ def plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, w
         raise PrimitiveError("fingers", f"a row of {len(fingers)} fingers is longer than {MAX_FINGERS}")
     currents = [stripe_current(fingers, index, per_finger) for index in range(len(stripes))]
     plan = plan_stripes(limits, width_nm, spec["length_nm"], max(currents))
-    stacks, gate_side = track_sides(spec["fingers"], roles, shielded)
+    stacks, gate_side, landing = track_sides(spec["fingers"], roles, shielded, one_sided)
     heights = {}
     for side, names in stacks.items():
         heights[side] = []
         for position, net in enumerate(names):
-            if net in stripes and net not in names[:position]:
+            if side in landing.get(net, ()) and net not in names[:position]:
                 stripe_ma = max(current for current, name in zip(currents, stripes) if name == net)
                 heights[side].append(track_height(limits, net_currents[net], plan["strap_width_nm"], stripe_ma))
             else:
@@ -165,7 +170,7 @@ def plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, w
     for index, name in enumerate(fingers):
         if name == DUMMY:
             net = stripes[index]
-            sides = [side for side in ("below", "above") if net in stacks[side]]
+            sides = landing[net]
             side = sides[0] if len(sides) == 1 else ("below" if index < middle else "above")
             gates.append(net)
             contacts.append(side)
@@ -175,8 +180,9 @@ def plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, w
     below = sum(height + TRACK_SPACE for height in heights["below"]) - TRACK_SPACE
     above = sum(height + TRACK_SPACE for height in heights["above"]) - TRACK_SPACE
     bottom = HOLE_MARGIN + below + GATE_GAP
-    return dict(spec, width_nm=width_nm, fingers=fingers, stripes=stripes, gates=gates, contacts=contacts,
-                currents=currents, plan=plan, stacks=stacks, heights=heights, bottom=bottom,
+    return dict(spec, width_nm=width_nm, one_sided=one_sided, fingers=fingers, stripes=stripes, gates=gates,
+                contacts=contacts, currents=currents, plan=plan, stacks=stacks, heights=heights, landing=landing,
+                bottom=bottom,
                 height=bottom + width_nm + STRIPE_GAP + above + HOLE_MARGIN,
                 length=len(fingers) * spec["length_nm"] + (len(fingers) + 1) * plan["sd_width_nm"])
 
@@ -215,7 +221,10 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
         shielded = len(kinds) > 1 and len(set(spec["fingers"]) - {DUMMY}) > 1
 
         def plan(width, spec=spec, shielded=shielded):
-            return plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, width)
+            row = plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, width)
+            if farthest_from_taps(row) > reach and len(set(spec["fingers"]) - {DUMMY}) > 1:
+                return plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, width, True)
+            return row
 
         row = plan(spec["width_nm"])
         if farthest_from_taps(row) > reach:
@@ -351,10 +360,8 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
             half = plan["li_width_nm"] // 2
             layout.paint("locali", Rect(xc - half, y0 + LI_END, xc + half, y1 - LI_END))
             low, high = y0 + STRAP_END, y1 - STRAP_END
-            for side in ("below", "above"):
-                track = places.get((side, net))
-                if track is None:
-                    continue
+            for side in row["landing"][net]:
+                track = places[(side, net)]
                 if side == "below":
                     low = track.y0
                 else:
@@ -400,7 +407,7 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
               "ring_outer_nm": [outer.x0, outer.y0, outer.x1, outer.y1],
               "rows": [{"device": row["device"], "w_um": row["width_nm"] / 1000, "l_um": row["length_nm"] / 1000,
                         "fingers": row["fingers"], "stripes": row["stripes"], "gates": row["gates"],
-                        "tracks": row["stacks"], "stripe_plan": row["plan"],
+                        "tracks": row["stacks"], "one_sided": row["one_sided"], "stripe_plan": row["plan"],
                         "hole_nm": [row["bottom"], row["bottom"] + row["width_nm"], row["height"]]} for row in laid],
               "risers": {net: [list(span) for span in spans] for net, spans in riser_x.items()},
               "rings": [ring_entry("body", "ntap" if well else "ptap", "B", boxes, outer)]}
