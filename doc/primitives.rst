@@ -9,6 +9,46 @@ built from ``cells/gallery.toml``. The bridge switch and guard ring figures are 
 2026-12-21. The extracted figures use Magic's extraction through sign-off, with wire resistance
 (``parasitics = "rc"``) for ``bsw_n_driver`` and ``bsw_p_driver``.
 
+Design current and channel
+--------------------------
+
+Every primitive with a device refuses a design current that its fingers cannot conduct at full gate drive at
+the fast corner, with an error that names ``current_ma`` and gives the least finger count that carries it. The
+estimate is the largest drain current per um of width at |Vgs| = |Vds| = 5.5 V, process ff, over -40 C, 27 C
+and 125 C and a set of finger widths, tabulated against L in ``myskyclassdcells/data/channel_current.toml`` by
+``python3 -m myskyclassdcells.channel --write``. Every value is the largest at its L or any longer L that the
+generator sampled, and all of them came at -40 C.
+
+.. list-table:: Largest drain current (mA/um)
+   :header-rows: 1
+
+   * - Device
+     - Least L
+     - L = 1 um
+     - L = 4 um
+     - L = 20 um
+   * - nfet_g5v0d10v5
+     - 0.9524 (0.5 um)
+     - 0.6896
+     - 0.2597
+     - 0.06062
+   * - pfet_g5v0d10v5
+     - 0.6576 (0.5 um)
+     - 0.3275
+     - 0.0853
+     - 0.0173
+   * - nfet_05v0_nvt
+     - 0.9253 (0.9 um)
+     - 0.8891
+     - 0.3771
+     - 0.09451
+
+A second simulation of 4 fingers of 2 um of nfet_g5v0d10v5 at L = 0.75 um, ff, 5.5 V and 27 C gave 4.767 mA,
+against the table's bound of 6.398 mA. The kit's pfet_g5v0d10v5 model peaks between the generator's widths at
+6.8 mA/um (W = 3.05 um, L = 0.5 um) and 0.276 mA/um (W = 2.74 um, L = 2 um) at -40 C, which the table does not
+bound, so a pfet current in those regions can be refused although the model would carry it. pytest lists the
+case as a miss.
+
 Bridge switch
 -------------
 
@@ -288,18 +328,46 @@ The single device (``device``), the current mirror (``current_mirror``) and the 
 (``differential_pair``) are drawn by one generator of matched rows. A row is one strip of diffusion holding
 fingers of equal W and L, with one or more dummies at each end. Fingers of different devices meet at a shared
 source stripe and each device has drain stripes of its own, so a run of one device's fingers between other
-devices holds an even number of fingers. A dummy's two stripes are on the net of the stripe beside it and its
-gate is on the row's source, so it never conducts. Every gate is contacted on its own below the row and lands
-on a met2 gate track of its net, and every source and drain stripe has a met1 strap up to a met2 track of its
-net above the row. A net with more than one track has a met3 riser to the left of the rows. Each row sits in
-its own hole of the body ring, with a tap bar between rows. Strap widths, cut counts, track heights and risers
-are sized from the design currents, and each side of a pair is sized for the whole tail current.
+devices holds an even number of fingers. A dummy's two stripes and its gate are on the net of the stripe beside
+it, so it never conducts. Each row sits in its own hole of the body ring, with a tap bar between rows. Strap
+widths, cut counts, track heights and risers are sized from the design currents, and each side of a pair is
+sized for the whole tail current.
+
+A matched cell is matched in what it draws as well as in the order of its gates.
+
+* Every device has the same drain diffusion a finger, the dummies' stripes included. A row that would end on one
+  device's drain is not drawn, so a pair of one finger a unit takes 4 units, and a mirror takes the least
+  multiple of its ratio that meets this as well as its pattern.
+* An ABBA row has a dummy in its middle. Each side then has as many fingers whose source stripe is shared with a
+  dummy, and so carries the current of one finger, as the other.
+* In a row of several devices the source has a met2 track on both sides of the row. Each device's drain track
+  lies on one side and its gate track on the other, the sides alternating from device to device, and the gate
+  tracks lie beyond the stripe tracks, so that no strap passes a gate contact. A pair's sides see mirrored
+  stacks, and a cross-quad is its own mirror image about the line between its rows with A and B exchanged.
+* Where a pair has a tail row, each pair row has a second source track beyond its gate tracks on both sides, so
+  that no gate track faces the tail's tracks across the tap bar.
+* A net with tracks in more than one place has a met3 riser on each side of the rows, and every riser runs the
+  whole height of the tracks. On the right the risers of a pair's two sides trade places. Rows are centred on
+  the longest, and each net's pin is a label at the middle of its topmost track, so the source current enters
+  the cell on its axis.
+
+A row of one device keeps its gates below and its stripes above. A row of several devices whose mirrored stacks
+would leave its diffusion out of the taps' reach keeps the same one-sided plan, which its sizing record states
+(``one_sided``). No gallery cell does so. A finger is refused where the point of its diffusion farthest from
+the tap contacts below and above its hole lies more than 14 um from them. That point is the middle of the hole,
+or the edge of the diffusion nearest it where the tracks on one side are tall. The error names ``w`` (``tail_w``
+for a tail row) and gives the widest finger that fits, found on the 5 nm grid with the tracks that that width
+needs.
 
 A common-centroid arrangement is a palindrome in row-major order, which makes every device's centroid the
-centre of rows of equal length. An interdigitated arrangement spreads each device's units evenly along the
-rows. ABBA puts half of A's units at each end of one row around B's, and cross-quad puts A then B in the lower
-row and B then A in the upper one. A mirror given no ``units`` takes the least multiple of its ratio that its
-pattern can realise, and places units in adjacent pairs where single units could not share a source.
+centre of rows of equal length. An interdigitated arrangement spreads every device through every row. In each
+row the gaps between a device's consecutive units, counted around the row as a ring, differ by at most one unit.
+A device with one unit in a row sits in its middle unit, or in a two-row cell in the place mirrored from its one
+unit in the other row, and every device has a unit in every row. A row with the same units as the row below is
+that row reversed. Of the arrangements that keep this rule, the one whose device centroids lie closest together
+is drawn. The pattern check holds the same rule on the layout, reading each row's active fingers in units of the
+stated size, and counts every unit that breaks it as a pattern error. ABBA puts half of A's units at each end of
+one row around B's, and cross-quad puts A then B in the lower row and B then A in the upper one.
 
 .. list-table:: Gallery instances (d is a dummy; rows bottom up)
    :header-rows: 1
@@ -317,85 +385,152 @@ pattern can realise, and places units in adjacent pairs where single units could
      - one device
      - dAAAAd
      - 0.5 mA
-     - 143
+     - 113
    * - dev_p_min
      - pfet_g5v0d10v5
      - 0.42 x 0.5
      - one device
      - dAd
      - 10 uA
-     - 32
+     - 24
    * - dev_n_rows
      - nfet_g5v0d10v5
      - 4 x 0.5
      - one device in two rows
      - dAAAAd, dAAAd
      - 4 mA
-     - 1019
+     - 845
    * - mirror_n_1to4
      - nfet_g5v0d10v5
      - 4 x 4
      - 1:4 interdigitated
      - dBBBBAABBBBd
      - 5 uA reference
-     - 518
+     - 534
    * - mirror_p_1to1_cc
      - pfet_g5v0d10v5
      - 8 x 4
      - 1:1 common-centroid
      - dAABBBBAAd
      - 7.4 uA
-     - 642
+     - 665
    * - mirror_n_1to2_cc2
      - nfet_g5v0d10v5
      - 4 x 4
      - 1:2 common-centroid, two rows
      - dBBAABBd, dBBAABBd
      - 7.4 uA reference
-     - 700
+     - 745
    * - mirror_n_outputs
      - nfet_g5v0d10v5
      - 2 x 2
      - 2:1:1:2 common-centroid
      - dAADDBBCCAADDDDAACCBBDDAAd
      - 10 uA reference
-     - 537
+     - 599
+   * - mirror_n_1to1_id
+     - nfet_g5v0d10v5
+     - 4 x 4
+     - 1:1 interdigitated
+     - dAABBAABBd
+     - 7.4 uA
+     - 454
+   * - mirror_n_1to1_id2
+     - nfet_g5v0d10v5
+     - 4 x 4
+     - 1:1 interdigitated, two rows
+     - dAABBd, dBBAAd
+     - 7.4 uA
+     - 592
+   * - mirror_n_1to3_id
+     - nfet_g5v0d10v5
+     - 4 x 4
+     - 1:3 interdigitated
+     - dBBAABBBBBBAABBBBd
+     - 5 uA reference
+     - 773
+   * - mirror_n_1to3_id2
+     - nfet_g5v0d10v5
+     - 4 x 4
+     - 1:3 interdigitated, two rows
+     - dBBAABBBBd, dBBBBAABBd
+     - 5 uA reference
+     - 897
    * - pair_n_abba
      - nfet_g5v0d10v5
      - 5 x 2
      - ABBA
-     - dAABBBBAAd
+     - dAABBdBBAAd
      - 20 uA tail
-     - 287
+     - 322
+   * - pair_n_abba_f1
+     - nfet_g5v0d10v5
+     - 4 x 1
+     - ABBA, units of one finger
+     - dAABBdBBAAd
+     - 10 uA tail
+     - 183
    * - pair_n_crossquad
      - nfet_g5v0d10v5, tail L = 4
      - 5 x 2
      - cross-quad over a tail row
      - dTTTTd, dAABBd, dBBAAd
      - 20 uA tail
-     - 992
+     - 1159
    * - pair_nvt
      - nfet_05v0_nvt, nfet_g5v0d10v5 tail 4 x 4
      - 5 x 1
      - ABBA over a tail row
-     - dTTd, dAABBBBAAd
+     - dTTd, dAABBdBBAAd
      - 10 uA tail
-     - 402
+     - 417
    * - pair_opamp
      - nfet_g5v0d10v5
      - 20 x 10
      - cross-quad
      - dAABBd, dBBAAd
      - 20 uA tail
-     - 3489
+     - 3698
 
 Every cell above passes DRC, LVS and extraction in the sign-off run. In the geometry bench of the same run each
-cell has no finger out of its stated order and no row end without a dummy, and every common-centroid cell
-(the two common-centroid mirrors, the three-output mirror and the four pairs) has a centroid error of 0.000 nm
-(``pattern_errors = 0``, ``missing_dummies = 0``, ``centroid_error_nm = 0.000``). The least current-density
-margin of these cells is 0.4 % (dev_n_rows, a source stripe's run out of the row) and 1.2 % (dev_n). Those of
-the mirrors and pairs, at microampere currents, are 352 % and more. dev_n_rows takes 1019 um2 for 14 um2 of
-gates, because its 4 mA needs met2 tracks 5 um high above each row.
+cell has no finger out of its stated order and no row end without a dummy (``pattern_errors = 0``,
+``missing_dummies = 0``). The least current-density margin of these cells is 0.4 % (dev_n_rows, a source
+stripe's run out of the row) and 1.2 % (dev_n). Those of the mirrors and pairs, at microampere currents, are
+719 % and more. dev_n_rows takes 845 um2 for 14 um2 of gates, because its 4 mA needs met2 tracks 5 um high above
+each row.
+
+The bench prints the centroid error of every cell of several devices. The ``centroid`` row holds the
+common-centroid cells (the common-centroid mirrors and the pairs), whose worst is 0.000 nm. An interdigitated
+row is not common-centroid, and its figure is given for comparison.
+
+.. list-table:: Distance between device centroids in the geometry bench (nm)
+   :header-rows: 1
+
+   * - Cell
+     - Before the repair
+     - Now
+   * - mirror_n_1to4
+     - not printed
+     - 0.000
+   * - mirror_n_1to1_id
+     - 8560 (dAABBd)
+     - 8560 (dAABBAABBd)
+   * - mirror_n_1to1_id2
+     - not printed (dAAd over dBBd)
+     - 0.000
+   * - mirror_n_1to3_id
+     - 5710 (dBBAABBBBd)
+     - 5707 (dBBAABBBBBBAABBBBd)
+   * - mirror_n_1to3_id2
+     - 8050 (dBBAAd over dBBBBd)
+     - 0.000
+   * - every common-centroid mirror and every pair
+     - 0.000
+     - 0.000
+
+The figures before the repair are those of the review that opened the repair. In one row an interdigitated
+device's centroid stays a unit or less from the other's, because its units are spread evenly from end to end.
+In two rows the second row is the first reversed, which puts every centroid at the centre.
 
 Three planted faults show that the pattern rows see what DRC and LVS cannot. ``tests/faults/abba_halves.patch``
 draws every ABBA pair as AABB and states that order, so only the centroid differs, and the run's faults check
@@ -404,9 +539,116 @@ end of every row and states the shorter rows, and the ``dummies`` row found it. 
 wires the gates of the first and last active fingers of every row to each other's track, which in a cross-quad
 row gives two fingers that no stated device owns, and the ``pattern`` row found it.
 
-A finger whose middle would lie more than 14 um from the contacts of the taps above and below its row is
-refused with the widest finger that fits, because the taps are only above and below each row. With the least
-tracks this is about 23.7 um, and less where tall tracks carry a large current.
+Side-to-side symmetry
+~~~~~~~~~~~~~~~~~~~~~
+
+The symmetry bench (``myskyclassdcells/checks/symmetry.py``) reads the flat extracted netlist of
+``primitives_gallery`` and compares, for every pair, the capacitance of GA and DA to every other net of the
+cell with that of GB and DB to the mirrored net. The row ``cap_symmetry`` holds the largest difference to 5 %
+of the larger value or 0.5 fF, whichever is larger, at tt. The figures below are the worst comparison of each
+cell, as a fraction of its tolerance. Those before the repair come from ``signoff sim signoff/primitives.toml
+symmetry --corner tt`` on commit 04ebf8e, and those now from the sign-off run.
+
+.. list-table:: Worst side-to-side capacitance comparison
+   :header-rows: 1
+
+   * - Cell
+     - Before: nets, A and B (fF)
+     - Before
+     - Now: nets, A and B (fF)
+     - Now
+   * - pair_n_abba
+     - GA and GB to S, 4.310 and 2.050
+     - 4.52
+     - GA and GB to S, 2.570 and 2.304
+     - 0.53
+   * - pair_n_crossquad
+     - GA to DB and GB to DA, 1.126 and 0.385
+     - 1.48
+     - GA and GB to GT, 0.109 and 0.098
+     - 0.02
+   * - pair_nvt
+     - DA and DB to S, 3.021 and 1.389
+     - 3.26
+     - GA and GB to S, 3.452 and 3.335
+     - 0.24
+   * - pair_opamp
+     - GA to DB and GB to DA, 2.329 and 0.416
+     - 3.83
+     - equal in every comparison
+     - 0.00
+   * - pair_n_abba_f1
+     - DA and DB to S, 2.570 and 1.380
+     - 2.38
+     - GA and GB to S, 1.602 and 1.477
+     - 0.25
+
+The remaining difference of pair_n_abba is that of the row itself: A's fingers lie beside the end dummies,
+whose gates are on S. The planted fault ``tests/faults/tracks_in_order.patch`` stacks every row's tracks as the
+generator did before the repair, and the row fails it (4.77 in a trial run of the fault on a copy).
+
+Systematic offset and ratio error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``benches/systematic.sp`` runs every mirror and pair of the gallery under the conditions of the
+mismatch bench below, without mismatch, on the netlists extracted with wire resistance (``parasitics = "rc"``).
+The extracted wiring resistance is the kit's nominal value at every corner. The offset is found by a sweep in
+steps of 1 uV. No row holds these figures. Those before the repair come from ``signoff sim
+signoff/primitives.toml systematic --corner tt`` on commit 04ebf8e with the bench added, and those now from the
+same command on 2026-12-22 after the repair. At slow_cold and fast_hot the offsets lie within 0.03 uV of these,
+and the ratio errors within 30 % of them.
+
+.. list-table:: Systematic offset (uV) and ratio error (%) at tt
+   :header-rows: 1
+
+   * - Cell
+     - Before
+     - Now
+   * - pair_opamp
+     - -49.20
+     - 0.66
+   * - pair_n_abba
+     - -25.52
+     - 2.91
+   * - pair_n_crossquad
+     - -21.38
+     - -0.006
+   * - pair_nvt
+     - -14.27
+     - -3.06
+   * - pair_n_abba_f1
+     - -0.28
+     - -2.25
+   * - mirror_n_1to4
+     - -0.004
+     - 0.006
+   * - mirror_p_1to1_cc
+     - -0.029
+     - -0.020
+   * - mirror_n_1to2_cc2
+     - 0.031
+     - 0.030
+   * - mirror_n_outputs, D2, D3, D4
+     - -0.040, -0.019, -0.006
+     - -0.032, -0.021, -0.014
+   * - mirror_n_1to1_id
+     - 0.015
+     - 0.011
+   * - mirror_n_1to1_id2
+     - 0.130
+     - 0.003
+   * - mirror_n_1to3_id
+     - 0.013
+     - 0.019
+   * - mirror_n_1to3_id2
+     - 0.152
+     - 0.013
+
+The cross-quad pairs lost their offset with the source tracks on both sides, the risers on both sides and the
+pin on the cell's axis. The ABBA pairs lost most of theirs with the dummy in the middle of the row. Before it,
+A's end fingers shared their source stripes with a dummy and so dropped less across them than B's fingers,
+which share every source stripe with another finger. pair_n_abba_f1 was drawn before the repair as dABBAd,
+whose sources are all shared between A and B, but whose A had four drain stripes to B's one.
 
 Mismatch of mirrors and pairs
 -----------------------------

@@ -182,8 +182,7 @@ def plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, w
     bottom = HOLE_MARGIN + below + GATE_GAP
     return dict(spec, width_nm=width_nm, one_sided=one_sided, fingers=fingers, stripes=stripes, gates=gates,
                 contacts=contacts, currents=currents, plan=plan, stacks=stacks, heights=heights, landing=landing,
-                bottom=bottom,
-                height=bottom + width_nm + STRIPE_GAP + above + HOLE_MARGIN,
+                bottom=bottom, height=bottom + width_nm + STRIPE_GAP + above + HOLE_MARGIN,
                 length=len(fingers) * spec["length_nm"] + (len(fingers) + 1) * plan["sd_width_nm"])
 
 
@@ -216,13 +215,13 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
     # every row's plan, with the latch-up reach from the taps below and above it
     reach = RULES["latchup_tap_distance"].value - LATCHUP_MARGIN
     laid = []
-    kinds = {len(set(spec["fingers"]) - {DUMMY}) > 1 for spec in rows}
-    for spec in rows:
-        shielded = len(kinds) > 1 and len(set(spec["fingers"]) - {DUMMY}) > 1
+    several = [len(set(spec["fingers"]) - {DUMMY}) > 1 for spec in rows]
+    for spec, matched in zip(rows, several):
+        shielded = matched and not all(several)
 
-        def plan(width, spec=spec, shielded=shielded):
+        def plan(width, spec=spec, shielded=shielded, matched=matched):
             row = plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, width)
-            if farthest_from_taps(row) > reach and len(set(spec["fingers"]) - {DUMMY}) > 1:
+            if farthest_from_taps(row) > reach and matched:
                 return plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, width, True)
             return row
 

@@ -28,7 +28,7 @@ The project needs Magic, netgen, ngspice, KLayout (the Python module klayout.db)
 | `switch_in_ring` | an NMOS bridge switch inside a p-tap guard ring that is tied to its body by a met1 bridge | as `bridge_switch` without `body_current_ma`, and optionally `clearance` (um, at least 1) |
 | `device` | one multi-finger nfet_g5v0d10v5, pfet_g5v0d10v5 or nfet_05v0_nvt in one or more rows, with dummies at every row end and a body ring | `device`, `w` and `l` of one finger (um), `fingers`, `current_ma`, and optionally `rows` (1 to 8), `dummies` (1 to 4 at each row end), `body_current_ma` and `ring_width` |
 | `current_mirror` | a mirror of 2 to 8 devices in a ratio such as 1:4 or 2:3, interdigitated or common-centroid, in one or two rows, the first device diode-connected | as `device`, with `fingers` a unit, `ratio`, `pattern` (`interdigitated` or `common_centroid`), `current_ma` of the first device, and optionally `rows` (1 or 2), `units` a ratio step and `diode` |
-| `differential_pair` | a pair with a common source, ABBA in one row or cross-quad in two, with an optional tail device in its own row | as `device`, with `fingers` a unit, `pattern` (`abba` or `cross_quad`), `current_ma` of the tail, and optionally `units` a device (even, 2 if not given), `tail_fingers`, `tail_w` and `tail_l` |
+| `differential_pair` | a pair with a common source, ABBA in one row or cross-quad in two, with an optional tail device in its own row | as `device`, with `fingers` a unit, `pattern` (`abba` or `cross_quad`), `current_ma` of the tail, and optionally `units` a device (even; if not given, 2, or 4 where one unit's fingers are odd), `tail_fingers`, `tail_w` and `tail_l` |
 
 Each primitive draws what its design current needs. A width that is not given (`width`, `ring_width`) is sized from the current, and a width that is given and too narrow for the current raises an error. Each primitive checks its input and raises an error that names the parameter before anything is written.
 
@@ -60,7 +60,7 @@ The ring rule takes each ring that a cell's sizing record lists, with its kind, 
 
 The density check follows each terminal's current on the connectivity that KLayout extracts from the GDS. Gates are found as poly over diffusion. Gates with one gate net between the same two nets form a device, and a device with a net that no other device touches carries that net's design current, shared among its gates by width. A gate with one net on both sides is a dummy and carries nothing. The gates of a device without a net of its own share the terminal's current by width. A source or drain stripe carries the current of the gates beside it, at most the terminal's current, through its licon, mcon and via columns, its stacked straps over the diffusion, the run of the straps out of the row, and the cuts where the run lands on the next wiring layer up. Beyond each edge of a row, up to the next row of diffusion, the wires of the terminal (met1 and above, because li1 is only a landing) carry along the row the current of the stripes that leave the row there, and the cuts between those layers carry it too. Where a cell has rows above one another, the wires of a terminal that pass beside a row carry the current of the stripes that leave rows on the far side from the terminal's pin. A tie terminal (a ring or a body tie) carries its whole current through the licon and mcon of each tap, the stacked li1 and met1 over it, and every wire between taps, measured across the direction from one tap to the next. The margin of each item is its capacity at the limits of `myskyclassdcells/data/current_limits.toml` over its current, and `em_margin_pct` is the least margin of all items of all cells. A terminal without a design current, a pin without a net, a layer without a limit, a stripe that is not a rectangle or that has no path out of the row, and an unreadable GDS, sizing record, limits file or LEF stop the bench with an error and print no figure. The bench also compares the gates that it found with the devices of the extracted netlist of `primitives_gallery`, count and width, n and p apart.
 
-The pattern check reads every cell whose sizing record states a pattern of matched devices. It finds each gate as poly over diffusion, takes the nets of its gate and of the diffusion on both sides, and assigns it to the stated device whose gate, drain and source nets those are. A gate with one net on both sides cannot conduct and is a dummy. Gates on one diffusion polygon form a row, rows are read bottom up and fingers left to right, and every finger whose device differs from the stated order counts as a pattern error, as does every finger that one list holds and the other lacks. Each row end whose finger is not a dummy counts as a missing dummy. In a common-centroid cell the centroid of each device is the area-weighted centre of its gates, and the centroid error is the largest distance between two of them. The bench prints `pattern_errors` and `missing_dummies` summed over all cells, and `centroid_error_nm` of the worst cell. A device with no finger found stops the bench with an error.
+The pattern check reads every cell whose sizing record states a pattern of matched devices. It finds each gate as poly over diffusion, takes the nets of its gate and of the diffusion on both sides, and assigns it to the stated device whose gate, drain and source nets those are. A gate with one net on both sides cannot conduct and is a dummy. Gates on one diffusion polygon form a row, rows are read bottom up and fingers left to right, and every finger whose device differs from the stated order counts as a pattern error, as does every finger that one list holds and the other lacks. Each row end whose finger is not a dummy counts as a missing dummy. In an interdigitated cell each row's active fingers are read in units of the size that the sizing record states, and every unit that breaks the interdigitated rule (in the Primitives section), or that holds fingers of more than one device, counts as a pattern error too. In every cell of several devices the centroid of each device is the area-weighted centre of its gates, and the centroid error is the largest distance between two of them. The bench prints each cell's centroid error, marking those of interdigitated cells as not held, and `centroid_error_nm` of the worst common-centroid cell (the common-centroid mirrors and the pairs), together with `pattern_errors` and `missing_dummies` summed over all cells. A device with no finger found, and an interdigitated record without its unit size, stop the bench with an error.
 
 `primitives_gallery` places every gallery cell in one row, 20 um apart, labels each port as CELL_PORT, and joins every port of a p-tap ring as VSS, because the substrate joins them. It is built by `python3 -m myskyclassdcells.top` and signed off like the other cells.
 
