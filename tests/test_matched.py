@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from myskyclassdcells.primitives.arrangement import (DUMMY, Role, arrange, drain_shares, interleave_errors, spread,
@@ -6,6 +8,7 @@ from myskyclassdcells.primitives.base import PrimitiveError
 from myskyclassdcells.primitives.current_mirror import current_mirror, read_ratio
 from myskyclassdcells.primitives.device import device
 from myskyclassdcells.primitives.differential_pair import differential_pair
+from myskyclassdcells.tech import CUT_ARRAYS
 
 ROLES = {"A": Role("A", "G", "D1", "S", 1.0), "B": Role("B", "G", "D2", "S", 4.0),
          "T": Role("T", "GT", "S", "ST", 1.0)}
@@ -180,6 +183,101 @@ def test_a_tail_too_wide_for_the_taps_names_tail_w():
                           tail_w=round(widest + 0.005, 3))
     with pytest.raises(PrimitiveError, match="^w: "):
         differential_pair("p", "nfet_g5v0d10v5", 30, 0.5, 2, 0.01, "abba", tail_fingers=1, tail_w=1)
+
+
+def test_a_tail_that_takes_w_is_refused_with_the_w_that_fits_both_rows():
+    # at w = 25 um the tail row, whose width is w, fits up to 24.73 um and the pair row up to 23.49 um; the tail
+    # row was refused first, as tail_w, with a width at which the pair row does not fit
+    with pytest.raises(PrimitiveError) as error:
+        differential_pair("p", "nfet_g5v0d10v5", 25, 0.5, 1, 0.01, "abba", tail_fingers=1)
+    assert error.value.parameter == "w"
+    widest = float(str(error.value).rsplit("at most ", 1)[1].split(" um")[0])
+    assert widest == 23.49
+    differential_pair("p", "nfet_g5v0d10v5", widest, 0.5, 1, 0.01, "abba", tail_fingers=1)
+    with pytest.raises(PrimitiveError, match=f"^w: .*at most {widest} um fits"):
+        differential_pair("p", "nfet_g5v0d10v5", round(widest + 0.005, 3), 0.5, 1, 0.01, "abba", tail_fingers=1)
+
+
+@pytest.mark.parametrize("sizes, parameter", [
+    ({"tail_w": 0.415}, "tail_w"),
+    ({"tail_w": 100.005}, "tail_w"),
+    ({"tail_l": 0.495}, "tail_l"),
+    ({"tail_l": 20.005}, "tail_l"),
+    ({"tail_w": "wide"}, "tail_w"),
+    ({"tail_l": 0.5025}, "tail_l"),
+])
+def test_tail_sizes_out_of_the_model_bins_name_the_tail(sizes, parameter):
+    with pytest.raises(PrimitiveError) as error:
+        differential_pair("p", "nfet_g5v0d10v5", 2, 1, 2, 0.01, "abba", tail_fingers=2, **sizes)
+    assert error.value.parameter == parameter
+
+
+@pytest.mark.parametrize("fingers", [1, 2])
+def test_a_pair_without_units_is_offered_a_finger_count_that_carries_its_current(fingers):
+    # a finger of 1 um by 0.5 um carries 0.9524 mA; one finger a unit takes 4 units, 3.81 mA, and 2 fingers take
+    # 2 units, 3.81 mA too, so 4.762 mA needs 3 fingers at 4 units; 2 was offered from one finger, at 2 units
+    with pytest.raises(PrimitiveError, match="at least fingers = 3 is needed"):
+        differential_pair("p", "nfet_g5v0d10v5", 1, 0.5, fingers, 4.762, "abba")
+    assert differential_pair("p", "nfet_g5v0d10v5", 1, 0.5, 3, 4.762, "abba").sizing["units"] == 4
+
+
+def touching(a, b):
+    return a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1
+
+
+def via1_gaps(instance):
+    """Gaps in nm between via1 contact areas that neither touch nor overlap."""
+    areas = [rect for layer, rect in instance.layout.shapes if layer == "via1"]
+    gaps = []
+    for index, a in enumerate(areas):
+        for b in areas[index + 1:]:
+            dx, dy = max(b.x0 - a.x1, a.x0 - b.x1, 0), max(b.y0 - a.y1, a.y0 - b.y1, 0)
+            if dx or dy:
+                gaps.append(math.hypot(dx, dy))
+    return gaps
+
+
+@pytest.mark.parametrize("arguments", [
+    ("nfet_g5v0d10v5", 5, 0.5, 1, "1:1", "common_centroid", 1.108),
+    ("nfet_05v0_nvt", 9.5, 0.92, 2, "1:1", "common_centroid", 1.718),
+])
+def test_a_diode_drain_keeps_its_via1_clear_of_the_gate_contacts(arguments):
+    # the diode's drain has a gate track below the row; at commit 373e789 a strap of 0.71 um down to it put two
+    # via1 columns 5 nm from the gate contacts beside it, and Magic's cuts came 0.115 um apart (via.2 is 0.17 um)
+    border, _, space = CUT_ARRAYS["via1"]
+    mirror = current_mirror("m", *arguments, dummies=2)
+    assert min(via1_gaps(mirror)) >= space - 2 * border
+
+
+@pytest.mark.parametrize("arguments, rows", [
+    (("nfet_g5v0d10v5", 0.84, 1.045, 5, "1:1", "common_centroid", 0.007915), 2),
+    (("nfet_05v0_nvt", 4.22, 3.525, 1, "1:1", "interdigitated", 0.01719), 2),
+])
+def test_every_gate_contact_reaches_a_track_or_a_stripe_on_met1(arguments, rows):
+    # in these rows a dummy lies beside a drain of the diode, so its pad must meet that drain's strap above
+    mirror = current_mirror("m", *arguments, rows=rows)
+    assert any("D1" == gate and finger == DUMMY for row in mirror.sizing["rows"]
+               for gate, finger in zip(row["gates"], row["fingers"]))
+    shapes = mirror.layout.shapes
+    metal = [rect for layer, rect in shapes if layer == "metal1"]
+    diffusion = [rect for layer, rect in shapes if layer.endswith("diff") and "sub" not in layer]
+    vias = [rect for layer, rect in shapes if layer == "via1"]
+    group = list(range(len(metal)))
+
+    def root(index):
+        while group[index] != index:
+            index = group[index]
+        return index
+
+    for i, a in enumerate(metal):
+        for j in range(i + 1, len(metal)):
+            if touching(a, metal[j]):
+                group[root(j)] = root(i)
+    reaches = {root(i) for i, rect in enumerate(metal)
+               if any(touching(rect, via) for via in vias) or any(touching(rect, row) for row in diffusion)}
+    for contact in (rect for layer, rect in shapes if layer == "polycont"):
+        pads = [i for i, rect in enumerate(metal) if touching(rect, contact)]
+        assert pads and all(root(i) in reaches for i in pads)
 
 
 def test_a_given_ring_width_too_narrow_for_the_body_current_is_refused():

@@ -1,4 +1,4 @@
-from ..channel import check_channel
+from ..channel import channel_limit_ma, check_channel
 from .arrangement import DUMMY, MAX_MULTIPLE, Role, arrange, balanced, drain_shares, expand
 from .base import Instance, PrimitiveError, check_device, check_name, check_number, grid_nm
 from .matched import check_size, draw_matched, matched_record, shared_inputs
@@ -64,17 +64,25 @@ def differential_pair(name=None, device=None, w=None, l=None, fingers=None, curr
     if tail_fingers is not None:
         tail = TAIL_DEVICES[short]
         check_number("tail_fingers", tail_fingers, minimum=1, integer=True)
+        names = ("w" if tail_w is None else "tail_w", "l" if tail_l is None else "tail_l")
         tail_w = w if tail_w is None else tail_w
         tail_l = l if tail_l is None else tail_l
-        check_size(tail, tail_w, tail_l)
+        check_size(tail, tail_w, tail_l, names)
         roles["T"] = Role("T", "GT", "S", "ST", current_ma)
-        rows.insert(0, {"device": tail, "width_nm": grid_nm("tail_w", tail_w), "length_nm": grid_nm("tail_l", tail_l),
-                        "fingers": ["T"] * int(tail_fingers), "width_parameter": "tail_w"})
+        rows.insert(0, {"device": tail, "width_nm": grid_nm(names[0], tail_w), "length_nm": grid_nm(names[1], tail_l),
+                        "fingers": ["T"] * int(tail_fingers), "width_parameter": names[0]})
         currents.update({"GT": 0, "ST": current_ma})
         ports += ["GT", "ST"]
 
+    # without given units the unit count follows the finger count (4 for odd ABBA fingers, else 2), so a finger
+    # count is offered only if it carries the current at its own unit count
+    def carries(more):
+        count = next((count for count in range(2, 2 * MAX_MULTIPLE + 1, 2)
+                      if balanced(pair_rows(pattern, count, more, dummies), roles, dummies)), 0)
+        return count * more * channel_limit_ma(short, width_nm, length_nm) >= current_ma
+
     check_channel(short, width_nm, length_nm, int(fingers), current_ma, per_step=int(units),
-                  builds=None if given is None else
+                  builds=carries if given is None else
                   lambda more: balanced(pair_rows(pattern, units, more, dummies), roles, dummies))
     if tail:
         check_channel(tail, rows[0]["width_nm"], rows[0]["length_nm"], int(tail_fingers), current_ma,

@@ -26,10 +26,10 @@ PAD_MET1 = MIN_TRACK
 PIN_HALF = 100
 
 
-def check_size(short, w, l):
+def check_size(short, w, l, names=("w", "l")):
     bins = MODEL_LIMITS[short]
-    check_number("w", w, minimum=bins["w"][0] / 1000, maximum=bins["w"][1] / 1000)
-    check_number("l", l, minimum=bins["l"][0] / 1000, maximum=bins["l"][1] / 1000)
+    check_number(names[0], w, minimum=bins["w"][0] / 1000, maximum=bins["w"][1] / 1000)
+    check_number(names[1], l, minimum=bins["l"][0] / 1000, maximum=bins["l"][1] / 1000)
 
 
 def shared_inputs(w, l, dummies, body_current_ma, design_current_ma, ring_width, limits):
@@ -213,9 +213,10 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
     kind = "nwell" if well else "ptap"
     per_finger = finger_currents([row["fingers"] for row in rows], roles)
 
-    # every row's plan, with the latch-up reach from the taps below and above it
+    # every row's plan, with the latch-up reach from the taps below and above it; rows whose width one
+    # parameter sets are refused together, with the least of their widest fingers
     reach = RULES["latchup_tap_distance"].value - LATCHUP_MARGIN
-    laid = []
+    laid, refused = [], {}
     kinds = {len(set(spec["fingers"]) - {DUMMY}) > 1 for spec in rows}
     for spec in rows:
         shielded = len(kinds) > 1 and len(set(spec["fingers"]) - {DUMMY}) > 1
@@ -238,10 +239,14 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
             while high - low > 1:
                 middle = (low + high) // 2
                 low, high = (middle, high) if farthest_from_taps(plan(middle * GRID_NM)) <= reach else (low, middle)
-            raise PrimitiveError(parameter, f"{spec['width_nm'] / 1000} um fingers with their tracks leave diffusion "
-                                            f"farther than {reach / 1000} um from the body taps above and below the "
-                                            f"row; at most {low * GRID_NM / 1000} um fits")
+            widest = min(low * GRID_NM, refused.get(parameter, (0, low * GRID_NM))[1])
+            refused[parameter] = (spec["width_nm"], widest)
         laid.append(row)
+    if refused:
+        parameter, (width, widest) = next(iter(refused.items()))
+        raise PrimitiveError(parameter, f"{width / 1000} um fingers with their tracks leave diffusion farther than "
+                                        f"{reach / 1000} um from the body taps above and below the row; at most "
+                                        f"{widest / 1000} um fits")
 
     entries = [(net, height) for row in laid for side in ("below", "above")
                for net, height in zip(row["stacks"][side], row["heights"][side])]
