@@ -45,6 +45,7 @@ RULES = {
     "met3_via3_end": Rule(30, "via3.5 - via3.4"),
     "met3_wide_space": Rule(400, "met3.3d"),
     "latchup_tap_distance": Rule(15000, "LU.2, LU.3"),
+    "hvi_space": Rule(700, "hvi.2a"),
 }
 
 # Magic cif output: border, cut size and cut spacing of each contact type

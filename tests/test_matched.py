@@ -1,5 +1,7 @@
 import math
+import subprocess
 
+import klayout.db as db
 import pytest
 
 from myskyclassdcells.primitives.arrangement import (DUMMY, Role, arrange, drain_shares, interleave_errors, spread,
@@ -8,7 +10,7 @@ from myskyclassdcells.primitives.base import PrimitiveError
 from myskyclassdcells.primitives.current_mirror import current_mirror, read_ratio
 from myskyclassdcells.primitives.device import device
 from myskyclassdcells.primitives.differential_pair import differential_pair
-from myskyclassdcells.tech import CUT_ARRAYS
+from myskyclassdcells.tech import CUT_ARRAYS, RULES, magic_rcfile
 
 ROLES = {"A": Role("A", "G", "D1", "S", 1.0), "B": Role("B", "G", "D2", "S", 4.0),
          "T": Role("T", "GT", "S", "ST", 1.0)}
@@ -278,6 +280,26 @@ def test_every_gate_contact_reaches_a_track_or_a_stripe_on_met1(arguments, rows)
     for contact in (rect for layer, rect in shapes if layer == "polycont"):
         pads = [i for i, rect in enumerate(metal) if touching(rect, contact)]
         assert pads and all(root(i) in reaches for i in pads)
+
+
+@pytest.mark.parametrize("arguments, rows", [
+    (("nfet_g5v0d10v5", 0.42, 0.5, 2, 0.01), 2),
+    (("nfet_05v0_nvt", 0.425, 0.9, 1, 0.01), 1),
+])
+def test_the_least_finger_keeps_its_thick_oxide_clear_of_the_taps(arguments, rows, tmp_path):
+    # Magic widens the thick oxide of a 0.42 um finger and of a 0.41 um ring or tap bar to 0.84 um; at commit
+    # 48496f5 that left 0.695 um between the oxide of each row and that of the tap below it (hvi.2a is 0.7 um)
+    instance = device("d", *arguments, rows=rows)
+    instance.write(str(tmp_path))
+    for folder in ("gds", "mag"):
+        (tmp_path / folder).mkdir(exist_ok=True)
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rcfile()), str(tmp_path / "tcl" / "d.tcl")],
+                   stdin=subprocess.DEVNULL, capture_output=True, timeout=120, check=True)
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "d.gds"))
+    oxide = db.Region(layout.cell("d").begin_shapes_rec(layout.layer(75, 20))).merged()
+    assert not oxide.is_empty()
+    assert oxide.space_check(RULES["hvi_space"].value).count() == 0
 
 
 def test_a_given_ring_width_too_narrow_for_the_body_current_is_refused():

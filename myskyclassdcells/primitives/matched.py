@@ -6,7 +6,7 @@ from ..tech import DEVICE_PREFIX, GRID_NM, MAGIC, MODEL_LIMITS, RULES, columns_i
 from .arrangement import DUMMY, stripe_nets, with_dummies
 from .base import Device, PrimitiveError, check_number, grid_nm
 from .bridge_switch import BODY_CURRENT_SHARE, COLUMN_END, LATCHUP_MARGIN, LI_END, STRAP_END
-from .ring import CORNER_GAP, contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
+from .ring import CORNER_GAP, MIN_WIDTH, contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
 
 # vertical plan of a row, in nm
 GATE_GAP = 400
@@ -19,6 +19,11 @@ RISER_SPACE = 400
 RISER_ENCLOSURE = 60
 MIN_STRAP = RULES["via1"].value
 MAX_FINGERS = 400
+
+# Magic writes thick oxide (hvi) 185 nm around MV diffusion and tap and widens a shape narrower than 840 nm to
+# 840 nm, so a finger and a ring or tap bar at their least widths bring their oxides closer than hvi.2a allows
+HVI_ENCLOSURE = 185
+HVI_MIN_WIDTH = 840
 
 # gate contact: poly contact, li1 pad along the finger, mcon, met1 pad and via1 onto the gate track
 PAD_LI = (RULES["licon"].value, RULES["licon"].value + 2 * RULES["li_licon_end"].value)
@@ -180,11 +185,19 @@ def plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, w
     below = sum(height + TRACK_SPACE for height in heights["below"]) - TRACK_SPACE
     above = sum(height + TRACK_SPACE for height in heights["above"]) - TRACK_SPACE
     bottom = HOLE_MARGIN + below + GATE_GAP
+    if not MAGIC[spec["device"]]["well"]:
+        oxide = 2 * HVI_ENCLOSURE + RULES["hvi_space"].value + oxide_growth(MIN_WIDTH) + oxide_growth(width_nm)
+        bottom = max(bottom, oxide)
     return dict(spec, width_nm=width_nm, one_sided=one_sided, fingers=fingers, stripes=stripes, gates=gates,
                 contacts=contacts, currents=currents, plan=plan, stacks=stacks, heights=heights, landing=landing,
                 bottom=bottom,
                 height=bottom + width_nm + STRIPE_GAP + above + HOLE_MARGIN,
                 length=len(fingers) * spec["length_nm"] + (len(fingers) + 1) * plan["sd_width_nm"])
+
+
+def oxide_growth(width_nm):
+    """How far Magic widens the thick oxide of a diffusion or tap strip of this width on each side, in nm."""
+    return snap_up(max(0, HVI_MIN_WIDTH - 2 * HVI_ENCLOSURE - width_nm) / 2)
 
 
 def farthest_from_taps(row):

@@ -46,7 +46,7 @@ A matched cell is matched in what it draws as well as in the order of its gates.
 
 In a row of one device the gates are contacted below the row onto a met2 track and the source and drain stripes have met1 straps up to met2 tracks above it. In a row of several devices the source has a track on both sides of the row, each device's drain track lies on one side and its gate track on the other, the sides alternating from device to device, and the gate tracks lie beyond the stripe tracks, so that no strap passes a gate contact. The two sides of a pair thus see mirrored stacks, and a cross-quad is its own mirror image about the line between its rows with A and B exchanged. Where a pair has a tail row, every pair row has a second source track beyond its gate tracks on both sides, so that no gate track faces the tail's tracks. A net with tracks in more than one place has a met3 riser on each side of the rows, and every riser runs the whole height of the tracks, so that it crosses every track. On the right the risers of a pair's two sides trade places. Rows are centred on the longest, and each net's pin is a label at the middle of its topmost track.
 
-Each row sits in its own hole of the body ring, with a tap bar between rows. A finger is refused where the point of its diffusion farthest from the tap contacts below and above its hole lies more than 14 um from them. That point is the middle of the hole, or the edge of the diffusion nearest it where the tracks on one side are tall. The error names the parameter that set the width (`w`, or `tail_w` for a tail row that is given one) and gives the widest finger that fits, found on the 5 nm grid with the tracks that that width needs, the least over all rows whose width that parameter sets. Tracks, straps, cut counts and risers are sized from the design currents. In a pair each side is sized for the whole tail current, which it carries at full imbalance. The nfet_05v0_nvt pair takes an nfet_g5v0d10v5 tail.
+Each row sits in its own hole of the body ring, with a tap bar between rows. An n-channel row lies far enough above the tap below it that the thick oxide which Magic draws around both, widened to 0.84 um where they are narrower, keeps the 0.7 um spacing of hvi.2a, which moves a row of 0.42 um or 0.425 um fingers up by 5 nm. A finger is refused where the point of its diffusion farthest from the tap contacts below and above its hole lies more than 14 um from them. That point is the middle of the hole, or the edge of the diffusion nearest it where the tracks on one side are tall. The error names the parameter that set the width (`w`, or `tail_w` for a tail row that is given one) and gives the widest finger that fits, found on the 5 nm grid with the tracks that that width needs, the least over all rows whose width that parameter sets. Tracks, straps, cut counts and risers are sized from the design currents. In a pair each side is sized for the whole tail current, which it carries at full imbalance. The nfet_05v0_nvt pair takes an nfet_g5v0d10v5 tail.
 
 An interdigitated arrangement spreads every device through every row. In each row the gaps between a device's consecutive units, counted around the row as a ring, differ by at most one unit. A device with one unit in a row sits in its middle unit, which needs an odd number of units, or in a two-row cell in the place mirrored from its one unit in the other row, and every device has a unit in every row. A row with the same units as the row below it is that row reversed, which puts every device's centroid at the centre of the two rows. Of the arrangements that keep the rule, the one with the least distance between device centroids is drawn, and a mirror given no `units` takes the least multiple of its ratio at which one exists. A common-centroid arrangement is a palindrome in row-major order.
 
