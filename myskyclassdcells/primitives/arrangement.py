@@ -56,8 +56,9 @@ def row_counts(counts, rows):
     """Units of each device in each of rows rows of equal length, every device in every row."""
     short = [name for name, count in counts.items() if count < rows]
     if short:
-        raise PrimitiveError("ratio", f"{' and '.join(short)} have fewer units than the {rows} rows, so they "
-                                      f"cannot be spread through every row")
+        raise PrimitiveError("ratio", f"{' and '.join(short)} {'have' if len(short) > 1 else 'has'} fewer units "
+                                      f"than the {rows} rows, so {'they' if len(short) > 1 else 'it'} cannot be "
+                                      f"spread through every row")
     result = [{name: count // rows for name, count in counts.items()} for _ in range(rows)]
     for name, count in counts.items():
         for _ in range(count % rows):

@@ -6,7 +6,7 @@ from ..tech import DEVICE_PREFIX, GRID_NM, MAGIC, MODEL_LIMITS, RULES, columns_i
 from .arrangement import DUMMY, stripe_nets, with_dummies
 from .base import Device, PrimitiveError, check_number, grid_nm
 from .bridge_switch import BODY_CURRENT_SHARE, COLUMN_END, LATCHUP_MARGIN, LI_END, STRAP_END
-from .ring import CORNER_GAP, contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
+from .ring import CORNER_GAP, MIN_WIDTH, contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
 
 # vertical plan of a row, in nm
 GATE_GAP = 400
@@ -20,16 +20,21 @@ RISER_ENCLOSURE = 60
 MIN_STRAP = RULES["via1"].value
 MAX_FINGERS = 400
 
+# Magic writes thick oxide (hvi) 185 nm around MV diffusion and tap and widens a shape narrower than 840 nm to
+# 840 nm, so a finger and a ring or tap bar at their least widths bring their oxides closer than hvi.2a allows
+HVI_ENCLOSURE = 185
+HVI_MIN_WIDTH = 840
+
 # gate contact: poly contact, li1 pad along the finger, mcon, met1 pad and via1 onto the gate track
 PAD_LI = (RULES["licon"].value, RULES["licon"].value + 2 * RULES["li_licon_end"].value)
 PAD_MET1 = MIN_TRACK
 PIN_HALF = 100
 
 
-def check_size(short, w, l):
+def check_size(short, w, l, names=("w", "l")):
     bins = MODEL_LIMITS[short]
-    check_number("w", w, minimum=bins["w"][0] / 1000, maximum=bins["w"][1] / 1000)
-    check_number("l", l, minimum=bins["l"][0] / 1000, maximum=bins["l"][1] / 1000)
+    check_number(names[0], w, minimum=bins["w"][0] / 1000, maximum=bins["w"][1] / 1000)
+    check_number(names[1], l, minimum=bins["l"][0] / 1000, maximum=bins["l"][1] / 1000)
 
 
 def shared_inputs(w, l, dummies, body_current_ma, design_current_ma, ring_width, limits):
@@ -180,10 +185,18 @@ def plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, w
     below = sum(height + TRACK_SPACE for height in heights["below"]) - TRACK_SPACE
     above = sum(height + TRACK_SPACE for height in heights["above"]) - TRACK_SPACE
     bottom = HOLE_MARGIN + below + GATE_GAP
+    if not MAGIC[spec["device"]]["well"]:
+        oxide = 2 * HVI_ENCLOSURE + RULES["hvi_space"].value + oxide_growth(MIN_WIDTH) + oxide_growth(width_nm)
+        bottom = max(bottom, oxide)
     return dict(spec, width_nm=width_nm, one_sided=one_sided, fingers=fingers, stripes=stripes, gates=gates,
                 contacts=contacts, currents=currents, plan=plan, stacks=stacks, heights=heights, landing=landing,
                 bottom=bottom, height=bottom + width_nm + STRIPE_GAP + above + HOLE_MARGIN,
                 length=len(fingers) * spec["length_nm"] + (len(fingers) + 1) * plan["sd_width_nm"])
+
+
+def oxide_growth(width_nm):
+    """How far Magic widens the thick oxide of a diffusion or tap strip of this width on each side, in nm."""
+    return snap_up(max(0, HVI_MIN_WIDTH - 2 * HVI_ENCLOSURE - width_nm) / 2)
 
 
 def farthest_from_taps(row):
@@ -212,9 +225,10 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
     kind = "nwell" if well else "ptap"
     per_finger = finger_currents([row["fingers"] for row in rows], roles)
 
-    # every row's plan, with the latch-up reach from the taps below and above it
+    # every row's plan, with the latch-up reach from the taps below and above it; rows whose width one
+    # parameter sets are refused together, with the least of their widest fingers
     reach = RULES["latchup_tap_distance"].value - LATCHUP_MARGIN
-    laid = []
+    laid, refused = [], {}
     several = [len(set(spec["fingers"]) - {DUMMY}) > 1 for spec in rows]
     for spec, matched in zip(rows, several):
         shielded = matched and not all(several)
@@ -237,10 +251,14 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
             while high - low > 1:
                 middle = (low + high) // 2
                 low, high = (middle, high) if farthest_from_taps(plan(middle * GRID_NM)) <= reach else (low, middle)
-            raise PrimitiveError(parameter, f"{spec['width_nm'] / 1000} um fingers with their tracks leave diffusion "
-                                            f"farther than {reach / 1000} um from the body taps above and below the "
-                                            f"row; at most {low * GRID_NM / 1000} um fits")
+            widest = min(low * GRID_NM, refused.get(parameter, (0, low * GRID_NM))[1])
+            refused[parameter] = (spec["width_nm"], widest)
         laid.append(row)
+    if refused:
+        parameter, (width, widest) = next(iter(refused.items()))
+        raise PrimitiveError(parameter, f"{width / 1000} um fingers with their tracks leave diffusion farther than "
+                                        f"{reach / 1000} um from the body taps above and below the row; at most "
+                                        f"{widest / 1000} um fits")
 
     entries = [(net, height) for row in laid for side in ("below", "above")
                for net, height in zip(row["stacks"][side], row["heights"][side])]
