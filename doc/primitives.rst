@@ -7,7 +7,8 @@ and differential pairs. Unless a row or a section says otherwise, a figure comes
 ``signoff run signoff/primitives.toml`` of 2026-12-22 (``make check``), on the layouts that ``make primitives``
 built from ``cells/gallery.toml``. The bridge switch and guard ring figures are the same as in the run of
 2026-12-21. The extracted figures use Magic's extraction through sign-off, with wire resistance
-(``parasitics = "rc"``) for ``bsw_n_driver`` and ``bsw_p_driver``.
+(``parasitics = "rc"``) for ``bsw_n_driver``, ``bsw_p_driver`` and every mirror and pair, whose figures are
+those of the matched-row repair of the same day.
 
 Design current and channel
 --------------------------
@@ -671,10 +672,10 @@ ratio sigma is gm/Id times it. Gate areas are counted from the fingers of each d
 
 The limits are 1.3 times the hand value, rounded up to two significant figures, except pair_offset_opamp, whose
 0.5 mV is the input pair's share of the offset budget (myskyclassdcells architecture, section Offset). A sigma
-from 30 samples scatters about 13 %. The 30-sample figures are those of ``signoff sim signoff/primitives.toml
-mismatch --samples 30`` of 2026-12-22, and the 300-sample figures those of the same command with
-``--samples 300`` on the same day. ``tests/test_mismatch.py`` holds each 30-sample sigma within 30 % of its hand
-value.
+from 30 samples scatters about 13 %. The 30-sample figures are those of the sign-off run, on the netlists
+extracted with wire resistance, and the 300-sample figures those of ``signoff sim signoff/primitives.toml
+mismatch --samples 300`` of the same day on the same layouts. ``tests/test_mismatch.py`` holds each 30-sample
+sigma within 30 % of its hand value.
 
 .. list-table:: Sigma of the mirror ratio error (%) and of the pair offset (mV) at tt
    :header-rows: 1
@@ -689,51 +690,51 @@ value.
      - Limit
    * - mirror_ratio_n14
      - mirror_n_1to4
-     - 8.30
-     - 1.35
-     - 1.21
-     - 0.90
-     - 1.37
+     - 8.29
+     - 1.34
+     - 1.34
+     - 1.00
+     - 1.42
      - 1.8
    * - mirror_ratio_p11
      - mirror_p_1to1_cc
-     - 8.70
-     - 1.31
-     - 1.31
-     - 1.00
-     - 1.31
+     - 8.69
+     - 1.30
+     - 0.92
+     - 0.71
+     - 1.39
      - 1.7
    * - mirror_ratio_n12
      - mirror_n_1to2_cc2
-     - 9.48
+     - 9.46
      - 1.19
-     - 1.05
-     - 0.88
-     - 1.11
+     - 1.29
+     - 1.09
+     - 1.28
      - 1.6
    * - mirror_ratio_out2
      - mirror_n_outputs, D2
-     - 11.11
-     - 2.79
+     - 11.09
+     - 2.78
+     - 4.08
+     - 1.47
      - 3.02
-     - 1.08
-     - 2.75
      - 3.7
    * - mirror_ratio_out3
      - mirror_n_outputs, D3
-     - 11.11
-     - 2.79
-     - 2.36
+     - 11.09
+     - 2.78
+     - 2.37
      - 0.85
-     - 2.95
+     - 2.85
      - 3.7
    * - mirror_ratio_out4
      - mirror_n_outputs, D4
-     - 11.11
-     - 2.28
-     - 2.85
-     - 1.25
-     - 2.37
+     - 11.09
+     - 2.27
+     - 2.08
+     - 0.92
+     - 2.34
      - 3.0
    * - pair_offset_opamp
      - pair_opamp
@@ -747,25 +748,28 @@ value.
      - pair_n_abba
      -
      - 1.83
-     - 1.33
-     - 0.73
-     - 1.83
+     - 1.90
+     - 1.04
+     - 1.89
      - 2.4
    * - pair_offset_crossquad
      - pair_n_crossquad
      -
      - 1.83
-     - 2.05
-     - 1.12
-     - 1.68
+     - 1.88
+     - 1.03
+     - 1.92
      - 2.4
    * - pair_offset_nvt
      - pair_nvt
      -
      - 1.90
-     - 1.64
-     - 0.86
-     - 1.82
+     - 1.81
+     - 0.95
+     - 1.90
      - 2.5
 
+mirror_ratio_out2 misses its limit on these 30 samples and is pending. The matched-row repair redrew the cells,
+so each fixed seed now gives their extracted devices other draws. The first 30 of the 300 samples are the row's,
+and blocks of 30 of the rest give 2.25 % to 3.37 %. pytest lists the row's 30 % case as a miss.
 pair_offset_opamp meets its 0.5 mV with 3 % to spare on these 30 samples, although its hand value leaves 18 %.

@@ -44,7 +44,7 @@ The device, the mirror and the pair share one generator of matched rows. Each ro
 
 A matched cell is matched in what it draws as well as in the order of its gates. Every device has the same drain diffusion a finger, counting the stripes of the dummies beside it, so a row that would end on one device's drain is not drawn. A mirror that is given no `units` takes the least multiple of its ratio that its pattern realises in this way, placing units in adjacent pairs where single units cannot share a source. A pair that is given no `units` takes 2, or 4 where an odd number of fingers at each end of an ABBA row would end it on A's drain, and a given `units` that ends a row so is refused with an error that names `fingers`. An ABBA row has a dummy in its middle, so that each side has as many fingers whose source is shared with a dummy as the other.
 
-In a row of one device the gates are contacted below the row onto a met2 track and the source and drain stripes have met1 straps up to met2 tracks above it. In a row of several devices the source has a track on both sides of the row, each device's drain track lies on one side and its gate track on the other, the sides alternating from device to device, and the gate tracks lie beyond the stripe tracks, so that no strap passes a gate contact. The two sides of a pair thus see mirrored stacks, and a cross-quad is its own mirror image about the line between its rows with A and B exchanged. Where a pair has a tail row, every pair row has a second source track beyond its gate tracks on both sides, so that no gate track faces the tail's tracks. A net with tracks in more than one place has a met3 riser on each side of the rows, and every riser runs the whole height of the tracks, so that it crosses every track. On the right the risers of a pair's two sides trade places. Rows are centred on the longest, and each net's pin is a label at the middle of its topmost track.
+In a row of one device the gates are contacted below the row onto a met2 track and the source and drain stripes have met1 straps up to met2 tracks above it. In a row of several devices the source has a track on both sides of the row, each device's drain track lies on one side and its gate track on the other, the sides alternating from device to device, and the gate tracks lie beyond the stripe tracks, so that no strap passes a gate contact. The two sides of a pair thus see mirrored stacks, and a cross-quad is its own mirror image about the line between its rows with A and B exchanged. Where a pair has a tail row, every pair row has a second source track beyond its gate tracks on both sides, so that no gate track faces the tail's tracks. A net with tracks in more than one place has a met3 riser on each side of the rows, and every riser runs the whole height of the tracks, so that it crosses every track. On the right the risers of a pair's two sides trade places. Rows are centred on the longest, and each net's pin is a label at the middle of its topmost track. A row of several devices whose mirrored stacks would leave its diffusion out of the taps' reach, because the tracks of a large current are tall, keeps the one-sided plan of a single device, and its sizing record says so (`one_sided`).
 
 Each row sits in its own hole of the body ring, with a tap bar between rows. An n-channel row lies far enough above the tap below it that the thick oxide which Magic draws around both, widened to 0.84 um where they are narrower, keeps the 0.7 um spacing of hvi.2a, which moves a row of 0.42 um or 0.425 um fingers up by 5 nm. A finger is refused where the point of its diffusion farthest from the tap contacts below and above its hole lies more than 14 um from them. That point is the middle of the hole, or the edge of the diffusion nearest it where the tracks on one side are tall. The error names the parameter that set the width (`w`, or `tail_w` for a tail row that is given one) and gives the widest finger that fits, found on the 5 nm grid with the tracks that that width needs, the least over all rows whose width that parameter sets. Tracks, straps, cut counts and risers are sized from the design currents. In a pair each side is sized for the whole tail current, which it carries at full imbalance. The nfet_05v0_nvt pair takes an nfet_g5v0d10v5 tail.
 
