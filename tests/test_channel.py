@@ -49,45 +49,28 @@ def test_single_devices_just_inside_and_outside(build, args, inside, outside, le
     build(*args[:-1], count, outside)
 
 
-def test_mirror_just_inside_and_outside():
-    # 1:4 of single-finger units is placed in unit pairs, so A has 2 fingers of 1.3792 mA and B has 8
-    arguments = ("m", NFET, 2, 1, 1, "1:4", "interdigitated")
-    assert current_mirror(*arguments, 2.7583).sizing["units"] == 2
-    message = refused(current_mirror, *arguments, 2.7585)
+# 1:4 of single-finger units is placed in unit pairs, so A has 2 fingers for the reference and B 8 for four times
+# it: at L = 1 um a finger of 2 um carries 1.3792 mA, at L = 20 um 2 x 0.06062 = 0.12124 mA; the large current
+# keeps its tracks on one side of the row
+@pytest.mark.parametrize("length, inside, outside", [(1, 2.7583, 2.7585), (20, 0.2424, 0.2426)])
+def test_mirror_just_inside_and_outside(length, inside, outside):
+    arguments = ("m", NFET, 2, length, 1, "1:4", "interdigitated")
+    assert current_mirror(*arguments, inside).sizing["units"] == 2
+    message = refused(current_mirror, *arguments, outside)
     assert "at least fingers = 2 at units = 2 is needed" in message
-    current_mirror("m", NFET, 2, 1, 2, "1:4", "interdigitated", 2.7585, units=2)
+    current_mirror("m", NFET, 2, length, 2, "1:4", "interdigitated", outside, units=2)
 
 
-def test_mirror_count_skips_what_the_pattern_cannot_realise():
-    # A has 4 units of 2 fingers, 11.03 mA; 12 mA needs 3 fingers a unit, but then the run of B between the A
-    # units is odd, so 4 are given
-    arguments = ("m", NFET, 2, 1, 2, "4:1", "interdigitated", 12)
+# A has 4 units of 2 fingers, 11.03 mA at L = 1 um and 0.970 mA at L = 20 um; the currents need 3 fingers a unit,
+# but then the lone unit of B between the A units is an odd run, so 4 are given
+@pytest.mark.parametrize("length, current", [(1, 12), (20, 1.2)])
+def test_mirror_count_skips_what_the_pattern_cannot_realise(length, current):
+    arguments = ("m", NFET, 2, length, 2, "4:1", "interdigitated", current)
     message = refused(current_mirror, *arguments, units=1)
     assert "at least fingers = 4 at units = 1 is needed" in message
     with pytest.raises(PrimitiveError, match="even number of fingers"):
-        current_mirror("m", NFET, 2, 1, 3, "4:1", "interdigitated", 12, units=1)
-    current_mirror("m", NFET, 2, 1, 4, "4:1", "interdigitated", 12, units=1)
-
-
-def test_long_mirror_just_inside_and_outside():
-    # at L = 20 um a finger of 2 um carries 2 x 0.06062 = 0.12124 mA; 1:4 of single-finger units in unit pairs
-    # gives A 2 fingers for the reference and B 8 for four times it, so 0.24248 mA of reference at most
-    arguments = ("m", NFET, 2, 20, 1, "1:4", "interdigitated")
-    assert current_mirror(*arguments, 0.2424).sizing["units"] == 2
-    message = refused(current_mirror, *arguments, 0.2426)
-    assert "at least fingers = 2 at units = 2 is needed" in message
-    current_mirror("m", NFET, 2, 20, 2, "1:4", "interdigitated", 0.2426, units=2)
-
-
-def test_long_mirror_count_skips_what_the_pattern_cannot_realise():
-    # A has 4 units of 2 fingers, 0.970 mA at most; 1.2 mA needs 3 fingers a unit, but then the lone unit of B
-    # between the A units is an odd run, so 4 are given
-    arguments = ("m", NFET, 2, 20, 2, "4:1", "interdigitated", 1.2)
-    message = refused(current_mirror, *arguments, units=1)
-    assert "at least fingers = 4 at units = 1 is needed" in message
-    with pytest.raises(PrimitiveError, match="even number of fingers"):
-        current_mirror("m", NFET, 2, 20, 3, "4:1", "interdigitated", 1.2, units=1)
-    current_mirror("m", NFET, 2, 20, 4, "4:1", "interdigitated", 1.2, units=1)
+        current_mirror("m", NFET, 2, length, 3, "4:1", "interdigitated", current, units=1)
+    current_mirror("m", NFET, 2, length, 4, "4:1", "interdigitated", current, units=1)
 
 
 def test_pair_sides_just_inside_and_outside():
