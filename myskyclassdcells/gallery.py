@@ -3,6 +3,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from .channel import ChannelError
 from .primitives.base import PrimitiveError
 from .primitives.bridge_switch import bridge_switch
 from .primitives.current_mirror import current_mirror
@@ -58,7 +59,7 @@ def main(argv=None):
             print(" ".join(cell["name"] for cell in cells))
             return 0
         instances = [build_instance(cell) for cell in cells]
-    except (GalleryError, PrimitiveError) as error:
+    except (GalleryError, PrimitiveError, ChannelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for instance in instances:

@@ -257,3 +257,16 @@ def test_pfet_model_peaks_between_the_generator_widths(tmp_path):
         bound = channel_limit_ma("pfet_g5v0d10v5", round(width * 1000), round(length * 1000))
         over[(width, length)] = simulated / bound
     assert max(over.values()) <= 1, over
+
+
+def test_a_broken_table_stops_the_gallery_with_its_message(tmp_path, monkeypatch, capsys):
+    from myskyclassdcells import gallery
+
+    def broken():
+        raise ChannelError("the channel current file is not valid TOML")
+
+    monkeypatch.setattr(channel, "default_table", broken)
+    case = Path(__file__).parent / "cases" / "channel_gallery.toml"
+    assert gallery.main([str(case), "--build", str(tmp_path / "build")]) == 1
+    assert "not valid TOML" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()

@@ -20,6 +20,16 @@ def pair_rows(pattern, units, fingers, dummies):
     return rows
 
 
+def least_units(pattern, fingers, dummies, roles, counts=range(2, 2 * MAX_MULTIPLE + 1, 2)):
+    """The first unit count of counts at which both sides have the same drain diffusion, with its rows, or None
+    and the rows of the last count tried."""
+    for count in counts:
+        fingered = pair_rows(pattern, count, fingers, dummies)
+        if balanced(fingered, roles, dummies):
+            return count, fingered
+    return None, fingered
+
+
 def differential_pair(name=None, device=None, w=None, l=None, fingers=None, current_ma=None, pattern=None,
                       units=None, tail_fingers=None, tail_w=None, tail_l=None, dummies=1, body_current_ma=None,
                       ring_width=None, limits=None):
@@ -27,8 +37,9 @@ def differential_pair(name=None, device=None, w=None, l=None, fingers=None, curr
 
     Each device has units units of fingers fingers; without units the least even count is taken at which both
     sides have the same drain diffusion (2, or 4 where an odd number of fingers would end the row on a drain).
-    current_ma is the tail current, which either side may carry whole. With tail_fingers a tail device (nfet_g5v0d10v5 under an n-channel pair, pfet_g5v0d10v5 under a
-    p-channel one) is drawn in its own row below the pair, of tail_w and tail_l (w and l if not given).
+    current_ma is the tail current, which either side may carry whole. With tail_fingers a tail device
+    (nfet_g5v0d10v5 under an n-channel pair, pfet_g5v0d10v5 under a p-channel one) is drawn in its own row below
+    the pair, of tail_w and tail_l (w and l if not given).
     """
     check_name(name)
     short = check_device(device, DEVICES)
@@ -45,14 +56,12 @@ def differential_pair(name=None, device=None, w=None, l=None, fingers=None, curr
         w, l, dummies, body_current_ma, current_ma, ring_width, limits)
 
     roles = {"A": Role("A", "GA", "DA", "S", current_ma), "B": Role("B", "GB", "DB", "S", current_ma)}
-    for count in [int(units)] if units is not None else range(2, 2 * MAX_MULTIPLE + 1, 2):
-        fingered = pair_rows(pattern, count, int(fingers), dummies)
-        if balanced(fingered, roles, dummies):
-            break
-    else:
+    count, fingered = least_units(pattern, int(fingers), dummies, roles,
+                                  [int(units)] if units is not None else range(2, 2 * MAX_MULTIPLE + 1, 2))
+    if count is None:
         shares = drain_shares(fingered, roles, dummies)
         raise PrimitiveError("fingers", f"{pattern} with {fingers} finger{'s' * (fingers != 1)} a unit and "
-                                        f"{count} units ends its rows on a drain of A, which gives A "
+                                        f"{units} units ends its rows on a drain of A, which gives A "
                                         f"{float(shares['A']):g} drain stripes a finger against B's "
                                         f"{float(shares['B']):g}; use an even number of fingers, or units a "
                                         f"multiple of 4")
@@ -77,8 +86,7 @@ def differential_pair(name=None, device=None, w=None, l=None, fingers=None, curr
     # without given units the unit count follows the finger count (4 for odd ABBA fingers, else 2), so a finger
     # count is offered only if it carries the current at its own unit count
     def carries(more):
-        count = next((count for count in range(2, 2 * MAX_MULTIPLE + 1, 2)
-                      if balanced(pair_rows(pattern, count, more, dummies), roles, dummies)), 0)
+        count = least_units(pattern, more, dummies, roles)[0] or 0
         return count * more * channel_limit_ma(short, width_nm, length_nm) >= current_ma
 
     check_channel(short, width_nm, length_nm, int(fingers), current_ma, per_step=int(units),
