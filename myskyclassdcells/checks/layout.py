@@ -8,7 +8,7 @@ DRAWN = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44),
     "poly": (66, 20), "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-    "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
+    "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "polyres": (66, 13), "diffres": (65, 13),
 }
 LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 PIN_DATATYPE = 16
@@ -85,12 +85,15 @@ def cell_layout(layout, top):
         index = layout.find_layer(number, datatype)
         regions[name] = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
         regions[name].merge()
-    for name in ("diff", "poly", "tap") + tuple(WIRES) + tuple(CUTS.values()):
+    for name in ("diff", "poly", "tap", "polyres", "diffres") + tuple(WIRES) + tuple(CUTS.values()):
         index = layout.find_layer(*DRAWN[name])
         extracted[name] = l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
 
-    # source and drain diffusion is diffusion outside the gates
-    extracted["sd"] = extracted["diff"] - extracted["poly"]
+    # source and drain diffusion is diffusion outside the gates; a resistor body, under the kit's poly.res or
+    # diff.res marker, conducts nothing here, so its two heads are two nets
+    extracted["poly"] = extracted["poly"] - extracted["polyres"]
+    l2n.register(extracted["poly"], "poly_wire")
+    extracted["sd"] = extracted["diff"] - extracted["poly"] - extracted["diffres"]
     l2n.register(extracted["sd"], "sd")
     for name in ("sd", "poly", "tap") + tuple(WIRES):
         l2n.connect(extracted[name])
