@@ -368,6 +368,45 @@ def tie_terminal(limits, cell, net, current, items):
                           current, stack_capacity(limits, widths)))
 
 
+def resistor_heads(cell, net):
+    """Poly or diffusion of a net that touches a resistor body, one region each, left to right."""
+    bodies = cell.regions["polyres"] + cell.regions["diffres"]
+    heads = [db.Region(polygon) for layer in ("poly", "sd") for polygon in net.on(layer).each()
+             if not db.Region(polygon).interacting(bodies).is_empty()]
+    return sorted(heads, key=lambda head: (head.bbox().left, head.bbox().bottom))
+
+
+def resistor_terminal(limits, cell, net, heads, current, items):
+    """A resistor chain's node carries the whole chain current through each head's licon and mcon, its met1, the
+    via1 onto each met2 track and the track itself."""
+    for number, head in enumerate(heads, 1):
+        licon = net.on("licon").inside(head)
+        mcon = net.on("mcon").inside(head)
+        if licon.is_empty() or mcon.is_empty():
+            raise LayoutCheckError(f"{cell.name}: head {number} of {net.name} has no licon or no mcon")
+        items.append(Item(cell.name, net.name, f"head {number} licon", current,
+                          cut_capacity(limits, "licon", licon.count())))
+        items.append(Item(cell.name, net.name, f"head {number} mcon", current,
+                          cut_capacity(limits, "mcon", mcon.count())))
+    met1, met2 = net.on("met1"), net.on("met2")
+    if met1.is_empty():
+        raise LayoutCheckError(f"{cell.name}: the resistor node {net.name} has no met1")
+    items.append(Item(cell.name, net.name, "met1 of the heads", current,
+                      stack_capacity(limits, {"met1": narrowest(met1)})))
+    for number, polygon in enumerate(sorted(met1.each(), key=lambda p: (p.bbox().left, p.bbox().bottom)), 1):
+        landing = db.Region(polygon) & met2
+        if landing.is_empty():
+            continue
+        via1 = net.on("via1").inside(landing)
+        items.append(Item(cell.name, net.name, f"via1 onto met2 at met1 piece {number}", current,
+                          cut_capacity(limits, "via1", via1.count())))
+    if not met2.is_empty():
+        items.append(Item(cell.name, net.name, "met2 track", current, stack_capacity(limits, {"met2": narrowest(met2)})))
+    for layer in WIRES[3:]:
+        if not net.on(layer).is_empty():
+            raise LayoutCheckError(f"{cell.name}: the resistor node {net.name} has {layer}, which no path covers")
+
+
 def link_axis(link, covered):
     """The axis along which a wire between taps carries current: from where it meets one tap to the next."""
     meets = [polygon.bbox().center() for polygon in (link.sized(1) & covered).merged().each()]
@@ -389,8 +428,11 @@ def section(region, axis):
     return min(width for _, _, width in extents(region, axis, start, stop))
 
 
-def check_density(limits, cell, terminals):
-    """Current-density items of every path of a cell, or an error where a path cannot be followed."""
+def check_density(limits, cell, terminals, resistor_ma=None):
+    """Current-density items of every path of a cell, or an error where a path cannot be followed.
+
+    Every node of a resistor chain, with a pin or without, carries resistor_ma.
+    """
     if not isinstance(terminals, dict) or not terminals:
         raise LayoutCheckError(f"{cell.name}: no design current is given for any terminal")
     for name, value in terminals.items():
@@ -408,7 +450,21 @@ def check_density(limits, cell, terminals):
     items = []
     try:
         for net in cell.nets:
-            carries = not net.on("sd").is_empty() or not net.on("tap").is_empty()
+            heads = resistor_heads(cell, net)
+            diffusion = net.on("sd")
+            for head in heads:
+                diffusion = diffusion - head
+            # a tie also holds the heads of dummy resistors, which carry nothing
+            if heads and net.on("tap").is_empty():
+                if resistor_ma is None or not resistor_ma > 0:
+                    raise LayoutCheckError(f"{cell.name}: {net.name} reaches a resistor, whose chain current is not "
+                                           f"given")
+                if net.name in terminals and terminals[net.name] != resistor_ma:
+                    raise LayoutCheckError(f"{cell.name}: the pin {net.name} of a resistor chain carries "
+                                           f"{terminals[net.name]} mA, not the chain's {resistor_ma} mA")
+                resistor_terminal(limits, cell, net, heads, resistor_ma, items)
+                continue
+            carries = not diffusion.is_empty() or not net.on("tap").is_empty()
             if net.name not in terminals:
                 if carries:
                     raise LayoutCheckError(f"{cell.name}: net {net.name} reaches diffusion and has no pin")
@@ -418,7 +474,7 @@ def check_density(limits, cell, terminals):
                 if carries:
                     raise LayoutCheckError(f"{cell.name}: {net.name} reaches diffusion but carries no design current")
                 continue
-            if not net.on("sd").is_empty():
+            if not diffusion.is_empty():
                 device_terminal(limits, cell, net, gates, channel, current, items)
             elif not net.on("tap").is_empty():
                 tie_terminal(limits, cell, net, current, items)

@@ -113,7 +113,8 @@ def check_cell(limits, cell, intent):
     rings = intent.get("rings")
     if not isinstance(rings, list):
         raise LayoutCheckError(f"{cell.name}: the sizing record lists no rings")
-    return [check_ring(cell, ring) for ring in rings], check_density(limits, cell, intent.get("terminals_ma"))
+    chain = intent.get("design_current_ma") if intent.get("primitive") == "resistor" else None
+    return [check_ring(cell, ring) for ring in rings], check_density(limits, cell, intent.get("terminals_ma"), chain)
 
 
 def main(argv=None):

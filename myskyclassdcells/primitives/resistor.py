@@ -39,6 +39,10 @@ PATTERNS = LADDERS + ("pair", "single")
 DIFF_CONTACT_GAP = 100
 DIFF_CONTACT_END = RULES["diff_licon_enclosure"].value
 DIFF_HEAD_MIN = 170
+# Magic cuts a poly head's licon into slots 190 nm wide, 80 nm inside its edge and 520 nm apart
+SLOT_BORDER = 80
+SLOT_WIDTH = 190
+SLOT_SPACE = 520
 POLY_HEAD_INSET = 80
 PAD_END = RULES["met1_mcon_end"].value
 PAD_SIDE = 30
@@ -100,12 +104,31 @@ def params_of(device, width_nm, length_nm):
 
 
 def head_plan(limits, device, width_nm, current_ma):
-    """Head length beyond the body, and the mcon area and met1 pad of one head relative to its strip, in nm."""
+    """Head length beyond the body, and the contact, mcon area and met1 pad of one head, in nm.
+
+    A poly head has the kit's fixed length, so a current that its licon slots or mcon cannot carry needs a wider
+    strip, and the error gives the least width that carries it.
+    """
+    spec = BODIES[device]
+    plan = head_cuts(limits, device, width_nm, current_ma)
+    if plan is None:
+        wider = [width for width in spec.widths if width > width_nm and head_cuts(limits, device, width, current_ma)]
+        hint = f"; {wider[0] / 1000} um carries it" if wider else "; no width of the kit carries it"
+        raise PrimitiveError("w", f"the heads of a {width_nm / 1000} um {device} strip cannot carry {current_ma} mA"
+                                  f"{hint}")
+    return plan
+
+
+def head_cuts(limits, device, width_nm, current_ma):
+    """The head plan of head_plan, or None where a poly head's licon slots or mcon cannot carry the current."""
     spec = BODIES[device]
     if spec.marker_nm:
         contact_x = width_nm
         head = spec.head_nm
         contact_y = (POLY_HEAD_INSET, head - POLY_HEAD_INSET)
+        slots = max(0, (width_nm - 2 * SLOT_BORDER + SLOT_SPACE) // (SLOT_WIDTH + SLOT_SPACE))
+        if slots < cuts_needed(limits, "licon", current_ma):
+            return None
     else:
         contact_x = width_nm - 2 * DIFF_CONTACT_END
         rows = max(1, math.ceil(cuts_needed(limits, "licon", current_ma) / max(1, columns_in("licon", contact_x))))
@@ -117,8 +140,13 @@ def head_plan(limits, device, width_nm, current_ma):
     if not across or not high:
         raise PrimitiveError("w", f"{width_nm / 1000} um leaves no room for a contact in the head")
     if across * high < cuts_needed(limits, "mcon", current_ma):
-        raise PrimitiveError("current_ma", f"{current_ma} mA needs {cuts_needed(limits, 'mcon', current_ma)} mcon "
-                                           f"cuts in a head, which holds {across * high}")
+        if spec.marker_nm:
+            return None
+        across = columns_in("mcon", contact_x)
+        high = math.ceil(cuts_needed(limits, "mcon", current_ma) / across)
+        length = max(contact_y[1] - contact_y[0], contact_width("mcon", high))
+        head = DIFF_CONTACT_GAP + length + DIFF_CONTACT_END
+        contact_y = (DIFF_CONTACT_GAP, DIFF_CONTACT_GAP + length)
     mcon = (contact_width("mcon", across), contact_width("mcon", high))
     pad_width = max(mcon[0] + 2 * PAD_SIDE, MIN_TRACK,
                     snap_up(stack_width_um(limits, current_ma, ["met1"]) * 1000, 10))
