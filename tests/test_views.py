@@ -140,6 +140,11 @@ def test_design_currents_of_the_checks_are_the_gallery_currents(entry):
         tail = {"GT": 0, "ST": current} if "tail_fingers" in entry else {}
         assert terminals == {"DA": current, "DB": current, "GA": 0, "GB": 0, "S": current, **tail,
                              "B": pytest.approx(current * 0.01)}
+    elif entry["primitive"] == "resistor":
+        record = json.loads(built(entry["name"], "json").read_text())
+        assert record["design_current_ma"] == current
+        assert terminals == {**{port: current for port in record["resistors"]["ports"]},
+                             "B": pytest.approx(current * 0.01)}
     else:
         body = entry.get("body_current_ma", current * 0.01)
         assert terminals == {"D": current, "S": current, "G": 0, "B": pytest.approx(body)}

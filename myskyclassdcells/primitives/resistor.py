@@ -6,7 +6,8 @@ from ..limits import cuts_needed, load_limits, stack_width_um
 from ..tech import DEVICE_PREFIX, GRID_NM, RULES, columns_in, contact_width
 from .base import Device, Instance, PrimitiveError, check_name, check_number, grid_nm, require
 from .bridge_switch import BODY_CURRENT_SHARE
-from .ring import contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
+from .bridge_switch import LATCHUP_MARGIN
+from .ring import CORNER_GAP, MIN_WIDTH, contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
 
 
 @dataclass(frozen=True)
@@ -52,8 +53,19 @@ CHANNEL_GAP = 400
 # poly resistor to MV N+ diffusion (rpm.3 + rpm.9 + hvntm.3) is 585 nm
 ROW_GAP = 700
 HOLE_MARGIN = 1200
+
+# n-diffusion must lie within 15 um of a p-tap (LU.2), so rows of diffusion strips get tap columns between groups
+TAP_WIDTH = MIN_WIDTH
+TAP_ENCLOSURE = RULES["tap_licon_enclosure"].value
+TAP_CLEARANCE = 1000
 PIN_HALF = 100
 MAX_STRIPS = 400
+
+
+def about(xc, width):
+    """Left and right edge of a width about a centre, on the grid, half a grid step left where it must be."""
+    x0 = xc - width // (2 * GRID_NM) * GRID_NM
+    return x0, x0 + width
 
 
 def width_tag(width_nm):
@@ -201,6 +213,32 @@ def pair_order(count_a, count_b):
     return half + middle + list(reversed(half)), True
 
 
+def column_plan(rows, columns, pitch):
+    """Centre of every column and the tap columns between groups, in nm.
+
+    Where a row is n-diffusion, each group of columns is at most as wide as keeps its middle within the
+    latch-up reach of the tap column or ring beside it.
+    """
+    diffusion = [row for row in rows if not BODIES[row["device"]].marker_nm]
+    if not diffusion:
+        return [index * pitch for index in range(columns)], []
+    reach = RULES["latchup_tap_distance"].value - LATCHUP_MARGIN
+    widest = max(max(row["width_nm"], row["plan"]["pad_width_nm"]) for row in rows)
+    extra = snap_up(max(0, TAP_WIDTH + 2 * TAP_CLEARANCE - (pitch - widest)), 2 * GRID_NM)
+
+    # the middle of a group of n columns lies about (n + 1) pitches, the extra space and the ring's margin
+    # across from the taps on its two sides
+    group = max(1, (2 * reach - extra - 2 * HOLE_MARGIN - pitch) // pitch)
+    centres, taps = [], []
+    for index in range(columns):
+        if index and index % group == 0:
+            middle = (centres[-1] + pitch // 2 + extra // 2) // GRID_NM * GRID_NM
+            x0 = middle - TAP_WIDTH // (2 * GRID_NM) * GRID_NM
+            taps.append((x0, x0 + TAP_WIDTH))
+        centres.append(index * pitch + len(taps) * extra)
+    return centres, taps
+
+
 def assign_tracks(links):
     """Track level of each link in a channel, by interval colouring in the order of their left ends."""
     levels = []
@@ -266,7 +304,7 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
     pitch = max(max(row["width_nm"], row["plan"]["pad_width_nm"]) + BODIES[row["device"]].space_nm for row in rows)
     pitch = snap_up(pitch, 2 * GRID_NM)
     columns = dummies * 2 + len(order)
-    centres = [index * pitch for index in range(columns)]
+    centres, taps = column_plan(rows, columns, pitch)
 
     # walk each resistor's columns in order, alternately up and down, with a named node between segments
     devices, links, port_names = [], {}, []
@@ -347,8 +385,7 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
         row, spec = item["row"], BODIES[item["row"]["device"]]
         plan = row["plan"]
         for column, xc in enumerate(centres):
-            x0 = xc - row["width_nm"] // 2
-            x1 = x0 + row["width_nm"]
+            x0, x1 = about(xc, row["width_nm"])
             body = Rect(x0, item["body_y0"], x1, item["body_y1"])
             layout.paint(spec.body, body)
             bodies.append({"column": column, "device": row["device"],
@@ -362,7 +399,8 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
                     layout.paint(spec.head, head)
                 else:
                     layout.paint(spec.head, head)
-                    contact = Rect(xc - plan["contact_x_nm"] // 2, c0, xc + plan["contact_x_nm"] // 2, c1)
+                    left, right = about(xc, plan["contact_x_nm"])
+                    contact = Rect(left, c0, right, c1)
                     layout.paint(spec.contact, contact)
                     layout.paint("locali", Rect(contact.x0, c0 - RULES["li_licon_end"].value,
                                                 contact.x1, c1 + RULES["li_licon_end"].value))
@@ -411,6 +449,16 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
     ring_nm, ring_sizing = fit_ring(limits, body_current_ma, lambda ring: contact_strips(inner, ring), ring_nm,
                                     "ring_width")
     draw_tap_ring(layout, inner, ring_nm, "ptap", well=False)
+    holes, left = [], inner.x0
+    for x0, x1 in taps:
+        column = Rect(x0, inner.y0, x1, inner.y1)
+        contacts = Rect(x0 + TAP_ENCLOSURE, inner.y0 + CORNER_GAP, x1 - TAP_ENCLOSURE, inner.y1 - CORNER_GAP)
+        layout.paint("mvpsubdiff", column)
+        layout.paint("mvpsubdiffcont", contacts)
+        layout.paint("locali", column)
+        holes.append(Rect(left, inner.y0, x0, inner.y1))
+        left = x1
+    holes.append(Rect(left, inner.y0, inner.x1, inner.y1))
     for level in range(len(placed)):
         for end in ("bottom", "top"):
             for group, edge in ((range(dummies), inner.x0), (range(columns - dummies, columns), inner.x1)):
@@ -442,7 +490,7 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
         "segments": {name: counts for name, counts in chains.items()}, "design_current_ma": current_ma,
         "terminals_ma": terminals, "derating": limits.derating,
         "ring": ring_sizing, "ring_outer_nm": [outer.x0, outer.y0, outer.x1, outer.y1],
-        "rings": [ring_entry("body", "ptap", "B", [inner], outer)],
+        "rings": [ring_entry("body", "ptap", "B", holes, outer)], "tap_columns_nm": [list(tap) for tap in taps],
         "resistors": {"rows": strip_rows, "ports": port_names, "centroid_held": held, "pitch_nm": pitch, "bodies": bodies,
                       "heads": [row["plan"] for row in rows], "tracks": {net: [side, channels[side][0][net]]
                                                                       for net, (side, _, _) in links.items()}},
