@@ -2,7 +2,7 @@
 
 myskyclassdcells is a Python library of SKY130 analog layout primitives and a filterless class-D headphone driver (32 ohm, 2.7 V to 5.5 V, -40 C to 125 C) that is to be built from those primitives alone. Each primitive is described by a few parameters (device, W, L, fingers and a design current) and writes three views of one instance: a Magic Tcl script, from which Magic paints every shape and writes a .mag and a GDS, a SPICE subcircuit, and an xschem symbol.
 
-The primitives built so far are the 5 V bridge switch, the guard ring, the single device, the current mirror and the differential pair. The driver is not built yet. Every item that is not built or not met is listed in `signoff/pending`, which CI prints.
+The primitives built so far are the 5 V bridge switch, the guard ring, the single device, the current mirror, the differential pair and the resistor (trim ladders, matched pairs and single resistors). The driver is not built yet. Every item that is not built or not met is listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
@@ -29,6 +29,7 @@ The project needs Magic, netgen, ngspice, KLayout (the Python module klayout.db)
 | `device` | one multi-finger nfet_g5v0d10v5, pfet_g5v0d10v5 or nfet_05v0_nvt in one or more rows, with dummies at every row end and a body ring | `device`, `w` and `l` of one finger (um), `fingers`, `current_ma`, and optionally `rows` (1 to 8), `dummies` (1 to 4 at each row end), `body_current_ma` and `ring_width` |
 | `current_mirror` | a mirror of 2 to 8 devices in a ratio such as 1:4 or 2:3, interdigitated or common-centroid, in one or two rows, the first device diode-connected | as `device`, with `fingers` a unit, `ratio`, `pattern` (`interdigitated` or `common_centroid`), `current_ma` of the first device, and optionally `rows` (1 or 2), `units` a ratio step and `diode` |
 | `differential_pair` | a pair with a common source, ABBA in one row or cross-quad in two, with an optional tail device in its own row | as `device`, with `fingers` a unit, `pattern` (`abba` or `cross_quad`), `current_ma` of the tail, and optionally `units` a device (even; if not given, 2, or 4 where one unit's fingers are odd), `tail_fingers`, `tail_w` and `tail_l` |
+| `resistor` | unit strips of res_xhigh_po, res_high_po or res_generic_nd__hv in one row, joined in series on met2 tracks, with dummies at both row ends and a p-tap ring: a ladder with a tap port at each end of each segment, a matched pair, or a single resistor, each unit optionally in series with a strip of a second device | `device`, `w` and `l` of one strip (um, the kit's l), `pattern` (`binary` or `thermometer` with `bits` and for a thermometer an optional `fixed` part in units, `ladder` with `units` a list of unit counts, `pair` with two unit counts, `single` with one), `current_ma` of the chain, and optionally `series` (a table of `device`, `w` and `l`), `dummies` (1 to 4), `body_current_ma` and `ring_width` |
 
 Each primitive draws what its design current needs. A width that is not given (`width`, `ring_width`) is sized from the current, and a width that is given and too narrow for the current raises an error. Each primitive checks its input and raises an error that names the parameter before anything is written.
 
@@ -50,6 +51,8 @@ Each row sits in its own hole of the body ring, with a tap bar between rows. An 
 
 An interdigitated arrangement spreads every device through every row. In each row the gaps between a device's consecutive units, counted around the row as a ring, differ by at most one unit. A device with one unit in a row sits in its middle unit, which needs an odd number of units, or in a two-row cell in the place mirrored from its one unit in the other row, and every device has a unit in every row. A row with the same units as the row below it is that row reversed, which puts every device's centroid at the centre of the two rows. Of the arrangements that keep the rule, the one with the least distance between device centroids is drawn, and a mirror given no `units` takes the least multiple of its ratio at which one exists. A common-centroid arrangement is a palindrome in row-major order.
 
+The resistor primitive draws every strip of a cell with the same W and L, so a segment of n units is n strips in series and a ladder's steps match to the strip. The poly resistors take the kit's discrete widths (0.35, 0.69, 1.41, 2.85 and 5.73 um), because Magic extracts them as the models of those widths (sky130_fd_pr__res_xhigh_po_0p69 and so on), and their l is the kit's, the length of the poly.res marker, which Magic writes over the body and 80 nm into each head. Each poly strip has a contact head of 2.16 um at both ends (licon.1c), and each n-diffusion strip a diffusion head with as many contact rows as its current needs. A strip's heads are contacted to met1 pads, and each node of the chain has a met2 track in the channel above or below the row, found by colouring the intervals between the columns that it joins, with met1 risers and via1 at both ends. The chain runs up the first strip, down the next and so on, so the nodes alternate between the two channels. A pair is a palindrome of A and B columns wherever at most one unit count is odd, so its centroids coincide; with two odd counts its columns are spread evenly and the sizing record says that its centroid is not held. With `series`, every unit is a strip of the main device in the upper row in series with a strip of the second device below it, joined by a met1 strap, which is how R1 of the oscillator combines res_xhigh_po and n-diffusion for temperature compensation. The dummies' heads are strapped on met1 to the p-tap ring, and the dummies and every resistor's substrate terminal are on the ring's port B. A row of n-diffusion gets p-tap columns between groups of strips, so that no diffusion is farther than 14 um from a tap (LU.2). The heads' licon slots and mcon, the pads, risers, via1 and tracks are sized from `current_ma`, and a poly strip whose fixed head length cannot hold the cuts that the current needs is refused with an error that names `w` and gives the least width that carries it.
+
 The inner box of a guard ring must be at least 0.57 um on each side for a p-tap ring and 2.66 um for an n-well ring, whose hole must keep the 2.0 um spacing of high-voltage n-well (nwell.8).
 
 ## Geometry checks
@@ -58,7 +61,7 @@ Three invariants of every generated instance are checked on the GDS by the libra
 
 The ring rule takes each ring that a cell's sizing record lists, with its kind, its outer edge and the boxes that it guards. The tap diffusion under its implant that overlaps the ring's outer box, less what lies inside a guarded box, must be exactly one polygon with one hole for each guarded box, and each box must lie in its own hole. For an n-well ring the n-well must meet the same rule. The body ring of a bridge switch holds each finger group in its own hole between the tap columns. An n-well ring guards the hole of its well, 0.33 um inside the inner edge of its tap.
 
-The density check follows each terminal's current on the connectivity that KLayout extracts from the GDS. Gates are found as poly over diffusion. Gates with one gate net between the same two nets form a device, and a device with a net that no other device touches carries that net's design current, shared among its gates by width. A gate with one net on both sides is a dummy and carries nothing. The gates of a device without a net of its own share the terminal's current by width. A source or drain stripe carries the current of the gates beside it, at most the terminal's current, through its licon, mcon and via columns, its stacked straps over the diffusion, the run of the straps out of the row, and the cuts where the run lands on the next wiring layer up. Beyond each edge of a row, up to the next row of diffusion, the wires of the terminal (met1 and above, because li1 is only a landing) carry along the row the current of the stripes that leave the row there, and the cuts between those layers carry it too. Where a cell has rows above one another, the wires of a terminal that pass beside a row carry the current of the stripes that leave rows on the far side from the terminal's pin. A tie terminal (a ring or a body tie) carries its whole current through the licon and mcon of each tap, the stacked li1 and met1 over it, and every wire between taps, measured across the direction from one tap to the next. The margin of each item is its capacity at the limits of `myskyclassdcells/data/current_limits.toml` over its current, and `em_margin_pct` is the least margin of all items of all cells. A terminal without a design current, a pin without a net, a layer without a limit, a stripe that is not a rectangle or that has no path out of the row, and an unreadable GDS, sizing record, limits file or LEF stop the bench with an error and print no figure. The bench also compares the gates that it found with the devices of the extracted netlist of `primitives_gallery`, count and width, n and p apart.
+The density check follows each terminal's current on the connectivity that KLayout extracts from the GDS. Gates are found as poly over diffusion. Gates with one gate net between the same two nets form a device, and a device with a net that no other device touches carries that net's design current, shared among its gates by width. A gate with one net on both sides is a dummy and carries nothing. The gates of a device without a net of its own share the terminal's current by width. A source or drain stripe carries the current of the gates beside it, at most the terminal's current, through its licon, mcon and via columns, its stacked straps over the diffusion, the run of the straps out of the row, and the cuts where the run lands on the next wiring layer up. Beyond each edge of a row, up to the next row of diffusion, the wires of the terminal (met1 and above, because li1 is only a landing) carry along the row the current of the stripes that leave the row there, and the cuts between those layers carry it too. Where a cell has rows above one another, the wires of a terminal that pass beside a row carry the current of the stripes that leave rows on the far side from the terminal's pin. Every node of a resistor chain, with a pin or without, carries the chain's design current through the licon and mcon of each resistor head that it touches, its met1, the via1 where that met1 meets a met2 track, and the track. Resistor bodies under the kit's poly.res (66/13) and diff.res (65/13) markers conduct nothing in this connectivity, so the two heads of a body are two nets. A tie terminal (a ring or a body tie) carries its whole current through the licon and mcon of each tap, the stacked li1 and met1 over it, and every wire between taps, measured across the direction from one tap to the next. The margin of each item is its capacity at the limits of `myskyclassdcells/data/current_limits.toml` over its current, and `em_margin_pct` is the least margin of all items of all cells. A terminal without a design current, a pin without a net, a layer without a limit, a stripe that is not a rectangle or that has no path out of the row, and an unreadable GDS, sizing record, limits file or LEF stop the bench with an error and print no figure. The bench also compares the gates that it found with the devices of the extracted netlist of `primitives_gallery`, count and width, n and p apart.
 
 The pattern check reads every cell whose sizing record states a pattern of matched devices. It finds each gate as poly over diffusion, takes the nets of its gate and of the diffusion on both sides, and assigns it to the stated device whose gate, drain and source nets those are. A gate with one net on both sides cannot conduct and is a dummy. Gates on one diffusion polygon form a row, rows are read bottom up and fingers left to right, and every finger whose device differs from the stated order counts as a pattern error, as does every finger that one list holds and the other lacks. Each row end whose finger is not a dummy counts as a missing dummy. In an interdigitated cell each row's active fingers are read in units of the size that the sizing record states, and every unit that breaks the interdigitated rule (in the Primitives section), or that holds fingers of more than one device, counts as a pattern error too. In every cell of several devices the centroid of each device is the area-weighted centre of its gates, and the centroid error is the largest distance between two of them. The bench prints each cell's centroid error, marking those of interdigitated cells as not held, and `centroid_error_nm` of the worst common-centroid cell (the common-centroid mirrors and the pairs), together with `pattern_errors` and `missing_dummies` summed over all cells. A device with no finger found, and an interdigitated record without its unit size, stop the bench with an error.
 
@@ -106,6 +109,10 @@ The symmetry bench (`python3 -m myskyclassdcells.checks.symmetry`) compares the 
 | pair_n_abba_f1 | nfet_g5v0d10v5 pair, ABBA, units of one finger of 4 um by 1 um, 10 uA tail, which takes 4 units a device so that both sides have equal drain diffusion |
 | mirror_n_1to1_id, mirror_n_1to1_id2 | NMOS mirror 1:1, interdigitated, in one row and in two, units of 2 fingers of 4 um by 4 um, 7.4 uA |
 | mirror_n_1to3_id, mirror_n_1to3_id2 | NMOS mirror 1:3, interdigitated, in one row and in two, units of 2 fingers of 4 um by 4 um, 5 uA reference |
+| res_ladder_bin5 | 5-bit binary res_xhigh_po ladder, strips of 0.69 um by 4 um, segments of 1, 2, 4, 8 and 16 strips between taps T0 to T5, 10 uA |
+| res_pair_hpo | matched res_high_po pair, 16 strips of 1.41 um by 41 um a resistor (921 um2 of body each), 10 uA |
+| res_nd | res_generic_nd__hv resistor of 4 strips of 0.42 um by 10 um, 10 uA |
+| res_r1_comp | R1 of the carrier oscillator, a fixed part of 39 units and 31 trim units between taps T0 to T32, each unit a res_xhigh_po strip of 0.69 um by 0.66 um in series with an n-diffusion strip of 0.42 um by 9 um, 10 uA |
 | primitives_gallery | every cell above, placed in one top cell |
 
 ## Files
