@@ -773,3 +773,226 @@ mirror_ratio_out2 misses its limit on these 30 samples and is pending. The match
 so each fixed seed now gives their extracted devices other draws. The first 30 of the 300 samples are the row's,
 and blocks of 30 of the rest give 2.25 % to 3.37 %. pytest lists the row's 30 % case as a miss.
 pair_offset_opamp meets its 0.5 mV with 3 % to spare on these 30 samples, although its hand value leaves 18 %.
+
+Sizing
+------
+
+``myskyclassdcells/sizing.py`` holds the driver's sizing equations as one function each, in SI units. Every
+function refuses a missing, non-positive or non-finite input with ``SizingError``. The figures below come from
+``python3 -m myskyclassdcells.sizing``, which reads the corners and the lowest carrier frequency from
+``signoff/classd.limits.toml`` and prints its figures at each corner as ``name = value`` lines, unless a paragraph
+names another run. The carrier and the ramp slope are those of the trimmed R1 C_ramp (3.904 us) at each corner's
+supply. The paper is "Audio Power Amplifier Solutions for New Wireless Phones", and the thesis is "Study, Modeling
+and Realization of an Audio Class-D Power Amplifier in 0.18 um CMOS Technology".
+
+.. list-table:: Equations
+   :header-rows: 1
+
+   * - Quantity
+     - Equation
+     - Source
+   * - ramp slope
+     - VDD/(2 R1 C_ramp)
+     - the paper, section 3, equation (4)
+   * - carrier frequency
+     - I/(2 (VDD/5) C_ramp), which is 1.25/(R1 C_ramp) for I = VDD/(2 R1)
+     - the ramp slope and the thresholds 0.4 VDD and 0.6 VDD
+   * - carrier slope
+     - 2 (VDD/5) f = 4 Vtr f with Vtr = VDD/10
+     - the paper, section 2.2, equation (1)
+   * - integrator ripple slope
+     - (VDD/(2 Rfb) + vin/Rin)/C_int on each side
+     - the paper, section 2.2, equation (2), with the virtual ground at VDD/2
+   * - stability bound
+     - ripple slope at full-scale input, (Rfb/Rin) vin = VDD, at most the carrier slope, so Rfb C_int at least
+       3.75/f
+     - the paper, section 2.2, equation (3)
+   * - precharge settling
+     - T_min = 2 R2 C ln 20, highest clock 1/T_min
+     - the paper, section 3, equation (7), recomputed
+   * - corner factor of an RC product
+     - process factor of R and of C times 1 + tc1 dT + tc2 dT^2 of the resistor body, dT from the model's tnom
+     - the kit's ngspice models
+   * - loop unity gain
+     - 5/(2 pi Rfb C_int), at most f_c/pi
+     - the thesis, section 2.2.3, equations (2.12) to (2.14)
+   * - dead-time distortion
+     - odd harmonics n f0 within 20 kHz of a square error of 2 VDD td fsw, each 4 E/(pi n) divided by
+       1 + f_UG/(n f0), over the fundamental's peak at the output power into 32 ohm
+     - the thesis, section 2.1.5
+
+The paper's own R2 = 23.4 kohm and C = 25 pF give T_min = 3.505 us and at most 285.3 kHz, not its printed
+1.725 us and 580 kHz. The driver's oscillator has no precharged capacitor, so the bound applies only to a
+precharge or reset path that is added.
+
+Corner factors
+~~~~~~~~~~~~~~
+
+The factors are read at run time from the kit's ngspice models (``libs.tech/ngspice`` and the device files in
+``libs.ref/sky130_fd_pr/spice``). A missing file, a missing or unparsed parameter and a model that no longer
+computes its body in the form below raise ``SizingError``.
+
+.. list-table:: Model values
+   :header-rows: 1
+
+   * - Device
+     - Body temperature coefficient
+     - tnom
+     - High and low corners
+   * - res_high_po
+     - tc1rpolybody = 0.514e-3, tc2rpolybody = 1.22e-6
+     - 30 C
+     - sheet resistance times 1 + sky130_fd_pr__res_high_po__var, which is +0.125 and -0.125
+   * - res_xhigh_po
+     - tc1 = -1.47e-3, tc2 = 2.7e-6 on the body instance
+     - 27 C, the simulator's default, because the instance names none
+     - body times 1 + sky130_fd_pr__res_xhigh_po__var_mult, which is +0.15 and -0.15
+   * - res_generic_nd__hv
+     - tc1rsn_h = 1.405e-3, tc2rsn_h = 4.233e-7
+     - 30 C
+     - rdn_hv of 122.4 and 105.6 ohm against 114 ohm, and the width narrowed by tol_nfom = -0.0483 um and
+       widened by +0.0483 um
+   * - cap_mim_m3_1
+     - none
+     -
+     - camimc of 2.231 and 1.778 fF/um2 against 2.00, cpmimc of 0.35 and 0.03 fF/um against 0.19, and each side
+       narrowed by tol_m3 = -0.0455 um and widened by +0.0455 um
+
+The heads of both poly resistors, which carry their own coefficients, are left out, and so are the voltage and
+substrate factors of res_xhigh_po. ngspice ignores the voltage coefficients p2 to q3 of res_high_po. The
+capacitor factor is taken for a square unit of 1 pF at typical (22.197 um on a side), and C_int is taken to be
+built of such units.
+
+.. list-table:: Rfb C_int at each corner, res_high_po and cap_mim_m3_1, over tt
+   :header-rows: 1
+
+   * - Corner
+     - Rfb
+     - C_int
+     - Rfb C_int
+     - Rfb C_int (us)
+     - f_UG (kHz)
+     - Rfb C_int of res_xhigh_po
+   * - tt
+     - 1
+     - 1
+     - 1
+     - 17.40
+     - 45.73
+     - 1
+   * - slow_cold
+     - 1.093
+     - 1.123
+     - 1.228
+     - 21.36
+     - 37.26
+     - 1.435
+   * - fast_hot
+     - 0.9288
+     - 0.8803
+     - 0.8176
+     - 14.23
+     - 55.94
+     - 0.6598
+
+The least Rfb C_int of the stability bound is 11.72 us at 320 kHz and 13.02 us at 288 kHz, the carrier
+specification's lowest frequency. The least figure at any corner, 14.23 us at fast_hot, meets the bound at 288 kHz
+with 9.3 % to spare. The loop's unity gain stays below the bound of f_c/pi (101.9 kHz) at every corner. The
+architecture's hand values (section Nominal sizes) of 0.80 and 1.22 rest on corners of 14 % for res_high_po and
+11.5 % for the MIM capacitance, and the 0.60 of res_xhigh_po at fast_hot (design review, finding 5) on a
+coefficient of -2.3e-3 per kelvin, which the ngspice models do not hold.
+
+``tests/test_sizing.py`` checks the res_high_po factor at fast_hot and slow_cold against ngspice runs of one body
+of 1000 squares within 0.03 %, and the capacitor factor against an AC analysis of a 20 um by 20 um cap_mim_m3_1
+within 0.01 %.
+
+Temperature compensation of R1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each piece of R1 is res_xhigh_po in series with res_generic_nd__hv. At 27 C the body of res_xhigh_po has
+-1.470e-3 per kelvin and the n-diffusion +1.408e-3 per kelvin, so a share of 0.489 res_xhigh_po cancels the
+first-order coefficient, and a share of 0.506 gives one resistance at -40 C and 125 C. The one-off ngspice run of
+both resistors at tt (31.53, 34.99 and 27.79 kohm, and 2.598, 2.358 and 2.967 kohm at 27 C, -40 C and 125 C)
+gives 0.490 and 0.507. The architecture's 36 % follows from a coefficient of -2.5e-3 per kelvin. That is the
+coefficient of the model that the body instance names in ``libs.tech/combined``, -1.47e-3 - 5e-7 x 2000 ohm. The
+ngspice models carry a model of the same form beside the body, but no instance names it.
+
+Sign-off simulates with ``libs.tech/combined``, where the body of res_xhigh_po is a behavioural resistor that names
+that model. ngspice 45 applies no model temperature coefficient to a behavioural resistor, so the body there has
+none, and the test case of tests/test_sizing.py that runs the pair of share 0.506 in that library gives -4.6 % at
+-40 C and +7.0 % at 125 C, against +1.0 % at both ends in the ngspice models. pytest lists the case as a miss,
+because it is over the 4 % that the carrier budget allows for the residual coefficient.
+
+Offset
+~~~~~~
+
+The input sigma of two matched devices of gate area W L each is g sqrt(2) A_VT/sqrt(W L), where g is their gm over
+the input pair's and A_VT is the kit's threshold mismatch in ``myskyclassdcells/mismatch.py``. The least area of
+each device for a share s is 2 (g A_VT/s)^2.
+
+.. list-table:: Offset split at the input
+   :header-rows: 1
+
+   * - Source
+     - Device
+     - Share (mV)
+     - Least area a device at g = 1 (um2)
+   * - input pair
+     - nfet_g5v0d10v5
+     - 0.5
+     - 537.9
+   * - folded-cascode PMOS sources
+     - pfet_g5v0d10v5
+     - 0.4
+     - 1800
+   * - NMOS cascode sinks
+     - nfet_g5v0d10v5
+     - 0.25
+     - 2152
+
+The least areas of the sources and sinks scale with g^2. The shares sum to 0.687 mV root-sum-square, which the
+gain of 2 makes 3 x 3 x 0.687 = 6.19 mV of output offset at 3 sigma. A pair of 160 um2 alone gives 0.917 mV.
+
+Dead-time distortion
+~~~~~~~~~~~~~~~~~~~~
+
+``benches/deadtime_loop.sp`` is a behavioural run of the first-order loop at tt, 3.6 V and 27 C with the nominal
+Rin, Rfb and C_int, an opamp of gain 1e4 with a pole at 5 kHz, smooth comparators, a dead time td from a matched
+delay line, switches of 1 ohm with body diodes, 15 pF at each output and the 32 ohm and 33 uH load, driven for
+10 mW at 2.5 kHz. It runs 20 carrier periods of settling and then four periods of the tone with a 2 ns maximum
+step. ``benches/deadtime_loop.py`` takes the load current over those four periods and computes only the DFT bins
+up to 20 kHz, so nothing above the band counts. It also prints ngspice's own THD of the last period.
+
+.. list-table:: THD+N (%) of ``python3 benches/deadtime_loop.py 0.5 4 6 10 25``
+   :header-rows: 1
+
+   * - Dead time (ns)
+     - Loop, THD+N
+     - ngspice fourier, THD
+     - Estimate
+   * - 0.5
+     - 0.0330
+     - 0.0321
+     - 0.0137
+   * - 4
+     - 0.0615
+     - 0.0560
+     - 0.110
+   * - 6
+     - 0.1205
+     - 0.1129
+     - 0.165
+   * - 10
+     - 0.278
+     - 0.274
+     - 0.275
+   * - 25
+     - 0.996
+     - 0.991
+     - 0.687
+
+The estimate meets the loop within 2 % at 10 ns, which is the case of the design review's finding 1. It is linear
+in the dead time and the loop is not, so it is 37 % high at 6 ns and 31 % low at 25 ns. The loop moves by 1.3 %
+between a 2 ns and a 1 ns maximum step. The estimate at 6 ns is 0.165 % at tt, 0.145 % at slow_cold and 0.214 % at
+fast_hot, where the 5.5 V supply raises the error more than the higher f_UG divides it. The architecture's
+distortion budget allows 0.10 % for a dead time of 6 ns.

@@ -1,0 +1,495 @@
+import math
+import re
+import sys
+import tomllib
+from collections import namedtuple
+from pathlib import Path
+
+from .mismatch import MismatchError, coefficient
+from .tech import KIT, pdk_root
+
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "classd.limits.toml"
+
+Corner = namedtuple("Corner", "name vdd temp_c res cap")
+
+# nominal sizes
+CARRIER = 320e3
+R1 = 244e3
+C_RAMP = 16e-12
+RIN = 435e3
+RFB = 870e3
+C_INT = 20e-12
+MIM_UNIT = 1e-12
+LOAD = 32.0
+TONE = 2.5e3
+POWER = 10e-3
+BAND = 20e3
+DEAD_TIME = 6e-9
+OFFSET_SHARES = (("pair", "nfet_g5v0d10v5", 0.5e-3), ("sources", "pfet_g5v0d10v5", 0.4e-3),
+                 ("sinks", "nfet_g5v0d10v5", 0.25e-3))
+
+# the body instance of res_xhigh_po names no tnom, so ngspice refers its tc1 and tc2 to its own default TNOM
+SIMULATOR_TNOM_C = 27.0
+FILE_NAMES = {"typ": "typical", "high": "high", "low": "low"}
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?")
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*('[^']*'|\"[^\"]*\"|\{[^}]*\}|[^\s{'\"=]+)")
+
+
+class SizingError(ValueError):
+    pass
+
+
+def positive(**values):
+    for name, number in values.items():
+        if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number) or number <= 0:
+            raise SizingError(f"{name} must be a positive finite number, not {number!r}")
+
+
+# ramp and carrier
+def ramp_slope(vdd, r1, c_ramp):
+    positive(vdd=vdd, r1=r1, c_ramp=c_ramp)
+    return vdd / (2 * r1 * c_ramp)
+
+
+def carrier_frequency(current, vdd, c_ramp):
+    positive(current=current, vdd=vdd, c_ramp=c_ramp)
+    return current / (2 * (vdd / 5) * c_ramp)
+
+
+def carrier_frequency_of_r1(r1, c_ramp):
+    positive(r1=r1, c_ramp=c_ramp)
+    return 1.25 / (r1 * c_ramp)
+
+
+def carrier_slope(vdd, frequency):
+    positive(vdd=vdd, frequency=frequency)
+    return 4 * (vdd / 10) * frequency
+
+
+# integrator and stability
+def ripple_slope(vdd, vin, rfb, rin, c_int):
+    """Slope of one integrator output, with vin the magnitude of the input of that side over VDD/2."""
+    positive(vdd=vdd, rfb=rfb, rin=rin, c_int=c_int)
+    if isinstance(vin, bool) or not isinstance(vin, (int, float)) or not math.isfinite(vin) or vin < 0:
+        raise SizingError(f"vin must be a finite magnitude of at least 0 V, not {vin!r}")
+    return (vdd / (2 * rfb) + vin / rin) / c_int
+
+
+def full_scale_input(vdd, rfb, rin):
+    positive(vdd=vdd, rfb=rfb, rin=rin)
+    return vdd * rin / rfb
+
+
+def least_rfb_cint(frequency):
+    # at full scale vin/Rin = VDD/Rfb, so the ripple slope is 1.5 VDD/(Rfb C_int) against the carrier's 0.4 VDD f
+    return 1.5 / carrier_slope(1.0, frequency)
+
+
+def stability_margin(rfb_cint, frequency):
+    """Carrier slope over the ripple slope at full-scale input, less one."""
+    positive(rfb_cint=rfb_cint)
+    return rfb_cint / least_rfb_cint(frequency) - 1
+
+
+def meets_stability(rfb_cint, frequency):
+    return stability_margin(rfb_cint, frequency) >= 0
+
+
+def precharge_period(r2, c):
+    positive(r2=r2, c=c)
+    return 2 * r2 * c * math.log(20)
+
+
+def precharge_max_clock(r2, c):
+    return 1 / precharge_period(r2, c)
+
+
+# kit model files
+def kit_folder(kit=None):
+    if kit is not None:
+        return Path(kit)
+    try:
+        return pdk_root() / KIT
+    except EnvironmentError as error:
+        raise SizingError(str(error)) from error
+
+
+def model_path(kit, *parts):
+    return kit_folder(kit).joinpath(*parts)
+
+
+def spice_number(text, where):
+    match = NUMBER.fullmatch(text.strip().lower())
+    if not match:
+        raise SizingError(f"{where}: {text!r} is not a number")
+    return float(match[1]) * SUFFIXES.get(match[2] or "", 1.0)
+
+
+def cards(path):
+    """Cards of a SPICE file with their continuation lines joined and comments dropped."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SizingError(f"cannot read the model file {path}: {error}") from error
+    joined = []
+    for line in lines:
+        line = line.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise SizingError(f"{path}: a continuation line before any card")
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
+def assignments(card):
+    return {name.lower(): value for name, value in ASSIGNMENT.findall(card)}
+
+
+def parameters(path):
+    found = {}
+    for card in cards(path):
+        if card.lower().startswith(".param"):
+            found.update(assignments(card[len(".param"):]))
+    return found
+
+
+def card(path, first_words):
+    """The one card whose first words are the given ones, case ignored."""
+    words = first_words.lower().split()
+    found = [text for text in cards(path) if text.lower().split()[:len(words)] == words]
+    if len(found) != 1:
+        raise SizingError(f"{path}: {len(found)} cards begin with {first_words!r}, not one")
+    return assignments(found[0])
+
+
+def value(table, name, path, params_path=None):
+    """A number from a card, or from the .param of params_path that its value names alone."""
+    if name not in table:
+        raise SizingError(f"{path}: no parameter {name}")
+    text = table[name].strip("{}'\" ")
+    if params_path is not None and re.fullmatch(r"[a-z_]\w*", text.lower()):
+        return value(parameters(params_path), text.lower(), params_path)
+    return spice_number(text, f"{path}: {name}")
+
+
+def expression(table, name, path):
+    if name not in table:
+        raise SizingError(f"{path}: no parameter {name}")
+    return re.sub(r"[\s{}'\"]", "", table[name]).lower()
+
+
+def require(text, part, path, what):
+    if part not in text:
+        raise SizingError(f"{path}: {what} is no longer computed as {part}")
+
+
+def corner_files(res, cap, kit=None):
+    try:
+        name = f"res_{FILE_NAMES[res]}__cap_{FILE_NAMES[cap]}"
+    except KeyError as error:
+        raise SizingError(f"res and cap are each typ, high or low, not {error}") from error
+    folder = model_path(kit, "libs.tech", "ngspice", "r+c")
+    return folder / f"{name}.spice", folder / f"{name}__lin.spice"
+
+
+def rc_model_file(kit=None):
+    return model_path(kit, "libs.tech", "ngspice", "sky130_fd_pr__model__r+c.model.spice")
+
+
+def device_file(device, kit=None):
+    return model_path(kit, "libs.ref", "sky130_fd_pr", "spice", f"sky130_fd_pr__{device}.model.spice")
+
+
+# resistor bodies
+def body_coefficients(device, kit=None):
+    """tc1, tc2 and tnom (C) of the resistor body as the kit's ngspice models compute it."""
+    if device == "res_high_po":
+        path = device_file(device, kit)
+        model = card(path, ".model rbody_model")
+        return (value(model, "tc1", path, rc_model_file(kit)), value(model, "tc2", path, rc_model_file(kit)),
+                value(model, "tnom", path))
+    if device == "res_xhigh_po":
+        # the body is a behavioural resistor with its own tc1 and tc2; the .model resbody beside it, whose tc1
+        # moves with var_mult, is named by no instance
+        path = device_file(device, kit)
+        body = card(path, "rbody t1 t2")
+        tnom = value(body, "tnom", path) if "tnom" in body else SIMULATOR_TNOM_C
+        return value(body, "tc1", path), value(body, "tc2", path), tnom
+    if device == "res_generic_nd__hv":
+        path = rc_model_file(kit)
+        model = card(path, ".model sky130_fd_pr__res_generic_nd__hv")
+        return value(model, "tc1r", path, path), value(model, "tc2r", path, path), value(model, "tnom", path)
+    raise SizingError(f"no body model for resistor {device!r}")
+
+
+def process_factor(device, corner, width=None, kit=None):
+    """Body resistance at the corner's res over the typical body, at one temperature."""
+    fixed, varied = corner_files(corner.res, corner.cap, kit)
+    if device == "res_high_po":
+        path = device_file(device, kit)
+        rsh = expression(card(path, ".model rbody_model"), "rsh", path)
+        require(rsh, "(1+sky130_fd_pr__res_high_po__var)", path, "the res_high_po body's sheet resistance")
+        return 1 + value(parameters(varied), "sky130_fd_pr__res_high_po__var", varied)
+    if device == "res_xhigh_po":
+        path = device_file(device, kit)
+        rbody = expression(parameters(path), "rbody", path)
+        require(rbody, "(1+sky130_fd_pr__res_xhigh_po__var_mult)", path, "the res_xhigh_po body")
+        return 1 + value(parameters(varied), "sky130_fd_pr__res_xhigh_po__var_mult", varied)
+    if device == "res_generic_nd__hv":
+        positive(width=width)
+        path = rc_model_file(kit)
+        model = card(path, ".model sky130_fd_pr__res_generic_nd__hv")
+        require(expression(model, "rsh", path), "rdn_hv", path, "the n-diffusion sheet resistance")
+        # ngspice narrows the body by 2 dw, so by -(tol_nfom + nfom_dw)
+        require(expression(model, "dw", path), "-tol_nfom/2-nfom_dw/2", path, "the n-diffusion width")
+        offset = value(parameters(path), "nfom_dw", path) * 1e6
+        nominal_fixed = corner_files("typ", "typ", kit)[0]
+        width_um = width * 1e6
+
+        def resistance(values_path):
+            table = parameters(values_path)
+            return (value(table, "rdn_hv", values_path)
+                    / (width_um + offset + value(table, "tol_nfom", values_path) * 1e6))
+        return resistance(fixed) / resistance(nominal_fixed)
+    raise SizingError(f"no body model for resistor {device!r}")
+
+
+def temperature_factor(tc1, tc2, delta):
+    return 1 + tc1 * delta + tc2 * delta ** 2
+
+
+def resistor_factor(corner, device, width=None, kit=None):
+    """Body resistance at the corner over the typical body at the model's tnom. The heads of res_high_po and
+    res_xhigh_po (their own tc1 and tc2) and res_xhigh_po's voltage and substrate factors are left out; ngspice
+    ignores res_high_po's voltage coefficients p2 to q3."""
+    tc1, tc2, tnom = body_coefficients(device, kit)
+    return process_factor(device, corner, width, kit) * temperature_factor(tc1, tc2, corner.temp_c - tnom)
+
+
+def capacitor_factor(corner, width, length, kit=None):
+    """cap_mim_m3_1 of the given size at the corner over the same capacitor at typical."""
+    positive(width=width, length=length)
+    path = device_file("cap_mim_m3_1", kit)
+    params = parameters(path)
+    require(expression(params, "wc", path), "w+m3_dw*1e6+tol_m3*1e6", path, "the MIM width")
+    require(expression(params, "lc", path), "l+m3_dw*1e6+tol_m3*1e6", path, "the MIM length")
+    require(expression(params, "carea", path), "camimc*(wc)*(lc)", path, "the MIM area capacitance")
+    require(expression(params, "cperim", path), "cpmimc*((wc)+(lc))*2", path, "the MIM perimeter capacitance")
+    element = card(path, "c1 c0 a")
+    if value(element, "tc1", path) or value(element, "tc2", path):
+        raise SizingError(f"{path}: the MIM capacitor now has a temperature coefficient, which the factor omits")
+    shrink = value(parameters(rc_model_file(kit)), "m3_dw", rc_model_file(kit)) * 1e6
+
+    def capacitance(files):
+        fixed, varied = files
+        tolerance = value(parameters(fixed), "tol_m3", fixed) * 1e6
+        table = parameters(varied)
+        wc = width * 1e6 + shrink + tolerance
+        lc = length * 1e6 + shrink + tolerance
+        return value(table, "camimc", varied) * wc * lc + value(table, "cpmimc", varied) * 2 * (wc + lc)
+    return capacitance(corner_files(corner.res, corner.cap, kit)) / capacitance(corner_files("typ", "typ", kit))
+
+
+def mim_square_side(capacitance, kit=None):
+    """Side of a square cap_mim_m3_1 of the given capacitance at typical, from camimc and cpmimc."""
+    positive(capacitance=capacitance)
+    fixed, varied = corner_files("typ", "typ", kit)
+    table = parameters(varied)
+    area, perimeter = value(table, "camimc", varied), value(table, "cpmimc", varied)
+    shrink = value(parameters(rc_model_file(kit)), "m3_dw", rc_model_file(kit)) * 1e6
+    tolerance = value(parameters(fixed), "tol_m3", fixed) * 1e6
+    side = (-4 * perimeter + math.sqrt(16 * perimeter ** 2 + 4 * area * capacitance)) / (2 * area)
+    return (side - shrink - tolerance) * 1e-6
+
+
+def rc_factor(corner, device, capacitor_width, capacitor_length, resistor_width=None, kit=None):
+    return (resistor_factor(corner, device, resistor_width, kit)
+            * capacitor_factor(corner, capacitor_width, capacitor_length, kit))
+
+
+# temperature compensation
+def first_order_coefficient(device, temp_c=27.0, kit=None):
+    """d R/d T over R of the body at temp_c (1/K)."""
+    tc1, tc2, tnom = body_coefficients(device, kit)
+    delta = temp_c - tnom
+    return (tc1 + 2 * tc2 * delta) / temperature_factor(tc1, tc2, delta)
+
+
+def compensating_share(negative="res_xhigh_po", positive_device="res_generic_nd__hv", temp_c=27.0, kit=None):
+    """Share of the negative-coefficient body in the resistance of a series pair whose first-order temperature
+    coefficient at temp_c is zero."""
+    falling = first_order_coefficient(negative, temp_c, kit)
+    rising = first_order_coefficient(positive_device, temp_c, kit)
+    if not falling < 0 < rising:
+        raise SizingError(f"{negative} ({falling:.4g}/K) and {positive_device} ({rising:.4g}/K) do not compensate")
+    return rising / (rising - falling)
+
+
+def end_point_share(negative="res_xhigh_po", positive_device="res_generic_nd__hv", cold_c=-40.0, hot_c=125.0,
+                    temp_c=27.0, kit=None):
+    """Share of the negative-coefficient body, at temp_c, that gives the pair one resistance at cold_c and hot_c."""
+    def swing(device):
+        tc1, tc2, tnom = body_coefficients(device, kit)
+        at = [temperature_factor(tc1, tc2, temp - tnom) for temp in (cold_c, hot_c, temp_c)]
+        return (at[1] - at[0]) / at[2]
+    falling, rising = swing(negative), swing(positive_device)
+    if not falling < 0 < rising:
+        raise SizingError(f"{negative} and {positive_device} do not compensate from {cold_c} C to {hot_c} C")
+    return rising / (rising - falling)
+
+
+# offset
+def threshold_coefficient(device):
+    """The kit's threshold mismatch of one device in V m."""
+    try:
+        return coefficient(device) * 1e-9
+    except MismatchError as error:
+        raise SizingError(str(error)) from error
+
+
+def input_sigma(device, area, gm_ratio=1.0):
+    """Input-referred offset sigma (V) of two matched devices of the given gate area (m2) each, scaled by their gm
+    over the input pair's."""
+    positive(area=area, gm_ratio=gm_ratio)
+    return gm_ratio * math.sqrt(2) * threshold_coefficient(device) / math.sqrt(area)
+
+
+def least_area(device, sigma, gm_ratio=1.0):
+    positive(sigma=sigma, gm_ratio=gm_ratio)
+    return 2 * (gm_ratio * threshold_coefficient(device) / sigma) ** 2
+
+
+def total_sigma(*sigmas):
+    if not sigmas:
+        raise SizingError("no offset contribution given")
+    for sigma in sigmas:
+        positive(sigma=sigma)
+    return math.sqrt(sum(sigma ** 2 for sigma in sigmas))
+
+
+def output_offset(input_offset, rfb, rin):
+    positive(input_offset=input_offset, rfb=rfb, rin=rin)
+    return (1 + rfb / rin) * input_offset
+
+
+def output_offset_3sigma(sigma, rfb, rin):
+    return 3 * output_offset(sigma, rfb, rin)
+
+
+# loop gain and distortion
+def loop_unity_gain(rfb_cint):
+    # PWM gain VDD/(VDD/5) over the integrator's time constant
+    positive(rfb_cint=rfb_cint)
+    return 5 / (2 * math.pi * rfb_cint)
+
+
+def unity_gain_bound(carrier):
+    positive(carrier=carrier)
+    return carrier / math.pi
+
+
+def deadtime_error(vdd, dead_time, carrier):
+    positive(vdd=vdd, dead_time=dead_time, carrier=carrier)
+    return 2 * vdd * dead_time * carrier
+
+
+def deadtime_thd(vdd, dead_time, carrier, power, tone, unity_gain, load=LOAD, band=BAND):
+    """THD of the dead-time error, as a ratio, from its odd harmonics in band over the fundamental's peak."""
+    positive(power=power, tone=tone, unity_gain=unity_gain, load=load, band=band)
+    error = deadtime_error(vdd, dead_time, carrier)
+    harmonics = [4 * error / (math.pi * n) / (1 + unity_gain / (n * tone))
+                 for n in range(3, int(band / tone) + 1, 2)]
+    return math.sqrt(sum(harmonic ** 2 for harmonic in harmonics)) / math.sqrt(2 * power * load)
+
+
+# corners and the driver's figures
+def read_limits(path=LIMITS):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"cannot read {path}: {error}") from error
+
+
+def corners(path=LIMITS):
+    found = []
+    for entry in read_limits(path).get("corner", []):
+        try:
+            corner = Corner(entry["name"], float(entry["vdd"]), float(entry["temp"]), entry.get("res", "typ"),
+                            entry.get("cap", "typ"))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SizingError(f"{path}: a corner lacks or garbles {error}") from error
+        if corner.res not in FILE_NAMES or corner.cap not in FILE_NAMES:
+            raise SizingError(f"{path}: corner {corner.name} has res {corner.res!r} and cap {corner.cap!r}")
+        found.append(corner)
+    if not any(corner.name == "tt" and corner.res == corner.cap == "typ" for corner in found):
+        raise SizingError(f"{path} states no corner tt with typical resistors and capacitors")
+    return found
+
+
+def lowest_carrier(path=LIMITS):
+    rows = [spec for spec in read_limits(path).get("spec", []) if spec.get("name") == "carrier"]
+    if len(rows) != 1 or "min" not in rows[0]:
+        raise SizingError(f"{path} states no least carrier frequency")
+    positive(lowest_carrier_khz=rows[0]["min"])
+    return rows[0]["min"] * 1e3
+
+
+def figures(corner, nominal, lowest, kit=None):
+    side = mim_square_side(MIM_UNIT, kit)
+    factor = (rc_factor(corner, "res_high_po", side, side, kit=kit)
+              / rc_factor(nominal, "res_high_po", side, side, kit=kit))
+    xhigh = (rc_factor(corner, "res_xhigh_po", side, side, kit=kit)
+             / rc_factor(nominal, "res_xhigh_po", side, side, kit=kit))
+    rfb_cint = RFB * C_INT * factor
+    unity_gain = loop_unity_gain(rfb_cint)
+    total = total_sigma(*(share for _, _, share in OFFSET_SHARES))
+    rows = [("vdd_v", corner.vdd), ("temp_c", corner.temp_c),
+            ("ramp_slope_v_per_us", ramp_slope(corner.vdd, R1, C_RAMP) * 1e-6),
+            ("carrier_khz", carrier_frequency_of_r1(R1, C_RAMP) * 1e-3),
+            ("carrier_slope_v_per_us", carrier_slope(corner.vdd, CARRIER) * 1e-6),
+            ("rfb_factor", resistor_factor(corner, "res_high_po", kit=kit)
+             / resistor_factor(nominal, "res_high_po", kit=kit)),
+            ("cint_factor", capacitor_factor(corner, side, side, kit)),
+            ("rfb_cint_factor", factor),
+            ("rfb_cint_factor_res_xhigh_po", xhigh),
+            ("rfb_cint_us", rfb_cint * 1e6),
+            ("rfb_cint_min_us", least_rfb_cint(CARRIER) * 1e6),
+            ("rfb_cint_min_lowest_carrier_us", least_rfb_cint(lowest) * 1e6),
+            ("stability_margin_lowest_carrier_pct", stability_margin(rfb_cint, lowest) * 100),
+            ("f_ug_khz", unity_gain * 1e-3),
+            ("f_ug_bound_khz", unity_gain_bound(CARRIER) * 1e-3)]
+    rows += [(f"offset_{name}_area_min_um2", least_area(device, share) * 1e12) for name, device, share in OFFSET_SHARES]
+    rows += [("offset_input_sigma_mv", total * 1e3),
+             ("offset_output_3sigma_mv", output_offset_3sigma(total, RFB, RIN) * 1e3),
+             ("deadtime_thd_6ns_pct", deadtime_thd(corner.vdd, DEAD_TIME, CARRIER, POWER, TONE, unity_gain) * 100)]
+    return rows
+
+
+def main(limits=LIMITS, kit=None):
+    try:
+        found = corners(limits)
+        nominal = next(corner for corner in found if corner.name == "tt")
+        lowest = lowest_carrier(limits)
+        lines = [f"lowest_carrier_khz = {lowest * 1e-3:.4g}",
+                 f"mim_unit_side_um = {mim_square_side(MIM_UNIT, kit) * 1e6:.4f}",
+                 f"res_high_po_tc_per_k = {first_order_coefficient('res_high_po', kit=kit):.4e}",
+                 f"res_xhigh_po_tc_per_k = {first_order_coefficient('res_xhigh_po', kit=kit):.4e}",
+                 f"res_generic_nd__hv_tc_per_k = {first_order_coefficient('res_generic_nd__hv', kit=kit):.4e}",
+                 f"r1_xhigh_share_first_order = {compensating_share(kit=kit):.4f}",
+                 f"r1_xhigh_share_end_points = {end_point_share(kit=kit):.4f}"]
+        for corner in found:
+            lines += [f"{corner.name}.{name} = {number:.4g}" for name, number in figures(corner, nominal, lowest, kit)]
+    except SizingError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

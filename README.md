@@ -112,7 +112,7 @@ The symmetry bench (`python3 -m myskyclassdcells.checks.symmetry`) compares the 
 
 | path | content |
 | --- | --- |
-| myskyclassdcells/ | the library: technology data, geometry, Magic Tcl, SPICE and xschem writers, current limits, primitives, the gallery top cell and the geometry checks |
+| myskyclassdcells/ | the library: technology data, geometry, Magic Tcl, SPICE and xschem writers, current limits, primitives, the gallery top cell, the geometry checks and the driver's sizing equations (`python3 -m myskyclassdcells.sizing`) |
 | cells/ | instance lists |
 | xschem/primitives/ | generated symbols, committed |
 | signoff/ | primitives.toml, the locked limits and the pending list |
