@@ -996,3 +996,85 @@ in the dead time and the loop is not, so it is 37 % high at 6 ns and 31 % low at
 between a 2 ns and a 1 ns maximum step. The estimate at 6 ns is 0.165 % at tt, 0.145 % at slow_cold and 0.214 % at
 fast_hot, where the 5.5 V supply raises the error more than the higher f_UG divides it. The architecture's
 distortion budget allows 0.10 % for a dead time of 6 ns.
+
+Resistors
+---------
+
+The resistor primitive places unit strips of one device side by side, each with a contact head at both ends,
+and joins them in series on met2 tracks in the channels above and below the row. Every strip of a cell has the
+same W and L, so a segment of n units is n strips in series and a ladder's steps match to the strip. The chain
+runs up the first strip and down the next, so its nodes alternate between the two channels. A node's track
+runs between the two columns that it joins, and tracks whose spans overlap take separate levels. Each row ends
+in dummies on both sides, whose heads are strapped on met1 to the p-tap ring, and the ring's port B is also the
+substrate terminal of every strip. Rows of n-diffusion get p-tap columns between groups of strips, so that no
+diffusion lies farther than 14 um from a tap (latch-up rule LU.2 of Magic's deck).
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - device
+     - widths
+     - head
+     - extracted as
+   * - res_xhigh_po
+     - 0.35, 0.69, 1.41, 2.85, 5.73 um
+     - poly, 2.16 um, licon slots of 0.19 um by 2.0 um
+     - sky130_fd_pr__res_xhigh_po_0p69 l=... (width in the name)
+   * - res_high_po
+     - 0.35, 0.69, 1.41, 2.85, 5.73 um
+     - poly, 2.16 um, licon slots
+     - sky130_fd_pr__res_high_po_1p41 l=...
+   * - res_generic_nd__hv
+     - 0.42 um to 100 um
+     - n-diffusion, as many licon rows as the current needs
+     - sky130_fd_pr__res_generic_nd__hv w=... l=...
+
+The l of a poly strip is the kit's, the length of the poly.res marker, which Magic writes over the body and
+80 nm into each head, so the drawn body is 0.16 um shorter. A test cell drawn with Magic 8.3.629 and extracted
+by Magic gave l = 10.16 for a body of 10 um.
+
+.. list-table:: Gallery resistors (sign-off of 2026-12-22 on commit bd5b8f1's cells)
+   :header-rows: 1
+
+   * - cell
+     - device and strip
+     - arrangement
+     - ports
+     - area (um2)
+   * - res_ladder_bin5
+     - res_xhigh_po, 0.69 um by 4 um
+     - binary, segments of 1, 2, 4, 8 and 16 strips, one dummy at each end
+     - T0 to T5, B
+     - 547.7
+   * - res_pair_hpo
+     - res_high_po, 1.41 um by 41 um
+     - pair of 16 strips each, palindrome ABAB...BABA, 921 um2 of body a resistor
+     - PA, NA, PB, NB, B
+     - 3394.3
+   * - res_nd
+     - res_generic_nd__hv, 0.42 um by 10 um
+     - single resistor of 4 strips
+     - P, N, B
+     - 130.1
+   * - res_r1_comp
+     - res_xhigh_po, 0.69 um by 0.66 um, each in series with res_generic_nd__hv, 0.42 um by 9 um
+     - thermometer, a fixed part of 39 units and 31 trim units, in two rows
+     - T0 to T32, B
+     - 1837.5
+
+All four pass DRC, LVS and extraction in that run. Sign-off's LVS does not compare resistor bodies, so the
+bodies are compared with the subcircuits by the library's own resistor check of the geometry bench. A pair is a
+palindrome of A and B columns wherever at most one of its unit counts is odd, so both centroids lie on the row's
+middle. With two odd counts the columns are spread evenly and the sizing record marks the centroid as not held.
+The heads, pads, risers, via1 and tracks are sized from the chain's design current, and a poly strip whose head
+cannot hold the licon slots or mcon that its current needs is refused with the least width that carries it.
+
+Random parameters
+~~~~~~~~~~~~~~~~~
+
+Forty resistor cells drawn from two fixed seeds of random valid parameters (every device, width, pattern,
+1 to 3 dummies, currents from 0.1 uA to 0.2 mA, and a series row of any device in about a third) passed
+DRC and LVS in ``signoff run --only drc,lvs`` on a trial configuration, and the ring rule and the density check
+on each cell's own GDS. That run found, and the primitive was changed for, cells off the 5 nm grid by half a
+step (odd widths of n-diffusion) and n-diffusion rows longer than the latch-up reach (which now get tap
+columns). ``tests/test_resistor.py`` builds 60 random parameter sets and draws 4 of them with Magic on every run.
