@@ -1033,7 +1033,7 @@ The l of a poly strip is the kit's, the length of the poly.res marker, which Mag
 80 nm into each head, so the drawn body is 0.16 um shorter. A test cell drawn with Magic 8.3.629 and extracted
 by Magic gave l = 10.16 for a body of 10 um.
 
-.. list-table:: Gallery resistors (sign-off of 2026-12-22 on commit bd5b8f1's cells)
+.. list-table:: Gallery resistors (sign-off of 2026-12-22 on the cells of commit 4bed0ea)
    :header-rows: 1
 
    * - cell
