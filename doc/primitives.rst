@@ -773,3 +773,247 @@ mirror_ratio_out2 misses its limit on these 30 samples and is pending. The match
 so each fixed seed now gives their extracted devices other draws. The first 30 of the 300 samples are the row's,
 and blocks of 30 of the rest give 2.25 % to 3.37 %. pytest lists the row's 30 % case as a miss.
 pair_offset_opamp meets its 0.5 mV with 3 % to spare on these 30 samples, although its hand value leaves 18 %.
+
+Resistor ladders and R1
+-----------------------
+
+``res_ladder_bin5`` is a 5-bit binary ladder of res_xhigh_po strips 0.69 um wide and 4 um long, with segments of
+1, 2, 4, 8 and 16 strips between the taps T0 to T5. Code c of the ladder is the series of the segments whose bits
+are set. ``res_r1_comp`` is R1 of the carrier oscillator, a fixed part of 39 units between T0 and T1 and 31 trim
+units up to T32. Each unit is a res_xhigh_po_0p69 strip (l = 0.66 um) in series with a res_generic_nd__hv strip (w
+= 0.42 um, l = 9 um) for temperature compensation. Code k of R1 is the resistance from T0 to T(k+1), so code 0 is
+the fixed part alone and code 31 the whole string.
+
+The testbench ``benches/ladder.sp`` puts VDD/2 across each whole string from T0 at VSS and takes every segment
+from the drop between its own two taps over the string's current, in one operating point. ``benches/ladder.py``
+builds the codes from the segments. The LSB is the mean step, the range from the first code to the last over 31.
+The DNL is the largest difference between a step and the LSB, over the LSB, and the least step over the LSB is at
+least 0 where the ladder is monotonic. The mid value of R1 is its resistance at code 16. In the oscillator R1 has
+VDD/2 across T0 to T(k+1) alone, so every code but 31 is measured at a lower voltage than in use, which only the
+voltage coefficient of the res_xhigh_po body sees.
+
+The testbench ``benches/r1_tc.sp`` runs one operating point at each of -40, -15, 10, 27, 50, 75, 100 and 125 C at
+every corner, with the corner's process and resistor parameters. Each point sets its temperature with ``option
+temp``, which replaces the corner's own temperature for that point. A plain resistor with tc1 = 1e-3 on its own
+line is simulated beside R1, and ``benches/r1_tc.py`` refuses a run in which it does not follow every temperature
+of the sweep. The drift of a code is R(T)/R(27 C) - 1, and the row holds the largest magnitude over every code and
+temperature.
+
+.. list-table:: Rows
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Where
+   * - bin_monotonic, r1_monotonic
+     - least step over the LSB
+     - at least 0
+     - every corner
+   * - bin_dnl, r1_dnl
+     - DNL
+     - at most 0.03 LSB
+     - every corner
+   * - bin_monotonic_mismatch, r1_monotonic_mismatch
+     - least step over the LSB
+     - at least 0
+     - every one of 30 mismatch samples at tt
+   * - bin_dnl_mismatch, r1_dnl_mismatch
+     - DNL
+     - at most 0.03 LSB
+     - every one of 30 mismatch samples at tt
+   * - r1_range_low
+     - R1 at code 0 over the mid value
+     - at most 0.717
+     - every corner
+   * - r1_range_high
+     - R1 at code 31 over the mid value
+     - at least 1.265
+     - every corner
+   * - r1_reach_low
+     - R1 at code 0
+     - at most 190.3 kohm
+     - tt
+   * - r1_reach_high
+     - R1 at code 31
+     - at least 324.5 kohm
+     - tt
+   * - r1_tc
+     - largest drift of R1 from -40 C to 125 C
+     - at most 4 %
+     - every corner
+
+The limits follow from the Carrier accuracy section of the architecture. The trim must settle the carrier within 1
+% of frequency, so a step may be at most 2 % of R1. The architecture's step is 0.6/31 of the nominal R1 (1.94 %),
+and 2 % is 1.033 of it, which leaves 0.03 LSB for the DNL. The binary ladder is held as a 5-bit trim over the same
+range. The fixed part is 0.75 and the 31 steps are 0.6 of the nominal R1, so the nominal lies between codes 12 and
+13, and code 16 is 1.0597 of it. The range rows hold 0.76 and 1.34 of the nominal, which are 0.717 and 1.265 of
+code 16. Limits of 0.76 and 1.34 of code 16 itself cannot be met by 31 equal steps within 2 % of R1, because the
+15 steps from code 16 to 31 would then have to rise by 0.34 of the mid value, 2.27 % each. The reach rows hold the
+spread of -22 % to +33 % of frequency before trim about the nominal 244 kohm (Nominal sizes section), which needs
+0.78 and 1.33 of it at 27 C and typical process. The drift row is the 4 % budget of the residual temperature
+coefficient.
+
+.. list-table:: Figures of ``signoff sim signoff/primitives.toml ladder`` and ``r1_tc`` of 2026-12-22
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - binary ladder, least step (LSB)
+     - 0.99271
+     - 0.99454
+     - 0.98871
+   * - binary ladder, DNL (LSB)
+     - 0.0073
+     - 0.0055
+     - 0.0113
+   * - R1, least step (LSB)
+     - 0.99992
+     - 0.99993
+     - 0.99991
+   * - R1, DNL (LSB)
+     - 0.00008
+     - 0.00007
+     - 0.00009
+   * - R1 code 0 over code 16
+     - 0.70912
+     - 0.70912
+     - 0.70913
+   * - R1 code 31 over code 16
+     - 1.2727
+     - 1.2727
+     - 1.2727
+   * - R1 at code 16 (kohm)
+     - 243.45
+     - 247.83
+     - 243.81
+   * - R1 at code 0 (kohm)
+     - 172.64
+     - 175.74
+     - 172.89
+   * - R1 at code 31 (kohm)
+     - 309.83
+     - 315.41
+     - 310.29
+   * - R1 at code 16 at 27 C, from ``r1_tc`` (kohm)
+     - 243.45
+     - 260.01
+     - 226.97
+   * - R1 drift at -40 C (%)
+     - -5.00
+     - -4.68
+     - -5.37
+   * - R1 drift at 125 C (%)
+     - +6.81
+     - +6.28
+     - +7.42
+
+The ``signoff run signoff/primitives.toml --only spec`` of the same day judged the same figures. r1_reach_high and
+r1_tc are unmet and pending. The figures of ``ladder`` hold the corner's temperature, so the absolute values of
+slow_cold and fast_hot are those at -40 C and 125 C. The value at 27 C from ``r1_tc`` is R1 with the process of
+each corner at the temperature of the trim.
+
+The DNL of the binary ladder at the corners comes from the voltage coefficient of the res_xhigh_po body, which
+falls with the strip's voltage above the substrate, so the 16 strips at the top of the ladder are each 0.05 %
+lower in value than the 15 below at tt. It grows with the voltage across the ladder, which is VDD/2 (1.35 V, 1.8 V
+and 2.75 V).
+
+Mismatch
+~~~~~~~~
+
+``signoff sim signoff/primitives.toml ladder --samples 30`` of 2026-12-22 gave a DNL of 0.047 to 0.369 LSB for the
+binary ladder and 0.042 to 0.087 LSB for R1 at tt, every sample over 0.03 LSB, and a least step of 0.63 LSB and
+0.91 LSB at worst, so both stay monotonic. The kit's mismatch of a res_xhigh_po body is 4.64e-2 um over the root
+of its area. That is 2.8 % of the body of each binary strip, so the step from code 15 to 16, 16 strips against 15,
+scatters by about 15 % of an LSB. It is 6.9 % of the 0.69 um by 0.66 um body of an R1 unit, 2.94 % of the unit,
+and the 930 trim steps of the 30 samples scatter by 2.90 %. bin_dnl_mismatch and r1_dnl_mismatch are pending.
+
+Extraction
+~~~~~~~~~~
+
+Both cells are extracted with capacitance only, so no figure above holds wiring or contact resistance. Magic's
+extraction with wire resistance, run through ``signoff sim`` on a trial configuration that sets ``parasitics =
+"rc"`` for both cells on the same day, adds 502 ohm to each R1 unit, nearly all of it in the two contacts of its
+n-diffusion strip, and 0.3 % to each strip of the binary ladder. signoff extracts that wiring at its nominal
+resistance for every corner, with no temperature coefficient.
+
+.. list-table:: R1 with wire resistance (trial configuration)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - R1 at code 0 (kohm)
+     - 192.61
+     - 195.72
+     - 192.87
+   * - R1 at code 16 (kohm)
+     - 271.47
+     - 275.85
+     - 271.83
+   * - R1 at code 31 (kohm)
+     - 345.39
+     - 350.97
+     - 345.85
+   * - R1 code 0 and code 31 over code 16
+     - 0.70953, 1.2723
+     - 0.70952, 1.2723
+     - 0.70953, 1.2723
+   * - binary ladder DNL (LSB)
+     - 0.0040
+     - 0.0025
+     - 0.0072
+   * - R1 drift, largest (%)
+     - 6.11
+     - 5.67
+     - 6.61
+
+The ratios, the DNL and the steps barely move, but R1's absolute figures rise by 11.5 %. With the contacts
+extracted, code 31 reaches 324.5 kohm and code 0 no longer reaches 190.3 kohm, so the reach rows depend on the
+extraction and the unit size of R1 waits for it. The drift falls by about a tenth, because the extracted contacts
+carry no temperature coefficient. The kit's own contact model (182 ohm at typical, 296 ohm with high resistors,
+tc1 = 2.25e-4 per kelvin) spreads them across corners far more than the resistor bodies.
+
+Temperature coefficient
+~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice does not apply the model tc1 and tc2 of a resistor whose value is an equation. The body of the kit's
+res_xhigh_po in the models that signoff loads is such a resistor, with tc1 = -1.47e-3 - 5e-7 times the sheet
+resistance (-2.47e-3 per kelvin at typical), so in every ngspice run with these models only its heads (-4.3e-4 per
+kelvin) and the n-diffusion (+1.405e-3 per kelvin) follow the temperature. A resistor of 1 kohm in an equation,
+with the model's tc1 of 1e-3, read 1000 ohm at 127 C in ngspice-45, and 1100 ohm with the same tc1 on its own
+line. The drift row is therefore pending with a ``tool:`` reason.
+
+``tests/test_ladder.py`` stands in with one unit by hand from the kit's sheet, head and width values and the
+model's coefficients, which every code of R1 follows because its units are equal. The same hand calculation
+without the body's coefficients gives +6.80 % at 125 C and -5.00 % at -40 C at tt, against the bench's +6.81 %
+and -5.00 %.
+
+.. list-table:: Drift of one R1 unit by hand (%)
+   :header-rows: 1
+
+   * - Resistors
+     - -40 C
+     - 125 C
+   * - typical (tt)
+     - +2.58
+     - -2.41
+   * - high (slow_cold)
+     - +3.95
+     - -4.34
+   * - low (fast_hot)
+     - +1.15
+     - -0.40
+
+With high resistors the unit misses 4 % at 125 C even with the coefficients applied, and pytest lists the case as
+xfailed. The unit is 47 % res_xhigh_po at typical. With the model's coefficients the res_xhigh_po strip as a
+whole moves by -2.29e-3 per kelvin at 27 C, so the first-order terms of the unit cancel at about 38 %. An ngspice
+run of the same unit under the kit's older per-device models (``sky130.lib.spice``, tt), whose res_xhigh_po body
+carries -1.47e-3 per kelvin on its own line, gave 4.654 kohm at 27 C, -0.10 % at -40 C and +2.28 % at 125 C,
+against 4.427 kohm in the models that signoff loads.
+
+Note that one step of R1 is 1.94 % of R1 at the nominal value, and a larger share below it (2.58 % at code 0), so
+the trim can leave up to 1.29 % of frequency there, over the 1 % of the trim resolution budget.

@@ -1,0 +1,112 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from ladder import CODES, BenchError, tap_codes
+
+REFERENCE_C = 27
+COLD_C = -40
+HOT_C = 125
+# Rprobe of benches/r1_tc.sp, 1 kohm at the simulator's tnom of 27 C
+PROBE_OHM = 1000.0
+PROBE_TC1 = 1e-3
+PROBE_TOLERANCE = 1e-5
+SEGMENT = re.compile(r"^r1 at (\S+) C segment (\S+) (\S+)\s*$")
+PROBE = re.compile(r"^probe at (\S+) C (\S+)\s*$")
+
+
+def number(text, line_number, line):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"line {line_number} does not parse: {line!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"line {line_number} is not a finite number: {line!r}")
+    return value
+
+
+def read_sweep(text, segments=CODES):
+    """Probe resistance and R1 segment resistances in ohm, by temperature, from the lines of a run log."""
+    probes, found = {}, {}
+    for line_number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if stripped.startswith("probe at"):
+            match = PROBE.match(stripped)
+            if not match:
+                raise BenchError(f"line {line_number} is not a probe line: {line!r}")
+            celsius = number(match.group(1), line_number, line)
+            if celsius in probes:
+                raise BenchError(f"line {line_number} repeats the probe at {celsius:g} C")
+            probes[celsius] = number(match.group(2), line_number, line)
+        elif stripped.startswith("r1 at"):
+            match = SEGMENT.match(stripped)
+            if not match:
+                raise BenchError(f"line {line_number} is not a segment line: {line!r}")
+            celsius = number(match.group(1), line_number, line)
+            index = number(match.group(2), line_number, line)
+            if index != int(index) or not 0 <= index < segments:
+                raise BenchError(f"line {line_number} is out of range: {line!r}")
+            at = found.setdefault(celsius, {})
+            if int(index) in at:
+                raise BenchError(f"line {line_number} repeats segment {int(index)} at {celsius:g} C")
+            at[int(index)] = number(match.group(3), line_number, line)
+    for celsius in (COLD_C, REFERENCE_C, HOT_C):
+        if celsius not in found:
+            raise BenchError(f"no segment at {celsius} C in the log")
+    if set(probes) != set(found):
+        raise BenchError(f"the probe ran at {sorted(probes)} C and R1 at {sorted(found)} C")
+    for celsius, at in found.items():
+        missing = [index for index in range(segments) if index not in at]
+        if missing:
+            raise BenchError(f"no segment {', '.join(map(str, missing))} at {celsius:g} C in the log")
+    return probes, {celsius: [at[index] for index in range(segments)] for celsius, at in found.items()}
+
+
+def check_probe(probes):
+    """Raise where the probe's resistance does not follow the temperature that its line states."""
+    for celsius, ohm in probes.items():
+        expected = PROBE_OHM * (1 + PROBE_TC1 * (celsius - REFERENCE_C))
+        if abs(ohm / expected - 1) > PROBE_TOLERANCE:
+            raise BenchError(f"the probe reads {ohm:g} ohm at {celsius:g} C, not {expected:g} ohm, so the "
+                             f"operating point did not run at that temperature")
+
+
+def drifts(sweep):
+    """R(T)/R(27 C) - 1 of every code, by temperature."""
+    reference = tap_codes(sweep[REFERENCE_C])
+    return {celsius: [value / base - 1 for value, base in zip(tap_codes(segments), reference)]
+            for celsius, segments in sweep.items() if celsius != REFERENCE_C}
+
+
+def extreme(values):
+    """The value of largest magnitude, the first of equal magnitudes."""
+    return max(values, key=abs)
+
+
+def figures(probes, sweep):
+    check_probe(probes)
+    by_temperature = drifts(sweep)
+    return {
+        "r1_drift_pct": 100 * abs(extreme([extreme(values) for values in by_temperature.values()])),
+        "r1_drift_cold_pct": 100 * extreme(by_temperature[COLD_C]),
+        "r1_drift_hot_pct": 100 * extreme(by_temperature[HOT_C]),
+        "r1_mid_27c_kohm": tap_codes(sweep[REFERENCE_C])[16] / 1000,
+    }
+
+
+def main(argv):
+    log = Path(argv[1]) if len(argv) > 1 else Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    try:
+        values = figures(*read_sweep(log.read_text()))
+    except (OSError, KeyError, BenchError) as error:
+        print(f"r1_tc: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
