@@ -22,6 +22,7 @@ KIT = {"tt": (2000.0, 1.0, 120.0, 0.0),
        "slow_cold": (2300.0, 1.125, 132.0, 0.0225),
        "fast_hot": (1700.0, 0.875, 108.0, -0.0225)}
 XHIGH_W, XHIGH_L = 0.69, 0.66
+# the cases in tests/cases/ladder come from a run on strips of n-diffusion 9 um long with capacitance alone
 ND_W, ND_L = 0.42, 9.0
 FIXED_UNITS, MID_UNITS = 39, 55
 
@@ -31,8 +32,8 @@ def factor(celsius, tnom, tc1, tc2):
     return 1 + tc1 * delta + tc2 * delta * delta
 
 
-def unit_ohm(corner, celsius=27, body_tc=True):
-    """One unit of res_r1_comp by hand, res_xhigh_po_0p69 l=0.66 and res_generic_nd__hv w=0.42 l=9.
+def unit_ohm(corner, celsius=27, body_tc=True, nd_length=ND_L):
+    """One unit of res_r1_comp by hand, res_xhigh_po_0p69 l=0.66 and res_generic_nd__hv w=0.42 l=nd_length.
 
     The kit's res_xhigh_po body is an equation resistor, whose model tc1 and tc2 ngspice does not apply, so
     body_tc=False gives the unit as ngspice simulates it. The n-diffusion model's tref is not an ngspice
@@ -44,7 +45,7 @@ def unit_ohm(corner, celsius=27, body_tc=True):
     if body_tc:
         body *= factor(celsius, 25, -1.47e-3 - 5e-7 * sheet, 2.7e-6)
     heads = 2 * 188.2 / (width + 1.41) * head * factor(celsius, 25, -4.3e-4, -1.3e-5)
-    diffusion = 0.95 * nd_sheet * ND_L / (ND_W + 2 * (active + 0.0085)) * factor(celsius, 27, 1.405e-3, 4.233e-7)
+    diffusion = 0.95 * nd_sheet * nd_length / (ND_W + 2 * (active + 0.0085)) * factor(celsius, 27, 1.405e-3, 4.233e-7)
     return body + heads + diffusion
 
 
@@ -105,11 +106,16 @@ def test_drift_from_model_coefficients():
 @pytest.mark.parametrize("corner", [
     "tt",
     pytest.param("slow_cold", marks=pytest.mark.xfail(strict=True, reason="listed miss: with the model's body "
-                                                      "coefficients the unit drifts -4.34 % at 125 C and +3.95 % at "
+                                                      "coefficients the unit drifts -4.75 % at 125 C and +4.24 % at "
                                                       "-40 C with high resistors, over the 4 % budget")),
     "fast_hot"])
 def test_drift_with_model_coefficients_within_budget(corner):
-    worst = max(abs(unit_ohm(corner, celsius) / unit_ohm(corner) - 1) for celsius in range(-40, 126, 5))
+    gallery = tomllib.loads((ROOT / "cells" / "gallery.toml").read_text())
+    series = next(cell for cell in gallery["cell"] if cell["name"] == "res_r1_comp")["series"]
+    assert (series["w"], XHIGH_W, XHIGH_L) == (ND_W, 0.69, 0.66)
+    length = series["l"]
+    worst = max(abs(unit_ohm(corner, celsius, nd_length=length) / unit_ohm(corner, nd_length=length) - 1)
+                for celsius in range(-40, 126, 5))
     assert 100 * worst <= row("r1_tc")["max"]
 
 
