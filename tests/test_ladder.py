@@ -379,3 +379,35 @@ def test_damaged_sweep_is_refused(change):
 def test_sweep_without_its_reference_is_refused():
     with pytest.raises(r1_tc.BenchError):
         r1_tc.read_sweep(sweep_log({-40: 1.0, 125: 1.0}))
+
+
+# stand-in for the r1_tc row in the kit's per-device models, whose res_xhigh_po body carries its tc1 and tc2, at
+# typical and high resistors (the section ll, low resistors, gave +0.97 % and +0.99 % in a one-off run)
+@pytest.mark.parametrize("section", ["tt", "hh"])
+def test_unit_drift_in_the_per_device_models(tmp_path, section):
+    gallery = tomllib.loads((ROOT / "cells" / "gallery.toml").read_text())
+    cell = next(cell for cell in gallery["cell"] if cell["name"] == "res_r1_comp")
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "ngspice" / "sky130.lib.spice"
+    deck = f"""* one unit of R1 over temperature
+.lib {library} {section}
+V1 a 0 1
+X1 a m 0 sky130_fd_pr__res_xhigh_po_0p{round(cell['w'] * 100):02d} l={cell['l']}
+X2 m 0 0 sky130_fd_pr__res_generic_nd__hv w={cell['series']['w']} l={cell['series']['l']}
+.control
+set num_threads=1
+foreach celsius -40 27 125
+ option temp = $celsius
+ op
+ print -1/i(V1)
+end
+.endc
+.end
+"""
+    (tmp_path / "unit.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "unit.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    values = [float(line.split("=")[1]) for line in run.stdout.splitlines() if line.startswith("-1/i(v1)")]
+    assert len(values) == 3, run.stdout + run.stderr
+    cold, room, hot = values
+    assert 3000 < room < 7000
+    assert abs(hot / room - 1) > 0.003
+    assert max(abs(cold / room - 1), abs(hot / room - 1)) * 100 <= row("r1_tc")["max"]
