@@ -1062,8 +1062,9 @@ by Magic gave l = 10.16 for a body of 10 um.
      - T0 to T32, B
      - 1837.5
 
-All four pass DRC, LVS and extraction in that run. Sign-off's LVS does not compare resistor bodies, so the
-bodies are compared with the subcircuits by the library's own resistor check of the geometry bench. A pair is a
+All four pass DRC, LVS and extraction in that run. Sign-off's LVS compares resistors only after merging series
+strings and drops the dummies, so every body is compared with the subcircuit by the library's own resistor
+check of the geometry bench (Resistor sizes, below). A pair is a
 palindrome of A and B columns wherever at most one of its unit counts is odd, so both centroids lie on the row's
 middle. With two odd counts the columns are spread evenly and the sizing record marks the centroid as not held.
 The heads, pads, risers, via1 and tracks are sized from the chain's design current, and a poly strip whose head
@@ -1078,6 +1079,72 @@ DRC and LVS in ``signoff run --only drc,lvs`` on a trial configuration, and the 
 on each cell's own GDS. That run found, and the primitive was changed for, cells off the 5 nm grid by half a
 step (odd widths of n-diffusion) and n-diffusion rows longer than the latch-up reach (which now get tap
 columns). ``tests/test_resistor.py`` builds 60 random parameter sets and draws 4 of them with Magic on every run.
+
+Resistor sizes
+~~~~~~~~~~~~~~
+
+The resistor check (``myskyclassdcells/checks/resistors.py``) compares every resistor body of a cell with its
+device in the cell's subcircuit. A body is a rectangle of poly.res (66/13) or diff.res (65/13) that meets a head
+of poly or diffusion on two opposite sides. Its W is measured across the current and its L along it, which for a
+poly body is the length of its poly.res marker, the kit's l. A device takes W from ``w=`` or from the width in its model name, and L from ``l=``. Bodies are paired with devices
+by walking each series chain from a port through the far heads, and dummies (both heads on one net) are paired
+as a group on that net in order of size. ``resistor_error_pct`` is the largest of ``|W_drawn/W_sub - 1|`` and
+``|L_drawn/L_sub - 1|`` over every body of every cell, in %, and the row ``resistors`` holds it to 1 %.
+
+signoff lvs compares each resistor's W and L within 1 % after merging resistors in series between nets that are
+not ports, and drops shorted dummies. A dummy of the wrong size therefore passes it. res_nd with both dummies
+drawn 8 um long instead of 10 um passed DRC and LVS in a trial run (``signoff run --only drc,lvs`` on a copy
+over commit 4bed0ea), and the resistor check gave 20 % for it.
+
+The walk also names each body's owner. Bodies between taps T(k-1) and Tk are segment Sk, bodies between PA and
+NA resistor A, between PB and NB resistor B and between P and N resistor R, and a body with both heads on the ring
+port B is a dummy. The rows that the sizing record states are compared column by column, as the fingers of
+matched devices are, and the counts are added to ``pattern_errors`` and ``missing_dummies``. The centroid error
+of a pair whose record states ``centroid_held`` is held by the row ``centroid``.
+
+The figures below come from the geometry bench of the sign-off run of branch rescheck over commit 4bed0ea
+(``signoff run signoff/primitives.toml``, 2026-12-22), where the row ``resistors`` gave 0 %.
+
+.. list-table:: Resistor cells in the geometry bench
+   :header-rows: 1
+
+   * - Cell
+     - Bodies
+     - Largest error (%)
+     - Columns out of order
+     - Row ends without a dummy
+     - Centroid error (nm)
+   * - res_ladder_bin5
+     - 33
+     - 0.000
+     - 0
+     - 0
+     - not a pair
+   * - res_pair_hpo
+     - 34
+     - 0.000
+     - 0
+     - 0
+     - 0.000
+   * - res_nd
+     - 6
+     - 0.000
+     - 0
+     - 0
+     - not a pair
+   * - res_r1_comp
+     - 144
+     - 0.000
+     - 0
+     - 0
+     - not a pair
+
+The planted fault ``tests/faults/resistor_segment.patch`` draws the one unit of segment S1 of res_ladder_bin5
+twice as long and leaves the subcircuit unchanged. The faults check of the same run found it caught by the row
+``resistors`` (100 % against at most 1 %). The bench run by hand on a copy with the fault applied gave
+``resistor_error_pct = 100.000`` (XR1, L 8.000 um drawn and 4.000 um stated), without ``--netlist``, because
+signoff extract writes no netlist for a layout that fails LVS. DRC passed on that copy, and signoff lvs failed it
+too, because the unit lies alone between T0 and T1.
 
 Resistor ladders and R1
 -----------------------

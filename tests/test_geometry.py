@@ -319,6 +319,7 @@ def test_bench_prints_both_figures(capsys):
     assert main([str(GALLERY), "--top", str(TOP)]) == 0
     out = capsys.readouterr().out
     assert "open_rings = 0" in out.splitlines()
+    assert "resistor_error_pct = 0.000" in out.splitlines()
     margin = [line for line in out.splitlines() if line.startswith("em_margin_pct = ")]
     assert len(margin) == 1 and float(margin[0].split("=")[1]) >= 0
 
@@ -346,7 +347,7 @@ def one_cell_top(tmp_path, cells=("ring_ptap",)):
 
 
 def test_bench_fails_on_a_garbled_sizing_record(tmp_path, capsys):
-    gallery, top = one_cell_top(tmp_path, ("ring_ptap", "pair_n_abba"))
+    gallery, top = one_cell_top(tmp_path, ("ring_ptap", "pair_n_abba", "res_nd"))
     assert main([str(gallery), "--top", str(top), "--sizing", str(tmp_path / "sizing" / "{cell}.json")]) == 0
     (tmp_path / "sizing" / "ring_ptap.json").write_text("{garbled")
     assert main([str(gallery), "--top", str(top), "--sizing", str(tmp_path / "sizing" / "{cell}.json")]) == 1

@@ -12,6 +12,7 @@ from ..limits import DEFAULT_FILE, LimitsError, load_limits
 from .density import channels, check_density, worst
 from .layout import LABELS, PIN_DATATYPE, LayoutCheckError, cell_layout, read_layout, top_cell
 from .pattern import check_pattern, worst_centroid
+from .resistors import check_resistor_rows, check_resistors, worst_resistor
 from .rings import check_ring
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -123,6 +124,7 @@ def main(argv=None):
     parser.add_argument("--top", required=True, help="GDS of the top cell that places every gallery cell")
     parser.add_argument("--netlist", help="flat extracted netlist of that top cell, to compare the devices")
     parser.add_argument("--sizing", default="build/sizing/{cell}.json")
+    parser.add_argument("--spice", default="build/spice/{cell}.spice", help="subcircuit of each cell")
     parser.add_argument("--limits", default=str(DEFAULT_FILE))
     args = parser.parse_args(argv)
 
@@ -132,6 +134,7 @@ def main(argv=None):
         layout = read_layout(args.top)
         top = top_cell(layout, args.top)
         rings, items, patterns = [], [], []
+        resistors = []
         drawn = {"n": [0, 0.0], "p": [0, 0.0]}
         for child in placed_cells(layout, top, names):
             cell = cell_layout(layout, child)
@@ -144,6 +147,19 @@ def main(argv=None):
                     f", centroid error {found.centroid_error_nm:.3f} nm{'' if found.held else ' (not held)'}"
                 print(f"# {child.name}: {found.pattern_errors} fingers out of the stated order, "
                       f"{found.missing_dummies} row ends without a dummy{centroid}")
+            measured = check_resistors(cell, args.spice.format(cell=child.name))
+            if measured is not None:
+                resistors.append(measured)
+                largest = measured.worst()
+                print(f"# {child.name}: {len(measured.matches)} resistor bodies, largest error "
+                      f"{largest.error_pct:.3f} % at {largest.describe()}")
+            if "resistors" in intent:
+                rows = check_resistor_rows(child.name, measured, intent)
+                patterns.append(rows)
+                centroid = "" if rows.centroid_error_nm is None else \
+                    f", centroid error {rows.centroid_error_nm:.3f} nm{'' if rows.held else ' (not held)'}"
+                print(f"# {child.name}: {rows.pattern_errors} resistor columns out of the stated order, "
+                      f"{rows.missing_dummies} row ends without a dummy{centroid}")
             rings += cell_rings
             items += cell_items
             for kind, (count, width) in drawn_devices(cell).items():
@@ -160,6 +176,7 @@ def main(argv=None):
         if not patterns:
             raise LayoutCheckError("no cell states a pattern of matched devices")
         most = worst_centroid(patterns)
+        resistor_cell, resistor = worst_resistor(resistors)
         if args.netlist is not None:
             compare_devices(drawn, netlist_devices(args.netlist))
             print(f"# the gates agree with the extracted netlist of {top.name}: "
@@ -173,11 +190,13 @@ def main(argv=None):
     print(f"# least margin over all cells: {least.cell} {least.terminal} {least.what}, "
           f"{least.current_ma:.4g} mA against {least.capacity_ma:.4g} mA")
     print(f"# largest centroid error: {most.cell}")
+    print(f"# largest resistor error: {resistor_cell} {resistor.describe()}")
     print(f"pattern_errors = {sum(found.pattern_errors for found in patterns)}")
     print(f"centroid_error_nm = {most.centroid_error_nm:.3f}")
     print(f"missing_dummies = {sum(found.missing_dummies for found in patterns)}")
     print(f"open_rings = {sum(not ring.closed for ring in rings)}")
     print(f"em_margin_pct = {least.margin_pct:.3f}")
+    print(f"resistor_error_pct = {resistor.error_pct:.3f}")
     return 0
 
 

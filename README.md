@@ -57,13 +57,21 @@ The inner box of a guard ring must be at least 0.57 um on each side for a p-tap 
 
 ## Geometry checks
 
-Three invariants of every generated instance are checked on the GDS by the library's own code in `myskyclassdcells/checks`, with KLayout's Python module. The geometry bench (`python3 -m myskyclassdcells.checks.geometry`) runs all three on every gallery cell as placed in `primitives_gallery`, and prints `pattern_errors`, `centroid_error_nm`, `missing_dummies`, `open_rings` and `em_margin_pct`, which sign-off holds to the rows `pattern`, `centroid`, `dummies`, `rings` and `current_density`.
+Four invariants of every generated instance are checked on the GDS by the library's own code in `myskyclassdcells/checks`, with KLayout's Python module. The geometry bench (`python3 -m myskyclassdcells.checks.geometry`) runs all four on every gallery cell as placed in `primitives_gallery`, and prints `pattern_errors`, `centroid_error_nm`, `missing_dummies`, `open_rings`, `em_margin_pct` and `resistor_error_pct`, which sign-off holds to the rows `pattern`, `centroid`, `dummies`, `rings`, `current_density` and `resistors`.
 
 The ring rule takes each ring that a cell's sizing record lists, with its kind, its outer edge and the boxes that it guards. The tap diffusion under its implant that overlaps the ring's outer box, less what lies inside a guarded box, must be exactly one polygon with one hole for each guarded box, and each box must lie in its own hole. For an n-well ring the n-well must meet the same rule. The body ring of a bridge switch holds each finger group in its own hole between the tap columns. An n-well ring guards the hole of its well, 0.33 um inside the inner edge of its tap.
 
 The density check follows each terminal's current on the connectivity that KLayout extracts from the GDS. Gates are found as poly over diffusion. Gates with one gate net between the same two nets form a device, and a device with a net that no other device touches carries that net's design current, shared among its gates by width. A gate with one net on both sides is a dummy and carries nothing. The gates of a device without a net of its own share the terminal's current by width. A source or drain stripe carries the current of the gates beside it, at most the terminal's current, through its licon, mcon and via columns, its stacked straps over the diffusion, the run of the straps out of the row, and the cuts where the run lands on the next wiring layer up. Beyond each edge of a row, up to the next row of diffusion, the wires of the terminal (met1 and above, because li1 is only a landing) carry along the row the current of the stripes that leave the row there, and the cuts between those layers carry it too. Where a cell has rows above one another, the wires of a terminal that pass beside a row carry the current of the stripes that leave rows on the far side from the terminal's pin. Every node of a resistor chain, with a pin or without, carries the chain's design current through the licon and mcon of each resistor head that it touches, its met1, the via1 where that met1 meets a met2 track, and the track. Resistor bodies under the kit's poly.res (66/13) and diff.res (65/13) markers conduct nothing in this connectivity, so the two heads of a body are two nets. A tie terminal (a ring or a body tie) carries its whole current through the licon and mcon of each tap, the stacked li1 and met1 over it, and every wire between taps, measured across the direction from one tap to the next. The margin of each item is its capacity at the limits of `myskyclassdcells/data/current_limits.toml` over its current, and `em_margin_pct` is the least margin of all items of all cells. A terminal without a design current, a pin without a net, a layer without a limit, a stripe that is not a rectangle or that has no path out of the row, and an unreadable GDS, sizing record, limits file or LEF stop the bench with an error and print no figure. The bench also compares the gates that it found with the devices of the extracted netlist of `primitives_gallery`, count and width, n and p apart.
 
 The pattern check reads every cell whose sizing record states a pattern of matched devices. It finds each gate as poly over diffusion, takes the nets of its gate and of the diffusion on both sides, and assigns it to the stated device whose gate, drain and source nets those are. A gate with one net on both sides cannot conduct and is a dummy. Gates on one diffusion polygon form a row, rows are read bottom up and fingers left to right, and every finger whose device differs from the stated order counts as a pattern error, as does every finger that one list holds and the other lacks. Each row end whose finger is not a dummy counts as a missing dummy. In an interdigitated cell each row's active fingers are read in units of the size that the sizing record states, and every unit that breaks the interdigitated rule (in the Primitives section), or that holds fingers of more than one device, counts as a pattern error too. In every cell of several devices the centroid of each device is the area-weighted centre of its gates, and the centroid error is the largest distance between two of them. The bench prints each cell's centroid error, marking those of interdigitated cells as not held, and `centroid_error_nm` of the worst common-centroid cell (the common-centroid mirrors and the pairs), together with `pattern_errors` and `missing_dummies` summed over all cells. A device with no finger found, and an interdigitated record without its unit size, stop the bench with an error.
+
+The resistor check reads every resistor body of a cell from the GDS. A body is a polygon of the kit's poly.res (66/13) or diff.res (65/13) marker, and it must be a rectangle over poly or diffusion that meets a head of that layer on two opposite sides, each head covering its whole side on one net. W is measured across the current and L along it, so the L of a poly body is the length of its poly.res marker, which is the kit's l, and diff.res lies exactly over a diffusion body. The devices are the `sky130_fd_pr__res_*` instances of the cell's subcircuit (`build/spice/CELL.spice`, option `--spice`), whose W is their `w=` or the width in the model name (`sky130_fd_pr__res_xhigh_po_0p69` is 0.69 um wide) and whose L is their `l=`. Bodies are paired with devices by the circuit alone, with the labelled nets as ports. From each port that one body and one device meet, the walk pairs them and goes on through their far heads, so each series chain is followed from port to port, and a poly body must stand where the device is a poly resistor. Bodies with both heads on one net are dummies and are paired with the subcircuit's dummies on that net, in order of size. A body that breaks the rules above, a body without a device, a device without a body, a net where the walk finds more than one way on, and a subcircuit line that cannot be read stop the bench with an error that names the cell and the body or device. `resistor_error_pct` is the largest of `|W_drawn/W_sub - 1|` and `|L_drawn/L_sub - 1|` over every body of every cell, in %, and the bench names the worst body with its drawn and stated W and L. A gallery without a resistor stops the bench.
+
+signoff lvs compares the W and L of every resistor within 1 %, after resistors in series between nets that are not ports are merged, and it drops shorted dummies. It therefore sees a wrong total length between two ports, such as the planted fault below, but not a dummy of the wrong size or an error in one unit of a merged string that the other units make up. res_nd with both dummies drawn 8 um long instead of 10 um passed DRC and LVS in a trial run of `signoff run --only drc,lvs` on a copy over commit 4bed0ea, and the resistor check gave 20 % for it.
+
+The same walk gives each body its owner. The bodies between ports T(k-1) and Tk belong to segment Sk, those between PA and NA to resistor A, between PB and NB to B and between P and N to R, and a body with both heads on a ring port is a dummy. Bodies whose heights overlap form a row, and rows are read bottom up and bodies left to right. Every cell whose sizing record holds `resistors` states its rows in the same way, and every body whose owner differs from the stated one counts as a pattern error. Every row end that is not a dummy counts as a missing dummy. Both are added to `pattern_errors` and `missing_dummies`. A pair whose record states `centroid_held` has the distance between the area-weighted centres of its A and B bodies in `centroid_error_nm`, as a common-centroid mirror has.
+
+In the sign-off run of branch rescheck over commit 4bed0ea (`signoff run signoff/primitives.toml`, 2026-12-22), the geometry bench matched every body of the four resistor cells with its device exactly (`resistor_error_pct = 0.000`), with no column out of its stated order, no row end without a dummy and a centroid error of 0.000 nm for res_pair_hpo. The planted fault `tests/faults/resistor_segment.patch` draws the one unit of segment S1 of res_ladder_bin5 twice as long and leaves the subcircuit unchanged, and the faults check of the same run found it caught by the row `resistors` (100 % against at most 1 %). The bench run by hand on a copy with the fault applied gave `resistor_error_pct = 100.000` (XR1, L 8.000 um drawn and 4.000 um stated). It ran without `--netlist`, because signoff extract writes no netlist for a layout that fails LVS. DRC passed on that copy, and signoff lvs failed it as well, because the unit lies alone between T0 and T1.
 
 `primitives_gallery` places every gallery cell in one row, 20 um apart, labels each port as CELL_PORT, and joins every port of a p-tap ring as VSS, because the substrate joins them. It is built by `python3 -m myskyclassdcells.top` and signed off like the other cells.
 
