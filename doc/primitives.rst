@@ -1,9 +1,9 @@
 Primitives
 ==========
 
-This datasheet gives the figures of the gallery instances of the bridge switch, the guard ring and the matched
-devices (single device, current mirror and differential pair), and the mismatch of the gallery's current mirrors
-and differential pairs. Unless a row or a section says otherwise, a figure comes from the sign-off run
+This datasheet gives the figures of the gallery instances of the bridge switch, the guard ring, the matched
+devices (single device, current mirror and differential pair) and the MIM capacitor array, and the mismatch of the
+gallery's current mirrors, differential pairs and MIM capacitors. Unless a row or a section says otherwise, a figure comes from the sign-off run
 ``signoff run signoff/primitives.toml`` of 2026-12-22 (``make check``), on the layouts that ``make primitives``
 built from ``cells/gallery.toml``. The bridge switch and guard ring figures are the same as in the run of
 2026-12-21. The extracted figures use Magic's extraction through sign-off, with wire resistance
@@ -773,3 +773,140 @@ mirror_ratio_out2 misses its limit on these 30 samples and is pending. The match
 so each fixed seed now gives their extracted devices other draws. The first 30 of the 300 samples are the row's,
 and blocks of 30 of the rest give 2.25 % to 3.37 %. pytest lists the row's 30 % case as a miss.
 pair_offset_opamp meets its 0.5 mV with 3 % to spare on these 30 samples, although its hand value leaves 18 %.
+
+MIM capacitor array
+-------------------
+
+The MIM array places equal units of cap_mim_m3_1 on a regular grid inside one or more complete rings of dummy
+units. Each unit is a mimcap plate on a met3 bottom plate that encloses it by 0.2 um, with a centred array of
+mimcc cuts under a met4 pad. Capacitor A has the ports TA (met4) and BA (met3), B has TB and BB. The dummies' plates,
+the shield and the guard ring are on VSS. The subcircuit lists every unit, dummies included, as its own instance
+``XC.. TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=.. l=..``.
+
+Each unit's bottom plate has a met3 tab to the left, which runs under every strap of the channel beside it and
+lands on its own strap through via3. Its top plate pad has a met4 tab downwards, which runs over every strap of
+the channel below its row and lands on its own strap through via3. The bottom plate straps are met4, one for each
+net of the column, and end on one met3 bus for each bottom plate net below the array. The top plate straps are
+met3, one for each net of the row, and end on one met4 bus for each top plate net beside the array. A VSS strap
+lies at both sides of every channel. Every met3 shape that is not a unit's own plate keeps 1.34 um from every
+mimcap, as Magic's rule capm.11 requires. Every unit has the same plate, pad, tabs and mimcc array.
+
+The array sits over a met1 shield that fills the hole of the guard ring and joins the ring's met1, and nothing
+else lies under a unit. Met1 ties to the ring without a via, and its sheet resistance (125 mohm/sq in Magic's
+extraction rules) is a hundredth of li1's (12.8 ohm/sq), so the shield holds VSS across the whole array. It gives
+the bottom plates 40 % of the capacitance that a met2 shield would (34.5 against 86.2 aF/um2 of met3 over it).
+
+.. list-table:: Gallery instances (d is a dummy; rows bottom up)
+   :header-rows: 1
+
+   * - Cell
+     - Capacitors
+     - Unit (um)
+     - Grid
+     - Design current
+     - mimcc, tabs, straps and buses
+     - Outer size (um)
+     - Area (um2)
+   * - mim_ramp
+     - A, 16 units
+     - 22.2 x 22.2
+     - dddddd, dAAAAd, dAAAAd, dAAAAd, dAAAAd, dddddd
+     - 20 uA
+     - 1 cut, 0.38 um
+     - 160.6 x 165.1
+     - 26654
+   * - mim_integrator
+     - A and B, 20 units each
+     - 22.2 x 22.2
+     - dddddddddd, dABABABABd, dBABABABAd, dABABBABAd, dABABABABd, dBABABABAd, dddddddddd
+     - 20 uA each
+     - 1 cut, 0.38 um
+     - 272.7 x 198.2
+     - 54237
+
+Unless a table says otherwise, the figures of this section come from the trial sign-off run ``signoff run
+build/trial/mim/full.toml`` of 2026-12-22, which includes the locked limits, lists every gallery cell and
+``primitives_gallery`` and runs the geometry bench and the ratio bench, on the layouts that ``make primitives``
+built from ``cells/gallery.toml``. Both cells and ``primitives_gallery`` with them pass DRC, LVS and extraction
+there. The area is the ``area_um2`` figure of that run, and the sizes are those of the sizing records. At 20 uA
+every width is the least that Magic's rules and one via3 cut allow, and the ring is the least p-tap ring. In the
+geometry bench of the same run both arrays have no unit out of the stated grid and no outer place without a dummy,
+their centroid error is 0.000 nm, and their rings are closed. The least current-density margins are 2612 %
+(mim_ramp) and 3290 % (mim_integrator), both at the one via3 cut where a strap lands on its bus.
+
+Capacitance
+~~~~~~~~~~~
+
+The bench ``benches/mim_capacitance.sp`` drives the top plates with 1 V of AC at 100 kHz on VDD/2 and takes each
+capacitor's capacitance from the AC current of its bottom plate, on the extracted cells. The figures come from
+``signoff sim build/trial/mim/sim.toml mim_capacitance`` of 2026-12-22. The hand value is the units' area and
+perimeter capacitance from camimc and cpmimc of the kit's resistor and capacitor corner files, with the drawn
+side less 0.025 um (m3_dw) plus the corner's tol_m3. ``tests/test_mim.py`` holds every figure within 1 % of its
+hand value and in the order of the corners.
+
+.. list-table:: Capacitance between the plates (pF)
+   :header-rows: 1
+
+   * - Corner
+     - mim_ramp
+     - Hand
+     - mim_integrator, A and B
+     - Hand
+   * - tt
+     - 16.017
+     - 16.005
+     - 20.023
+     - 20.006
+   * - slow_cold (capacitors high)
+     - 18.007
+     - 17.977
+     - 22.511
+     - 22.471
+   * - fast_hot (capacitors low)
+     - 14.138
+     - 14.089
+     - 17.675
+     - 17.611
+
+Sign-off simulates the kit's continuous models, whose unit is 2.0 fF/um2 over the drawn side plus 0.15 um at tt
+and has no perimeter term. At tt this gives 999.0 fF a unit, and the extracted wiring between the plates of a
+capacitor adds 32.0 fF (mim_ramp) and 40.8 fF (each capacitor of mim_integrator), which together make the
+figures above. ``signoff extract build/trial/mim/sim.toml`` of the same day gave the other extracted
+capacitances of mim_integrator as 694 fF and 705 fF from BB and BA to VSS, 206 fF and 196 fF from TA and TB to
+VSS, 184 fF between BA and BB, 142 fF between TA and TB and 1.86 fF from each top plate to the other capacitor's
+bottom plate. A trial build of the same day without the VSS strap at the far side of every channel extracted
+(``signoff extract`` on a trial configuration) at 40.7 fF between TA and BA and 59.0 fF between TB and BB, because
+each plate strap then had the other capacitor's units on one side.
+
+Ratio error
+~~~~~~~~~~~
+
+The bench ``benches/mim_ratio.sp`` drives TA and TB together and prints C_A / C_B - 1 in % from the AC currents of
+BA and BB on the extracted mim_integrator, one mismatch sample a run. Without mismatch it prints 0 at tt,
+slow_cold and fast_hot (``signoff sim build/trial/mim/sim.toml mim_ratio --samples 0``).
+
+The hand calculation in ``myskyclassdcells/mismatch.py`` takes the mismatch term of the kit's model of
+cap_mim_m3_1, which varies each unit by 2.8 % um over the square root of its area (w - 0.025 um by
+l - 0.025 um), independently from unit to unit. For 20 units a capacitor that is 0.1263 % a unit and 0.0399 % for
+the ratio, and the row ``mim_ratio_pair`` holds 1.3 times it, 0.052 %.
+
+.. list-table:: Sigma of the ratio error of mim_integrator at tt (%)
+   :header-rows: 1
+
+   * - Hand, kit's model
+     - Limit
+     - 30 samples
+     - 300 samples
+     - Hand, continuous models
+   * - 0.0399
+     - 0.052
+     - 0.00852
+     - 0.00684
+     - 0.00665
+
+The 30-sample figure is that of the trial sign-off run, and the 300-sample figure that of ``signoff sim
+build/trial/mim/sim.toml mim_ratio --samples 300 --corner tt`` of the same day, whose blocks of 30 give 0.00468 %
+to 0.00852 %. Both lie far below the hand value, because sign-off simulates the kit's continuous models, whose
+term is 0.47 % um over the square root of the unit's area (w + 0.15 um by l + 0.15 um). That term gives the last
+column, which the 300 samples meet within 3 %. The row therefore passes any sigma up to 7.6 times the simulated
+one. It is listed in ``signoff/pending``, and pytest lists the comparison with the kit's model as xfailed.

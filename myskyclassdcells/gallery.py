@@ -9,11 +9,13 @@ from .primitives.bridge_switch import bridge_switch
 from .primitives.current_mirror import current_mirror
 from .primitives.device import device
 from .primitives.differential_pair import differential_pair
+from .primitives.mim_array import mim_array
 from .primitives.ring import guard_ring
 from .primitives.switch_in_ring import switch_in_ring
 
 PRIMITIVES = {"bridge_switch": bridge_switch, "guard_ring": guard_ring, "switch_in_ring": switch_in_ring,
-              "device": device, "current_mirror": current_mirror, "differential_pair": differential_pair}
+              "device": device, "current_mirror": current_mirror, "differential_pair": differential_pair,
+              "mim_array": mim_array}
 
 
 class GalleryError(ValueError):

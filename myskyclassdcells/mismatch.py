@@ -99,3 +99,39 @@ def spec_limit(hand, margin=1.3):
     value = hand * margin
     step = 10 ** (math.floor(math.log10(value)) - 1)
     return round(math.ceil(value / step - 1e-9) * step, 12)
+
+
+# Mismatch of one MIM unit as sigma(dC/C) sqrt(wc lc) in % um, and the offset of wc and lc from the drawn w and l in
+# um. The kit's sky130_fd_pr__cap_mim_m3_1.model.spice varies each unit by AGAUSS(0,1.0,1)*0.01*2.8/sqrt(wc*lc*mf),
+# with wc = w + m3_dw and m3_dw = -0.025 um (sky130_fd_pr__model__r+c.model.spice) at the typical corner.
+CAPACITANCE_PCT_UM = {"cap_mim_m3_1": (2.8, -0.025)}
+
+# The continuous models that signoff simulates (libs.tech/combined, models_capacitors.spice) vary each unit by
+# AGAUSS(0,1.0,1)*sw_mm_cmim/sqrt(wc*lc*mult), with sw_mm_cmim = 4.7e-3 (models_global.spice) and wc = w + 0.15 um
+# (sw_cap_mim_dw of parameters_cap_nom.spice).
+SIMULATED_PCT_UM = {"cap_mim_m3_1": (0.47, 0.15)}
+
+
+def mim_ratio_sigma_pct(device, w, l, units_a, units_b, coefficients=CAPACITANCE_PCT_UM):
+    """Sigma in % of C_A / C_B - 1 for two capacitors of units_a and units_b independent units of w by l um."""
+    if device not in coefficients:
+        raise MismatchError(f"no capacitance mismatch coefficient for device {device!r}")
+    if not units_a >= 1 or not units_b >= 1:
+        raise MismatchError(f"unit counts must be at least 1, not {units_a} and {units_b}")
+    coefficient, offset = coefficients[device]
+    if not w + offset > 0 or not l + offset > 0:
+        raise MismatchError(f"a unit of {w} x {l} um has no area")
+    return coefficient / math.sqrt((w + offset) * (l + offset)) * math.sqrt(1 / units_a + 1 / units_b)
+
+
+def mim_ratio(record, first="A", second="B", coefficients=CAPACITANCE_PCT_UM):
+    """The ratio sigma of two capacitors of a MIM array's sizing record."""
+    if not isinstance(record, dict):
+        raise MismatchError(f"a sizing record is a table, not {type(record).__name__}")
+    try:
+        device, w, l, counts = record["device"], record["w_um"], record["l_um"], record["capacitors"]
+        units_a, units_b = counts[first], counts[second]
+    except (KeyError, TypeError) as error:
+        raise MismatchError(f"{record.get('cell', 'sizing record')}: the sizing record lacks or garbles {error}") \
+            from error
+    return mim_ratio_sigma_pct(device, w, l, units_a, units_b, coefficients)

@@ -140,6 +140,11 @@ def test_design_currents_of_the_checks_are_the_gallery_currents(entry):
         tail = {"GT": 0, "ST": current} if "tail_fingers" in entry else {}
         assert terminals == {"DA": current, "DB": current, "GA": 0, "GB": 0, "S": current, **tail,
                              "B": pytest.approx(current * 0.01)}
+    elif entry["primitive"] == "mim_array":
+        capacitors = entry["capacitors"]
+        count = len(capacitors.split(":")) if isinstance(capacitors, str) else len(capacitors)
+        plates = {f"{side}{'ABCDEFGH'[k]}": current for k in range(count) for side in "TB"}
+        assert terminals == {**plates, "VSS": pytest.approx(current * count * 0.01)}
     else:
         body = entry.get("body_current_ma", current * 0.01)
         assert terminals == {"D": current, "S": current, "G": 0, "B": pytest.approx(body)}

@@ -340,9 +340,12 @@ def device_terminal(limits, cell, net, gates, channel, current, items):
     crossings(limits, cell, net, exits, current, items)
 
 
-def tie_terminal(limits, cell, net, current, items):
+def tie_terminal(limits, cell, net, current, items, units=()):
+    from .mim import dummies_only
+
+    # wires above met1 of a tie that only holds dummy MIM units carry none of its current
     for layer in WIRES[2:]:
-        if not net.on(layer).is_empty():
+        if not net.on(layer).is_empty() and not dummies_only(units, net.name):
             raise LayoutCheckError(f"{cell.name}: tie {net.name} has {layer}, which no tie path covers")
     taps = list(net.on("tap").each())
     covered = db.Region()
@@ -405,23 +408,33 @@ def check_density(limits, cell, terminals):
         raise LayoutCheckError(f"{cell.name}: the design current names {min(set(terminals) - pins)}, "
                                f"which no pin carries")
 
+    from .mim import plate_terminal, plate_units, read_units
+
     items = []
     try:
+        units = read_units(cell)
         for net in cell.nets:
+            plates = plate_units(units, net.name)
             carries = not net.on("sd").is_empty() or not net.on("tap").is_empty()
             if net.name not in terminals:
                 if carries:
                     raise LayoutCheckError(f"{cell.name}: net {net.name} reaches diffusion and has no pin")
+                if plates:
+                    raise LayoutCheckError(f"{cell.name}: net {net.name} is a capacitor plate and has no pin")
                 continue
             current = terminals[net.name]
             if current == 0:
                 if carries:
                     raise LayoutCheckError(f"{cell.name}: {net.name} reaches diffusion but carries no design current")
+                if plates:
+                    raise LayoutCheckError(f"{cell.name}: plate {net.name} carries no design current")
                 continue
             if not net.on("sd").is_empty():
                 device_terminal(limits, cell, net, gates, channel, current, items)
             elif not net.on("tap").is_empty():
-                tie_terminal(limits, cell, net, current, items)
+                tie_terminal(limits, cell, net, current, items, units)
+            elif plates:
+                plate_terminal(limits, cell, net, current, units, items)
             else:
                 raise LayoutCheckError(f"{cell.name}: {net.name} carries {current} mA but reaches no diffusion")
     except LimitsError as error:

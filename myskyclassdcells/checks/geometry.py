@@ -11,6 +11,7 @@ from ..gallery import GalleryError, read_gallery
 from ..limits import DEFAULT_FILE, LimitsError, load_limits
 from .density import channels, check_density, worst
 from .layout import LABELS, PIN_DATATYPE, LayoutCheckError, cell_layout, read_layout, top_cell
+from .mim import check_array
 from .pattern import check_pattern, worst_centroid
 from .rings import check_ring
 
@@ -143,6 +144,11 @@ def main(argv=None):
                     f", centroid error {found.centroid_error_nm:.3f} nm{'' if found.held else ' (not held)'}"
                 print(f"# {child.name}: {found.pattern_errors} fingers out of the stated order, "
                       f"{found.missing_dummies} row ends without a dummy{centroid}")
+            if "array" in intent:
+                found = check_array(cell, intent["array"])
+                patterns.append(found)
+                print(f"# {child.name}: {found.pattern_errors} units out of the stated grid, {found.missing_dummies} "
+                      f"outer places without a dummy, centroid error {found.centroid_error_nm:.3f} nm")
             rings += cell_rings
             items += cell_items
             for kind, (count, width) in drawn_devices(cell).items():

@@ -8,7 +8,7 @@ DRAWN = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44),
     "poly": (66, 20), "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-    "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
+    "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44),
 }
 LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 PIN_DATATYPE = 16
@@ -16,6 +16,9 @@ PIN_DATATYPE = 16
 # cut layer below each wiring layer, bottom up
 WIRES = ["li1", "met1", "met2", "met3", "met4", "met5"]
 CUTS = {"li1": "licon", "met1": "mcon", "met2": "via1", "met3": "via2", "met4": "via3", "met5": "via4"}
+
+# a MIM capacitor's top plate (capm) is a conductor of its own, which a via3 cut over it (mimcc) joins to met4
+PLATE, PLATE_CUT = "capm", "mimcc"
 
 
 class LayoutCheckError(ValueError):
@@ -85,14 +88,21 @@ def cell_layout(layout, top):
         index = layout.find_layer(number, datatype)
         regions[name] = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
         regions[name].merge()
-    for name in ("diff", "poly", "tap") + tuple(WIRES) + tuple(CUTS.values()):
+    for name in ("diff", "poly", "tap", PLATE) + tuple(WIRES) + tuple(CUTS.values()):
         index = layout.find_layer(*DRAWN[name])
         extracted[name] = l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
+    regions[PLATE_CUT] = regions["via3"] & regions[PLATE]
+    regions["via3"] = regions["via3"] - regions[PLATE]
+    drawn_via3 = extracted.pop("via3")
+    extracted[PLATE_CUT] = drawn_via3 & extracted[PLATE]
+    extracted["via3"] = drawn_via3 - extracted[PLATE]
+    l2n.register(extracted[PLATE_CUT], PLATE_CUT)
+    l2n.register(extracted["via3"], "via3_plain")
 
     # source and drain diffusion is diffusion outside the gates
     extracted["sd"] = extracted["diff"] - extracted["poly"]
     l2n.register(extracted["sd"], "sd")
-    for name in ("sd", "poly", "tap") + tuple(WIRES):
+    for name in ("sd", "poly", "tap", PLATE) + tuple(WIRES):
         l2n.connect(extracted[name])
     for lower in ("sd", "poly", "tap"):
         l2n.connect(extracted[lower], extracted["licon"])
@@ -100,6 +110,8 @@ def cell_layout(layout, top):
     for upper, lower in zip(WIRES[1:], WIRES):
         l2n.connect(extracted[lower], extracted[CUTS[upper]])
         l2n.connect(extracted[CUTS[upper]], extracted[upper])
+    l2n.connect(extracted[PLATE], extracted[PLATE_CUT])
+    l2n.connect(extracted[PLATE_CUT], extracted["met4"])
 
     pins = []
     for layer, (number, datatype) in LABELS.items():
@@ -119,7 +131,7 @@ def cell_layout(layout, top):
         raise LayoutCheckError(f"no circuit extracted for {top.name}")
     for net in circuit.each_net():
         shapes = {}
-        for name in ("sd", "tap", "poly") + tuple(WIRES) + tuple(CUTS.values()):
+        for name in ("sd", "tap", "poly", PLATE, PLATE_CUT) + tuple(WIRES) + tuple(CUTS.values()):
             region = l2n.shapes_of_net(net, extracted[name], True)
             if not region.is_empty():
                 shapes[name] = region.merged()

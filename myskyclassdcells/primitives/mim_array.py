@@ -1,0 +1,452 @@
+import math
+import re
+
+from ..geometry import Layout, Rect, snap_up
+from ..limits import cuts_needed, load_limits, stack_width_um
+from ..tech import DEVICE_PREFIX, GRID_NM, columns_in, contact_width
+from .arrangement import DUMMY
+from .base import Device, Instance, PrimitiveError, check_name, check_number, grid_nm, require
+from .bridge_switch import BODY_CURRENT_SHARE
+from .ring import contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
+
+NAMES = "ABCDEFGH"
+PATTERNS = ("array", "common_centroid")
+TIE = "VSS"
+SHIELD = "shield"
+MAX_UNITS = 400
+MAX_DUMMIES = 3
+
+# the kit's MIM capacitors: Magic layers and the unit bounds of Magic's own SKY130 device generator
+# (sky130_fd_pr__cap_mim_m3_1_defaults in sky130A.tcl), in nm
+DEVICES = {
+    "cap_mim_m3_1": {"bottom": "metal3", "cap": "mimcap", "contact": "mimcc", "top": "metal4",
+                     "least": 2000, "most": 30000},
+}
+
+# plan of a unit and its channels, in nm
+PLATE_ENCLOSURE = 200
+UNRELATED_METAL3 = 1340
+CONTACT_INSET = 80
+STRAP_CLEARANCE = 400
+STRAP_SPACE = 400
+CONTACT_METAL4 = 10
+STACK_GAP = 300
+ARRANGE_PASSES = 200
+
+# a via contact area lies this far inside both wires that it joins (via.5a, via2.4a with via2.5, via3.5)
+INSETS = {"via1": 30, "via2": 45, "via3": 30}
+MIN_WIRE = contact_width("via3", 1) + 2 * INSETS["via3"]
+HOLE_MARGIN = 1000
+
+# Magic writes mimcc cuts on the grid of via3 cuts, and the LEF's via3 limit is stated for them
+CUT = "via3"
+
+
+def check_device_name(device):
+    require("device", device)
+    if not isinstance(device, str):
+        raise PrimitiveError("device", f"not a name: {device!r}")
+    short = device
+    if "__" in device:
+        kit, short = device.split("__", 1)
+        if kit + "__" != DEVICE_PREFIX:
+            raise PrimitiveError("device", f"{device} belongs to kit {kit!r}, which is not on this machine")
+    if short not in DEVICES:
+        raise PrimitiveError("device", f"unknown device {device!r}, expected one of {', '.join(DEVICES)}")
+    return short
+
+
+def read_capacitors(capacitors, units):
+    """Unit counts of the capacitors, from a list such as [16] or a ratio such as "1:1" with units a step."""
+    require("capacitors", capacitors)
+    if isinstance(capacitors, str):
+        if not re.fullmatch(r"\s*\d+(\s*:\s*\d+)*\s*", capacitors):
+            raise PrimitiveError("capacitors", f"not a ratio such as 1:1: {capacitors!r}")
+        if units is None:
+            raise PrimitiveError("units", "missing; a ratio needs the unit count of one step")
+        check_number("units", units, minimum=1, integer=True)
+        counts = [int(part) * int(units) for part in capacitors.split(":")]
+    else:
+        if units is not None:
+            raise PrimitiveError("units", "only a ratio takes units; a list gives the unit counts themselves")
+        if not isinstance(capacitors, (list, tuple)):
+            raise PrimitiveError("capacitors", f"not a list of unit counts or a ratio: {capacitors!r}")
+        counts = list(capacitors)
+    if not 1 <= len(counts) <= len(NAMES):
+        raise PrimitiveError("capacitors", f"1 to {len(NAMES)} capacitors are needed, got {len(counts)}")
+    for count in counts:
+        check_number("capacitors", count, minimum=1, integer=True)
+    return [int(count) for count in counts]
+
+
+def read_currents(current_ma, count):
+    """Design current of each capacitor's plates, from one value for all or a list of one a capacitor."""
+    values = current_ma if isinstance(current_ma, (list, tuple)) else [current_ma] * count
+    if len(values) != count:
+        raise PrimitiveError("current_ma", f"{len(values)} currents for {count} capacitors")
+    for value in values:
+        check_number("current_ma", value, positive=True)
+    return list(values)
+
+
+def grid_shape(total, pitch_x, pitch_y):
+    """Rows and columns of the units, the array as near to square on the layout as total units allow."""
+    shapes = [(rows, total // rows) for rows in range(1, total + 1) if total % rows == 0]
+    return min(shapes, key=lambda shape: (max(shape[1] * pitch_x / (shape[0] * pitch_y),
+                                              shape[0] * pitch_y / (shape[1] * pitch_x)), shape[0]))
+
+
+def point_symmetric(counts, rows, columns, pitch_x, pitch_y):
+    """Rows of capacitor names, bottom row first, in which every capacitor is point-symmetric about the centre.
+
+    Places are taken in pairs that the half turn exchanges, and a capacitor with an odd count takes the middle
+    place of an odd total. Starting from one even spread of the pairs along the lower half, two pairs of
+    different capacitors are exchanged while that lowers the sum, over every two units of one capacitor, of
+    1 / d^4 with d their distance on the layout, until a pass of every exchange lowers it no more.
+    """
+    total = rows * columns
+    odd = [name for name, count in counts.items() if count % 2]
+    if len(odd) > total % 2:
+        raise PrimitiveError("capacitors", f"{' and '.join(odd)} have an odd number of units, so they cannot all "
+                                           f"sit symmetrically about one centre")
+    spots = [(index % columns, index // columns * pitch_y / pitch_x) for index in range(total)]
+    weight = [[0.0 if i == j else 1.0 / math.dist(spots[i], spots[j]) ** 4 for j in range(total)]
+              for i in range(total)]
+
+    # an even spread of the pairs along the lower half, row by row and every other row backwards, each
+    # capacitor's pairs at (j + 1/2) n / count of the n pairs
+    halves = {name: count // 2 for name, count in counts.items() if count // 2}
+    pairs = total // 2
+    wanted = sorted(((j + 0.5) * pairs / half, order, name)
+                    for order, (name, half) in enumerate(halves.items()) for j in range(half))
+    lower = sorted(range(pairs), key=lambda index: (index // columns, index % columns * (-1) ** (index // columns)))
+    label = [None] * total
+    for index, (_, _, name) in zip(lower, wanted):
+        label[index] = label[total - 1 - index] = name
+    if odd:
+        label[total // 2] = odd[0]
+
+    field = [dict.fromkeys(counts, 0.0) for _ in range(total)]
+    for i in range(total):
+        for j in range(total):
+            if i != j:
+                field[i][label[j]] += weight[i][j]
+
+    def change(first, second):
+        x, y = label[first[0]], label[second[0]]
+        delta = 0.0
+        for members, old, new, others in ((first, x, y, second), (second, y, x, first)):
+            for i in members:
+                delta += (field[i][new] - sum(weight[i][j] for j in others)
+                          - field[i][old] + sum(weight[i][j] for j in members if j != i))
+        return delta
+
+    def move(members, old, new):
+        for m in members:
+            label[m] = new
+            for i in range(total):
+                field[i][old] -= weight[i][m]
+                field[i][new] += weight[i][m]
+
+    groups = [(index, total - 1 - index) for index in range(pairs)]
+    for _ in range(ARRANGE_PASSES):
+        improved = False
+        for a in range(pairs):
+            for b in range(a + 1, pairs):
+                first, second = groups[a], groups[b]
+                x, y = label[first[0]], label[second[0]]
+                if x != y and change(first, second) < -1e-12:
+                    move(first, x, y)
+                    move(second, y, x)
+                    improved = True
+        if not improved:
+            break
+    return [label[row * columns:(row + 1) * columns] for row in range(rows)]
+
+
+def with_dummy_rings(active, dummies):
+    """The active rows inside dummies rings of dummy units."""
+    width = len(active[0]) + 2 * dummies
+    ring = [[DUMMY] * width for _ in range(dummies)]
+    return ring + [[DUMMY] * dummies + row + [DUMMY] * dummies for row in active] + [list(row) for row in ring]
+
+
+def wire_nm(limits, layer, current_ma):
+    return snap_up(stack_width_um(limits, current_ma, [layer]) * 1000, 10)
+
+
+def via_span(limits, current_ma, across):
+    """Width of a wire that holds the via3 cuts of current_ma where it crosses a wire of width across."""
+    columns = columns_in(CUT, across - 2 * INSETS[CUT])
+    rows = max(1, math.ceil(cuts_needed(limits, CUT, current_ma) / columns))
+    return contact_width(CUT, rows) + 2 * INSETS[CUT]
+
+
+def crossing(via, x0, y0, x1, y1):
+    """The contact area of via where two wires cross over x0..x1 by y0..y1."""
+    inset = INSETS[via]
+    return Rect(x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+
+
+def size_wire(limits, layer, current_ma, landings, given, parameter):
+    """Width of a strap or bus on layer for current_ma whose via3 landings each carry (current, crossing width);
+    a given width is checked instead and refused where it is too narrow."""
+    needed = max([MIN_WIRE, wire_nm(limits, layer, current_ma)] +
+                 [via_span(limits, current, across) for current, across in landings])
+    if given is None:
+        return snap_up(needed, 10)
+    if given < needed:
+        raise PrimitiveError(parameter, f"{given / 1000} um is too narrow for {current_ma:g} mA on {layer} and its "
+                                        f"via3 cuts, {needed / 1000} um is needed")
+    return given
+
+
+def slots(nets, widths, start, step):
+    """Spans of side-by-side straps from start, the first net nearest, going in the direction of step."""
+    spans, edge = {}, start
+    for net in nets:
+        far = edge + step * widths[net]
+        spans[net] = (min(edge, far), max(edge, far))
+        edge = far + step * STRAP_SPACE
+    return spans
+
+
+def mim_array(name=None, capacitors=None, w=None, l=None, pattern=None, current_ma=None, units=None, dummies=1,
+              device="cap_mim_m3_1", ring_current_ma=None, ring_width=None, strap_width=None, limits=None):
+    """MIM capacitors of equal units in one rectangular array inside dummies rings of dummy units, over a met1
+    shield, in a p-tap guard ring.
+
+    capacitors gives each capacitor's unit count ([16]) or a ratio ("1:1") whose step is units units. pattern
+    "array" holds one capacitor; "common_centroid" holds several, each point-symmetric about the array's centre.
+    Capacitor A has the top plate port TA (met4) and the bottom plate port BA (met3), and so on. The dummies'
+    plates, the shield and the ring are tied to VSS. current_ma is the design current of each capacitor's plates,
+    one value for all or a list; without ring_current_ma the ring carries 1 % of their sum.
+    """
+    check_name(name)
+    short = check_device_name(device)
+    kind = DEVICES[short]
+    for parameter, value in (("w", w), ("l", l)):
+        check_number(parameter, value, minimum=kind["least"] / 1000, maximum=kind["most"] / 1000)
+    width_nm, length_nm = grid_nm("w", w), grid_nm("l", l)
+    counts = read_capacitors(capacitors, units)
+    require("pattern", pattern)
+    if pattern not in PATTERNS:
+        raise PrimitiveError("pattern", f"unknown pattern {pattern!r}, expected one of {', '.join(PATTERNS)}")
+    if pattern == "array" and len(counts) != 1:
+        raise PrimitiveError("pattern", f"array holds one capacitor, not {len(counts)}; use common_centroid")
+    if pattern == "common_centroid" and len(counts) < 2:
+        raise PrimitiveError("pattern", "common_centroid needs two capacitors or more; use array")
+    require("current_ma", current_ma)
+    currents = read_currents(current_ma, len(counts))
+    check_number("dummies", dummies, minimum=1, maximum=MAX_DUMMIES, integer=True)
+    dummies = int(dummies)
+    if ring_current_ma is None:
+        ring_current_ma = sum(currents) * BODY_CURRENT_SHARE
+    check_number("ring_current_ma", ring_current_ma, positive=True)
+    ring_nm = given_width("ring_width", ring_width)
+    strap_nm = None
+    if strap_width is not None:
+        check_number("strap_width", strap_width, minimum=MIN_WIRE / 1000)
+        strap_nm = grid_nm("strap_width", strap_width)
+    limits = limits or load_limits()
+
+    names = list(NAMES[:len(counts)])
+    total = sum(counts)
+    estimate = (width_nm + 2 * UNRELATED_METAL3, length_nm + 2 * UNRELATED_METAL3)
+    rows, columns = grid_shape(total, *estimate)
+    if (rows + 2 * dummies) * (columns + 2 * dummies) > MAX_UNITS:
+        raise PrimitiveError("capacitors", f"{total} units in {rows} x {columns} with {dummies} dummy ring"
+                                           f"{'s' * (dummies > 1)} exceed {MAX_UNITS} units")
+    if pattern == "array":
+        active = [[names[0]] * columns for _ in range(rows)]
+    else:
+        active = point_symmetric(dict(zip(names, counts)), rows, columns, *estimate)
+    grid = with_dummy_rings(active, dummies)
+    rows, columns = len(grid), len(grid[0])
+
+    # unit: mimcc cuts and tabs for the largest unit current
+    unit_ma = {letter: current / count for letter, current, count in zip(names, currents, counts)}
+    largest = max(unit_ma.values())
+    cuts = cuts_needed(limits, "mimcc", largest)
+    across, high = columns_in(CUT, width_nm - 2 * CONTACT_INSET), columns_in(CUT, length_nm - 2 * CONTACT_INSET)
+    if across * high < cuts:
+        raise PrimitiveError("current_ma", f"{largest:g} mA a unit needs {cuts} mimcc cuts, and a {w} x {l} um "
+                                           f"unit holds {across * high}")
+    contact_columns = min(across, math.ceil(math.sqrt(cuts)))
+    contact_rows = math.ceil(cuts / contact_columns)
+    landing = cuts_needed(limits, CUT, largest)
+    square = max(1, math.ceil(math.sqrt(landing)))
+    tab_cuts = contact_width(CUT, max(1, math.ceil(landing / square))) + 2 * INSETS[CUT]
+    bottom_tab = snap_up(max(MIN_WIRE, wire_nm(limits, "met3", largest), tab_cuts), 10)
+    top_tab = snap_up(max(MIN_WIRE, wire_nm(limits, "met4", largest), tab_cuts), 10)
+    if bottom_tab > length_nm or top_tab > width_nm:
+        raise PrimitiveError("current_ma", f"{largest:g} mA a unit needs plate tabs of {bottom_tab / 1000} and "
+                                           f"{top_tab / 1000} um, wider than the {w} x {l} um unit")
+
+    # straps and buses
+    def net_of(unit, side):
+        return TIE if unit == DUMMY else f"{side}{unit}"
+
+    nets = {side: [TIE] + [f"{side}{letter}" for letter in names] for side in "BT"}
+    plate_ma = {side: {TIE: 0.0, **{f"{side}{letter}": current for letter, current in zip(names, currents)}}
+                for side in "BT"}
+    share = {side: {TIE: 0.0, **{f"{side}{letter}": unit_ma[letter] for letter in names}} for side in "BT"}
+    lines = {"B": [[row[c] for row in grid] for c in range(columns)], "T": grid}
+    layers = {"B": ("met4", "met3", bottom_tab), "T": ("met3", "met4", top_tab)}
+    strap_ma, straps, buses = {}, {}, {}
+    for side in "BT":
+        strap_layer, bus_layer, tab = layers[side]
+        strap_ma[side] = {net: max(sum(net_of(unit, side) == net for unit in line) for line in lines[side])
+                          * share[side][net] for net in nets[side]}
+        straps[side] = {net: size_wire(limits, strap_layer, strap_ma[side][net], [(share[side][net], tab)],
+                                       strap_nm, "strap_width") for net in nets[side]}
+        buses[side] = {net: size_wire(limits, bus_layer, plate_ma[side][net],
+                                      [(strap_ma[side][net], straps[side][net])], strap_nm, "strap_width")
+                       for net in nets[side]}
+        for net in nets[side]:
+            straps[side][net] = size_wire(limits, strap_layer, strap_ma[side][net],
+                                          [(share[side][net], tab), (strap_ma[side][net], buses[side][net])],
+                                          strap_nm, "strap_width")
+        straps[side][SHIELD] = strap_nm or MIN_WIRE
+
+    # A tie strap lies at both sides of every channel, so that no plate strap has a unit of another capacitor
+    # beside it and the capacitors of a pair see the same wiring.
+    order = {side: nets[side] + [SHIELD] for side in "BT"}
+    spread = {side: sum(straps[side][net] for net in order[side]) + (len(order[side]) - 1) * STRAP_SPACE
+              for side in "BT"}
+    gap_x = UNRELATED_METAL3 + spread["B"] + STRAP_CLEARANCE
+    gap_y = 2 * UNRELATED_METAL3 + spread["T"]
+    pitch_x, pitch_y = width_nm + gap_x, length_nm + gap_y
+
+    layout = Layout()
+    cells = {(r, c): Rect(c * pitch_x, r * pitch_y, c * pitch_x + width_nm, r * pitch_y + length_nm)
+             for r in range(rows) for c in range(columns)}
+    contact_w, contact_h = contact_width(CUT, contact_columns), contact_width(CUT, contact_rows)
+    offset_x = (width_nm - contact_w) // (2 * GRID_NM) * GRID_NM
+    offset_y = (length_nm - contact_h) // (2 * GRID_NM) * GRID_NM
+    bottom_offset = (length_nm - bottom_tab) // (2 * GRID_NM) * GRID_NM
+    top_offset = (width_nm - top_tab) // (2 * GRID_NM) * GRID_NM
+
+    bottom_slots = [slots(order["B"], straps["B"], c * pitch_x - STRAP_CLEARANCE, -1) for c in range(columns)]
+    top_slots = [slots(order["T"], straps["T"], r * pitch_y - UNRELATED_METAL3, -1) for r in range(rows)]
+    right = (columns - 1) * pitch_x + width_nm + UNRELATED_METAL3
+    top_buses = slots(nets["T"], buses["T"], right, 1)
+    bottom_buses = slots(nets["B"], buses["B"], -gap_y, -1)
+    left = min(x0 for x0, _ in bottom_slots[0].values())
+    last = max(x1 for _, x1 in bottom_slots[-1].values())
+    lowest = min(y0 for y0, _ in top_slots[0].values())
+    highest = max(y1 for _, y1 in top_slots[-1].values())
+
+    wires, contacts = [], []
+    devices, numbers, positions = [], {}, []
+    for (r, c), cap in cells.items():
+        unit = grid[r][c]
+        bottom, top = net_of(unit, "B"), net_of(unit, "T")
+
+        # plates, contact and tabs
+        wires.append((kind["bottom"], cap.grown(PLATE_ENCLOSURE)))
+        wires.append((kind["cap"], cap))
+        contact = Rect(cap.x0 + offset_x, cap.y0 + offset_y, cap.x0 + offset_x + contact_w,
+                       cap.y0 + offset_y + contact_h)
+        contacts.append((kind["contact"], contact))
+        tab = Rect(left + c * pitch_x, cap.y0 + bottom_offset, cap.x0, cap.y0 + bottom_offset + bottom_tab)
+        wires.append(("metal3", tab))
+        x0, x1 = bottom_slots[c][bottom]
+        contacts.append(("via3", crossing("via3", x0, tab.y0, x1, tab.y1)))
+        tab = Rect(cap.x0 + top_offset, lowest + r * pitch_y, cap.x0 + top_offset + top_tab,
+                   contact.y0 + contact_h // (2 * GRID_NM) * GRID_NM)
+        wires.append(("metal4", tab))
+        pad_x = max(contact_w + 2 * CONTACT_METAL4, top_tab) // (2 * GRID_NM) * GRID_NM
+        pad_y = max(contact_h + 2 * CONTACT_METAL4, top_tab) // (2 * GRID_NM) * GRID_NM
+        centre_x = contact.x0 + contact_w // (2 * GRID_NM) * GRID_NM
+        wires.append(("metal4", Rect(centre_x - pad_x, tab.y1 - pad_y, centre_x + pad_x, tab.y1 + pad_y)))
+        y0, y1 = top_slots[r][top]
+        contacts.append(("via3", crossing("via3", tab.x0, y0, tab.x1, y1)))
+
+        numbers[unit] = numbers.get(unit, 0) + 1
+        label = "DUMMY" if unit == DUMMY else unit
+        devices.append(Device(f"XC{label}{numbers[unit]}", (top, bottom), DEVICE_PREFIX + short,
+                              {"w": width_nm / 1000, "l": length_nm / 1000}))
+        positions.append([cap.x0, cap.y0, cap.x1, cap.y1])
+
+    # straps and buses
+    top_of_tabs = (rows - 1) * pitch_y + bottom_offset + bottom_tab
+    for c in range(columns):
+        for net in dict.fromkeys([net_of(row[c], "B") for row in grid] + [SHIELD]):
+            x0, x1 = bottom_slots[c][net]
+            y0, y1 = bottom_buses[TIE if net == SHIELD else net]
+            wires.append(("metal4", Rect(x0, y0, x1, top_of_tabs)))
+            contacts.append(("via3", crossing("via3", x0, y0, x1, y1)))
+    for r in range(rows):
+        for net in dict.fromkeys([net_of(unit, "T") for unit in grid[r]] + [SHIELD]):
+            y0, y1 = top_slots[r][net]
+            x0, x1 = top_buses[TIE if net == SHIELD else net]
+            wires.append(("metal3", Rect(0, y0, x1, y1)))
+            contacts.append(("via3", crossing("via3", x0, y0, x1, y1)))
+    bus_rects = {}
+    for net in nets["B"]:
+        y0, y1 = bottom_buses[net]
+        bus_rects["B", net] = Rect(left, y0, top_buses[TIE][1] if net == TIE else last, y1)
+        wires.append(("metal3", bus_rects["B", net]))
+    for net in nets["T"]:
+        x0, x1 = top_buses[net]
+        bus_rects["T", net] = Rect(x0, bottom_buses[TIE][0] if net == TIE else lowest, x1, highest)
+        wires.append(("metal4", bus_rects["T", net]))
+    tie_bus = bus_rects["B", TIE]
+    x0, x1 = top_buses[TIE]
+    contacts.append(("via3", crossing("via3", x0, tie_bus.y0, x1, tie_bus.y1)))
+
+    # tie bus to the shield
+    height = tie_bus.height
+    via2 = Rect(left - STACK_GAP - height, tie_bus.y0, left - STACK_GAP, tie_bus.y1)
+    via1 = Rect(via2.x0 - STACK_GAP - height, tie_bus.y0, via2.x0 - STACK_GAP, tie_bus.y1)
+    wires.append(("metal3", Rect(via2.x0, tie_bus.y0, left, tie_bus.y1)))
+    wires.append(("metal2", Rect(via1.x0, tie_bus.y0, via2.x1, tie_bus.y1)))
+    contacts.append(("via2", crossing("via2", via2.x0, via2.y0, via2.x1, via2.y1)))
+    contacts.append(("via1", crossing("via1", via1.x0, via1.y0, via1.x1, via1.y1)))
+
+    # shield and guard ring
+    extent = Rect(via1.x0, bottom_buses[nets["B"][-1]][0], top_buses[nets["T"][-1]][1],
+                  (rows - 1) * pitch_y + length_nm + PLATE_ENCLOSURE)
+    inner = extent.grown(HOLE_MARGIN)
+    inner = Rect(inner.x0 - inner.x0 % 10, inner.y0 - inner.y0 % 10, snap_up(inner.x1, 10), snap_up(inner.y1, 10))
+    ring_nm, ring = fit_ring(limits, ring_current_ma, lambda width: contact_strips(inner, width), ring_nm,
+                             "ring_width")
+    layout.paint("metal1", inner)
+    draw_tap_ring(layout, inner, ring_nm, "ptap", well=False)
+    for layer, rect in wires + contacts:
+        layout.paint(layer, rect)
+    outer = inner.grown(ring_nm)
+
+    ports = []
+    for letter in names:
+        top = bus_rects["T", f"T{letter}"]
+        middle = (top.y0 + top.y1) // (2 * GRID_NM) * GRID_NM
+        layout.label(f"T{letter}", "metal4", Rect(top.x0, middle - 100, top.x1, middle + 100))
+        bottom = bus_rects["B", f"B{letter}"]
+        middle = (bottom.x0 + bottom.x1) // (2 * GRID_NM) * GRID_NM
+        layout.label(f"B{letter}", "metal3", Rect(middle - 100, bottom.y0, middle + 100, bottom.y1))
+        ports += [f"T{letter}", f"B{letter}"]
+    layout.label(TIE, "metal1", Rect(outer.x0, inner.y1, outer.x1, outer.y1))
+    ports.append(TIE)
+
+    terminals = {port: plate_ma[port[0]][port] for port in ports[:-1]}
+    terminals[TIE] = ring_current_ma
+    sizing = {
+        "primitive": "mim_array", "device": short, "w_um": w, "l_um": l, "capacitors": dict(zip(names, counts)),
+        "pattern": pattern, "dummies": dummies, "design_current_ma": dict(zip(names, currents)),
+        "terminals_ma": terminals, "derating": limits.derating, "guard_ring": ring,
+        "ring_outer_nm": [outer.x0, outer.y0, outer.x1, outer.y1],
+        "rings": [ring_entry("guard", "ptap", TIE, [inner], outer)],
+        "shield": {"layer": "met1", "box_nm": [inner.x0, inner.y0, inner.x1, inner.y1]},
+        "unit": {"mimcc": {"needed": cuts, "drawn": contact_columns * contact_rows},
+                 "bottom_tab_nm": bottom_tab, "top_tab_nm": top_tab, "pitch_nm": [pitch_x, pitch_y]},
+        "straps": {net: {"current_ma": strap_ma[side][net], "strap_nm": straps[side][net],
+                         "bus_nm": buses[side][net], "bus_current_ma": plate_ma[side][net]}
+                   for side in "BT" for net in nets[side][1:]},
+        "array": {"pattern": pattern, "unit_nm": [width_nm, length_nm], "centroid_held": True,
+                  "capacitors": {letter: {"top": f"T{letter}", "bottom": f"B{letter}", "units": count}
+                                 for letter, count in zip(names, counts)},
+                  "dummy": TIE, "grid": grid, "positions_nm": positions},
+    }
+    return Instance(name, ports, layout, devices, sizing)

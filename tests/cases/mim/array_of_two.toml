@@ -1,0 +1,18 @@
+# two capacitors in the pattern for one
+[[cell]]
+name = "good"
+primitive = "mim_array"
+capacitors = [4]
+w = 5
+l = 5
+pattern = "array"
+current_ma = 0.01
+
+[[cell]]
+name = "bad"
+primitive = "mim_array"
+capacitors = [4, 4]
+w = 5
+l = 5
+pattern = "array"
+current_ma = 0.01

@@ -1,0 +1,19 @@
+# a device of a kit that is not installed
+[[cell]]
+name = "good"
+primitive = "mim_array"
+capacitors = [4]
+w = 5
+l = 5
+pattern = "array"
+current_ma = 0.01
+
+[[cell]]
+name = "bad"
+primitive = "mim_array"
+capacitors = [4]
+w = 5
+l = 5
+pattern = "array"
+current_ma = 0.01
+device = "nokit__cap_mim_m3_1"

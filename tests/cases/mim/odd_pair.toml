@@ -1,0 +1,18 @@
+# two odd counts, which no point-symmetric array holds
+[[cell]]
+name = "good"
+primitive = "mim_array"
+capacitors = [4]
+w = 5
+l = 5
+pattern = "array"
+current_ma = 0.01
+
+[[cell]]
+name = "bad"
+primitive = "mim_array"
+capacitors = [3, 3]
+w = 5
+l = 5
+pattern = "common_centroid"
+current_ma = 0.01

@@ -1,0 +1,20 @@
+# a ring width too narrow for its current
+[[cell]]
+name = "good"
+primitive = "mim_array"
+capacitors = [4]
+w = 5
+l = 5
+pattern = "array"
+current_ma = 0.01
+
+[[cell]]
+name = "bad"
+primitive = "mim_array"
+capacitors = [4]
+w = 5
+l = 5
+pattern = "array"
+current_ma = 0.01
+ring_current_ma = 5
+ring_width = 0.41

@@ -1,0 +1,18 @@
+# a pattern of the matched rows
+[[cell]]
+name = "good"
+primitive = "mim_array"
+capacitors = [4]
+w = 5
+l = 5
+pattern = "array"
+current_ma = 0.01
+
+[[cell]]
+name = "bad"
+primitive = "mim_array"
+capacitors = [4]
+w = 5
+l = 5
+pattern = "interdigitated"
+current_ma = 0.01

@@ -2,7 +2,7 @@
 
 myskyclassdcells is a Python library of SKY130 analog layout primitives and a filterless class-D headphone driver (32 ohm, 2.7 V to 5.5 V, -40 C to 125 C) that is to be built from those primitives alone. Each primitive is described by a few parameters (device, W, L, fingers and a design current) and writes three views of one instance: a Magic Tcl script, from which Magic paints every shape and writes a .mag and a GDS, a SPICE subcircuit, and an xschem symbol.
 
-The primitives built so far are the 5 V bridge switch, the guard ring, the single device, the current mirror and the differential pair. The driver is not built yet. Every item that is not built or not met is listed in `signoff/pending`, which CI prints.
+The primitives built so far are the 5 V bridge switch, the guard ring, the single device, the current mirror, the differential pair and the MIM capacitor array. The driver is not built yet. Every item that is not built or not met is listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
@@ -29,6 +29,7 @@ The project needs Magic, netgen, ngspice, KLayout (the Python module klayout.db)
 | `device` | one multi-finger nfet_g5v0d10v5, pfet_g5v0d10v5 or nfet_05v0_nvt in one or more rows, with dummies at every row end and a body ring | `device`, `w` and `l` of one finger (um), `fingers`, `current_ma`, and optionally `rows` (1 to 8), `dummies` (1 to 4 at each row end), `body_current_ma` and `ring_width` |
 | `current_mirror` | a mirror of 2 to 8 devices in a ratio such as 1:4 or 2:3, interdigitated or common-centroid, in one or two rows, the first device diode-connected | as `device`, with `fingers` a unit, `ratio`, `pattern` (`interdigitated` or `common_centroid`), `current_ma` of the first device, and optionally `rows` (1 or 2), `units` a ratio step and `diode` |
 | `differential_pair` | a pair with a common source, ABBA in one row or cross-quad in two, with an optional tail device in its own row | as `device`, with `fingers` a unit, `pattern` (`abba` or `cross_quad`), `current_ma` of the tail, and optionally `units` a device (even; if not given, 2, or 4 where one unit's fingers are odd), `tail_fingers`, `tail_w` and `tail_l` |
+| `mim_array` | cap_mim_m3_1 capacitors of equal units in one rectangular array inside rings of dummy units, over a met1 shield, in a p-tap guard ring; one capacitor, or several that are each point-symmetric about the array's centre | `capacitors` (unit counts such as `[16]`, or a ratio such as `"1:1"` with `units` a ratio step), `w` and `l` of one unit (um, 2 to 30), `pattern` (`array` or `common_centroid`), `current_ma` of each capacitor's plates (one value or a list), and optionally `dummies` (1 to 3 rings), `ring_current_ma` (1 % of the plate currents if not given), `ring_width` and `strap_width` (um) |
 
 Each primitive draws what its design current needs. A width that is not given (`width`, `ring_width`) is sized from the current, and a width that is given and too narrow for the current raises an error. Each primitive checks its input and raises an error that names the parameter before anything is written.
 
@@ -52,6 +53,10 @@ An interdigitated arrangement spreads every device through every row. In each ro
 
 The inner box of a guard ring must be at least 0.57 um on each side for a p-tap ring and 2.66 um for an n-well ring, whose hole must keep the 2.0 um spacing of high-voltage n-well (nwell.8).
 
+The MIM array places units of cap_mim_m3_1 (a mimcap plate on a met3 bottom plate, with mimcc cuts to a met4 pad) on a regular grid and surrounds the capacitors' units with `dummies` complete rings of dummy units. Capacitor A has the ports TA (top plate, met4) and BA (bottom plate, met3), B has TB and BB, and so on. The plates of every dummy, the shield and the guard ring are on VSS. The subcircuit lists every unit, dummies included, as its own instance with the top plate first. Units are 2 um to 30 um on each side, the bounds of Magic's own SKY130 device generator for this device. The array holds at most 400 units. A single capacitor (`array`) fills the grid. Several capacitors (`common_centroid`) take places in pairs that a half turn about the array's centre exchanges, so that every capacitor's centroid is that centre. At most one capacitor may have an odd count, which takes the middle place of an odd grid. Starting from an even spread of the pairs along the lower half of the grid, row by row and every other row backwards, two pairs of different capacitors are exchanged while that lowers the sum of 1/d^4 over every two units of one capacitor (d their distance on the layout), so that each capacitor's units spread through the array. Two capacitors whose counts differ by at most one form a checkerboard where the numbers of rows and columns add up to an even number, because the half turn then keeps a checkerboard's colours. The grid of the active units is the one nearest to square on the layout.
+
+Every unit has the same plate, tabs and mimcc array. Its bottom plate has a met3 tab to the left, under every strap of the channel between it and the next column, with a via3 landing where it crosses its own strap. Its met4 top plate pad has a tab downwards over every strap of the channel below its row, with a via3 landing on its own. The bottom plate straps are met4, one for each net of the column, and run down to a met3 bus of each bottom net below the array. The top plate straps are met3, one for each net of the row, and run right to a met4 bus of each top net beside the array. A VSS strap lies at both sides of every channel, so that every plate strap has a strap of VSS between it and the nearest unit, and the two capacitors of a pair see the same wiring. Every met3 shape that is not a unit's own plate keeps 1.34 um from every mimcap (Magic's capm.11). The tab widths, the mimcc count, the straps (sized for the most units of their net in one column or row) and the buses (sized for the whole plate current) follow from the design currents, and so do the via3 landings. A given `strap_width` is the width of every strap and bus and is refused where any of them needs more. A unit whose current needs more mimcc cuts than it holds, or tabs wider than the unit, is refused. The array sits over nothing but a met1 shield that fills the guard ring's hole and joins the ring's met1, and no other wire passes under a unit. Met1 ties to the ring without a via, its sheet resistance (125 mohm/sq in Magic's extraction rules) is a hundredth of li1's (12.8 ohm/sq), so the shield holds VSS across the whole array, and it gives the bottom plates 40 % of the capacitance that a met2 shield would (34.5 against 86.2 aF/um2 of met3 over it).
+
 ## Geometry checks
 
 Three invariants of every generated instance are checked on the GDS by the library's own code in `myskyclassdcells/checks`, with KLayout's Python module. The geometry bench (`python3 -m myskyclassdcells.checks.geometry`) runs all three on every gallery cell as placed in `primitives_gallery`, and prints `pattern_errors`, `centroid_error_nm`, `missing_dummies`, `open_rings` and `em_margin_pct`, which sign-off holds to the rows `pattern`, `centroid`, `dummies`, `rings` and `current_density`.
@@ -61,6 +66,8 @@ The ring rule takes each ring that a cell's sizing record lists, with its kind, 
 The density check follows each terminal's current on the connectivity that KLayout extracts from the GDS. Gates are found as poly over diffusion. Gates with one gate net between the same two nets form a device, and a device with a net that no other device touches carries that net's design current, shared among its gates by width. A gate with one net on both sides is a dummy and carries nothing. The gates of a device without a net of its own share the terminal's current by width. A source or drain stripe carries the current of the gates beside it, at most the terminal's current, through its licon, mcon and via columns, its stacked straps over the diffusion, the run of the straps out of the row, and the cuts where the run lands on the next wiring layer up. Beyond each edge of a row, up to the next row of diffusion, the wires of the terminal (met1 and above, because li1 is only a landing) carry along the row the current of the stripes that leave the row there, and the cuts between those layers carry it too. Where a cell has rows above one another, the wires of a terminal that pass beside a row carry the current of the stripes that leave rows on the far side from the terminal's pin. A tie terminal (a ring or a body tie) carries its whole current through the licon and mcon of each tap, the stacked li1 and met1 over it, and every wire between taps, measured across the direction from one tap to the next. The margin of each item is its capacity at the limits of `myskyclassdcells/data/current_limits.toml` over its current, and `em_margin_pct` is the least margin of all items of all cells. A terminal without a design current, a pin without a net, a layer without a limit, a stripe that is not a rectangle or that has no path out of the row, and an unreadable GDS, sizing record, limits file or LEF stop the bench with an error and print no figure. The bench also compares the gates that it found with the devices of the extracted netlist of `primitives_gallery`, count and width, n and p apart.
 
 The pattern check reads every cell whose sizing record states a pattern of matched devices. It finds each gate as poly over diffusion, takes the nets of its gate and of the diffusion on both sides, and assigns it to the stated device whose gate, drain and source nets those are. A gate with one net on both sides cannot conduct and is a dummy. Gates on one diffusion polygon form a row, rows are read bottom up and fingers left to right, and every finger whose device differs from the stated order counts as a pattern error, as does every finger that one list holds and the other lacks. Each row end whose finger is not a dummy counts as a missing dummy. In an interdigitated cell each row's active fingers are read in units of the size that the sizing record states, and every unit that breaks the interdigitated rule (in the Primitives section), or that holds fingers of more than one device, counts as a pattern error too. In every cell of several devices the centroid of each device is the area-weighted centre of its gates, and the centroid error is the largest distance between two of them. The bench prints each cell's centroid error, marking those of interdigitated cells as not held, and `centroid_error_nm` of the worst common-centroid cell (the common-centroid mirrors and the pairs), together with `pattern_errors` and `missing_dummies` summed over all cells. A device with no finger found, and an interdigitated record without its unit size, stop the bench with an error.
+
+A MIM array is measured from its GDS in the same way. The capm layer (89/44) is a conductor of its own, and a via3 cut over capm joins it to met4 and not to met3. The pattern check takes every capm rectangle as a unit, with the net of its top plate and the net of the met3 under it, and assigns it to the stated capacitor whose plate ports those are, or to the dummies where both plates are on one net. Units are read on the grid of their centres, rows bottom up and columns left to right. Every place whose unit differs from the stated grid, or that one grid has and the other lacks, is a pattern error, and every place of the outer ring that holds no dummy is a missing dummy. The centroid of each capacitor is the area-weighted centre of its units, and the centroid error is the largest distance between two of the capacitors' centroids and the centre of the array, which the `centroid` row holds for every array. The density check follows each plate's current from its pin through its wires and cuts to the units, which draw it in proportion to their area. The wires and cut groups of a plate must form a tree from the pin, every cut group (via3 or mimcc) carries what flows beyond it, and every wire carries what flows through it over its narrowest width. The wires above met1 of a tie that holds only dummy units carry no current. A unit that is not a rectangle, a unit without one top and one bottom plate net, a plate without a pin or a design current, plate wires that form a loop or a layer below met3 on a plate, and a record without its grid stop the bench with an error.
 
 `primitives_gallery` places every gallery cell in one row, 20 um apart, labels each port as CELL_PORT, and joins every port of a p-tap ring as VSS, because the substrate joins them. It is built by `python3 -m myskyclassdcells.top` and signed off like the other cells.
 
@@ -72,6 +79,8 @@ The pattern check reads every cell whose sizing record states a pattern of match
 | `benches/mismatch.sp` | ratio error of the gallery's current mirrors and input offset of its differential pairs at their design currents, one mismatch sample a run, held as sigmas over 30 samples at tt against the hand calculation of `myskyclassdcells/mismatch.py` |
 | `benches/systematic.sp` | systematic ratio error of every mirror and input offset of every pair of the gallery, without mismatch, on the netlists extracted with wire resistance, under the conditions of `benches/mismatch.sp`; its figures are printed in doc/primitives.rst and held by no row |
 | `myskyclassdcells/checks/symmetry.py` | side-to-side extracted capacitance of every pair of the gallery, held by the row `cap_symmetry` |
+| `benches/mim_ratio.sp` | ratio error C_A / C_B - 1 of the two capacitors of mim_integrator, from the plate currents of an AC analysis, one mismatch sample a run, held as a sigma over 30 samples at tt (`mim_ratio_pair`) against the hand calculation of `myskyclassdcells/mismatch.py` |
+| `benches/mim_capacitance.sp` | capacitance between the plates of every capacitor of the gallery's MIM arrays at each corner; no row holds it, and `tests/test_mim.py` compares it with the kit's camimc and cpmimc |
 
 signoff extracts from the GDS, where the kit's input rules for licon and mcon merge licon cuts 0.17 um apart and mcon cuts 0.19 um apart into one contact area. Magic's resistance extraction gives each merged area one node at its centre, so the diffusion is charged at full sheet resistance out to that centre and li1 carries the stripe current to it. bsw_n_driver's 6 licon and 5 mcon columns a stripe merge in this way, and it extracts over its 1.0 ohm limit. bsw_p_driver extracted higher with two licon columns a stripe than with one, although added cuts can only lower a resistance. The wiring is extracted once, at nominal resistance, for every corner. The on-resistance rows are therefore held open. `myskyclassdcells/checks/switch_ron.py` estimates the wiring resistance of a bridge switch from its sizing record and the kit's extraction values, and `tests/test_switch_ron.py` adds it to the devices-only on-resistance at each corner. pytest lists a case that misses its limit as xfailed with its reason.
 
@@ -106,6 +115,8 @@ The symmetry bench (`python3 -m myskyclassdcells.checks.symmetry`) compares the 
 | pair_n_abba_f1 | nfet_g5v0d10v5 pair, ABBA, units of one finger of 4 um by 1 um, 10 uA tail, which takes 4 units a device so that both sides have equal drain diffusion |
 | mirror_n_1to1_id, mirror_n_1to1_id2 | NMOS mirror 1:1, interdigitated, in one row and in two, units of 2 fingers of 4 um by 4 um, 7.4 uA |
 | mirror_n_1to3_id, mirror_n_1to3_id2 | NMOS mirror 1:3, interdigitated, in one row and in two, units of 2 fingers of 4 um by 4 um, 5 uA reference |
+| mim_ramp | the oscillator's ramp capacitor, 16 units of 22.2 um by 22.2 um (about 1 pF each) in one capacitor inside one ring of dummy units, 20 uA |
+| mim_integrator | the integrating capacitors, 1:1 common-centroid, 20 units of 22.2 um by 22.2 um each, 20 uA each |
 | primitives_gallery | every cell above, placed in one top cell |
 
 ## Files
