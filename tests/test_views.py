@@ -145,6 +145,11 @@ def test_design_currents_of_the_checks_are_the_gallery_currents(entry):
         assert record["design_current_ma"] == current
         assert terminals == {**{port: current for port in record["resistors"]["ports"]},
                              "B": pytest.approx(current * 0.01)}
+    elif entry["primitive"] == "mim_array":
+        capacitors = entry["capacitors"]
+        count = len(capacitors.split(":")) if isinstance(capacitors, str) else len(capacitors)
+        plates = {f"{side}{'ABCDEFGH'[k]}": current for k in range(count) for side in "TB"}
+        assert terminals == {**plates, "VSS": pytest.approx(current * count * 0.01)}
     else:
         body = entry.get("body_current_ma", current * 0.01)
         assert terminals == {"D": current, "S": current, "G": 0, "B": pytest.approx(body)}
