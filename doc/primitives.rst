@@ -1501,28 +1501,29 @@ The bench ``benches/mim_ratio.sp`` drives TA and TB together and prints C_A / C_
 BA and BB on the extracted mim_integrator, one mismatch sample a run. Without mismatch it prints 0 at tt,
 slow_cold and fast_hot (``signoff sim build/trial/mim/sim.toml mim_ratio --samples 0``).
 
-The hand calculation in ``myskyclassdcells/mismatch.py`` takes the mismatch term of the kit's model of
-cap_mim_m3_1, which varies each unit by 2.8 % um over the square root of its area (w - 0.025 um by
-l - 0.025 um), independently from unit to unit. For 20 units a capacitor that is 0.1263 % a unit and 0.0399 % for
-the ratio, and the row ``mim_ratio_pair`` holds 1.3 times it, 0.052 %.
+The hand calculation in ``myskyclassdcells/mismatch.py`` takes the mismatch term of cap_mim_m3_1 in the kit's
+continuous models, which sign-off simulates (sw_mm_cmim of models_global.spice): 0.47 % um over the square root
+of the unit's area (w + 0.15 um by l + 0.15 um), independently from unit to unit, as the hand values of the
+mirrors and pairs take the threshold terms of the same models. For 20 units a capacitor that is 0.0210 % a unit
+and 0.00665 % for the ratio, and the row ``mim_ratio_pair`` holds 1.3 times it, 0.0087 %. The kit's per-device
+model file of cap_mim_m3_1 states 2.8 % um over w - 0.025 um by l - 0.025 um instead, which would give 0.0399 %.
 
 .. list-table:: Sigma of the ratio error of mim_integrator at tt (%)
    :header-rows: 1
 
-   * - Hand, kit's model
+   * - Hand, continuous models
      - Limit
      - 30 samples
      - 300 samples
-     - Hand, continuous models
-   * - 0.0399
-     - 0.052
+     - Hand, per-device model file
+   * - 0.00665
+     - 0.0087
      - 0.00852
      - 0.00684
-     - 0.00665
+     - 0.0399
 
-The 30-sample figure is that of the trial sign-off run, and the 300-sample figure that of ``signoff sim
-build/trial/mim/sim.toml mim_ratio --samples 300 --corner tt`` of the same day, whose blocks of 30 give 0.00468 %
-to 0.00852 %. Both lie far below the hand value, because sign-off simulates the kit's continuous models, whose
-term is 0.47 % um over the square root of the unit's area (w + 0.15 um by l + 0.15 um). That term gives the last
-column, which the 300 samples meet within 3 %. The row therefore passes any sigma up to 7.6 times the simulated
-one. It is listed in ``signoff/pending``, and pytest lists the comparison with the kit's model as xfailed.
+The 30-sample figure is that of a trial sign-off run over the gallery of branch mim, and the 300-sample figure
+that of ``signoff sim build/trial/mim/sim.toml mim_ratio --samples 300 --corner tt`` of the same day, whose blocks
+of 30 give 0.00468 % to 0.00852 %. The 300 samples meet the hand value within 3 %, and the row's 30 samples are
+the highest block, 1.28 times the hand value. pytest lists the comparison with the per-device model file as
+xfailed, because the two kit files differ by a factor of six.

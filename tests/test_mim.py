@@ -490,10 +490,12 @@ def test_ratio_deck_drives_the_integrator_by_its_ports():
 
 # ratio mismatch against the kit's mismatch term
 def test_ratio_sigma_by_hand():
-    # 2.8 % um over sqrt(22.175 x 22.175) um is 0.126268 % a unit, and sqrt(1/20 + 1/20) of it 0.039930 %
-    assert mim_ratio(record("mim_integrator")) == pytest.approx(0.039930, rel=1e-4)
-    assert mim_ratio_sigma_pct("cap_mim_m3_1", 10, 10, 1, 1) == pytest.approx(2.8 / 9.975 * math.sqrt(2))
-    assert mim_ratio_sigma_pct("cap_mim_m3_1", 10, 10, 4, 1) == pytest.approx(2.8 / 9.975 * math.sqrt(1.25))
+    # 0.47 % um over sqrt(22.35 x 22.35) um is 0.021029 % a unit, and sqrt(1/20 + 1/20) of it 0.006650 %
+    assert mim_ratio(record("mim_integrator")) == pytest.approx(0.006650, rel=1e-3)
+    assert mim_ratio_sigma_pct("cap_mim_m3_1", 10, 10, 1, 1) == pytest.approx(0.47 / 10.15 * math.sqrt(2))
+    assert mim_ratio_sigma_pct("cap_mim_m3_1", 10, 10, 4, 1) == pytest.approx(0.47 / 10.15 * math.sqrt(1.25))
+    # the per-device model file's 2.8 % um over sqrt(22.175 x 22.175) um, sqrt(1/20 + 1/20) of 0.126268 %
+    assert mim_ratio(record("mim_integrator"), coefficients=CAPACITANCE_PCT_UM) == pytest.approx(0.039930, rel=1e-4)
 
 
 def test_row_limit_is_the_hand_value_with_margin():
@@ -507,7 +509,7 @@ def test_row_limit_is_the_hand_value_with_margin():
 @pytest.mark.parametrize("call", [
     lambda: mim_ratio_sigma_pct("cap_mim_m3_2", 10, 10, 1, 1),
     lambda: mim_ratio_sigma_pct("cap_mim_m3_1", 10, 10, 0, 1),
-    lambda: mim_ratio_sigma_pct("cap_mim_m3_1", 0.02, 10, 1, 1),
+    lambda: mim_ratio_sigma_pct("cap_mim_m3_1", -0.2, 10, 1, 1),
     lambda: mim_ratio({"device": "cap_mim_m3_1", "w_um": 5, "l_um": 5, "capacitors": {"A": 4}}),
     lambda: mim_ratio("mim_integrator"),
 ], ids=["unknown device", "no unit", "no area", "one capacitor", "not a record"])
