@@ -1086,8 +1086,8 @@ Resistor sizes
 The resistor check (``myskyclassdcells/checks/resistors.py``) compares every resistor body of a cell with its
 device in the cell's subcircuit. A body is a rectangle of poly.res (66/13) or diff.res (65/13) that meets a head
 of poly or diffusion on two opposite sides. Its W is measured across the current and its L along it, which for a
-poly body is the length of its poly.res marker, the kit's l. A device takes W from ``w=`` or from the width in its model name, and L from ``l=``. Bodies are paired with devices
-by walking each series chain from a port through the far heads, and dummies (both heads on one net) are paired
+poly body is the length of its poly.res marker, the kit's l. A device takes W from ``w=`` or from the width in
+its model name, and L from ``l=``. Bodies are paired with devices by walking each series chain from a port through the far heads, and dummies (both heads on one net) are paired
 as a group on that net in order of size. ``resistor_error_pct`` is the largest of ``|W_drawn/W_sub - 1|`` and
 ``|L_drawn/L_sub - 1|`` over every body of every cell, in %, and the row ``resistors`` holds it to 1 %.
 
@@ -1145,6 +1145,11 @@ twice as long and leaves the subcircuit unchanged. The faults check of the same 
 ``resistor_error_pct = 100.000`` (XR1, L 8.000 um drawn and 4.000 um stated), without ``--netlist``, because
 signoff extract writes no netlist for a layout that fails LVS. DRC passed on that copy, and signoff lvs failed it
 too, because the unit lies alone between T0 and T1.
+
+The second planted fault, ``tests/faults/resistor_dummy.patch``, draws both dummies of res_nd 2 um shorter and
+leaves the subcircuit unchanged, which is the case that only the resistor check sees. A trial run of ``signoff
+run --only drc,lvs`` on a copy with it applied passed DRC and LVS on 2026-12-22, and the geometry bench on that
+copy gave ``resistor_error_pct = 20.000``.
 
 Resistor ladders and R1
 -----------------------
