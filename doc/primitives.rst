@@ -1086,10 +1086,11 @@ Resistor sizes
 The resistor check (``myskyclassdcells/checks/resistors.py``) compares every resistor body of a cell with its
 device in the cell's subcircuit. A body is a rectangle of poly.res (66/13) or diff.res (65/13) that meets a head
 of poly or diffusion on two opposite sides. Its W is measured across the current and its L along it, which for a
-poly body is the length of its poly.res marker, the kit's l. A device takes W from ``w=`` or from the width in
-its model name, and L from ``l=``. Bodies are paired with devices by walking each series chain from a port through the far heads, and dummies (both heads on one net) are paired
-as a group on that net in order of size. ``resistor_error_pct`` is the largest of ``|W_drawn/W_sub - 1|`` and
-``|L_drawn/L_sub - 1|`` over every body of every cell, in %, and the row ``resistors`` holds it to 1 %.
+poly body is the length of its poly.res marker, the kit's l. A device takes W from ``w=`` or from the width in its
+model name, and L from ``l=``. Bodies are paired with devices by walking each series chain from a port through the
+far heads, and dummies (both heads on one net) are paired as a group on that net in order of size.
+``resistor_error_pct`` is the largest of ``|W_drawn/W_sub - 1|`` and ``|L_drawn/L_sub - 1|`` over every body of
+every cell, in %, and the row ``resistors`` holds it to 1 %.
 
 signoff lvs compares each resistor's W and L within 1 % after merging resistors in series between nets that are
 not ports, and drops shorted dummies. A dummy of the wrong size therefore passes it. res_nd with both dummies
