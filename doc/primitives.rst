@@ -1232,7 +1232,7 @@ spread of -22 % to +33 % of frequency before trim about the nominal 244 kohm (No
 0.78 and 1.33 of it at 27 C and typical process. The drift row is the 4 % budget of the residual temperature
 coefficient.
 
-.. list-table:: Figures of ``signoff sim signoff/primitives.toml ladder`` and ``r1_tc`` of 2026-12-22
+.. list-table:: Figures of ``signoff run signoff/primitives.toml`` of 2026-12-22 on the cells of commit 75ef042
    :header-rows: 1
 
    * - Figure
@@ -1240,58 +1240,60 @@ coefficient.
      - slow_cold
      - fast_hot
    * - binary ladder, least step (LSB)
-     - 0.99271
-     - 0.99454
-     - 0.98871
+     - 0.99603
+     - 0.99749
+     - 0.99279
    * - binary ladder, DNL (LSB)
-     - 0.0073
-     - 0.0055
-     - 0.0113
+     - 0.0040
+     - 0.0025
+     - 0.0072
    * - R1, least step (LSB)
-     - 0.99992
-     - 0.99993
-     - 0.99991
+     - 0.99988
+     - 0.99989
+     - 0.99987
    * - R1, DNL (LSB)
-     - 0.00008
-     - 0.00007
-     - 0.00009
+     - 0.00015
+     - 0.00013
+     - 0.00016
    * - R1 code 0 over code 16
-     - 0.70912
-     - 0.70912
-     - 0.70913
+     - 0.70954
+     - 0.70952
+     - 0.70954
    * - R1 code 31 over code 16
-     - 1.2727
-     - 1.2727
-     - 1.2727
+     - 1.2723
+     - 1.2723
+     - 1.2723
    * - R1 at code 16 (kohm)
-     - 243.45
-     - 247.83
-     - 243.81
+     - 265.73
+     - 270.66
+     - 265.26
    * - R1 at code 0 (kohm)
-     - 172.64
-     - 175.74
-     - 172.89
+     - 188.55
+     - 192.04
+     - 188.21
    * - R1 at code 31 (kohm)
-     - 309.83
-     - 315.41
-     - 310.29
+     - 338.09
+     - 344.36
+     - 337.49
    * - R1 at code 16 at 27 C, from ``r1_tc`` (kohm)
-     - 243.45
-     - 260.01
-     - 226.97
+     - 265.73
+     - 282.31
+     - 249.23
    * - R1 drift at -40 C (%)
-     - -5.00
+     - -4.38
+     - -4.13
      - -4.68
-     - -5.37
    * - R1 drift at 125 C (%)
-     - +6.81
-     - +6.28
-     - +7.42
+     - +5.94
+     - +5.50
+     - +6.44
 
-The ``signoff run signoff/primitives.toml --only spec`` of the same day judged the same figures. r1_reach_high and
-r1_tc are unmet and pending. The figures of ``ladder`` hold the corner's temperature, so the absolute values of
-slow_cold and fast_hot are those at -40 C and 125 C. The value at 27 C from ``r1_tc`` is R1 with the process of
-each corner at the temperature of the trim.
+Both cells are extracted with their wiring and contact resistance (``parasitics = "rc"``), which signoff takes
+at its nominal value at every corner. r1_tc is unmet and pending, with a stand-in, because ngspice leaves out the
+temperature coefficient of the res_xhigh_po body in the models that signoff loads, so its figure is the
+n-diffusion's drift alone. The figures of ``ladder`` hold the corner's temperature, so the absolute values of
+slow_cold and fast_hot are those at -40 C and 125 C. The value at 27 C from ``r1_tc`` is R1 with the process
+of each corner at the temperature of the trim.
 
 The DNL of the binary ladder at the corners comes from the voltage coefficient of the res_xhigh_po body, which
 falls with the strip's voltage above the substrate, so the 16 strips at the top of the ladder are each 0.05 %
@@ -1311,49 +1313,12 @@ and the 930 trim steps of the 30 samples scatter by 2.90 %. bin_dnl_mismatch and
 Extraction
 ~~~~~~~~~~
 
-Both cells are extracted with capacitance only, so no figure above holds wiring or contact resistance. Magic's
-extraction with wire resistance, run through ``signoff sim`` on a trial configuration that sets ``parasitics =
-"rc"`` for both cells on the same day, adds 502 ohm to each R1 unit, nearly all of it in the two contacts of its
-n-diffusion strip, and 0.3 % to each strip of the binary ladder. signoff extracts that wiring at its nominal
-resistance for every corner, with no temperature coefficient.
-
-.. list-table:: R1 with wire resistance (trial configuration)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow_cold
-     - fast_hot
-   * - R1 at code 0 (kohm)
-     - 192.61
-     - 195.72
-     - 192.87
-   * - R1 at code 16 (kohm)
-     - 271.47
-     - 275.85
-     - 271.83
-   * - R1 at code 31 (kohm)
-     - 345.39
-     - 350.97
-     - 345.85
-   * - R1 code 0 and code 31 over code 16
-     - 0.70953, 1.2723
-     - 0.70952, 1.2723
-     - 0.70953, 1.2723
-   * - binary ladder DNL (LSB)
-     - 0.0040
-     - 0.0025
-     - 0.0072
-   * - R1 drift, largest (%)
-     - 6.11
-     - 5.67
-     - 6.61
-
-The ratios, the DNL and the steps barely move, but R1's absolute figures rise by 11.5 %. With the contacts
-extracted, code 31 reaches 324.5 kohm and code 0 no longer reaches 190.3 kohm, so the reach rows depend on the
-extraction and the unit size of R1 waits for it. The drift falls by about a tenth, because the extracted contacts
-carry no temperature coefficient. The kit's own contact model (182 ohm at typical, 296 ohm with high resistors,
-tc1 = 2.25e-4 per kelvin) spreads them across corners far more than the resistor bodies.
+Magic's extraction with wire resistance gives each R1 unit about 500 ohm more than its two strips, nearly all of
+it in the single licon of each head of its n-diffusion strip (a trial run of ``signoff sim`` with the cells at
+capacitance only and with ``parasitics = "rc"``, 2026-12-22, gave 4.427 kohm and 4.93 kohm a unit with strips of
+n-diffusion 9 um long). The strips of n-diffusion were then shortened from 9 um to 8.6 um, so that codes 0 and 31
+reach 0.78 and 1.33 of the nominal 244 kohm at tt with the contacts counted (the rows r1_reach_low and
+r1_reach_high). The contacts carry no temperature coefficient in this extraction.
 
 Temperature coefficient
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -1365,33 +1330,16 @@ kelvin) and the n-diffusion (+1.405e-3 per kelvin) follow the temperature. A res
 with the model's tc1 of 1e-3, read 1000 ohm at 127 C in ngspice-45, and 1100 ohm with the same tc1 on its own
 line. The drift row is therefore pending with a ``tool:`` reason.
 
-``tests/test_ladder.py`` stands in with one unit by hand from the kit's sheet, head and width values and the
-model's coefficients, which every code of R1 follows because its units are equal. The same hand calculation
-without the body's coefficients gives +6.80 % at 125 C and -5.00 % at -40 C at tt, against the bench's +6.81 %
-and -5.00 %.
-
-.. list-table:: Drift of one R1 unit by hand (%)
-   :header-rows: 1
-
-   * - Resistors
-     - -40 C
-     - 125 C
-   * - typical (tt)
-     - +2.58
-     - -2.41
-   * - high (slow_cold)
-     - +3.95
-     - -4.34
-   * - low (fast_hot)
-     - +1.15
-     - -0.40
-
-With high resistors the unit misses 4 % at 125 C even with the coefficients applied, and pytest lists the case as
-xfailed. The unit is 47 % res_xhigh_po at typical. With the model's coefficients the res_xhigh_po strip as a
-whole moves by -2.29e-3 per kelvin at 27 C, so the first-order terms of the unit cancel at about 38 %. An ngspice
-run of the same unit under the kit's older per-device models (``sky130.lib.spice``, tt), whose res_xhigh_po body
-carries -1.47e-3 per kelvin on its own line, gave 4.654 kohm at 27 C, -0.10 % at -40 C and +2.28 % at 125 C,
-against 4.427 kohm in the models that signoff loads.
+The kit's two model sets differ in the first-order coefficient of the res_xhigh_po body. The per-device model file
+(libs.ref and libs.tech/ngspice) gives -1.47e-3 per kelvin at the typical corner, with a term of -5e-7 times the
+sheet's variation for the other corners, and ngspice applies it. The combined models that signoff loads give
+-1.47e-3 - 5e-7 times the sheet itself, -2.47e-3 at 2000 ohm, on a resistor whose value is an equation, which
+ngspice does not apply at all (google/skywater-pdk issue 169). The compensating share of R1's units is sized to
+the per-device file, in which one unit drifts by +0.14 % and +1.97 % at -40 C and 125 C at tt, -0.66 % and +2.94 %
+with high resistors and +0.97 % and +0.99 % with low ones (a one-off ngspice run of 2026-12-22, and
+``tests/test_ladder.py`` at tt and high resistors). By hand from the combined models' coefficient the unit drifts
+by +2.86 % and -2.81 % at tt, +1.42 % and -0.78 % at fast_hot and +4.24 % and -4.75 % with the resistors of
+slow_cold, the last over the 4 % budget, which pytest lists as xfailed.
 
 Note that one step of R1 is 1.94 % of R1 at the nominal value, and a larger share below it (2.58 % at code 0), so
 the trim can leave up to 1.29 % of frequency there, over the 1 % of the trim resolution budget.
