@@ -81,19 +81,21 @@ def grid_nm(parameter, value):
         raise PrimitiveError(parameter, str(error)) from error
 
 
-def check_device(device, allowed):
-    require("device", device)
+def check_device(device, allowed, parameter="device", known=MODEL_LIMITS):
+    """The kit's short name of a device that known holds and allowed admits, with or without the kit's prefix."""
+    require(parameter, device)
     if not isinstance(device, str):
-        raise PrimitiveError("device", f"not a name: {device!r}")
+        raise PrimitiveError(parameter, f"not a name: {device!r}")
     short = device
-    if "__" in device:
-        kit, short = device.split("__", 1)
-        if kit + "__" != DEVICE_PREFIX:
-            raise PrimitiveError("device", f"{device} belongs to kit {kit!r}, which is not on this machine")
-    if short not in MODEL_LIMITS:
-        raise PrimitiveError("device", f"unknown device {device!r}")
+    if device.startswith(DEVICE_PREFIX):
+        short = device[len(DEVICE_PREFIX):]
+    elif "__" in device and device not in known:
+        kit = device.split("__", 1)[0]
+        raise PrimitiveError(parameter, f"{device} belongs to kit {kit!r}, which is not on this machine")
+    if short not in known:
+        raise PrimitiveError(parameter, f"unknown device {device!r}")
     if short not in allowed:
-        raise PrimitiveError("device", f"{short} is not one of {', '.join(allowed)}")
+        raise PrimitiveError(parameter, f"{short} is not one of {', '.join(allowed)}")
     return short
 
 

@@ -5,7 +5,7 @@ from ..geometry import Layout, Rect, snap_up
 from ..limits import cuts_needed, load_limits, stack_width_um
 from ..tech import DEVICE_PREFIX, GRID_NM, columns_in, contact_width
 from .arrangement import DUMMY
-from .base import Device, Instance, PrimitiveError, check_name, check_number, grid_nm, require
+from .base import Device, Instance, PrimitiveError, check_device, check_name, check_number, grid_nm, require
 from .bridge_switch import BODY_CURRENT_SHARE
 from .ring import contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
 
@@ -43,17 +43,7 @@ CUT = "via3"
 
 
 def check_device_name(device):
-    require("device", device)
-    if not isinstance(device, str):
-        raise PrimitiveError("device", f"not a name: {device!r}")
-    short = device
-    if "__" in device:
-        kit, short = device.split("__", 1)
-        if kit + "__" != DEVICE_PREFIX:
-            raise PrimitiveError("device", f"{device} belongs to kit {kit!r}, which is not on this machine")
-    if short not in DEVICES:
-        raise PrimitiveError("device", f"unknown device {device!r}, expected one of {', '.join(DEVICES)}")
-    return short
+    return check_device(device, DEVICES, known=DEVICES)
 
 
 def read_capacitors(capacitors, units):

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from ..geometry import Layout, Rect, centered, snap_up
 from ..limits import cuts_needed, load_limits, stack_width_um
 from ..tech import DEVICE_PREFIX, GRID_NM, RULES, columns_in, contact_width
-from .base import Device, Instance, PrimitiveError, check_name, check_number, grid_nm, require
+from .base import Device, Instance, PrimitiveError, check_device, check_name, check_number, grid_nm, require
 from .bridge_switch import BODY_CURRENT_SHARE
 from .bridge_switch import LATCHUP_MARGIN
 from .ring import CORNER_GAP, MIN_WIDTH, contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
@@ -89,19 +89,7 @@ def check_body(device, parameter_w, parameter_l, w, l):
 
 
 def check_resistor_device(parameter, device):
-    require(parameter, device)
-    if not isinstance(device, str):
-        raise PrimitiveError(parameter, f"not a name: {device!r}")
-    short = device
-    if "__" in device and not device.startswith("res_generic"):
-        kit, short = device.split("__", 1)
-        if kit + "__" != DEVICE_PREFIX:
-            raise PrimitiveError(parameter, f"{device} belongs to kit {kit!r}, which is not on this machine")
-    elif device.startswith(DEVICE_PREFIX):
-        short = device[len(DEVICE_PREFIX):]
-    if short not in BODIES:
-        raise PrimitiveError(parameter, f"unknown resistor device {device!r}, expected one of {', '.join(BODIES)}")
-    return short
+    return check_device(device, tuple(BODIES), parameter, BODIES)
 
 
 def model_of(device, width_nm):
