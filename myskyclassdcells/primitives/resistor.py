@@ -5,8 +5,7 @@ from ..geometry import Layout, Rect, centered, snap_up
 from ..limits import cuts_needed, load_limits, stack_width_um
 from ..tech import DEVICE_PREFIX, GRID_NM, RULES, columns_in, contact_width
 from .base import Device, Instance, PrimitiveError, check_device, check_name, check_number, grid_nm, require
-from .bridge_switch import BODY_CURRENT_SHARE
-from .bridge_switch import LATCHUP_MARGIN
+from .bridge_switch import BODY_CURRENT_SHARE, LATCHUP_MARGIN
 from .ring import CORNER_GAP, MIN_WIDTH, contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
 
 
@@ -66,6 +65,11 @@ def about(xc, width):
     """Left and right edge of a width about a centre, on the grid, half a grid step left where it must be."""
     x0 = xc - width // (2 * GRID_NM) * GRID_NM
     return x0, x0 + width
+
+
+def via_span(width):
+    """Width of the widest via1 area that a met1 and met2 width encloses, at least one cut."""
+    return contact_width("via1", max(1, columns_in("via1", width - 2 * RULES["met1_via1_end"].value)))
 
 
 def width_tag(width_nm):
@@ -142,7 +146,6 @@ def head_cuts(limits, device, width_nm, current_ma):
     if across * high < cuts_needed(limits, "mcon", current_ma):
         if spec.marker_nm:
             return None
-        across = columns_in("mcon", contact_x)
         high = math.ceil(cuts_needed(limits, "mcon", current_ma) / across)
         length = max(contact_y[1] - contact_y[0], contact_width("mcon", high))
         head = DIFF_CONTACT_GAP + length + DIFF_CONTACT_END
@@ -268,13 +271,13 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
     ring_nm = given_width("ring_width", ring_width)
     limits = limits or load_limits()
 
-    rows = [{"device": short, "width_nm": width_nm, "length_nm": length_nm, "parameter": "w"}]
+    rows = [{"device": short, "width_nm": width_nm, "length_nm": length_nm}]
     if series is not None:
         if not isinstance(series, dict) or set(series) - {"device", "w", "l"}:
             raise PrimitiveError("series", f"a table of device, w and l, not {series!r}")
         second = check_resistor_device("series", series.get("device"))
         second_w, second_l = check_body(second, "series", "series", series.get("w"), series.get("l"))
-        rows.insert(0, {"device": second, "width_nm": second_w, "length_nm": second_l, "parameter": "series"})
+        rows.insert(0, {"device": second, "width_nm": second_w, "length_nm": second_l})
     strips = sum(sum(counts) for counts in chains.values())
     if strips * len(rows) > MAX_STRIPS:
         raise PrimitiveError("units", f"{strips * len(rows)} strips are more than {MAX_STRIPS}")
@@ -312,7 +315,7 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
         port_names += [names[bound] for bound in sorted(names)]
         for step, column in enumerate(indexes):
             segment = next(index for index, bound in enumerate(bounds[1:]) if step < bound)
-            owners[column] = f"S{segment + 1}" if len(names) > 2 or pattern in LADDERS else resistor_name
+            owners[column] = f"S{segment + 1}" if pattern in LADDERS else resistor_name
         node = [names.get(step, f"n{resistor_name}{step}") for step in range(len(indexes) + 1)]
         for step, column in enumerate(indexes):
             going_up = step % 2 == 0
@@ -383,10 +386,8 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
                 near = h1 if end == "bottom" else h0
                 sign = -1 if end == "bottom" else 1
                 c0, c1 = sorted((near + sign * plan["contact_y_nm"][0], near + sign * plan["contact_y_nm"][1]))
-                if spec.marker_nm:
-                    layout.paint(spec.head, head)
-                else:
-                    layout.paint(spec.head, head)
+                layout.paint(spec.head, head)
+                if not spec.marker_nm:
                     left, right = about(xc, plan["contact_x_nm"])
                     contact = Rect(left, c0, right, c1)
                     layout.paint(spec.contact, contact)
@@ -419,15 +420,11 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
         for column in sorted({left, right}):
             pad = pad_of(column, side)
             xc = centres[column]
-            half = riser_half
-            riser = Rect(xc - half, track.y0, xc + half, pad.y1) if side == "bottom" else \
-                Rect(xc - half, pad.y0, xc + half, track.y1)
+            riser = Rect(xc - riser_half, track.y0, xc + riser_half, pad.y1) if side == "bottom" else \
+                Rect(xc - riser_half, pad.y0, xc + riser_half, track.y1)
             layout.paint("metal1", riser)
-            via = centered(xc, (track.y0 + track.y1) // 2 // GRID_NM * GRID_NM,
-                           contact_width("via1", max(1, columns_in("via1", 2 * half - 2 * RULES["met1_via1_end"].value))),
-                           contact_width("via1", max(1, columns_in("via1", track_width -
-                                                                    2 * RULES["met1_via1_end"].value))))
-            layout.paint("via1", via)
+            layout.paint("via1", centered(xc, (track.y0 + track.y1) // 2 // GRID_NM * GRID_NM,
+                                          via_span(2 * riser_half), via_span(track_width)))
 
     # ring around everything, with the dummies' heads strapped to it on met1
     left_edge = min(min(rect.x0 for rect in tracks.values()), centres[0] - pitch // 2)
@@ -479,8 +476,8 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
         "terminals_ma": terminals, "derating": limits.derating,
         "ring": ring_sizing, "ring_outer_nm": [outer.x0, outer.y0, outer.x1, outer.y1],
         "rings": [ring_entry("body", "ptap", "B", holes, outer)], "tap_columns_nm": [list(tap) for tap in taps],
-        "resistors": {"rows": strip_rows, "ports": port_names, "centroid_held": held, "pitch_nm": pitch, "bodies": bodies,
-                      "heads": [row["plan"] for row in rows], "tracks": {net: [side, channels[side][0][net]]
-                                                                      for net, (side, _, _) in links.items()}},
+        "resistors": {"rows": strip_rows, "ports": port_names, "centroid_held": held, "pitch_nm": pitch,
+                      "bodies": bodies, "heads": [row["plan"] for row in rows],
+                      "tracks": {net: [side, channels[side][0][net]] for net, (side, _, _) in links.items()}},
     }
     return Instance(name, ports, layout, devices, sizing)
