@@ -1,0 +1,109 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from myskyclassdcells.block import Block, BlockError
+from myskyclassdcells.blocksym import block_ports
+from myskyclassdcells.netlist import NetlistError, join
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+
+@pytest.fixture
+def build(tmp_path):
+    for kind in ("gds", "mag"):
+        (tmp_path / kind).mkdir()
+        shutil.copy(ROOT / "build" / kind / f"dev_n.{kind}", tmp_path / kind)
+    return tmp_path
+
+
+def test_pins_follow_the_orientation(build):
+    block = Block("demo", build)
+    plain = block.place("dev_n", 0, 0)
+    flipped = block.place("dev_n", 0, 40, orientation="v")
+    turned = block.place("dev_n", 30, 0, orientation="h")
+    for port in ("D", "G", "S"):
+        x, y = plain.pin(port).centre
+        assert flipped.pin(port).centre == (x, 40000 - y)
+        assert turned.pin(port).centre == (30000 - x, y)
+    assert plain.pin("G").layer == "metal2"
+
+
+def test_a_missing_cell_fails(build):
+    with pytest.raises(BlockError, match="no layout"):
+        Block("demo", build).place("dev_p_min", 0, 0)
+
+
+def test_an_unknown_port_or_orientation_fails(build):
+    block = Block("demo", build)
+    with pytest.raises(BlockError, match="no port X"):
+        block.place("dev_n", 0, 0).pin("X")
+    with pytest.raises(BlockError, match="orientation"):
+        block.place("dev_n", 0, 0, orientation="90")
+
+
+def test_a_diagonal_wire_or_a_downward_via_fails(build):
+    block = Block("demo", build)
+    with pytest.raises(BlockError, match="not Manhattan"):
+        block.wire("metal2", [(0, 0), (1000, 1000)], 0.3)
+    with pytest.raises(BlockError, match="not above"):
+        block.via((0, 0), "metal2", "metal1")
+
+
+def test_a_via_stack_paints_each_cut_with_both_metals(build):
+    block = Block("demo", build)
+    block.via((0, 0), "metal1", "metal3")
+    layers = [layer for layer, _ in block.layout.shapes]
+    assert layers == ["metal1", "metal2", "via1", "metal2", "metal3", "via2"]
+
+
+def test_the_script_places_then_paints_then_labels(build):
+    block = Block("demo", build)
+    block.place("dev_n", 1, 2, name="mn")
+    block.wire("metal2", [(0, 0), (2000, 0)], 0.3)
+    block.port("A", "metal2", (0, 0))
+    lines = block.script().splitlines()
+    assert lines.index("getcell dev_n 0 child 0 0 parent 1.000um 2.000um") < lines.index("paint metal2")
+    assert lines.index("paint metal2") < lines.index("label A c metal2")
+    assert any(line.startswith("file delete -force") for line in lines[:4])
+
+
+def netlist(tmp_path, text):
+    path = tmp_path / "demo.spice"
+    path.write_text(text)
+    return path
+
+
+def test_join_appends_each_primitive_once(tmp_path):
+    spice = tmp_path / "spice"
+    spice.mkdir()
+    (spice / "demo_n.spice").write_text(".subckt demo_n D G S B\nXM1 D G S B sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2\n.ends demo_n\n")
+    path = netlist(tmp_path, ".subckt demo A Y VSS\nx1 Y A VSS VSS demo_n\nx2 Y A VSS VSS demo_n\n.ends\n.end\n")
+    text = join(path, [spice])
+    assert text.count(".subckt demo_n") == 1
+    assert ".end\n" not in text.replace(".ends", "")
+
+
+def test_join_fails_on_a_missing_subcircuit_or_no_block(tmp_path):
+    path = netlist(tmp_path, ".subckt demo A Y VSS\nx1 Y A VSS VSS demo_n\n.ends\n")
+    with pytest.raises(NetlistError, match="demo_n"):
+        join(path, [tmp_path])
+    path = netlist(tmp_path, "x1 Y A VSS VSS demo_n\n")
+    with pytest.raises(NetlistError, match="defines no subcircuit"):
+        join(path, [tmp_path])
+
+
+def test_join_fails_on_a_garbled_instance(tmp_path):
+    path = netlist(tmp_path, ".subckt demo A\nx1 w=2\n.ends\n")
+    with pytest.raises(NetlistError, match="without a subcircuit"):
+        join(path, [tmp_path])
+
+
+def test_block_ports_follow_the_netlist_and_a_missing_block_fails(tmp_path):
+    path = netlist(tmp_path, "** sch_path: demo.sch\n.subckt demo Y A VDD\n+ VSS\n.ends\n")
+    assert block_ports(path, "demo") == ["Y", "A", "VDD", "VSS"]
+    with pytest.raises(NetlistError, match="no subcircuit other"):
+        block_ports(path, "other")
+

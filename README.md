@@ -2,18 +2,19 @@
 
 myskyclassdcells is a Python library of SKY130 analog layout primitives and a filterless class-D headphone driver (32 ohm, 2.7 V to 5.5 V, -40 C to 125 C) that is to be built from those primitives alone. Each primitive is described by a few parameters (device, W, L, fingers and a design current) and writes three views of one instance: a Magic Tcl script, from which Magic paints every shape and writes a .mag and a GDS, a SPICE subcircuit, and an xschem symbol.
 
-The primitives built so far are the 5 V bridge switch, the guard ring, the single device, the current mirror, the differential pair the resistor (trim ladders, matched pairs and single resistors) and the MIM capacitor array. The driver is not built yet. Every item that is not built or not met is listed in `signoff/pending`, which CI prints.
+The primitives built so far are the 5 V bridge switch, the guard ring, the single device, the current mirror, the differential pair the resistor (trim ladders, matched pairs and single resistors) and the MIM capacitor array. The driver's blocks are being built, each as a cell of signoff/classd.toml. Every item that is not built or not met is listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
-| `make` | builds every layout and netlist of the gallery and runs sign-off |
-| `make check` | builds the gallery, runs the tests (`pytest`) and sign-off |
+| `make` | builds every layout and netlist of the gallery and the driver's blocks and runs sign-off |
+| `make check` | builds them, runs the tests (`pytest`) and sign-off |
+| `make driver` | builds the driver's primitive instances, blocks, LVS netlists and testbench decks |
 
-`make symbols` copies freshly built symbols from build/sym to xschem/primitives, where they are committed. Sign-off compares the two, so it must be run after a change of the generator.
+`make symbols` copies freshly built symbols from build/sym to xschem/primitives, and `make driver-symbols` those of the driver's instances and blocks to xschem/driver and xschem/, where they are committed. Sign-off compares them with the built ones, so they must be copied after a change of the generator or of a block's ports.
 
-Sign-off is `signoff run signoff/primitives.toml`. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+Sign-off is `signoff run signoff/primitives.toml` for the primitives and `signoff run signoff/classd.toml` for the driver, and `make check` fails when either fails. The last line of each is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Tools
 
@@ -137,14 +138,30 @@ The symmetry bench (`python3 -m myskyclassdcells.checks.symmetry`) compares the 
 | mim_integrator | the integrating capacitors, 1:1 common-centroid, 20 units of 22.2 um by 22.2 um each, 20 uA each |
 | primitives_gallery | every cell above, placed in one top cell |
 
+## Driver blocks
+
+Each block of the driver is one cell of signoff/classd.toml, made from four sources:
+
+| source | content |
+| --- | --- |
+| cells/driver.toml | the block's primitive instances, in the format of the gallery, each name prefixed by its block; an instance used many times is listed once |
+| xschem/BLOCK.sch | the schematic, drawn from the instances' symbols in xschem/driver with iopin symbols for the ports |
+| layout/BLOCK.py | the placement script, which places the instances, draws the wires, vias and the block's own rings, and labels the ports |
+| xschem/tb_*.sch | testbenches, with the block's symbol, sources from xschem's devices library and the control lines in a code_shown symbol |
+
+make builds the instances into build/driver (their Magic scripts, .mag, GDS, subcircuits and symbols), runs each placement script into build/driver/blocks/BLOCK.tcl and Magic on it into build/driver/gds/BLOCK.gds, netlists each schematic with xschem (`lvs_netlist` set, so the block is a subcircuit) and appends the library's subcircuit of every instance into build/lvs/BLOCK.spice, which LVS compares with the layout, and netlists each testbench into build/benches/tb_*.spice, which a [[bench]] of classd.toml names as its deck. A primitive's symbol is an xschem `primitive`, so xschem writes its instance line and looks for no schematic below it. A block's symbol xschem/BLOCK.sym is a `subcircuit`, written by `make driver-symbols` from the port order of the block's netlist. A symbol that xschem cannot find fails the build.
+
+A placement script uses `myskyclassdcells.block`. `Block.place(cell, x, y, orientation)` calls Magic's getcell with the cell's origin at (x, y) um, in one of Magic's orientations 0, v (upside down), h (sideways) and 180, and returns the instance, whose `pin(port)` gives the port's pin shape and layer in the block's coordinates, read from the instance's GDS. `wire` draws a Manhattan path on one metal, `via` a stack of contacts with both metals around each cut, `ring` a closed p-tap or n-well ring, and `port` a labelled port of the block. tests/cases/block holds a small example (an inverter of two device instances with its schematic and a testbench), which `signoff run --only drc,lvs,pex` passed in a trial copy of the project on 2026-12-22, and whose testbench ran through `signoff sim`.
+
 ## Files
 
 | path | content |
 | --- | --- |
 | myskyclassdcells/ | the library: technology data, geometry, Magic Tcl, SPICE and xschem writers, current limits, primitives, the gallery top cell, the geometry checks and the driver's sizing equations (`python3 -m myskyclassdcells.sizing`) |
-| cells/ | instance lists |
-| xschem/primitives/ | generated symbols, committed |
-| signoff/ | primitives.toml, the locked limits and the pending list |
+| cells/ | instance lists of the gallery and of the driver's blocks |
+| layout/ | placement scripts of the driver's blocks |
+| xschem/ | schematics, testbenches and block symbols; xschem/primitives and xschem/driver hold generated symbols, committed |
+| signoff/ | primitives.toml, classd.toml, the locked limits and the pending list |
 | benches/ | ngspice decks |
 | doc/ | the project's design review and the primitives' datasheet (primitives.rst) |
 | tests/ | pytest suites, with own inputs in tests/cases and planted faults in tests/faults |
