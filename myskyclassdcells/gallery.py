@@ -8,6 +8,7 @@ from .primitives.base import PrimitiveError
 from .primitives.bridge_switch import bridge_switch
 from .primitives.current_mirror import current_mirror
 from .primitives.device import device
+from .primitives.logic import inverter, nand2, nor2, sr_latch, transmission_gate
 from .primitives.differential_pair import differential_pair
 from .primitives.resistor import resistor
 from .primitives.mim_array import mim_array
@@ -16,7 +17,8 @@ from .primitives.switch_in_ring import switch_in_ring
 
 PRIMITIVES = {"bridge_switch": bridge_switch, "guard_ring": guard_ring, "switch_in_ring": switch_in_ring,
               "device": device, "current_mirror": current_mirror, "differential_pair": differential_pair,
-              "resistor": resistor, "mim_array": mim_array}
+              "resistor": resistor, "mim_array": mim_array, "inverter": inverter, "nand2": nand2, "nor2": nor2,
+              "transmission_gate": transmission_gate, "sr_latch": sr_latch}
 
 
 class GalleryError(ValueError):

@@ -71,8 +71,11 @@ class Layout:
     def paint(self, layer, rect):
         self.shapes.append((layer, rect))
 
-    def label(self, text, layer, rect):
-        index = 1 + max([label.port for label in self.labels], default=0)
+    def label(self, text, layer, rect, port=True):
+        """A label on a wire; a port unless port is false, as for an inner net that a check must find."""
+        index = None
+        if port:
+            index = 1 + max([label.port for label in self.labels if label.port is not None], default=0)
         self.labels.append(Label(text, layer, rect, index))
 
     def add(self, other, dx=0, dy=0, labels=True):
@@ -80,7 +83,7 @@ class Layout:
             self.paint(layer, rect.moved(dx, dy))
         if labels:
             for label in other.labels:
-                self.label(label.text, label.layer, label.rect.moved(dx, dy))
+                self.label(label.text, label.layer, label.rect.moved(dx, dy), label.port is not None)
 
     def bbox(self):
         rects = [rect for _, rect in self.shapes]

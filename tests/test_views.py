@@ -19,6 +19,9 @@ CELLS = [cell["name"] for cell in GALLERY]
 SWITCHES = [cell["name"] for cell in GALLERY if cell["primitive"] in ("bridge_switch", "switch_in_ring")]
 RINGS = [cell["name"] for cell in GALLERY if cell["primitive"] == "guard_ring"]
 PAIRS = [cell["name"] for cell in GALLERY if cell["primitive"] == "differential_pair"]
+# inputs, which carry no design current, and inner nets of each logic primitive
+LOGIC = {"inverter": ({"A"}, []), "nand2": ({"A", "B"}, ["N1"]), "nor2": ({"A", "B"}, ["N1"]),
+         "transmission_gate": ({"EN", "ENB"}, []), "sr_latch": ({"S", "R"}, ["N1", "N2"])}
 
 
 def built(cell, kind):
@@ -150,6 +153,13 @@ def test_design_currents_of_the_checks_are_the_gallery_currents(entry):
         count = len(capacitors.split(":")) if isinstance(capacitors, str) else len(capacitors)
         plates = {f"{side}{'ABCDEFGH'[k]}": current for k in range(count) for side in "TB"}
         assert terminals == {**plates, "VSS": pytest.approx(current * count * 0.01)}
+    elif entry["primitive"] in LOGIC:
+        inputs, inner = LOGIC[entry["primitive"]]
+        record = json.loads(built(entry["name"], "json").read_text())
+        nets = set(record["ports"]) | set(inner)
+        supplies = {"VDD": pytest.approx(current * 0.01), "VSS": pytest.approx(current * 0.01)} \
+            if entry["primitive"] == "transmission_gate" else {}
+        assert terminals == {**{net: 0 if net in inputs else current for net in nets}, **supplies}
     else:
         body = entry.get("body_current_ma", current * 0.01)
         assert terminals == {"D": current, "S": current, "G": 0, "B": pytest.approx(body)}

@@ -312,9 +312,9 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
     boxes = holes(ring_width_nm)
     inner = Rect(boxes[0].x0, boxes[0].y0, boxes[-1].x1, boxes[-1].y1)
     layout = Layout()
-    tracks, devices, counters = {}, [], {}
+    tracks, devices, counters, track_places = {}, [], {}, []
 
-    for row, box in zip(laid, boxes):
+    for number, (row, box) in enumerate(zip(laid, boxes)):
         names = MAGIC[row["device"]]
         plan, length_nm, width_nm = row["plan"], row["length_nm"], row["width_nm"]
         sd, pitch, strap = plan["sd_width_nm"], plan["pitch_nm"], plan["strap_width_nm"]
@@ -332,6 +332,9 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
                 edge += step * (height + TRACK_SPACE)
                 tracks.setdefault(net, []).append(rect)
                 places.setdefault((side, net), rect)
+                track_places.append({"net": net, "row": number, "side": side,
+                                     "stripes": side in row["landing"].get(net, ()),
+                                     "rect_nm": [rect.x0, rect.y0, rect.x1, rect.y1]})
 
         # diffusion, gates and gate contacts; a dummy's met1 pad joins the straps of the stripes beside it
         layout.paint(names["diff"], Rect(shift, y0, shift + row["length"], y1))
@@ -427,6 +430,7 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
                         "tracks": row["stacks"], "one_sided": row["one_sided"], "stripe_plan": row["plan"],
                         "hole_nm": [row["bottom"], row["bottom"] + row["width_nm"], row["height"]]} for row in laid],
               "risers": {net: [list(span) for span in spans] for net, spans in riser_x.items()},
+              "tracks_nm": track_places,
               "rings": [ring_entry("body", "ntap" if well else "ptap", "B", boxes, outer)]}
     return layout, devices, sizing
 

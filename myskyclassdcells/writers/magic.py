@@ -17,7 +17,8 @@ def magic_script(cell, layout, mag_dir, gds_dir, generator):
     for label in layout.labels:
         lines.append(_box(label.rect))
         lines.append(f"label {label.text} c {label.layer}")
-        lines.append(f"port make {label.port}")
+        if label.port is not None:
+            lines.append(f"port make {label.port}")
 
     # gds first, because saving under a path renames the cell to that path
     lines += [

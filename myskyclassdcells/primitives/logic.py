@@ -1,0 +1,299 @@
+import math
+
+from ..channel import check_channel
+from ..geometry import Layout, Rect, centered
+from ..limits import cuts_needed, load_limits
+from ..tech import GRID_NM, RULES, contact_width
+from .arrangement import Role
+from .base import Device, Instance, PrimitiveError, check_device, check_name, check_number, grid_nm
+from .bridge_switch import BODY_CURRENT_SHARE
+from .matched import (PIN_HALF, RISER_ENCLOSURE, RISER_SPACE, check_size, draw_matched, matched_record, riser_width,
+                      via_area)
+from .ring import given_width
+
+NMOS = ("nfet_g5v0d10v5",)
+PMOS = ("pfet_g5v0d10v5",)
+SUPPLY = {"n": "VSS", "p": "VDD"}
+DUMMIES = 1
+
+# the n-well of the PMOS ring lies this far above the p-tap ring of the NMOS, which keeps the well clear of the
+# p-tap and the two thick-oxide regions apart (hvi.2a)
+PART_GAP = 800
+
+
+def checked_sizes(nmos, pmos, wn, ln, fingers_n, wp, lp, fingers_p, current_ma, ring_width):
+    """The kit's short names, sizes in nm and finger counts of both devices, checked as every primitive does."""
+    short_n = check_device(nmos, NMOS, "nmos")
+    short_p = check_device(pmos, PMOS, "pmos")
+    check_size(short_n, wn, ln, ("wn", "ln"))
+    check_size(short_p, wp, lp, ("wp", "lp"))
+    check_number("fingers_n", fingers_n, minimum=1, integer=True)
+    check_number("fingers_p", fingers_p, minimum=1, integer=True)
+    check_number("current_ma", current_ma, positive=True)
+    ring_nm = given_width("ring_width", ring_width)
+    sizes = {"n": (short_n, grid_nm("wn", wn), grid_nm("ln", ln), int(fingers_n)),
+             "p": (short_p, grid_nm("wp", wp), grid_nm("lp", lp), int(fingers_p))}
+    for kind, (short, width_nm, length_nm, fingers) in sizes.items():
+        check_channel(short, width_nm, length_nm, fingers, current_ma, parameter=f"fingers_{kind}")
+    return sizes, ring_nm
+
+
+def rect_of(values, dx=0, dy=0):
+    return Rect(*values).moved(dx, dy)
+
+
+def draw_part(kind, size, roles, rows, terminals, ring_ma, ring_nm, limits):
+    """One half of a logic cell: its rows in one body ring, from the matched-row generator, with the body
+    named for its supply."""
+    short, width_nm, length_nm, _ = size
+    specs = [{"device": short, "width_nm": width_nm, "length_nm": length_nm, "fingers": row,
+              "width_parameter": f"w{kind}"} for row in rows]
+    currents = {net: terminals[net] for role in roles.values() for net in (role.gate, role.drain, role.source)}
+    layout, devices, sizing = draw_matched(specs, roles, DUMMIES, currents, ring_ma, ring_nm, limits)
+    body = SUPPLY[kind]
+    renamed = []
+    for device in devices:
+        name = device.name.replace("XDUMMY", f"XD{kind.upper()}")
+        renamed.append(Device(name, device.nets[:3] + (body,), device.model, device.params))
+    return {"kind": kind, "layout": layout, "devices": renamed, "sizing": sizing, "body": body,
+            "tracks": sizing["tracks_nm"]}
+
+
+def supply_ties(layout, part, current_ma, limits, dx, dy):
+    """met2 from each end of every track of the part's supply out over its ring's sides, with via1 down onto the
+    ring, so that the ring carries the supply current to the sources; the pads, left end first."""
+    sizing = part["sizing"]
+    outer = rect_of(sizing["ring_outer_nm"], dx, dy)
+    ring = sizing["body_ring"]["width_nm"]
+    tracks = [place for place in part["tracks"] if place["net"] == part["body"]]
+    if not tracks:
+        return []
+    per_pad = math.ceil(cuts_needed(limits, "via1", current_ma) / (2 * len(tracks)))
+    rows = max(1, per_pad)
+    via_height = contact_width("via1", rows)
+    pads = []
+    for place in tracks:
+        track = rect_of(place["rect_nm"], dx, dy)
+        yc = (track.y0 + track.y1) // (2 * GRID_NM) * GRID_NM
+        for x0, x1 in ((outer.x0, outer.x0 + ring), (outer.x1 - ring, outer.x1)):
+            xc = (x0 + x1) // (2 * GRID_NM) * GRID_NM
+            if xc - RULES["via1"].value // 2 < x0 + RULES["met1_via1_end"].value:
+                raise PrimitiveError("ring_width", f"a ring of {ring / 1000} um holds no via1 column")
+            via = centered(xc, yc, RULES["via1"].value, via_height + via_height % 10)
+            pad = Rect(x0, min(track.y0, via.y0 - RULES["met1_via1_end"].value), x1,
+                       max(track.y1, via.y1 + RULES["met1_via1_end"].value))
+            if pad.y0 < outer.y0 or pad.y1 > outer.y1:
+                raise PrimitiveError("current_ma", f"{current_ma} mA needs more via1 onto the ring than its sides hold")
+            layout.paint("metal2", pad)
+            layout.paint("metal2", Rect(min(x1, track.x0), track.y0, max(x0, track.x1), track.y1))
+            layout.paint("via1", via)
+            pads.append((place, pad))
+    return pads
+
+
+def label_rect(track):
+    middle = (track.x0 + track.x1) // (2 * GRID_NM) * GRID_NM
+    return Rect(middle - PIN_HALF, track.y0, middle + PIN_HALF, track.y1)
+
+
+def pin_track(parts, net):
+    """The track that holds a net's pin: the topmost track where the net's stripes land, so that the pin lies on the
+    wires that carry their current, or the topmost track of a net without stripes."""
+    places = [(place, part) for part in parts for place in part["tracks"] if place["net"] == net]
+    landing = [item for item in places if item[0]["stripes"]]
+    place, part = max(landing or places, key=lambda item: item[0]["rect_nm"][3] + part_offset(item[1])[1])
+    return rect_of(place["rect_nm"], *part_offset(part))
+
+
+def part_offset(part):
+    return part.get("offset", (0, 0))
+
+
+def draw_logic(name, primitive, ports, sizes, roles, rows, terminals, inner, current_ma, ring_nm, limits, record):
+    """One cell of an NMOS part in a p-tap ring below a PMOS part in an n-well ring, with the nets that both parts
+    hold joined by met3 over the rows.
+
+    Where the supply feeds sources it is tied to its ring at both ends of each of its tracks and is labelled on
+    the tie; a supply that is only a body is labelled on its ring. Inner nets are labelled without a port, so
+    that the geometry bench finds them.
+    """
+    stripes = {role.source for kind in "np" for role in roles[kind].values()} | \
+              {role.drain for kind in "np" for role in roles[kind].values()}
+    parts = []
+    for kind in "np":
+        ring_ma = current_ma if SUPPLY[kind] in stripes else current_ma * BODY_CURRENT_SHARE
+        terminals.setdefault(SUPPLY[kind], ring_ma)
+        parts.append(draw_part(kind, sizes[kind], roles[kind], rows[kind], terminals, ring_ma, ring_nm, limits))
+    low, high = parts
+
+    # the PMOS part above the NMOS part, both rings centred on one line
+    below, above = low["layout"].bbox(), high["layout"].bbox()
+    outer_n, outer_p = Rect(*low["sizing"]["ring_outer_nm"]), Rect(*high["sizing"]["ring_outer_nm"])
+    dx = ((outer_n.x0 + outer_n.x1) - (outer_p.x0 + outer_p.x1)) // (2 * GRID_NM) * GRID_NM
+    dy = below.y1 + PART_GAP - above.y0
+    high["offset"] = (dx, dy)
+    layout = Layout()
+    layout.add(low["layout"], labels=False)
+    layout.add(high["layout"], dx, dy, labels=False)
+
+    ties = {}
+    for part in parts:
+        if part["body"] in stripes:
+            ties[part["body"]] = supply_ties(layout, part, terminals[part["body"]], limits, *part_offset(part))
+
+    # met3 connectors from the highest NMOS track of each shared net to the lowest PMOS track, over the rows,
+    # each as wide as its net's current needs in met3 and in via2 at either end
+    shared = [net for net in dict.fromkeys(place["net"] for place in low["tracks"])
+              if net not in SUPPLY.values() and any(place["net"] == net for place in high["tracks"])]
+    ends = {}
+    for net in shared:
+        bottom = max((rect_of(p["rect_nm"]) for p in low["tracks"] if p["net"] == net), key=lambda r: r.y1)
+        top = min((rect_of(p["rect_nm"], dx, dy) for p in high["tracks"] if p["net"] == net), key=lambda r: r.y0)
+        ends[net] = (bottom, top, riser_width(limits, terminals[net], [bottom.height, top.height]))
+    spans = [between_risers(part) for part in parts]
+    left, right = max(span[0] for span in spans), min(span[1] for span in spans)
+    needed = sum(width for _, _, width in ends.values()) + RISER_SPACE * (len(ends) - 1)
+    if needed > right - left:
+        raise PrimitiveError("fingers_n", f"{len(ends)} nets joined between the risers, "
+                                          f"{(right - left) / 1000} um apart, need {needed / 1000} um; "
+                                          f"use more fingers")
+    x = ((left + right) // 2 - needed // 2) // (2 * GRID_NM) * (2 * GRID_NM)
+    connectors = {}
+    for net, (bottom, top, width) in ends.items():
+        middle = x + width // 2
+        vias = [via_area("via2", middle, track, width - 2 * RISER_ENCLOSURE, track.height) for track in (bottom, top)]
+        for via in vias:
+            layout.paint("via2", via)
+        layout.paint("metal3", Rect(x, vias[0].y0 - RISER_ENCLOSURE, x + width, vias[1].y1 + RISER_ENCLOSURE))
+        connectors[net] = [x, x + width]
+        x += width + RISER_SPACE
+
+    # pins: ports in their order, then the inner nets
+    for net in ports + inner:
+        if net in ties and ties[net]:
+            place, pad = ties[net][0]
+            layout.label(net, "metal2", pad)
+        elif net in SUPPLY.values():
+            part = low if net == low["body"] else high
+            outer = rect_of(part["sizing"]["ring_outer_nm"], *part_offset(part))
+            ring = part["sizing"]["body_ring"]["width_nm"]
+            layout.label(net, "metal1", Rect(outer.x0, outer.y1 - ring, outer.x1, outer.y1))
+        else:
+            layout.label(net, "metal2", label_rect(pin_track(parts, net)), port=net in ports)
+
+    rings = []
+    for part in parts:
+        offset = part_offset(part)
+        for ring in part["sizing"]["rings"]:
+            rings.append(dict(ring, port=part["body"],
+                              boxes_nm=[list_of(rect_of(box, *offset)) for box in ring["boxes_nm"]],
+                              outer_nm=list_of(rect_of(ring["outer_nm"], *offset))))
+    every_role = {**roles["n"], **roles["p"]}
+    stated = [row for part in parts for row in part_rows(part)]
+    sizing = {"primitive": primitive, **record, "design_current_ma": current_ma, "terminals_ma": terminals,
+              "rings": rings, "derating": limits.derating, "connectors_x_nm": connectors,
+              "offset_p_nm": [dx, dy],
+              "parts": {part["kind"]: {key: value for key, value in part["sizing"].items() if key != "rings"}
+                        for part in parts},
+              "matched": matched_record("logic", every_role, stated, [], False, 1)}
+    devices = low["devices"] + high["devices"]
+    return Instance(name, ports, layout, devices, sizing)
+
+
+def between_risers(part):
+    """The span that a part's rows leave free for met3 between its risers on the left and right, in the cell."""
+    rows = part_rows(part)
+    longest = max(row["length"] for row in rows)
+    clearance = max(row["stripe_plan"]["end_clearance_nm"] for row in rows)
+    dx = part_offset(part)[0]
+    return dx - clearance + RISER_SPACE, dx + longest + clearance - RISER_SPACE
+
+
+def part_rows(part):
+    return [dict(row, length=len(row["fingers"]) * round(row["l_um"] * 1000)
+                 + (len(row["fingers"]) + 1) * row["stripe_plan"]["sd_width_nm"])
+            for row in part["sizing"]["rows"]]
+
+
+def list_of(rect):
+    return [rect.x0, rect.y0, rect.x1, rect.y1]
+
+
+def logic_cell(primitive, name, ports, roles, rows, inner, nmos, pmos, wn, ln, fingers_n, wp, lp, fingers_p,
+               current_ma, ring_width, limits, passive=()):
+    """Checks every input, then draws; nets named in passive (gates) carry no design current."""
+    check_name(name)
+    sizes, ring_nm = checked_sizes(nmos, pmos, wn, ln, fingers_n, wp, lp, fingers_p, current_ma, ring_width)
+    limits = limits or load_limits()
+    role_sets = {kind: {key: Role(key, *nets, current_ma) for key, nets in roles[kind].items()} for kind in "np"}
+    row_sets = {kind: [[key for key, count in row for _ in range(count * sizes[kind][3])] for row in rows[kind]]
+                for kind in "np"}
+    nets = {net for kind in "np" for role in role_sets[kind].values()
+            for net in (role.gate, role.drain, role.source)}
+    terminals = {net: 0 if net in passive else current_ma for net in sorted(nets)}
+    record = {"nmos": sizes["n"][0], "pmos": sizes["p"][0], "wn_um": wn, "ln_um": ln, "fingers_n": sizes["n"][3],
+              "wp_um": wp, "lp_um": lp, "fingers_p": sizes["p"][3]}
+    return draw_logic(name, primitive, ports, sizes, role_sets, row_sets, terminals, list(inner), current_ma,
+                      ring_nm, limits, record)
+
+
+def inverter(name=None, wn=1, ln=0.5, fingers_n=2, wp=3, lp=0.5, fingers_p=2, current_ma=None,
+             nmos="nfet_g5v0d10v5", pmos="pfet_g5v0d10v5", ring_width=None, limits=None):
+    """Inverter Y = not A; fingers_n and fingers_p are the fingers of each device."""
+    roles = {"n": {"N": ("A", "Y", "VSS")}, "p": {"P": ("A", "Y", "VDD")}}
+    rows = {"n": [[("N", 1)]], "p": [[("P", 1)]]}
+    return logic_cell("inverter", name, ["A", "Y", "VDD", "VSS"], roles, rows, [], nmos, pmos, wn, ln, fingers_n,
+                      wp, lp, fingers_p, current_ma, ring_width, limits, passive=("A",))
+
+
+def nand2(name=None, wn=2, ln=0.5, fingers_n=1, wp=3, lp=0.5, fingers_p=1, current_ma=None,
+          nmos="nfet_g5v0d10v5", pmos="pfet_g5v0d10v5", ring_width=None, limits=None):
+    """NAND2 with series NMOS (A at the output) joined at the inner net N1, and parallel PMOS.
+
+    The lower NMOS is stated with VSS as its drain, so that both NMOS share N1 as their source in one row.
+    """
+    roles = {"n": {"NA": ("A", "Y", "N1"), "NB": ("B", "VSS", "N1")},
+             "p": {"PA": ("A", "Y", "VDD"), "PB": ("B", "Y", "VDD")}}
+    rows = {"n": [[("NA", 1), ("NB", 1)]], "p": [[("PA", 1), ("PB", 1)]]}
+    return logic_cell("nand2", name, ["A", "B", "Y", "VDD", "VSS"], roles, rows, ["N1"], nmos, pmos, wn, ln,
+                      fingers_n, wp, lp, fingers_p, current_ma, ring_width, limits, passive=("A", "B"))
+
+
+def nor2(name=None, wn=1, ln=0.5, fingers_n=1, wp=3, lp=0.5, fingers_p=1, current_ma=None,
+         nmos="nfet_g5v0d10v5", pmos="pfet_g5v0d10v5", ring_width=None, limits=None):
+    """NOR2 with parallel NMOS and series PMOS (A at VDD, B at the output) joined at the inner net N1.
+
+    Each PMOS has 2 x fingers_p fingers, PB's in the middle of the row and PA's at both ends, so that the row ends
+    on VDD and not on the output. PB is stated first, so that the output's track lies above the PMOS row, clear of
+    the NMOS tracks.
+    """
+    roles = {"n": {"NA": ("A", "Y", "VSS"), "NB": ("B", "Y", "VSS")},
+             "p": {"PB": ("B", "Y", "N1"), "PA": ("A", "VDD", "N1")}}
+    rows = {"n": [[("NA", 1), ("NB", 1)]], "p": [[("PA", 1), ("PB", 2), ("PA", 1)]]}
+    return logic_cell("nor2", name, ["A", "B", "Y", "VDD", "VSS"], roles, rows, ["N1"], nmos, pmos, wn, ln,
+                      fingers_n, wp, lp, fingers_p, current_ma, ring_width, limits, passive=("A", "B"))
+
+
+def transmission_gate(name=None, wn=1, ln=0.5, fingers_n=1, wp=2, lp=0.5, fingers_p=1, current_ma=None,
+                      nmos="nfet_g5v0d10v5", pmos="pfet_g5v0d10v5", ring_width=None, limits=None):
+    """NMOS (gate EN) and PMOS (gate ENB) in parallel between A and B; VDD and VSS are only their bodies, so the
+    rings are sized for the body current (1 % of current_ma)."""
+    roles = {"n": {"N": ("EN", "A", "B")}, "p": {"P": ("ENB", "A", "B")}}
+    rows = {"n": [[("N", 1)]], "p": [[("P", 1)]]}
+    return logic_cell("transmission_gate", name, ["A", "B", "EN", "ENB", "VDD", "VSS"], roles, rows, [], nmos,
+                      pmos, wn, ln, fingers_n, wp, lp, fingers_p, current_ma, ring_width, limits,
+                      passive=("EN", "ENB"))
+
+
+def sr_latch(name=None, wn=1, ln=0.5, fingers_n=1, wp=3, lp=0.5, fingers_p=1, current_ma=None,
+             nmos="nfet_g5v0d10v5", pmos="pfet_g5v0d10v5", ring_width=None, limits=None):
+    """SR latch of two cross-coupled NOR2, Q = NOR(R, QB) and QB = NOR(S, Q), one NOR2 a row in each part, with
+    the inner nets N1 (Q's side) and N2 of the series PMOS."""
+    roles = {"n": {"NR": ("R", "Q", "VSS"), "NQB": ("QB", "Q", "VSS"),
+                   "NS": ("S", "QB", "VSS"), "NQ": ("Q", "QB", "VSS")},
+             "p": {"PR": ("R", "VDD", "N1"), "PQB": ("QB", "Q", "N1"),
+                   "PS": ("S", "VDD", "N2"), "PQ": ("Q", "QB", "N2")}}
+    rows = {"n": [[("NR", 1), ("NQB", 1)], [("NS", 1), ("NQ", 1)]],
+            "p": [[("PR", 1), ("PQB", 1)], [("PS", 1), ("PQ", 1)]]}
+    return logic_cell("sr_latch", name, ["S", "R", "Q", "QB", "VDD", "VSS"], roles, rows, ["N1", "N2"], nmos, pmos,
+                      wn, ln, fingers_n, wp, lp, fingers_p, current_ma, ring_width, limits, passive=("S", "R"))

@@ -1,0 +1,116 @@
+import re
+
+import pytest
+
+from myskyclassdcells import gallery
+from myskyclassdcells.primitives.base import PrimitiveError
+from myskyclassdcells.primitives.logic import inverter, nand2, nor2, sr_latch, transmission_gate
+
+PRIMITIVES = {"inverter": inverter, "nand2": nand2, "nor2": nor2, "transmission_gate": transmission_gate,
+              "sr_latch": sr_latch}
+
+# parameters past a limit, and the parameter that the error must name
+INVALID = {
+    "wn_below_minimum": ({"wn": 0.41}, "wn"),
+    "wp_below_minimum": ({"wp": 0.41}, "wp"),
+    "ln_below_minimum": ({"ln": 0.495}, "ln"),
+    "lp_below_minimum": ({"lp": 0.495}, "lp"),
+    "zero_fingers_n": ({"fingers_n": 0}, "fingers_n"),
+    "zero_fingers_p": ({"fingers_p": 0}, "fingers_p"),
+    "nokit_nmos": ({"nmos": "nokit__nfet"}, "nmos"),
+    "nokit_pmos": ({"pmos": "nokit__pfet"}, "pmos"),
+    "thin_nmos": ({"nmos": "nfet_05v0_nvt"}, "nmos"),
+    "swapped_pmos": ({"pmos": "nfet_g5v0d10v5"}, "pmos"),
+    "missing_current": ({"current_ma": None}, "current_ma"),
+    "negative_current": ({"current_ma": -0.1}, "current_ma"),
+    "current_past_the_channel": ({"current_ma": 50.0}, "current_ma"),
+    "ring_too_narrow": ({"ring_width": 0.4}, "ring_width"),
+}
+
+# devices of each primitive other than dummies: gate, the two channel nets, body and kind
+DEVICES = {
+    "inverter": (["A", "Y", "VDD", "VSS"], [("A", {"Y", "VSS"}, "VSS", "n"), ("A", {"Y", "VDD"}, "VDD", "p")]),
+    "nand2": (["A", "B", "Y", "VDD", "VSS"], [("A", {"Y", "N1"}, "VSS", "n"), ("B", {"N1", "VSS"}, "VSS", "n"),
+                                              ("A", {"Y", "VDD"}, "VDD", "p"), ("B", {"Y", "VDD"}, "VDD", "p")]),
+    "nor2": (["A", "B", "Y", "VDD", "VSS"], [("A", {"Y", "VSS"}, "VSS", "n"), ("B", {"Y", "VSS"}, "VSS", "n"),
+                                             ("A", {"VDD", "N1"}, "VDD", "p"), ("B", {"N1", "Y"}, "VDD", "p")]),
+    "transmission_gate": (["A", "B", "EN", "ENB", "VDD", "VSS"], [("EN", {"A", "B"}, "VSS", "n"),
+                                                                  ("ENB", {"A", "B"}, "VDD", "p")]),
+    "sr_latch": (["S", "R", "Q", "QB", "VDD", "VSS"],
+                 [("R", {"Q", "VSS"}, "VSS", "n"), ("QB", {"Q", "VSS"}, "VSS", "n"),
+                  ("S", {"QB", "VSS"}, "VSS", "n"), ("Q", {"QB", "VSS"}, "VSS", "n"),
+                  ("R", {"VDD", "N1"}, "VDD", "p"), ("QB", {"N1", "Q"}, "VDD", "p"),
+                  ("S", {"VDD", "N2"}, "VDD", "p"), ("Q", {"N2", "QB"}, "VDD", "p")]),
+}
+
+
+def toml_value(value):
+    return f'"{value}"' if isinstance(value, str) else repr(value)
+
+
+@pytest.mark.parametrize("case", sorted(INVALID))
+@pytest.mark.parametrize("primitive", sorted(PRIMITIVES))
+def test_invalid_logic_cell_writes_nothing(primitive, case, tmp_path, capsys):
+    changes, parameter = INVALID[case]
+    entry = {"name": "cell", "primitive": primitive, "current_ma": 0.2, **changes}
+    lines = ["[[cell]]"] + [f"{key} = {toml_value(value)}" for key, value in entry.items() if value is not None]
+    (tmp_path / "cell.toml").write_text("\n".join(lines) + "\n")
+    build = tmp_path / "build"
+    assert gallery.main([str(tmp_path / "cell.toml"), "--build", str(build)]) == 1
+    assert not build.exists() or not any(build.rglob("*"))
+    assert f"error: {parameter}:" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("primitive", sorted(PRIMITIVES))
+def test_nokit_names_the_kit(primitive):
+    with pytest.raises(PrimitiveError, match="nokit"):
+        PRIMITIVES[primitive]("cell", nmos="nokit__nfet", current_ma=0.2)
+
+
+@pytest.mark.parametrize("primitive", sorted(PRIMITIVES))
+def test_subcircuit_holds_the_devices_and_ports(primitive):
+    ports, expected = DEVICES[primitive]
+    instance = PRIMITIVES[primitive]("cell", current_ma=0.2, fingers_n=2, fingers_p=2)
+    text = instance.views()["spice"]
+    assert re.search(r"^\.subckt cell (.+)$", text, re.M).group(1).split() == ports
+    models = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
+    found = []
+    for line in text.splitlines():
+        if not line.startswith("X"):
+            continue
+        name, drain, gate, source, body, model, *params = line.split()
+        assert "m=" not in line.lower()
+        kind = "n" if model == models["n"] else "p"
+        assert model == models[kind], line
+        sizes = dict(param.split("=") for param in params)
+        assert (float(sizes["W"]), float(sizes["L"])) == ((1.0, 0.5) if kind == "n" else (3.0, 0.5)) \
+            or primitive in ("nand2", "transmission_gate"), line
+        if name.startswith("XD"):
+            assert drain == gate == source, line
+            continue
+        found.append((gate, {drain, source}, body, kind))
+    # each device has fingers_n or fingers_p fingers, and the NOR2's PMOS twice that
+    fingers = {"n": 2, "p": 4 if primitive == "nor2" else 2}
+    for device in expected:
+        assert found.count(device) == fingers[device[3]], (device, found)
+    assert len(found) == sum(fingers[device[3]] for device in expected)
+
+
+@pytest.mark.parametrize("primitive", sorted(PRIMITIVES))
+def test_ports_labelled_once_and_inner_nets_without_a_port(primitive):
+    ports, _ = DEVICES[primitive]
+    instance = PRIMITIVES[primitive]("cell", current_ma=0.2)
+    labels = instance.layout.labels
+    assert [label.text for label in labels if label.port is not None] == ports
+    assert all(label.layer in ("metal1", "metal2") for label in labels)
+    inner = [label.text for label in labels if label.port is None]
+    assert inner == {"nand2": ["N1"], "nor2": ["N1"], "sr_latch": ["N1", "N2"]}.get(primitive, [])
+
+
+def test_ring_drawn_for_the_supply_current():
+    # the inverter's rings carry its supply current, the transmission gate's only their body current
+    gate = inverter("inv", current_ma=1.5).sizing
+    switch = transmission_gate("tg", current_ma=1.5, fingers_n=2, fingers_p=2).sizing
+    assert gate["parts"]["n"]["body_ring"]["current_ma"] == 1.5
+    assert switch["parts"]["n"]["body_ring"]["current_ma"] == pytest.approx(0.015)
+    assert gate["parts"]["n"]["body_ring"]["width_nm"] > switch["parts"]["n"]["body_ring"]["width_nm"]
