@@ -1,4 +1,7 @@
+import math
 import re
+import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -114,3 +117,81 @@ def test_ring_drawn_for_the_supply_current():
     assert gate["parts"]["n"]["body_ring"]["current_ma"] == 1.5
     assert switch["parts"]["n"]["body_ring"]["current_ma"] == pytest.approx(0.015)
     assert gate["parts"]["n"]["body_ring"]["width_nm"] > switch["parts"]["n"]["body_ring"]["width_nm"]
+
+
+# the benches' own arithmetic, run by ngspice on stand-ins of known behaviour in place of the extracted cells
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+FIXTURES = Path(__file__).resolve().parent / "fixtures"
+FIGURE = re.compile(r"^([a-z_]+)\s+=\s+(\S+)", re.M)
+
+INVERTER = """.subckt logic_inv A Y VDD VSS
+Bo VSS Y I = ((v(A,VSS) < v(VDD,VSS) / 2 ? v(VDD,VSS) : 0) - v(Y,VSS)) / (v(A,VSS) < v(VDD,VSS) / 2 ? {rise} : {fall})
+.ends
+"""
+
+LATCH = """.subckt logic_latch S R Q QB VDD VSS
+Eq Q VSS VDD VSS {level}
+Rqb QB VSS 1k
+.ends
+"""
+
+
+def run_bench(deck, stand_in, tmp_path):
+    lines = (BENCHES / deck).read_text().splitlines()
+    text = "\n".join([lines[0], ".param vdd=3.6", stand_in] + lines[1:]) + "\n"
+    (tmp_path / deck).write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    return {name: value for name, value in FIGURE.findall(result.stdout)}
+
+
+def read_figures(path):
+    figures = {name: float(value) for name, value in FIGURE.findall(path.read_text())}
+    for name in ("in_ma", "ip_ma", "cout_ff", "tphl_ns", "tplh_ns", "tpd_ns", "tphl_hand_ns", "tplh_hand_ns"):
+        assert name in figures, f"{path} holds no {name}"
+    return figures
+
+
+@pytest.mark.parametrize("rise, fall", [(2000, 1000), (1000, 2000)])
+def test_inverter_bench_takes_the_larger_delay(rise, fall, tmp_path):
+    figures = run_bench("logic_inv.sp", INVERTER.format(rise=rise, fall=fall), tmp_path)
+    tphl, tplh = float(figures["tphl_ns"]), float(figures["tplh_ns"])
+    assert (tplh > tphl) == (rise > fall)
+    assert float(figures["tpd_ns"]) == pytest.approx(max(tphl, tplh), rel=1e-6)
+    # a resistor into 50 fF crosses half the supply after R C ln 2
+    assert max(tphl, tplh) == pytest.approx(max(rise, fall) * 50e-15 * math.log(2) * 1e9, rel=0.03)
+    assert float(figures["in_ma"]) == pytest.approx(3.6 / fall * 1e3, rel=1e-6)
+    assert float(figures["ip_ma"]) == pytest.approx(3.6 / rise * 1e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("level, expected", [(0.89, "0"), (0.91, "1")])
+def test_latch_bench_high_level_just_past_its_limit(level, expected, tmp_path):
+    figures = run_bench("logic_latch.sp", LATCH.format(level=level), tmp_path)
+    assert figures["set_ok"] == figures["hold_high_ok"] == expected
+    assert figures["reset_ok"] == figures["hold_low_ok"] == "0"
+
+
+@pytest.mark.parametrize("level, expected", [(0.11, "0"), (0.09, "1")])
+def test_latch_bench_low_level_just_past_its_limit(level, expected, tmp_path):
+    figures = run_bench("logic_latch.sp", LATCH.replace("Rqb QB VSS 1k", "Rqb QB VDD 1k").format(level=level),
+                        tmp_path)
+    assert figures["hold_low_ok"] == expected
+    assert figures["reset_ok"] == expected
+    assert figures["set_ok"] == figures["hold_high_ok"] == "0"
+
+
+def test_inverter_delay_near_the_hand_estimate():
+    # C V / (2 I) with C the 50 fF load and the extracted output capacitance, I the saturation current at VDD
+    figures = read_figures(FIXTURES / "logic_inv_tt.txt")
+    load = (50 + figures["cout_ff"]) * 1e-15
+    for edge, current in (("tphl", figures["in_ma"]), ("tplh", figures["ip_ma"])):
+        hand = load * 3.6 / (2 * current * 1e-3) * 1e9
+        assert figures[f"{edge}_hand_ns"] == pytest.approx(hand, rel=1e-4)
+        assert 1 / 1.5 <= figures[f"{edge}_ns"] / hand <= 1.5, edge
+    assert figures["tpd_ns"] == max(figures["tphl_ns"], figures["tplh_ns"])
+
+
+def test_fixture_without_a_figure_fails(tmp_path):
+    garbled = tmp_path / "figures.txt"
+    garbled.write_text((FIXTURES / "logic_inv_tt.txt").read_text().replace("cout_ff", "cout"))
+    with pytest.raises(AssertionError, match="cout_ff"):
+        read_figures(garbled)
