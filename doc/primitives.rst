@@ -1481,3 +1481,183 @@ that of ``signoff sim build/trial/mim/sim.toml mim_ratio --samples 300 --corner 
 of 30 give 0.00468 % to 0.00852 %. The 300 samples meet the hand value within 3 %, and the row's 30 samples are
 the highest block, 1.28 times the hand value. pytest lists the comparison with the per-device model file as
 xfailed, because the two kit files differ by a factor of six.
+
+Logic
+-----
+
+The logic primitives are drawn by the generator of matched rows. Each cell holds an NMOS part in a p-tap ring
+and, 0.8 um above it, a PMOS part in an n-tap ring inside an n-well, both rings centred on one vertical line.
+Every row has one dummy at each end, whose gate and stripes are on the net of the stripe beside it. A net that
+both parts hold is joined by a met3 connector over the rows, from the highest NMOS track of the net to the
+lowest PMOS track, as wide as the net's design current needs in met3 and in via2 at both ends. Where the supply
+feeds sources (every primitive but the transmission gate), each supply track runs out on met2 over both sides
+of its ring and is tied to the ring by via1, and the ring is sized for the design current. The supply's pin is
+on the left of these ties, over the ring. The transmission gate's VDD and VSS are only the bodies, so its rings
+are sized for 1 % of the design current and are labelled on their top side. The inner nets of the series
+devices (N1, N2) are labelled on met2 without a port, so that the geometry bench finds them.
+
+Every primitive takes ``wn``, ``ln`` and ``fingers_n`` of the NMOS, ``wp``, ``lp`` and ``fingers_p`` of the
+PMOS, ``current_ma`` (the design current of the supply straps and the outputs), and optionally ``ring_width``
+(um) and the device names ``nmos`` and ``pmos``, which admit only nfet_g5v0d10v5 and pfet_g5v0d10v5. A current
+that a device's fingers cannot conduct is refused as for the other primitives, each device being taken to carry
+the whole current.
+
+.. list-table:: Logic primitives
+   :header-rows: 1
+
+   * - Primitive
+     - Ports
+     - Devices
+     - Defaults (W x fingers, L = 0.5 um)
+   * - ``inverter``
+     - A Y VDD VSS
+     - one NMOS and one PMOS
+     - NMOS 1 um x 2, PMOS 3 um x 2
+   * - ``nand2``
+     - A B Y VDD VSS
+     - series NMOS (A at Y, B at VSS, joined at N1), parallel PMOS
+     - NMOS 2 um x 1, PMOS 3 um x 1
+   * - ``nor2``
+     - A B Y VDD VSS
+     - parallel NMOS, series PMOS (A at VDD, B at Y, joined at N1); each PMOS has 2 x ``fingers_p`` fingers,
+       B's in the middle of the row
+     - NMOS 1 um x 1, PMOS 3 um x 2
+   * - ``transmission_gate``
+     - A B EN ENB VDD VSS
+     - NMOS (gate EN) and PMOS (gate ENB) between A and B, bodies VSS and VDD
+     - NMOS 1 um x 1, PMOS 2 um x 1
+   * - ``sr_latch``
+     - S R Q QB VDD VSS
+     - two NOR2, Q = NOR(R, QB) and QB = NOR(S, Q), one a row in each part, inner nets N1 and N2
+     - NMOS 1 um x 1, PMOS 3 um x 1
+
+.. list-table:: Gallery cells (sizes of the GDS that ``make primitives`` wrote)
+   :header-rows: 1
+
+   * - Cell
+     - Primitive
+     - Design current (mA)
+     - Width x height (um)
+     - Ring width (um)
+   * - logic_inv
+     - inverter
+     - 0.5
+     - 9.63 x 16.13
+     - 0.63
+   * - logic_nand2
+     - nand2
+     - 0.5
+     - 16.07 x 23.41
+     - 0.63
+   * - logic_nor2
+     - nor2
+     - 0.5
+     - 19.83 x 22.41
+     - 0.63
+   * - logic_tg
+     - transmission_gate
+     - 0.1
+     - 5.10 x 13.32
+     - 0.41
+   * - logic_latch
+     - sr_latch
+     - 0.2
+     - 15.68 x 41.90
+     - 0.41
+
+In ``signoff run build/trial/logic.toml --only drc,lvs,pex`` (a trial configuration of the five cells) on
+commit ee6960e, all five passed DRC, LVS and extraction. The geometry bench, run by hand on a trial gallery of
+the five cells with pair_n_abba and res_nd, found every ring closed, no finger out of its stated order, no row
+end without a dummy, and a least current-density margin of 1.2 % (the middle Y stripe of logic_inv, whose two
+fingers share it, 0.5 mA against 0.506 mA).
+
+Two features of the layout follow from the geometry bench. The bench refuses a net that reaches diffusion and has
+no pin, so the inner nets carry labels that are not ports. Its bus check takes every wire of a net between a row
+and the next row as one bus, so a short track of one part that lies in the band of the other part's exit limits
+that exit. The NOR2 therefore states its PMOS B first, which places its output track above the PMOS row. The
+dummies of the NAND2 lie on Y at three of their four row ends, which adds their gate capacitance to the output.
+
+Inverter
+~~~~~~~~
+
+The bench ``benches/logic_inv.sp`` sweeps the input of one extracted logic_inv in a DC analysis and prints the
+switching threshold (``vm_frac``, the input where the output equals it, over VDD). A second instance drives 50 fF
+from input edges of 20 ps, and the bench prints both propagation delays (50 % to 50 %) and the larger
+(``tpd_ns``). The drive currents are the currents of two more instances, with the input at VDD and the output
+held at VDD (NMOS, ``in_ma``) and with the input at 0 and the output held at 0 (PMOS, ``ip_ma``). The output
+capacitance ``cout_ff`` is the mean of the capacitances seen by the sources that hold these outputs, from an AC
+analysis at 100 MHz, so it contains the extracted wiring and the devices' junction and gate-drain capacitance.
+The hand estimate of each delay is C VDD / (2 I) with C = 50 fF + ``cout_ff`` and I the drive current of the
+device that moves the output.
+
+.. list-table:: logic_inv (``signoff sim signoff/primitives.toml logic_inv --corner CORNER``, 2026-12-22, cells of commit ee6960e)
+   :header-rows: 1
+
+   * - Corner
+     - Threshold (V, of VDD)
+     - Falling delay (ns)
+     - Rising delay (ns)
+     - Hand, falling and rising (ns)
+     - NMOS, PMOS drive (mA)
+     - Output capacitance (fF)
+   * - tt
+     - 1.775, 0.493
+     - 0.171
+     - 0.126
+     - 0.139, 0.100
+     - 0.795, 1.106
+     - 11.2
+   * - slow_cold
+     - 1.267, 0.469
+     - 0.204
+     - 0.173
+     - 0.167, 0.139
+     - 0.494, 0.595
+     - 11.3
+   * - fast_hot
+     - 2.941, 0.535
+     - 0.156
+     - 0.097
+     - 0.125, 0.076
+     - 1.343, 2.216
+     - 11.3
+
+The simulated delays are 1.22 to 1.27 times the hand estimate at every corner. pytest compares the tt
+figures, kept in ``tests/fixtures/logic_inv_tt.txt``, with the hand estimate within a factor of 1.5. The rows
+``inv_threshold`` (0.35 to 0.65 of VDD) and ``inv_delay`` (at most 0.5 ns) hold these figures.
+
+SR latch
+~~~~~~~~
+
+The bench ``benches/logic_latch.sp`` resets the extracted logic_latch with a pulse on R, sets it with a 2 ns
+pulse on S at 10 ns and resets it with a 2 ns pulse on R at 110 ns, with 10 fF on Q and QB. It prints 1 where Q
+is above 0.9 VDD and QB below 0.1 VDD 3 ns after the set pulse (``set_ok``), where Q is still high 97 ns after it
+(``hold_high_ok``), where Q is below 0.1 VDD and QB above 0.9 VDD 3 ns after the reset pulse (``reset_ok``) and
+where Q is still low 102 ns after it (``hold_low_ok``), and 0 otherwise. The set delay runs from S to Q through
+QB, so it passes two NOR2 stages, and the reset delay one.
+
+.. list-table:: logic_latch (``signoff sim signoff/primitives.toml logic_latch --corner CORNER``, 2026-12-22, cells of commit ee6960e)
+   :header-rows: 1
+
+   * - Corner
+     - Set, hold high, reset, hold low
+     - Set delay (ns)
+     - Reset delay (ns)
+   * - tt
+     - 1, 1, 1, 1
+     - 1.117
+     - 0.404
+   * - slow_cold
+     - 1, 1, 1, 1
+     - 1.526
+     - 0.486
+   * - fast_hot
+     - 1, 1, 1, 1
+     - 0.899
+     - 0.365
+
+The rows ``latch_set``, ``latch_hold_high``, ``latch_reset`` and ``latch_hold_low`` hold each figure at 1, and
+``latch_set_delay`` and ``latch_reset_delay`` hold the delays to at most 2.5 ns. The hold time of 100 ns tests that
+the latch is static. It does not bound leakage over a longer time. pytest runs both decks on stand-in cells of
+known behaviour, which check the larger of two unequal delays in both orders and the 0.9 VDD and 0.1 VDD levels
+of the latch figures from just above and just below.

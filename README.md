@@ -2,7 +2,7 @@
 
 myskyclassdcells is a Python library of SKY130 analog layout primitives and a filterless class-D headphone driver (32 ohm, 2.7 V to 5.5 V, -40 C to 125 C) that is to be built from those primitives alone. Each primitive is described by a few parameters (device, W, L, fingers and a design current) and writes three views of one instance: a Magic Tcl script, from which Magic paints every shape and writes a .mag and a GDS, a SPICE subcircuit, and an xschem symbol.
 
-The primitives built so far are the 5 V bridge switch, the guard ring, the single device, the current mirror, the differential pair the resistor (trim ladders, matched pairs and single resistors) and the MIM capacitor array. The driver is not built yet. Every item that is not built or not met is listed in `signoff/pending`, which CI prints.
+The primitives built so far are the 5 V bridge switch, the guard ring, the single device, the current mirror, the differential pair the resistor (trim ladders, matched pairs and single resistors), the MIM capacitor array and the logic primitives (inverter, NAND2, NOR2, transmission gate and SR latch). The driver is not built yet. Every item that is not built or not met is listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
@@ -31,6 +31,7 @@ The project needs Magic, netgen, ngspice, KLayout (the Python module klayout.db)
 | `differential_pair` | a pair with a common source, ABBA in one row or cross-quad in two, with an optional tail device in its own row | as `device`, with `fingers` a unit, `pattern` (`abba` or `cross_quad`), `current_ma` of the tail, and optionally `units` a device (even; if not given, 2, or 4 where one unit's fingers are odd), `tail_fingers`, `tail_w` and `tail_l` |
 | `resistor` | unit strips of res_xhigh_po, res_high_po or res_generic_nd__hv in one row, joined in series on met2 tracks, with dummies at both row ends and a p-tap ring: a ladder with a tap port at each end of each segment, a matched pair, or a single resistor, each unit optionally in series with a strip of a second device | `device`, `w` and `l` of one strip (um, the kit's l), `pattern` (`binary` or `thermometer` with `bits` and for a thermometer an optional `fixed` part in units, `ladder` with `units` a list of unit counts, `pair` with two unit counts, `single` with one), `current_ma` of the chain, and optionally `series` (a table of `device`, `w` and `l`), `dummies` (1 to 4), `body_current_ma` and `ring_width` |
 | `mim_array` | cap_mim_m3_1 capacitors of equal units in one rectangular array inside rings of dummy units, over a met1 shield, in a p-tap guard ring; one capacitor, or several that are each point-symmetric about the array's centre | `capacitors` (unit counts such as `[16]`, or a ratio such as `"1:1"` with `units` a ratio step), `w` and `l` of one unit (um, 2 to 30), `pattern` (`array` or `common_centroid`), `current_ma` of each capacitor's plates (one value or a list), and optionally `dummies` (1 to 3 rings), `ring_current_ma` (1 % of the plate currents if not given), `ring_width` and `strap_width` (um) |
+| `inverter`, `nand2`, `nor2`, `transmission_gate`, `sr_latch` | an NMOS part of nfet_g5v0d10v5 rows in a p-tap ring below a PMOS part of pfet_g5v0d10v5 rows in an n-well ring, from the generator of matched rows, the nets of both parts joined by met3; ports A Y, A B Y, A B Y, A B EN ENB and S R Q QB, then VDD VSS | `wn`, `ln`, `fingers_n`, `wp`, `lp`, `fingers_p`, `current_ma`, and optionally `ring_width`, `nmos` and `pmos` |
 
 Each primitive draws what its design current needs. A width that is not given (`width`, `ring_width`) is sized from the current, and a width that is given and too narrow for the current raises an error. Each primitive checks its input and raises an error that names the parameter before anything is written.
 
@@ -95,6 +96,8 @@ A MIM array is measured from its GDS in the same way. The capm layer (89/44) is 
 | `benches/deadtime_loop.sp` | a behavioural first-order BD loop with a dead time, for the dead-time distortion term of `myskyclassdcells/sizing.py`, run by `tests/test_sizing.py` through `benches/deadtime_loop.py`; no row holds it |
 | `benches/mim_ratio.sp` | ratio error C_A / C_B - 1 of the two capacitors of mim_integrator, from the plate currents of an AC analysis, one mismatch sample a run, held as a sigma over 30 samples at tt (`mim_ratio_pair`) against the hand calculation of `myskyclassdcells/mismatch.py` |
 | `benches/mim_capacitance.sp` | capacitance between the plates of every capacitor of the gallery's MIM arrays at each corner; no row holds it, and `tests/test_mim.py` compares it with the kit's camimc and cpmimc |
+| `benches/logic_inv.sp` | switching threshold of logic_inv (DC sweep), its delays into 50 fF, drive currents and output capacitance, with the hand estimate C V / (2 I) of each delay, held by `inv_threshold` and `inv_delay` |
+| `benches/logic_latch.sp` | set, reset and 100 ns hold of logic_latch as 0/1 figures and its set and reset delays, held by the `latch_*` rows |
 
 signoff extracts from the GDS, where the kit's input rules for licon and mcon merge licon cuts 0.17 um apart and mcon cuts 0.19 um apart into one contact area. Magic's resistance extraction gives each merged area one node at its centre, so the diffusion is charged at full sheet resistance out to that centre and li1 carries the stripe current to it. bsw_n_driver's 6 licon and 5 mcon columns a stripe merge in this way, and it extracts over its 1.0 ohm limit. bsw_p_driver extracted higher with two licon columns a stripe than with one, although added cuts can only lower a resistance. The wiring is extracted once, at nominal resistance, for every corner. The on-resistance rows are therefore held open. `myskyclassdcells/checks/switch_ron.py` estimates the wiring resistance of a bridge switch from its sizing record and the kit's extraction values, and `tests/test_switch_ron.py` adds it to the devices-only on-resistance at each corner. pytest lists a case that misses its limit as xfailed with its reason.
 
@@ -135,6 +138,9 @@ The symmetry bench (`python3 -m myskyclassdcells.checks.symmetry`) compares the 
 | res_r1_comp | R1 of the carrier oscillator, a fixed part of 39 units and 31 trim units between taps T0 to T32, each unit a res_xhigh_po strip of 0.69 um by 0.66 um in series with an n-diffusion strip of 0.42 um by 8.6 um, 10 uA |
 | mim_ramp | the oscillator's ramp capacitor, 16 units of 22.2 um by 22.2 um (about 1 pF each) in one capacitor inside one ring of dummy units, 20 uA |
 | mim_integrator | the integrating capacitors, 1:1 common-centroid, 20 units of 22.2 um by 22.2 um each, 20 uA each |
+| logic_inv, logic_nand2, logic_nor2 | inverter, NAND2 and NOR2 at their default sizes, 0.5 mA |
+| logic_tg | transmission gate at its default size, 0.1 mA |
+| logic_latch | SR latch of two NOR2 at its default size, 0.2 mA |
 | primitives_gallery | every cell above, placed in one top cell |
 
 ## Files
