@@ -87,7 +87,7 @@ def supply_ties(layout, part, current_ma, limits, dx, dy):
             layout.paint("metal2", pad)
             layout.paint("metal2", Rect(min(x1, track.x0), track.y0, max(x0, track.x1), track.y1))
             layout.paint("via1", via)
-            pads.append((place, pad))
+            pads.append(pad)
     return pads
 
 
@@ -171,8 +171,7 @@ def draw_logic(name, primitive, ports, sizes, roles, rows, terminals, inner, cur
     # pins: ports in their order, then the inner nets
     for net in ports + inner:
         if net in ties and ties[net]:
-            place, pad = ties[net][0]
-            layout.label(net, "metal2", pad)
+            layout.label(net, "metal2", ties[net][0])
         elif net in SUPPLY.values():
             part = low if net == low["body"] else high
             outer = rect_of(part["sizing"]["ring_outer_nm"], *part_offset(part))
