@@ -1566,7 +1566,9 @@ the whole current.
      - 0.41
 
 In ``signoff run build/trial/logic.toml --only drc,lvs,pex`` (a trial configuration of the five cells) on
-commit ee6960e, all five passed DRC, LVS and extraction. The geometry bench, run by hand on a trial gallery of
+commit ee6960e, all five passed DRC, LVS and extraction, and they passed again in the sign-off run
+``signoff run signoff/primitives.toml`` of 2026-12-22 on commit ce534c9, whose spec check printed the figures of the
+tables below for every row of this section at every corner. The geometry bench, run by hand on a trial gallery of
 the five cells with pair_n_abba and res_nd, found every ring closed, no finger out of its stated order, no row
 end without a dummy, and a least current-density margin of 1.2 % (the middle Y stripe of logic_inv, whose two
 fingers share it, 0.5 mA against 0.506 mA).
