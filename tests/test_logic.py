@@ -86,8 +86,8 @@ def test_subcircuit_holds_the_devices_and_ports(primitive):
         kind = "n" if model == models["n"] else "p"
         assert model == models[kind], line
         sizes = dict(param.split("=") for param in params)
-        assert (float(sizes["W"]), float(sizes["L"])) == ((1.0, 0.5) if kind == "n" else (3.0, 0.5)) \
-            or primitive in ("nand2", "transmission_gate"), line
+        record = instance.sizing
+        assert (float(sizes["W"]), float(sizes["L"])) == (record[f"w{kind}_um"], record[f"l{kind}_um"]), line
         if name.startswith("XD"):
             assert drain == gate == source, line
             continue

@@ -284,7 +284,7 @@ def transmission_gate(name=None, wn=1, ln=0.5, fingers_n=1, wp=2, lp=0.5, finger
                       passive=("EN", "ENB"))
 
 
-def sr_latch(name=None, wn=1, ln=0.5, fingers_n=1, wp=3, lp=0.5, fingers_p=1, current_ma=None,
+def sr_latch(name=None, wn=0.5, ln=0.5, fingers_n=2, wp=1.5, lp=0.5, fingers_p=2, current_ma=None,
              nmos="nfet_g5v0d10v5", pmos="pfet_g5v0d10v5", ring_width=None, limits=None):
     """SR latch of two cross-coupled NOR2, Q = NOR(R, QB) and QB = NOR(S, Q), one NOR2 a row in each part, with
     the inner nets N1 (Q's side) and N2 of the series PMOS."""
