@@ -1,0 +1,108 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+COLUMNS = ["v-sweep", "iq", "i(vp0)", "i(vp1)", "i(vp2)", "i(vp3)", "i(vn0)", "i(vn1)"]
+OUTPUTS = {"ibp0": "i(vp0)", "ibp1": "i(vp1)", "ibp2": "i(vp2)", "ibp3": "i(vp3)", "ibn0": "i(vn0)",
+           "ibn1": "i(vn1)"}
+LOW_VDD, HIGH_VDD = 2.7, 5.5
+# the sweep steps by 50 mV, so a supply more than a tenth of a step from every point is not in it
+TOLERANCE = 0.005
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_sweep(text):
+    """Columns of the wrdata file of tb_bias_dc by name, each a list of floats over the swept supply."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise BenchError("the sweep file is empty")
+    if lines[0] != COLUMNS:
+        raise BenchError(f"the sweep file's header is {' '.join(lines[0])!r}, expected {' '.join(COLUMNS)!r}")
+    columns = {name: [] for name in COLUMNS}
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(COLUMNS):
+            raise BenchError(f"line {number} holds {len(words)} values, expected {len(COLUMNS)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise BenchError(f"line {number} does not parse: {' '.join(words)!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"line {number} is not finite: {' '.join(words)!r}")
+        for name, value in zip(COLUMNS, values):
+            columns[name].append(value)
+    if len(columns["v-sweep"]) < 2:
+        raise BenchError("the sweep holds fewer than two points")
+    return columns
+
+
+def at(columns, name, vdd):
+    """The value of a column at the sweep point of supply vdd."""
+    sweep = columns["v-sweep"]
+    index = min(range(len(sweep)), key=lambda i: abs(sweep[i] - vdd))
+    if abs(sweep[index] - vdd) > TOLERANCE:
+        raise BenchError(f"the sweep has no point at {vdd} V (nearest {sweep[index]} V)")
+    return columns[name][index]
+
+
+def change_pct(low, high):
+    if not low > 0:
+        raise BenchError(f"an output carries {low * 1e6:.4g} uA at {LOW_VDD} V, not a current of its direction")
+    return (high - low) / low * 100
+
+
+def worst(values, key=abs):
+    """The value of values (a dict) with the greatest key, and its name."""
+    if not values:
+        raise BenchError("no value to pick from")
+    name = max(values, key=lambda item: key(values[item]))
+    return name, values[name]
+
+
+def figures(columns, vdd):
+    result = {"iq_ua": at(columns, "iq", vdd) * 1e6, "iq_27_ua": at(columns, "iq", LOW_VDD) * 1e6,
+              "iq_55_ua": at(columns, "iq", HIGH_VDD) * 1e6}
+    currents, changes = {}, {}
+    for output, column in OUTPUTS.items():
+        current = at(columns, column, vdd)
+        low, high = at(columns, column, LOW_VDD), at(columns, column, HIGH_VDD)
+        currents[output] = current * 1e6
+        changes[output] = change_pct(low, high)
+        result[f"{output}_ua"] = current * 1e6
+        result[f"{output}_27_ua"] = low * 1e6
+        result[f"{output}_55_ua"] = high * 1e6
+        result[f"{output}_dvdd_pct"] = changes[output]
+    for kind in ("ibp", "ibn"):
+        group = {name: value for name, value in currents.items() if name.startswith(kind)}
+        result[f"{kind}_min_ua"] = worst(group, key=lambda value: -value)[1]
+        result[f"{kind}_max_ua"] = worst(group, key=lambda value: value)[1]
+        result[f"{kind}_dvdd_pct"] = abs(worst({name: value for name, value in changes.items()
+                                                if name.startswith(kind)})[1])
+    return result
+
+
+def main(argv):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = Path(argv[1]) if len(argv) > 1 else folder / "bias_dc.txt"
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        values = figures(read_sweep(path.read_text()), vdd)
+    except KeyError:
+        print("bias_dc: SIGNOFF_VDD is not set", file=sys.stderr)
+        return 1
+    except ValueError:
+        print(f"bias_dc: SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}", file=sys.stderr)
+        return 1
+    except (OSError, BenchError) as error:
+        print(f"bias_dc: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
