@@ -1,0 +1,159 @@
+import klayout.db as db
+
+from myskyclassdcells.block import Block, BlockError, arguments
+
+# instance, cell and the block net of each of its ports, in rows from the top; the PMOS rows lie above the
+# channel and the NMOS rows below it
+ROWS = [
+    [("xmp", "bias_mp_mirror", {"D1": "pb", "D2": "p2", "D3": "IBP0", "D4": "IBP1", "D5": "IBP2", "D6": "IBP3",
+                                "D7": "cn", "S": "VDD", "B": "VDD"})],
+    [("xmpc", "bias_mp_casc", {"D": "nb", "G": "cp", "S": "p2", "B": "VDD"}),
+     ("xmpb", "bias_mp_cbias", {"D": "cp", "G": "cp", "S": "VDD", "B": "VDD"}),
+     ("xmsu1", "bias_mp_pullup", {"D": "su1", "G": "VSS", "S": "VDD", "B": "VDD"}),
+     ("xmsu2", "bias_mp_pullup", {"D": "su2", "G": "VSS", "S": "su1", "B": "VDD"}),
+     ("xmsu3", "bias_mp_pullup", {"D": "su3", "G": "VSS", "S": "su2", "B": "VDD"}),
+     ("xmsu4", "bias_mp_pullup", {"D": "x", "G": "VSS", "S": "su3", "B": "VDD"})],
+    [("xmn", "bias_mn_mirror", {"D1": "nb", "D2": "IBN0", "D3": "IBN1", "D4": "cp", "D5": "x", "S": "VSS",
+                                "B": "VSS"}),
+     ("xmn2", "bias_mn_k", {"D": "n2", "G": "nb", "S": "nr", "B": "VSS"}),
+     ("xmnb", "bias_mn_cbias", {"D": "cn", "G": "cn", "S": "VSS", "B": "VSS"})],
+    [("xmk1", "bias_mn_kick", {"D": "pb", "G": "x", "S": "VSS", "B": "VSS"}),
+     ("xmk2", "bias_mn_kick", {"D": "cp", "G": "x", "S": "VSS", "B": "VSS"}),
+     ("xr", "bias_res", {"P": "nr", "N": "VSS", "B": "VSS"}),
+     ("xmnc", "bias_mn_casc", {"D": "pb", "G": "cn", "S": "n2", "B": "VSS"})],
+]
+CHANNEL_ROW = 2
+PORTS = ["VDD", "VSS", "IBP0", "IBP1", "IBP2", "IBP3", "IBN0", "IBN1"]
+
+# um; instances 4 um apart in a row, n-wells of the PMOS rows 4 um apart, the channel 3 um from each row
+GAP = 4.0
+CHANNEL_MARGIN = 3.0
+TRUNK_PITCH = 1.2
+TRUNK_WIDTH = 0.4
+RISER_WIDTH = 0.4
+RISER_PITCH = 1.5
+
+MET2 = (69, 20)
+MET3 = (70, 20)
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def track_span(cell, pin, cache={}):
+    """The x extent (nm, in the cell) of the met2 track under a pin of the cell's GDS."""
+    if cell not in cache:
+        layout = db.Layout()
+        layout.read(f"build/driver/gds/{cell}.gds")
+        top = layout.top_cell()
+        cache[cell] = list(db.Region(top.begin_shapes_rec(layout.find_layer(*MET2))).merged().each())
+    for polygon in cache[cell]:
+        box = polygon.bbox()
+        if box.left <= pin.x0 and pin.x1 <= box.right and box.bottom <= pin.y0 and pin.y1 <= box.top:
+            return box.left, box.right
+    raise BlockError(f"{cell}: no met2 track under the pin at {pin}")
+
+
+def place_rows(block):
+    """Instances placed row by row from the top, each row's top GAP under the row above, the channel between the
+    PMOS and NMOS rows."""
+    placed, rows, top = {}, [], 0.0
+    nets = {net for row in ROWS for _, _, ports in row for net in ports.values()}
+    channel_height = 2 * CHANNEL_MARGIN + TRUNK_PITCH * len(nets)
+    channel = None
+    for index, row in enumerate(ROWS):
+        if index == CHANNEL_ROW:
+            channel = (top - channel_height, top)
+            top -= channel_height
+        x, items = 0.0, []
+        for name, cell, ports in row:
+            probe = block.place(cell, 0, 0, name=f"{name}_probe")
+            block.placed.remove(probe)
+            box = probe.bbox
+            y = top - box.y1 / 1000
+            item = block.place(cell, x - box.x0 / 1000, y, name=name)
+            placed[name] = (item, ports)
+            items.append(item)
+            x += (box.x1 - box.x0) / 1000 + GAP
+        rows.append(items)
+        top = min(item.bbox.y0 for item in items) / 1000 - GAP
+    return placed, channel
+
+
+def keepouts(block):
+    """The x extent (nm, in the block) of every met3 shape of every placed instance, which no riser may cross."""
+    out = []
+    for item in block.placed:
+        layout = db.Layout()
+        layout.read(f"build/driver/gds/{item.cell}.gds")
+        layer = layout.find_layer(*MET3)
+        if layer is None:
+            continue
+        for polygon in db.Region(layout.top_cell().begin_shapes_rec(layer)).merged().each():
+            box = polygon.bbox()
+            out.append((item.x + box.left - nm(0.5), item.x + box.right + nm(0.5)))
+    return out
+
+
+def free_x(low, high, span, taken, blocked, centre):
+    """A riser position on the 5 nm grid between low and high for a riser over span (y0, y1), RISER_PITCH from
+    every taken riser whose span meets it and outside every blocked interval, nearest to centre."""
+    start = (low + 4) // 5 * 5
+    for x in sorted(range(start, high + 1, 250), key=lambda x: abs(x - centre)):
+        if any(abs(x - other) < nm(RISER_PITCH) and y0 < span[1] + nm(RISER_PITCH) and span[0] < y1 + nm(RISER_PITCH)
+               for other, y0, y1 in taken):
+            continue
+        if any(start - nm(RISER_WIDTH) <= x <= stop + nm(RISER_WIDTH) for start, stop in blocked):
+            continue
+        return x
+    raise BlockError(f"no free riser position between {low} and {high} nm")
+
+
+def main():
+    args = arguments("layout/bias.py")
+    block = Block("bias", args.build)
+    placed, channel = place_rows(block)
+    nets = sorted({net for _, ports in placed.values() for net in ports.values()},
+                  key=lambda net: (net not in PORTS, PORTS.index(net) if net in PORTS else 0, net))
+    trunk_y = {net: nm(channel[1] - CHANNEL_MARGIN - TRUNK_PITCH * index) for index, net in enumerate(nets)}
+    blocked = keepouts(block)
+
+    # a met3 riser from every pin to its net's met4 trunk in the channel
+    taken, spans = [], {net: [] for net in nets}
+    for name, (item, ports) in placed.items():
+        for port, net in ports.items():
+            pin = item.pin(port)
+            if pin.layer == "metal1":
+                low, high = pin.rect.x0 + nm(1.0), pin.rect.x1 - nm(1.0)
+            else:
+                low, high = track_span(item.cell, item._pins[port][0].rect)
+                inset = min(nm(1.0), (high - low - nm(RISER_WIDTH)) // 2)
+                low, high = item.x + low + inset, item.x + high - inset
+            y = (pin.rect.y0 + pin.rect.y1) // 2 // 5 * 5
+            span = (min(y, trunk_y[net]), max(y, trunk_y[net]))
+            try:
+                x = free_x(low, high, span, taken, blocked, pin.centre[0])
+            except BlockError as error:
+                raise BlockError(f"{name} {port}: {error}") from None
+            taken.append((x,) + span)
+            if pin.layer == "metal1":
+                block.via((x, y), "metal1", "metal3")
+            else:
+                block.via((x, y), "metal2", "metal3")
+            block.wire("metal3", [(x, y), (x, trunk_y[net])], RISER_WIDTH)
+            block.via((x, trunk_y[net]), "metal3", "metal4")
+            spans[net].append(x)
+
+    # trunks, and the ports labelled on them
+    for net, xs in spans.items():
+        y = trunk_y[net]
+        # a trunk of one riser is drawn 1 um long, which keeps the least area of met4
+        block.wire("metal4", [(min(xs), y), (max(max(xs), min(xs) + nm(1.0)), y)], TRUNK_WIDTH)
+        if net in PORTS:
+            block.port(net, "metal4", (min(xs), y), TRUNK_WIDTH)
+    block.write()
+
+
+if __name__ == "__main__":
+    main()
