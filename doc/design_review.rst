@@ -123,7 +123,7 @@ nothing was simulated for them.
      - Fix
      - Covered by
      - Status
-   * - 1
+   * - 11
      - Trimming only the res_xhigh_po part of R1 undoes its temperature compensation. With -2.5e-3/K
        (res_xhigh_po) and +1.4e-3/K (n-diffusion), first-order cancellation needs R1 to be about 36 % ladder and
        64 % n-diffusion. Trimmed down to 0.78 of R1 (high resistors and capacitors), the ladder falls to 0.14 of
@@ -136,7 +136,7 @@ nothing was simulated for them.
        fixed and compensated, and the charge-mirror ratio or C_ramp is trimmed instead.
      - ``library:trim_ladder`` with this rule, and ``classd:crossing:carrier_trimmed_hot``
      - Not built yet, held as pending rows.
-   * - 2
+   * - 12
      - The current-density, ring and matching invariants run on the gallery only, not on the cells of the driver
        or on the wires that the placement scripts draw (supply and output straps). A strap junction with too few
        vias for 200 mA or a broken ring diffusion around the analog core would pass DRC, LVS and the 0.3 ohm
@@ -146,7 +146,7 @@ nothing was simulated for them.
      - ``classd:spec:current_density``, ``classd:spec:rings``, ``classd:spec:pattern``, ``classd:spec:centroid``,
        ``classd:spec:dummies``
      - Not built yet, held as pending rows.
-   * - 3
+   * - 13
      - The lowest input common mode of the port table leaves almost no headroom. At VDD = 2.7 V, ss, -40 C and an
        input common mode of 1.25 V, Rin is half of Rfb, so the virtual grounds average (2 x 1.25 + 1.35)/3 = 1.28 V
        rather than the 1.32 V of the headroom table. The common-mode current of the carrier adds about 0.10 V peak
@@ -161,3 +161,70 @@ nothing was simulated for them.
 The note that closes the design review of the architecture also found that a res_high_po compensation leaves the
 ladder too small a share of R1 for a trim of +33 %, so the ladder must move R1 from 0.75 to 1.35 of its mid value
 whatever the compensating resistor. The trim ladder that carries this is not built yet.
+
+Cases from the review of R1's coefficient, the comparators and the half-bridge
+------------------------------------------------------------------------------
+
+A third review read the changed parts of the plan and the specifications of the comparators and the half-bridge,
+with short ngspice runs of the kit's models. The tt lines of the quiescent table of the architecture (section
+Quiescent current) are the targets of every later block, and each block's quiescent row is held at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 24 20 12
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - 14
+     - The half-bridge's idle current is already spent. At fast_hot, 320 kHz, 50 % duty and OUT open, 7200 um of
+       PMOS and 2400 um of NMOS take 21.6 uA and 8.4 uA of gate charge and 9.8 uA of output charge. A lean
+       four-stage taper brings one half-bridge to 51.0 uA (31.1 uA at tt), its whole line, and a PMOS widened to
+       8000 um for ``switch_ron_p`` gives 55.0 uA.
+     - The half-bridge line is 56 uA at every corner and 35 uA at tt. ``switch_ron_p`` is met first by lowering
+       the switch's own wiring (the devices alone are 0.995 ohm at slow_cold and the wiring 0.125 ohm), and the
+       PMOS is widened only by what remains.
+     - ``hb_idle_iq`` row of the half-bridge, the primitives' ``switch_ron_p`` row and the ``iq`` row
+     - Not built yet. ``hb_idle_iq`` and ``iq`` are pending rows, and ``switch_ron_p`` is a pending miss of the
+       primitives.
+   * - 15
+     - The bias spread was left out of the quiescent budget. The bias outputs are 2.0, 3.5 and 1.24 uA at tt,
+       fast_hot and slow_cold. A comparator pair at 40 uA at tt then draws 70 uA at fast_hot against its 50 uA
+       line, and the opamp at 70 uA about 122 uA. At 0.62 of the tt current, slow_cold leaves about 9 uA a
+       comparator for a ramp of 0.35 mV/ns.
+     - The quiescent table states the scaling and gives tt lines of the limit over 1.75 (opamp 45 uA,
+       comparators 28 uA, oscillator 20 uA). ``comp_iq`` is at most 28 uA at tt and 50 uA at every corner, and
+       ``comp_delay`` at most 60 ns, which a comparator with regeneration meets at slow_cold.
+     - ``comp_iq``, ``opamp_iq`` and ``iq`` rows at every corner. The bias block's spread is its rows
+       ``bias_ibp_low``, ``bias_ibp_high``, ``bias_ibn_low`` and ``bias_ibn_high`` (doc/bias.rst).
+     - Bias rows built. ``comp_iq``, ``opamp_iq`` and ``iq`` are pending rows.
+   * - 16
+     - The temperature coefficient that ngspice drops reaches efficiency. With R1 at 36 % to 49 % res_xhigh_po,
+       signoff sees R1 rise 7 % to 9 % at 125 C, so every fast_hot bench runs with a carrier near 293 kHz to
+       299 kHz. The ripple loss rises from 2.49 mW to about 2.9 mW and efficiency falls by about 1.4 points,
+       which a 'tool:' row cannot cover for a binding row.
+     - R1's res_xhigh_po share is taken near the top of the window where the drift under both kit files stays
+       within 4 %. The efficiency budget is stated at signoff's carrier (76.3 % at about 298 kHz), and the row
+       must pass as simulated.
+     - ``efficiency`` row at fast_hot, and the ``carrier`` row at fast_hot beside a run with the kit's per-device
+       models. R1's share and its drift under each coefficient are in the R1 part of doc/primitives.rst.
+     - R1's unit built. ``efficiency`` and ``carrier`` are pending rows.
+   * - 17
+     - The efficiency margin at fast_hot is thin. With cases 14 to 16 stacked (368 uA of quiescent current and a
+       296 kHz carrier) efficiency is 75.2 %, and 74.7 % at 287 kHz.
+     - The quiescent total at 5.5 V is held at 302 uA by every block meeting its fast_hot line, not its tt line
+       times an estimate. A flatter bias reference is the lever that would add margin.
+     - ``iq`` and ``efficiency`` rows, and each block's quiescent row at fast_hot (``bias_iq`` is built)
+     - ``iq`` and ``efficiency`` are pending rows.
+   * - 18
+     - A disturbance arrives at the wrong time. In three-level modulation the other half-bridge switches at the
+       other comparator's crossing, a gap of m sin(theta) T/2 that passes through zero at every audio zero
+       crossing. At slow_cold and 10 mW the gap is under 30 ns in about 4 % of carrier periods, so the other
+       bridge's edge lands while this comparator's overdrive is 0 to 10 mV of the wrong sign. A bounce 10 ns after
+       the comparator's own edge never tests that.
+     - The ``comp_edges`` bench runs both comparators with their crossings 0, 10, 30 and 50 ns apart, each output
+       edge triggering a 100 mV bounce 10 ns later on the shared supplies, and counts the edges of both outputs.
+     - ``comp_edges`` row of the comparators
+     - Not built yet, held as a pending row.
