@@ -71,7 +71,7 @@ dc Irefout 9.95u 10.05u 0.05u
 let gmid_out = 0.01 / (v(dout)[2] - v(dout)[0])
 echo "gmid_out = $&gmid_out"
 
-dc Vdiff -30 30 0.05
+dc Vdiff -30 30 0.5
 let diff_opamp = i(Vaopamp) - i(Vbopamp)
 let diff_abba = i(Vaabba) - i(Vbabba)
 let diff_crossquad = i(Vaquad) - i(Vbquad)

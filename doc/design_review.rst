@@ -93,9 +93,9 @@ work began. Each row gives the fix that the plan now contains and the test or ru
      - Input sigma at most 0.7 mV, split in ``sizing.py`` into 0.5 mV for the pair (at least 540 um2 per device),
        0.4 mV for the PMOS sources and 0.25 mV for the NMOS sinks.
      - ``sizing.py`` offset split against a hand calculation and ``offset`` row over 30 samples. Not built yet.
-       The pair's share is the primitives' row ``pair_offset_opamp`` (at most 0.5 mV over 30 samples at tt) on
-       pair_opamp, a cross-quad pair of 800 um2 a device, which gave 0.484 mV in the sign-off run of 2026-12-22
-       against a hand value of 0.410 mV.
+       The pair's share is the primitives' row ``pair_offset_opamp`` (at most 0.5 mV over 300 samples at tt) on
+       pair_opamp, a cross-quad pair of 800 um2 a device, which gave 0.435 mV in ``signoff sim
+       signoff/primitives.toml mismatch --corner tt --samples 300`` of 2026-12-22 against a hand value of 0.410 mV.
    * - 10
      - Magic's resistance extraction keeps the 384 bridge fingers on the strap network, about 330 s per simulated
        millisecond for the bridge alone. The binding benches alone would take 89 minutes on two cores, and trims

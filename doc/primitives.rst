@@ -661,7 +661,8 @@ conductance adds no systematic error. mirror_n_outputs has its gate port tied to
 The ratio error is I_out / (ratio x I_ref) - 1, in %. gm/Id of each reference is taken from its diode voltage at
 0.5 % below and above its current. Each pair has an ideal 20 uA tail (10 uA for pair_nvt) into S, its tail device
 off (GT tied to ST), a common mode of 1.35 V and both drains at VDD/2. The offset is the differential gate voltage
-at which both drain currents are equal, found by a sweep in steps of 0.05 mV.
+at which both drain currents are equal, interpolated linearly within a sweep in steps of 0.5 mV. On one sample a
+step of 0.05 mV gave the same four offsets within 2e-6 mV.
 
 The hand calculation in ``myskyclassdcells/mismatch.py`` takes the threshold mismatch of two devices as
 A_VT x sqrt(1/A1 + 1/A2), with A_VT = 8.2 mV um for nfet_g5v0d10v5, 12.0 mV um for pfet_g5v0d10v5 and 6.0 mV um
@@ -671,11 +672,14 @@ property of the device. The kit models no other mismatch for these devices. A pa
 ratio sigma is gm/Id times it. Gate areas are counted from the fingers of each device in the sizing record.
 
 The limits are 1.3 times the hand value, rounded up to two significant figures, except pair_offset_opamp, whose
-0.5 mV is the input pair's share of the offset budget (myskyclassdcells architecture, section Offset). A sigma
-from 30 samples scatters about 13 %. The 30-sample figures are those of the sign-off run, on the netlists
-extracted with wire resistance, and the 300-sample figures those of ``signoff sim signoff/primitives.toml
-mismatch --samples 300`` of the same day on the same layouts. ``tests/test_mismatch.py`` holds each 30-sample
-sigma within 30 % of its hand value.
+0.5 mV is the input pair's share of the offset budget (myskyclassdcells architecture, section Offset). Every sigma
+row of the gallery takes 300 samples, so that the sigma's own scatter, 1/sqrt(2 (N - 1)), is 4.1 % and a row
+within 1.3 times its hand value is not decided by the draw. At 30 samples it is 13 %, and mirror_ratio_out2 then
+gave 4.08 %, 1.47 times its hand value, on the sign-off run of 2026-12-22, while its blocks of 30 among the 300
+samples gave 2.25 % to 4.08 %. The 300-sample figures are those of ``signoff sim signoff/primitives.toml mismatch
+--corner tt --samples 300`` of 2026-12-22 on the netlists of commit 60355ce extracted with wire resistance, which
+are the rows' own samples, and the 30-sample figures those of the earlier sign-off run. ``tests/test_mismatch.py``
+holds each 300-sample sigma within 30 % of its hand value.
 
 .. list-table:: Sigma of the mirror ratio error (%) and of the pair offset (mV) at tt
    :header-rows: 1
@@ -684,95 +688,93 @@ sigma within 30 % of its hand value.
      - Cell
      - gm/Id (1/V)
      - Hand
-     - 30 samples
-     - Ratio to hand
      - 300 samples
+     - Ratio to hand
+     - 30 samples
      - Limit
    * - mirror_ratio_n14
      - mirror_n_1to4
      - 8.29
      - 1.34
-     - 1.34
-     - 1.00
      - 1.42
+     - 1.06
+     - 1.34
      - 1.8
    * - mirror_ratio_p11
      - mirror_p_1to1_cc
      - 8.69
      - 1.30
-     - 0.92
-     - 0.71
      - 1.39
+     - 1.07
+     - 0.92
      - 1.7
    * - mirror_ratio_n12
      - mirror_n_1to2_cc2
      - 9.46
      - 1.19
-     - 1.29
-     - 1.09
      - 1.28
+     - 1.08
+     - 1.29
      - 1.6
    * - mirror_ratio_out2
      - mirror_n_outputs, D2
      - 11.09
      - 2.78
-     - 4.08
-     - 1.47
      - 3.02
+     - 1.09
+     - 4.08
      - 3.7
    * - mirror_ratio_out3
      - mirror_n_outputs, D3
      - 11.09
      - 2.78
-     - 2.37
-     - 0.85
      - 2.85
+     - 1.02
+     - 2.37
      - 3.7
    * - mirror_ratio_out4
      - mirror_n_outputs, D4
      - 11.09
      - 2.27
-     - 2.08
-     - 0.92
      - 2.34
+     - 1.03
+     - 2.08
      - 3.0
    * - pair_offset_opamp
      - pair_opamp
      -
      - 0.41
-     - 0.484
-     - 1.18
      - 0.435
+     - 1.06
+     - 0.484
      - 0.5
    * - pair_offset_abba
      - pair_n_abba
      -
      - 1.83
-     - 1.90
-     - 1.04
      - 1.89
+     - 1.03
+     - 1.90
      - 2.4
    * - pair_offset_crossquad
      - pair_n_crossquad
      -
      - 1.83
-     - 1.88
-     - 1.03
      - 1.92
+     - 1.05
+     - 1.88
      - 2.4
    * - pair_offset_nvt
      - pair_nvt
      -
      - 1.90
-     - 1.81
-     - 0.95
      - 1.90
+     - 1.00
+     - 1.81
      - 2.5
 
-mirror_ratio_out2 misses its limit on these 30 samples and is pending. The matched-row repair redrew the cells,
-so each fixed seed now gives their extracted devices other draws. The first 30 of the 300 samples are the row's,
-and blocks of 30 of the rest give 2.25 % to 3.37 %. pytest lists the row's 30 % case as a miss.
-pair_offset_opamp meets its 0.5 mV with 3 % to spare on these 30 samples, although its hand value leaves 18 %.
+Every row meets its limit on its 300 samples. pair_offset_opamp meets its 0.5 mV with 13 % to spare, and its hand
+value leaves 18 %.
 
 Sizing
 ------
@@ -1476,11 +1478,13 @@ model file of cap_mim_m3_1 states 2.8 % um over w - 0.025 um by l - 0.025 um ins
      - 0.00684
      - 0.0399
 
-The 30-sample figure is that of a trial sign-off run over the gallery of branch mim, and the 300-sample figure
-that of ``signoff sim build/trial/mim/sim.toml mim_ratio --samples 300 --corner tt`` of the same day, whose blocks
-of 30 give 0.00468 % to 0.00852 %. The 300 samples meet the hand value within 3 %, and the row's 30 samples are
-the highest block, 1.28 times the hand value. pytest lists the comparison with the per-device model file as
-xfailed, because the two kit files differ by a factor of six.
+The row takes 300 samples, as every sigma row of the gallery does (see the mismatch section). The 300-sample
+figure was first that of ``signoff sim build/trial/mim/sim.toml mim_ratio --samples 300 --corner tt`` over the
+gallery of branch mim, and ``signoff sim signoff/primitives.toml mim_ratio --corner tt --samples 300`` of
+2026-12-22 on the netlists of commit 60355ce gave the same 0.00684 %. Its blocks of 30 give 0.00468 % to
+0.00852 %, and the 30-sample figure is that of the first trial sign-off run. The 300 samples meet the hand value
+within 3 %. pytest lists the comparison with the per-device model file as xfailed, because the two kit files
+differ by a factor of six.
 
 Logic
 -----

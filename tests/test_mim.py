@@ -502,7 +502,7 @@ def test_row_limit_is_the_hand_value_with_margin():
     import tomllib
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
     row, = [spec for spec in config["spec"] if spec["name"] == "mim_ratio_pair"]
-    assert (row["samples"], row["statistic"], row["figure"]) == (30, "sigma", "mim_ratio.ratio_error_pct")
+    assert (row["samples"], row["statistic"], row["figure"]) == (300, "sigma", "mim_ratio.ratio_error_pct")
     assert row["max"] == spec_limit(mim_ratio(record("mim_integrator"))) == 0.0087
 
 

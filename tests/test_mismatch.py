@@ -10,19 +10,16 @@ from myskyclassdcells.mismatch import (MismatchError, device_areas, mirror_ratio
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "mismatch.sp"
 
-# sigma over 30 samples at tt, from the sign-off run 'signoff run signoff/primitives.toml' of 2026-12-22 (UTC) after
-# the matched-row repair, on netlists extracted with wire resistance
-SIGMA = {"mirror_ratio_n14": 1.3411, "mirror_ratio_p11": 0.92246, "mirror_ratio_n12": 1.2934,
-         "mirror_ratio_out2": 4.0803, "mirror_ratio_out3": 2.3678, "mirror_ratio_out4": 2.0846,
-         "pair_offset_opamp": 0.48424, "pair_offset_abba": 1.8999, "pair_offset_crossquad": 1.8794,
-         "pair_offset_nvt": 1.8100}
+# sigma over 300 samples at tt, from 'signoff sim signoff/primitives.toml mismatch --corner tt --samples 300' of
+# 2026-12-22 (UTC) on the netlists of commit 60355ce extracted with wire resistance, the row's own sample count
+SIGMA = {"mirror_ratio_n14": 1.41611, "mirror_ratio_p11": 1.388408, "mirror_ratio_n12": 1.282823,
+         "mirror_ratio_out2": 3.02434, "mirror_ratio_out3": 2.848196, "mirror_ratio_out4": 2.337007,
+         "pair_offset_opamp": 0.4352798, "pair_offset_abba": 1.887584, "pair_offset_crossquad": 1.917301,
+         "pair_offset_nvt": 1.904652}
 
-# gm/Id of each reference (1/V), mean of the 30 samples of the same run
+# gm/Id of each reference (1/V), mean of the 30 samples of the sign-off run of 2026-12-22 (UTC); the 300 samples
+# above keep it within 0.1 %
 GM_OVER_ID = {"mirror_n_1to4": 8.287, "mirror_p_1to1_cc": 8.688, "mirror_n_1to2_cc2": 9.456, "mirror_n_outputs": 11.09}
-
-# rows whose 30-sample sigma misses the hand value by more than 30 %, listed with the reason of signoff/pending
-OUTLIERS = {"mirror_ratio_out2": "listed miss: 4.08 % against a hand value of 2.78 %; 300 samples of the same deck "
-                                 "gave 3.02 %"}
 
 # row: cell and the output device of a mirror, none for a pair
 ROWS = {"mirror_ratio_n14": ("mirror_n_1to4", "B"), "mirror_ratio_p11": ("mirror_p_1to1_cc", "B"),
@@ -135,16 +132,15 @@ def test_gm_over_id_must_be_positive():
 
 
 # against the bench
-@pytest.mark.parametrize("row", [pytest.param(row, marks=pytest.mark.xfail(strict=True, reason=OUTLIERS[row]))
-                                 if row in OUTLIERS else row for row in ROWS])
-def test_sigma_of_30_samples_within_30_percent_of_the_hand_value(row):
+@pytest.mark.parametrize("row", ROWS)
+def test_sigma_of_300_samples_within_30_percent_of_the_hand_value(row):
     assert abs(SIGMA[row] / hand(row) - 1) <= 0.3
 
 
 @pytest.mark.parametrize("row", ROWS)
 def test_row_limits(row):
     spec = spec_rows()[row]
-    assert (spec["samples"], spec["statistic"]) == (30, "sigma")
+    assert (spec["samples"], spec["statistic"]) == (300, "sigma")
     if row in BUDGET_ROWS:
         assert spec["max"] == BUDGET_ROWS[row]
     else:

@@ -89,13 +89,13 @@ A MIM array is measured from its GDS in the same way. The capm layer (89/44) is 
 | bench | what it measures |
 | --- | --- |
 | `benches/switch_ron.sp` | on-resistance of bsw_n_driver and bsw_p_driver, gate driven fully on, 50 mV across the channel, on the netlist extracted with wire resistance (`parasitics = "rc"`) |
-| `benches/mismatch.sp` | ratio error of the gallery's current mirrors and input offset of its differential pairs at their design currents, one mismatch sample a run, held as sigmas over 30 samples at tt against the hand calculation of `myskyclassdcells/mismatch.py` |
+| `benches/mismatch.sp` | ratio error of the gallery's current mirrors and input offset of its differential pairs at their design currents, one mismatch sample a run, held as sigmas over 300 samples at tt against the hand calculation of `myskyclassdcells/mismatch.py` |
 | `benches/systematic.sp` | systematic ratio error of every mirror and input offset of every pair of the gallery, without mismatch, on the netlists extracted with wire resistance, under the conditions of `benches/mismatch.sp`; its figures are printed in doc/primitives.rst and held by no row |
 | `myskyclassdcells/checks/symmetry.py` | side-to-side extracted capacitance of every pair of the gallery, held by the row `cap_symmetry` |
 | `benches/ladder.sp` | resistance of res_ladder_bin5 at every code (the series of the segments whose bits are set) and of R1 (res_r1_comp) at every code from T0 to T(k+1), from one operating point with VDD/2 across each string, on the netlists extracted with wire and contact resistance; `benches/ladder.py` prints the least step and the DNL over the mean step, R1's codes 0 and 31 over code 16 and in kohm |
 | `benches/r1_tc.sp` | drift of R1 at every code from -40 C to 125 C against 27 C at each corner's process, temperature swept with `option temp` in one run, beside a plain resistor whose tc1 proves the sweep (`benches/r1_tc.py`) |
 | `benches/deadtime_loop.sp` | a behavioural first-order BD loop with a dead time, for the dead-time distortion term of `myskyclassdcells/sizing.py`, run by `tests/test_sizing.py` through `benches/deadtime_loop.py`; no row holds it |
-| `benches/mim_ratio.sp` | ratio error C_A / C_B - 1 of the two capacitors of mim_integrator, from the plate currents of an AC analysis, one mismatch sample a run, held as a sigma over 30 samples at tt (`mim_ratio_pair`) against the hand calculation of `myskyclassdcells/mismatch.py` |
+| `benches/mim_ratio.sp` | ratio error C_A / C_B - 1 of the two capacitors of mim_integrator, from the plate currents of an AC analysis, one mismatch sample a run, held as a sigma over 300 samples at tt (`mim_ratio_pair`) against the hand calculation of `myskyclassdcells/mismatch.py` |
 | `benches/mim_capacitance.sp` | capacitance between the plates of every capacitor of the gallery's MIM arrays at each corner; no row holds it, and `tests/test_mim.py` compares it with the kit's camimc and cpmimc |
 | `benches/logic_inv.sp` | switching threshold of logic_inv (DC sweep), its delays into 50 fF, drive currents and output capacitance, with the hand estimate C V / (2 I) of each delay, held by `inv_threshold` and `inv_delay` |
 | `benches/logic_latch.sp` | set, reset and 100 ns hold of logic_latch as 0/1 figures and its set and reset delays, held by the `latch_*` rows |
