@@ -12,8 +12,10 @@ from myskyclassdcells.limits import load_limits
 from myskyclassdcells.primitives.base import PrimitiveError
 from myskyclassdcells.primitives.resistor import BODIES, assign_tracks, pair_order, resistor
 from myskyclassdcells.tech import magic_rcfile
+from magic_drc import DrcError, build_cell, drc_errors
 
 BUILD = Path(__file__).parent.parent / "build"
+CASES = Path(__file__).parent / "cases" / "resistors"
 
 
 def build(**parameters):
@@ -78,6 +80,53 @@ def test_head_current_hint_gives_a_width_that_carries_it():
 def test_head_current_past_every_width():
     with pytest.raises(PrimitiveError, match="no width of the kit"):
         build(w=0.69, current_ma=5)
+
+
+# a series strip whose heads cannot carry the current is named as the series strip, whatever the main strip's w
+@pytest.mark.parametrize("w", [0.69, 1.41])
+def test_series_head_current_names_the_series_strip(w):
+    with pytest.raises(PrimitiveError) as error:
+        build(w=w, l=4, current_ma=0.15, series={"device": "res_xhigh_po", "w": 0.69, "l": 2})
+    assert error.value.parameter == "series"
+    assert "series strip" in str(error.value) and "series w = 1.41 um carries it" in str(error.value)
+    build(w=1.41, l=4, current_ma=0.15, series={"device": "res_xhigh_po", "w": 1.41, "l": 2})
+
+
+# least length of a poly strip: poly.1a gives the body 0.35 um, and the kit's l takes 80 nm of each head
+@pytest.mark.parametrize("device", ["res_high_po", "res_xhigh_po"])
+def test_least_poly_length_is_legal(device):
+    assert BODIES[device].min_l_nm == 510
+    build(device=device, l=0.51)
+    with pytest.raises(PrimitiveError, match="below the least length 0.51 um") as error:
+        build(device=device, l=0.505)
+    assert error.value.parameter == "l"
+
+
+@pytest.mark.parametrize("parameters", [
+    dict(device="res_high_po", w=5.73, pattern="ladder", units=[3, 5, 2, 1, 15, 2], current_ma=0.2349),
+    dict(device="res_xhigh_po", w=0.35, pattern="pair", units=[2, 2], current_ma=0.001),
+], ids=["res_high_po", "res_xhigh_po"])
+def test_least_poly_length_passes_magic_drc(parameters, tmp_path):
+    instance = build(name="least_l", l=0.51, **parameters)
+    assert drc_errors(build_cell(instance, tmp_path)) == {}
+
+
+def test_magic_drc_finds_a_narrow_body(tmp_path):
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rcfile())],
+                   input=(CASES / "narrow_body.tcl").read_text(), text=True, cwd=tmp_path, capture_output=True,
+                   check=True, timeout=120)
+    assert drc_errors(tmp_path / "narrow_body.mag") == {"xhrpoly resistor width < 0.35um (P+ poly.1a)": 1}
+
+
+def test_magic_drc_of_a_missing_or_garbled_cell_fails(tmp_path):
+    with pytest.raises(DrcError):
+        drc_errors(tmp_path / "missing.mag")
+    (tmp_path / "garbled.mag").write_text("magic\ntech nokit\n<< metal9 >>\nrect a b\n")
+    with pytest.raises(DrcError):
+        drc_errors(tmp_path / "garbled.mag")
+    (tmp_path / "empty.mag").write_text("magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< end >>\n")
+    with pytest.raises(DrcError, match="no shape"):
+        drc_errors(tmp_path / "empty.mag")
 
 
 def chain(instance, start, stop):
@@ -230,6 +279,17 @@ def test_pin_current_other_than_the_chain_fails():
     terminals = dict(record["terminals_ma"], T3=record["design_current_ma"] * 2)
     with pytest.raises(LayoutCheckError, match="T3"):
         check_density(load_limits(), cell, terminals, record["design_current_ma"])
+
+
+# a thermometer of n-diffusion strips whose link ends carry 0.7 mA onto their met2 tracks
+def test_link_vias_carry_the_chain_current(tmp_path):
+    instance = resistor(name="res_thermo_nd", device="res_generic_nd__hv", w=0.42, l=37.35, pattern="thermometer",
+                        bits=6, fixed=2, body_current_ma=0.006952, current_ma=0.7011)
+    build_cell(instance, tmp_path)
+    rings, items = check_cell(load_limits(), read_cell(tmp_path / "gds" / "res_thermo_nd.gds"), instance.sizing)
+    assert all(ring.closed for ring in rings)
+    least = worst(items)
+    assert least.margin_pct >= 0, least
 
 
 def test_random_cells_drawn_by_magic_pass_the_ring_rule_and_the_density_check(tmp_path):

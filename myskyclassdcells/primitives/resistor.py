@@ -24,11 +24,14 @@ class Body:
 
 # poly resistors take the kit's discrete widths, and their l is the body plus 80 nm into each head, where the
 # kit's poly.res marker ends; head_nm is the poly contact head (licon.1c slot and its enclosure)
+POLY_MARKER = 2 * 80
+POLY_BODY_LEAST = 350  # poly.1a
+POLY_LEAST_L = snap_up(POLY_BODY_LEAST + POLY_MARKER, GRID_NM)
 BODIES = {
     "res_xhigh_po": Body("uhrpoly", "xpc", "xpc", "res_xhigh_po_{width}", (350, 690, 1410, 2850, 5730),
-                         2160, 160, 500, 400),
+                         2160, POLY_MARKER, POLY_LEAST_L, 400),
     "res_high_po": Body("xhrpoly", "xpc", "xpc", "res_high_po_{width}", (350, 690, 1410, 2850, 5730),
-                        2160, 160, 500, 400),
+                        2160, POLY_MARKER, POLY_LEAST_L, 400),
     "res_generic_nd__hv": Body("mvrdn", "mvndiff", "mvndc", "res_generic_nd__hv", (420, 100000),
                                0, 0, 2100, 300),
 }
@@ -72,6 +75,13 @@ def via_span(width):
     return contact_width("via1", max(1, columns_in("via1", width - 2 * RULES["met1_via1_end"].value)))
 
 
+def via_track(limits, current_ma, riser_nm):
+    """Least met2 track width whose crossing with a riser holds the via1 cuts of the chain current."""
+    end = RULES["met1_via1_end"].value
+    rows = math.ceil(cuts_needed(limits, "via1", current_ma) / columns_in("via1", riser_nm - 2 * end))
+    return snap_up(contact_width("via1", rows) + 2 * end, 10)
+
+
 def width_tag(width_nm):
     return f"{width_nm // 1000}p{(width_nm % 1000) // 10:02d}"
 
@@ -107,23 +117,27 @@ def params_of(device, width_nm, length_nm):
     return {"w": width_nm / 1000, "l": length_nm / 1000}
 
 
-def head_plan(limits, device, width_nm, current_ma):
+def head_plan(limits, device, width_nm, current_ma, parameter="w"):
     """Head length beyond the body, and the contact, mcon area and met1 pad of one head, in nm.
 
     A poly head has the kit's fixed length, so a current that its licon slots or mcon cannot carry needs a wider
-    strip, and the error gives the least width that carries it.
+    strip, and the error names the parameter that sets the strip (`w`, or `series` for the series strip) and gives
+    the least width that carries it.
     """
     spec = BODIES[device]
-    plan = head_cuts(limits, device, width_nm, current_ma)
-    if plan is None:
-        wider = [width for width in spec.widths if width > width_nm and head_cuts(limits, device, width, current_ma)]
-        hint = f"; {wider[0] / 1000} um carries it" if wider else "; no width of the kit carries it"
-        raise PrimitiveError("w", f"the heads of a {width_nm / 1000} um {device} strip cannot carry {current_ma} mA"
-                                  f"{hint}")
-    return plan
+    plan = head_cuts(limits, device, width_nm, current_ma, parameter)
+    if plan is not None:
+        return plan
+    wider = [width for width in spec.widths
+             if width > width_nm and head_cuts(limits, device, width, current_ma, parameter)]
+    strip = "series strip" if parameter == "series" else "strip"
+    setting = "series w" if parameter == "series" else "w"
+    hint = f"; {setting} = {wider[0] / 1000} um carries it" if wider else "; no width of the kit carries it"
+    raise PrimitiveError(parameter, f"the heads of a {width_nm / 1000} um {device} {strip} cannot carry {current_ma} "
+                                    f"mA{hint}")
 
 
-def head_cuts(limits, device, width_nm, current_ma):
+def head_cuts(limits, device, width_nm, current_ma, parameter="w"):
     """The head plan of head_plan, or None where a poly head's licon slots or mcon cannot carry the current."""
     spec = BODIES[device]
     if spec.marker_nm:
@@ -142,7 +156,7 @@ def head_cuts(limits, device, width_nm, current_ma):
     across = columns_in("mcon", contact_x)
     high = columns_in("mcon", contact_y[1] - contact_y[0])
     if not across or not high:
-        raise PrimitiveError("w", f"{width_nm / 1000} um leaves no room for a contact in the head")
+        raise PrimitiveError(parameter, f"{width_nm / 1000} um leaves no room for a contact in the head")
     if across * high < cuts_needed(limits, "mcon", current_ma):
         if spec.marker_nm:
             return None
@@ -288,8 +302,9 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
     else:
         resistor_name = next(iter(chains))
         order, held = [resistor_name] * strips, False
-    for row in rows:
-        row["plan"] = head_plan(limits, row["device"], row["width_nm"], current_ma)
+    for index, row in enumerate(rows):
+        parameter = "series" if series is not None and index == 0 else "w"
+        row["plan"] = head_plan(limits, row["device"], row["width_nm"], current_ma, parameter)
         spec = BODIES[row["device"]]
         row["body_nm"] = row["length_nm"] - spec.marker_nm
     pitch = max(max(row["width_nm"], row["plan"]["pad_width_nm"]) + BODIES[row["device"]].space_nm for row in rows)
@@ -341,8 +356,9 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
     for side in ("bottom", "top"):
         spans = {net: (centres[left], centres[right]) for net, (where, left, right) in links.items() if where == side}
         channels[side] = assign_tracks(spans)
-    track_width = max(MIN_TRACK, snap_up(stack_width_um(limits, current_ma, ["met2"]) * 1000, 10))
     riser_half = max(max(row["plan"]["pad_width_nm"] for row in rows), MIN_TRACK) // 2
+    track_width = max(MIN_TRACK, snap_up(stack_width_um(limits, current_ma, ["met2"]) * 1000, 10),
+                      via_track(limits, current_ma, 2 * riser_half))
     track_pitch = track_width + TRACK_SPACE
 
     def channel_height(side):
