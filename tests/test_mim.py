@@ -10,7 +10,9 @@ import pytest
 
 from layouts import read_case, write_case
 from myskyclassdcells import gallery
+from magic_drc import drc_errors
 from myskyclassdcells.checks.density import check_density, worst
+from myskyclassdcells.checks.geometry import check_cell
 from myskyclassdcells.checks.layout import LayoutCheckError, read_cell
 from myskyclassdcells.checks.mim import check_array, found_grid, read_units
 from myskyclassdcells.checks.pattern import DUMMY, PatternResult, worst_centroid
@@ -20,7 +22,7 @@ from myskyclassdcells.mismatch import (CAPACITANCE_PCT_UM, SIMULATED_PCT_UM, Mis
                                        mim_ratio_sigma_pct, read_sizing,
                                        spec_limit)
 from myskyclassdcells.primitives.base import PrimitiveError
-from myskyclassdcells.primitives.mim_array import MAX_UNITS, mim_array, point_symmetric
+from myskyclassdcells.primitives.mim_array import MAX_UNITS, grid_shape, mim_array, point_symmetric
 from myskyclassdcells.tech import magic_rcfile, pdk_root
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -185,6 +187,44 @@ def test_integrator_units_spread_through_every_row_and_column():
         assert abs(line.count("A") - line.count("B")) <= 2, line
 
 
+# near-square grids: the fewest units in all, dummy rings included, with any empty places filled by dummies
+@pytest.mark.parametrize("counts, dummies, shape", [
+    ([16], 1, (4, 4)), ([20, 20], 1, (5, 8)), ([83], 2, (7, 13)), ([41, 42], 2, (7, 13)), ([40, 42], 2, (7, 12)),
+    ([22], 1, (4, 6)), ([7], 1, (3, 3)), ([1], 3, (1, 1)),
+])
+def test_grid_of_the_fewest_units(counts, dummies, shape):
+    assert grid_shape(counts, dummies, 1.0, 1.0) == shape
+
+
+@pytest.mark.parametrize("pitches, shape", [((10.0, 20.0), (1, 2)), ((20.0, 10.0), (2, 1))])
+def test_grid_of_equal_size_nearest_to_square_in_both_orders(pitches, shape):
+    assert grid_shape([2], 1, *pitches) == shape
+
+
+@pytest.mark.parametrize("counts, rows, columns", [({"A": 83}, 7, 13), ({"A": 41, "B": 42}, 7, 13),
+                                                   ({"A": 40, "B": 42}, 7, 12), ({"A": 2, "B": 4}, 3, 3),
+                                                   ({"A": 4, "B": 4}, 3, 3)])
+def test_empty_places_are_point_symmetric_dummies(counts, rows, columns):
+    grid = point_symmetric(counts, rows, columns, 1.0, 1.0)
+    flat = [name for row in grid for name in row]
+    assert flat == flat[::-1]
+    assert {name: flat.count(name) for name in counts} == counts
+    assert flat.count(DUMMY) == rows * columns - sum(counts.values())
+
+
+@pytest.mark.parametrize("counts, rows, columns", [({"A": 3, "B": 4}, 2, 4), ({"A": 3, "B": 3}, 2, 4),
+                                                   ({"A": 5}, 2, 3)])
+def test_empty_places_that_break_the_symmetry_are_refused(counts, rows, columns):
+    with pytest.raises(PrimitiveError, match="centroids cannot all be kept"):
+        point_symmetric(counts, rows, columns, 1.0, 1.0)
+
+
+def test_two_odd_counts_cannot_keep_their_centroids():
+    with pytest.raises(PrimitiveError, match="centroids cannot all be kept") as error:
+        mim_array("c", [41, 43], 5, 5, "common_centroid", 0.02, dummies=2)
+    assert error.value.parameter == "capacitors"
+
+
 def test_odd_counts_are_refused_by_the_arrangement():
     with pytest.raises(PrimitiveError, match="capacitors"):
         point_symmetric({"A": 3, "B": 3}, 2, 3, 1.0, 1.0)
@@ -254,6 +294,24 @@ def test_random_parameters_pass_the_geometry_checks(parameters, limits, tmp_path
     assert found.centroid_error_nm < 1e-6
     assert worst(check_density(limits, cell, data["terminals_ma"])).margin_pct >= 0
     assert all(check_ring(cell, ring).closed for ring in data["rings"])
+
+
+# 83 units, a prime count, in a near-square grid whose empty places hold dummies
+@pytest.mark.parametrize("capacitors, pattern", [([83], "array"), ([41, 42], "common_centroid")])
+def test_83_units_with_two_dummy_rings_pass(capacitors, pattern, limits, tmp_path):
+    instance = mim_array("mim_83", capacitors, 5, 5, pattern, 0.05, dummies=2, limits=limits)
+    data = instance.sizing
+    grid = data["array"]["grid"]
+    assert (len(grid), len(grid[0])) == (11, 17)
+    assert sum(row.count(DUMMY) for row in grid) == 11 * 17 - 83
+    cell = read_cell(magic_build(instance, tmp_path))
+    found = check_array(cell, data["array"])
+    assert (found.pattern_errors, found.missing_dummies) == (0, 0)
+    assert found.centroid_error_nm < 1e-6
+    rings, items = check_cell(limits, cell, data)
+    assert all(ring.closed for ring in rings)
+    assert worst(items).margin_pct >= 0
+    assert drc_errors(tmp_path / "mag" / "mim_83.mag") == {}
 
 
 # pattern check on the gallery cells

@@ -79,47 +79,88 @@ def read_currents(current_ma, count):
     return list(values)
 
 
-def grid_shape(total, pitch_x, pitch_y):
-    """Rows and columns of the units, the array as near to square on the layout as total units allow."""
-    shapes = [(rows, total // rows) for rows in range(1, total + 1) if total % rows == 0]
-    return min(shapes, key=lambda shape: (max(shape[1] * pitch_x / (shape[0] * pitch_y),
-                                              shape[0] * pitch_y / (shape[1] * pitch_x)), shape[0]))
+def grid_shape(counts, dummies, pitch_x, pitch_y):
+    """Rows and columns of the active units.
+
+    Of the grids that hold every unit, with their empty places filled by dummies in pairs that a half turn
+    exchanges (and the middle place of an odd grid), the one with the fewest units in all, dummy rings included,
+    is taken; on a tie the one nearest to square on the layout, then the one of fewer rows.
+    """
+    total = sum(counts)
+    odd = sum(count % 2 for count in counts)
+    shapes = []
+    for rows in range(1, total + 1):
+        least = -(-total // rows)
+        for columns in (least, least + 1):
+            places = rows * columns
+            if odd + (places - total) % 2 <= places % 2:
+                aspect = max(columns * pitch_x / (rows * pitch_y), rows * pitch_y / (columns * pitch_x))
+                shapes.append(((rows + 2 * dummies) * (columns + 2 * dummies), aspect, rows, columns))
+    if not shapes:
+        names = [name for name, count in zip(NAMES, counts) if count % 2]
+        raise PrimitiveError("capacitors", f"{' and '.join(names)} have an odd number of units, so their centroids "
+                                           f"cannot all be kept at the centre of any grid")
+    return min(shapes)[2:]
+
+
+def empty_places(rows, columns, empty):
+    """Places of the dummies that fill a grid, in row-major order: the two ends of the bottom row inwards, and
+    on into the rows above, each with the place that a half turn gives it, and the middle place where empty is
+    odd."""
+    total = rows * columns
+    lower = [row * columns + (index // 2 if index % 2 == 0 else columns - 1 - index // 2)
+             for row in range(rows) for index in range(columns)]
+    chosen = []
+    for place in lower:
+        if len(chosen) == empty // 2 * 2:
+            break
+        if place < total - 1 - place and place not in chosen:
+            chosen += [place, total - 1 - place]
+    if empty % 2:
+        chosen.append(total // 2)
+    return set(chosen)
 
 
 def point_symmetric(counts, rows, columns, pitch_x, pitch_y):
     """Rows of capacitor names, bottom row first, in which every capacitor is point-symmetric about the centre.
 
-    Places are taken in pairs that the half turn exchanges, and a capacitor with an odd count takes the middle
-    place of an odd total. Starting from one even spread of the pairs along the lower half, two pairs of
-    different capacitors are exchanged while that lowers the sum, over every two units of one capacitor, of
-    1 / d^4 with d their distance on the layout, until a pass of every exchange lowers it no more.
+    Places that the counts leave empty hold dummies (empty_places). The other places are taken in pairs that
+    the half turn exchanges, and a capacitor with an odd count takes the middle place of an odd total. Starting
+    from one even spread of the pairs along the lower half, two pairs of different capacitors are exchanged while
+    that lowers the sum, over every two units of one capacitor, of 1 / d^4 with d their distance on the layout,
+    until a pass of every exchange lowers it no more.
     """
     total = rows * columns
-    odd = [name for name, count in counts.items() if count % 2]
+    empty = total - sum(counts.values())
+    if empty < 0:
+        raise PrimitiveError("capacitors", f"{sum(counts.values())} units do not fit {rows} x {columns} places")
+    odd = [name for name, count in counts.items() if count % 2] + ["the empty places"] * (empty % 2)
     if len(odd) > total % 2:
-        raise PrimitiveError("capacitors", f"{' and '.join(odd)} have an odd number of units, so they cannot all "
-                                           f"sit symmetrically about one centre")
+        raise PrimitiveError("capacitors", f"{' and '.join(odd)} have an odd number of units, so their centroids "
+                                           f"cannot all be kept at the centre of {rows} x {columns} places")
     spots = [(index % columns, index // columns * pitch_y / pitch_x) for index in range(total)]
     weight = [[0.0 if i == j else 1.0 / math.dist(spots[i], spots[j]) ** 4 for j in range(total)]
               for i in range(total)]
 
     # an even spread of the pairs along the lower half, row by row and every other row backwards, each
     # capacitor's pairs at (j + 1/2) n / count of the n pairs
+    filled = empty_places(rows, columns, empty)
+    label = [DUMMY if index in filled else None for index in range(total)]
     halves = {name: count // 2 for name, count in counts.items() if count // 2}
-    pairs = total // 2
+    pairs = (total - empty) // 2
     wanted = sorted(((j + 0.5) * pairs / half, order, name)
                     for order, (name, half) in enumerate(halves.items()) for j in range(half))
-    lower = sorted(range(pairs), key=lambda index: (index // columns, index % columns * (-1) ** (index // columns)))
-    label = [None] * total
+    lower = sorted((index for index in range(total // 2) if index not in filled),
+                   key=lambda index: (index // columns, index % columns * (-1) ** (index // columns)))
     for index, (_, _, name) in zip(lower, wanted):
         label[index] = label[total - 1 - index] = name
-    if odd:
+    if odd and odd[0] in counts:
         label[total // 2] = odd[0]
 
     field = [dict.fromkeys(counts, 0.0) for _ in range(total)]
     for i in range(total):
         for j in range(total):
-            if i != j:
+            if i != j and label[j] in counts:
                 field[i][label[j]] += weight[i][j]
 
     def change(first, second):
@@ -138,11 +179,11 @@ def point_symmetric(counts, rows, columns, pitch_x, pitch_y):
                 field[i][old] -= weight[i][m]
                 field[i][new] += weight[i][m]
 
-    groups = [(index, total - 1 - index) for index in range(pairs)]
+    groups = [(index, total - 1 - index) for index in range(total // 2) if index not in filled]
     for _ in range(ARRANGE_PASSES):
         improved = False
-        for a in range(pairs):
-            for b in range(a + 1, pairs):
+        for a in range(len(groups)):
+            for b in range(a + 1, len(groups)):
                 first, second = groups[a], groups[b]
                 x, y = label[first[0]], label[second[0]]
                 if x != y and change(first, second) < -1e-12:
@@ -243,12 +284,14 @@ def mim_array(name=None, capacitors=None, w=None, l=None, pattern=None, current_
     names = list(NAMES[:len(counts)])
     total = sum(counts)
     estimate = (width_nm + 2 * UNRELATED_METAL3, length_nm + 2 * UNRELATED_METAL3)
-    rows, columns = grid_shape(total, *estimate)
+    rows, columns = grid_shape(counts, dummies, *estimate)
     if (rows + 2 * dummies) * (columns + 2 * dummies) > MAX_UNITS:
         raise PrimitiveError("capacitors", f"{total} units in {rows} x {columns} with {dummies} dummy ring"
                                            f"{'s' * (dummies > 1)} exceed {MAX_UNITS} units")
     if pattern == "array":
-        active = [[names[0]] * columns for _ in range(rows)]
+        filled = empty_places(rows, columns, rows * columns - total)
+        active = [[DUMMY if row * columns + column in filled else names[0] for column in range(columns)]
+                  for row in range(rows)]
     else:
         active = point_symmetric(dict(zip(names, counts)), rows, columns, *estimate)
     grid = with_dummy_rings(active, dummies)
