@@ -54,11 +54,11 @@ Each row sits in its own hole of the body ring, with a tap bar between rows. An 
 
 An interdigitated arrangement spreads every device through every row. In each row the gaps between a device's consecutive units, counted around the row as a ring, differ by at most one unit. A device with one unit in a row sits in its middle unit, which needs an odd number of units, or in a two-row cell in the place mirrored from its one unit in the other row, and every device has a unit in every row. A row with the same units as the row below it is that row reversed, which puts every device's centroid at the centre of the two rows. Of the arrangements that keep the rule, the one with the least distance between device centroids is drawn, and a mirror given no `units` takes the least multiple of its ratio at which one exists. A common-centroid arrangement is a palindrome in row-major order.
 
-The resistor primitive draws every strip of a cell with the same W and L, so a segment of n units is n strips in series and a ladder's steps match to the strip. The poly resistors take the kit's discrete widths (0.35, 0.69, 1.41, 2.85 and 5.73 um), because Magic extracts them as the models of those widths (sky130_fd_pr__res_xhigh_po_0p69 and so on), and their l is the kit's, the length of the poly.res marker, which Magic writes over the body and 80 nm into each head. Each poly strip has a contact head of 2.16 um at both ends (licon.1c), and each n-diffusion strip a diffusion head with as many contact rows as its current needs. A strip's heads are contacted to met1 pads, and each node of the chain has a met2 track in the channel above or below the row, found by colouring the intervals between the columns that it joins, with met1 risers and via1 at both ends. The chain runs up the first strip, down the next and so on, so the nodes alternate between the two channels. A pair is a palindrome of A and B columns wherever at most one unit count is odd, so its centroids coincide; with two odd counts its columns are spread evenly and the sizing record says that its centroid is not held. With `series`, every unit is a strip of the main device in the upper row in series with a strip of the second device below it, joined by a met1 strap, which is how R1 of the oscillator combines res_xhigh_po and n-diffusion for temperature compensation. The dummies' heads are strapped on met1 to the p-tap ring, and the dummies and every resistor's substrate terminal are on the ring's port B. A row of n-diffusion gets p-tap columns between groups of strips, so that no diffusion is farther than 14 um from a tap (LU.2). The heads' licon slots and mcon, the pads, risers, via1 and tracks are sized from `current_ma`, and a poly strip whose fixed head length cannot hold the cuts that the current needs is refused with an error that names `w` and gives the least width that carries it.
+The resistor primitive draws every strip of a cell with the same W and L, so a segment of n units is n strips in series and a ladder's steps match to the strip. The poly resistors take the kit's discrete widths (0.35, 0.69, 1.41, 2.85 and 5.73 um), because Magic extracts them as the models of those widths (sky130_fd_pr__res_xhigh_po_0p69 and so on), and their l is the kit's, the length of the poly.res marker, which Magic writes over the body and 80 nm into each head. The least l of a poly strip is therefore 0.51 um, the 0.35 um body of poly.1a and 80 nm at each end, and a shorter l is refused with an error that names `l` and gives that length. Each poly strip has a contact head of 2.16 um at both ends (licon.1c), and each n-diffusion strip a diffusion head with as many contact rows as its current needs. A strip's heads are contacted to met1 pads, and each node of the chain has a met2 track in the channel above or below the row, found by colouring the intervals between the columns that it joins, with met1 risers and via1 at both ends. The chain runs up the first strip, down the next and so on, so the nodes alternate between the two channels. A pair is a palindrome of A and B columns wherever at most one unit count is odd, so its centroids coincide; with two odd counts its columns are spread evenly and the sizing record says that its centroid is not held. With `series`, every unit is a strip of the main device in the upper row in series with a strip of the second device below it, joined by a met1 strap, which is how R1 of the oscillator combines res_xhigh_po and n-diffusion for temperature compensation. The dummies' heads are strapped on met1 to the p-tap ring, and the dummies and every resistor's substrate terminal are on the ring's port B. A row of n-diffusion gets p-tap columns between groups of strips, so that no diffusion is farther than 14 um from a tap (LU.2). The heads' licon slots and mcon, the pads, risers, via1 and tracks are sized from `current_ma`. Every track is wide enough for the rows of via1 cuts that the current needs where a riser lands on it, because a riser as wide as its pad may hold only one or two columns. A poly strip whose fixed head length cannot hold the cuts that the current needs is refused with an error that names `w` and gives the least width that carries it, or, for the strip of the second device, names `series` and gives the least `w` of the series strip that carries it.
 
 The inner box of a guard ring must be at least 0.57 um on each side for a p-tap ring and 2.66 um for an n-well ring, whose hole must keep the 2.0 um spacing of high-voltage n-well (nwell.8).
 
-The MIM array places units of cap_mim_m3_1 (a mimcap plate on a met3 bottom plate, with mimcc cuts to a met4 pad) on a regular grid and surrounds the capacitors' units with `dummies` complete rings of dummy units. Capacitor A has the ports TA (top plate, met4) and BA (bottom plate, met3), B has TB and BB, and so on. The plates of every dummy, the shield and the guard ring are on VSS. The subcircuit lists every unit, dummies included, as its own instance with the top plate first. Units are 2 um to 30 um on each side, the bounds of Magic's own SKY130 device generator for this device. The array holds at most 400 units. A single capacitor (`array`) fills the grid. Several capacitors (`common_centroid`) take places in pairs that a half turn about the array's centre exchanges, so that every capacitor's centroid is that centre. At most one capacitor may have an odd count, which takes the middle place of an odd grid. Starting from an even spread of the pairs along the lower half of the grid, row by row and every other row backwards, two pairs of different capacitors are exchanged while that lowers the sum of 1/d^4 over every two units of one capacitor (d their distance on the layout), so that each capacitor's units spread through the array. Two capacitors whose counts differ by at most one form a checkerboard where the numbers of rows and columns add up to an even number, because the half turn then keeps a checkerboard's colours. The grid of the active units is the one nearest to square on the layout.
+The MIM array places units of cap_mim_m3_1 (a mimcap plate on a met3 bottom plate, with mimcc cuts to a met4 pad) on a regular grid and surrounds the capacitors' units with `dummies` complete rings of dummy units. Capacitor A has the ports TA (top plate, met4) and BA (bottom plate, met3), B has TB and BB, and so on. The plates of every dummy, the shield and the guard ring are on VSS. The subcircuit lists every unit, dummies included, as its own instance with the top plate first. Units are 2 um to 30 um on each side, the bounds of Magic's own SKY130 device generator for this device. The array holds at most 400 units. The active units take the grid that needs the fewest units in all, the dummy rings included, and of grids of equal size the one nearest to square on the layout, then the one of fewer rows. Where the units do not fill that grid, its empty places hold dummy units. They are taken from both ends of the bottom row inwards, each with the place that a half turn about the array's centre gives it, and the middle place is added where their number is odd, so every capacitor's centroid stays at the centre. A single capacitor of 83 units with two dummy rings thus takes 7 by 13 places, 8 of them dummies, and 11 by 17 units in all. A single capacitor (`array`) fills the other places. Several capacitors (`common_centroid`) take the other places in pairs that the half turn exchanges, so that every capacitor's centroid is that centre. At most one capacitor may have an odd count, which takes the middle place of an odd grid, and two odd counts are refused with an error that says that their centroids cannot all be kept at the centre. Starting from an even spread of the pairs along the lower half of the grid, row by row and every other row backwards, two pairs of different capacitors are exchanged while that lowers the sum of 1/d^4 over every two units of one capacitor (d their distance on the layout), so that each capacitor's units spread through the array. Two capacitors whose counts differ by at most one form a checkerboard in a grid without empty places whose numbers of rows and columns add up to an even number, because the half turn then keeps a checkerboard's colours.
 
 Every unit has the same plate, tabs and mimcc array. Its bottom plate has a met3 tab to the left, under every strap of the channel between it and the next column, with a via3 landing where it crosses its own strap. Its met4 top plate pad has a tab downwards over every strap of the channel below its row, with a via3 landing on its own. The bottom plate straps are met4, one for each net of the column, and run down to a met3 bus of each bottom net below the array. The top plate straps are met3, one for each net of the row, and run right to a met4 bus of each top net beside the array. A VSS strap lies at both sides of every channel, so that every plate strap has a strap of VSS between it and the nearest unit, and the two capacitors of a pair see the same wiring. Every met3 shape that is not a unit's own plate keeps 1.34 um from every mimcap (Magic's capm.11). The tab widths, the mimcc count, the straps (sized for the most units of their net in one column or row) and the buses (sized for the whole plate current) follow from the design currents, and so do the via3 landings. A given `strap_width` is the width of every strap and bus and is refused where any of them needs more. A unit whose current needs more mimcc cuts than it holds, or tabs wider than the unit, is refused. The array sits over nothing but a met1 shield that fills the guard ring's hole and joins the ring's met1, and no other wire passes under a unit. Met1 ties to the ring without a via, its sheet resistance (125 mohm/sq in Magic's extraction rules) is a hundredth of li1's (12.8 ohm/sq), so the shield holds VSS across the whole array, and it gives the bottom plates 40 % of the capacitance that a met2 shield would (34.5 against 86.2 aF/um2 of met3 over it).
 
