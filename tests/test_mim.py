@@ -201,6 +201,14 @@ def test_grid_of_equal_size_nearest_to_square_in_both_orders(pitches, shape):
     assert grid_shape([2], 1, *pitches) == shape
 
 
+# units of 2 um by 30 um: 4 x 4 would need fewer units but stand 7:1 on the layout, where 2 x 8 stands 1.75:1;
+# one unit keeps its own 7:1 rather than take empty places
+@pytest.mark.parametrize("counts, pitches, shape", [([16], (4.68, 32.68), (2, 8)), ([16], (32.68, 4.68), (8, 2)),
+                                                    ([1], (4.68, 32.68), (1, 1))])
+def test_grid_of_long_units_stays_near_square_on_the_layout(counts, pitches, shape):
+    assert grid_shape(counts, 1, *pitches) == shape
+
+
 @pytest.mark.parametrize("counts, rows, columns", [({"A": 83}, 7, 13), ({"A": 41, "B": 42}, 7, 13),
                                                    ({"A": 40, "B": 42}, 7, 12), ({"A": 2, "B": 4}, 3, 3),
                                                    ({"A": 4, "B": 4}, 3, 3)])

@@ -82,20 +82,24 @@ def read_currents(current_ma, count):
 def grid_shape(counts, dummies, pitch_x, pitch_y):
     """Rows and columns of the active units.
 
-    Of the grids that hold every unit, with their empty places filled by dummies in pairs that a half turn
-    exchanges (and the middle place of an odd grid), the one with the fewest units in all, dummy rings included,
-    is taken; on a tie the one nearest to square on the layout, then the one of fewer rows.
+    A grid holds every unit, and its empty places are filled by dummies in pairs that a half turn exchanges and
+    in the middle place of an odd grid. Of the grids no farther from square on the layout than 2:1, or than the
+    squarest grid without empty places where that is farther, the one with the fewest units in all, dummy rings
+    included, is taken; on a tie the one nearest to square, then the one of fewer rows.
     """
+    def aspect(rows, columns):
+        return max(columns * pitch_x / (rows * pitch_y), rows * pitch_y / (columns * pitch_x))
+
     total = sum(counts)
     odd = sum(count % 2 for count in counts)
+    bound = max(2.0, min(aspect(rows, total // rows) for rows in range(1, total + 1) if total % rows == 0))
     shapes = []
     for rows in range(1, total + 1):
         least = -(-total // rows)
         for columns in (least, least + 1):
             places = rows * columns
-            if odd + (places - total) % 2 <= places % 2:
-                aspect = max(columns * pitch_x / (rows * pitch_y), rows * pitch_y / (columns * pitch_x))
-                shapes.append(((rows + 2 * dummies) * (columns + 2 * dummies), aspect, rows, columns))
+            if odd + (places - total) % 2 <= places % 2 and aspect(rows, columns) <= bound + 1e-9:
+                shapes.append(((rows + 2 * dummies) * (columns + 2 * dummies), aspect(rows, columns), rows, columns))
     if not shapes:
         names = [name for name, count in zip(NAMES, counts) if count % 2]
         raise PrimitiveError("capacitors", f"{' and '.join(names)} have an odd number of units, so their centroids "
@@ -284,6 +288,8 @@ def mim_array(name=None, capacitors=None, w=None, l=None, pattern=None, current_
     names = list(NAMES[:len(counts)])
     total = sum(counts)
     estimate = (width_nm + 2 * UNRELATED_METAL3, length_nm + 2 * UNRELATED_METAL3)
+    if total > MAX_UNITS:
+        raise PrimitiveError("capacitors", f"{total} units exceed {MAX_UNITS} units")
     rows, columns = grid_shape(counts, dummies, *estimate)
     if (rows + 2 * dummies) * (columns + 2 * dummies) > MAX_UNITS:
         raise PrimitiveError("capacitors", f"{total} units in {rows} x {columns} with {dummies} dummy ring"

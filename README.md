@@ -58,7 +58,7 @@ The resistor primitive draws every strip of a cell with the same W and L, so a s
 
 The inner box of a guard ring must be at least 0.57 um on each side for a p-tap ring and 2.66 um for an n-well ring, whose hole must keep the 2.0 um spacing of high-voltage n-well (nwell.8).
 
-The MIM array places units of cap_mim_m3_1 (a mimcap plate on a met3 bottom plate, with mimcc cuts to a met4 pad) on a regular grid and surrounds the capacitors' units with `dummies` complete rings of dummy units. Capacitor A has the ports TA (top plate, met4) and BA (bottom plate, met3), B has TB and BB, and so on. The plates of every dummy, the shield and the guard ring are on VSS. The subcircuit lists every unit, dummies included, as its own instance with the top plate first. Units are 2 um to 30 um on each side, the bounds of Magic's own SKY130 device generator for this device. The array holds at most 400 units. The active units take the grid that needs the fewest units in all, the dummy rings included, and of grids of equal size the one nearest to square on the layout, then the one of fewer rows. Where the units do not fill that grid, its empty places hold dummy units. They are taken from both ends of the bottom row inwards, each with the place that a half turn about the array's centre gives it, and the middle place is added where their number is odd, so every capacitor's centroid stays at the centre. A single capacitor of 83 units with two dummy rings thus takes 7 by 13 places, 8 of them dummies, and 11 by 17 units in all. A single capacitor (`array`) fills the other places. Several capacitors (`common_centroid`) take the other places in pairs that the half turn exchanges, so that every capacitor's centroid is that centre. At most one capacitor may have an odd count, which takes the middle place of an odd grid, and two odd counts are refused with an error that says that their centroids cannot all be kept at the centre. Starting from an even spread of the pairs along the lower half of the grid, row by row and every other row backwards, two pairs of different capacitors are exchanged while that lowers the sum of 1/d^4 over every two units of one capacitor (d their distance on the layout), so that each capacitor's units spread through the array. Two capacitors whose counts differ by at most one form a checkerboard in a grid without empty places whose numbers of rows and columns add up to an even number, because the half turn then keeps a checkerboard's colours.
+The MIM array places units of cap_mim_m3_1 (a mimcap plate on a met3 bottom plate, with mimcc cuts to a met4 pad) on a regular grid and surrounds the capacitors' units with `dummies` complete rings of dummy units. Capacitor A has the ports TA (top plate, met4) and BA (bottom plate, met3), B has TB and BB, and so on. The plates of every dummy, the shield and the guard ring are on VSS. The subcircuit lists every unit, dummies included, as its own instance with the top plate first. Units are 2 um to 30 um on each side, the bounds of Magic's own SKY130 device generator for this device. The array holds at most 400 units. The active units take the grid that needs the fewest units in all, the dummy rings included, of the grids that stand no farther from square on the layout than 2:1, or than the squarest grid that they fill exactly where that stands farther. Of grids of equal size the one nearest to square is taken, then the one of fewer rows. Where the units do not fill that grid, its empty places hold dummy units. They are taken from both ends of the bottom row inwards, each with the place that a half turn about the array's centre gives it, and the middle place is added where their number is odd, so every capacitor's centroid stays at the centre. A single capacitor of 83 square units with two dummy rings thus takes 7 by 13 places, 8 of them dummies, and 11 by 17 units in all. A single capacitor (`array`) fills the other places. Several capacitors (`common_centroid`) take the other places in pairs that the half turn exchanges, so that every capacitor's centroid is that centre. At most one capacitor may have an odd count, which takes the middle place of an odd grid, and two odd counts are refused with an error that says that their centroids cannot all be kept at the centre. Starting from an even spread of the pairs along the lower half of the grid, row by row and every other row backwards, two pairs of different capacitors are exchanged while that lowers the sum of 1/d^4 over every two units of one capacitor (d their distance on the layout), so that each capacitor's units spread through the array. Two capacitors whose counts differ by at most one form a checkerboard in a grid without empty places whose numbers of rows and columns add up to an even number, because the half turn then keeps a checkerboard's colours.
 
 Every unit has the same plate, tabs and mimcc array. Its bottom plate has a met3 tab to the left, under every strap of the channel between it and the next column, with a via3 landing where it crosses its own strap. Its met4 top plate pad has a tab downwards over every strap of the channel below its row, with a via3 landing on its own. The bottom plate straps are met4, one for each net of the column, and run down to a met3 bus of each bottom net below the array. The top plate straps are met3, one for each net of the row, and run right to a met4 bus of each top net beside the array. A VSS strap lies at both sides of every channel, so that every plate strap has a strap of VSS between it and the nearest unit, and the two capacitors of a pair see the same wiring. Every met3 shape that is not a unit's own plate keeps 1.34 um from every mimcap (Magic's capm.11). The tab widths, the mimcc count, the straps (sized for the most units of their net in one column or row) and the buses (sized for the whole plate current) follow from the design currents, and so do the via3 landings. A given `strap_width` is the width of every strap and bus and is refused where any of them needs more. A unit whose current needs more mimcc cuts than it holds, or tabs wider than the unit, is refused. The array sits over nothing but a met1 shield that fills the guard ring's hole and joins the ring's met1, and no other wire passes under a unit. Met1 ties to the ring without a via, its sheet resistance (125 mohm/sq in Magic's extraction rules) is a hundredth of li1's (12.8 ohm/sq), so the shield holds VSS across the whole array, and it gives the bottom plates 40 % of the capacitance that a met2 shield would (34.5 against 86.2 aF/um2 of met3 over it).
 
