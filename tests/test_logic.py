@@ -6,8 +6,12 @@ from pathlib import Path
 import pytest
 
 from myskyclassdcells import gallery
+from myskyclassdcells.checks.density import check_density, worst
+from myskyclassdcells.checks.layout import read_cell
+from myskyclassdcells.limits import load_limits
 from myskyclassdcells.primitives.base import PrimitiveError
 from myskyclassdcells.primitives.logic import inverter, nand2, nor2, sr_latch, transmission_gate
+from myskyclassdcells.tech import magic_rcfile
 
 PRIMITIVES = {"inverter": inverter, "nand2": nand2, "nor2": nor2, "transmission_gate": transmission_gate,
               "sr_latch": sr_latch}
@@ -117,6 +121,66 @@ def test_ring_drawn_for_the_supply_current():
     assert gate["parts"]["n"]["body_ring"]["current_ma"] == 1.5
     assert switch["parts"]["n"]["body_ring"]["current_ma"] == pytest.approx(0.015)
     assert gate["parts"]["n"]["body_ring"]["width_nm"] > switch["parts"]["n"]["body_ring"]["width_nm"]
+
+
+# cells of a random draw over the logic families, by their arguments
+DRAWN = {
+    "latch_at_3mA": (sr_latch, {"fingers_n": 7, "wp": 0.78, "fingers_p": 16, "current_ma": 3.333}),
+    "tg_at_3mA": (transmission_gate, {"fingers_n": 3, "wp": 2.44, "fingers_p": 2, "current_ma": 2.857}),
+}
+
+
+def drawn(case, tmp_path):
+    """The instance of a drawn case and its cell as Magic writes it."""
+    primitive, arguments = DRAWN[case]
+    instance = primitive("cell", **arguments)
+    instance.write(str(tmp_path))
+    for folder in ("gds", "mag"):
+        (tmp_path / folder).mkdir(exist_ok=True)
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rcfile()), str(tmp_path / "tcl" / "cell.tcl")],
+                   stdin=subprocess.DEVNULL, capture_output=True, timeout=300, check=True)
+    return instance, read_cell(tmp_path / "gds" / "cell.gds")
+
+
+def connector_ends(instance):
+    """Net, current and met2 track height under each via2 at the ends of every met3 connector."""
+    tracks = []
+    for kind in "np":
+        dx, dy = instance.sizing["offset_p_nm"] if kind == "p" else (0, 0)
+        for place in instance.sizing["parts"][kind]["tracks_nm"]:
+            x0, y0, x1, y1 = place["rect_nm"]
+            tracks.append((place["net"], (x0 + dx, y0 + dy, x1 + dx, y1 + dy)))
+    ends = []
+    for net, (left, right) in instance.sizing["connectors_x_nm"].items():
+        for layer, rect in instance.layout.shapes:
+            if layer != "via2" or not left <= rect.x0 < rect.x1 <= right:
+                continue
+            under = [box for name, box in tracks
+                     if box[0] <= rect.x0 and rect.x1 <= box[2] and box[1] <= rect.y0 and rect.y1 <= box[3]]
+            assert len(under) == 1 and (net, under[0]) in tracks, (net, rect)
+            ends.append((net, instance.sizing["terminals_ma"][net], under[0][3] - under[0][1]))
+    return ends
+
+
+@pytest.mark.parametrize("case", ["latch_at_3mA"])
+def test_connectors_land_on_tracks_sized_for_their_current(case):
+    # Q's connector landed on its NMOS gate track and QB's on gate tracks at both ends, 0.32 um of met2 for 3.3 mA
+    primitive, arguments = DRAWN[case]
+    instance = primitive("cell", **arguments)
+    limits = load_limits()
+    ends = connector_ends(instance)
+    assert {net for net, current, _ in ends if current} == {"Q", "QB"}
+    for net, current, height in ends:
+        assert height / 1000 * limits.wire("met2") >= current, (net, height)
+
+
+@pytest.mark.parametrize("case", sorted(DRAWN))
+def test_drawn_cell_meets_its_current_limits(case, tmp_path):
+    # the latch failed on Q's bus below the PMOS rows (0.253 mA against 2.135 mA), the transmission gate on the
+    # 110 nm of its end stripes' straps past the diffusion, which the crossing beside the row read as no wire
+    instance, cell = drawn(case, tmp_path)
+    least = worst(check_density(load_limits(), cell, instance.sizing["terminals_ma"]))
+    assert least.margin_pct >= 0, (least.terminal, least.what, least.current_ma, least.capacity_ma)
 
 
 # the benches' own arithmetic, run by ngspice on stand-ins of known behaviour in place of the extracted cells

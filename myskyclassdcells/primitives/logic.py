@@ -42,14 +42,17 @@ def rect_of(values, dx=0, dy=0):
     return Rect(*values).moved(dx, dy)
 
 
-def draw_part(kind, size, roles, rows, terminals, ring_ma, ring_nm, limits):
+def draw_part(kind, size, roles, rows, terminals, ring_ma, ring_nm, limits, shared):
     """One half of a logic cell: its rows in one body ring, from the matched-row generator, with the body
-    named for its supply."""
+    named for its supply. The track of each shared net that faces the other part is sized for the net's current,
+    because the connector lands there."""
     short, width_nm, length_nm, _ = size
     specs = [{"device": short, "width_nm": width_nm, "length_nm": length_nm, "fingers": row,
               "width_parameter": f"w{kind}"} for row in rows]
     currents = {net: terminals[net] for role in roles.values() for net in (role.gate, role.drain, role.source)}
-    layout, devices, sizing = draw_matched(specs, roles, DUMMIES, currents, ring_ma, ring_nm, limits)
+    facing = {net: "top" if kind == "n" else "bottom" for net in shared}
+    layout, devices, sizing = draw_matched(specs, roles, DUMMIES, currents, ring_ma, ring_nm, limits,
+                                           carried=facing)
     body = SUPPLY[kind]
     renamed = []
     for device in devices:
@@ -119,11 +122,14 @@ def draw_logic(name, primitive, ports, sizes, roles, rows, terminals, inner, cur
     """
     stripes = {role.source for kind in "np" for role in roles[kind].values()} | \
               {role.drain for kind in "np" for role in roles[kind].values()}
+    held = [{net for role in roles[kind].values() for net in (role.gate, role.drain, role.source)} for kind in "np"]
+    joined = (held[0] & held[1]) - set(SUPPLY.values())
     parts = []
     for kind in "np":
         ring_ma = current_ma if SUPPLY[kind] in stripes else current_ma * BODY_CURRENT_SHARE
         terminals.setdefault(SUPPLY[kind], ring_ma)
-        parts.append(draw_part(kind, sizes[kind], roles[kind], rows[kind], terminals, ring_ma, ring_nm, limits))
+        parts.append(draw_part(kind, sizes[kind], roles[kind], rows[kind], terminals, ring_ma, ring_nm, limits,
+                               joined))
     low, high = parts
 
     # the PMOS part above the NMOS part, both rings centred on one line

@@ -152,8 +152,20 @@ def track_sides(fingers, roles, shielded, one_sided=False):
     return stacks, gate_side, landing
 
 
-def plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, width_nm, one_sided=False):
-    """Fingers, stripes, stripe plan, tracks and vertical plan of one row at a finger width."""
+def outer_track(stacks, net, end):
+    """Side and position of the topmost or bottommost track of a net beside one row."""
+    near, far = ("above", "below") if end == "top" else ("below", "above")
+    side = near if net in stacks[near] else far
+    return side, len(stacks[side]) - 1 - stacks[side][::-1].index(net)
+
+
+def plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, width_nm, one_sided=False,
+             carried=None):
+    """Fingers, stripes, stripe plan, tracks and vertical plan of one row at a finger width.
+
+    carried maps a net to the end of the row ("top" or "bottom") whose outermost track of that net must carry the
+    net's current, as where another part's wire lands on it.
+    """
     nets = stripe_nets(spec["fingers"], roles)
     fingers, stripes = with_dummies(spec["fingers"], nets, dummies)
     if len(fingers) > MAX_FINGERS:
@@ -161,6 +173,7 @@ def plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, w
     currents = [stripe_current(fingers, index, per_finger) for index in range(len(stripes))]
     plan = plan_stripes(limits, width_nm, spec["length_nm"], max(currents))
     stacks, gate_side, landing = track_sides(spec["fingers"], roles, shielded, one_sided)
+    sized = {outer_track(stacks, net, end) for net, end in (carried or {}).items()}
     heights = {}
     for side, names in stacks.items():
         heights[side] = []
@@ -168,6 +181,8 @@ def plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, w
             if side in landing.get(net, ()) and net not in names[:position]:
                 stripe_ma = max(current for current, name in zip(currents, stripes) if name == net)
                 heights[side].append(track_height(limits, net_currents[net], plan["strap_width_nm"], stripe_ma))
+            elif (side, position) in sized:
+                heights[side].append(track_height(limits, net_currents[net], plan["strap_width_nm"], 0))
             else:
                 heights[side].append(MIN_TRACK)
     gates, contacts = [], []
@@ -207,7 +222,8 @@ def farthest_from_taps(row):
     return min(bottom + width, top + width, (bottom + width + top) / 2) + to_contact
 
 
-def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width_nm, limits, partners=None):
+def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width_nm, limits, partners=None,
+                 carried=None):
     """Layout, devices and sizing of rows of fingers of matched devices in one body ring.
 
     Each row gives its device, finger width and length in nm, its active fingers by device name, and optionally
@@ -216,7 +232,8 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
     stripes beside it. Every net with tracks in more than one place has a met3 riser on each side of the rows,
     running the whole height of the tracks so that every riser crosses every track; partners maps each net of a
     pair to its other side's, whose riser takes its place on the right. Each net's pin is at the middle of its
-    topmost track.
+    topmost track. carried maps a net to the end of the rows ("top" or "bottom") whose outermost track of that net
+    is sized for the net's current, for a wire that lands there from outside the ring.
     """
     wells = {MAGIC[row["device"]]["well"] for row in rows}
     if len(wells) > 1:
@@ -230,13 +247,21 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
     reach = RULES["latchup_tap_distance"].value - LATCHUP_MARGIN
     laid, refused = [], {}
     several = [len(set(spec["fingers"]) - {DUMMY}) > 1 for spec in rows]
-    for spec, matched in zip(rows, several):
+    holders = [{net for name in set(spec["fingers"]) - {DUMMY}
+                for net in (roles[name].gate, roles[name].drain, roles[name].source)} for spec in rows]
+    outer = {}
+    for net, end in (carried or {}).items():
+        found = [index for index, nets in enumerate(holders) if net in nets]
+        if found:
+            outer.setdefault(found[-1] if end == "top" else found[0], {})[net] = end
+    for number, (spec, matched) in enumerate(zip(rows, several)):
         shielded = matched and not all(several)
 
-        def plan(width, spec=spec, shielded=shielded, matched=matched):
-            row = plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, width)
+        def plan(width, spec=spec, shielded=shielded, matched=matched, ends=outer.get(number)):
+            row = plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, width, carried=ends)
             if farthest_from_taps(row) > reach and matched:
-                return plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, width, True)
+                return plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, width, True,
+                                ends)
             return row
 
         row = plan(spec["width_nm"])
