@@ -1,6 +1,10 @@
+import json
 import math
+import os
 import re
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -123,23 +127,40 @@ def test_ring_drawn_for_the_supply_current():
     assert gate["parts"]["n"]["body_ring"]["width_nm"] > switch["parts"]["n"]["body_ring"]["width_nm"]
 
 
-# cells of a random draw over the logic families, by their arguments
+# cells of the random draw over the logic families and of the gallery, by their arguments
 DRAWN = {
     "latch_at_3mA": (sr_latch, {"fingers_n": 7, "wp": 0.78, "fingers_p": 16, "current_ma": 3.333}),
     "tg_at_3mA": (transmission_gate, {"fingers_n": 3, "wp": 2.44, "fingers_p": 2, "current_ma": 2.857}),
+    "logic_nor2": (nor2, {"current_ma": 0.5}),
 }
+ROOT = Path(__file__).resolve().parent.parent
+FAULTS = Path(__file__).resolve().parent / "faults"
 
 
-def drawn(case, tmp_path):
-    """The instance of a drawn case and its cell as Magic writes it."""
+def drawn_instance(case, package=None):
+    """The instance of a case, from the package or from a copy of it given by its parent folder."""
     primitive, arguments = DRAWN[case]
-    instance = primitive("cell", **arguments)
-    instance.write(str(tmp_path))
-    for folder in ("gds", "mag"):
-        (tmp_path / folder).mkdir(exist_ok=True)
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rcfile()), str(tmp_path / "tcl" / "cell.tcl")],
-                   stdin=subprocess.DEVNULL, capture_output=True, timeout=300, check=True)
-    return instance, read_cell(tmp_path / "gds" / "cell.gds")
+    if package is None:
+        return primitive("cell", **arguments)
+    script = (f"import json\nfrom myskyclassdcells.primitives import logic\n"
+              f"instance = logic.{primitive.__name__}('cell', **json.loads({json.dumps(arguments)!r}))\n"
+              f"instance.write('build')\n")
+    subprocess.run([sys.executable, "-c", script], cwd=package, env={**os.environ, "PYTHONPATH": str(package)},
+                   capture_output=True, timeout=120, check=True)
+    return None
+
+
+def drawn(case, folder, package=None):
+    """The sizing record of a case and its cell as Magic writes it."""
+    instance = drawn_instance(case, package)
+    if instance is not None:
+        instance.write(str(folder))
+    for name in ("gds", "mag"):
+        (folder / name).mkdir(exist_ok=True)
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rcfile()), str(folder / "tcl" / "cell.tcl")],
+                   cwd=folder.parent, stdin=subprocess.DEVNULL, capture_output=True, timeout=300, check=True)
+    sizing = json.loads((folder / "sizing" / "cell.json").read_text())
+    return sizing, read_cell(folder / "gds" / "cell.gds")
 
 
 def connector_ends(instance):
@@ -162,14 +183,15 @@ def connector_ends(instance):
     return ends
 
 
-@pytest.mark.parametrize("case", ["latch_at_3mA"])
-def test_connectors_land_on_tracks_sized_for_their_current(case):
-    # Q's connector landed on its NMOS gate track and QB's on gate tracks at both ends, 0.32 um of met2 for 3.3 mA
-    primitive, arguments = DRAWN[case]
-    instance = primitive("cell", **arguments)
+@pytest.mark.parametrize("case, carrying", [("latch_at_3mA", {"Q", "QB"}), ("logic_nor2", {"Y"}),
+                                            ("tg_at_3mA", {"A", "B"})])
+def test_connectors_land_on_tracks_sized_for_their_current(case, carrying):
+    # Q's connector landed on its NMOS gate track and QB's on gate tracks at both ends, 0.32 um of met2 for
+    # 3.3 mA; the gallery's NOR2 landed Y on its NMOS track above the row, where no stripe lands, for 0.5 mA
+    instance = drawn_instance(case)
     limits = load_limits()
     ends = connector_ends(instance)
-    assert {net for net, current, _ in ends if current} == {"Q", "QB"}
+    assert {net for net, current, _ in ends if current} == carrying
     for net, current, height in ends:
         assert height / 1000 * limits.wire("met2") >= current, (net, height)
 
@@ -178,9 +200,27 @@ def test_connectors_land_on_tracks_sized_for_their_current(case):
 def test_drawn_cell_meets_its_current_limits(case, tmp_path):
     # the latch failed on Q's bus below the PMOS rows (0.253 mA against 2.135 mA), the transmission gate on the
     # 110 nm of its end stripes' straps past the diffusion, which the crossing beside the row read as no wire
-    instance, cell = drawn(case, tmp_path)
-    least = worst(check_density(load_limits(), cell, instance.sizing["terminals_ma"]))
+    sizing, cell = drawn(case, tmp_path / "build")
+    least = worst(check_density(load_limits(), cell, sizing["terminals_ma"]))
     assert least.margin_pct >= 0, (least.terminal, least.what, least.current_ma, least.capacity_ma)
+
+
+@pytest.mark.xfail(strict=True, reason="the density check adds up the parallel tracks of a net between two rows, "
+                                       "so a 0.32 um gate track (0.253 mA) that alone carries a connector's current "
+                                       "to the risers is not seen: with the planted bug QB of the 3.3 mA latch "
+                                       "shows +68.2 % and Y of logic_nor2 (0.5 mA) +35.0 % at their least items")
+@pytest.mark.parametrize("case, net", [("latch_at_3mA", "QB"), ("logic_nor2", "Y")])
+def test_density_check_sees_a_connector_on_a_gate_track(case, net, tmp_path):
+    package = tmp_path / "copy"
+    shutil.copytree(ROOT / "myskyclassdcells", package / "myskyclassdcells")
+    with open(FAULTS / "connector_on_gate_track.patch") as patch:
+        subprocess.run(["patch", "-s", "-p1"], cwd=package, stdin=patch, check=True)
+    sizing, cell = drawn(case, package / "build", package)
+    heights = [place["rect_nm"][3] - place["rect_nm"][1] for kind in "np"
+               for place in sizing["parts"][kind]["tracks_nm"] if place["net"] == net]
+    assert min(heights) == 320
+    items = [item for item in check_density(load_limits(), cell, sizing["terminals_ma"]) if item.terminal == net]
+    assert worst(items).margin_pct < 0, (worst(items).what, worst(items).margin_pct)
 
 
 # the benches' own arithmetic, run by ngspice on stand-ins of known behaviour in place of the extracted cells
