@@ -276,6 +276,53 @@ def test_stripe_landing_one_via1_short(limits, tmp_path):
     assert items[name].margin_pct < 0
 
 
+def riser_necks(width, bridge=None):
+    """An edit of dev_n_rows whose two D risers are narrowed beside the upper row to width, or there replaced in
+    its middle by a met2 bridge of width bridge with via2 onto the met3 at both ends."""
+    intent = json.loads((ROOT / "build" / "sizing" / "dev_n_rows.json").read_text())
+    hole = intent["rings"][0]["boxes_nm"][1]
+    bottom = hole[1] + intent["rows"][1]["hole_nm"][0]
+    top = hole[1] + intent["rows"][1]["hole_nm"][1]
+
+    def edit(layout, cell):
+        met2, via2, met3 = (cell.shapes(layout.find_layer(*pair)) for pair in ((69, 20), (69, 44), (70, 20)))
+        for x0, x1 in intent["risers"]["D"]:
+            neck = db.Region(db.Box(x0, bottom - 100, x1, top + 100))
+            kept = db.Region(met3) - neck
+            if bridge is None:
+                kept += db.Region(db.Box(x0, bottom - 100, x0 + width, top + 100))
+            else:
+                kept += db.Region(db.Box(x0, bottom - 100, x1, bottom + 1000))
+                kept += db.Region(db.Box(x0, top - 1000, x1, top + 100))
+                met2.insert(db.Box(x0, bottom + 500, x0 + bridge, top - 500))
+                for y in (bottom + 650, top - 850):
+                    via2.insert(db.Box(x0 + 100, y, x0 + 300, y + 200))
+            met3.clear()
+            met3.insert(kept)
+    return edit
+
+
+def test_narrow_riser_beside_a_row_one_grid_step_each_side_of_its_need(limits, tmp_path):
+    # the crossing beside the upper row of dev_n_rows carries the lower row's 4/7 of 4 mA in two met3 risers
+    name = ("D", "wires beside the row from 17870 to 21870, met3")
+    need = 4 * 4 / 7 / (2 * limits.wire("met3")) * 1000
+    narrow = math.floor(need / 5) * 5
+    for width, holds in ((narrow, False), (narrow + 5, True)):
+        items, _ = matched_items(limits, "dev_n_rows", riser_necks(width), tmp_path)
+        assert items[name].current_ma == pytest.approx(4 * 4 / 7)
+        assert (items[name].margin_pct >= 0) == holds, width
+
+
+def test_riser_that_steps_down_to_met2_beside_a_row_is_measured(limits, tmp_path):
+    # no piece runs the row's height alone, so the pieces joined by via2 are measured, narrowest on the met2
+    name = ("D", "wires beside the row from 17870 to 21870, met2/met3")
+    need = 4 * 4 / 7 / (2 * limits.wire("met2")) * 1000
+    narrow = math.floor(need / 5) * 5
+    for width, holds in ((narrow, False), (narrow + 5, True)):
+        items, _ = matched_items(limits, "dev_n_rows", riser_necks(None, width), tmp_path)
+        assert (items[name].margin_pct >= 0) == holds, width
+
+
 def test_turned_switch_gives_the_same_margins(limits, tmp_path):
     plain = switch_items(limits, "bsw_n_small")
     for turn in (db.Trans(db.Trans.R90), db.Trans(db.Trans.M0)):

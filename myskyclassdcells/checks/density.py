@@ -237,6 +237,34 @@ def bus(limits, cell, net, side, edge, current, items):
     return layers
 
 
+def passing(net, layers, bottom, top):
+    """The parts of wires beside a row that run its whole height from bottom to top, each part a wire piece or
+    pieces on adjacent layers joined by a cut; a piece that ends beside the row carries nothing past it."""
+    pieces = [(layer, db.Region(polygon)) for layer, region in layers.items() for polygon in region.merged().each()]
+    group = list(range(len(pieces)))
+
+    def root(index):
+        while group[index] != index:
+            index = group[index]
+        return index
+
+    for i, (lower, first) in enumerate(pieces):
+        for j, (upper, second) in enumerate(pieces):
+            if WIRES.index(upper) == WIRES.index(lower) + 1 and \
+                    not net.on(CUTS[upper]).interacting(first & second).is_empty():
+                group[root(j)] = root(i)
+    spans = {}
+    for index, (_, piece) in enumerate(pieces):
+        box = piece.bbox()
+        low, high = spans.get(root(index), (box.bottom, box.top))
+        spans[root(index)] = (min(low, box.bottom), max(high, box.top))
+    kept = {}
+    for index, (layer, piece) in enumerate(pieces):
+        if spans[root(index)][0] <= bottom and spans[root(index)][1] >= top:
+            kept[layer] = kept.get(layer, db.Region()) + piece
+    return kept
+
+
 def crossings(limits, cell, net, exits, terminal, items):
     """Wires of a terminal that pass a row of diffusion beside it carry the current of the stripes that leave
     rows on the far side from the terminal's pin."""
@@ -248,7 +276,7 @@ def crossings(limits, cell, net, exits, terminal, items):
             box = polygon.bbox()
             if box.bottom < top and box.top > bottom:
                 beside -= db.Region(db.Box(box.left, -FAR, box.right, FAR))
-        layers = {layer: net.on(layer) & beside for layer in WIRES[1:] if not (net.on(layer) & beside).is_empty()}
+        layers = passing(net, {layer: net.on(layer) & beside for layer in WIRES[1:]}, bottom, top)
         if not layers:
             continue
         if pins and min(pins) >= top:
