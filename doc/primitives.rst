@@ -1489,7 +1489,9 @@ The logic primitives are drawn by the generator of matched rows. Each cell holds
 and, 0.8 um above it, a PMOS part in an n-tap ring inside an n-well, both rings centred on one vertical line.
 Every row has one dummy at each end, whose gate and stripes are on the net of the stripe beside it. A net that
 both parts hold is joined by a met3 connector over the rows, from the highest NMOS track of the net to the
-lowest PMOS track, as wide as the net's design current needs in met3 and in via2 at both ends. Where the supply
+lowest PMOS track, as wide as the net's design current needs in met3 and in via2 at both ends. Both of these
+tracks are as high as the net's design current needs in met2, even where they are gate tracks, because the
+current of the part's stripes reaches the connector along them from the risers. Where the supply
 feeds sources (every primitive but the transmission gate), each supply track runs out on met2 over both sides
 of its ring and is tied to the ring by via1, and the ring is sized for the design current. The supply's pin is
 on the left of these ties, over the ring. The transmission gate's VDD and VSS are only the bodies, so its rings
@@ -1552,7 +1554,7 @@ the whole current.
    * - logic_nor2
      - nor2
      - 0.5
-     - 19.83 x 22.41
+     - 19.83 x 22.73
      - 0.63
    * - logic_tg
      - transmission_gate

@@ -68,7 +68,7 @@ Four invariants of every generated instance are checked on the GDS by the librar
 
 The ring rule takes each ring that a cell's sizing record lists, with its kind, its outer edge and the boxes that it guards. The tap diffusion under its implant that overlaps the ring's outer box, less what lies inside a guarded box, must be exactly one polygon with one hole for each guarded box, and each box must lie in its own hole. For an n-well ring the n-well must meet the same rule. The body ring of a bridge switch holds each finger group in its own hole between the tap columns. An n-well ring guards the hole of its well, 0.33 um inside the inner edge of its tap.
 
-The density check follows each terminal's current on the connectivity that KLayout extracts from the GDS. Gates are found as poly over diffusion. Gates with one gate net between the same two nets form a device, and a device with a net that no other device touches carries that net's design current, shared among its gates by width. A gate with one net on both sides is a dummy and carries nothing. The gates of a device without a net of its own share the terminal's current by width. A source or drain stripe carries the current of the gates beside it, at most the terminal's current, through its licon, mcon and via columns, its stacked straps over the diffusion, the run of the straps out of the row, and the cuts where the run lands on the next wiring layer up. Beyond each edge of a row, up to the next row of diffusion, the wires of the terminal (met1 and above, because li1 is only a landing) carry along the row the current of the stripes that leave the row there, and the cuts between those layers carry it too. Where a cell has rows above one another, the wires of a terminal that pass beside a row carry the current of the stripes that leave rows on the far side from the terminal's pin. Every node of a resistor chain, with a pin or without, carries the chain's design current through the licon and mcon of each resistor head that it touches, its met1, the via1 where that met1 meets a met2 track, and the track. Resistor bodies under the kit's poly.res (66/13) and diff.res (65/13) markers conduct nothing in this connectivity, so the two heads of a body are two nets. A tie terminal (a ring or a body tie) carries its whole current through the licon and mcon of each tap, the stacked li1 and met1 over it, and every wire between taps, measured across the direction from one tap to the next. The margin of each item is its capacity at the limits of `myskyclassdcells/data/current_limits.toml` over its current, and `em_margin_pct` is the least margin of all items of all cells. A terminal without a design current, a pin without a net, a layer without a limit, a stripe that is not a rectangle or that has no path out of the row, and an unreadable GDS, sizing record, limits file or LEF stop the bench with an error and print no figure. The bench also compares the gates that it found with the devices of the extracted netlist of `primitives_gallery`, count and width, n and p apart.
+The density check follows each terminal's current on the connectivity that KLayout extracts from the GDS. Gates are found as poly over diffusion. Gates with one gate net between the same two nets form a device, and a device with a net that no other device touches carries that net's design current, shared among its gates by width. A gate with one net on both sides is a dummy and carries nothing. The gates of a device without a net of its own share the terminal's current by width. A source or drain stripe carries the current of the gates beside it, at most the terminal's current, through its licon, mcon and via columns, its stacked straps over the diffusion, the run of the straps out of the row, and the cuts where the run lands on the next wiring layer up. Beyond each edge of a row, up to the next row of diffusion, the wires of the terminal (met1 and above, because li1 is only a landing) carry along the row the current of the stripes that leave the row there, and the cuts between those layers carry it too. Where a cell has rows above one another, the wires of a terminal that pass beside a row carry the current of the stripes that leave rows on the far side from the terminal's pin. Only wires that run the row's whole height count there, as one piece or as pieces on adjacent layers joined by cuts, so a strap whose end overhangs the diffusion carries nothing past the row. Every node of a resistor chain, with a pin or without, carries the chain's design current through the licon and mcon of each resistor head that it touches, its met1, the via1 where that met1 meets a met2 track, and the track. Resistor bodies under the kit's poly.res (66/13) and diff.res (65/13) markers conduct nothing in this connectivity, so the two heads of a body are two nets. A tie terminal (a ring or a body tie) carries its whole current through the licon and mcon of each tap, the stacked li1 and met1 over it, and every wire between taps, measured across the direction from one tap to the next. The margin of each item is its capacity at the limits of `myskyclassdcells/data/current_limits.toml` over its current, and `em_margin_pct` is the least margin of all items of all cells. A terminal without a design current, a pin without a net, a layer without a limit, a stripe that is not a rectangle or that has no path out of the row, and an unreadable GDS, sizing record, limits file or LEF stop the bench with an error and print no figure. The bench also compares the gates that it found with the devices of the extracted netlist of `primitives_gallery`, count and width, n and p apart.
 
 The pattern check reads every cell whose sizing record states a pattern of matched devices. It finds each gate as poly over diffusion, takes the nets of its gate and of the diffusion on both sides, and assigns it to the stated device whose gate, drain and source nets those are. A gate with one net on both sides cannot conduct and is a dummy. Gates on one diffusion polygon form a row, rows are read bottom up and fingers left to right, and every finger whose device differs from the stated order counts as a pattern error, as does every finger that one list holds and the other lacks. Each row end whose finger is not a dummy counts as a missing dummy. In an interdigitated cell each row's active fingers are read in units of the size that the sizing record states, and every unit that breaks the interdigitated rule (in the Primitives section), or that holds fingers of more than one device, counts as a pattern error too. In every cell of several devices the centroid of each device is the area-weighted centre of its gates, and the centroid error is the largest distance between two of them. The bench prints each cell's centroid error, marking those of interdigitated cells as not held, and `centroid_error_nm` of the worst common-centroid cell (the common-centroid mirrors and the pairs), together with `pattern_errors` and `missing_dummies` summed over all cells. A device with no finger found, and an interdigitated record without its unit size, stop the bench with an error.
 
