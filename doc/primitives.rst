@@ -1586,6 +1586,17 @@ and the next row as one bus, so a short track of one part that lies in the band 
 that exit. The NOR2 therefore states its PMOS B first, which places its output track above the PMOS row. The
 dummies of the NAND2 lie on Y at three of their four row ends, which adds their gate capacitance to the output.
 
+Up to commit 1a39c54 each connector landed on whatever track of its net lay nearest the other part. In
+logic_nor2 that was the NMOS track of Y above the row, where no stripe lands, 0.32 um of met2 (0.253 mA) that
+carried the NMOS current of 0.5 mA from the risers to the connector. The density check did not see it, because it
+adds up the parallel tracks of a net between two rows, and ``tests/test_logic.py`` keeps that as a listed miss. A
+latch of 3.333 mA (``fingers_n`` 7, ``wp`` 0.78, ``fingers_p`` 16) failed the check at -88.1 % on the same fault at
+Q. With both tracks of every connector sized, logic_nor2 is 0.32 um higher, the other four gallery cells are drawn
+as before, and that latch has a least margin of 0.2 % (N1, 3.333 mA against 3.338 mA). In ``signoff run
+signoff/primitives.toml --only drc,lvs`` on commit 264394a logic_nor2 passed DRC and LVS, and the geometry bench
+run by hand on that commit's gallery, without the extracted netlist, gave it a least margin of 1.2 % (N1 stripe 1
+run below the row).
+
 Inverter
 ~~~~~~~~
 
