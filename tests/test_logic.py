@@ -15,6 +15,7 @@ from myskyclassdcells.checks.layout import read_cell
 from myskyclassdcells.limits import load_limits
 from myskyclassdcells.primitives.base import PrimitiveError
 from myskyclassdcells.primitives.logic import inverter, nand2, nor2, sr_latch, transmission_gate
+from myskyclassdcells.primitives.matched import outer_track
 from myskyclassdcells.tech import magic_rcfile
 
 PRIMITIVES = {"inverter": inverter, "nand2": nand2, "nor2": nor2, "transmission_gate": transmission_gate,
@@ -194,6 +195,24 @@ def test_connectors_land_on_tracks_sized_for_their_current(case, carrying):
     assert {net for net, current, _ in ends if current} == carrying
     for net, current, height in ends:
         assert height / 1000 * limits.wire("met2") >= current, (net, height)
+
+
+@pytest.mark.parametrize("stacks, net, end, expected", [
+    ({"below": ["S", "Y", "S"], "above": ["S", "Y", "S"]}, "S", "top", ("above", 2)),
+    ({"below": ["S", "Y", "S"], "above": ["S", "Y", "S"]}, "S", "bottom", ("below", 2)),
+    ({"below": ["S", "Y", "S"], "above": ["X"]}, "S", "top", ("below", 0)),
+    ({"below": ["X"], "above": ["S", "Y", "S"]}, "S", "bottom", ("above", 0)),
+    ({"below": ["Y", "S"], "above": ["X", "Y"]}, "Y", "top", ("above", 1)),
+    ({"below": ["Y", "S"], "above": ["X", "Y"]}, "Y", "bottom", ("below", 0)),
+])
+def test_outermost_track_of_a_net(stacks, net, end, expected):
+    # tracks run outwards from the row on both sides, nearest first
+    assert outer_track(stacks, net, end) == expected
+
+
+def test_outermost_track_of_a_net_that_the_row_lacks_fails():
+    with pytest.raises(ValueError):
+        outer_track({"below": ["S"], "above": ["S"]}, "Y", "top")
 
 
 @pytest.mark.parametrize("case", sorted(DRAWN))

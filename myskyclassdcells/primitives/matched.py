@@ -154,9 +154,10 @@ def track_sides(fingers, roles, shielded, one_sided=False):
 
 def outer_track(stacks, net, end):
     """Side and position of the topmost or bottommost track of a net beside one row."""
-    near, far = ("above", "below") if end == "top" else ("below", "above")
-    side = near if net in stacks[near] else far
-    return side, len(stacks[side]) - 1 - stacks[side][::-1].index(net)
+    outward, inward = ("above", "below") if end == "top" else ("below", "above")
+    if net in stacks[outward]:
+        return outward, len(stacks[outward]) - 1 - stacks[outward][::-1].index(net)
+    return inward, stacks[inward].index(net)
 
 
 def plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, width_nm, one_sided=False,
