@@ -1593,9 +1593,9 @@ adds up the parallel tracks of a net between two rows, and ``tests/test_logic.py
 latch of 3.333 mA (``fingers_n`` 7, ``wp`` 0.78, ``fingers_p`` 16) failed the check at -88.1 % on the same fault at
 Q. With both tracks of every connector sized, logic_nor2 is 0.32 um higher, the other four gallery cells are drawn
 as before, and that latch has a least margin of 0.2 % (N1, 3.333 mA against 3.338 mA). In ``signoff run
-signoff/primitives.toml --only drc,lvs`` on commit 264394a logic_nor2 passed DRC and LVS, and the geometry bench
-run by hand on that commit's gallery, without the extracted netlist, gave it a least margin of 1.2 % (N1 stripe 1
-run below the row).
+signoff/primitives.toml --only drc,lvs`` on commit 264394a logic_nor2 passed DRC and LVS. In ``signoff sim
+signoff/primitives.toml geometry`` on commit f787287, which draws the same cells, its least margin was 1.2 % (N1
+stripe 1 run below the row), and the gates of the gallery agreed with its extracted netlist.
 
 Inverter
 ~~~~~~~~
