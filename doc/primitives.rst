@@ -1493,7 +1493,9 @@ The logic primitives are drawn by the generator of matched rows. Each cell holds
 and, 0.8 um above it, a PMOS part in an n-tap ring inside an n-well, both rings centred on one vertical line.
 Every row has one dummy at each end, whose gate and stripes are on the net of the stripe beside it. A net that
 both parts hold is joined by a met3 connector over the rows, from the highest NMOS track of the net to the
-lowest PMOS track, as wide as the net's design current needs in met3 and in via2 at both ends. Where the supply
+lowest PMOS track, as wide as the net's design current needs in met3 and in via2 at both ends. Both of these
+tracks are as high as the net's design current needs in met2, even where they are gate tracks, because the
+current of the part's stripes reaches the connector along them from the risers. Where the supply
 feeds sources (every primitive but the transmission gate), each supply track runs out on met2 over both sides
 of its ring and is tied to the ring by via1, and the ring is sized for the design current. The supply's pin is
 on the left of these ties, over the ring. The transmission gate's VDD and VSS are only the bodies, so its rings
@@ -1556,7 +1558,7 @@ the whole current.
    * - logic_nor2
      - nor2
      - 0.5
-     - 19.83 x 22.41
+     - 19.83 x 22.73
      - 0.63
    * - logic_tg
      - transmission_gate
@@ -1587,6 +1589,17 @@ no pin, so the inner nets carry labels that are not ports. Its bus check takes e
 and the next row as one bus, so a short track of one part that lies in the band of the other part's exit limits
 that exit. The NOR2 therefore states its PMOS B first, which places its output track above the PMOS row. The
 dummies of the NAND2 lie on Y at three of their four row ends, which adds their gate capacitance to the output.
+
+Up to commit 1a39c54 each connector landed on whatever track of its net lay nearest the other part. In
+logic_nor2 that was the NMOS track of Y above the row, where no stripe lands, 0.32 um of met2 (0.253 mA) that
+carried the NMOS current of 0.5 mA from the risers to the connector. The density check did not see it, because it
+adds up the parallel tracks of a net between two rows, and ``tests/test_logic.py`` keeps that as a listed miss. A
+latch of 3.333 mA (``fingers_n`` 7, ``wp`` 0.78, ``fingers_p`` 16) failed the check at -88.1 % on the same fault at
+Q. With both tracks of every connector sized, logic_nor2 is 0.32 um higher, the other four gallery cells are drawn
+as before, and that latch has a least margin of 0.2 % (N1, 3.333 mA against 3.338 mA). In ``signoff run
+signoff/primitives.toml --only drc,lvs`` on commit 264394a logic_nor2 passed DRC and LVS. In ``signoff sim
+signoff/primitives.toml geometry`` on commit f787287, which draws the same cells, its least margin was 1.2 % (N1
+stripe 1 run below the row), and the gates of the gallery agreed with its extracted netlist.
 
 Inverter
 ~~~~~~~~
