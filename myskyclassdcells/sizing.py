@@ -343,6 +343,135 @@ def end_point_share(negative="res_xhigh_po", positive_device="res_generic_nd__hv
     return rising / (rising - falling)
 
 
+
+# R1 unit
+# res_xhigh_po head and n-diffusion width offsets of the kit's equations (um), the head's coefficients, and the
+# combined models' corners: res_xhigh_po sheet (ohm), head factor, n-diffusion sheet before the 0.95 of
+# res_generic_nd__hv (ohm) and active CD (um), which with half of nfom_dw widens each side of the n-diffusion.
+# The combined models add their poly CD corner in metres to a width in microns, so it is left out.
+XHIGH_LENGTH_OFFSET = 0.0592
+XHIGH_WIDTH_OFFSET = 0.056
+XHIGH_HEAD_OHM_UM = 188.2
+XHIGH_HEAD_WIDTH = 1.41
+XHIGH_HEAD_TC = (-4.3e-4, -1.3e-5)
+COMBINED_RESISTORS = {"typ": (2000.0, 1.0, 120.0, 0.0), "high": (2300.0, 1.125, 132.0, 0.0225),
+                      "low": (1700.0, 0.875, 108.0, -0.0225)}
+COMBINED_BODY_TC1 = (-1.47e-3, -5e-7)
+COMBINED_TNOM_C = 25.0
+NFOM_DW_HALF = 0.0085
+R1_MODELS = ("device", "combined", "signoff")
+R1_CELSIUS = tuple(range(-40, 126, 5))
+
+
+def r1_unit_parts(model, res, xhigh_w, xhigh_l, diffusion_w, diffusion_l, contacts_ohm, kit=None):
+    """One unit of R1 as (ohm at tnom, tc1, tc2, tnom): res_xhigh_po body, its two heads, the n-diffusion body,
+    and the two n-diffusion heads as Magic extracts them, which carry no coefficient. Widths and lengths in um.
+
+    model "device" takes the per-device files (libs.tech/ngspice), whose coefficients ngspice applies, "combined"
+    the combined models' coefficient of the body, -1.47e-3 - 5e-7 of the sheet, and "signoff" the combined models
+    as ngspice runs them, where the body, a resistor whose value is an equation, has none. ngspice ignores the
+    n-diffusion's tref in the combined models, so that part takes the simulator's tnom.
+    """
+    positive(xhigh_w=xhigh_w, xhigh_l=xhigh_l, diffusion_w=diffusion_w, diffusion_l=diffusion_l)
+    if model not in R1_MODELS:
+        raise SizingError(f"model is one of {', '.join(R1_MODELS)}, not {model!r}")
+    if not contacts_ohm >= 0:
+        raise SizingError(f"contacts_ohm is {contacts_ohm}, not 0 or more")
+    if res not in COMBINED_RESISTORS:
+        raise SizingError(f"res is typ, high or low, not {res!r}")
+    width = xhigh_w - XHIGH_WIDTH_OFFSET - 0.0672 * max(0.69 - xhigh_w, 0)
+    squares = (xhigh_l - XHIGH_LENGTH_OFFSET) / width
+    heads = 2 * XHIGH_HEAD_OHM_UM / (width + XHIGH_HEAD_WIDTH)
+    contacts = (contacts_ohm, 0.0, 0.0, SIMULATOR_TNOM_C)
+    diffusion_tc1, diffusion_tc2, diffusion_tnom = body_coefficients("res_generic_nd__hv", kit)
+
+    if model == "device":
+        corner = Corner(res, 0.0, SIMULATOR_TNOM_C, res, res)
+        poly = process_factor("res_xhigh_po", corner, kit=kit)
+        xhigh_path, rc_path = device_file("res_xhigh_po", kit), rc_model_file(kit)
+        typical = corner_files("typ", "typ", kit)[0]
+        diffusion = (value(parameters(typical), "rdn_hv", typical) * diffusion_l
+                     / (diffusion_w + value(parameters(rc_path), "nfom_dw", rc_path) * 1e6)
+                     * process_factor("res_generic_nd__hv", corner, diffusion_w * 1e-6, kit))
+        return [(value(parameters(xhigh_path), "rsheet", xhigh_path) * squares * poly,
+                 *body_coefficients("res_xhigh_po", kit)),
+                (heads * poly, *XHIGH_HEAD_TC, SIMULATOR_TNOM_C),
+                (diffusion, diffusion_tc1, diffusion_tc2, diffusion_tnom),
+                contacts]
+
+    sheet, head, diffusion_sheet, active = COMBINED_RESISTORS[res]
+    body_tc = (COMBINED_BODY_TC1[0] + COMBINED_BODY_TC1[1] * sheet, 2.7e-6) if model == "combined" else (0.0, 0.0)
+    diffusion = 0.95 * diffusion_sheet * diffusion_l / (diffusion_w + 2 * (active + NFOM_DW_HALF))
+    return [(sheet * squares, *body_tc, COMBINED_TNOM_C),
+            (heads * head, *XHIGH_HEAD_TC, COMBINED_TNOM_C),
+            (diffusion, diffusion_tc1, diffusion_tc2, SIMULATOR_TNOM_C),
+            contacts]
+
+
+def series_ohm(parts, celsius):
+    return sum(ohm * temperature_factor(tc1, tc2, celsius - tnom) for ohm, tc1, tc2, tnom in parts)
+
+
+def series_drift(parts, celsius, reference_c=SIMULATOR_TNOM_C):
+    """R(celsius)/R(reference_c) - 1 of resistors in series, each part (ohm at tnom, tc1, tc2, tnom)."""
+    return series_ohm(parts, celsius) / series_ohm(parts, reference_c) - 1
+
+
+def worst_drift(parts, temperatures=R1_CELSIUS):
+    """The drift of largest magnitude over the temperatures, the first of equal magnitudes."""
+    return max((series_drift(parts, celsius) for celsius in temperatures), key=abs)
+
+
+def r1_unit_lengths(share, unit_ohm, xhigh_w, diffusion_w, contacts_ohm, kit=None):
+    """res_xhigh_po and n-diffusion lengths (um, on a 10 nm step) of a unit of unit_ohm, contacts included, at
+    typical resistors and 27 C in the per-device models, of which res_xhigh_po (body and heads) is share."""
+    positive(share=share, unit_ohm=unit_ohm)
+    if not share < 1 or not share * unit_ohm + contacts_ohm < unit_ohm:
+        raise SizingError(f"a share of {share} leaves no n-diffusion in a unit of {unit_ohm} ohm")
+
+    def xhigh(length):
+        return series_ohm(r1_unit_parts("device", "typ", xhigh_w, length, diffusion_w, 1.0, 0.0, kit)[:2],
+                          SIMULATOR_TNOM_C)
+
+    def diffusion(length):
+        return series_ohm(r1_unit_parts("device", "typ", xhigh_w, 1.0, diffusion_w, length, 0.0, kit)[2:3],
+                          SIMULATOR_TNOM_C)
+
+    per_um = xhigh(2.0) - xhigh(1.0)
+    xhigh_l = 1.0 + (share * unit_ohm - xhigh(1.0)) / per_um
+    diffusion_l = (1 - share) * unit_ohm - contacts_ohm
+    diffusion_l /= diffusion(1.0)
+    if xhigh_l <= XHIGH_LENGTH_OFFSET:
+        raise SizingError(f"a share of {share} is less than the heads of a {xhigh_w} um res_xhigh_po strip")
+    return round(xhigh_l, 2), round(diffusion_l, 2)
+
+
+def r1_worst_drifts(xhigh_w, xhigh_l, diffusion_w, diffusion_l, contacts_ohm, models=("device", "combined"),
+                    kit=None):
+    """Worst drift of a unit over -40 C to 125 C, by model and by res of typ, high and low. Every code of R1 is a
+    number of equal units, so every code drifts as one unit does."""
+    return {(model, res): worst_drift(r1_unit_parts(model, res, xhigh_w, xhigh_l, diffusion_w, diffusion_l,
+                                                    contacts_ohm, kit))
+            for model in models for res in COMBINED_RESISTORS}
+
+
+def r1_share(unit_ohm, xhigh_w, diffusion_w, contacts_ohm, limit, step=0.005, kit=None):
+    """The largest res_xhigh_po share, a whole number of steps, of a unit of unit_ohm whose worst drift under the
+    per-device and the combined coefficients of the body, at every res corner, stays within limit (a ratio)."""
+    positive(limit=limit, step=step)
+    for count in range(int(0.9 / step), 0, -1):
+        share = round(count * step, 6)
+        try:
+            lengths = r1_unit_lengths(share, unit_ohm, xhigh_w, diffusion_w, contacts_ohm, kit)
+        except SizingError:
+            continue
+        drifts = r1_worst_drifts(xhigh_w, lengths[0], diffusion_w, lengths[1], contacts_ohm, kit=kit)
+        if max(abs(drift) for drift in drifts.values()) <= limit:
+            return share
+    raise SizingError(f"no share of res_xhigh_po keeps a unit of {unit_ohm} ohm within {100 * limit:g} % under "
+                      f"both coefficients")
+
+
 # offset
 def threshold_coefficient(device):
     """The kit's threshold mismatch of one device in V m."""
