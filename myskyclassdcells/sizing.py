@@ -360,16 +360,49 @@ COMBINED_BODY_TC1 = (-1.47e-3, -5e-7)
 COMBINED_TNOM_C = 25.0
 NFOM_DW_HALF = 0.0085
 R1_MODELS = ("device", "combined", "signoff")
-R1_CELSIUS = tuple(range(-40, 126, 5))
+R1_CELSIUS = tuple(sorted({*range(-40, 126, 5), 27}))
+# the two heads of a unit's n-diffusion strip as Magic extracts them, 245 ohm each, nearly all of it the 185 ohm of
+# its one licon; the extraction gives them no coefficient
+R1_CONTACTS_OHM = 490.0
+# Left out of the 4 % budget for the licon's own coefficient and its corners (182 ohm typical, 296 high, 70 low in
+# the combined models), which the extraction does not carry.
+R1_ALLOWANCE = 0.005
+# mismatch of the combined models: res_xhigh_po body (um) over the root of w l, and head over the root of w, one
+# draw for both heads; n-diffusion has none
+XHIGH_BODY_MISMATCH = 4.64e-2
+XHIGH_HEAD_MISMATCH = 6.3e-2
+
+
+def xhigh_base(res, w, l, kit=None):
+    """Body and end resistance (ohm) and the body's tc1 and tc2 of a res_xhigh_po of a width of the kit's
+    (sky130_fd_pr__res_xhigh_po_2p85 and its like) in the per-device files, which draw it from the __base model:
+    one end of rcon, and a body whose corner variation follows res_high_po's var_mult."""
+    path = model_path(kit, "libs.ref", "sky130_fd_pr", "spice", "sky130_fd_pr__res_xhigh_po__base.model.spice")
+    table = parameters(path)
+    for name, text in (("rcon", "-46.62/(w*w)+331.73/w+20.576"), ("r0_var", "17.23/w+2.318"),
+                       ("r1_var", "11.76/w"), ("rend_var", "sky130_fd_pr__res_high_po__var_mult*sqrt(2)*r0_var"),
+                       ("rtot_var", "sky130_fd_pr__res_high_po__var_mult*sqrt(2*pow(r0_var,2)+pow((r1_var*l),2))"),
+                       ("rbody", "(l*rsheet+rbody_var)*(1+res_match)/w")):
+        require(expression(table, name, path), text, path, f"the res_xhigh_po {name}")
+    varied = corner_files(res, res, kit)[1]
+    variation = value(parameters(varied), "sky130_fd_pr__res_high_po__var_mult", varied)
+    first, second = 17.23 / w + 2.318, 11.76 / w
+    end_variation = variation * math.sqrt(2) * first
+    total_variation = variation * math.sqrt(2 * first ** 2 + (second * l) ** 2)
+    body = (l * value(table, "rsheet", path) + total_variation - end_variation) / w
+    element = card(path, "rbody ra r2")
+    return (body, -46.62 / (w * w) + 331.73 / w + 20.576 + end_variation, value(element, "tc1", path),
+            value(element, "tc2", path))
 
 
 def r1_unit_parts(model, res, xhigh_w, xhigh_l, diffusion_w, diffusion_l, contacts_ohm, kit=None):
     """One unit of R1 as (ohm at tnom, tc1, tc2, tnom): res_xhigh_po body, its two heads, the n-diffusion body,
     and the two n-diffusion heads as Magic extracts them, which carry no coefficient. Widths and lengths in um.
 
-    model "device" takes the per-device files (libs.tech/ngspice), whose coefficients ngspice applies, "combined"
-    the combined models' coefficient of the body, -1.47e-3 - 5e-7 of the sheet, and "signoff" the combined models
-    as ngspice runs them, where the body, a resistor whose value is an equation, has none. ngspice ignores the
+    model "device" takes the per-device files (libs.tech/ngspice), whose coefficients ngspice applies, and there
+    the strip is the width's own subcircuit (xhigh_base), whose end has no coefficient. "combined" takes the
+    combined models' coefficient of the body, -1.47e-3 - 5e-7 of the sheet, and "signoff" the combined models as
+    ngspice runs them, where the body, a resistor whose value is an equation, has none. ngspice ignores the
     n-diffusion's tref in the combined models, so that part takes the simulator's tnom.
     """
     positive(xhigh_w=xhigh_w, xhigh_l=xhigh_l, diffusion_w=diffusion_w, diffusion_l=diffusion_l)
@@ -387,15 +420,13 @@ def r1_unit_parts(model, res, xhigh_w, xhigh_l, diffusion_w, diffusion_l, contac
 
     if model == "device":
         corner = Corner(res, 0.0, SIMULATOR_TNOM_C, res, res)
-        poly = process_factor("res_xhigh_po", corner, kit=kit)
-        xhigh_path, rc_path = device_file("res_xhigh_po", kit), rc_model_file(kit)
-        typical = corner_files("typ", "typ", kit)[0]
+        body, end, tc1, tc2 = xhigh_base(res, xhigh_w, xhigh_l, kit)
+        rc_path, typical = rc_model_file(kit), corner_files("typ", "typ", kit)[0]
         diffusion = (value(parameters(typical), "rdn_hv", typical) * diffusion_l
                      / (diffusion_w + value(parameters(rc_path), "nfom_dw", rc_path) * 1e6)
                      * process_factor("res_generic_nd__hv", corner, diffusion_w * 1e-6, kit))
-        return [(value(parameters(xhigh_path), "rsheet", xhigh_path) * squares * poly,
-                 *body_coefficients("res_xhigh_po", kit)),
-                (heads * poly, *XHIGH_HEAD_TC, SIMULATOR_TNOM_C),
+        return [(body, tc1, tc2, SIMULATOR_TNOM_C),
+                (end, 0.0, 0.0, SIMULATOR_TNOM_C),
                 (diffusion, diffusion_tc1, diffusion_tc2, diffusion_tnom),
                 contacts]
 
@@ -424,17 +455,17 @@ def worst_drift(parts, temperatures=R1_CELSIUS):
 
 def r1_unit_lengths(share, unit_ohm, xhigh_w, diffusion_w, contacts_ohm, kit=None):
     """res_xhigh_po and n-diffusion lengths (um, on a 10 nm step) of a unit of unit_ohm, contacts included, at
-    typical resistors and 27 C in the per-device models, of which res_xhigh_po (body and heads) is share."""
+    typical resistors and 27 C as signoff simulates it, of which res_xhigh_po (body and heads) is share."""
     positive(share=share, unit_ohm=unit_ohm)
     if not share < 1 or not share * unit_ohm + contacts_ohm < unit_ohm:
         raise SizingError(f"a share of {share} leaves no n-diffusion in a unit of {unit_ohm} ohm")
 
     def xhigh(length):
-        return series_ohm(r1_unit_parts("device", "typ", xhigh_w, length, diffusion_w, 1.0, 0.0, kit)[:2],
+        return series_ohm(r1_unit_parts("signoff", "typ", xhigh_w, length, diffusion_w, 1.0, 0.0, kit)[:2],
                           SIMULATOR_TNOM_C)
 
     def diffusion(length):
-        return series_ohm(r1_unit_parts("device", "typ", xhigh_w, 1.0, diffusion_w, length, 0.0, kit)[2:3],
+        return series_ohm(r1_unit_parts("signoff", "typ", xhigh_w, 1.0, diffusion_w, length, 0.0, kit)[2:3],
                           SIMULATOR_TNOM_C)
 
     per_um = xhigh(2.0) - xhigh(1.0)
@@ -455,22 +486,36 @@ def r1_worst_drifts(xhigh_w, xhigh_l, diffusion_w, diffusion_l, contacts_ohm, mo
             for model in models for res in COMBINED_RESISTORS}
 
 
-def r1_share(unit_ohm, xhigh_w, diffusion_w, contacts_ohm, limit, step=0.005, kit=None):
-    """The largest res_xhigh_po share, a whole number of steps, of a unit of unit_ohm whose worst drift under the
-    per-device and the combined coefficients of the body, at every res corner, stays within limit (a ratio)."""
+def r1_unit_sigma(xhigh_w, xhigh_l, diffusion_w, diffusion_l, contacts_ohm, kit=None):
+    """Sigma of one unit over the unit at typical resistors and 27 C as signoff simulates it, from the mismatch of
+    the res_xhigh_po body and heads alone."""
+    parts = r1_unit_parts("signoff", "typ", xhigh_w, xhigh_l, diffusion_w, diffusion_l, contacts_ohm, kit)
+    body, heads = parts[:2]
+    return (math.hypot(body[0] * XHIGH_BODY_MISMATCH / math.sqrt(xhigh_w * xhigh_l),
+                       heads[0] * XHIGH_HEAD_MISMATCH / math.sqrt(xhigh_w))
+            / series_ohm(parts, SIMULATOR_TNOM_C))
+
+
+def r1_share(unit_ohm, xhigh_w, diffusion_w, contacts_ohm, limit, step=0.0025, kit=None):
+    """The res_xhigh_po share, a whole number of steps, of a unit of unit_ohm whose worst drift under the per-device
+    and the combined coefficients of the body, at every res corner, is least, and the worst drift there. Raises
+    where that drift is over limit (a ratio)."""
     positive(limit=limit, step=step)
-    for count in range(int(0.9 / step), 0, -1):
+    best = None
+    for count in range(1, int(0.9 / step) + 1):
         share = round(count * step, 6)
         try:
             lengths = r1_unit_lengths(share, unit_ohm, xhigh_w, diffusion_w, contacts_ohm, kit)
         except SizingError:
             continue
         drifts = r1_worst_drifts(xhigh_w, lengths[0], diffusion_w, lengths[1], contacts_ohm, kit=kit)
-        if max(abs(drift) for drift in drifts.values()) <= limit:
-            return share
-    raise SizingError(f"no share of res_xhigh_po keeps a unit of {unit_ohm} ohm within {100 * limit:g} % under "
-                      f"both coefficients")
-
+        worst = max(abs(drift) for drift in drifts.values())
+        if best is None or worst < best[1]:
+            best = share, worst
+    if best is None or best[1] > limit:
+        raise SizingError(f"no share of res_xhigh_po keeps a unit of {unit_ohm} ohm within {100 * limit:g} % under "
+                          f"both coefficients")
+    return best
 
 # offset
 def threshold_coefficient(device):
