@@ -364,9 +364,6 @@ R1_CELSIUS = tuple(sorted({*range(-40, 126, 5), 27}))
 # the two heads of a unit's n-diffusion strip as Magic extracts them, 245 ohm each, nearly all of it the 185 ohm of
 # its one licon; the extraction gives them no coefficient
 R1_CONTACTS_OHM = 490.0
-# Left out of the 4 % budget for the licon's own coefficient and its corners (182 ohm typical, 296 high, 70 low in
-# the combined models), which the extraction does not carry.
-R1_ALLOWANCE = 0.005
 # mismatch of the combined models: res_xhigh_po body (um) over the root of w l, and head over the root of w, one
 # draw for both heads; n-diffusion has none
 XHIGH_BODY_MISMATCH = 4.64e-2

@@ -11,20 +11,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import ladder
 import r1_tc
+from myskyclassdcells import sizing
+from myskyclassdcells.sizing import SizingError
 
 CASES = ROOT / "tests" / "cases" / "ladder"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-
-# the kit's combined models at each corner: res_xhigh_po sheet (ohm), head factor, n-diffusion sheet before the
-# 0.95 of res_generic_nd__hv (ohm), and the active CD (um), which with half of nfom_dw (8.5 nm) widens each side of
-# the n-diffusion. The kit adds its poly CD corner in metres to a res_xhigh_po width in microns, so it is left out.
-KIT = {"tt": (2000.0, 1.0, 120.0, 0.0),
-       "slow_cold": (2300.0, 1.125, 132.0, 0.0225),
-       "fast_hot": (1700.0, 0.875, 108.0, -0.0225)}
-XHIGH_W, XHIGH_L = 0.69, 0.66
-# the cases in tests/cases/ladder come from a run on strips of n-diffusion 9 um long with capacitance alone
-ND_W, ND_L = 0.42, 9.0
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
+PDK = KIT / "combined"
 FIXED_UNITS, MID_UNITS = 39, 55
+CORNER_RES = {"tt": "typ", "slow_cold": "high", "fast_hot": "low"}
 
 
 def factor(celsius, tnom, tc1, tc2):
@@ -32,32 +26,36 @@ def factor(celsius, tnom, tc1, tc2):
     return 1 + tc1 * delta + tc2 * delta * delta
 
 
-def unit_ohm(corner, celsius=27, body_tc=True, nd_length=ND_L):
-    """One unit of res_r1_comp by hand, res_xhigh_po_0p69 l=0.66 and res_generic_nd__hv w=0.42 l=nd_length.
+def r1_unit():
+    """res_xhigh_po w and l and n-diffusion w and l of res_r1_comp's unit, from the gallery."""
+    gallery = tomllib.loads((ROOT / "cells" / "gallery.toml").read_text())
+    cell = next(cell for cell in gallery["cell"] if cell["name"] == "res_r1_comp")
+    assert cell["device"] == "res_xhigh_po" and cell["series"]["device"] == "res_generic_nd__hv"
+    return cell["w"], cell["l"], cell["series"]["w"], cell["series"]["l"]
 
-    The kit's res_xhigh_po body is an equation resistor, whose model tc1 and tc2 ngspice does not apply, so
-    body_tc=False gives the unit as ngspice simulates it. The n-diffusion model's tref is not an ngspice
-    parameter, so its coefficients take the simulator's tnom of 27 C.
-    """
-    sheet, head, nd_sheet, active = KIT[corner]
-    width = XHIGH_W - 0.056
-    body = sheet * (XHIGH_L - 0.0592) / width
-    if body_tc:
-        body *= factor(celsius, 25, -1.47e-3 - 5e-7 * sheet, 2.7e-6)
-    heads = 2 * 188.2 / (width + 1.41) * head * factor(celsius, 25, -4.3e-4, -1.3e-5)
-    diffusion = 0.95 * nd_sheet * nd_length / (ND_W + 2 * (active + 0.0085)) * factor(celsius, 27, 1.405e-3, 4.233e-7)
-    return body + heads + diffusion
+
+def unit_parts(model, res, contacts=sizing.R1_CONTACTS_OHM):
+    return sizing.r1_unit_parts(model, res, *r1_unit(), contacts)
+
+
+def unit_ohm(model, res, celsius=27, contacts=sizing.R1_CONTACTS_OHM):
+    return sizing.series_ohm(unit_parts(model, res, contacts), celsius)
 
 
 def strip_ohm(corner, length):
-    sheet, head, _, _ = KIT[corner]
-    width = XHIGH_W - 0.056
+    sheet, head, _, _ = sizing.COMBINED_RESISTORS[CORNER_RES[corner]]
+    width = 0.69 - 0.056
     return sheet * (length - 0.0592) / width + 2 * 188.2 / (width + 1.41) * head * factor(27, 25, -4.3e-4, -1.3e-5)
 
 
 def row(name):
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
     return next(spec for spec in config["spec"] if spec["name"] == name)
+
+
+def target_unit_ohm():
+    """The unit midway between the reach rows, code 0 of 39 units and code 31 of 70."""
+    return 1000 * (row("r1_reach_low")["max"] / FIXED_UNITS + row("r1_reach_high")["min"] / (FIXED_UNITS + 31)) / 2
 
 
 def segment_log(segments):
@@ -68,65 +66,189 @@ def segment_log(segments):
 IDEAL = {"bin": [1.0, 2.0, 4.0, 8.0, 16.0], "r1": [39.0] + [1.0] * 31}
 
 
-# hand values against the tt run of the benches
+# hand values against the runs of the benches
 
 def test_unit_resistance_by_hand():
     segments = ladder.read_segments((CASES / "ladder_tt.txt").read_text())
-    assert segments["r1"][1] == pytest.approx(unit_ohm("tt", body_tc=False), rel=2e-3)
-    assert segments["r1"][0] == pytest.approx(FIXED_UNITS * unit_ohm("tt", body_tc=False), rel=2e-3)
+    assert segments["r1"][1] == pytest.approx(unit_ohm("signoff", "typ"), rel=2e-3)
+    assert segments["r1"][0] == pytest.approx(FIXED_UNITS * unit_ohm("signoff", "typ"), rel=2e-3)
     assert segments["bin"][0] == pytest.approx(strip_ohm("tt", 4.0), rel=3e-3)
 
 
 def test_r1_figures_by_hand():
     values = ladder.figures(ladder.read_segments((CASES / "ladder_tt.txt").read_text()))
-    unit = unit_ohm("tt", body_tc=False)
+    unit = unit_ohm("signoff", "typ")
     assert values["r1_mid_kohm"] == pytest.approx(MID_UNITS * unit / 1000, rel=2e-3)
     assert values["r1_code0_over_mid"] == pytest.approx(FIXED_UNITS / MID_UNITS, abs=1e-3)
     assert values["r1_code31_over_mid"] == pytest.approx((FIXED_UNITS + 31) / MID_UNITS, abs=1e-3)
     assert values["r1_code31_kohm"] == pytest.approx((FIXED_UNITS + 31) * unit / 1000, rel=2e-3)
 
 
-def test_drift_as_simulated_by_hand():
-    values = r1_tc.figures(*r1_tc.read_sweep((CASES / "r1_tc_tt.txt").read_text()))
+@pytest.mark.parametrize("corner", ["tt", "slow_cold", "fast_hot"])
+def test_drift_as_simulated_by_hand(corner):
+    values = r1_tc.figures(*r1_tc.read_sweep((CASES / f"r1_tc_{corner}.txt").read_text()))
+    parts = unit_parts("signoff", CORNER_RES[corner])
     for key, celsius in (("r1_drift_hot_pct", 125), ("r1_drift_cold_pct", -40)):
-        hand = 100 * (unit_ohm("tt", celsius, body_tc=False) / unit_ohm("tt", body_tc=False) - 1)
-        assert values[key] == pytest.approx(hand, abs=0.05)
+        assert values[key] == pytest.approx(100 * sizing.series_drift(parts, celsius), abs=0.05)
+    assert values["r1_drift_pct"] == pytest.approx(100 * abs(sizing.worst_drift(parts)), abs=0.05)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: ngspice leaves out the tc1 and tc2 of the kit's res_xhigh_po "
-                                       "body, an equation resistor, so the bench drifts +6.81 % at 125 C where the "
-                                       "model's coefficients give -2.41 %")
+                                       "body, an equation resistor, so the bench drifts +6.69 % at 125 C where the "
+                                       "combined models' coefficients give -1.57 %")
 def test_drift_from_model_coefficients():
     values = r1_tc.figures(*r1_tc.read_sweep((CASES / "r1_tc_tt.txt").read_text()))
-    hand = 100 * (unit_ohm("tt", 125) / unit_ohm("tt") - 1)
+    hand = 100 * sizing.series_drift(unit_parts("combined", "typ"), 125)
     assert values["r1_drift_hot_pct"] == pytest.approx(hand, abs=0.5)
 
 
 # stand-in for the r1_tc row: every unit of R1 is the same, so every code drifts as one unit does
-@pytest.mark.parametrize("corner", [
-    "tt",
-    pytest.param("slow_cold", marks=pytest.mark.xfail(strict=True, reason="listed miss: with the model's body "
-                                                      "coefficients the unit drifts -4.75 % at 125 C and +4.24 % at "
-                                                      "-40 C with high resistors, over the 4 % budget")),
-    "fast_hot"])
-def test_drift_with_model_coefficients_within_budget(corner):
-    gallery = tomllib.loads((ROOT / "cells" / "gallery.toml").read_text())
-    series = next(cell for cell in gallery["cell"] if cell["name"] == "res_r1_comp")["series"]
-    assert (series["w"], XHIGH_W, XHIGH_L) == (ND_W, 0.69, 0.66)
-    length = series["l"]
-    worst = max(abs(unit_ohm(corner, celsius, nd_length=length) / unit_ohm(corner, nd_length=length) - 1)
-                for celsius in range(-40, 126, 5))
-    assert 100 * worst <= row("r1_tc")["max"]
+@pytest.mark.parametrize("model", ["device", "combined"])
+@pytest.mark.parametrize("corner", ["tt", "slow_cold", "fast_hot"])
+def test_drift_with_model_coefficients_within_budget(model, corner):
+    worst = sizing.worst_drift(unit_parts(model, CORNER_RES[corner]))
+    assert 100 * abs(worst) <= row("r1_tc")["max"]
+
+
+def test_every_code_drifts_as_the_unit():
+    parts = unit_parts("combined", "high")
+    sweep = {celsius: [FIXED_UNITS * sizing.series_ohm(parts, celsius)]
+             + [sizing.series_ohm(parts, celsius)] * 31 for celsius in sizing.R1_CELSIUS}
+    probes = {celsius: 1000 * (1 + 1e-3 * (celsius - 27)) for celsius in sweep}
+    values = r1_tc.figures(probes, sweep)
+    assert values["r1_drift_pct"] == pytest.approx(100 * abs(sizing.worst_drift(parts)), rel=1e-9)
 
 
 def test_hand_drift_by_coefficient():
     assert factor(125, 27, 1e-3, 0) == pytest.approx(1.098)
     assert factor(-40, 25, 0, 1e-6) == pytest.approx(1.004225)
-    assert unit_ohm("tt", 125) < unit_ohm("tt", 125, body_tc=False)
+    assert sizing.series_drift([(1000.0, 1e-3, 0.0, 27.0), (1000.0, 0.0, 0.0, 27.0)], 125) == pytest.approx(0.049)
+    assert unit_ohm("combined", "typ", 125) < unit_ohm("signoff", "typ", 125)
 
 
-# one unit in ngspice under the kit's models, with the corner's temperature set as signoff sets it
-def header(corner):
+def test_end_of_the_per_device_strip_by_hand():
+    # w 2.85, l 2.61: body 2.61 x 2000 / 2.85 = 1831.58 ohm, end -46.62/2.85^2 + 331.73/2.85 + 20.576 = 131.233 ohm;
+    # high resistors, var_mult 5: end + 5 sqrt(2) (17.23/2.85 + 2.318) = +59.140 ohm, body + (5 sqrt(2 x 8.36361^2
+    # + (4.12632 x 2.61)^2) - 59.140)/2.85 = (79.982 - 59.140)/2.85 = +7.313 ohm
+    body, end, tc1, tc2 = sizing.xhigh_base("typ", 2.85, 2.61)
+    assert (body, end, tc1, tc2) == (pytest.approx(1831.579, rel=1e-6), pytest.approx(131.2329, rel=1e-6), -1.47e-3,
+                                     2.7e-6)
+    high = sizing.xhigh_base("high", 2.85, 2.61)
+    assert high[1] - end == pytest.approx(59.140, rel=1e-4)
+    assert high[0] - body == pytest.approx(7.313, rel=1e-3)
+
+
+# the share of res_xhigh_po, where the worst drift under either coefficient is least
+
+def chosen_share():
+    width, _, diffusion_width, _ = r1_unit()
+    return sizing.r1_share(target_unit_ohm(), width, diffusion_width, sizing.R1_CONTACTS_OHM,
+                           row("r1_tc")["max"] / 100)
+
+
+def test_unit_is_sized_for_the_share():
+    width, length, diffusion_width, diffusion_length = r1_unit()
+    share, worst = chosen_share()
+    assert sizing.r1_unit_lengths(share, target_unit_ohm(), width, diffusion_width, sizing.R1_CONTACTS_OHM) == (
+        length, diffusion_length)
+    parts = unit_parts("signoff", "typ")
+    assert sizing.series_ohm(parts[:2], 27) / sizing.series_ohm(parts, 27) == pytest.approx(share, abs=1e-3)
+    drifts = sizing.r1_worst_drifts(*r1_unit(), sizing.R1_CONTACTS_OHM)
+    assert max(abs(drift) for drift in drifts.values()) == pytest.approx(worst, abs=2e-4)
+
+
+@pytest.mark.parametrize("offset", [-0.0025, 0.0025])
+def test_share_one_step_either_side_drifts_more(offset):
+    width, _, diffusion_width, _ = r1_unit()
+    share, worst = chosen_share()
+    lengths = sizing.r1_unit_lengths(share + offset, target_unit_ohm(), width, diffusion_width,
+                                     sizing.R1_CONTACTS_OHM)
+    drifts = sizing.r1_worst_drifts(width, lengths[0], diffusion_width, lengths[1], sizing.R1_CONTACTS_OHM)
+    assert max(abs(drift) for drift in drifts.values()) > worst
+
+
+@pytest.mark.parametrize("margin, passes", [(1e-4, True), (-1e-4, False)])
+def test_share_at_its_limit(margin, passes):
+    width, _, diffusion_width, _ = r1_unit()
+    _, worst = chosen_share()
+    arguments = (target_unit_ohm(), width, diffusion_width, sizing.R1_CONTACTS_OHM, worst + margin)
+    if passes:
+        assert sizing.r1_share(*arguments)[1] == worst
+    else:
+        with pytest.raises(SizingError):
+            sizing.r1_share(*arguments)
+
+
+def test_contacts_at_the_kit_values_stay_within_budget():
+    # the kit's licon on n-diffusion, sw_rcn of 182, 296 and 70 ohm with tc1 2.254e-4 and tc2 -1.038e-6 at 30 C,
+    # one in each head; the rest of the 490 ohm is the diffusion of the heads (about 100 ohm) and the metal
+    licon = {"typ": 182.0, "high": 296.0, "low": 70.0}
+    for model in ("device", "combined"):
+        for res, ohm in licon.items():
+            parts = unit_parts(model, res, contacts=0.0)
+            diffusion = parts[2]
+            scale = 100.0 / sizing.series_ohm([unit_parts(model, "typ", contacts=0.0)[2]], 27)
+            kit = parts + [(2 * ohm, 2.254e-4, -1.038e-6, 30.0), (diffusion[0] * scale, *diffusion[1:]),
+                           (26.0, 0.0, 0.0, 27.0)]
+            assert 100 * abs(sizing.worst_drift(kit)) <= row("r1_tc")["max"]
+
+
+@pytest.mark.parametrize("call", [
+    lambda: sizing.r1_unit_parts("nokit", "typ", 2.85, 2.61, 0.42, 9.02, 490.0),
+    lambda: sizing.r1_unit_parts("device", "hot", 2.85, 2.61, 0.42, 9.02, 490.0),
+    lambda: sizing.r1_unit_parts("device", "typ", 2.85, 2.61, 0.42, 9.02, -1.0),
+    lambda: sizing.r1_unit_parts("combined", "typ", 2.85, 0.0, 0.42, 9.02, 490.0),
+    lambda: sizing.r1_unit_parts("combined", "typ", 2.85, 2.61, 0.42, float("nan"), 490.0),
+    lambda: sizing.r1_unit_lengths(1.0, 4757.6, 2.85, 0.42, 490.0),
+    lambda: sizing.r1_unit_lengths(0.01, 4757.6, 2.85, 0.42, 490.0),
+    lambda: sizing.r1_share(4757.6, 2.85, 0.42, 490.0, 0.0),
+])
+def test_garbled_unit_is_refused(call):
+    with pytest.raises(SizingError):
+        call()
+
+
+def test_changed_kit_equation_is_refused(tmp_path):
+    kit = tmp_path / "sky130A"
+    folder = kit / "libs.ref" / "sky130_fd_pr" / "spice"
+    folder.mkdir(parents=True)
+    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_pr" / "spice"
+    name = "sky130_fd_pr__res_xhigh_po__base.model.spice"
+    text = (source / name).read_text()
+    assert "331.73/w" in text
+    (folder / name).write_text(text.replace("331.73/w", "300.0/w"))
+    with pytest.raises(SizingError, match="rcon"):
+        sizing.xhigh_base("typ", 2.85, 2.61, kit=kit)
+
+
+@pytest.mark.parametrize("cold, hot, worst", [(0.97, 1.02, -0.03), (0.98, 1.03, 0.03)])
+def test_worst_hand_drift_in_either_order(cold, hot, worst):
+    # one part that is cold, 1 and hot times its 27 C value at -40 C, 27 C and 125 C
+    a = ((hot - 1) / 98 - (cold - 1) / -67) / (98 + 67)
+    b = (cold - 1) / -67 - a * -67
+    parts = [(1.0, b, a, 27.0)]
+    assert sizing.worst_drift(parts, (-40, 27, 125)) == pytest.approx(worst)
+
+
+# the mismatch of a step, from the kit's coefficients
+
+def test_step_sigma_by_hand():
+    # body 2000 x 2.5508 / 2.794 = 1825.9 ohm, 4.64e-2 / sqrt(2.85 x 2.61) = 1.7003 %; heads 2 x 188.2 / 4.204 =
+    # 89.53 ohm, 6.3e-2 / sqrt(2.85) = 3.7318 %; sqrt(31.046^2 + 3.341^2) = 31.225 ohm over the unit of 1825.9 +
+    # 89.53 + 114 x 9.02 / 0.437 (2353.0) + 490 = 4758.4 ohm, 0.6562 %
+    assert r1_unit() == (2.85, 2.61, 0.42, 9.02)
+    assert sizing.r1_unit_sigma(*r1_unit(), sizing.R1_CONTACTS_OHM) == pytest.approx(6.562e-3, rel=2e-3)
+
+
+def test_step_sigma_leaves_the_worst_of_930_steps_within_the_row():
+    # 930 steps of 30 samples, each about the mean of its own 31, at 4 sigma: 2 x 930 x 3.2e-5 = 0.06 expected over
+    sigma = sizing.r1_unit_sigma(*r1_unit(), sizing.R1_CONTACTS_OHM) * (30 / 31) ** 0.5
+    assert 4 * sigma <= row("r1_dnl_mismatch")["max"]
+
+
+# one unit in ngspice, with the corner's temperature set as signoff sets it
+
+def combined_header(corner):
     process, resistors, capacitors, rescap = {"tt": ("tt", "nom", "nom", "res_typical__cap_typical"),
                                               "slow_cold": ("ss", "high", "high", "res_high__cap_high"),
                                               "fast_hot": ("ff", "low", "low", "res_low__cap_low")}[corner]
@@ -142,19 +264,22 @@ def header(corner):
     return "\n".join(params + [f".include {PDK / name}" for name in files])
 
 
-def simulate_unit(tmp_path, corner, corner_celsius):
-    deck = tmp_path / "unit.sp"
+def simulate_unit(folder, models, corner_celsius, temperatures=(-40, 27, 125)):
+    """Resistance of the gallery's unit, its two strips without the contacts, and of a 1 kohm probe with tc1 =
+    1e-3, by temperature."""
+    width, length, diffusion_width, diffusion_length = r1_unit()
+    deck = folder / "unit.sp"
     deck.write_text(f"""* one unit of res_r1_comp over temperature
-{header(corner)}
+{models}
 .temp {corner_celsius}
 Iunit 0 top 10u
-Xxhigh top mid 0 sky130_fd_pr__res_xhigh_po_0p69 l={XHIGH_L}
-Xnd mid 0 0 sky130_fd_pr__res_generic_nd__hv w={ND_W} l={ND_L}
+Xxhigh top mid 0 sky130_fd_pr__res_xhigh_po_{round(width * 100) // 100}p{round(width * 100) % 100:02d} l={length}
+Xnd mid 0 0 sky130_fd_pr__res_generic_nd__hv w={diffusion_width} l={diffusion_length}
 Iprobe 0 probe 1m
 Rprobe probe 0 1k tc1=1e-3
 .control
 set num_threads=1
-foreach celsius -40 27 125
+foreach celsius {" ".join(str(celsius) for celsius in temperatures)}
   option temp = $celsius
   op
   let ohm = v(top) / 10u
@@ -164,24 +289,43 @@ end
 .endc
 .end
 """)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     found = {}
     for line in result.stdout.splitlines():
         words = line.split()
         if words[:2] == ["unit", "at"]:
             found[int(words[2])] = (float(words[4]), float(words[6]))
-    assert sorted(found) == [-40, 27, 125], result.stdout
-    return found
+    assert sorted(found) == sorted(temperatures), result.stdout
+    for celsius, (_, probe) in found.items():
+        assert probe == pytest.approx(1000 * (1 + 1e-3 * (celsius - 27)), rel=1e-5)
+    return {celsius: ohm for celsius, (ohm, _) in found.items()}
 
 
 def test_sweep_sets_the_model_temperature(tmp_path):
-    found = simulate_unit(tmp_path, "fast_hot", 125)
-    for celsius, (ohm, probe) in found.items():
-        assert probe == pytest.approx(1000 * (1 + 1e-3 * (celsius - 27)), rel=1e-5)
-        assert ohm == pytest.approx(unit_ohm("fast_hot", celsius, body_tc=False), rel=1e-3)
-    assert found[125][0] / found[27][0] - 1 == pytest.approx(
-        unit_ohm("fast_hot", 125, body_tc=False) / unit_ohm("fast_hot", body_tc=False) - 1, abs=2e-4)
+    found = simulate_unit(tmp_path, combined_header("fast_hot"), 125)
+    for celsius, ohm in found.items():
+        assert ohm == pytest.approx(unit_ohm("signoff", "low", celsius, contacts=0.0), rel=1e-3)
+    assert found[125] / found[27] - 1 == pytest.approx(
+        sizing.series_drift(unit_parts("signoff", "low", contacts=0.0), 125), abs=2e-4)
+
+
+# stand-in for the r1_tc row in the kit's per-device models (libs.tech/ngspice), whose res_xhigh_po body carries
+# its tc1 and tc2, with the contacts as extracted added in series
+@pytest.mark.parametrize("section, res", [("tt", "typ"), ("hh", "high"), ("ll", "low")])
+def test_unit_drift_in_the_per_device_models(tmp_path, section, res):
+    library = KIT / "ngspice" / "sky130.lib.spice"
+    found = simulate_unit(tmp_path, f".lib {library} {section}", 27, sizing.R1_CELSIUS)
+    contacts = sizing.R1_CONTACTS_OHM
+    drifts = {celsius: (ohm + contacts) / (found[27] + contacts) - 1 for celsius, ohm in found.items()}
+    parts = unit_parts("device", res)
+    for celsius, drift in drifts.items():
+        assert drift == pytest.approx(sizing.series_drift(parts, celsius), abs=5e-4)
+    worst = max(drifts.values(), key=abs)
+    print(f"per-device models, {section}: {100 * drifts[-40]:+.2f} % at -40 C, {100 * drifts[125]:+.2f} % at "
+          f"125 C, worst {100 * worst:+.2f} %")
+    assert abs(drifts[125]) > 0.003
+    assert 100 * abs(worst) <= row("r1_tc")["max"]
 
 
 # the codes and steps that benches/ladder.py builds
@@ -379,35 +523,3 @@ def test_damaged_sweep_is_refused(change):
 def test_sweep_without_its_reference_is_refused():
     with pytest.raises(r1_tc.BenchError):
         r1_tc.read_sweep(sweep_log({-40: 1.0, 125: 1.0}))
-
-
-# stand-in for the r1_tc row in the kit's per-device models, whose res_xhigh_po body carries its tc1 and tc2, at
-# typical and high resistors (the section ll, low resistors, gave +0.97 % and +0.99 % in a one-off run)
-@pytest.mark.parametrize("section", ["tt", "hh"])
-def test_unit_drift_in_the_per_device_models(tmp_path, section):
-    gallery = tomllib.loads((ROOT / "cells" / "gallery.toml").read_text())
-    cell = next(cell for cell in gallery["cell"] if cell["name"] == "res_r1_comp")
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "ngspice" / "sky130.lib.spice"
-    deck = f"""* one unit of R1 over temperature
-.lib {library} {section}
-V1 a 0 1
-X1 a m 0 sky130_fd_pr__res_xhigh_po_0p{round(cell['w'] * 100):02d} l={cell['l']}
-X2 m 0 0 sky130_fd_pr__res_generic_nd__hv w={cell['series']['w']} l={cell['series']['l']}
-.control
-set num_threads=1
-foreach celsius -40 27 125
- option temp = $celsius
- op
- print -1/i(V1)
-end
-.endc
-.end
-"""
-    (tmp_path / "unit.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "unit.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    values = [float(line.split("=")[1]) for line in run.stdout.splitlines() if line.startswith("-1/i(v1)")]
-    assert len(values) == 3, run.stdout + run.stderr
-    cold, room, hot = values
-    assert 3000 < room < 7000
-    assert abs(hot / room - 1) > 0.003
-    assert max(abs(cold / room - 1), abs(hot / room - 1)) * 100 <= row("r1_tc")["max"]
