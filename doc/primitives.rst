@@ -913,7 +913,9 @@ Each piece of R1 is res_xhigh_po in series with res_generic_nd__hv. At 27 C the 
 -1.470e-3 per kelvin and the n-diffusion +1.408e-3 per kelvin, so a share of 0.489 res_xhigh_po cancels the
 first-order coefficient, and a share of 0.506 gives one resistance at -40 C and 125 C. The one-off ngspice run of
 both resistors at tt (31.53, 34.99 and 27.79 kohm, and 2.598, 2.358 and 2.967 kohm at 27 C, -40 C and 125 C)
-gives 0.490 and 0.507. The architecture's 36 % follows from a coefficient of -2.5e-3 per kelvin. That is the
+gives 0.490 and 0.507. These are the shares of the two bodies alone. The unit of res_r1_comp counts its heads and
+contacts too and lies between the two model sets (Resistor ladders and R1, Temperature coefficient). The
+architecture's 36 % follows from a coefficient of -2.5e-3 per kelvin. That is the
 coefficient of the model that the body instance names in ``libs.tech/combined``, -1.47e-3 - 5e-7 x 2000 ohm. The
 ngspice models carry a model of the same form beside the body, but no instance names it.
 
@@ -1057,12 +1059,14 @@ by Magic gave l = 10.16 for a body of 10 um.
      - P, N, B
      - 130.1
    * - res_r1_comp
-     - res_xhigh_po, 0.69 um by 0.66 um, each in series with res_generic_nd__hv, 0.42 um by 9 um
+     - res_xhigh_po, 2.85 um by 2.61 um, each in series with res_generic_nd__hv, 0.42 um by 9.02 um
      - thermometer, a fixed part of 39 units and 31 trim units, in two rows
      - T0 to T32, B
-     - 1837.5
+     - 5925.4
 
-All four pass DRC, LVS and extraction in that run. Sign-off's LVS compares resistors only after merging series
+All four pass DRC, LVS and extraction in that run. The unit of res_r1_comp was enlarged afterwards (Resistor
+ladders and R1), and its row comes from ``signoff run --only drc,lvs,pex`` on a trial configuration that lists
+res_r1_comp alone, on the cells of commit 0249e1a (2026-12-22), which it passed. Sign-off's LVS compares resistors only after merging series
 strings and drops the dummies, so every body is compared with the subcircuit by the library's own resistor
 check of the geometry bench (Resistor sizes, below). A pair is a
 palindrome of A and B columns wherever at most one of its unit counts is odd, so both centroids lie on the row's
@@ -1158,8 +1162,8 @@ Resistor ladders and R1
 ``res_ladder_bin5`` is a 5-bit binary ladder of res_xhigh_po strips 0.69 um wide and 4 um long, with segments of
 1, 2, 4, 8 and 16 strips between the taps T0 to T5. Code c of the ladder is the series of the segments whose bits
 are set. ``res_r1_comp`` is R1 of the carrier oscillator, a fixed part of 39 units between T0 and T1 and 31 trim
-units up to T32. Each unit is a res_xhigh_po_0p69 strip (l = 0.66 um) in series with a res_generic_nd__hv strip (w
-= 0.42 um, l = 9 um) for temperature compensation. Code k of R1 is the resistance from T0 to T(k+1), so code 0 is
+units up to T32. Each unit is a res_xhigh_po_2p85 strip (l = 2.61 um) in series with a res_generic_nd__hv strip (w
+= 0.42 um, l = 9.02 um) for temperature compensation. Code k of R1 is the resistance from T0 to T(k+1), so code 0 is
 the fixed part alone and code 31 the whole string.
 
 The testbench ``benches/ladder.sp`` puts VDD/2 across each whole string from T0 at VSS and takes every segment
@@ -1232,7 +1236,7 @@ spread of -22 % to +33 % of frequency before trim about the nominal 244 kohm (No
 0.78 and 1.33 of it at 27 C and typical process. The drift row is the 4 % budget of the residual temperature
 coefficient.
 
-.. list-table:: Figures of ``signoff run signoff/primitives.toml`` of 2026-12-22 on the cells of commit 75ef042
+.. list-table:: Figures of ``signoff sim signoff/primitives.toml ladder`` and ``r1_tc`` at each corner, 2026-12-22, on the cells of commit 0249e1a
    :header-rows: 1
 
    * - Figure
@@ -1248,45 +1252,45 @@ coefficient.
      - 0.0025
      - 0.0072
    * - R1, least step (LSB)
-     - 0.99988
-     - 0.99989
-     - 0.99987
+     - 0.99983
+     - 0.99984
+     - 0.99983
    * - R1, DNL (LSB)
-     - 0.00015
-     - 0.00013
+     - 0.00017
      - 0.00016
+     - 0.00017
    * - R1 code 0 over code 16
-     - 0.70954
-     - 0.70952
-     - 0.70954
+     - 0.70922
+     - 0.70922
+     - 0.70922
    * - R1 code 31 over code 16
-     - 1.2723
-     - 1.2723
-     - 1.2723
+     - 1.2726
+     - 1.2726
+     - 1.2726
    * - R1 at code 16 (kohm)
-     - 265.73
-     - 270.66
-     - 265.26
+     - 261.90
+     - 265.19
+     - 264.31
    * - R1 at code 0 (kohm)
-     - 188.55
-     - 192.04
-     - 188.21
+     - 185.74
+     - 188.07
+     - 187.46
    * - R1 at code 31 (kohm)
-     - 338.09
-     - 344.36
-     - 337.49
+     - 333.29
+     - 337.47
+     - 336.36
    * - R1 at code 16 at 27 C, from ``r1_tc`` (kohm)
-     - 265.73
-     - 282.31
-     - 249.23
+     - 261.90
+     - 277.23
+     - 246.64
    * - R1 drift at -40 C (%)
-     - -4.38
-     - -4.13
-     - -4.68
+     - -4.61
+     - -4.35
+     - -4.90
    * - R1 drift at 125 C (%)
-     - +5.94
-     - +5.50
-     - +6.44
+     - +6.69
+     - +6.27
+     - +7.17
 
 Both cells are extracted with their wiring and contact resistance (``parasitics = "rc"``), which signoff takes
 at its nominal value at every corner. r1_tc is unmet and pending, with a stand-in, because ngspice leaves out the
@@ -1303,22 +1307,31 @@ and 2.75 V).
 Mismatch
 ~~~~~~~~
 
-``signoff sim signoff/primitives.toml ladder --samples 30`` of 2026-12-22 gave a DNL of 0.047 to 0.369 LSB for the
-binary ladder and 0.042 to 0.087 LSB for R1 at tt, every sample over 0.03 LSB, and a least step of 0.63 LSB and
-0.91 LSB at worst, so both stay monotonic. The kit's mismatch of a res_xhigh_po body is 4.64e-2 um over the root
-of its area. That is 2.8 % of the body of each binary strip, so the step from code 15 to 16, 16 strips against 15,
-scatters by about 15 % of an LSB. It is 6.9 % of the 0.69 um by 0.66 um body of an R1 unit, 2.94 % of the unit,
-and the 930 trim steps of the 30 samples scatter by 2.90 %. bin_dnl_mismatch and r1_dnl_mismatch are pending.
+``signoff sim signoff/primitives.toml ladder --corner tt --samples 30`` of 2026-12-22 on the cells of commit
+0249e1a gave a DNL of 0.0117 to 0.0244 LSB for R1, within 0.03 LSB on every sample, and 0.045 to 0.365 LSB for
+the binary ladder, every sample over it. The least step was 0.979 LSB for R1 and 0.635 LSB for the binary ladder
+at worst, so both stay monotonic. bin_dnl_mismatch is pending.
+
+The combined models give a res_xhigh_po body a mismatch of 4.64e-2 um over the root of its area and its heads
+6.3e-2 over the root of the width, one draw for both heads. The n-diffusion and the contacts have none in the kit.
+The binary strip's body scatters by 2.8 %, so the step from code 15 to 16, 16 strips against 15, scatters by about
+15 % of an LSB. The R1 unit's body of 2.85 um by 2.61 um scatters by 1.70 % of its 1826 ohm and the heads by 3.7 %
+of their 90 ohm, 0.656 % of the unit of 4758 ohm (``sizing.r1_unit_sigma``), and the 930 trim steps of the run
+scatter by 0.651 %. A step is taken against the mean step of its own sample, which leaves 0.645 % of sigma, so the
+row's 0.03 LSB lies 4.6 sigma out. The earlier unit of 0.69 um by 0.66 um scattered by 2.9 % and gave 0.045 to
+0.084 LSB. Its body area is now 16 times larger, because a sigma of 1 % would leave the worst of 930 steps near
+3.3 %.
 
 Extraction
 ~~~~~~~~~~
 
-Magic's extraction with wire resistance gives each R1 unit about 500 ohm more than its two strips, nearly all of
-it in the single licon of each head of its n-diffusion strip (a trial run of ``signoff sim`` with the cells at
-capacitance only and with ``parasitics = "rc"``, 2026-12-22, gave 4.427 kohm and 4.93 kohm a unit with strips of
-n-diffusion 9 um long). The strips of n-diffusion were then shortened from 9 um to 8.6 um, so that codes 0 and 31
-reach 0.78 and 1.33 of the nominal 244 kohm at tt with the contacts counted (the rows r1_reach_low and
-r1_reach_high). The contacts carry no temperature coefficient in this extraction.
+Magic's extraction with wire resistance gives each R1 unit 490 ohm more than its two strips, 245 ohm in each head
+of its n-diffusion strip, nearly all of it the 185 ohm of the head's single licon in Magic's extraction rules. The
+run of the figures above gives 4.760 kohm a unit, and the two strips are 4.268 kohm by hand
+(``sizing.r1_unit_parts``). The contacts are 10 % of the unit and carry no temperature coefficient in this
+extraction, so they enter every drift below as a part without one. In the combined models the licon on
+n-diffusion is 182 ohm (typical), 296 ohm (high) and 70 ohm (low), with tc1 = 2.254e-4 per kelvin. With those
+values in place of the extracted ones, the worst drift by hand below rises to 3.74 % at most (``tests/test_ladder.py``).
 
 Temperature coefficient
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -1330,16 +1343,51 @@ kelvin) and the n-diffusion (+1.405e-3 per kelvin) follow the temperature. A res
 with the model's tc1 of 1e-3, read 1000 ohm at 127 C in ngspice-45, and 1100 ohm with the same tc1 on its own
 line. The drift row is therefore pending with a ``tool:`` reason.
 
-The kit's two model sets differ in the first-order coefficient of the res_xhigh_po body. The per-device model file
-(libs.ref and libs.tech/ngspice) gives -1.47e-3 per kelvin at the typical corner, with a term of -5e-7 times the
-sheet's variation for the other corners, and ngspice applies it. The combined models that signoff loads give
--1.47e-3 - 5e-7 times the sheet itself, -2.47e-3 at 2000 ohm, on a resistor whose value is an equation, which
-ngspice does not apply at all (google/skywater-pdk issue 169). The compensating share of R1's units is sized to
-the per-device file, in which one unit drifts by +0.14 % and +1.97 % at -40 C and 125 C at tt, -0.66 % and +2.94 %
-with high resistors and +0.97 % and +0.99 % with low ones (a one-off ngspice run of 2026-12-22, and
-``tests/test_ladder.py`` at tt and high resistors). By hand from the combined models' coefficient the unit drifts
-by +2.86 % and -2.81 % at tt, +1.42 % and -0.78 % at fast_hot and +4.24 % and -4.75 % with the resistors of
-slow_cold, the last over the 4 % budget, which pytest lists as xfailed.
+The kit's two model sets also differ in the strip itself. In the per-device files (libs.tech/ngspice) a strip of
+one of the kit's widths is that width's own subcircuit, which draws the __base model: a body of l times 2000 ohm
+over w with tc1 = -1.47e-3 and tc2 = 2.7e-6 per kelvin, which ngspice applies, and one end of 131 ohm at 2.85 um
+without a coefficient. Its resistor corners move the end and hardly the body (+59 ohm and +7 ohm with high
+resistors), while the n-diffusion rises by 20.7 %. In the combined models the body has the coefficient above, the
+two heads 90 ohm at -4.3e-4 per kelvin, and with high resistors the body rises by 15 % and the n-diffusion hardly
+at all. The two sets therefore pull the compensating share apart most at high resistors.
+
+``sizing.r1_share`` sizes a unit midway between the reach rows (4757.6 ohm with its contacts, at 27 C as signoff
+simulates it) for each res_xhigh_po share on a step of 0.0025, takes the drift of both sets at typical, high and
+low resistors from -40 C to 125 C by hand, and picks the share whose worst drift is least. That is 0.4025 of the
+unit (2.61 um of res_xhigh_po and 9.02 um of n-diffusion, 0.45 of the two strips without the contacts), where the
+worst drift is 3.45 % under either set, with high resistors at 125 C in the per-device files and at -40 C in the
+combined models. Shares from 0.381 to 0.419 keep both within 4 %. Every code of R1 is a number of equal units, so
+every code drifts as one unit does.
+
+.. list-table:: Drift of R1 from 27 C, at -40 C and 125 C (%)
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - resistors of slow_cold
+     - resistors of fast_hot
+   * - per-device models (libs.tech/ngspice sections tt, hh and ll), with the extracted contacts added, in
+       ``tests/test_ladder.py``, 2026-12-22
+     - -0.29, +2.43
+     - -1.09, +3.45
+     - +0.49, +1.43
+   * - combined models' coefficient by hand, ``tests/test_ladder.py``
+     - +2.18, -1.57
+     - +3.45, -3.33
+     - +0.87, +0.23
+   * - ``signoff sim signoff/primitives.toml r1_tc`` at each corner, 2026-12-22, commit 0249e1a
+     - -4.61, +6.69
+     - -4.35, +6.27
+     - -4.90, +7.17
+
+The hand calculation of the signoff model, the combined models without the body's coefficient, meets the r1_tc
+runs within 0.01 % at every corner, and that of the per-device files meets the ngspice run within 0.001 %. The
+architecture put the share near the top of a window of 40 % to 49 % (Carrier accuracy), for a strip of 0.69 um
+with the combined models' heads and without the contacts. With the contacts and the per-device strip counted the
+window is 38 % to 42 %, and the share sits in its middle, because at its top the combined models' drift with high
+resistors reaches 4 %. signoff therefore sees R1 rise by 7.17 % at fast_hot and 125 C, against 6.44 % for the
+previous unit of 47 % res_xhigh_po, which by the ratio of the two lowers the carrier that signoff simulates at
+fast_hot by about 0.7 % (not simulated here).
 
 Note that one step of R1 is 1.94 % of R1 at the nominal value, and a larger share below it (2.58 % at code 0), so
 the trim can leave up to 1.29 % of frequency there, over the 1 % of the trim resolution budget.
