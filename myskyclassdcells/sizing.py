@@ -343,7 +343,6 @@ def end_point_share(negative="res_xhigh_po", positive_device="res_generic_nd__hv
     return rising / (rising - falling)
 
 
-
 # R1 unit
 # res_xhigh_po head and n-diffusion width offsets of the kit's equations (um), the head's coefficients, and the
 # combined models' corners: res_xhigh_po sheet (ohm), head factor, n-diffusion sheet before the 0.95 of
@@ -371,7 +370,7 @@ XHIGH_HEAD_MISMATCH = 6.3e-2
 
 
 def xhigh_base(res, w, l, kit=None):
-    """Body and end resistance (ohm) and the body's tc1 and tc2 of a res_xhigh_po of a width of the kit's
+    """Body and end resistance (ohm) and the body's tc1 and tc2 of a res_xhigh_po strip of one of the kit's widths
     (sky130_fd_pr__res_xhigh_po_2p85 and its like) in the per-device files, which draw it from the __base model:
     one end of rcon, and a body whose corner variation follows res_high_po's var_mult."""
     path = model_path(kit, "libs.ref", "sky130_fd_pr", "spice", "sky130_fd_pr__res_xhigh_po__base.model.spice")
