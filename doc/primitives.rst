@@ -1382,10 +1382,9 @@ every code drifts as one unit does.
 
 The hand calculation of the signoff model, the combined models without the body's coefficient, meets the r1_tc
 runs within 0.01 % at every corner, and that of the per-device files meets the ngspice run within 0.001 %. The
-architecture put the share near the top of a window of 40 % to 49 % (Carrier accuracy), for a strip of 0.69 um
-with the combined models' heads and without the contacts. With the contacts and the per-device strip counted the
-window is 38 % to 42 %, and the share sits in its middle, because at its top the combined models' drift with high
-resistors reaches 4 %. signoff therefore sees R1 rise by 7.17 % at fast_hot and 125 C, against 6.44 % for the
+architecture's window of about 40 % to 49 % (Carrier accuracy) leaves out the contacts and the end of the
+per-device strip. With both counted the window is 38 % to 42 % of the unit, and the share sits in its middle
+rather than near its top, because at its top the combined models' drift with high resistors reaches 4 %. signoff therefore sees R1 rise by 7.17 % at fast_hot and 125 C, against 6.44 % for the
 previous unit of 47 % res_xhigh_po, which by the ratio of the two lowers the carrier that signoff simulates at
 fast_hot by about 0.7 % (not simulated here).
 
