@@ -367,6 +367,8 @@ R1_CONTACTS_OHM = 490.0
 # draw for both heads; n-diffusion has none
 XHIGH_BODY_MISMATCH = 4.64e-2
 XHIGH_HEAD_MISMATCH = 6.3e-2
+# the share's drift is held this far inside the budget for the error of the hand model and the spread of the contacts
+R1_DRIFT_MARGIN = 0.002
 
 
 def xhigh_base(res, w, l, kit=None):
@@ -492,13 +494,13 @@ def r1_unit_sigma(xhigh_w, xhigh_l, diffusion_w, diffusion_l, contacts_ohm, kit=
             / series_ohm(parts, SIMULATOR_TNOM_C))
 
 
-def r1_share(unit_ohm, xhigh_w, diffusion_w, contacts_ohm, limit, step=0.0025, kit=None):
-    """The res_xhigh_po share, a whole number of steps, of a unit of unit_ohm whose worst drift under the per-device
-    and the combined coefficients of the body, at every res corner, is least, and the worst drift there. Raises
-    where that drift is over limit (a ratio)."""
+def r1_share(unit_ohm, xhigh_w, diffusion_w, contacts_ohm, limit, margin=R1_DRIFT_MARGIN, step=0.0025, kit=None):
+    """The largest res_xhigh_po share, a whole number of steps, whose worst drift under the per-device and the
+    combined coefficients at every res corner stays within limit less margin (ratios), and that drift."""
     positive(limit=limit, step=step)
-    best = None
-    for count in range(1, int(0.9 / step) + 1):
+    if isinstance(margin, bool) or not isinstance(margin, (int, float)) or not 0 <= margin < limit:
+        raise SizingError(f"margin is {margin!r}, not 0 or more and less than the limit of {limit}")
+    for count in range(int(0.9 / step), 0, -1):
         share = round(count * step, 6)
         try:
             lengths = r1_unit_lengths(share, unit_ohm, xhigh_w, diffusion_w, contacts_ohm, kit)
@@ -506,12 +508,11 @@ def r1_share(unit_ohm, xhigh_w, diffusion_w, contacts_ohm, limit, step=0.0025, k
             continue
         drifts = r1_worst_drifts(xhigh_w, lengths[0], diffusion_w, lengths[1], contacts_ohm, kit=kit)
         worst = max(abs(drift) for drift in drifts.values())
-        if best is None or worst < best[1]:
-            best = share, worst
-    if best is None or best[1] > limit:
-        raise SizingError(f"no share of res_xhigh_po keeps a unit of {unit_ohm} ohm within {100 * limit:g} % under "
-                          f"both coefficients")
-    return best
+        if worst <= limit - margin:
+            return share, worst
+    raise SizingError(f"no share of res_xhigh_po keeps a unit of {unit_ohm} ohm within {100 * (limit - margin):g} % "
+                      f"under both coefficients")
+
 
 # offset
 def threshold_coefficient(device):
