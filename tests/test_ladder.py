@@ -1,3 +1,4 @@
+import functools
 import os
 import subprocess
 import sys
@@ -14,6 +15,8 @@ import r1_tc
 from myskyclassdcells import sizing
 from myskyclassdcells.sizing import SizingError
 
+# the segment lines of the logs of 'signoff sim signoff/primitives.toml ladder --corner tt' and of
+# 'signoff sim signoff/primitives.toml r1_tc --corner CORNER', each file's first line naming its run
 CASES = ROOT / "tests" / "cases" / "ladder"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
 PDK = KIT / "combined"
@@ -94,8 +97,8 @@ def test_drift_as_simulated_by_hand(corner):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: ngspice leaves out the tc1 and tc2 of the kit's res_xhigh_po "
-                                       "body, an equation resistor, so the bench drifts +6.69 % at 125 C where the "
-                                       "combined models' coefficients give -1.57 %")
+                                       "body, an equation resistor, so the bench drifts +6.55 % at 125 C where the "
+                                       "combined models' coefficients give -1.94 %")
 def test_drift_from_model_coefficients():
     values = r1_tc.figures(*r1_tc.read_sweep((CASES / "r1_tc_tt.txt").read_text()))
     hand = 100 * sizing.series_drift(unit_parts("combined", "typ"), 125)
@@ -127,28 +130,40 @@ def test_hand_drift_by_coefficient():
 
 
 def test_end_of_the_per_device_strip_by_hand():
-    # w 2.85, l 2.61: body 2.61 x 2000 / 2.85 = 1831.58 ohm, end -46.62/2.85^2 + 331.73/2.85 + 20.576 = 131.233 ohm;
+    # w 2.85, l 2.68: body 2.68 x 2000 / 2.85 = 1880.70 ohm, end -46.62/2.85^2 + 331.73/2.85 + 20.576 = 131.233 ohm;
     # high resistors, var_mult 5: end + 5 sqrt(2) (17.23/2.85 + 2.318) = +59.140 ohm, body + (5 sqrt(2 x 8.36361^2
-    # + (4.12632 x 2.61)^2) - 59.140)/2.85 = (79.982 - 59.140)/2.85 = +7.313 ohm
-    body, end, tc1, tc2 = sizing.xhigh_base("typ", 2.85, 2.61)
-    assert (body, end, tc1, tc2) == (pytest.approx(1831.579, rel=1e-6), pytest.approx(131.2329, rel=1e-6), -1.47e-3,
+    # + (4.12632 x 2.68)^2) - 59.140)/2.85 = (80.962 - 59.140)/2.85 = +7.657 ohm
+    body, end, tc1, tc2 = sizing.xhigh_base("typ", 2.85, 2.68)
+    assert (body, end, tc1, tc2) == (pytest.approx(1880.702, rel=1e-6), pytest.approx(131.2329, rel=1e-6), -1.47e-3,
                                      2.7e-6)
-    high = sizing.xhigh_base("high", 2.85, 2.61)
+    high = sizing.xhigh_base("high", 2.85, 2.68)
     assert high[1] - end == pytest.approx(59.140, rel=1e-4)
-    assert high[0] - body == pytest.approx(7.313, rel=1e-3)
+    assert high[0] - body == pytest.approx(7.657, rel=1e-3)
 
 
-# the share of res_xhigh_po, where the worst drift under either coefficient is least
+# the share of res_xhigh_po, the largest whose worst drift under either coefficient keeps the margin
 
-def chosen_share():
+def share_drift(share):
     width, _, diffusion_width, _ = r1_unit()
-    return sizing.r1_share(target_unit_ohm(), width, diffusion_width, sizing.R1_CONTACTS_OHM,
-                           row("r1_tc")["max"] / 100)
+    lengths = sizing.r1_unit_lengths(share, target_unit_ohm(), width, diffusion_width, sizing.R1_CONTACTS_OHM)
+    drifts = sizing.r1_worst_drifts(width, lengths[0], diffusion_width, lengths[1], sizing.R1_CONTACTS_OHM)
+    return max(abs(drift) for drift in drifts.values())
+
+
+def share_of_limit(limit, margin=sizing.R1_DRIFT_MARGIN):
+    width, _, diffusion_width, _ = r1_unit()
+    return sizing.r1_share(target_unit_ohm(), width, diffusion_width, sizing.R1_CONTACTS_OHM, limit, margin)
+
+
+@functools.cache
+def chosen_share():
+    return share_of_limit(row("r1_tc")["max"] / 100)
 
 
 def test_unit_is_sized_for_the_share():
     width, length, diffusion_width, diffusion_length = r1_unit()
     share, worst = chosen_share()
+    assert (share, round(100 * worst, 2)) == (0.4125, 3.74)
     assert sizing.r1_unit_lengths(share, target_unit_ohm(), width, diffusion_width, sizing.R1_CONTACTS_OHM) == (
         length, diffusion_length)
     parts = unit_parts("signoff", "typ")
@@ -157,26 +172,51 @@ def test_unit_is_sized_for_the_share():
     assert max(abs(drift) for drift in drifts.values()) == pytest.approx(worst, abs=2e-4)
 
 
-@pytest.mark.parametrize("offset", [-0.0025, 0.0025])
-def test_share_one_step_either_side_drifts_more(offset):
-    width, _, diffusion_width, _ = r1_unit()
+def test_share_one_step_up_breaks_the_margin():
+    # 0.415 drifts 3.8015 % under the combined coefficient with high resistors, inside 4 % but not inside 3.8 %
     share, worst = chosen_share()
-    lengths = sizing.r1_unit_lengths(share + offset, target_unit_ohm(), width, diffusion_width,
-                                     sizing.R1_CONTACTS_OHM)
-    drifts = sizing.r1_worst_drifts(width, lengths[0], diffusion_width, lengths[1], sizing.R1_CONTACTS_OHM)
-    assert max(abs(drift) for drift in drifts.values()) > worst
+    above = share_drift(share + 0.0025)
+    assert worst <= row("r1_tc")["max"] / 100 - sizing.R1_DRIFT_MARGIN < above < row("r1_tc")["max"] / 100
 
 
-@pytest.mark.parametrize("margin, passes", [(1e-4, True), (-1e-4, False)])
-def test_share_at_its_limit(margin, passes):
-    width, _, diffusion_width, _ = r1_unit()
-    _, worst = chosen_share()
-    arguments = (target_unit_ohm(), width, diffusion_width, sizing.R1_CONTACTS_OHM, worst + margin)
-    if passes:
-        assert sizing.r1_share(*arguments)[1] == worst
+@pytest.mark.parametrize("offset, stays", [(1e-5, True), (-1e-5, False)])
+def test_share_at_its_limit(offset, stays):
+    share, worst = chosen_share()
+    found = share_of_limit(worst + sizing.R1_DRIFT_MARGIN + offset)
+    if stays:
+        assert found == (share, worst)
     else:
-        with pytest.raises(SizingError):
-            sizing.r1_share(*arguments)
+        assert found == (share - 0.0025, pytest.approx(share_drift(share - 0.0025), abs=1e-12))
+        assert found[1] < worst
+
+
+@pytest.mark.parametrize("offset, stays", [(-1e-5, True), (1e-5, False)])
+def test_share_at_its_margin(offset, stays):
+    share, worst = chosen_share()
+    limit = row("r1_tc")["max"] / 100
+    assert (share_of_limit(limit, limit - worst + offset)[0] == share) is stays
+
+
+def test_share_too_tight_for_any_unit_is_refused():
+    # the least worst drift of any share is 3.454 %, at 0.4025
+    assert share_drift(0.4025) == pytest.approx(0.03454, abs=1e-5)
+    with pytest.raises(SizingError):
+        share_of_limit(0.0365)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_largest_share_within_the_margin_in_either_order(monkeypatch, rising):
+    # a made-up drift that grows with the share, or falls with it, the larger of either sign by turns
+    def drifts(xhigh_w, xhigh_l, diffusion_w, diffusion_l, contacts_ohm, kit=None):
+        drift = 0.1 * xhigh_l if rising else 0.1 * (0.9 - xhigh_l)
+        return {("device", "typ"): drift / 2, ("combined", "high"): -drift} if rising else {
+            ("device", "typ"): drift, ("combined", "high"): -drift / 2}
+
+    monkeypatch.setattr(sizing, "r1_unit_lengths", lambda share, *arguments: (share, 1.0))
+    monkeypatch.setattr(sizing, "r1_worst_drifts", drifts)
+    share, worst = sizing.r1_share(4757.6, 2.85, 0.42, 490.0, 0.0422, 0.001)
+    assert share == (0.41 if rising else 0.9)
+    assert worst == pytest.approx(0.041 if rising else 0.0, abs=1e-12)
 
 
 def test_contacts_at_the_kit_values_stay_within_budget():
@@ -190,7 +230,7 @@ def test_contacts_at_the_kit_values_stay_within_budget():
             scale = 100.0 / sizing.series_ohm([unit_parts(model, "typ", contacts=0.0)[2]], 27)
             kit = parts + [(2 * ohm, 2.254e-4, -1.038e-6, 30.0), (diffusion[0] * scale, *diffusion[1:]),
                            (26.0, 0.0, 0.0, 27.0)]
-            assert 100 * abs(sizing.worst_drift(kit)) <= row("r1_tc")["max"]
+            assert abs(sizing.worst_drift(kit)) <= row("r1_tc")["max"] / 100 - sizing.R1_DRIFT_MARGIN
 
 
 @pytest.mark.parametrize("call", [
@@ -202,6 +242,10 @@ def test_contacts_at_the_kit_values_stay_within_budget():
     lambda: sizing.r1_unit_lengths(1.0, 4757.6, 2.85, 0.42, 490.0),
     lambda: sizing.r1_unit_lengths(0.01, 4757.6, 2.85, 0.42, 490.0),
     lambda: sizing.r1_share(4757.6, 2.85, 0.42, 490.0, 0.0),
+    lambda: sizing.r1_share(4757.6, 2.85, 0.42, 490.0, 0.04, -0.002),
+    lambda: sizing.r1_share(4757.6, 2.85, 0.42, 490.0, 0.04, 0.04),
+    lambda: sizing.r1_share(4757.6, 2.85, 0.42, 490.0, 0.04, float("nan")),
+    lambda: sizing.r1_share(4757.6, 2.85, 0.42, 490.0, 0.04, "0.002"),
 ])
 def test_garbled_unit_is_refused(call):
     with pytest.raises(SizingError):
@@ -233,11 +277,11 @@ def test_worst_hand_drift_in_either_order(cold, hot, worst):
 # the mismatch of a step, from the kit's coefficients
 
 def test_step_sigma_by_hand():
-    # body 2000 x 2.5508 / 2.794 = 1825.9 ohm, 4.64e-2 / sqrt(2.85 x 2.61) = 1.7003 %; heads 2 x 188.2 / 4.204 =
-    # 89.53 ohm, 6.3e-2 / sqrt(2.85) = 3.7318 %; sqrt(31.046^2 + 3.341^2) = 31.225 ohm over the unit of 1825.9 +
-    # 89.53 + 114 x 9.02 / 0.437 (2353.0) + 490 = 4758.4 ohm, 0.6562 %
-    assert r1_unit() == (2.85, 2.61, 0.42, 9.02)
-    assert sizing.r1_unit_sigma(*r1_unit(), sizing.R1_CONTACTS_OHM) == pytest.approx(6.562e-3, rel=2e-3)
+    # body 2000 x 2.6208 / 2.794 = 1876.0 ohm, 4.64e-2 / sqrt(2.85 x 2.68) = 1.6789 %; heads 2 x 188.2 / 4.204 =
+    # 89.53 ohm, 6.3e-2 / sqrt(2.85) = 3.7318 %; sqrt(31.497^2 + 3.341^2) = 31.673 ohm over the unit of 1876.0 +
+    # 89.53 + 114 x 8.84 / 0.437 (2306.1) + 490 = 4761.6 ohm, 0.6652 %
+    assert r1_unit() == (2.85, 2.68, 0.42, 8.84)
+    assert sizing.r1_unit_sigma(*r1_unit(), sizing.R1_CONTACTS_OHM) == pytest.approx(6.652e-3, rel=2e-3)
 
 
 def test_step_sigma_leaves_the_worst_of_930_steps_within_the_row():
