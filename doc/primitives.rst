@@ -1059,14 +1059,14 @@ by Magic gave l = 10.16 for a body of 10 um.
      - P, N, B
      - 130.1
    * - res_r1_comp
-     - res_xhigh_po, 2.85 um by 2.61 um, each in series with res_generic_nd__hv, 0.42 um by 9.02 um
+     - res_xhigh_po, 2.85 um by 2.68 um, each in series with res_generic_nd__hv, 0.42 um by 8.84 um
      - thermometer, a fixed part of 39 units and 31 trim units, in two rows
      - T0 to T32, B
-     - 5925.4
+     - 5896.8
 
 All four pass DRC, LVS and extraction in that run. The unit of res_r1_comp was enlarged afterwards (Resistor
 ladders and R1), and its row comes from ``signoff run --only drc,lvs,pex`` on a trial configuration that lists
-res_r1_comp alone, on the cells of commit 0249e1a (2026-12-22), which it passed. Sign-off's LVS compares resistors only after merging series
+res_r1_comp alone, on the cells of commit ee2d685 (2026-12-22), which it passed. Sign-off's LVS compares resistors only after merging series
 strings and drops the dummies, so every body is compared with the subcircuit by the library's own resistor
 check of the geometry bench (Resistor sizes, below). A pair is a
 palindrome of A and B columns wherever at most one of its unit counts is odd, so both centroids lie on the row's
@@ -1162,8 +1162,8 @@ Resistor ladders and R1
 ``res_ladder_bin5`` is a 5-bit binary ladder of res_xhigh_po strips 0.69 um wide and 4 um long, with segments of
 1, 2, 4, 8 and 16 strips between the taps T0 to T5. Code c of the ladder is the series of the segments whose bits
 are set. ``res_r1_comp`` is R1 of the carrier oscillator, a fixed part of 39 units between T0 and T1 and 31 trim
-units up to T32. Each unit is a res_xhigh_po_2p85 strip (l = 2.61 um) in series with a res_generic_nd__hv strip (w
-= 0.42 um, l = 9.02 um) for temperature compensation. Code k of R1 is the resistance from T0 to T(k+1), so code 0 is
+units up to T32. Each unit is a res_xhigh_po_2p85 strip (l = 2.68 um) in series with a res_generic_nd__hv strip (w
+= 0.42 um, l = 8.84 um) for temperature compensation. Code k of R1 is the resistance from T0 to T(k+1), so code 0 is
 the fixed part alone and code 31 the whole string.
 
 The testbench ``benches/ladder.sp`` puts VDD/2 across each whole string from T0 at VSS and takes every segment
@@ -1236,7 +1236,7 @@ spread of -22 % to +33 % of frequency before trim about the nominal 244 kohm (No
 0.78 and 1.33 of it at 27 C and typical process. The drift row is the 4 % budget of the residual temperature
 coefficient.
 
-.. list-table:: Figures of ``signoff sim signoff/primitives.toml ladder`` and ``r1_tc`` at each corner, 2026-12-22, on the cells of commit 0249e1a
+.. list-table:: Figures of ``signoff sim signoff/primitives.toml ladder`` and ``r1_tc`` at each corner, 2026-12-22, on the cells of commit ee2d685
    :header-rows: 1
 
    * - Figure
@@ -1258,7 +1258,7 @@ coefficient.
    * - R1, DNL (LSB)
      - 0.00017
      - 0.00016
-     - 0.00017
+     - 0.00018
    * - R1 code 0 over code 16
      - 0.70922
      - 0.70922
@@ -1268,29 +1268,29 @@ coefficient.
      - 1.2726
      - 1.2726
    * - R1 at code 16 (kohm)
-     - 261.90
-     - 265.19
-     - 264.31
+     - 262.07
+     - 266.01
+     - 263.69
    * - R1 at code 0 (kohm)
-     - 185.74
-     - 188.07
-     - 187.46
+     - 185.87
+     - 188.66
+     - 187.02
    * - R1 at code 31 (kohm)
-     - 333.29
-     - 337.47
-     - 336.36
+     - 333.51
+     - 338.53
+     - 335.57
    * - R1 at code 16 at 27 C, from ``r1_tc`` (kohm)
-     - 261.90
-     - 277.23
-     - 246.64
+     - 262.07
+     - 277.83
+     - 246.39
    * - R1 drift at -40 C (%)
-     - -4.61
-     - -4.35
-     - -4.90
+     - -4.51
+     - -4.25
+     - -4.81
    * - R1 drift at 125 C (%)
-     - +6.69
-     - +6.27
-     - +7.17
+     - +6.55
+     - +6.12
+     - +7.03
 
 Both cells are extracted with their wiring and contact resistance (``parasitics = "rc"``), which signoff takes
 at its nominal value at every corner. r1_tc is unmet and pending, with a stand-in, because ngspice leaves out the
@@ -1308,30 +1308,33 @@ Mismatch
 ~~~~~~~~
 
 ``signoff sim signoff/primitives.toml ladder --corner tt --samples 30`` of 2026-12-22 on the cells of commit
-0249e1a gave a DNL of 0.0117 to 0.0244 LSB for R1, within 0.03 LSB on every sample, and 0.045 to 0.365 LSB for
-the binary ladder, every sample over it. The least step was 0.979 LSB for R1 and 0.635 LSB for the binary ladder
-at worst, so both stay monotonic. bin_dnl_mismatch is pending.
+ee2d685 gave a DNL of 0.0113 to 0.0244 LSB for R1, within 0.03 LSB on every sample, and 0.045 to 0.365 LSB for
+the binary ladder, every sample over it. The least step was 0.976 LSB for R1 and 0.635 LSB for the binary ladder
+at worst, so both stay monotonic. bin_dnl_mismatch is pending. The same samples at the other corners
+(``--corner slow_cold`` and ``--corner fast_hot``) gave 0.0127 to 0.0276 LSB and 0.0095 to 0.0206 LSB for R1.
 
 The combined models give a res_xhigh_po body a mismatch of 4.64e-2 um over the root of its area and its heads
 6.3e-2 over the root of the width, one draw for both heads. The n-diffusion and the contacts have none in the kit.
 The binary strip's body scatters by 2.8 %, so the step from code 15 to 16, 16 strips against 15, scatters by about
-15 % of an LSB. The R1 unit's body of 2.85 um by 2.61 um scatters by 1.70 % of its 1826 ohm and the heads by 3.7 %
-of their 90 ohm, 0.656 % of the unit of 4758 ohm (``sizing.r1_unit_sigma``), and the 930 trim steps of the run
-scatter by 0.651 %. A step is taken against the mean step of its own sample, which leaves 0.645 % of sigma, so the
-row's 0.03 LSB lies 4.6 sigma out. The earlier unit of 0.69 um by 0.66 um scattered by 2.9 % and gave 0.045 to
-0.084 LSB. Its body area is now 16 times larger, because a sigma of 1 % would leave the worst of 930 steps near
-3.3 %.
+15 % of an LSB. The R1 unit's body of 2.85 um by 2.68 um scatters by 1.68 % of its 1876 ohm and the heads by 3.7 %
+of their 90 ohm, 0.665 % of the unit of 4762 ohm (``sizing.r1_unit_sigma``), and the 930 trim steps of the tt run
+scatter by 0.686 %. A step is taken against the mean step of its own sample, which leaves 0.654 % of sigma by hand
+and 0.676 % in the run, so the row's 0.03 LSB lies 4.6 sigma out by hand and 4.4 sigma out in the run. The earlier
+unit of 0.69 um by 0.66 um scattered by 2.9 % and gave 0.045 to 0.084 LSB. Its body area is now 17 times larger,
+because a sigma of 1 % would leave the worst of 930 steps near 3.3 %.
 
 Extraction
 ~~~~~~~~~~
 
 Magic's extraction with wire resistance gives each R1 unit 490 ohm more than its two strips, 245 ohm in each head
 of its n-diffusion strip, nearly all of it the 185 ohm of the head's single licon in Magic's extraction rules. The
-run of the figures above gives 4.760 kohm a unit, and the two strips are 4.268 kohm by hand
+run of the figures above gives 4.763 kohm a unit, and the two strips are 4.272 kohm by hand
 (``sizing.r1_unit_parts``). The contacts are 10 % of the unit and carry no temperature coefficient in this
 extraction, so they enter every drift below as a part without one. In the combined models the licon on
 n-diffusion is 182 ohm (typical), 296 ohm (high) and 70 ohm (low), with tc1 = 2.254e-4 per kelvin. With those
-values in place of the extracted ones, the worst drift by hand below rises to 3.74 % at most (``tests/test_ladder.py``).
+values in place of the extracted ones, the worst drift by hand below is 3.50 % at most, in the per-device files with
+high resistors (``tests/test_ladder.py``). The kit's contacts raise the drift of the per-device files by up to 0.40
+points and lower that of the combined models by up to 0.56 points, so the worst of the two falls from 3.74 %.
 
 Temperature coefficient
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -1352,12 +1355,14 @@ two heads 90 ohm at -4.3e-4 per kelvin, and with high resistors the body rises b
 at all. The two sets therefore pull the compensating share apart most at high resistors.
 
 ``sizing.r1_share`` sizes a unit midway between the reach rows (4757.6 ohm with its contacts, at 27 C as signoff
-simulates it) for each res_xhigh_po share on a step of 0.0025, takes the drift of both sets at typical, high and
-low resistors from -40 C to 125 C by hand, and picks the share whose worst drift is least. That is 0.4025 of the
-unit (2.61 um of res_xhigh_po and 9.02 um of n-diffusion, 0.45 of the two strips without the contacts), where the
-worst drift is 3.45 % under either set, with high resistors at 125 C in the per-device files and at -40 C in the
-combined models. Shares from 0.381 to 0.419 keep both within 4 %. Every code of R1 is a number of equal units, so
-every code drifts as one unit does.
+simulates it) for each res_xhigh_po share on a step of 0.0025, and takes the drift of both sets at typical, high and
+low resistors from -40 C to 125 C by hand. It picks the largest share whose worst drift stays within the 4 % of
+r1_tc less a margin of 0.2 points (``sizing.R1_DRIFT_MARGIN``), which holds the error of the hand model and the
+spread of the contacts. That is 0.4125 of the unit (2.68 um of res_xhigh_po and 8.84 um of n-diffusion, 0.46 of the
+two strips without the contacts), where the worst drift is 3.74 %, in the combined models with high resistors at
+-40 C. The next share, 0.415, drifts by 3.80 % there, inside the budget but not inside the margin. Shares from
+0.3825 to 0.4175 keep both sets within 4 %, and the least worst drift (3.45 %) lies at 0.4025. Every code of R1 is
+a number of equal units, so every code drifts as one unit does.
 
 .. list-table:: Drift of R1 from 27 C, at -40 C and 125 C (%)
    :header-rows: 1
@@ -1368,25 +1373,28 @@ every code drifts as one unit does.
      - resistors of fast_hot
    * - per-device models (libs.tech/ngspice sections tt, hh and ll), with the extracted contacts added, in
        ``tests/test_ladder.py``, 2026-12-22
-     - -0.29, +2.43
-     - -1.09, +3.45
-     - +0.49, +1.43
+     - -0.09, +2.17
+     - -0.89, +3.20
+     - +0.69, +1.17
    * - combined models' coefficient by hand, ``tests/test_ladder.py``
-     - +2.18, -1.57
-     - +3.45, -3.33
-     - +0.87, +0.23
-   * - ``signoff sim signoff/primitives.toml r1_tc`` at each corner, 2026-12-22, commit 0249e1a
-     - -4.61, +6.69
-     - -4.35, +6.27
-     - -4.90, +7.17
+     - +2.46, -1.94
+     - +3.74, -3.71
+     - +1.13, -0.11
+   * - ``signoff sim signoff/primitives.toml r1_tc`` at each corner, 2026-12-22, commit ee2d685
+     - -4.51, +6.55
+     - -4.25, +6.12
+     - -4.81, +7.03
 
 The hand calculation of the signoff model, the combined models without the body's coefficient, meets the r1_tc
 runs within 0.01 % at every corner, and that of the per-device files meets the ngspice run within 0.001 %. The
 architecture's window of about 40 % to 49 % (Carrier accuracy) leaves out the contacts and the end of the
-per-device strip. With both counted the window is 38 % to 42 % of the unit, and the share sits in its middle
-rather than near its top, because at its top the combined models' drift with high resistors reaches 4 %. signoff therefore sees R1 rise by 7.17 % at fast_hot and 125 C, against 6.44 % for the
-previous unit of 47 % res_xhigh_po, which by the ratio of the two lowers the carrier that signoff simulates at
-fast_hot by about 0.7 % (not simulated here).
+per-device strip. With both counted the window is 38 % to 42 % of the unit. The share is taken near its top,
+because signoff's simulation sees the n-diffusion's drift alone, and every step up in share lowers that drift and
+with it the error of the carrier and the efficiency that signoff simulates at fast_hot (design review, findings 16
+and 17). signoff sees R1 rise by 7.03 % at fast_hot and 125 C, against 7.17 % at the share of least worst drift
+(0.4025, commit 0249e1a), which by the ratio of the two raises the carrier that signoff simulates at fast_hot by
+about 0.13 % (not simulated here). The earlier unit of 47 % res_xhigh_po rose by 6.44 % in the same bench, but it
+drifted by 4.75 % under the combined models' coefficient with high resistors.
 
 Note that one step of R1 is 1.94 % of R1 at the nominal value, and a larger share below it (2.58 % at code 0), so
 the trim can leave up to 1.29 % of frequency there, over the 1 % of the trim resolution budget.

@@ -136,7 +136,7 @@ The symmetry bench (`python3 -m myskyclassdcells.checks.symmetry`) compares the 
 | res_ladder_bin5 | 5-bit binary res_xhigh_po ladder, strips of 0.69 um by 4 um, segments of 1, 2, 4, 8 and 16 strips between taps T0 to T5, 10 uA |
 | res_pair_hpo | matched res_high_po pair, 16 strips of 1.41 um by 41 um a resistor (921 um2 of body each), 10 uA |
 | res_nd | res_generic_nd__hv resistor of 4 strips of 0.42 um by 10 um, 10 uA |
-| res_r1_comp | R1 of the carrier oscillator, a fixed part of 39 units and 31 trim units between taps T0 to T32, each unit a res_xhigh_po strip of 0.69 um by 0.66 um in series with an n-diffusion strip of 0.42 um by 8.6 um, 10 uA |
+| res_r1_comp | R1 of the carrier oscillator, a fixed part of 39 units and 31 trim units between taps T0 to T32, each unit a res_xhigh_po strip of 2.85 um by 2.68 um in series with an n-diffusion strip of 0.42 um by 8.84 um, 10 uA |
 | mim_ramp | the oscillator's ramp capacitor, 16 units of 22.2 um by 22.2 um (about 1 pF each) in one capacitor inside one ring of dummy units, 20 uA |
 | mim_integrator | the integrating capacitors, 1:1 common-centroid, 20 units of 22.2 um by 22.2 um each, 20 uA each |
 | logic_inv, logic_nand2, logic_nor2 | inverter, NAND2 and NOR2 at their default sizes, 0.5 mA |
