@@ -219,7 +219,7 @@ def test_largest_share_within_the_margin_in_either_order(monkeypatch, rising):
     assert worst == pytest.approx(0.041 if rising else 0.0, abs=1e-12)
 
 
-def test_contacts_at_the_kit_values_stay_within_budget():
+def test_contacts_at_the_kit_values_stay_within_the_margin():
     # the kit's licon on n-diffusion, sw_rcn of 182, 296 and 70 ohm with tc1 2.254e-4 and tc2 -1.038e-6 at 30 C,
     # one in each head; the rest of the 490 ohm is the diffusion of the heads (about 100 ohm) and the metal
     licon = {"typ": 182.0, "high": 296.0, "low": 70.0}
