@@ -3,7 +3,9 @@ import os
 import sys
 from pathlib import Path
 
-COLUMNS = ["v-sweep", "iq", "i(vp0)", "i(vp1)", "i(vp2)", "i(vp3)", "i(vn0)", "i(vn1)"]
+# Vds - Vdsat (V) of a replica of each device that the cascodes and their bias nodes keep in saturation
+MARGINS = {"mnd": "m_mnd", "mn2": "m_mn2", "mnc": "m_mnc", "mp2": "m_mp2", "mpc": "m_mpc", "mpg": "m_mpg"}
+COLUMNS = ["v-sweep", "iq", "i(vp0)", "i(vp1)", "i(vp2)", "i(vp3)", "i(vn0)", "i(vn1)"] + list(MARGINS.values())
 OUTPUTS = {"ibp0": "i(vp0)", "ibp1": "i(vp1)", "ibp2": "i(vp2)", "ibp3": "i(vp3)", "ibn0": "i(vn0)",
            "ibn1": "i(vn1)"}
 LOW_VDD, HIGH_VDD = 2.7, 5.5
@@ -81,6 +83,10 @@ def figures(columns, vdd):
         result[f"{kind}_max_ua"] = worst(group, key=lambda value: value)[1]
         result[f"{kind}_dvdd_pct"] = abs(worst({name: value for name, value in changes.items()
                                                 if name.startswith(kind)})[1])
+    margins = {name: min(columns[column]) for name, column in MARGINS.items()}
+    for name, value in margins.items():
+        result[f"margin_{name}_v"] = value
+    result["casc_margin_v"] = worst(margins, key=lambda value: -value)[1]
     return result
 
 

@@ -3,10 +3,13 @@ import os
 import sys
 from pathlib import Path
 
-COLUMNS = ["time", "i(vp1)", "i(vn1)", "i(vp2)", "i(vn2)", "i(vp3)", "i(vn3)", "i(vp4)", "i(vn4)"]
+COLUMNS = ["time", "i(vp1)", "i(vn1)", "i(vp2)", "i(vn2)", "i(vp3)", "i(vn3)", "i(vp4)", "i(vn4)", "i(vp5)",
+           "i(vn5)"]
 # each ramp's outputs against those of a copy held at the ramp's final supply from the start
 RAMPS = {"27": (("i(vp1)", "i(vp3)"), ("i(vn1)", "i(vn3)")),
          "55": (("i(vp2)", "i(vp4)"), ("i(vn2)", "i(vn4)"))}
+# the supply ramped to 5.5 V in 100 ns, whose peak is a figure of its own
+FAST = (("i(vp5)", "i(vp4)"), ("i(vn5)", "i(vn4)"))
 RAMP_END_US = 10.0
 WINDOW_US = 20.0
 BAND = 0.05
@@ -71,13 +74,28 @@ def ramp_figures(columns, outputs):
     return started, latest
 
 
+def peak_figures(columns, outputs):
+    """The greatest peak of the ramp's outputs over the run, in uA and over the held copy's value."""
+    peaks, ratios = {}, {}
+    for ramped, held in outputs:
+        reference = columns[held][-1]
+        peaks[ramped] = max(columns[ramped])
+        ratios[ramped] = peaks[ramped] / reference if abs(reference) >= FLOOR_A else math.inf
+    worst = max(ratios, key=lambda name: ratios[name])
+    return peaks[worst] * 1e6, ratios[worst]
+
+
 def figures(columns):
     result = {}
     for name, outputs in RAMPS.items():
         started, time = ramp_figures(columns, outputs)
         result[f"start_{name}"] = started
         result[f"settle_{name}_us"] = time
+        result[f"peak_{name}_ua"], result[f"peak_{name}_ratio"] = peak_figures(columns, outputs)
     result["started"] = min(result[f"start_{name}"] for name in RAMPS)
+    result["peak_ratio"] = max(result[f"peak_{name}_ratio"] for name in RAMPS)
+    result["start_fast"], result["settle_fast_us"] = ramp_figures(columns, FAST)
+    result["peak_fast_ua"], result["peak_fast_ratio"] = peak_figures(columns, FAST)
     return result
 
 
@@ -91,7 +109,8 @@ def main(argv):
         return 1
     for name, value in values.items():
         if math.isinf(value):
-            print(f"bias_startup: {name} never settled", file=sys.stderr)
+            print(f"bias_startup: {name} has no finite value (a ramp that never settled, or a held copy at zero)",
+                  file=sys.stderr)
             value = 1e6
         print(f"{name} = {value:.6g}")
     return 0

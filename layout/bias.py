@@ -9,27 +9,32 @@ ROWS = [
                                 "D7": "cn", "S": "VDD", "B": "VDD"})],
     [("xmpc", "bias_mp_casc", {"D": "nb", "G": "cp", "S": "p2", "B": "VDD"}),
      ("xmpb", "bias_mp_cbias", {"D": "cp", "G": "cp", "S": "VDD", "B": "VDD"}),
-     ("xmsu1", "bias_mp_pullup", {"D": "su1", "G": "VSS", "S": "VDD", "B": "VDD"}),
-     ("xmsu2", "bias_mp_pullup", {"D": "su2", "G": "VSS", "S": "su1", "B": "VDD"}),
-     ("xmsu3", "bias_mp_pullup", {"D": "su3", "G": "VSS", "S": "su2", "B": "VDD"}),
-     ("xmsu4", "bias_mp_pullup", {"D": "x", "G": "VSS", "S": "su3", "B": "VDD"})],
-    [("xmn", "bias_mn_mirror", {"D1": "nb", "D2": "IBN0", "D3": "IBN1", "D4": "cp", "D5": "x", "S": "VSS",
+     ("xmsu1", "bias_mp_pullup", {"D": "su1", "G": "cn", "S": "VDD", "B": "VDD"}),
+     ("xmsu2", "bias_mp_pullup", {"D": "su2", "G": "cn", "S": "su1", "B": "VDD"}),
+     ("xmsu3", "bias_mp_pullup", {"D": "su3", "G": "cn", "S": "su2", "B": "VDD"}),
+     ("xmsu4", "bias_mp_pullup", {"D": "x", "G": "cn", "S": "su3", "B": "VDD"})],
+    # the halves of MN2 flank the common-centroid row of MN1, so the centroids of MN1 and MN2 coincide
+    [("xmn2a", "bias_mn_k", {"D": "n2", "G": "nb", "S": "nr", "B": "VSS"}),
+     ("xmn", "bias_mn_mirror", {"D1": "nb", "D2": "IBN0", "D3": "IBN1", "D4": "cp", "D5": "x", "S": "VSS",
                                 "B": "VSS"}),
-     ("xmn2", "bias_mn_k", {"D": "n2", "G": "nb", "S": "nr", "B": "VSS"}),
+     ("xmn2b", "bias_mn_k", {"D": "n2", "G": "nb", "S": "nr", "B": "VSS"})],
+    [("xr", "bias_res", {"P": "nr", "N": "VSS", "B": "VSS"}),
+     ("xmnc", "bias_mn_casc", {"D": "pb", "G": "cn", "S": "n2", "B": "VSS"}),
+     ("xmk", "bias_mn_kick", {"D1": "x", "D2": "pb", "D3": "cp", "S": "VSS", "B": "VSS"}),
      ("xmnb", "bias_mn_cbias", {"D": "cn", "G": "cn", "S": "VSS", "B": "VSS"})],
-    [("xmk1", "bias_mn_kick", {"D": "pb", "G": "x", "S": "VSS", "B": "VSS"}),
-     ("xmk2", "bias_mn_kick", {"D": "cp", "G": "x", "S": "VSS", "B": "VSS"}),
-     ("xr", "bias_res", {"P": "nr", "N": "VSS", "B": "VSS"}),
-     ("xmnc", "bias_mn_casc", {"D": "pb", "G": "cn", "S": "n2", "B": "VSS"})],
 ]
 CHANNEL_ROW = 2
 PORTS = ["VDD", "VSS", "IBP0", "IBP1", "IBP2", "IBP3", "IBN0", "IBN1"]
+# inner nets that the benches probe, labelled on their trunks
+PROBED = ["pb", "p2", "cp", "nb", "cn", "n2", "nr"]
 
 # um; instances 4 um apart in a row, n-wells of the PMOS rows 4 um apart, the channel 3 um from each row
 GAP = 4.0
 CHANNEL_MARGIN = 3.0
-TRUNK_PITCH = 1.2
+TRUNK_SPACE = 0.8
 TRUNK_WIDTH = 0.4
+# the supply trunks run the length of the block, 2 um wide so that the block's current drops well under 1 mV
+SUPPLY_WIDTH = 2.0
 RISER_WIDTH = 0.4
 RISER_PITCH = 1.5
 
@@ -55,12 +60,16 @@ def track_span(cell, pin, cache={}):
     raise BlockError(f"{cell}: no met2 track under the pin at {pin}")
 
 
+def trunk_width(net):
+    return SUPPLY_WIDTH if net in ("VDD", "VSS") else TRUNK_WIDTH
+
+
 def place_rows(block):
     """Instances placed row by row from the top, each row's top GAP under the row above, the channel between the
     PMOS and NMOS rows."""
     placed, rows, top = {}, [], 0.0
     nets = {net for row in ROWS for _, _, ports in row for net in ports.values()}
-    channel_height = 2 * CHANNEL_MARGIN + TRUNK_PITCH * len(nets)
+    channel_height = 2 * CHANNEL_MARGIN + sum(trunk_width(net) + TRUNK_SPACE for net in nets) - TRUNK_SPACE
     channel = None
     for index, row in enumerate(ROWS):
         if index == CHANNEL_ROW:
@@ -116,7 +125,11 @@ def main():
     placed, channel = place_rows(block)
     nets = sorted({net for _, ports in placed.values() for net in ports.values()},
                   key=lambda net: (net not in PORTS, PORTS.index(net) if net in PORTS else 0, net))
-    trunk_y = {net: nm(channel[1] - CHANNEL_MARGIN - TRUNK_PITCH * index) for index, net in enumerate(nets)}
+    trunk_y, top = {}, channel[1] - CHANNEL_MARGIN
+    for net in nets:
+        trunk_y[net] = nm(top - trunk_width(net) / 2)
+        top -= trunk_width(net) + TRUNK_SPACE
+    edge = min(item.bbox.x0 for item in block.placed)
     blocked = keepouts(block)
 
     # a met3 riser from every pin to its net's met4 trunk in the channel
@@ -145,13 +158,16 @@ def main():
             block.via((x, trunk_y[net]), "metal3", "metal4")
             spans[net].append(x)
 
-    # trunks, and the ports labelled on them
+    # trunks, each port's run to the left edge of the block and labelled there
     for net, xs in spans.items():
-        y = trunk_y[net]
+        y, width = trunk_y[net], trunk_width(net)
+        start = edge + nm(width) // 2 // 5 * 5 if net in PORTS else min(xs)
         # a trunk of one riser is drawn 1 um long, which keeps the least area of met4
-        block.wire("metal4", [(min(xs), y), (max(max(xs), min(xs) + nm(1.0)), y)], TRUNK_WIDTH)
+        block.wire("metal4", [(start, y), (max(max(xs), start + nm(1.0)), y)], width)
         if net in PORTS:
-            block.port(net, "metal4", (min(xs), y), TRUNK_WIDTH)
+            block.port(net, "metal4", (start, y), width)
+        elif net in PROBED:
+            block.net_label(net, "metal4", (min(xs), y), width)
     block.write()
 
 

@@ -163,6 +163,13 @@ class Block:
         x, y = point
         self.layout.label(name, layer, Rect(x - half, y - half, x + half, y + half))
 
+    def net_label(self, name, layer, point, size=0.4):
+        """A label that names an inner net of the block without making it a port, so that the extracted
+        netlist keeps the schematic's name for a bench to probe."""
+        half = snap_up(to_nm(size) / 2)
+        x, y = point
+        self.layout.label(name, layer, Rect(x - half, y - half, x + half, y + half), port=False)
+
     def script(self):
         # the block's own .mag of an earlier build lies on the search path, and load would paint over it
         mag = self.build / "mag" / f"{self.name}.mag"
@@ -181,7 +188,8 @@ class Block:
             lines.append(f"box {rect.x0 / 1000:.3f}um {rect.y0 / 1000:.3f}um {rect.x1 / 1000:.3f}um "
                          f"{rect.y1 / 1000:.3f}um")
             lines.append(f"label {label.text} c {label.layer}")
-            lines.append(f"port make {label.port}")
+            if label.port is not None:
+                lines.append(f"port make {label.port}")
         lines += [f"gds write {self.build / 'gds' / self.name}.gds", f"save {self.build / 'mag' / self.name}",
                   "quit -noprompt"]
         return "\n".join(lines) + "\n"
@@ -190,7 +198,8 @@ class Block:
         path = self.build / "blocks" / f"{self.name}.tcl"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(self.script())
-        record = {"cell": self.name, "ports": list(dict.fromkeys(label.text for label in self.layout.labels)),
+        record = {"cell": self.name, "ports": list(dict.fromkeys(label.text for label in self.layout.labels
+                                                                   if label.port is not None)),
                   "instances": [{"name": placed.name, "cell": placed.cell, "x_nm": placed.x, "y_nm": placed.y,
                                  "orientation": placed.orientation} for placed in self.placed]}
         sizing = self.build / "sizing" / f"{self.name}.json"

@@ -26,16 +26,19 @@ def holds(row, value):
     return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
 
 
-def sweep_text(currents=None, iq=8e-6, changes=None):
+def sweep_text(currents=None, iq=8e-6, changes=None, margins=None):
     """A sweep file of tb_bias_dc from 2.7 V to 5.5 V in 50 mV steps, each output rising linearly by its change
-    in % from its current at 2.7 V."""
+    in % from its current at 2.7 V, and each saturation margin rising from its value (V) at 2.7 V by 0.1 V a
+    volt."""
     currents = currents or {name: 2e-6 for name in bias_dc.OUTPUTS}
     changes = changes or {name: 2.0 for name in bias_dc.OUTPUTS}
+    margins = margins or {name: 0.2 for name in bias_dc.MARGINS}
     lines = [" ".join(bias_dc.COLUMNS)]
     for step in range(57):
         vdd = 2.7 + 0.05 * step
         share = (vdd - 2.7) / 2.8
         values = [vdd, iq] + [currents[name] * (1 + changes[name] / 100 * share) for name in bias_dc.OUTPUTS]
+        values += [margins[name] + 0.1 * (vdd - 2.7) for name in bias_dc.MARGINS]
         lines.append(" ".join(f"{value:.10e}" for value in values))
     return "\n".join(lines) + "\n"
 
@@ -99,16 +102,42 @@ def test_dc_current_just_past_its_band_fails_its_row(current, row, passes):
     assert holds(rows()[row], values[figure]) is passes
 
 
+@pytest.mark.parametrize("order", [("mp2", "mnd"), ("mnd", "mp2")])
+def test_dc_least_margin_in_both_orders(order):
+    margins = {name: 0.3 for name in bias_dc.MARGINS}
+    margins[order[0]], margins[order[1]] = 0.12, 0.05
+    values = dc_figures(sweep_text(margins=margins))
+    assert values["casc_margin_v"] == pytest.approx(0.05)
+    assert values[f"margin_{order[0]}_v"] == pytest.approx(0.12)
+
+
+@pytest.mark.parametrize("margin, passes", [(0.001, True), (-0.001, False)])
+def test_dc_margin_just_past_its_limit_fails_its_row(margin, passes):
+    margins = {name: 0.3 for name in bias_dc.MARGINS}
+    margins["mn2"] = margin
+    assert holds(rows()["bias_casc_margin"], dc_figures(sweep_text(margins=margins))["casc_margin_v"]) is passes
+
+
+def test_dc_margin_is_the_least_over_the_sweep():
+    text = sweep_text().splitlines()
+    words = text[30].split()
+    words[bias_dc.COLUMNS.index("m_mpc")] = "-2.0e-02"
+    text[30] = " ".join(words)
+    assert dc_figures("\n".join(text) + "\n")["casc_margin_v"] == pytest.approx(-0.02)
+
+
 def test_dc_missing_file_fails(tmp_path):
     result = run_script("bias_dc.py", tmp_path / "none.txt", env={"SIGNOFF_VDD": "3.6", "PATH": ""})
     assert result.returncode != 0 and "bias_dc:" in result.stderr
 
 
-@pytest.mark.parametrize("damage", ["header", "number", "short", "empty", "nan"])
+@pytest.mark.parametrize("damage", ["header", "margin", "number", "short", "empty", "nan"])
 def test_dc_garbled_file_fails(tmp_path, damage):
     lines = sweep_text().splitlines()
     if damage == "header":
         lines[0] = lines[0].replace("i(vn1)", "i(vn2)")
+    elif damage == "margin":
+        lines = [" ".join(line.split()[:-1]) for line in lines]
     elif damage == "number":
         lines[5] = lines[5].replace("e-06", "x-06", 1)
     elif damage == "short":
@@ -138,10 +167,11 @@ def test_dc_output_of_the_wrong_direction_fails():
 
 
 # start-up bench
-def wave_text(settle=None, final=None, reference=2e-6, end_us=40.0):
+def wave_text(settle=None, final=None, reference=2e-6, end_us=40.0, peaks=None):
     """A waveform file of tb_bias_startup: every ramped output rises linearly to its reference value at its
-    settling time (us), and stays there."""
+    settling time (us), and stays there, except for a peak of the given multiple of its final value at 5 us."""
     settle = settle or {}
+    peaks = peaks or {}
     lines = [" ".join(bias_startup.COLUMNS)]
     for step in range(int(end_us * 10) + 1):
         time = step / 10
@@ -152,6 +182,9 @@ def wave_text(settle=None, final=None, reference=2e-6, end_us=40.0):
                 continue
             reach = settle.get(column, 12.0)
             target = (final or {}).get(column, reference)
+            if step == 50 and column in peaks:
+                values.append(target * peaks[column])
+                continue
             values.append(target * min(1.0, time / reach))
         lines.append(" ".join(f"{value:.10e}" for value in values))
     return "\n".join(lines) + "\n"
@@ -181,6 +214,34 @@ def test_startup_latest_output_in_both_orders(order):
     assert values["settle_27_us"] == pytest.approx(0.95 * 24.0, abs=0.11)
 
 
+def test_startup_peaks_of_a_clean_ramp():
+    values = startup_figures(wave_text(peaks={"i(vp5)": 3.0}))
+    assert values["peak_ratio"] == pytest.approx(1.0)
+    assert values["peak_fast_ua"] == pytest.approx(6.0)
+    assert values["peak_fast_ratio"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("peak, passes", [(1.99, True), (2.01, False)])
+def test_startup_peak_just_past_its_limit_fails_its_row(peak, passes):
+    values = startup_figures(wave_text(peaks={"i(vn2)": peak}))
+    assert holds(rows()["bias_startup_peak"], values["peak_ratio"]) is passes
+
+
+@pytest.mark.parametrize("order", [("i(vp1)", "i(vn2)"), ("i(vn2)", "i(vp1)")])
+def test_startup_greatest_peak_in_both_orders(order):
+    values = startup_figures(wave_text(peaks={order[0]: 1.4, order[1]: 1.8}))
+    assert values["peak_ratio"] == pytest.approx(1.8)
+
+
+def test_startup_peak_against_a_held_copy_at_zero_fails(tmp_path):
+    text = wave_text(reference=1e-9)
+    path = tmp_path / "bias_startup.txt"
+    path.write_text(text)
+    result = run_script("bias_startup.py", path)
+    assert "peak_ratio = 1e+06" in result.stdout
+    assert not holds(rows()["bias_startup_peak"], 1e6)
+
+
 def test_startup_resting_at_zero_fails():
     values = startup_figures(wave_text(final={"i(vp1)": 1e-9}))
     assert values["start_27"] == 0 and values["started"] == 0
@@ -196,12 +257,14 @@ def test_startup_missing_file_fails(tmp_path):
     assert result.returncode != 0 and "bias_startup:" in result.stderr
 
 
-@pytest.mark.parametrize("damage", ["header", "number", "short", "time", "cut"])
+@pytest.mark.parametrize("damage", ["header", "fast", "number", "short", "time", "cut"])
 def test_startup_garbled_file_fails(tmp_path, damage):
     text = wave_text(end_us=25.0) if damage == "cut" else wave_text()
     lines = text.splitlines()
     if damage == "header":
         lines[0] = lines[0].replace("time", "t")
+    elif damage == "fast":
+        lines = [" ".join(line.split()[:-2]) for line in lines]
     elif damage == "number":
         lines[3] = lines[3].replace("e-06", "x-06", 1)
     elif damage == "short":

@@ -70,6 +70,19 @@ def test_the_script_places_then_paints_then_labels(build):
     assert any(line.startswith("file delete -force") for line in lines[:4])
 
 
+def test_a_net_label_names_a_net_and_makes_no_port(build):
+    block = Block("demo", build)
+    block.wire("metal4", [(0, 0), (2000, 0)], 0.4)
+    block.port("A", "metal4", (0, 0))
+    block.net_label("n1", "metal4", (2000, 0))
+    lines = block.script().splitlines()
+    assert lines[lines.index("label A c metal4") + 1] == "port make 1"
+    after = lines[lines.index("label n1 c metal4") + 1]
+    assert not after.startswith("port make")
+    block.write()
+    assert '"n1"' not in (build / "sizing" / "demo.json").read_text()
+
+
 def netlist(tmp_path, text):
     path = tmp_path / "demo.spice"
     path.write_text(text)

@@ -96,11 +96,34 @@ C {lab_pin.sym} 1800 330 0 0 {name=l70 lab=h4}
 C {vsource.sym} 1900 300 0 0 {name=Vn4 value=0}
 C {lab_pin.sym} 1900 270 0 0 {name=l71 lab=h4}
 C {lab_pin.sym} 1900 330 0 0 {name=l72 lab=ibn4}
+C {bias.sym} 2400 0 0 0 {name=xdut5}
+C {lab_pin.sym} 2320 -70 0 0 {name=l73 lab=vr5}
+C {gnd.sym} 2320 -30 0 0 {name=l74 lab=0}
+C {lab_pin.sym} 2320 10 0 0 {name=l75 lab=ibp5}
+C {lab_pin.sym} 2320 50 0 0 {name=l76 lab=h5}
+C {lab_pin.sym} 2480 -70 2 0 {name=l77 lab=h5}
+C {lab_pin.sym} 2480 -30 2 0 {name=l78 lab=h5}
+C {lab_pin.sym} 2480 10 2 0 {name=l79 lab=ibn5}
+C {lab_pin.sym} 2480 50 2 0 {name=l80 lab=h5}
+C {vsource.sym} 2200 300 0 0 {name=Vr5 value="pwl(0 0 100n 5.5)"}
+C {lab_pin.sym} 2200 270 0 0 {name=l81 lab=vr5}
+C {gnd.sym} 2200 330 0 0 {name=l82 lab=0}
+C {vcvs.sym} 2300 300 0 0 {name=Eh5 value=0.5}
+C {lab_pin.sym} 2300 270 0 0 {name=l83 lab=h5}
+C {gnd.sym} 2300 330 0 0 {name=l84 lab=0}
+C {lab_pin.sym} 2260 280 0 0 {name=l85 lab=vr5}
+C {gnd.sym} 2260 320 0 0 {name=l86 lab=0}
+C {vsource.sym} 2400 300 0 0 {name=Vp5 value=0}
+C {lab_pin.sym} 2400 270 0 0 {name=l87 lab=ibp5}
+C {lab_pin.sym} 2400 330 0 0 {name=l88 lab=h5}
+C {vsource.sym} 2500 300 0 0 {name=Vn5 value=0}
+C {lab_pin.sym} 2500 270 0 0 {name=l89 lab=h5}
+C {lab_pin.sym} 2500 330 0 0 {name=l90 lab=ibn5}
 C {code_shown.sym} 0 450 0 0 {name=control only_toplevel=true value="
 .control
 tran 20n 40u
 set wr_singlescale
 set wr_vecnames
-wrdata bias_startup.txt i(vp1) i(vn1) i(vp2) i(vn2) i(vp3) i(vn3) i(vp4) i(vn4)
+wrdata bias_startup.txt i(vp1) i(vn1) i(vp2) i(vn2) i(vp3) i(vn3) i(vp4) i(vn4) i(vp5) i(vn5)
 .endc
 "}
