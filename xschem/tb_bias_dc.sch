@@ -40,7 +40,9 @@ C {vsource.sym} 400 200 0 0 {name=Vn1 value=0}
 C {lab_pin.sym} 400 170 0 0 {name=l25 lab=half}
 C {lab_pin.sym} 400 230 0 0 {name=l26 lab=ibn1}
 C {code_shown.sym} -400 300 0 0 {name=control only_toplevel=true value="
-* replicas of the devices that the cascodes and their bias nodes keep in saturation, at the block's node voltages
+* replicas of the devices that the cascodes and their bias nodes keep in saturation, at the block's node voltages;
+* the PMOS replicas draw from a copy of the supply, so that their current stays out of iq
+Ervdd rvdd 0 vdd 0 1
 Emnd_d mnd_d 0 xdut.cp 0 1
 Emnd_g mnd_g 0 xdut.nb 0 1
 Xmnd mnd_d mnd_g 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=8
@@ -54,14 +56,14 @@ Emnc_s mnc_s 0 xdut.n2 0 1
 Xmnc mnc_d mnc_g mnc_s 0 sky130_fd_pr__nfet_g5v0d10v5 W=12.5 L=20
 Emp2_d mp2_d 0 xdut.p2 0 1
 Emp2_g mp2_g 0 xdut.pb 0 1
-Xmp2 mp2_d mp2_g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=16
+Xmp2 mp2_d mp2_g rvdd rvdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=16
 Empc_d mpc_d 0 xdut.nb 0 1
 Empc_g mpc_g 0 xdut.cp 0 1
 Empc_s mpc_s 0 xdut.p2 0 1
-Xmpc mpc_d mpc_g mpc_s vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=20
+Xmpc mpc_d mpc_g mpc_s rvdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=20
 Empg_d mpg_d 0 xdut.cn 0 1
 Empg_g mpg_g 0 xdut.pb 0 1
-Xmpg mpg_d mpg_g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=16
+Xmpg mpg_d mpg_g rvdd rvdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=16
 .control
 save all @m.xmnd.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xmnc.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xmpc.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xmpg.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 op
