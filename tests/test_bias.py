@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import bias_dc
 import bias_startup
+from myskyclassdcells import mismatch
 
 FIXTURE = ROOT / "tests" / "fixtures" / "bias" / "bias_dc_tt.txt"
 # sheet resistance of res_high_po in the kit's combined models at typical resistors (ohm)
@@ -304,3 +305,47 @@ def test_tt_current_against_the_drawn_resistor_and_the_simulated_gate_voltages()
     hand_ua = (vgs1 - vgs2) / drawn_resistor_ohm() * 1e6
     ratio = values["ibp0_ua"] / hand_ua
     assert 1 / 1.25 < ratio < 1.25, (hand_ua, values["ibp0_ua"])
+
+
+# mismatch rows
+# from a scratch ngspice run on the schematic netlist at tt and 3.6 V: the change of the current for 1 mV between
+# the gates of MN1 and MN2 (%), for 1 % of R (%), and gm/Id of MP1's and MN1's fingers (1/V)
+CURRENT_PCT_PER_MV = 1.39
+CURRENT_PER_RESISTOR = 1.44
+GM_ID_P = 5.53
+GM_ID_N = 9.79
+# res_high_po sheet mismatch of the kit's models_global.spice, times the root of a strip's area in um
+HIGH_PO_MISMATCH = 2.06e-2
+
+
+def gate_area(cell, device_units=1):
+    cells = {cell["name"]: cell for cell in tomllib.loads((ROOT / "cells" / "driver.toml").read_text())["cell"]}
+    entry = cells[cell]
+    return entry["w"] * entry["l"] * entry["fingers"] * entry.get("units", 1) * device_units
+
+
+def hand_sigmas_pct():
+    mn1 = gate_area("bias_mn_mirror")
+    mn2 = 2 * gate_area("bias_mn_k")
+    mp = gate_area("bias_mp_mirror", 4)
+    assert mn2 == pytest.approx(4 * mn1)
+    core = CURRENT_PCT_PER_MV * mismatch.threshold_sigma_mv("nfet_g5v0d10v5", mn1, mn2)
+    ratio_p = GM_ID_P * mismatch.threshold_sigma_mv("pfet_g5v0d10v5", mp, mp) / 10
+    through_core = CURRENT_PCT_PER_MV * ratio_p / GM_ID_N * 10
+    cells = {cell["name"]: cell for cell in tomllib.loads((ROOT / "cells" / "driver.toml").read_text())["cell"]}
+    resistor = cells["bias_res"]
+    strip = HIGH_PO_MISMATCH / math.sqrt(resistor["w"] * resistor["l"]) * 100
+    resistor_pct = CURRENT_PER_RESISTOR * strip / math.sqrt(resistor["units"][0])
+    out_n = GM_ID_N * mismatch.threshold_sigma_mv("nfet_g5v0d10v5", mn1, mn1) / 10
+    ibp = math.hypot(core, through_core, resistor_pct, ratio_p)
+    ibn = math.hypot(core, through_core + ratio_p, resistor_pct, out_n)
+    return ibp, ibn
+
+
+def test_mismatch_rows_are_the_hand_values_with_their_margin():
+    ibp, ibn = hand_sigmas_pct()
+    assert ibp == pytest.approx(1.76, abs=0.01) and ibn == pytest.approx(2.39, abs=0.01)
+    assert rows()["bias_ibp_mismatch"]["max"] == pytest.approx(mismatch.spec_limit(ibp) / 100)
+    assert rows()["bias_ibn_mismatch"]["max"] == pytest.approx(mismatch.spec_limit(ibn) / 100)
+    for name in ("bias_ibp_mismatch", "bias_ibn_mismatch"):
+        assert rows()[name]["samples"] == 30 and rows()[name]["statistic"] == "sigma/mean"
