@@ -10,20 +10,26 @@ in ngspice (res_xhigh_po's is dropped, google/skywater-pdk issue 169), so the si
 Ports
 -----
 
+Every port is a met4 trunk that ends at the left edge of the cell, where the driver's floor plan meets it.
+
 .. list-table::
    :header-rows: 1
 
    * - Port
      - Direction
+     - Edge
      - Description
    * - VDD, VSS
      - supply
+     - left, met4, 2 um wide
      - 2.7 V to 5.5 V
    * - IBP0 to IBP3
      - output
+     - left, met4
      - PMOS sources of 2 uA nominal, into a load from VSS to VDD - 0.6 V
    * - IBN0, IBN1
      - output
+     - left, met4
      - NMOS sinks of 2 uA nominal, from a load from VSS + 0.6 V to VDD
 
 Circuit
@@ -36,17 +42,22 @@ value n UT ln(4)/R and the strong-inversion value 2 (1 - 1/2)^2/(mu Cox (W/L) R^
 
 A simple beta multiplier of these devices changed its current by 13 % to 21 % from 2.7 V to 5.5 V in a scratch
 run of the kit's models, because the drains of MP2 and MN2 follow VDD. Both therefore have a cascode (MPc and
-MNc, L = 20 um), biased by a diode of low W/L in a branch of its own (MPb, fed by the NMOS mirror, and MNb, fed by
-the PMOS mirror). The cascodes hold the drain-source voltage of MP2 (0.6 V at slow_cold to 1.5 V at fast_hot) and of MN2 (0.22 V to
-0.58 V) nearly constant over the supply, in scratch runs on the schematic netlist.
-The cascodes are 20 um long because shorter ones (2 um) drew substrate current from impact ionisation at 4 V
-across them, which flowed into the loop and raised the current by 67 % from 2.7 V to 5.5 V at fast_hot in a scratch run
-with ideal cascode bias sources. All mirror devices are 8 um (NMOS) or 16 um (PMOS) long.
+MNc, L = 20 um), biased by a diode in a branch of its own (MPb, fed by the NMOS mirror device MND, and MNb, fed by
+the PMOS mirror device MPG). The cascodes are 20 um long because shorter ones (2 um) drew substrate current from
+impact ionisation at 4 V across them, which flowed into the loop and raised the current by 67 % from 2.7 V to
+5.5 V at fast_hot in a scratch run with ideal cascode bias sources. All mirror devices are 8 um (NMOS) or 16 um
+(PMOS) long.
+
+MPb is 1.2 um wide and 8 um long. It sets the PMOS cascode bias cp at VDD less its own source-gate voltage, and
+the drain-source voltage of MP2 is that voltage less the source-gate voltage of MPc. A narrower MPb (0.5 um) needed
+2.4 V to 2.6 V, which left cp at 0.09 V to 0.29 V at 2.7 V and 125 C, so MND left saturation. At 1.2 um the least
+saturation margin of the devices that the cascodes keep in saturation is 0.12 V (see Results), MP2 at -40 C and
+MND at 125 C being the limits on either side.
 
 The outputs are plain mirror devices of MP1 and MN1 in the same common-centroid rows, so an output's current
 follows its own drain voltage with the output conductance of a 16 um PMOS or an 8 um NMOS.
 
-.. list-table:: Devices (currents at tt, 3.6 V, from the sign-off run below)
+.. list-table:: Devices (currents at tt, 3.6 V)
    :header-rows: 1
 
    * - Device
@@ -70,21 +81,21 @@ follows its own drain voltage with the output conductance of a 16 um PMOS or an 
    * - MPb
      - xmpb (bias_mp_cbias)
      - pfet_g5v0d10v5
-     - 0.5 x 1
+     - 1.2 x 1
      - 8
      - 2.0 uA
    * - MN1 (diode), IBN0, IBN1, MND, MSE
      - xmn (bias_mn_mirror), devices A, B, C, D, E, common-centroid in one row
      - nfet_g5v0d10v5
-     - 2.5 x 4 each, MSE 2.5 x 16
+     - 2.5 x 4 each, MSE 2.5 x 8
      - 8
-     - 2.0 uA each, MSE the start-up current
+     - 2.0 uA each, MSE the start-up chain's current
    * - MN2
-     - xmn2 (bias_mn_k)
+     - xmn2a and xmn2b (bias_mn_k), one on each side of xmn
      - nfet_g5v0d10v5
-     - 2.5 x 16
+     - 2.5 x 8 each
      - 8
-     - 2.0 uA
+     - 2.0 uA together
    * - MNc
      - xmnc (bias_mn_casc)
      - nfet_g5v0d10v5
@@ -102,12 +113,12 @@ follows its own drain voltage with the output conductance of a 16 um PMOS or an 
      - pfet_g5v0d10v5
      - 0.42 x 1 each
      - 20
-     - 0.47 uA
-   * - MK1, MK2
-     - xmk1, xmk2 (bias_mn_kick)
+     - 0.01 uA at 2.7 V, 0.63 uA at 5.5 V
+   * - MKD (diode), MK1, MK2
+     - xmk (bias_mn_kick), devices A, B, C, interdigitated
      - nfet_g5v0d10v5
-     - 0.5 x 4
-     - 1
+     - 0.5 x 1, MK1 and MK2 0.5 x 6 each
+     - 4
      - off in operation
    * - R
      - xr (bias_res)
@@ -116,9 +127,8 @@ follows its own drain voltage with the output conductance of a 16 um PMOS or an 
      - 160
      - 2.0 uA, 36.9 kohm at 325 ohm per square
 
-Every matched row has a dummy at each end, and every instance has its own body ring, a p-tap ring for each NMOS
-cell and the resistor and an n-tap ring in n-well for each PMOS cell. These rings are the block's guard rings, so
-the placement script draws no other ring.
+The chain currents are those of a scratch ngspice run on the schematic netlist, with a 0 V source in series with
+MS1 (every other current here is a figure of the sign-off run below).
 
 Current and its spread
 ----------------------
@@ -126,36 +136,112 @@ Current and its spread
 The current is set by R and by the difference of the gate-source voltages of MN1 and MN2 at a width ratio of 4.
 It therefore follows the resistor's corner (plus or minus 14 % of sheet resistance for res_high_po) and rises
 with temperature, as UT does and as the mobility falls, less the resistor's own coefficient of +0.514e-3 per
-kelvin. At tt the current is 2.01 uA against 2.12 uA from V(nr)/R with the drawn resistor (8 x 325 ohm x 20/1.41,
-without heads), which ``tests/test_bias.py`` holds within a factor of 1.25 on the fixture of the tt run. The
-constant-gm property holds gm/I of the devices matched to MN1, not the current, so the current spreads from
+kelvin. At tt the current is 1.99 uA against 2.09 uA from V(nr)/R with the drawn resistor (8 x 325 ohm x
+20/1.41, without heads), which ``tests/test_bias.py`` holds within a factor of 1.25 on the fixture of the tt run.
+The constant-gm property holds gm/I of the devices matched to MN1, not the current, so the current spreads from
 0.62 of its tt value at slow_cold to 1.74 at fast_hot.
+
+Mismatch
+--------
+
+MN1 and MN2 cannot share one current_mirror instance, because that primitive ties the sources of all its devices
+together and MN2's source is the resistor. MN2 is therefore two equal device instances of eight fingers, placed
+one on each side of the common-centroid NMOS mirror row and at the same height. The centroid of MN2 is then the
+centroid of MN1, so a linear gradient across the row moves both alike.
+
+The hand value of the outputs' mismatch takes the kit's threshold mismatch (8.2 mV um for nfet_g5v0d10v5, 12 mV um
+for pfet_g5v0d10v5) and the sheet mismatch of res_high_po (2.06e-2 um over the root of a strip's area), with the
+sensitivities of a scratch ngspice run on the schematic netlist at tt. There the current moved by 1.39 % for 1 mV
+between the gates of MN2 and MN1 and by -1.44 % for 1 % of R, and gm/Id was 5.53 /V for MP1 and 9.79 /V for MN1.
+
+.. list-table:: Hand value of sigma over the mean, tt
+   :header-rows: 1
+
+   * - Source
+     - Sigma
+     - IBP0
+     - IBN0
+   * - MN1 (80 um2) against MN2 (320 um2)
+     - 1.03 mV
+     - 1.43 %
+     - 1.43 %
+   * - MP1 against MP2 (256 um2 each), through the core
+     - 1.06 mV
+     - 0.83 %
+     - 1.42 % (with MN1's share of the ratio error)
+   * - R, 8 strips of 1.41 um by 20 um
+     - 0.14 %
+     - 0.20 %
+     - 0.20 %
+   * - output device against its diode
+     - 1.06 mV (PMOS), 1.30 mV (NMOS)
+     - 0.59 %
+     - 1.27 %
+   * - total
+     -
+     - 1.76 %
+     - 2.39 %
+
+The rows bias_ibp_mismatch and bias_ibn_mismatch are the project's own, with limits of 1.3 times these hand
+values (2.3 % and 3.2 %), which leaves room for the scatter of a sigma from 30 samples (about 13 %). The run below
+gave 2.23 % and 3.08 %, 1.26 and 1.29 times the hand values. ``tests/test_bias.py`` recomputes the hand values
+from the kit's coefficients and the devices of cells/driver.toml and holds the rows' limits to them.
 
 Start-up
 --------
 
-The zero-current state of the core has MN1 and MP1 off, so MSE carries no current. The pull-up chain MS1 to MS4
-(gates at VSS) then lifts node x, which turns on MK1 and MK2. MK1 pulls the gate of the PMOS mirror (pb) down and
-MK2 the cascode bias cp, and current flows into MN1 through MP2 and MPc. Once the core runs, MSE (four units of the
-NMOS mirror) sinks more than the chain supplies, x falls to a few tens of millivolts and MK1 and MK2 turn off. The
-chain's current (0.47 uA at tt, about 1.1 uA at fast_hot and 5.5 V in a scratch run) stays in the own current. MK2 is needed because
-without current in the NMOS mirror cp rises to VDD less a threshold, which holds MPc off.
+The zero-current state of the core has MN1 and MP1 off, so the NMOS cascode bias cn sits at VSS. The chain MS1
+to MS4 (gates at cn) then carries its full current into the diode MKD at node x, and MK1 and MK2 mirror six times
+that current out of the PMOS mirror gate pb and the PMOS cascode bias cp. MK2 is needed because without current in
+the NMOS mirror cp rises to VDD less a threshold, which holds MPc off. Once the core runs, MSE (twice the width of
+MN1) sinks more than the chain supplies, x falls to a few millivolts and the kick stops. The running core
+also lifts cn to 1.3 V to 1.8 V, which takes the chain's gate drive from VDD to VDD less cn. The chain then
+carries 3 nA to 12 nA at 2.7 V and 0.41 uA to 0.94 uA at 5.5 V (tt, slow_cold, fast_hot and the -40 C and 125 C
+crossings of ss and ff), against 0.17 uA to 1.79 uA of the earlier chain with its gates at VSS.
 
-An earlier sizing with MSE as one unit let x rise to 0.85 V above 4.7 V at slow_cold, where the chain carried more
-than MSE sank, and the kick devices then raised the output current by 64 %. MSE was made four units for that
-reason.
+The kick is limited by the chain. The earlier kick devices pulled pb towards VSS with nothing to limit their
+current, and the outputs peaked at 10.7 uA to 152 uA during the supply ramps. The kick now carries six times the
+chain's current, so it is weak at 2.7 V, where the chain's gate drive is smallest, and strongest at 5.5 V and -40
+C. The ratio of six is a compromise between these ends. In scratch runs on the schematic netlist at slow_cold, a
+kick ratio of four settled at 29.6 us at 2.7 V (with MPb still 0.5 um wide), and a ratio of eight peaked at 2.09
+times the held value at 5.5 V. The extracted netlist settles several microseconds later than the schematic
+(28.77 us against 22.98 us at the ratio of six), so a ratio of four would fail the start-up row there.
+
+The chain is not switched off completely. A switch that the running core opens needs a node that is
+deterministic in the zero-current state and far from the switch's threshold in operation, and the core's diode
+nodes (pb, cp, nb, cn) stand at a diode voltage from their rail in both states. A latch that a PMOS mirror device
+set and the kick reset was tried in scratch runs. During a 10 us ramp to 2.7 V at tt its state was set by
+leakage and coupling, and it held the chain off for the first 12 us, so the gated chain was kept.
+
+Layout
+------
+
+The PMOS rows lie above a routing channel and the NMOS rows below it. Every pin rises on met3 to a met4 trunk of
+its net in the channel. The supply trunks are 2 um wide (392 um of VDD and 355 um of VSS, 9.2 ohm and 8.3 ohm at
+the kit's 47 mohm per square of met4), so the 28 uA that the block and its four PMOS outputs draw at fast_hot drop
+0.3 mV at most along them. The other trunks are 0.4 um wide. The trunk of every port runs to the left edge of the
+cell and is labelled there. The inner nets that the benches probe (pb, p2, cp, nb, cn, n2, nr) are labelled on
+their trunks without being ports, so the extracted netlist keeps their names.
+
+Every matched row has a dummy at each end, and every instance has its own body ring, a p-tap ring for each NMOS
+cell and the resistor and an n-tap ring in n-well for each PMOS cell. These rings are the block's guard rings, so
+the placement script draws no other ring.
 
 Results
 -------
 
-The figures below come from ``signoff run signoff/classd.toml --only drc,lvs,pex,spec`` on branch bias with the layout
-of commit d59555a and the configuration of commit 0c6de05 (2026-12-22), on the extracted netlist. signoff extracts the wiring
-with its capacitance only (the default ``parasitics = "c"``); the DC figures were the same to four digits on the
-schematic netlist (``signoff sim --schematic``), because microamperes in the wiring drop nothing measurable.
+The figures below come from ``signoff run signoff/classd.toml -j 2`` on branch bias2 at commit 81ee4c2
+(2026-12-22), on the extracted netlist, whose verdict was SIGNOFF OPEN with every bias row met. signoff extracts
+the wiring with its capacitance only (the default ``parasitics = "c"``).
 
 The DC bench (``xschem/tb_bias_dc.sch``, ``benches/bias_dc.py``) holds every output at VDD/2, sweeps VDD from
 2.7 V to 5.5 V in 50 mV steps, and takes each figure at the corner's VDD. The change is (I(5.5 V) - I(2.7 V)) over
-I(2.7 V). The own current is the supply current less the four IBP currents.
+I(2.7 V). The own current is the supply current less the four IBP currents. The saturation margin of a device is
+its Vds less its Vdsat, both from a replica of the device (the kit's model at the same finger width and length) in
+the bench, whose terminals follow the block's node voltages through voltage-controlled sources. The replicas are
+MP2, MN2, MPc, MNc and the mirror devices that feed the cascode bias nodes (MND into cp, MPG into cn). The PMOS
+replicas draw from a copy of the supply, so their current stays out of the own current. The cascode margin is the
+least margin of the six over the whole sweep.
 
 .. list-table::
    :header-rows: 1
@@ -165,63 +251,101 @@ I(2.7 V). The own current is the supply current less the four IBP currents.
      - slow_cold (2.7 V)
      - fast_hot (5.5 V)
    * - IBP0 to IBP3 at the corner's VDD (uA)
-     - 2.010
-     - 1.242
-     - 3.500
+     - 1.988
+     - 1.225
+     - 3.462
    * - IBP at 2.7 V and 5.5 V (uA)
-     - 1.995, 2.057
-     - 1.242, 1.296
-     - 3.414, 3.500
+     - 1.974, 2.036
+     - 1.225, 1.281
+     - 3.397, 3.462
    * - IBP change from 2.7 V to 5.5 V
-     - 3.09 %
-     - 4.36 %
-     - 2.52 %
+     - 3.15 %
+     - 4.54 %
+     - 1.92 %
    * - IBN0, IBN1 at the corner's VDD (uA)
-     - 2.000
-     - 1.226
-     - 3.507
+     - 1.962
+     - 1.197
+     - 3.445
    * - IBN at 2.7 V and 5.5 V (uA)
-     - 1.990, 2.032
-     - 1.226, 1.258
-     - 3.422, 3.507
+     - 1.954, 1.996
+     - 1.197, 1.231
+     - 3.394, 3.445
    * - IBN change from 2.7 V to 5.5 V
-     - 2.09 %
-     - 2.60 %
-     - 2.49 %
+     - 2.15 %
+     - 2.88 %
+     - 1.50 %
    * - own current at the corner's VDD (uA)
-     - 8.47
-     - 5.16
-     - 15.03
+     - 7.99
+     - 4.84
+     - 14.25
    * - own current at 2.7 V and 5.5 V (uA)
-     - 8.12, 9.41
-     - 5.16, 6.55
-     - 12.67, 15.03
+     - 7.84, 8.68
+     - 4.84, 5.79
+     - 13.48, 14.25
+   * - saturation margin of MP2, MN2 (V)
+     - 0.211, 0.250
+     - 0.119, 0.162
+     - 0.372, 0.424
+   * - saturation margin of MPc, MNc (V)
+     - 1.011, 0.817
+     - 1.227, 0.951
+     - 0.591, 0.495
+   * - saturation margin of MND, MPG (V)
+     - 0.639, 0.934
+     - 0.851, 1.158
+     - 0.216, 0.478
+   * - cascode margin (V)
+     - 0.211 (MP2)
+     - 0.119 (MP2)
+     - 0.216 (MND)
 
 The start-up bench (``xschem/tb_bias_startup.sch``, ``benches/bias_startup.py``) ramps VDD from 0 V to 2.7 V
 and to 5.5 V in 10 us, with IBP0 and IBN0 into VDD/2 of the ramped supply, beside two copies of the block held at
 2.7 V and 5.5 V from the start, whose outputs give the DC values. An output has started when it stays within 5 %
 of its DC value from a time no later than 20 us after the ramp's end (30 us from the ramp's start) until the end
-of the run at 40 us. A DC value under 0.3 uA counts as the zero-current state and fails.
+of the run at 40 us. A DC value under 0.3 uA counts as the zero-current state and fails. The peak ratio is the
+greatest value of an output over the run divided by its held value, the greatest of both outputs and both ramps.
+A fifth copy is ramped to 5.5 V in 100 ns, and its peak is printed as a figure that no row holds.
 
-.. list-table:: Start-up (time from the ramp's start until both outputs stay within 5 %)
+.. list-table:: Start-up (time from the ramp's start until both outputs stay within 5 %, and the peak ratio)
    :header-rows: 1
 
    * - Ramp
      - tt
      - slow_cold
      - fast_hot
-   * - 0 V to 2.7 V
-     - started, 12.25 us
-     - started, 11.73 us
-     - started, 12.33 us
-   * - 0 V to 5.5 V
-     - started, 10.57 us
-     - started, 10.81 us
-     - started, 10.31 us
+   * - 0 V to 2.7 V in 10 us
+     - 22.55 us, 1.00
+     - 28.77 us, 1.00
+     - 19.55 us, 1.00
+   * - 0 V to 5.5 V in 10 us
+     - 10.27 us, 1.04
+     - 9.89 us, 1.90
+     - 10.93 us, 1.00
+   * - 0 V to 5.5 V in 100 ns, peak
+     - 4.39 uA (2.15 times)
+     - 5.21 uA (4.07 times)
+     - 3.55 uA (1.03 times)
 
-The output compliance was checked once, outside sign-off, in an ngspice run on the schematic netlist at
-slow_cold and 2.7 V. IBP fell from 1.278 uA with its load at 0 V to 1.221 uA at VDD - 0.6 V (2.1 V), and IBN gave
-1.211 uA at 0.6 V against 1.226 uA at 1.35 V.
+The start-up at 2.7 V at slow_cold (28.77 us against 30 us) and the peak at 5.5 V at slow_cold (1.90 against 2)
+are the closest figures of the block to their limits.
+
+Crossings
+---------
+
+signoff's ``at`` key runs a row at each corner's process, resistors and capacitors at other temperatures and
+supplies. The rows bias_x_* run the DC rows at -40 C and 125 C and at 2.7 V and 5.5 V (twelve runs of the DC
+bench) and the start-up rows at -40 C and 125 C (six runs of the start-up bench). In the run above every one was
+met. Their worst values were an own current of 14.25 uA (fast_hot), IBP from 1.225 uA (slow_cold, 2.7 V) to
+3.462 uA (fast_hot, 5.5 V), IBN from 1.197 uA to 3.445 uA, a change of 4.54 % (IBP) and 2.88 % (IBN) at
+slow_cold, a cascode margin of 0.119 V (slow_cold at -40 C) and 0.309 V for ss at 125 C, the latest start-up at
+28.77 us (slow_cold) and 25.09 us for tt at -40 C, and the greatest peak ratio 1.90 (slow_cold), with 1.62 for tt
+at -40 C and 1.31 for ff at -40 C. On the 100 ns ramp ff at -40 C peaked at 6.25 uA (3.34 times), the highest
+current of the nine runs.
+
+The crossings sf and fs at 3.6 V, ss with low resistors and capacitors and ff with high ones (the
+architecture's Verification, Crossings) are not run, because a corner's process and resistor and capacitor
+corners are fixed and ``at`` varies only temperature, supply and parameters. signoff/pending lists them.
 
 Rows
 ----
@@ -233,49 +357,68 @@ Rows
      - Figure
      - Limit
      - Worst in the run above
-   * - bias_iq
+   * - bias_iq, bias_x_iq
      - bias_dc.iq_ua
      - at most 20 uA
-     - 15.03 uA (fast_hot)
+     - 14.25 uA (fast_hot)
    * - bias_iq_tt
      - bias_dc.iq_ua, tt only
      - at most 15 uA
-     - 8.47 uA
-   * - bias_startup
+     - 7.99 uA
+   * - bias_startup, bias_x_startup
      - bias_startup.started
      - at least 1
-     - 1 at every corner
-   * - bias_ibp_low, bias_ibp_high
+     - 1 in every run
+   * - bias_startup_peak, bias_x_startup_peak
+     - bias_startup.peak_ratio
+     - at most 2
+     - 1.90 (slow_cold)
+   * - bias_casc_margin, bias_x_casc_margin
+     - bias_dc.casc_margin_v
+     - at least 0 V
+     - 0.119 V (slow_cold)
+   * - bias_ibp_low, bias_ibp_high and their bias_x_ rows
      - bias_dc.ibp_min_ua, bias_dc.ibp_max_ua
      - 1.0 uA to 4.2 uA
-     - 1.242 uA (slow_cold), 3.500 uA (fast_hot)
-   * - bias_ibn_low, bias_ibn_high
+     - 1.225 uA (slow_cold), 3.462 uA (fast_hot)
+   * - bias_ibn_low, bias_ibn_high and their bias_x_ rows
      - bias_dc.ibn_min_ua, bias_dc.ibn_max_ua
      - 1.0 uA to 4.2 uA
-     - 1.226 uA (slow_cold), 3.507 uA (fast_hot)
-   * - bias_ibp_vdd
+     - 1.197 uA (slow_cold), 3.445 uA (fast_hot)
+   * - bias_ibp_vdd, bias_x_ibp_vdd
      - bias_dc.ibp_dvdd_pct
      - at most 6 %
-     - 4.36 % (slow_cold)
-   * - bias_ibn_vdd
+     - 4.54 % (slow_cold)
+   * - bias_ibn_vdd, bias_x_ibn_vdd
      - bias_dc.ibn_dvdd_pct
      - at most 6 %
-     - 2.60 % (slow_cold)
+     - 2.88 % (slow_cold)
+   * - bias_ibp_mismatch
+     - bias_dc.ibp0_ua, sigma over the mean of 30 samples at tt
+     - at most 0.023
+     - 0.0223
+   * - bias_ibn_mismatch
+     - bias_dc.ibn0_ua, sigma over the mean of 30 samples at tt
+     - at most 0.032
+     - 0.0308
 
 What later blocks may rely on
 -----------------------------
 
-Each output carries between 1.0 uA and 4.2 uA at every corner, about 2.0 uA at tt, 1.24 uA at slow_cold and
-3.5 uA at fast_hot, and it changes by at most 6 % from 2.7 V to 5.5 V with its load at VDD/2. A block that needs a
-current constant over corners must not take it from this block, because the spread (0.62 to 1.74 of the tt value)
-is that of a constant-gm reference. The outputs have no mismatch figure yet (no mismatch run was made), so the
-mismatch between two outputs is not a figure to rely on. The currents were measured with the load at VDD/2, so a
-block whose load sits elsewhere adds the output's own conductance (IBP fell by 4.5 % over its 0 V to 2.1 V range at
-slow_cold).
+Each output carries between 1.0 uA and 4.2 uA at every corner and crossing that was run, about 2.0 uA at tt,
+1.2 uA at slow_cold and 3.5 uA at fast_hot, and it changes by at most 6 % from 2.7 V to 5.5 V with its load at
+VDD/2. A block that needs a current constant over corners must not take it from this block, because the spread
+(0.62 to 1.74 of the tt value) is that of a constant-gm reference. Two outputs of the same kind differ by the
+mismatch of their own devices, and every output moves with the core, whose sigma at tt is about 1.7 % of the
+current (the MN1, MP1 and R lines of the table above). During a supply ramp of 10 us an output may reach twice its
+settled value, and on a ramp of 100 ns about four times. The currents were measured with the load at VDD/2, so a
+block whose load sits elsewhere adds the output's own conductance.
 
 Open items
 ----------
 
-The crossings of the architecture (Verification, Crossings) were not run for this block. No mismatch run was
-made. The geometry bench of the driver (rings, pattern, dummies, centroid, current density) does not yet read
-this block, because classd_driver is not built.
+The crossings sf and fs at 3.6 V, ss with low resistors and capacitors and ff with high ones were not run. The
+start-up chain is gated, not switched off, and draws up to 0.94 uA at 5.5 V. The output compliance (the output's
+current at the ends of its load range) was last checked outside sign-off on the earlier sizing and not run again.
+The geometry bench of the driver (rings, pattern, dummies, centroid, current density) does not yet read this
+block, because classd_driver is not built.
