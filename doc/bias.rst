@@ -117,7 +117,7 @@ follows its own drain voltage with the output conductance of a 16 um PMOS or an 
    * - MKD (diode), MK1, MK2
      - xmk (bias_mn_kick), devices A, B, C, interdigitated
      - nfet_g5v0d10v5
-     - 0.5 x 1, MK1 and MK2 0.5 x 6 each
+     - 0.5 x 2, MK1 and MK2 0.5 x 12 each
      - 4
      - off in operation
    * - R
@@ -184,7 +184,9 @@ between the gates of MN2 and MN1 and by -1.44 % for 1 % of R, and gm/Id was 5.53
 
 The rows bias_ibp_mismatch and bias_ibn_mismatch are the project's own, with limits of 1.3 times these hand
 values (2.3 % and 3.2 %), which leaves room for the scatter of a sigma from 30 samples (about 13 %). The run below
-gave 2.23 % and 3.08 %, 1.26 and 1.29 times the hand values. ``tests/test_bias.py`` recomputes the hand values
+gave 2.23 % and 3.08 %, 1.26 and 1.29 times the hand values. 300 samples of the same deck and netlist
+(``signoff sim signoff/classd.toml bias_dc --corner tt --samples 300 -j 2`` at commit 81ee4c2) gave 1.94 % and
+2.87 %, 1.10 and 1.20 times the hand values, so the 30 samples of the row lie on the high side of their scatter. ``tests/test_bias.py`` recomputes the hand values
 from the kit's coefficients and the devices of cells/driver.toml and holds the rows' limits to them.
 
 Start-up
