@@ -1,0 +1,64 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {r1.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} -80 -90 0 0 {name=l1 lab=vdd}
+C {gnd.sym} -80 -50 0 0 {name=l2 lab=0}
+C {lab_pin.sym} -80 -10 0 0 {name=l3 lab=b0}
+C {lab_pin.sym} -80 30 0 0 {name=l4 lab=b1}
+C {lab_pin.sym} -80 70 0 0 {name=l5 lab=b2}
+C {lab_pin.sym} 80 -90 2 0 {name=l6 lab=b3}
+C {lab_pin.sym} 80 -50 2 0 {name=l7 lab=b4}
+C {lab_pin.sym} 80 -10 2 0 {name=l8 lab=force}
+C {lab_pin.sym} 80 30 2 0 {name=l9 lab=sense}
+C {vsource.sym} -400 0 0 0 {name=Vdd value="\{vdd\}"}
+C {lab_pin.sym} -400 -30 0 0 {name=l10 lab=vdd}
+C {gnd.sym} -400 30 0 0 {name=l11 lab=0}
+C {vsource.sym} -400 200 0 0 {name=Vb0 value=0}
+C {lab_pin.sym} -400 170 0 0 {name=l12 lab=b0}
+C {gnd.sym} -400 230 0 0 {name=l13 lab=0}
+C {vsource.sym} -300 200 0 0 {name=Vb1 value=0}
+C {lab_pin.sym} -300 170 0 0 {name=l14 lab=b1}
+C {gnd.sym} -300 230 0 0 {name=l15 lab=0}
+C {vsource.sym} -200 200 0 0 {name=Vb2 value=0}
+C {lab_pin.sym} -200 170 0 0 {name=l16 lab=b2}
+C {gnd.sym} -200 230 0 0 {name=l17 lab=0}
+C {vsource.sym} -100 200 0 0 {name=Vb3 value=0}
+C {lab_pin.sym} -100 170 0 0 {name=l18 lab=b3}
+C {gnd.sym} -100 230 0 0 {name=l19 lab=0}
+C {vsource.sym} 0 200 0 0 {name=Vb4 value=0}
+C {lab_pin.sym} 0 170 0 0 {name=l20 lab=b4}
+C {gnd.sym} 0 230 0 0 {name=l21 lab=0}
+C {vcvs.sym} 200 200 0 0 {name=Ehalf value=0.5}
+C {lab_pin.sym} 200 170 0 0 {name=l22 lab=half}
+C {gnd.sym} 200 230 0 0 {name=l23 lab=0}
+C {lab_pin.sym} 160 180 0 0 {name=l24 lab=vdd}
+C {gnd.sym} 160 220 0 0 {name=l25 lab=0}
+C {bsource.sym} 400 200 0 0 {name=Bloop VAR=V FUNC="v(vdd) / 2 * (1 + tanh(1e4 * (v(half) - v(sense))))"}
+C {lab_pin.sym} 400 170 0 0 {name=l26 lab=drive}
+C {gnd.sym} 400 230 0 0 {name=l27 lab=0}
+C {vsource.sym} 500 200 0 0 {name=Vforce value=0}
+C {lab_pin.sym} 500 170 0 0 {name=l28 lab=drive}
+C {lab_pin.sym} 500 230 0 0 {name=l29 lab=force}
+C {code_shown.sym} -400 300 0 0 {name=control only_toplevel=true value="
+* Bloop drives FORCE so that the sense tap sits at VDD/2. Its output is held between 0 and VDD, because a linear
+* source found a second operating point at tt with FORCE near 3.8 V and 0.77 mA into the block.
+.control
+set num_threads=1
+op
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  foreach bit 0 1 2 3 4
+    let level = v(vdd) * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))
+    alter vb$bit $&level
+  end
+  op
+  let forced = v(force)
+  let sensed = v(sense)
+  let current = i(vforce)
+  echo \\"r1 code $code force $&forced sense $&sensed current $&current\\"
+end
+.endc
+"}
