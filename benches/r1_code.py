@@ -7,6 +7,8 @@ from pathlib import Path
 CODES = 32
 # R_mid is the architecture's mid value: the fixed part is 0.75 of it and the whole string 1.35
 MID_DIVISOR = 2.1
+# the bench holds the sense tap at VDD/2 to within microvolts, so a tap further off is an operating point gone wrong
+SENSE_TOLERANCE = 1e-3
 LINE = re.compile(r"^r1 code (\S+) force (\S+) sense (\S+) current (\S+)\s*$")
 
 
@@ -43,12 +45,12 @@ def read_codes(text, prefix="r1 code", pattern=LINE):
     return found
 
 
-def resistance(force, sense, current):
+def resistance(force, sense, current, vdd):
     """The sensed resistance (ohm), the sense tap's voltage over the current into FORCE."""
+    if not abs(sense - vdd / 2) <= SENSE_TOLERANCE:
+        raise BenchError(f"the sense tap sits at {sense:g} V, not at VDD/2 of {vdd / 2:g} V")
     if not current > 0:
         raise BenchError(f"the current into FORCE is {current:g} A, not a current into the string")
-    if not sense > 0:
-        raise BenchError(f"the sense tap sits at {sense:g} V")
     return sense / current
 
 
@@ -60,11 +62,11 @@ def worst(values, key):
     return index, values[index]
 
 
-def figures(found):
+def figures(found, vdd):
     missing = [code for code in range(CODES) if code not in found]
     if missing:
         raise BenchError(f"no code {', '.join(map(str, missing))} in the log")
-    ohms = [resistance(*found[code]) for code in range(CODES)]
+    ohms = [resistance(*found[code], vdd) for code in range(CODES)]
     mid = (ohms[0] + ohms[-1]) / MID_DIVISOR
     steps = [(upper - lower) / mid * 100 for lower, upper in zip(ohms, ohms[1:])]
     least_index, least = worst(steps, key=lambda value: -value)
@@ -90,10 +92,19 @@ def figures(found):
     return result
 
 
+def supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except KeyError:
+        raise BenchError("SIGNOFF_VDD is not set") from None
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+
+
 def main(argv):
     try:
         log = Path(argv[1]) if len(argv) > 1 else Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        values = figures(read_codes(log.read_text()))
+        values = figures(read_codes(log.read_text()), supply())
     except KeyError:
         print("r1_code: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1

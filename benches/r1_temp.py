@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from r1_code import BenchError, number, resistance
+from r1_code import BenchError, number, resistance, supply
 
 REFERENCE_C = 27
 TEMPERATURES = (-40, 27, 125)
@@ -16,7 +16,7 @@ LINE = re.compile(r"^r1 at (\S+) C code (\S+) force (\S+) sense (\S+) current (\
 PROBE = re.compile(r"^probe at (\S+) C (\S+)\s*$")
 
 
-def read_sweep(text):
+def read_sweep(text, vdd):
     """Probe resistance (ohm) by temperature, and the sensed resistance (ohm) by temperature and code."""
     probes, found = {}, {}
     for line_number, line in enumerate(text.splitlines(), 1):
@@ -40,7 +40,7 @@ def read_sweep(text):
             at = found.setdefault(celsius, {})
             if int(code) in at:
                 raise BenchError(f"line {line_number} repeats code {int(code)} at {celsius:g} C")
-            at[int(code)] = resistance(*(number(match.group(group), line_number, line) for group in (3, 4, 5)))
+            at[int(code)] = resistance(*(number(match.group(group), line_number, line) for group in (3, 4, 5)), vdd)
     for celsius in TEMPERATURES:
         if celsius not in found:
             raise BenchError(f"no code at {celsius} C in the log")
@@ -81,7 +81,7 @@ def figures(probes, found):
 def main(argv):
     try:
         log = Path(argv[1]) if len(argv) > 1 else Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        values = figures(*read_sweep(log.read_text()))
+        values = figures(*read_sweep(log.read_text(), supply()))
     except KeyError:
         print("r1_temp: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1

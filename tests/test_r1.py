@@ -46,8 +46,8 @@ def code_log(ohms, drops=None):
                      for code, (ohm, drop) in enumerate(zip(ohms, drops))) + "\n"
 
 
-def code_figures(text):
-    return r1_code.figures(r1_code.read_codes(text))
+def code_figures(text, vdd=2 * HALF):
+    return r1_code.figures(r1_code.read_codes(text), vdd)
 
 
 def segment_for_step(step_pct, fixed=FIXED_UNITS, others=30):
@@ -69,13 +69,14 @@ def temp_log(ohm=None, drift=None, probe_tc1=1e-3):
     return "\n".join(lines) + "\n"
 
 
-def temp_figures(text):
-    return r1_temp.figures(*r1_temp.read_sweep(text))
+def temp_figures(text, vdd=2 * HALF):
+    return r1_temp.figures(*r1_temp.read_sweep(text, vdd))
 
 
-def run_script(script, path):
+def run_script(script, path, vdd="3.6"):
+    environment = {"PATH": ""} if vdd is None else {"PATH": "", "SIGNOFF_VDD": vdd}
     return subprocess.run([sys.executable, str(ROOT / "benches" / script), str(path)], capture_output=True,
-                          text=True)
+                          text=True, env=environment)
 
 
 # schematic
@@ -213,7 +214,8 @@ def test_force_drop_at_the_largest_current_in_both_orders(low):
     assert values["current_max_ua"] == pytest.approx(1.8 / 30e3 * 1e6)
 
 
-@pytest.mark.parametrize("damage", ["missing", "repeated", "number", "nan", "code", "zero", "negative", "short"])
+@pytest.mark.parametrize("damage", ["missing", "repeated", "number", "nan", "code", "zero", "negative", "short",
+                                    "sense"])
 def test_garbled_code_log_fails(damage):
     lines = code_log(string()).splitlines()
     if damage == "missing":
@@ -230,10 +232,29 @@ def test_garbled_code_log_fails(damage):
         lines[12] = lines[12].rsplit(" ", 1)[0] + " 0"
     elif damage == "negative":
         lines[12] = lines[12].rsplit(" ", 1)[0] + " -1e-05"
-    else:
+    elif damage == "short":
         lines[12] = lines[12].rsplit(" ", 2)[0]
+    else:
+        lines[12] = lines[12].replace(f"sense {HALF}", "sense -0.48")
     with pytest.raises(r1_code.BenchError):
         code_figures("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("offset, passes", [(0.00099, True), (0.00101, False), (-0.00101, False)])
+def test_a_sense_tap_off_half_the_supply_fails(offset, passes):
+    text = code_log(string())
+    if passes:
+        assert code_figures(text, 2 * (HALF + offset))["monotonic"] == 1
+    else:
+        with pytest.raises(r1_code.BenchError, match="not at VDD/2"):
+            code_figures(text, 2 * (HALF + offset))
+
+
+@pytest.mark.parametrize("vdd", [None, "3,6"])
+def test_code_script_fails_without_a_supply(tmp_path, vdd):
+    (tmp_path / "run.log").write_text(code_log(string()))
+    result = run_script("r1_code.py", tmp_path / "run.log", vdd)
+    assert result.returncode != 0 and "SIGNOFF_VDD" in result.stderr
 
 
 def test_code_script_fails_on_a_missing_or_empty_log(tmp_path):

@@ -37,15 +37,13 @@ C {lab_pin.sym} 200 170 0 0 {name=l22 lab=half}
 C {gnd.sym} 200 230 0 0 {name=l23 lab=0}
 C {lab_pin.sym} 160 180 0 0 {name=l24 lab=vdd}
 C {gnd.sym} 160 220 0 0 {name=l25 lab=0}
-C {bsource.sym} 400 200 0 0 {name=Bloop VAR=V FUNC="v(vdd) / 2 * (1 + tanh(1e4 * (v(half) - v(sense))))"}
-C {lab_pin.sym} 400 170 0 0 {name=l26 lab=drive}
+C {vsource.sym} 400 200 0 0 {name=Vforce value=0}
+C {lab_pin.sym} 400 170 0 0 {name=l26 lab=force}
 C {gnd.sym} 400 230 0 0 {name=l27 lab=0}
-C {vsource.sym} 500 200 0 0 {name=Vforce value=0}
-C {lab_pin.sym} 500 170 0 0 {name=l28 lab=drive}
-C {lab_pin.sym} 500 230 0 0 {name=l29 lab=force}
 C {code_shown.sym} -400 300 0 0 {name=control only_toplevel=true value="
-* Bloop drives FORCE so that the sense tap sits at VDD/2. Its output is held between 0 and VDD, because a linear
-* source found a second operating point at tt with FORCE near 3.8 V and 0.77 mA into the block.
+* Vforce sets FORCE, and each code repeats the operating point with FORCE raised by the sense tap's shortfall
+* from VDD/2, which holds the tap at VDD/2 within microvolts after four steps. A behavioural loop that drove FORCE
+* from the tap found operating points with FORCE at a rail and the tap beyond the supplies at tt.
 .control
 set num_threads=1
 op
@@ -54,10 +52,15 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     let level = v(vdd) * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))
     alter vb$bit $&level
   end
-  op
+  let level = v(half)
+  foreach step 1 2 3 4
+    alter vforce $&level
+    op
+    let level = v(force) + v(half) - v(sense)
+  end
   let forced = v(force)
   let sensed = v(sense)
-  let current = i(vforce)
+  let current = -i(vforce)
   echo \\"r1 code $code force $&forced sense $&sensed current $&current\\"
 end
 .endc
