@@ -47,14 +47,18 @@ C {res.sym} 800 200 0 0 {name=Rprobe value="1k tc1=1e-3" m=1}
 C {lab_pin.sym} 800 170 0 0 {name=l32 lab=probe}
 C {gnd.sym} 800 230 0 0 {name=l33 lab=0}
 C {code_shown.sym} -400 300 0 0 {name=control only_toplevel=true value="
-* Vforce sets FORCE, and each code repeats the operating point with FORCE raised by the sense tap's shortfall
-* from VDD/2, which holds the tap at VDD/2 within microvolts after four steps. A behavioural loop that drove FORCE
-* from the tap found operating points with FORCE at a rail and the tap beyond the supplies at tt.
+* Vforce sets FORCE. Each code starts from the previous code's FORCE and repeats the operating point, first with
+* FORCE raised by the sense tap's shortfall from VDD/2 and then by secant steps, until the tap is within 20 uV of
+* VDD/2. A behavioural loop that drove FORCE from the tap found operating points with FORCE at a rail and the tap
+* beyond the supplies at tt. KLU solves the extracted netlist about four times faster than the default solver.
 * Each temperature is set with 'option temp', which replaces the corner's. Rprobe carries tc1 = 1e-3 on its own
 * line, and benches/r1_temp.py refuses a run in which its resistance does not follow the temperature.
 .control
 set num_threads=1
+option klu
 op
+let forcing = v(half)
+set forcing = \\"$&forcing\\"
 foreach celsius -40 27 125
   option temp = $celsius
   foreach code 0 15 31
@@ -62,11 +66,26 @@ foreach celsius -40 27 125
       let level = v(vdd) * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))
       alter vb$bit $&level
     end
-    let level = v(half)
-    foreach step 1 2 3 4
-      alter vforce $&level
-      op
-      let level = v(force) + v(half) - v(sense)
+    alter vforce $forcing
+    op
+    let shortfall = v(half) - v(sense)
+    set previous = \\"$forcing\\"
+    set previous_shortfall = \\"$&shortfall\\"
+    let next = ($forcing) + shortfall
+    foreach step 1 2 3 4 5
+      if abs(shortfall) > 2e-5
+        set forcing = \\"$&next\\"
+        alter vforce $forcing
+        op
+        let shortfall = v(half) - v(sense)
+        let change = ($previous_shortfall) - shortfall
+        let next = $forcing
+        if abs(change) > 1e-9
+          let next = ($forcing) + shortfall * (($forcing) - ($previous)) / change
+        end
+        set previous = \\"$forcing\\"
+        set previous_shortfall = \\"$&shortfall\\"
+      end
     end
     let forced = v(force)
     let sensed = v(sense)
