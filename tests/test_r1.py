@@ -331,3 +331,38 @@ def driver_unit():
     cell = next(cell for cell in cells if cell["name"] == "r1_string")
     assert cell["fixed"] == FIXED_UNITS and cell["series"]["device"] == "res_generic_nd__hv"
     return cell["w"], cell["l"], cell["series"]["w"], cell["series"]["l"]
+
+
+CORNERS = {"tt": (3.6, "typ"), "slow_cold": (2.7, "high"), "fast_hot": (5.5, "low")}
+
+
+def fixture_figures(corner):
+    return code_figures((FIXTURES / f"r1_code_{corner}.txt").read_text(), CORNERS[corner][0])
+
+
+def unit_ohm(model, res, celsius=27):
+    return sizing.series_ohm(sizing.r1_unit_parts(model, res, *driver_unit(), sizing.R1_CONTACTS_OHM), celsius)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_code_rows_hold_on_the_real_runs(corner):
+    values = fixture_figures(corner)
+    for name in ("r1_monotonic", "r1_step_min", "r1_step_max", "r1_code0", "r1_code31"):
+        row = rows()[name]
+        assert holds(row, values[row["figure"].split(".")[1]]), name
+
+
+def test_code_15_at_tt_by_hand():
+    # 54 units of res_xhigh_po (2000 ohm a square, (2.68 - 0.0592)/(2.85 - 0.056) squares, and its two heads) in
+    # series with n-diffusion (0.95 x 120 ohm a square, 8.84/(0.42 + 2 x 0.0085) squares) and the two contacts of
+    # the n-diffusion strip as extracted
+    hand = (FIXED_UNITS + 15) * unit_ohm("signoff", "typ")
+    assert hand == pytest.approx(257.12e3, rel=1e-4)
+    assert fixture_figures("tt")["r15_kohm"] * 1000 == pytest.approx(hand, rel=0.03)
+
+
+def test_every_step_is_one_unit_at_tt():
+    values = fixture_figures("tt")
+    unit = unit_ohm("signoff", "typ")
+    assert values["step_min_pct"] / 100 * values["r_mid_kohm"] * 1000 == pytest.approx(unit, rel=0.03)
+    assert values["step_max_pct"] / 100 * values["r_mid_kohm"] * 1000 == pytest.approx(unit, rel=0.03)
