@@ -366,3 +366,37 @@ def test_every_step_is_one_unit_at_tt():
     unit = unit_ohm("signoff", "typ")
     assert values["step_min_pct"] / 100 * values["r_mid_kohm"] * 1000 == pytest.approx(unit, rel=0.03)
     assert values["step_max_pct"] / 100 * values["r_mid_kohm"] * 1000 == pytest.approx(unit, rel=0.03)
+
+
+def fixture_drifts(corner):
+    text = (FIXTURES / f"r1_temp_{corner}.txt").read_text()
+    return temp_figures(text, CORNERS[corner][0])
+
+
+# signoff's simulator applies no coefficient to the res_xhigh_po body, so the block drifts as its unit does with the
+# n-diffusion's coefficient alone, at every code: the Kelvin connection keeps the switches out of the figure
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_block_drifts_as_its_unit_in_signoffs_simulator(corner):
+    values = fixture_drifts(corner)
+    parts = sizing.r1_unit_parts("signoff", CORNERS[corner][1], *driver_unit(), sizing.R1_CONTACTS_OHM)
+    for code in r1_temp.CODES:
+        for celsius, label in ((-40, "m40"), (125, "125")):
+            hand = 100 * sizing.series_drift(parts, celsius)
+            assert values[f"drift{code}_{label}c_pct"] == pytest.approx(hand, abs=0.15)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: ngspice leaves out the tc1 and tc2 of the kit's res_xhigh_po body, "
+                                       "an equation resistor, so the extracted block drifts +6.48 % (tt), +6.03 % "
+                                       "(slow_cold) and +6.98 % (fast_hot) at 125 C against 4 %")
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_drift_row_holds_on_the_real_runs(corner):
+    assert holds(rows()["r1_drift"], fixture_drifts(corner)["drift_pct"])
+
+
+# stand-in for the r1_drift row: every code is whole units, so the block drifts as one unit does under the kit's
+# coefficients; tests/test_ladder.py runs the unit in the per-device models
+@pytest.mark.parametrize("model", ["device", "combined"])
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_unit_drift_under_the_kits_coefficients_within_the_row(model, corner):
+    parts = sizing.r1_unit_parts(model, CORNERS[corner][1], *driver_unit(), sizing.R1_CONTACTS_OHM)
+    assert 100 * abs(sizing.worst_drift(parts)) <= rows()["r1_drift"]["max"]
