@@ -157,7 +157,7 @@ Each block of the driver is one cell of signoff/classd.toml, made from four sour
 
 make builds the instances into build/driver (their Magic scripts, .mag, GDS, subcircuits and symbols), runs each placement script into build/driver/blocks/BLOCK.tcl and Magic on it into build/driver/gds/BLOCK.gds, netlists each schematic with xschem (`lvs_netlist` set, so the block is a subcircuit) and appends the library's subcircuit of every instance into build/lvs/BLOCK.spice, which LVS compares with the layout, and netlists each testbench into build/benches/tb_*.spice, which a [[bench]] of classd.toml names as its deck. A primitive's symbol is an xschem `primitive`, so xschem writes its instance line and looks for no schematic below it. A block's symbol xschem/BLOCK.sym is a `subcircuit`, written by `make driver-symbols` from the port order of the block's netlist. A symbol that xschem cannot find fails the build.
 
-The schematic of R1 (xschem/r1.sch), with its 129 instances, is written by `python3 xschem/gen_r1.py`, and tests/test_r1.py holds the committed file to the generator's output and the built netlist to the block's netlist; doc/r1.rst is its datasheet.
+The schematic of R1 (xschem/r1.sch), with its 130 instances, is written by `python3 xschem/gen_r1.py`, and tests/test_r1.py holds the committed file to the generator's output and the built netlist to the block's netlist; doc/r1.rst is its datasheet.
 
 A placement script uses `myskyclassdcells.block`. `Block.place(cell, x, y, orientation)` calls Magic's getcell with the cell's origin at (x, y) um, in one of Magic's orientations 0, v (upside down), h (sideways) and 180, and returns the instance, whose `pin(port)` gives the port's pin shape and layer in the block's coordinates, read from the instance's GDS. `wire` draws a Manhattan path on one metal, `via` a stack of contacts with both metals around each cut, `ring` a closed p-tap or n-well ring, `port` a labelled port of the block, and `net_label` a label of an inner net that a testbench probes, which is not a port. tests/cases/block holds a small example (an inverter of two device instances with its schematic and a testbench), which `signoff run --only drc,lvs,pex` passed in a trial copy of the project on 2026-12-22, and whose testbench ran through `signoff sim`.
 
