@@ -1,0 +1,429 @@
+import klayout.db as db
+
+from myskyclassdcells.block import VIA_PAD, VIA_SIZE, VIAS, METALS, Block, BlockError, arguments
+from myskyclassdcells.geometry import Rect, snap_up
+
+LEVELS = 5
+TAPS = 2 ** LEVELS
+CODES = [f"{kind}{bit}" for bit in range(LEVELS) for kind in ("TRIMF", "TB")]
+PORTS = ["VDD", "VSS"] + [f"TRIMF{bit}" for bit in range(LEVELS)] + ["FORCE", "SENSE"]
+
+# nm; gate columns keep the 2 um between high-voltage n-wells, which leaves room for risers between them
+FORCE_PITCH = 9500
+SENSE_PITCH = 7200
+INVERTER_GAP = 2500
+SPINE_PITCH = 800
+SPINE_WIDTH = 400
+SUPPLY_WIDTH = 2000
+TRACK_PITCH = 800
+TRACK_WIDTH = 400
+RISER_WIDTH = 400
+CHANNEL_MARGIN = 1500
+# a riser may leave its pin's track by this much, so a trunk's track is reserved that far around its pins
+REACH = 4500
+STEP = 50
+PORT_PITCH = 2500
+
+SPACING = {"metal1": 200, "metal2": 200, "metal3": 300, "metal4": 300}
+GDS_LAYERS = {"metal1": (68, 20), "metal2": (69, 20), "metal3": (70, 20)}
+
+
+def via_pads(point, lower, upper):
+    """The metal pads that Block.via paints, by layer, for a stack of single contacts."""
+    x, y = point
+    pads = []
+    for bottom, top in zip(METALS[METALS.index(lower):METALS.index(upper)],
+                           METALS[METALS.index(lower) + 1:METALS.index(upper) + 1]):
+        size = snap_up(VIA_SIZE[VIAS[(bottom, top)]], 10)
+        area = Rect(x - size // 2, y - size // 2, x + size // 2, y + size // 2).grown(VIA_PAD)
+        pads += [(metal, area) for metal in (bottom, top) if metal != "locali"]
+    return pads
+
+
+class Occupancy:
+    """Every drawn shape on the routing layers with its net, so that no new wire comes within the layer's spacing
+    of another net."""
+
+    BUCKET = 5000
+
+    def __init__(self):
+        self.shapes = {layer: {} for layer in SPACING}
+
+    def _buckets(self, rect):
+        return range(rect.x0 // self.BUCKET - 1, rect.x1 // self.BUCKET + 2)
+
+    def add(self, layer, rect, net):
+        for bucket in self._buckets(rect):
+            self.shapes[layer].setdefault(bucket, []).append((rect, net))
+
+    def clash(self, layer, rect, net, strict=False):
+        """The net of a shape within the layer's spacing of rect. When strict, a shape of the same net clashes too
+        when it neither touches rect nor keeps the spacing, as two risers of one net would."""
+        gap = SPACING[layer]
+        for bucket in self._buckets(rect):
+            for other, owner in self.shapes[layer].get(bucket, ()):
+                if other.x0 < rect.x1 + gap and rect.x0 < other.x1 + gap \
+                        and other.y0 < rect.y1 + gap and rect.y0 < other.y1 + gap:
+                    if owner != net:
+                        return owner
+                    if strict and not (other.x0 <= rect.x1 and rect.x0 <= other.x1 and other.y0 <= rect.y1
+                            and rect.y0 <= other.y1):
+                        return owner
+        return None
+
+
+    def near(self, rect, net, layer="metal4"):
+        """The shapes of net within the layer's spacing of rect."""
+        gap = SPACING[layer]
+        found = set()
+        for bucket in self._buckets(rect):
+            for other, owner in self.shapes[layer].get(bucket, ()):
+                if owner == net and other.x0 < rect.x1 + gap and rect.x0 < other.x1 + gap \
+                        and other.y0 < rect.y1 + gap and rect.y0 < other.y1 + gap:
+                    found.add(other)
+        return found
+
+
+class Router:
+    def __init__(self, block):
+        self.block = block
+        self.occupied = Occupancy()
+
+    def draw(self, layer, rect, net):
+        owner = self.occupied.clash(layer, rect, net)
+        if owner is not None:
+            raise BlockError(f"{net} on {layer} at {rect} comes too near {owner}")
+        self.occupied.add(layer, rect, net)
+        self.block.rect(layer, rect)
+
+    def via(self, point, lower, upper, net):
+        for layer, rect in via_pads(point, lower, upper):
+            if layer in SPACING:
+                owner = self.occupied.clash(layer, rect, net)
+                if owner is not None:
+                    raise BlockError(f"{net} via at {point} on {layer} comes too near {owner}")
+                self.occupied.add(layer, rect, net)
+        self.block.via(point, lower, upper)
+
+    def wire(self, layer, start, end, width, net):
+        half = width // 2
+        (x0, y0), (x1, y1) = start, end
+        self.draw(layer, Rect(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half), net)
+
+    def cell_shapes(self, item, cache={}):
+        """The cell's own shapes on met1 to met3 as (layer, rectangle, port or shape number), the port being the
+        one whose pin the shape's polygon holds."""
+        if item.cell not in cache:
+            layout = db.Layout()
+            layout.read(f"{self.block.build}/gds/{item.cell}.gds")
+            top = layout.top_cell()
+            shapes = []
+            for layer, (number, datatype) in GDS_LAYERS.items():
+                index = layout.find_layer(number, datatype)
+                if index is None:
+                    continue
+                for count, polygon in enumerate(db.Region(top.begin_shapes_rec(index)).merged().each()):
+                    owner = f"{layer}.{count}"
+                    for port, pins in item._pins.items():
+                        if any(pin.layer == layer and polygon.inside(db.Point(
+                                (pin.rect.x0 + pin.rect.x1) // 2, (pin.rect.y0 + pin.rect.y1) // 2)) for pin in pins):
+                            owner = port
+                    for piece in polygon.decompose_trapezoids():
+                        box = piece.bbox()
+                        shapes.append((layer, Rect(box.left, box.bottom, box.right, box.top), owner))
+            cache[item.cell] = shapes
+        return cache[item.cell]
+
+    def add_instance(self, item, nets):
+        """The instance's own shapes, each on the block net of its port, or on a net of its own."""
+        for layer, rect, owner in self.cell_shapes(item):
+            self.occupied.add(layer, item._rect(rect), nets.get(owner, f"{item.name}.{owner}"))
+
+    def riser(self, pin, net, track_y, reach=REACH):
+        """A met3 riser from a met2 pin to the met4 track at track_y, on the pin's track or on a met2 stub that
+        extends it sideways; the riser's x is returned."""
+        track = self.track_of(pin, net)
+        y = (pin.rect.y0 + pin.rect.y1) // 2 // 5 * 5
+        centre = pin.centre[0]
+        inside = range(track.x0 + 200, track.x1 - 200 + 1, STEP)
+        outside = range(centre - reach, centre + reach + 1, STEP)
+        candidates = sorted(set(inside) | set(outside),
+                            key=lambda x: (not (track.x0 + 200 <= x <= track.x1 - 200), abs(x - centre)))
+        low, high = min(y, track_y), max(y, track_y)
+        for x in candidates:
+            x = x // 5 * 5
+            pads = via_pads((x, y), "metal2", "metal3") + via_pads((x, track_y), "metal3", "metal4")
+            shapes = [(layer, rect) for layer, rect in pads if layer in ("metal2", "metal3")]
+            shapes.append(("metal3", Rect(x - RISER_WIDTH // 2, low, x + RISER_WIDTH // 2, high)))
+            stub = None
+            if x < track.x0:
+                stub = Rect(x, track.y0, track.x0, track.y1)
+            elif x > track.x1:
+                stub = Rect(track.x1, track.y0, x, track.y1)
+            if stub:
+                shapes.append(("metal2", stub))
+            if any(self.occupied.clash(layer, rect, net, strict=True) for layer, rect in shapes):
+                continue
+            # a via of the same net on the track must sit exactly on this one or clear its cuts
+            landing = next(rect for layer, rect in pads if layer == "metal4")
+            if any(other != landing for other in self.occupied.near(landing, net)):
+                continue
+            if stub:
+                self.draw("metal2", stub, net)
+            self.via((x, y), "metal2", "metal3", net)
+            self.wire("metal3", (x, y), (x, track_y), RISER_WIDTH, net)
+            self.via((x, track_y), "metal3", "metal4", net)
+            return x
+        raise BlockError(f"no free riser for {net} from the pin at {pin.rect}")
+
+    def track_of(self, pin, net):
+        """The met2 shape under a pin, which its riser may use anywhere along its length."""
+        for bucket in self.occupied._buckets(pin.rect):
+            for rect, owner in self.occupied.shapes["metal2"].get(bucket, ()):
+                if owner == net and rect.x0 <= pin.rect.x0 and pin.rect.x1 <= rect.x1 \
+                        and rect.y0 <= pin.rect.y0 and pin.rect.y1 <= rect.y1:
+                    return rect
+        raise BlockError(f"no met2 track under the pin of {net} at {pin.rect}")
+
+
+def tree(prefix, net, cell):
+    """The gates of one tree from the taps to the root: (name, cell, level, j, side, ports)."""
+    gates = []
+    for level in range(1, LEVELS + 1):
+        bit = level - 1
+        for j in range(2 ** (LEVELS - level)):
+            output = ("FORCE" if net == "F" else "SENSE") if level == LEVELS else f"{net}{level}_{j}"
+            for side in (0, 1):
+                source = f"T{2 * j + 1 + side}" if level == 1 else f"{net}{level - 1}_{2 * j + side}"
+                on, off = (f"TB{bit}", f"TRIMF{bit}") if side == 0 else (f"TRIMF{bit}", f"TB{bit}")
+                gates.append((f"{prefix}{level}_{j}_{side}", cell, level, j, side,
+                              {"A": source, "B": output, "EN": on, "ENB": off, "VDD": "VDD", "VSS": "VSS"}))
+    return gates
+
+
+def columns():
+    """The pair columns of a tree from left to right: the root first, then each level down to the leaves."""
+    order = []
+    for level in range(LEVELS, 0, -1):
+        order += [(level, j) for j in range(2 ** (LEVELS - level))]
+    return order
+
+
+def place(block, cell, left, bottom, orientation, name):
+    """The instance placed with its bounding box's lower left corner at (left, bottom) nm."""
+    probe = block.place(cell, 0, 0, orientation, name=f"{name}_probe")
+    block.placed.remove(probe)
+    x, y = (left - probe.bbox.x0) // 5 * 5, (bottom - probe.bbox.y0) // 5 * 5
+    return block.place(cell, x / 1000, y / 1000, orientation, name=name)
+
+
+def cell_box(block, cell, orientation="0"):
+    probe = block.place(cell, 0, 0, orientation, name="probe")
+    block.placed.remove(probe)
+    return probe.bbox
+
+
+def lay_out(build, heights=None):
+    """The block with every channel heights[channel] nm high; with no heights, the channels are empty and only
+    the x extent of every trunk is found. Returns the block and each channel's trunks as (net, x0, x1)."""
+    heights = heights or {}
+    block = Block("r1", build)
+    router = Router(block)
+
+    # columns of the left edge: inverters, code spines, supply spines
+    inverter = cell_box(block, "r1_inv")
+    spine_x = {net: inverter.width + 1500 + index * SPINE_PITCH for index, net in enumerate(CODES)}
+    spine_x["VSS"] = spine_x[CODES[-1]] + SPINE_PITCH + SUPPLY_WIDTH // 2
+    spine_x["VDD"] = spine_x["VSS"] + SUPPLY_WIDTH + 1000
+    rows_left = spine_x["VDD"] + SUPPLY_WIDTH // 2 + 2500
+
+    # the leaf columns of both trees are centred on the taps
+    string = cell_box(block, "r1_string")
+    string_pins, _ = block._cells["r1_string"]
+    taps_centre = (string_pins["T1"][0].centre[0] + string_pins[f"T{TAPS}"][0].centre[0]) // 2 // 5 * 5
+    leaves = 2 ** (LEVELS - 1)
+    upper = len(columns()) - leaves
+    force_box, sense_box = cell_box(block, "r1_tg_force"), cell_box(block, "r1_tg_sense")
+    centre = rows_left + upper * FORCE_PITCH + ((leaves - 1) * FORCE_PITCH + force_box.width) // 2 // 5 * 5
+    string_left = centre - taps_centre + string.x0
+    force_left = rows_left
+    sense_left = centre - upper * SENSE_PITCH - ((leaves - 1) * SENSE_PITCH + sense_box.width) // 2 // 5 * 5
+
+    # rows from the bottom: code channel, S2, tree channel, S1, tap channel, string, tap channel, R1, tree
+    # channel, R2, code channel
+    sense_height, force_height = sense_box.height, force_box.height
+    y = 0
+    bottoms = {}
+    for key, height in [("S_bot", None), ("S2", sense_height), ("S_mid", None), ("S1", sense_height),
+                        ("S_high", None), ("string", string.height), ("C_low", None), ("R1", force_height),
+                        ("C_mid", None), ("R2", force_height), ("C_top", None)]:
+        bottoms[key] = y
+        y += height if height is not None else heights.get(key, 0) + 2 * CHANNEL_MARGIN
+    top = y
+
+    def track_y(channel, index):
+        return bottoms[channel] + CHANNEL_MARGIN + TRACK_PITCH // 2 + index * TRACK_PITCH
+
+    # instances
+    rows = {"R1": ("force", 0, "0"), "R2": ("force", 1, "v"), "S1": ("sense", 0, "v"),
+            "S2": ("sense", 1, "0")}
+    string_item = place(block, "r1_string", string_left, bottoms["string"], "0", "XS")
+    router.add_instance(string_item, {"B": "VSS", "T0": "VSS", **{f"T{n}": f"T{n}" for n in range(1, TAPS + 1)}})
+    gates = []
+    for prefix, tree_net, cell, left, pitch, kind in (("XF", "F", "r1_tg_force", force_left, FORCE_PITCH, "force"),
+                                                       ("XT", "S", "r1_tg_sense", sense_left, SENSE_PITCH, "sense")):
+        order = columns()
+        for name, gate_cell, level, j, side, ports in tree(prefix, tree_net, cell):
+            row = next(key for key, (row_kind, row_side, _) in rows.items() if row_kind == kind and row_side == side)
+            column = order.index((level, j))
+            item = place(block, gate_cell, left + column * pitch, bottoms[row], rows[row][2], name)
+            router.add_instance(item, ports)
+            gates.append((item, row, ports))
+    inverters = []
+    inverter_bottom = bottoms["string"] + string.height // 2 - (LEVELS * (inverter.height + INVERTER_GAP)) // 2
+    for bit in range(LEVELS):
+        ports = {"A": f"TRIMF{bit}", "Y": f"TB{bit}", "VDD": "VDD", "VSS": "VSS"}
+        item = place(block, "r1_inv", 0, inverter_bottom + bit * (inverter.height + INVERTER_GAP), "0", f"XI{bit}")
+        router.add_instance(item, ports)
+        inverters.append((item, ports))
+
+    # spines
+    for net, x in spine_x.items():
+        width = SUPPLY_WIDTH if net in ("VDD", "VSS") else SPINE_WIDTH
+        router.wire("metal3", (x, 1000), (x, top - 1000), width, net)
+
+    # which channel each pin's riser goes to
+    channel_of_row = {"R1": ("C_low", "C_mid"), "R2": ("C_top", "C_mid"), "S1": ("S_high", "S_mid"),
+                      "S2": ("S_bot", "S_mid")}
+    tap_channel = {"force": "C_low", "sense": "S_high"}
+    connections = []
+    for item, row, ports in gates:
+        code_channel, tree_channel = channel_of_row[row]
+        kind = rows[row][0]
+        for port in ("A", "B", "EN", "ENB"):
+            net = ports[port]
+            if port in ("EN", "ENB"):
+                channel = code_channel
+            elif net.startswith("T"):
+                channel = tap_channel[kind]
+            else:
+                channel = tree_channel
+            connections.append((item.pin(port), net, channel))
+
+    # the extent of every trunk
+    spans = {}
+    for pin, net, channel in connections:
+        x = pin.centre[0]
+        low, high = spans.get((channel, net), (x, x))
+        spans[(channel, net)] = (min(low, x - REACH - 500), max(high, x + REACH + 500))
+    for n in range(1, TAPS + 1):
+        x = string_item.pin(f"T{n}").centre[0]
+        for channel in tap_channel.values():
+            low, high = spans[(channel, f"T{n}")]
+            spans[(channel, f"T{n}")] = (min(low, x - 500), max(high, x + 500))
+    for (channel, net), (low, high) in list(spans.items()):
+        if net in spine_x:
+            spans[(channel, net)] = (spine_x[net] - 500, high)
+        elif net in ("FORCE", "SENSE"):
+            spans[(channel, net)] = (0, high)
+
+    # tracks by the left-edge rule, each net on one track of its channel
+    tracks, counts = {}, {}
+    for channel in {channel for channel, _ in spans}:
+        ends = []
+        for (key, net), (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+            if key != channel:
+                continue
+            index = next((i for i, end in enumerate(ends) if end + 1000 < low), len(ends))
+            if index == len(ends):
+                ends.append(high)
+            else:
+                ends[index] = high
+            tracks[(channel, net)] = index
+        counts[channel] = len(ends) * TRACK_PITCH
+    if not heights:
+        return None, counts
+
+    # risers: the taps first, whose x is fixed, then the longest
+    reached = {key: [] for key in tracks}
+    for n in range(1, TAPS + 1):
+        pin, net = string_item.pin(f"T{n}"), f"T{n}"
+        x, y = pin.centre[0], (pin.rect.y0 + pin.rect.y1) // 2 // 5 * 5
+        low, high = track_y("S_high", tracks[("S_high", net)]), track_y("C_low", tracks[("C_low", net)])
+        router.via((x, y), "metal2", "metal3", net)
+        router.wire("metal3", (x, low), (x, high), RISER_WIDTH, net)
+        for channel, end in (("S_high", low), ("C_low", high)):
+            router.via((x, end), "metal3", "metal4", net)
+            reached[(channel, net)].append(x)
+    connections.sort(key=lambda item: -abs(item[0].centre[1] - track_y(item[2], tracks[(item[2], item[1])])))
+    for pin, net, channel in connections:
+        x = router.riser(pin, net, track_y(channel, tracks[(channel, net)]))
+        reached[(channel, net)].append(x)
+
+    # trunks, joined to the spines and to the edge
+    for (channel, net), xs in reached.items():
+        y = track_y(channel, tracks[(channel, net)])
+        if net in spine_x:
+            xs = xs + [spine_x[net]]
+            router.via((spine_x[net], y), "metal3", "metal4", net)
+        elif net in ("FORCE", "SENSE"):
+            xs = xs + [TRACK_WIDTH // 2]
+            block.port(net, "metal4", (TRACK_WIDTH // 2, y), TRACK_WIDTH / 1000)
+        # a trunk whose risers all land at one x is drawn 1 um long, which keeps the least area of met4
+        low, high = min(xs), max(xs)
+        if high - low < 1000:
+            middle = (low + high) // 2 // 5 * 5
+            low, high = middle - 500, middle + 500
+        router.wire("metal4", (low, y), (high, y), TRACK_WIDTH, net)
+
+    # supply rails of every row, strapped along the row on met1 and taken to the supply spines
+    for row in rows:
+        items = [item for item, key, _ in gates if key == row]
+        for net in ("VDD", "VSS"):
+            pins = [item.pin(net) for item in items]
+            rail = pins[0].rect
+            router.draw("metal1", Rect(spine_x[net] - SUPPLY_WIDTH // 2, rail.y0, max(pin.rect.x1 for pin in pins),
+                                       rail.y1), net)
+            router.via((spine_x[net], (rail.y0 + rail.y1) // 2 // 5 * 5), "metal1", "metal3", net)
+
+    # the string's bottom tap and its guard ring
+    pin = string_item.pin("T0")
+    x, y = pin.centre[0], (pin.rect.y0 + pin.rect.y1) // 2 // 5 * 5
+    router.via((x, y), "metal2", "metal4", "VSS")
+    # a lone via pad is under the least area of met3
+    router.draw("metal3", Rect(x - 220, y - 400, x + 220, y + 400), "VSS")
+    router.wire("metal4", (spine_x["VSS"], y), (x, y), TRACK_WIDTH, "VSS")
+    router.via((spine_x["VSS"], y), "metal3", "metal4", "VSS")
+    ring_y = bottoms["string"] + string.height // 2 // 5 * 5
+    router.wire("metal1", (spine_x["VSS"], ring_y), (string_item.bbox.x0 + 1000, ring_y), 400, "VSS")
+    router.via((spine_x["VSS"], ring_y), "metal1", "metal3", "VSS")
+
+    # inverters: every pin's met2 track extended to its spine
+    for item, ports in inverters:
+        for port, net in ports.items():
+            pin = item.pin(port)
+            track = router.track_of(pin, net)
+            y = (pin.rect.y0 + pin.rect.y1) // 2 // 5 * 5
+            router.draw("metal2", Rect(track.x1, track.y0, spine_x[net], track.y1), net)
+            router.via((spine_x[net], y), "metal2", "metal3", net)
+
+    # ports on the left edge, in met4 from each spine
+    port_y = bottoms["string"] + string.height - 2000
+    for net in ["VDD", "VSS"] + [f"TRIMF{bit}" for bit in range(LEVELS)]:
+        width = 1000 if net in ("VDD", "VSS") else TRACK_WIDTH
+        router.wire("metal4", (width // 2, port_y), (spine_x[net], port_y), width, net)
+        router.via((spine_x[net], port_y), "metal3", "metal4", net)
+        block.port(net, "metal4", (width // 2, port_y), width / 1000)
+        port_y -= PORT_PITCH
+    return block, counts
+
+
+def main():
+    args = arguments("layout/r1.py")
+    _, counts = lay_out(args.build)
+    block, _ = lay_out(args.build, counts)
+    block.write()
+
+
+if __name__ == "__main__":
+    main()
