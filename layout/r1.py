@@ -8,6 +8,11 @@ TAPS = 2 ** LEVELS
 CODES = [f"{kind}{bit}" for bit in range(LEVELS) for kind in ("TRIMF", "TB")]
 PORTS = ["VDD", "VSS"] + [f"TRIMF{bit}" for bit in range(LEVELS)] + ["FORCE", "SENSE"]
 
+# tree, side of the pair, orientation, and the channels of its code lines and of its tree nets; the force rows lie
+# above the string and the sense rows below it, each mirrored so that its code pins face the outer channel
+ROWS = {"R1": ("force", 0, "0", "C_low", "C_mid"), "R2": ("force", 1, "v", "C_top", "C_mid"),
+        "S1": ("sense", 0, "v", "S_high", "S_mid"), "S2": ("sense", 1, "0", "S_bot", "S_mid")}
+
 # nm; gate columns keep the 2 um between high-voltage n-wells, which leaves room for risers between them
 FORCE_PITCH = 9500
 SENSE_PITCH = 7200
@@ -224,8 +229,8 @@ def cell_box(block, cell, orientation="0"):
 
 
 def lay_out(build, heights=None):
-    """The block with every channel heights[channel] nm high; with no heights, the channels are empty and only
-    the x extent of every trunk is found. Returns the block and each channel's trunks as (net, x0, x1)."""
+    """The block with each channel heights[channel] nm high, and the height that each channel's trunks need;
+    without heights, only the latter."""
     heights = heights or {}
     block = Block("r1", build)
     router = Router(block)
@@ -249,8 +254,7 @@ def lay_out(build, heights=None):
     force_left = rows_left
     sense_left = centre - upper * SENSE_PITCH - ((leaves - 1) * SENSE_PITCH + sense_box.width) // 2 // 5 * 5
 
-    # rows from the bottom: code channel, S2, tree channel, S1, tap channel, string, tap channel, R1, tree
-    # channel, R2, code channel
+    # rows and channels from the bottom
     sense_height, force_height = sense_box.height, force_box.height
     y = 0
     bottoms = {}
@@ -260,13 +264,12 @@ def lay_out(build, heights=None):
         bottoms[key] = y
         y += height if height is not None else heights.get(key, 0) + 2 * CHANNEL_MARGIN
     top = y
+    edge_ports = {}
 
     def track_y(channel, index):
         return bottoms[channel] + CHANNEL_MARGIN + TRACK_PITCH // 2 + index * TRACK_PITCH
 
     # instances
-    rows = {"R1": ("force", 0, "0"), "R2": ("force", 1, "v"), "S1": ("sense", 0, "v"),
-            "S2": ("sense", 1, "0")}
     string_item = place(block, "r1_string", string_left, bottoms["string"], "0", "XS")
     router.add_instance(string_item, {"B": "VSS", "T0": "VSS", **{f"T{n}": f"T{n}" for n in range(1, TAPS + 1)}})
     gates = []
@@ -274,9 +277,10 @@ def lay_out(build, heights=None):
                                                        ("XT", "S", "r1_tg_sense", sense_left, SENSE_PITCH, "sense")):
         order = columns()
         for name, gate_cell, level, j, side, ports in tree(prefix, tree_net, cell):
-            row = next(key for key, (row_kind, row_side, _) in rows.items() if row_kind == kind and row_side == side)
+            row = next(key for key, (row_kind, row_side, _, _, _) in ROWS.items()
+                       if row_kind == kind and row_side == side)
             column = order.index((level, j))
-            item = place(block, gate_cell, left + column * pitch, bottoms[row], rows[row][2], name)
+            item = place(block, gate_cell, left + column * pitch, bottoms[row], ROWS[row][2], name)
             router.add_instance(item, ports)
             gates.append((item, row, ports))
     inverters = []
@@ -293,15 +297,12 @@ def lay_out(build, heights=None):
         router.wire("metal3", (x, 1000), (x, top - 1000), width, net)
 
     # which channel each pin's riser goes to
-    channel_of_row = {"R1": ("C_low", "C_mid"), "R2": ("C_top", "C_mid"), "S1": ("S_high", "S_mid"),
-                      "S2": ("S_bot", "S_mid")}
     tap_channel = {"force": "C_low", "sense": "S_high"}
     connections = []
-    for item, row, ports in gates:
-        code_channel, tree_channel = channel_of_row[row]
-        kind = rows[row][0]
+    for item, row, nets in gates:
+        kind, _, _, code_channel, tree_channel = ROWS[row]
         for port in ("A", "B", "EN", "ENB"):
-            net = ports[port]
+            net = nets[port]
             if port in ("EN", "ENB"):
                 channel = code_channel
             elif net.startswith("T"):
@@ -368,7 +369,7 @@ def lay_out(build, heights=None):
             router.via((spine_x[net], y), "metal3", "metal4", net)
         elif net in ("FORCE", "SENSE"):
             xs = xs + [TRACK_WIDTH // 2]
-            block.port(net, "metal4", (TRACK_WIDTH // 2, y), TRACK_WIDTH / 1000)
+            edge_ports[net] = ((TRACK_WIDTH // 2, y), TRACK_WIDTH)
         # a trunk whose risers all land at one x is drawn 1 um long, which keeps the least area of met4
         low, high = min(xs), max(xs)
         if high - low < 1000:
@@ -377,7 +378,7 @@ def lay_out(build, heights=None):
         router.wire("metal4", (low, y), (high, y), TRACK_WIDTH, net)
 
     # supply rails of every row, strapped along the row on met1 and taken to the supply spines
-    for row in rows:
+    for row in ROWS:
         items = [item for item, key, _ in gates if key == row]
         for net in ("VDD", "VSS"):
             pins = [item.pin(net) for item in items]
@@ -394,13 +395,15 @@ def lay_out(build, heights=None):
     router.draw("metal3", Rect(x - 220, y - 400, x + 220, y + 400), "VSS")
     router.wire("metal4", (spine_x["VSS"], y), (x, y), TRACK_WIDTH, "VSS")
     router.via((spine_x["VSS"], y), "metal3", "metal4", "VSS")
+    # the ring's left side is as wide as its top side, which carries the pin B
+    ring = string_item.pin("B").rect
     ring_y = bottoms["string"] + string.height // 2 // 5 * 5
-    router.wire("metal1", (spine_x["VSS"], ring_y), (string_item.bbox.x0 + 1000, ring_y), 400, "VSS")
+    router.wire("metal1", (spine_x["VSS"], ring_y), (ring.x0 + ring.height // 2 // 5 * 5, ring_y), 400, "VSS")
     router.via((spine_x["VSS"], ring_y), "metal1", "metal3", "VSS")
 
     # inverters: every pin's met2 track extended to its spine
-    for item, ports in inverters:
-        for port, net in ports.items():
+    for item, nets in inverters:
+        for port, net in nets.items():
             pin = item.pin(port)
             track = router.track_of(pin, net)
             y = (pin.rect.y0 + pin.rect.y1) // 2 // 5 * 5
@@ -413,8 +416,13 @@ def lay_out(build, heights=None):
         width = 1000 if net in ("VDD", "VSS") else TRACK_WIDTH
         router.wire("metal4", (width // 2, port_y), (spine_x[net], port_y), width, net)
         router.via((spine_x[net], port_y), "metal3", "metal4", net)
-        block.port(net, "metal4", (width // 2, port_y), width / 1000)
+        edge_ports[net] = ((width // 2, port_y), width)
         port_y -= PORT_PITCH
+
+    # labelled in the order of the block's subcircuit
+    for net in PORTS:
+        point, width = edge_ports[net]
+        block.port(net, "metal4", point, width / 1000)
     return block, counts
 
 
