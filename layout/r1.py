@@ -12,6 +12,7 @@ PORTS = ["VDD", "VSS"] + [f"TRIMF{bit}" for bit in range(LEVELS)] + ["FORCE", "S
 # above the string and the sense rows below it, each mirrored so that its code pins face the outer channel
 ROWS = {"R1": ("force", 0, "0", "C_low", "C_mid"), "R2": ("force", 1, "v", "C_top", "C_mid"),
         "S1": ("sense", 0, "v", "S_high", "S_mid"), "S2": ("sense", 1, "0", "S_bot", "S_mid")}
+TAP_CHANNELS = {"force": "C_low", "sense": "S_high"}
 
 # nm; gate columns keep the 2 um between high-voltage n-wells, which leaves room for risers between them
 FORCE_PITCH = 9500
@@ -228,209 +229,220 @@ def cell_box(block, cell, orientation="0"):
     return probe.bbox
 
 
-def lay_out(build, heights=None):
-    """The block with each channel heights[channel] nm high, and the height that each channel's trunks need;
-    without heights, only the latter."""
-    heights = heights or {}
-    block = Block("r1", build)
-    router = Router(block)
+class FloorPlan:
+    """The block's instances in rows and channels from the bottom up: the sense tree's code channel, row S2, its
+    tree channel, row S1, the tap channel, the string, the force tree's tap channel, row R1, its tree channel, row
+    R2 and its code channel. The inverters, the code spines and the supply spines stand at the left edge."""
 
-    # columns of the left edge: inverters, code spines, supply spines
-    inverter = cell_box(block, "r1_inv")
-    spine_x = {net: inverter.width + 1500 + index * SPINE_PITCH for index, net in enumerate(CODES)}
-    spine_x["VSS"] = spine_x[CODES[-1]] + SPINE_PITCH + SUPPLY_WIDTH // 2
-    spine_x["VDD"] = spine_x["VSS"] + SUPPLY_WIDTH + 1000
-    rows_left = spine_x["VDD"] + SUPPLY_WIDTH // 2 + 2500
+    def __init__(self, build, heights=None):
+        self.block = Block("r1", build)
+        self.router = Router(self.block)
+        heights = heights or {}
+        inverter = cell_box(self.block, "r1_inv")
+        self.spine_x = {net: inverter.width + 1500 + index * SPINE_PITCH for index, net in enumerate(CODES)}
+        self.spine_x["VSS"] = self.spine_x[CODES[-1]] + SPINE_PITCH + SUPPLY_WIDTH // 2
+        self.spine_x["VDD"] = self.spine_x["VSS"] + SUPPLY_WIDTH + 1000
+        rows_left = self.spine_x["VDD"] + SUPPLY_WIDTH // 2 + 2500
 
-    # the leaf columns of both trees are centred on the taps
-    string = cell_box(block, "r1_string")
-    string_pins, _ = block._cells["r1_string"]
-    taps_centre = (string_pins["T1"][0].centre[0] + string_pins[f"T{TAPS}"][0].centre[0]) // 2 // 5 * 5
-    leaves = 2 ** (LEVELS - 1)
-    upper = len(columns()) - leaves
-    force_box, sense_box = cell_box(block, "r1_tg_force"), cell_box(block, "r1_tg_sense")
-    centre = rows_left + upper * FORCE_PITCH + ((leaves - 1) * FORCE_PITCH + force_box.width) // 2 // 5 * 5
-    string_left = centre - taps_centre + string.x0
-    force_left = rows_left
-    sense_left = centre - upper * SENSE_PITCH - ((leaves - 1) * SENSE_PITCH + sense_box.width) // 2 // 5 * 5
+        # the leaf columns of both trees are centred on the taps
+        string = cell_box(self.block, "r1_string")
+        string_pins, _ = self.block._cells["r1_string"]
+        taps_centre = (string_pins["T1"][0].centre[0] + string_pins[f"T{TAPS}"][0].centre[0]) // 2 // 5 * 5
+        leaves = 2 ** (LEVELS - 1)
+        upper = len(columns()) - leaves
+        force_box, sense_box = cell_box(self.block, "r1_tg_force"), cell_box(self.block, "r1_tg_sense")
+        centre = rows_left + upper * FORCE_PITCH + ((leaves - 1) * FORCE_PITCH + force_box.width) // 2 // 5 * 5
+        lefts = {"force": rows_left,
+                 "sense": centre - upper * SENSE_PITCH - ((leaves - 1) * SENSE_PITCH + sense_box.width) // 2 // 5 * 5}
 
-    # rows and channels from the bottom
-    sense_height, force_height = sense_box.height, force_box.height
-    y = 0
-    bottoms = {}
-    for key, height in [("S_bot", None), ("S2", sense_height), ("S_mid", None), ("S1", sense_height),
-                        ("S_high", None), ("string", string.height), ("C_low", None), ("R1", force_height),
-                        ("C_mid", None), ("R2", force_height), ("C_top", None)]:
-        bottoms[key] = y
-        y += height if height is not None else heights.get(key, 0) + 2 * CHANNEL_MARGIN
-    top = y
-    edge_ports = {}
+        # rows and channels
+        y, self.bottoms = 0, {}
+        for key, height in [("S_bot", None), ("S2", sense_box.height), ("S_mid", None), ("S1", sense_box.height),
+                            ("S_high", None), ("string", string.height), ("C_low", None), ("R1", force_box.height),
+                            ("C_mid", None), ("R2", force_box.height), ("C_top", None)]:
+            self.bottoms[key] = y
+            y += height if height is not None else heights.get(key, 0) + 2 * CHANNEL_MARGIN
+        self.top = y
 
-    def track_y(channel, index):
-        return bottoms[channel] + CHANNEL_MARGIN + TRACK_PITCH // 2 + index * TRACK_PITCH
+        # instances
+        self.string = place(self.block, "r1_string", centre - taps_centre + string.x0, self.bottoms["string"], "0",
+                            "XS")
+        self.router.add_instance(self.string, {"B": "VSS", "T0": "VSS",
+                                               **{f"T{n}": f"T{n}" for n in range(1, TAPS + 1)}})
+        self.gates = []
+        for prefix, tree_net, cell, pitch, kind in (("XF", "F", "r1_tg_force", FORCE_PITCH, "force"),
+                                                    ("XT", "S", "r1_tg_sense", SENSE_PITCH, "sense")):
+            order = columns()
+            for name, gate_cell, level, j, side, nets in tree(prefix, tree_net, cell):
+                row = next(key for key, (row_kind, row_side, _, _, _) in ROWS.items()
+                           if row_kind == kind and row_side == side)
+                left = lefts[kind] + order.index((level, j)) * pitch
+                item = place(self.block, gate_cell, left, self.bottoms[row], ROWS[row][2], name)
+                self.router.add_instance(item, nets)
+                self.gates.append((item, row, nets))
+        self.inverters = []
+        step = inverter.height + INVERTER_GAP
+        bottom = self.bottoms["string"] + string.height // 2 - LEVELS * step // 2
+        for bit in range(LEVELS):
+            nets = {"A": f"TRIMF{bit}", "Y": f"TB{bit}", "VDD": "VDD", "VSS": "VSS"}
+            item = place(self.block, "r1_inv", 0, bottom + bit * step, "0", f"XI{bit}")
+            self.router.add_instance(item, nets)
+            self.inverters.append((item, nets))
+        self.edge_ports = {}
 
-    # instances
-    string_item = place(block, "r1_string", string_left, bottoms["string"], "0", "XS")
-    router.add_instance(string_item, {"B": "VSS", "T0": "VSS", **{f"T{n}": f"T{n}" for n in range(1, TAPS + 1)}})
-    gates = []
-    for prefix, tree_net, cell, left, pitch, kind in (("XF", "F", "r1_tg_force", force_left, FORCE_PITCH, "force"),
-                                                       ("XT", "S", "r1_tg_sense", sense_left, SENSE_PITCH, "sense")):
-        order = columns()
-        for name, gate_cell, level, j, side, ports in tree(prefix, tree_net, cell):
-            row = next(key for key, (row_kind, row_side, _, _, _) in ROWS.items()
-                       if row_kind == kind and row_side == side)
-            column = order.index((level, j))
-            item = place(block, gate_cell, left + column * pitch, bottoms[row], ROWS[row][2], name)
-            router.add_instance(item, ports)
-            gates.append((item, row, ports))
-    inverters = []
-    inverter_bottom = bottoms["string"] + string.height // 2 - (LEVELS * (inverter.height + INVERTER_GAP)) // 2
-    for bit in range(LEVELS):
-        ports = {"A": f"TRIMF{bit}", "Y": f"TB{bit}", "VDD": "VDD", "VSS": "VSS"}
-        item = place(block, "r1_inv", 0, inverter_bottom + bit * (inverter.height + INVERTER_GAP), "0", f"XI{bit}")
-        router.add_instance(item, ports)
-        inverters.append((item, ports))
+    def track_y(self, channel, index):
+        return self.bottoms[channel] + CHANNEL_MARGIN + TRACK_PITCH // 2 + index * TRACK_PITCH
 
-    # spines
-    for net, x in spine_x.items():
-        width = SUPPLY_WIDTH if net in ("VDD", "VSS") else SPINE_WIDTH
-        router.wire("metal3", (x, 1000), (x, top - 1000), width, net)
+    def connections(self):
+        """Every gate pin but the supplies with its net and the channel of its net's trunk."""
+        found = []
+        for item, row, nets in self.gates:
+            kind, _, _, code_channel, tree_channel = ROWS[row]
+            for port in ("A", "B", "EN", "ENB"):
+                net = nets[port]
+                if port in ("EN", "ENB"):
+                    channel = code_channel
+                elif net.startswith("T"):
+                    channel = TAP_CHANNELS[kind]
+                else:
+                    channel = tree_channel
+                found.append((item.pin(port), net, channel))
+        return found
 
-    # which channel each pin's riser goes to
-    tap_channel = {"force": "C_low", "sense": "S_high"}
-    connections = []
-    for item, row, nets in gates:
-        kind, _, _, code_channel, tree_channel = ROWS[row]
-        for port in ("A", "B", "EN", "ENB"):
-            net = nets[port]
-            if port in ("EN", "ENB"):
-                channel = code_channel
-            elif net.startswith("T"):
-                channel = tap_channel[kind]
-            else:
-                channel = tree_channel
-            connections.append((item.pin(port), net, channel))
+    def tracks(self):
+        """Each trunk's track in its channel by the left-edge rule, and the height of each channel's tracks."""
+        spans = {}
+        for pin, net, channel in self.connections():
+            x = pin.centre[0]
+            low, high = spans.get((channel, net), (x, x))
+            spans[(channel, net)] = (min(low, x - REACH - 500), max(high, x + REACH + 500))
+        for n in range(1, TAPS + 1):
+            x = self.string.pin(f"T{n}").centre[0]
+            for channel in TAP_CHANNELS.values():
+                low, high = spans[(channel, f"T{n}")]
+                spans[(channel, f"T{n}")] = (min(low, x - 500), max(high, x + 500))
+        for (channel, net), (low, high) in list(spans.items()):
+            if net in self.spine_x:
+                spans[(channel, net)] = (self.spine_x[net] - 500, high)
+            elif net in ("FORCE", "SENSE"):
+                spans[(channel, net)] = (0, high)
+        tracks, heights = {}, {}
+        for channel in sorted({channel for channel, _ in spans}):
+            ends = []
+            for (key, net), (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+                if key != channel:
+                    continue
+                index = next((i for i, end in enumerate(ends) if end + 1000 < low), len(ends))
+                if index == len(ends):
+                    ends.append(high)
+                else:
+                    ends[index] = high
+                tracks[(channel, net)] = index
+            heights[channel] = len(ends) * TRACK_PITCH
+        return tracks, heights
 
-    # the extent of every trunk
-    spans = {}
-    for pin, net, channel in connections:
-        x = pin.centre[0]
-        low, high = spans.get((channel, net), (x, x))
-        spans[(channel, net)] = (min(low, x - REACH - 500), max(high, x + REACH + 500))
-    for n in range(1, TAPS + 1):
-        x = string_item.pin(f"T{n}").centre[0]
-        for channel in tap_channel.values():
-            low, high = spans[(channel, f"T{n}")]
-            spans[(channel, f"T{n}")] = (min(low, x - 500), max(high, x + 500))
-    for (channel, net), (low, high) in list(spans.items()):
-        if net in spine_x:
-            spans[(channel, net)] = (spine_x[net] - 500, high)
-        elif net in ("FORCE", "SENSE"):
-            spans[(channel, net)] = (0, high)
+    def spines(self):
+        for net, x in self.spine_x.items():
+            width = SUPPLY_WIDTH if net in ("VDD", "VSS") else SPINE_WIDTH
+            self.router.wire("metal3", (x, 1000), (x, self.top - 1000), width, net)
 
-    # tracks by the left-edge rule, each net on one track of its channel
-    tracks, counts = {}, {}
-    for channel in {channel for channel, _ in spans}:
-        ends = []
-        for (key, net), (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
-            if key != channel:
-                continue
-            index = next((i for i, end in enumerate(ends) if end + 1000 < low), len(ends))
-            if index == len(ends):
-                ends.append(high)
-            else:
-                ends[index] = high
-            tracks[(channel, net)] = index
-        counts[channel] = len(ends) * TRACK_PITCH
-    if not heights:
-        return None, counts
+    def signals(self, tracks):
+        """Risers from the taps and the gate pins to their trunks, the taps first since their x is fixed, then the
+        longest; the trunks, joined to the code spines, and FORCE and SENSE run to the edge."""
+        router = self.router
+        reached = {key: [] for key in tracks}
+        for n in range(1, TAPS + 1):
+            pin, net = self.string.pin(f"T{n}"), f"T{n}"
+            x, y = pin.centre[0], (pin.rect.y0 + pin.rect.y1) // 2 // 5 * 5
+            low = self.track_y(TAP_CHANNELS["sense"], tracks[(TAP_CHANNELS["sense"], net)])
+            high = self.track_y(TAP_CHANNELS["force"], tracks[(TAP_CHANNELS["force"], net)])
+            router.via((x, y), "metal2", "metal3", net)
+            router.wire("metal3", (x, low), (x, high), RISER_WIDTH, net)
+            for channel, end in ((TAP_CHANNELS["sense"], low), (TAP_CHANNELS["force"], high)):
+                router.via((x, end), "metal3", "metal4", net)
+                reached[(channel, net)].append(x)
+        connections = self.connections()
+        connections.sort(key=lambda item: -abs(item[0].centre[1] - self.track_y(item[2], tracks[item[2], item[1]])))
+        for pin, net, channel in connections:
+            reached[(channel, net)].append(router.riser(pin, net, self.track_y(channel, tracks[(channel, net)])))
 
-    # risers: the taps first, whose x is fixed, then the longest
-    reached = {key: [] for key in tracks}
-    for n in range(1, TAPS + 1):
-        pin, net = string_item.pin(f"T{n}"), f"T{n}"
+        for (channel, net), xs in reached.items():
+            y = self.track_y(channel, tracks[(channel, net)])
+            if net in self.spine_x:
+                xs = xs + [self.spine_x[net]]
+                router.via((self.spine_x[net], y), "metal3", "metal4", net)
+            elif net in ("FORCE", "SENSE"):
+                xs = xs + [TRACK_WIDTH // 2]
+                self.edge_ports[net] = ((TRACK_WIDTH // 2, y), TRACK_WIDTH)
+            # a trunk whose risers all land at one x is drawn 1 um long, which keeps the least area of met4
+            low, high = min(xs), max(xs)
+            if high - low < 1000:
+                middle = (low + high) // 2 // 5 * 5
+                low, high = middle - 500, middle + 500
+            router.wire("metal4", (low, y), (high, y), TRACK_WIDTH, net)
+
+    def supplies(self):
+        """The rails of every row strapped along the row on met1 to the supply spines, the string's bottom tap and
+        guard ring on VSS, and every pin of the inverters on its spine."""
+        router, spine_x = self.router, self.spine_x
+        for row in ROWS:
+            items = [item for item, key, _ in self.gates if key == row]
+            for net in ("VDD", "VSS"):
+                pins = [item.pin(net) for item in items]
+                rail = pins[0].rect
+                router.draw("metal1", Rect(spine_x[net] - SUPPLY_WIDTH // 2, rail.y0,
+                                           max(pin.rect.x1 for pin in pins), rail.y1), net)
+                router.via((spine_x[net], (rail.y0 + rail.y1) // 2 // 5 * 5), "metal1", "metal3", net)
+
+        # string
+        pin = self.string.pin("T0")
         x, y = pin.centre[0], (pin.rect.y0 + pin.rect.y1) // 2 // 5 * 5
-        low, high = track_y("S_high", tracks[("S_high", net)]), track_y("C_low", tracks[("C_low", net)])
-        router.via((x, y), "metal2", "metal3", net)
-        router.wire("metal3", (x, low), (x, high), RISER_WIDTH, net)
-        for channel, end in (("S_high", low), ("C_low", high)):
-            router.via((x, end), "metal3", "metal4", net)
-            reached[(channel, net)].append(x)
-    connections.sort(key=lambda item: -abs(item[0].centre[1] - track_y(item[2], tracks[(item[2], item[1])])))
-    for pin, net, channel in connections:
-        x = router.riser(pin, net, track_y(channel, tracks[(channel, net)]))
-        reached[(channel, net)].append(x)
+        router.via((x, y), "metal2", "metal4", "VSS")
+        # a lone via pad is under the least area of met3
+        router.draw("metal3", Rect(x - 220, y - 400, x + 220, y + 400), "VSS")
+        router.wire("metal4", (spine_x["VSS"], y), (x, y), TRACK_WIDTH, "VSS")
+        router.via((spine_x["VSS"], y), "metal3", "metal4", "VSS")
+        # the ring's left side is as wide as its top side, which carries the pin B
+        ring = self.string.pin("B").rect
+        ring_y = self.bottoms["string"] + self.string.bbox.height // 2 // 5 * 5
+        router.wire("metal1", (spine_x["VSS"], ring_y), (ring.x0 + ring.height // 2 // 5 * 5, ring_y), 400, "VSS")
+        router.via((spine_x["VSS"], ring_y), "metal1", "metal3", "VSS")
 
-    # trunks, joined to the spines and to the edge
-    for (channel, net), xs in reached.items():
-        y = track_y(channel, tracks[(channel, net)])
-        if net in spine_x:
-            xs = xs + [spine_x[net]]
-            router.via((spine_x[net], y), "metal3", "metal4", net)
-        elif net in ("FORCE", "SENSE"):
-            xs = xs + [TRACK_WIDTH // 2]
-            edge_ports[net] = ((TRACK_WIDTH // 2, y), TRACK_WIDTH)
-        # a trunk whose risers all land at one x is drawn 1 um long, which keeps the least area of met4
-        low, high = min(xs), max(xs)
-        if high - low < 1000:
-            middle = (low + high) // 2 // 5 * 5
-            low, high = middle - 500, middle + 500
-        router.wire("metal4", (low, y), (high, y), TRACK_WIDTH, net)
+        # inverters
+        for item, nets in self.inverters:
+            for port, net in nets.items():
+                pin = item.pin(port)
+                track = router.track_of(pin, net)
+                y = (pin.rect.y0 + pin.rect.y1) // 2 // 5 * 5
+                router.draw("metal2", Rect(track.x1, track.y0, spine_x[net], track.y1), net)
+                router.via((spine_x[net], y), "metal2", "metal3", net)
 
-    # supply rails of every row, strapped along the row on met1 and taken to the supply spines
-    for row in ROWS:
-        items = [item for item, key, _ in gates if key == row]
-        for net in ("VDD", "VSS"):
-            pins = [item.pin(net) for item in items]
-            rail = pins[0].rect
-            router.draw("metal1", Rect(spine_x[net] - SUPPLY_WIDTH // 2, rail.y0, max(pin.rect.x1 for pin in pins),
-                                       rail.y1), net)
-            router.via((spine_x[net], (rail.y0 + rail.y1) // 2 // 5 * 5), "metal1", "metal3", net)
-
-    # the string's bottom tap and its guard ring
-    pin = string_item.pin("T0")
-    x, y = pin.centre[0], (pin.rect.y0 + pin.rect.y1) // 2 // 5 * 5
-    router.via((x, y), "metal2", "metal4", "VSS")
-    # a lone via pad is under the least area of met3
-    router.draw("metal3", Rect(x - 220, y - 400, x + 220, y + 400), "VSS")
-    router.wire("metal4", (spine_x["VSS"], y), (x, y), TRACK_WIDTH, "VSS")
-    router.via((spine_x["VSS"], y), "metal3", "metal4", "VSS")
-    # the ring's left side is as wide as its top side, which carries the pin B
-    ring = string_item.pin("B").rect
-    ring_y = bottoms["string"] + string.height // 2 // 5 * 5
-    router.wire("metal1", (spine_x["VSS"], ring_y), (ring.x0 + ring.height // 2 // 5 * 5, ring_y), 400, "VSS")
-    router.via((spine_x["VSS"], ring_y), "metal1", "metal3", "VSS")
-
-    # inverters: every pin's met2 track extended to its spine
-    for item, nets in inverters:
-        for port, net in nets.items():
-            pin = item.pin(port)
-            track = router.track_of(pin, net)
-            y = (pin.rect.y0 + pin.rect.y1) // 2 // 5 * 5
-            router.draw("metal2", Rect(track.x1, track.y0, spine_x[net], track.y1), net)
-            router.via((spine_x[net], y), "metal2", "metal3", net)
-
-    # ports on the left edge, in met4 from each spine
-    port_y = bottoms["string"] + string.height - 2000
-    for net in ["VDD", "VSS"] + [f"TRIMF{bit}" for bit in range(LEVELS)]:
-        width = 1000 if net in ("VDD", "VSS") else TRACK_WIDTH
-        router.wire("metal4", (width // 2, port_y), (spine_x[net], port_y), width, net)
-        router.via((spine_x[net], port_y), "metal3", "metal4", net)
-        edge_ports[net] = ((width // 2, port_y), width)
-        port_y -= PORT_PITCH
-
-    # labelled in the order of the block's subcircuit
-    for net in PORTS:
-        point, width = edge_ports[net]
-        block.port(net, "metal4", point, width / 1000)
-    return block, counts
+    def ports(self):
+        """The supplies and code inputs in met4 from their spines to the left edge, then every port labelled in the
+        order of the block's subcircuit."""
+        port_y = self.bottoms["string"] + self.string.bbox.height - 2000
+        for net in ["VDD", "VSS"] + [f"TRIMF{bit}" for bit in range(LEVELS)]:
+            width = 1000 if net in ("VDD", "VSS") else TRACK_WIDTH
+            self.router.wire("metal4", (width // 2, port_y), (self.spine_x[net], port_y), width, net)
+            self.router.via((self.spine_x[net], port_y), "metal3", "metal4", net)
+            self.edge_ports[net] = ((width // 2, port_y), width)
+            port_y -= PORT_PITCH
+        for net in PORTS:
+            point, width = self.edge_ports[net]
+            self.block.port(net, "metal4", point, width / 1000)
 
 
 def main():
     args = arguments("layout/r1.py")
-    _, counts = lay_out(args.build)
-    block, _ = lay_out(args.build, counts)
-    block.write()
+    # the trunks' tracks depend on x alone, so a first plan with empty channels sizes them
+    _, heights = FloorPlan(args.build).tracks()
+    plan = FloorPlan(args.build, heights)
+    tracks, _ = plan.tracks()
+    plan.spines()
+    plan.signals(tracks)
+    plan.supplies()
+    plan.ports()
+    plan.block.write()
 
 
 if __name__ == "__main__":
