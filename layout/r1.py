@@ -9,7 +9,8 @@ CODES = [f"{kind}{bit}" for bit in range(LEVELS) for kind in ("TRIMF", "TB")]
 PORTS = ["VDD", "VSS"] + [f"TRIMF{bit}" for bit in range(LEVELS)] + ["FORCE", "SENSE"]
 
 # tree, side of the pair, orientation, and the channels of its code lines and of its tree nets; the force rows lie
-# above the string and the sense rows below it, each mirrored so that its code pins face the outer channel
+# above the string and the sense rows below it, and both rows of a tree turn their A and B pins to the tree channel
+# between them, so the inner row takes its code lines from the tap channel and the outer row from the outer channel
 ROWS = {"R1": ("force", 0, "0", "C_low", "C_mid"), "R2": ("force", 1, "v", "C_top", "C_mid"),
         "S1": ("sense", 0, "v", "S_high", "S_mid"), "S2": ("sense", 1, "0", "S_bot", "S_mid")}
 TAP_CHANNELS = {"force": "C_low", "sense": "S_high"}
