@@ -9,6 +9,20 @@ def snap_up(value_nm, grid=GRID_NM):
     return math.ceil(value_nm / grid - 1e-6 / grid) * grid
 
 
+def snap_down(value_nm, grid=GRID_NM):
+    return value_nm // grid * grid
+
+
+def half_down(value_nm, grid=GRID_NM):
+    """Half of value_nm, on the grid at or below it."""
+    return value_nm // (2 * grid) * grid
+
+
+def middle(low_nm, high_nm, grid=GRID_NM):
+    """The grid point at or below the midpoint."""
+    return half_down(low_nm + high_nm, grid)
+
+
 def to_nm(value_um):
     nm = round(value_um * 1000.0, 6)
     if abs(nm - round(nm)) > 1e-6 or round(nm) % GRID_NM:
