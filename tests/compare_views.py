@@ -3,7 +3,8 @@
 Each commit is checked out into its own git worktree and built there with `make primitives driver`; every text view
 of the gallery and the driver (Magic scripts, subcircuits, symbols, sizing records, placement scripts, schematic and
 LVS netlists, testbench decks, block symbols) must then be equal. xschem writes the schematic's absolute path into
-each netlist, so each tree's own root is replaced by <root> before the comparison, and nothing else.
+each netlist, so each tree's own root is replaced by <root> before the comparison, and nothing else. Both builds
+run with PYTHONHASHSEED=0, because up to commit 0f71900 the LVS netlist appended subcircuits in the order of a set.
 
     python3 tests/compare_views.py --base REV [--new REV] [--work DIR] [-j N]
 """
@@ -52,7 +53,7 @@ def build(repo, rev, tree, jobs):
         subprocess.run(["git", "-C", str(repo), "worktree", "remove", "--force", str(tree)], check=False)
         shutil.rmtree(tree, ignore_errors=True)
     subprocess.run(["git", "-C", str(repo), "worktree", "add", "--detach", "-q", str(tree), rev], check=True)
-    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PYTHONHASHSEED="0")
     log = tree / "views_make.log"
     with open(log, "w") as out:
         done = subprocess.run(["make", f"-j{jobs}", "primitives", "driver"], cwd=tree, env=env, stdout=out,
