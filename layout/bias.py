@@ -1,6 +1,5 @@
-import klayout.db as db
-
 from myskyclassdcells.block import Block, BlockError, arguments
+from myskyclassdcells.geometry import half_down, middle, snap_up, to_nm
 
 # instance, cell and the block net of each of its ports, in rows from the top; the PMOS rows lie above the
 # channel and the NMOS rows below it
@@ -38,26 +37,14 @@ SUPPLY_WIDTH = 2.0
 RISER_WIDTH = 0.4
 RISER_PITCH = 1.5
 
-MET2 = (69, 20)
-MET3 = (70, 20)
 
-
-def nm(value):
-    return int(round(value * 1000))
-
-
-def track_span(cell, pin, cache={}):
-    """The x extent (nm, in the cell) of the met2 track under a pin of the cell's GDS."""
-    if cell not in cache:
-        layout = db.Layout()
-        layout.read(f"build/driver/gds/{cell}.gds")
-        top = layout.top_cell()
-        cache[cell] = list(db.Region(top.begin_shapes_rec(layout.find_layer(*MET2))).merged().each())
-    for polygon in cache[cell]:
-        box = polygon.bbox()
-        if box.left <= pin.x0 and pin.x1 <= box.right and box.bottom <= pin.y0 and pin.y1 <= box.top:
-            return box.left, box.right
-    raise BlockError(f"{cell}: no met2 track under the pin at {pin}")
+def track_span(item, pin):
+    """The x extent of the instance's met2 track under one of its pins."""
+    for shape in item.shapes("metal2"):
+        box = shape.bbox
+        if box.x0 <= pin.x0 and pin.x1 <= box.x1 and box.y0 <= pin.y0 and pin.y1 <= box.y1:
+            return box.x0, box.x1
+    raise BlockError(f"{item.name} ({item.cell}): no met2 track under the pin at {pin}")
 
 
 def trunk_width(net):
@@ -67,7 +54,7 @@ def trunk_width(net):
 def place_rows(block):
     """Instances placed row by row from the top, each row's top GAP under the row above, the channel between the
     PMOS and NMOS rows."""
-    placed, rows, top = {}, [], 0.0
+    placed, top = {}, 0.0
     nets = {net for row in ROWS for _, _, ports in row for net in ports.values()}
     channel_height = 2 * CHANNEL_MARGIN + sum(trunk_width(net) + TRUNK_SPACE for net in nets) - TRUNK_SPACE
     channel = None
@@ -77,43 +64,30 @@ def place_rows(block):
             top -= channel_height
         x, items = 0.0, []
         for name, cell, ports in row:
-            probe = block.place(cell, 0, 0, name=f"{name}_probe")
-            block.placed.remove(probe)
-            box = probe.bbox
+            box = block.instance(cell).bbox
             y = top - box.y1 / 1000
             item = block.place(cell, x - box.x0 / 1000, y, name=name)
             placed[name] = (item, ports)
             items.append(item)
             x += (box.x1 - box.x0) / 1000 + GAP
-        rows.append(items)
         top = min(item.bbox.y0 for item in items) / 1000 - GAP
     return placed, channel
 
 
 def keepouts(block):
-    """The x extent (nm, in the block) of every met3 shape of every placed instance, which no riser may cross."""
-    out = []
-    for item in block.placed:
-        layout = db.Layout()
-        layout.read(f"build/driver/gds/{item.cell}.gds")
-        layer = layout.find_layer(*MET3)
-        if layer is None:
-            continue
-        for polygon in db.Region(layout.top_cell().begin_shapes_rec(layer)).merged().each():
-            box = polygon.bbox()
-            out.append((item.x + box.left - nm(0.5), item.x + box.right + nm(0.5)))
-    return out
+    """The x extent of every met3 shape of every placed instance, which no riser may cross."""
+    return [(shape.bbox.x0 - to_nm(0.5), shape.bbox.x1 + to_nm(0.5))
+            for item in block.placed for shape in item.shapes("metal3")]
 
 
 def free_x(low, high, span, taken, blocked, centre):
     """A riser position on the 5 nm grid between low and high for a riser over span (y0, y1), RISER_PITCH from
     every taken riser whose span meets it and outside every blocked interval, nearest to centre."""
-    start = (low + 4) // 5 * 5
-    for x in sorted(range(start, high + 1, 250), key=lambda x: abs(x - centre)):
-        if any(abs(x - other) < nm(RISER_PITCH) and y0 < span[1] + nm(RISER_PITCH) and span[0] < y1 + nm(RISER_PITCH)
-               for other, y0, y1 in taken):
+    pitch, width = to_nm(RISER_PITCH), to_nm(RISER_WIDTH)
+    for x in sorted(range(snap_up(low), high + 1, 250), key=lambda x: abs(x - centre)):
+        if any(abs(x - other) < pitch and y0 < span[1] + pitch and span[0] < y1 + pitch for other, y0, y1 in taken):
             continue
-        if any(start - nm(RISER_WIDTH) <= x <= stop + nm(RISER_WIDTH) for start, stop in blocked):
+        if any(left - width <= x <= right + width for left, right in blocked):
             continue
         return x
     raise BlockError(f"no free riser position between {low} and {high} nm")
@@ -127,7 +101,7 @@ def main():
                   key=lambda net: (net not in PORTS, PORTS.index(net) if net in PORTS else 0, net))
     trunk_y, top = {}, channel[1] - CHANNEL_MARGIN
     for net in nets:
-        trunk_y[net] = nm(top - trunk_width(net) / 2)
+        trunk_y[net] = to_nm(top - trunk_width(net) / 2)
         top -= trunk_width(net) + TRUNK_SPACE
     edge = min(item.bbox.x0 for item in block.placed)
     blocked = keepouts(block)
@@ -138,12 +112,12 @@ def main():
         for port, net in ports.items():
             pin = item.pin(port)
             if pin.layer == "metal1":
-                low, high = pin.rect.x0 + nm(1.0), pin.rect.x1 - nm(1.0)
+                low, high = pin.rect.x0 + to_nm(1.0), pin.rect.x1 - to_nm(1.0)
             else:
-                low, high = track_span(item.cell, item._pins[port][0].rect)
-                inset = min(nm(1.0), (high - low - nm(RISER_WIDTH)) // 2)
-                low, high = item.x + low + inset, item.x + high - inset
-            y = (pin.rect.y0 + pin.rect.y1) // 2 // 5 * 5
+                low, high = track_span(item, pin.rect)
+                inset = min(to_nm(1.0), (high - low - to_nm(RISER_WIDTH)) // 2)
+                low, high = low + inset, high - inset
+            y = middle(pin.rect.y0, pin.rect.y1)
             span = (min(y, trunk_y[net]), max(y, trunk_y[net]))
             try:
                 x = free_x(low, high, span, taken, blocked, pin.centre[0])
@@ -161,9 +135,9 @@ def main():
     # trunks, each port's run to the left edge of the block and labelled there
     for net, xs in spans.items():
         y, width = trunk_y[net], trunk_width(net)
-        start = edge + nm(width) // 2 // 5 * 5 if net in PORTS else min(xs)
+        start = edge + half_down(to_nm(width)) if net in PORTS else min(xs)
         # a trunk of one riser is drawn 1 um long, which keeps the least area of met4
-        block.wire("metal4", [(start, y), (max(max(xs), start + nm(1.0)), y)], width)
+        block.wire("metal4", [(start, y), (max(max(xs), start + to_nm(1.0)), y)], width)
         if net in PORTS:
             block.port(net, "metal4", (start, y), width)
         elif net in PROBED:

@@ -1,7 +1,5 @@
-import klayout.db as db
-
-from myskyclassdcells.block import VIA_PAD, VIA_SIZE, VIAS, METALS, Block, BlockError, arguments
-from myskyclassdcells.geometry import Rect, snap_up
+from myskyclassdcells.block import Block, BlockError, arguments, via_shapes
+from myskyclassdcells.geometry import Rect, half_down, middle, snap_down
 
 LEVELS = 5
 TAPS = 2 ** LEVELS
@@ -32,19 +30,13 @@ STEP = 50
 PORT_PITCH = 2500
 
 SPACING = {"metal1": 200, "metal2": 200, "metal3": 300, "metal4": 300}
-GDS_LAYERS = {"metal1": (68, 20), "metal2": (69, 20), "metal3": (70, 20)}
+# metals of the cells that a wire of another net must keep clear of
+CELL_METALS = ["metal1", "metal2", "metal3"]
 
 
 def via_pads(point, lower, upper):
-    """The metal pads that Block.via paints, by layer, for a stack of single contacts."""
-    x, y = point
-    pads = []
-    for bottom, top in zip(METALS[METALS.index(lower):METALS.index(upper)],
-                           METALS[METALS.index(lower) + 1:METALS.index(upper) + 1]):
-        size = snap_up(VIA_SIZE[VIAS[(bottom, top)]], 10)
-        area = Rect(x - size // 2, y - size // 2, x + size // 2, y + size // 2).grown(VIA_PAD)
-        pads += [(metal, area) for metal in (bottom, top) if metal != "locali"]
-    return pads
+    """The pads of a via stack of single contacts on the routing layers."""
+    return [(layer, rect) for layer, rect in via_shapes(point, lower, upper) if layer in SPACING]
 
 
 class Occupancy:
@@ -56,18 +48,18 @@ class Occupancy:
     def __init__(self):
         self.shapes = {layer: {} for layer in SPACING}
 
-    def _buckets(self, rect):
+    def buckets(self, rect):
         return range(rect.x0 // self.BUCKET - 1, rect.x1 // self.BUCKET + 2)
 
     def add(self, layer, rect, net):
-        for bucket in self._buckets(rect):
+        for bucket in self.buckets(rect):
             self.shapes[layer].setdefault(bucket, []).append((rect, net))
 
     def clash(self, layer, rect, net, strict=False):
         """The net of a shape within the layer's spacing of rect. When strict, a shape of the same net clashes too
         when it neither touches rect nor keeps the spacing, as two risers of one net would."""
         gap = SPACING[layer]
-        for bucket in self._buckets(rect):
+        for bucket in self.buckets(rect):
             for other, owner in self.shapes[layer].get(bucket, ()):
                 if other.x0 < rect.x1 + gap and rect.x0 < other.x1 + gap \
                         and other.y0 < rect.y1 + gap and rect.y0 < other.y1 + gap:
@@ -78,12 +70,11 @@ class Occupancy:
                         return owner
         return None
 
-
     def near(self, rect, net, layer="metal4"):
         """The shapes of net within the layer's spacing of rect."""
         gap = SPACING[layer]
         found = set()
-        for bucket in self._buckets(rect):
+        for bucket in self.buckets(rect):
             for other, owner in self.shapes[layer].get(bucket, ()):
                 if owner == net and other.x0 < rect.x1 + gap and rect.x0 < other.x1 + gap \
                         and other.y0 < rect.y1 + gap and rect.y0 < other.y1 + gap:
@@ -105,11 +96,10 @@ class Router:
 
     def via(self, point, lower, upper, net):
         for layer, rect in via_pads(point, lower, upper):
-            if layer in SPACING:
-                owner = self.occupied.clash(layer, rect, net)
-                if owner is not None:
-                    raise BlockError(f"{net} via at {point} on {layer} comes too near {owner}")
-                self.occupied.add(layer, rect, net)
+            owner = self.occupied.clash(layer, rect, net)
+            if owner is not None:
+                raise BlockError(f"{net} via at {point} on {layer} comes too near {owner}")
+            self.occupied.add(layer, rect, net)
         self.block.via(point, lower, upper)
 
     def wire(self, layer, start, end, width, net):
@@ -117,40 +107,19 @@ class Router:
         (x0, y0), (x1, y1) = start, end
         self.draw(layer, Rect(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half), net)
 
-    def cell_shapes(self, item, cache={}):
-        """The cell's own shapes on met1 to met3 as (layer, rectangle, port or shape number), the port being the
-        one whose pin the shape's polygon holds."""
-        if item.cell not in cache:
-            layout = db.Layout()
-            layout.read(f"{self.block.build}/gds/{item.cell}.gds")
-            top = layout.top_cell()
-            shapes = []
-            for layer, (number, datatype) in GDS_LAYERS.items():
-                index = layout.find_layer(number, datatype)
-                if index is None:
-                    continue
-                for count, polygon in enumerate(db.Region(top.begin_shapes_rec(index)).merged().each()):
-                    owner = f"{layer}.{count}"
-                    for port, pins in item._pins.items():
-                        if any(pin.layer == layer and polygon.inside(db.Point(
-                                (pin.rect.x0 + pin.rect.x1) // 2, (pin.rect.y0 + pin.rect.y1) // 2)) for pin in pins):
-                            owner = port
-                    for piece in polygon.decompose_trapezoids():
-                        box = piece.bbox()
-                        shapes.append((layer, Rect(box.left, box.bottom, box.right, box.top), owner))
-            cache[item.cell] = shapes
-        return cache[item.cell]
-
     def add_instance(self, item, nets):
         """The instance's own shapes, each on the block net of its port, or on a net of its own."""
-        for layer, rect, owner in self.cell_shapes(item):
-            self.occupied.add(layer, item._rect(rect), nets.get(owner, f"{item.name}.{owner}"))
+        for layer in CELL_METALS:
+            for shape in item.shapes(layer):
+                owner = shape.port or f"{layer}.{shape.index}"
+                for piece in shape.pieces:
+                    self.occupied.add(layer, piece, nets.get(owner, f"{item.name}.{owner}"))
 
     def riser(self, pin, net, track_y, reach=REACH):
         """A met3 riser from a met2 pin to the met4 track at track_y, on the pin's track or on a met2 stub that
         extends it sideways; the riser's x is returned."""
         track = self.track_of(pin, net)
-        y = (pin.rect.y0 + pin.rect.y1) // 2 // 5 * 5
+        y = middle(pin.rect.y0, pin.rect.y1)
         centre = pin.centre[0]
         inside = range(track.x0 + 200, track.x1 - 200 + 1, STEP)
         outside = range(centre - reach, centre + reach + 1, STEP)
@@ -158,7 +127,7 @@ class Router:
                             key=lambda x: (not (track.x0 + 200 <= x <= track.x1 - 200), abs(x - centre)))
         low, high = min(y, track_y), max(y, track_y)
         for x in candidates:
-            x = x // 5 * 5
+            x = snap_down(x)
             pads = via_pads((x, y), "metal2", "metal3") + via_pads((x, track_y), "metal3", "metal4")
             shapes = [(layer, rect) for layer, rect in pads if layer in ("metal2", "metal3")]
             shapes.append(("metal3", Rect(x - RISER_WIDTH // 2, low, x + RISER_WIDTH // 2, high)))
@@ -185,7 +154,7 @@ class Router:
 
     def track_of(self, pin, net):
         """The met2 shape under a pin, which its riser may use anywhere along its length."""
-        for bucket in self.occupied._buckets(pin.rect):
+        for bucket in self.occupied.buckets(pin.rect):
             for rect, owner in self.occupied.shapes["metal2"].get(bucket, ()):
                 if owner == net and rect.x0 <= pin.rect.x0 and pin.rect.x1 <= rect.x1 \
                         and rect.y0 <= pin.rect.y0 and pin.rect.y1 <= rect.y1:
@@ -218,16 +187,9 @@ def columns():
 
 def place(block, cell, left, bottom, orientation, name):
     """The instance placed with its bounding box's lower left corner at (left, bottom) nm."""
-    probe = block.place(cell, 0, 0, orientation, name=f"{name}_probe")
-    block.placed.remove(probe)
-    x, y = (left - probe.bbox.x0) // 5 * 5, (bottom - probe.bbox.y0) // 5 * 5
+    box = block.instance(cell, orientation=orientation).bbox
+    x, y = snap_down(left - box.x0), snap_down(bottom - box.y0)
     return block.place(cell, x / 1000, y / 1000, orientation, name=name)
-
-
-def cell_box(block, cell, orientation="0"):
-    probe = block.place(cell, 0, 0, orientation, name="probe")
-    block.placed.remove(probe)
-    return probe.bbox
 
 
 class FloorPlan:
@@ -239,34 +201,33 @@ class FloorPlan:
         self.block = Block("r1", build)
         self.router = Router(self.block)
         heights = heights or {}
-        inverter = cell_box(self.block, "r1_inv")
+        inverter = self.block.instance("r1_inv").bbox
         self.spine_x = {net: inverter.width + 1500 + index * SPINE_PITCH for index, net in enumerate(CODES)}
         self.spine_x["VSS"] = self.spine_x[CODES[-1]] + SPINE_PITCH + SUPPLY_WIDTH // 2
         self.spine_x["VDD"] = self.spine_x["VSS"] + SUPPLY_WIDTH + 1000
         rows_left = self.spine_x["VDD"] + SUPPLY_WIDTH // 2 + 2500
 
         # the leaf columns of both trees are centred on the taps
-        string = cell_box(self.block, "r1_string")
-        string_pins, _ = self.block._cells["r1_string"]
-        taps_centre = (string_pins["T1"][0].centre[0] + string_pins[f"T{TAPS}"][0].centre[0]) // 2 // 5 * 5
+        string = self.block.instance("r1_string")
+        taps_centre = middle(string.pin("T1").centre[0], string.pin(f"T{TAPS}").centre[0])
         leaves = 2 ** (LEVELS - 1)
         upper = len(columns()) - leaves
-        force_box, sense_box = cell_box(self.block, "r1_tg_force"), cell_box(self.block, "r1_tg_sense")
-        centre = rows_left + upper * FORCE_PITCH + ((leaves - 1) * FORCE_PITCH + force_box.width) // 2 // 5 * 5
+        force_box, sense_box = self.block.instance("r1_tg_force").bbox, self.block.instance("r1_tg_sense").bbox
+        centre = rows_left + upper * FORCE_PITCH + half_down((leaves - 1) * FORCE_PITCH + force_box.width)
         lefts = {"force": rows_left,
-                 "sense": centre - upper * SENSE_PITCH - ((leaves - 1) * SENSE_PITCH + sense_box.width) // 2 // 5 * 5}
+                 "sense": centre - upper * SENSE_PITCH - half_down((leaves - 1) * SENSE_PITCH + sense_box.width)}
 
         # rows and channels
         y, self.bottoms = 0, {}
         for key, height in [("S_bot", None), ("S2", sense_box.height), ("S_mid", None), ("S1", sense_box.height),
-                            ("S_high", None), ("string", string.height), ("C_low", None), ("R1", force_box.height),
+                            ("S_high", None), ("string", string.bbox.height), ("C_low", None), ("R1", force_box.height),
                             ("C_mid", None), ("R2", force_box.height), ("C_top", None)]:
             self.bottoms[key] = y
             y += height if height is not None else heights.get(key, 0) + 2 * CHANNEL_MARGIN
         self.top = y
 
         # instances
-        self.string = place(self.block, "r1_string", centre - taps_centre + string.x0, self.bottoms["string"], "0",
+        self.string = place(self.block, "r1_string", centre - taps_centre + string.bbox.x0, self.bottoms["string"], "0",
                             "XS")
         self.router.add_instance(self.string, {"B": "VSS", "T0": "VSS",
                                                **{f"T{n}": f"T{n}" for n in range(1, TAPS + 1)}})
@@ -283,7 +244,7 @@ class FloorPlan:
                 self.gates.append((item, row, nets))
         self.inverters = []
         step = inverter.height + INVERTER_GAP
-        bottom = self.bottoms["string"] + string.height // 2 - LEVELS * step // 2
+        bottom = self.bottoms["string"] + string.bbox.height // 2 - LEVELS * step // 2
         for bit in range(LEVELS):
             nets = {"A": f"TRIMF{bit}", "Y": f"TB{bit}", "VDD": "VDD", "VSS": "VSS"}
             item = place(self.block, "r1_inv", 0, bottom + bit * step, "0", f"XI{bit}")
@@ -354,7 +315,7 @@ class FloorPlan:
         reached = {key: [] for key in tracks}
         for n in range(1, TAPS + 1):
             pin, net = self.string.pin(f"T{n}"), f"T{n}"
-            x, y = pin.centre[0], (pin.rect.y0 + pin.rect.y1) // 2 // 5 * 5
+            x, y = pin.centre[0], middle(pin.rect.y0, pin.rect.y1)
             low = self.track_y(TAP_CHANNELS["sense"], tracks[(TAP_CHANNELS["sense"], net)])
             high = self.track_y(TAP_CHANNELS["force"], tracks[(TAP_CHANNELS["force"], net)])
             router.via((x, y), "metal2", "metal3", net)
@@ -378,8 +339,8 @@ class FloorPlan:
             # a trunk whose risers all land at one x is drawn 1 um long, which keeps the least area of met4
             low, high = min(xs), max(xs)
             if high - low < 1000:
-                middle = (low + high) // 2 // 5 * 5
-                low, high = middle - 500, middle + 500
+                centre = middle(low, high)
+                low, high = centre - 500, centre + 500
             router.wire("metal4", (low, y), (high, y), TRACK_WIDTH, net)
 
     def supplies(self):
@@ -393,11 +354,11 @@ class FloorPlan:
                 rail = pins[0].rect
                 router.draw("metal1", Rect(spine_x[net] - SUPPLY_WIDTH // 2, rail.y0,
                                            max(pin.rect.x1 for pin in pins), rail.y1), net)
-                router.via((spine_x[net], (rail.y0 + rail.y1) // 2 // 5 * 5), "metal1", "metal3", net)
+                router.via((spine_x[net], middle(rail.y0, rail.y1)), "metal1", "metal3", net)
 
         # string
         pin = self.string.pin("T0")
-        x, y = pin.centre[0], (pin.rect.y0 + pin.rect.y1) // 2 // 5 * 5
+        x, y = pin.centre[0], middle(pin.rect.y0, pin.rect.y1)
         router.via((x, y), "metal2", "metal4", "VSS")
         # a lone via pad is under the least area of met3
         router.draw("metal3", Rect(x - 220, y - 400, x + 220, y + 400), "VSS")
@@ -405,8 +366,8 @@ class FloorPlan:
         router.via((spine_x["VSS"], y), "metal3", "metal4", "VSS")
         # the ring's left side is as wide as its top side, which carries the pin B
         ring = self.string.pin("B").rect
-        ring_y = self.bottoms["string"] + self.string.bbox.height // 2 // 5 * 5
-        router.wire("metal1", (spine_x["VSS"], ring_y), (ring.x0 + ring.height // 2 // 5 * 5, ring_y), 400, "VSS")
+        ring_y = self.bottoms["string"] + half_down(self.string.bbox.height)
+        router.wire("metal1", (spine_x["VSS"], ring_y), (ring.x0 + half_down(ring.height), ring_y), 400, "VSS")
         router.via((spine_x["VSS"], ring_y), "metal1", "metal3", "VSS")
 
         # inverters
@@ -414,7 +375,7 @@ class FloorPlan:
             for port, net in nets.items():
                 pin = item.pin(port)
                 track = router.track_of(pin, net)
-                y = (pin.rect.y0 + pin.rect.y1) // 2 // 5 * 5
+                y = middle(pin.rect.y0, pin.rect.y1)
                 router.draw("metal2", Rect(track.x1, track.y0, spine_x[net], track.y1), net)
                 router.via((spine_x[net], y), "metal2", "metal3", net)
 

@@ -1,10 +1,12 @@
 import argparse
 import json
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from .checks.layout import LABELS, PIN_DATATYPE, read_layout, top_cell
-from .geometry import Layout, Rect, snap_up, to_nm
+import klayout.db as db
+
+from .checks.layout import DRAWN, LABELS, PIN_DATATYPE, LayoutCheckError, read_layout, top_cell
+from .geometry import Layout, Rect, middle, snap_up, to_nm
 from .primitives.base import GENERATOR, check_name
 from .primitives.ring import MIN_WIDTH, draw_tap_ring
 from .tech import GRID_NM
@@ -38,8 +40,18 @@ class Pin:
 
     @property
     def centre(self):
-        return ((self.rect.x0 + self.rect.x1) // 2 // GRID_NM * GRID_NM,
-                (self.rect.y0 + self.rect.y1) // 2 // GRID_NM * GRID_NM)
+        return (middle(self.rect.x0, self.rect.x1), middle(self.rect.y0, self.rect.y1))
+
+
+@dataclass(frozen=True)
+class Shape:
+    """One merged polygon of a drawn metal: its number on the layer, bounding box, the rectangles it splits into,
+    and the port whose pin it holds (None for an inner net)."""
+    layer: str
+    index: int
+    bbox: Rect
+    pieces: tuple
+    port: str | None
 
 
 def cell_pins(path):
@@ -66,25 +78,84 @@ def cell_pins(path):
     return pins, top.bbox()
 
 
-class Placed:
-    """A primitive instance placed in a block, whose pins are given in the block's coordinates."""
+def cell_shapes(path, layer, pins):
+    """The merged polygons of a metal of a cell's GDS, hierarchy flattened, each with the port of pins whose pin
+    centre it holds on that layer."""
+    layout = read_layout(path)
+    top = top_cell(layout, path)
+    kit_layer = next(name for name, magic in MAGIC_LAYERS.items() if magic == layer)
+    index = layout.find_layer(*DRAWN[kit_layer])
+    if index is None:
+        return []
+    shapes = []
+    for count, polygon in enumerate(db.Region(top.begin_shapes_rec(index)).merged().each()):
+        ports = [port for port, port_pins in pins.items()
+                 if any(pin.layer == layer and polygon.inside(db.Point((pin.rect.x0 + pin.rect.x1) // 2,
+                                                                       (pin.rect.y0 + pin.rect.y1) // 2))
+                        for pin in port_pins)]
+        if len(ports) > 1:
+            raise BlockError(f"{path}: one {layer} shape holds the pins of {', '.join(ports)}")
+        box = polygon.bbox()
+        pieces = tuple(Rect(piece.bbox().left, piece.bbox().bottom, piece.bbox().right, piece.bbox().top)
+                       for piece in polygon.decompose_trapezoids())
+        shapes.append(Shape(layer, count, Rect(box.left, box.bottom, box.right, box.top), pieces,
+                            ports[0] if ports else None))
+    return shapes
 
-    def __init__(self, block, cell, name, x_nm, y_nm, orientation, pins, bbox):
-        self.block, self.cell, self.name = block, cell, name
+
+class BuiltCell:
+    """A cell's built view (its .mag for Magic's getcell, its GDS for the pins and shapes) in the cell's own
+    coordinates."""
+
+    def __init__(self, build, cell):
+        self.name = cell
+        self.gds = build / "gds" / f"{cell}.gds"
+        for path in (build / "mag" / f"{cell}.mag", self.gds):
+            if not path.is_file():
+                raise BlockError(f"no layout {path}; run make driver first")
+        try:
+            self.pins, box = cell_pins(self.gds)
+        except LayoutCheckError as error:
+            raise BlockError(f"{cell}: {error}") from error
+        if box.empty():
+            raise BlockError(f"{cell}: {self.gds} draws nothing")
+        self.bbox = Rect(box.left, box.bottom, box.right, box.top)
+        self.shapes = {}
+
+    def metal(self, layer):
+        if layer not in METALS:
+            raise BlockError(f"{layer} is not a wiring layer")
+        if layer not in self.shapes:
+            self.shapes[layer] = cell_shapes(self.gds, layer, self.pins)
+        return self.shapes[layer]
+
+
+class Instance:
+    """An instance of a built cell with its origin at (x, y) nm in the block, whose pins, bounding box and shapes
+    are given in the block's coordinates."""
+
+    def __init__(self, built, name, x_nm, y_nm, orientation):
+        if orientation not in ORIENTATIONS:
+            raise BlockError(f"orientation {orientation!r} is not one of {', '.join(ORIENTATIONS)}")
+        self.built, self.cell, self.name = built, built.name, name
         self.x, self.y, self.orientation = x_nm, y_nm, orientation
-        self._pins = pins
-        self.bbox = self._rect(Rect(bbox.left, bbox.bottom, bbox.right, bbox.top))
+        self.bbox = self.to_block(built.bbox)
 
-    def _rect(self, rect):
+    def to_block(self, rect):
+        """A rectangle of the cell in the block's coordinates."""
         sx, sy = ORIENTATIONS[self.orientation]
         xs = sorted((self.x + sx * rect.x0, self.x + sx * rect.x1))
         ys = sorted((self.y + sy * rect.y0, self.y + sy * rect.y1))
         return Rect(xs[0], ys[0], xs[1], ys[1])
 
+    @property
+    def ports(self):
+        return list(self.built.pins)
+
     def pins(self, port):
-        if port not in self._pins:
+        if port not in self.built.pins:
             raise BlockError(f"{self.name} ({self.cell}) has no port {port}")
-        return [Pin(pin.name, pin.layer, self._rect(pin.rect)) for pin in self._pins[port]]
+        return [Pin(pin.name, pin.layer, self.to_block(pin.rect)) for pin in self.built.pins[port]]
 
     def pin(self, port):
         """The port's one pin; a port labelled in several places needs pins(port)."""
@@ -92,6 +163,31 @@ class Placed:
         if len(pins) != 1:
             raise BlockError(f"{self.name} ({self.cell}) labels {port} {len(pins)} times; choose one of pins()")
         return pins[0]
+
+    def shapes(self, layer):
+        """The cell's merged shapes on one metal."""
+        return [replace(shape, bbox=self.to_block(shape.bbox),
+                        pieces=tuple(self.to_block(piece) for piece in shape.pieces))
+                for shape in self.built.metal(layer)]
+
+
+def via_shapes(point, lower, upper, width=None, height=None):
+    """The shapes of a via stack at point (nm) from layer lower up to layer upper as (layer, rectangle), each
+    contact at least its least size and filling width x height um where given, with both metals around it."""
+    start, stop = METALS.index(lower), METALS.index(upper)
+    if stop <= start:
+        raise BlockError(f"{upper} is not above {lower}")
+    x, y = point
+    shapes = []
+    for bottom, top in zip(METALS[start:stop], METALS[start + 1:stop + 1]):
+        via = VIAS[(bottom, top)]
+        w = max(VIA_SIZE[via], to_nm(width) if width else 0)
+        h = max(VIA_SIZE[via], to_nm(height) if height else 0)
+        w, h = snap_up(w, 2 * GRID_NM), snap_up(h, 2 * GRID_NM)
+        area = Rect(x - w // 2, y - h // 2, x + w // 2, y + h // 2)
+        shapes += [(metal, area.grown(VIA_PAD)) for metal in (bottom, top) if metal != "locali"]
+        shapes.append((via, area))
+    return shapes
 
 
 class Block:
@@ -102,19 +198,17 @@ class Block:
         self.build = Path(build)
         self.layout = Layout()
         self.placed = []
-        self._cells = {}
+        self._built = {}
+
+    def instance(self, cell, x=0, y=0, orientation="0", name=None):
+        """The instance that place would place, read from the cell's built view, without placing it."""
+        if cell not in self._built:
+            self._built[cell] = BuiltCell(self.build, cell)
+        return Instance(self._built[cell], name or f"{cell}_{len(self.placed)}", to_nm(x), to_nm(y), orientation)
 
     def place(self, cell, x, y, orientation="0", name=None):
         """The instance of cell placed with its origin at (x, y) um."""
-        if orientation not in ORIENTATIONS:
-            raise BlockError(f"orientation {orientation!r} is not one of {', '.join(ORIENTATIONS)}")
-        if cell not in self._cells:
-            path = self.build / "gds" / f"{cell}.gds"
-            if not (self.build / "mag" / f"{cell}.mag").is_file():
-                raise BlockError(f"no layout {self.build / 'mag' / cell}.mag; run make driver first")
-            self._cells[cell] = cell_pins(path)
-        pins, bbox = self._cells[cell]
-        placed = Placed(self, cell, name or f"{cell}_{len(self.placed)}", to_nm(x), to_nm(y), orientation, pins, bbox)
+        placed = self.instance(cell, x, y, orientation, name)
         self.placed.append(placed)
         return placed
 
@@ -136,20 +230,8 @@ class Block:
     def via(self, point, lower, upper, width=None, height=None):
         """Contacts at point (nm) from layer lower up to layer upper, each at least its least size, the cut
         array filling width x height um where given."""
-        start, stop = METALS.index(lower), METALS.index(upper)
-        if stop <= start:
-            raise BlockError(f"{upper} is not above {lower}")
-        x, y = point
-        for bottom, top in zip(METALS[start:stop], METALS[start + 1:stop + 1]):
-            via = VIAS[(bottom, top)]
-            w = max(VIA_SIZE[via], to_nm(width) if width else 0)
-            h = max(VIA_SIZE[via], to_nm(height) if height else 0)
-            w, h = snap_up(w, 2 * GRID_NM), snap_up(h, 2 * GRID_NM)
-            area = Rect(x - w // 2, y - h // 2, x + w // 2, y + h // 2)
-            for metal in (bottom, top):
-                if metal != "locali":
-                    self.layout.paint(metal, area.grown(VIA_PAD))
-            self.layout.paint(via, area)
+        for layer, rect in via_shapes(point, lower, upper, width, height):
+            self.layout.paint(layer, rect)
 
     def ring(self, kind, inner, width=None):
         """A closed p-tap or n-well ring of the block around inner (a Rect in nm)."""
