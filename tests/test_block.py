@@ -1,14 +1,18 @@
+import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from myskyclassdcells.block import Block, BlockError
+from myskyclassdcells.block import ORIENTATIONS, Block, BlockError
+from myskyclassdcells.checks.layout import DRAWN, LABELS, PIN_DATATYPE
 from myskyclassdcells.blocksym import block_ports
 from myskyclassdcells.netlist import NetlistError, join
 
 ROOT = Path(__file__).resolve().parent.parent
-
 
 
 @pytest.fixture
@@ -34,6 +38,103 @@ def test_pins_follow_the_orientation(build):
 def test_a_missing_cell_fails(build):
     with pytest.raises(BlockError, match="no layout"):
         Block("demo", build).place("dev_p_min", 0, 0)
+
+
+# instances before placing
+@pytest.mark.parametrize("orientation", ORIENTATIONS)
+def test_an_instance_before_placing_equals_the_placed_one(build, orientation):
+    block = Block("demo", build)
+    before = block.instance("dev_n", 3, 4, orientation, name="mn")
+    assert block.placed == []
+    placed = block.place("dev_n", 3, 4, orientation, name="mn")
+    assert block.placed == [placed]
+    assert before.bbox == placed.bbox
+    assert before.ports == placed.ports == ["B", "S", "D", "G"]
+    for port in placed.ports:
+        assert before.pins(port) == placed.pins(port)
+    for layer in ("metal1", "metal2", "metal3"):
+        assert before.shapes(layer) == placed.shapes(layer)
+
+
+def test_an_instance_before_placing_adds_nothing_to_the_script(build):
+    block = Block("demo", build)
+    block.instance("dev_n", 1, 2)
+    assert not any(line.startswith(("getcell", "identify")) for line in block.script().splitlines())
+
+
+def test_the_shapes_hold_their_pins_in_every_orientation(build):
+    block = Block("demo", build)
+    for orientation in ORIENTATIONS:
+        instance = block.instance("dev_n", 3, 4, orientation)
+        shapes = {shape.port: shape for shape in instance.shapes("metal2")}
+        assert set(shapes) == {"D", "G", "S"}
+        for port, shape in shapes.items():
+            pin = instance.pin(port).rect
+            assert shape.bbox.x0 <= pin.x0 and pin.x1 <= shape.bbox.x1
+            assert shape.bbox.y0 <= pin.y0 and pin.y1 <= shape.bbox.y1
+            assert all(piece.union(shape.bbox) == shape.bbox for piece in shape.pieces)
+        assert [shape.port for shape in instance.shapes("metal1")].count("B") == 1
+    with pytest.raises(BlockError, match="not a wiring layer"):
+        instance.shapes("poly")
+
+
+def test_a_missing_instance_fails_naming_it(build):
+    with pytest.raises(BlockError, match=r"no layout .*dev_p_min\.mag"):
+        Block("demo", build).instance("dev_p_min")
+    (build / "gds" / "dev_n.gds").unlink()
+    with pytest.raises(BlockError, match=r"no layout .*dev_n\.gds"):
+        Block("demo", build).instance("dev_n")
+
+
+def test_a_garbled_built_view_fails_naming_it(build):
+    path = build / "gds" / "dev_n.gds"
+    path.write_bytes(path.read_bytes()[:200])
+    with pytest.raises(BlockError, match=r"dev_n: cannot read the layout .*dev_n\.gds"):
+        Block("demo", build).instance("dev_n")
+    path.write_text("dev_n\n")
+    with pytest.raises(BlockError, match=r"dev_n: cannot read the layout .*dev_n\.gds"):
+        Block("demo", build).place("dev_n", 0, 0)
+
+
+def labelled_cell(build, name, labels):
+    """A cell of one met2 bar with a pin of each label on it, and an empty .mag beside its GDS."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    top.shapes(layout.layer(*DRAWN["met2"])).insert(db.Box(0, 0, 10000, 1000))
+    text, pin = layout.layer(*LABELS["met2"]), layout.layer(LABELS["met2"][0], PIN_DATATYPE)
+    for index, label in enumerate(labels):
+        x = 1000 + 2000 * index
+        top.shapes(pin).insert(db.Box(x - 200, 300, x + 200, 700))
+        top.shapes(text).insert(db.Text(label, db.Trans(db.Point(x, 500))))
+    layout.write(str(build / "gds" / f"{name}.gds"))
+    (build / "mag" / f"{name}.mag").write_text("magic\n")
+
+
+def test_a_shape_that_holds_the_pins_of_two_ports_fails(build):
+    labelled_cell(build, "bar", ["A"])
+    assert [shape.port for shape in Block("demo", build).instance("bar").shapes("metal2")] == ["A"]
+    labelled_cell(build, "bar", ["A", "B"])
+    with pytest.raises(BlockError, match=r"bar\.gds: one metal2 shape holds the pins of A, B"):
+        Block("demo", build).instance("bar").shapes("metal2")
+
+
+@pytest.mark.parametrize("name", ["bias", "r1"])
+def test_a_placement_script_reads_and_writes_the_build_it_is_given(tmp_path, name):
+    driver = ROOT / "build" / "driver"
+    reference = driver / "blocks" / f"{name}.tcl"
+    assert reference.is_file(), "run make driver first"
+    for kind in ("gds", "mag"):
+        (tmp_path / kind).mkdir()
+        for path in (driver / kind).glob(f"{name}_*.{kind}"):
+            shutil.copy(path, tmp_path / kind)
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    subprocess.run([sys.executable, str(ROOT / "layout" / f"{name}.py"), "--build", str(tmp_path)], cwd=tmp_path,
+                   env=environment, check=True)
+    script = (tmp_path / "blocks" / f"{name}.tcl").read_text()
+    assert "build/driver" not in script
+    assert script == reference.read_text().replace("build/driver", str(tmp_path))
+    assert (tmp_path / "sizing" / f"{name}.json").read_text() == (driver / "sizing" / f"{name}.json").read_text()
 
 
 def test_an_unknown_port_or_orientation_fails(build):
