@@ -221,3 +221,15 @@ def test_block_ports_follow_the_netlist_and_a_missing_block_fails(tmp_path):
     with pytest.raises(NetlistError, match="no subcircuit other"):
         block_ports(path, "other")
 
+
+
+def test_the_example_of_the_placement_page_runs(build):
+    text = (ROOT / "doc" / "placement.rst").read_text()
+    code = text.split(".. code-block:: python\n")[1].split("\n\n``")[0]
+    script = build / "pair.py"
+    script.write_text("\n".join(line[3:] for line in code.splitlines()).replace("osc_mn", "dev_n") + "\n")
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    subprocess.run([sys.executable, str(script), "--build", str(build)], env=environment, check=True)
+    lines = (build / "blocks" / "pair.tcl").read_text().splitlines()
+    assert [line.split()[:2] for line in lines if line.startswith("getcell")] == [["getcell", "dev_n"]] * 2
+    assert "label Y c metal2" in lines and lines.count("paint metal2") == 1
