@@ -1,8 +1,7 @@
 from myskyclassdcells.block import Block, BlockError, arguments
 from myskyclassdcells.geometry import half_down, middle, snap_up, to_nm
 
-# instance, cell and the block net of each of its ports, in rows from the top; the PMOS rows lie above the
-# channel and the NMOS rows below it
+# instance rows from the top
 ROWS = [
     [("xmp", "bias_mp_mirror", {"D1": "pb", "D2": "p2", "D3": "IBP0", "D4": "IBP1", "D5": "IBP2", "D6": "IBP3",
                                 "D7": "cn", "S": "VDD", "B": "VDD"})],
@@ -12,7 +11,7 @@ ROWS = [
      ("xmsu2", "bias_mp_pullup", {"D": "su2", "G": "cn", "S": "su1", "B": "VDD"}),
      ("xmsu3", "bias_mp_pullup", {"D": "su3", "G": "cn", "S": "su2", "B": "VDD"}),
      ("xmsu4", "bias_mp_pullup", {"D": "x", "G": "cn", "S": "su3", "B": "VDD"})],
-    # the halves of MN2 flank the common-centroid row of MN1, so the centroids of MN1 and MN2 coincide
+    # The halves of MN2 flank the common-centroid row of MN1, so the centroids of MN1 and MN2 coincide.
     [("xmn2a", "bias_mn_k", {"D": "n2", "G": "nb", "S": "nr", "B": "VSS"}),
      ("xmn", "bias_mn_mirror", {"D1": "nb", "D2": "IBN0", "D3": "IBN1", "D4": "cp", "D5": "x", "S": "VSS",
                                 "B": "VSS"}),
@@ -24,15 +23,15 @@ ROWS = [
 ]
 CHANNEL_ROW = 2
 PORTS = ["VDD", "VSS", "IBP0", "IBP1", "IBP2", "IBP3", "IBN0", "IBN1"]
-# inner nets that the benches probe, labelled on their trunks
+# nets the benches probe
 PROBED = ["pb", "p2", "cp", "nb", "cn", "n2", "nr"]
 
-# um; instances 4 um apart in a row, n-wells of the PMOS rows 4 um apart, the channel 3 um from each row
+# Lengths in um. The gap between instances keeps the n-wells of the PMOS rows 4 um apart.
 GAP = 4.0
 CHANNEL_MARGIN = 3.0
 TRUNK_SPACE = 0.8
 TRUNK_WIDTH = 0.4
-# the supply trunks run the length of the block, 2 um wide so that the block's current drops well under 1 mV
+# The supply trunks run the length of the block, 2 um wide so that the block's current drops well under 1 mV.
 SUPPLY_WIDTH = 2.0
 RISER_WIDTH = 0.4
 RISER_PITCH = 1.5
@@ -106,7 +105,7 @@ def main():
     edge = min(item.bbox.x0 for item in block.placed)
     blocked = keepouts(block)
 
-    # a met3 riser from every pin to its net's met4 trunk in the channel
+    # risers to the trunks
     taken, spans = [], {net: [] for net in nets}
     for name, (item, ports) in placed.items():
         for port, net in ports.items():
@@ -132,11 +131,11 @@ def main():
             block.via((x, trunk_y[net]), "metal3", "metal4")
             spans[net].append(x)
 
-    # trunks, each port's run to the left edge of the block and labelled there
+    # trunks and ports
     for net, xs in spans.items():
         y, width = trunk_y[net], trunk_width(net)
         start = edge + half_down(to_nm(width)) if net in PORTS else min(xs)
-        # a trunk of one riser is drawn 1 um long, which keeps the least area of met4
+        # A trunk of one riser is drawn 1 um long, which keeps the least area of met4.
         block.wire("metal4", [(start, y), (max(max(xs), start + to_nm(1.0)), y)], width)
         if net in PORTS:
             block.port(net, "metal4", (start, y), width)

@@ -6,14 +6,14 @@ TAPS = 2 ** LEVELS
 CODES = [f"{kind}{bit}" for bit in range(LEVELS) for kind in ("TRIMF", "TB")]
 PORTS = ["VDD", "VSS"] + [f"TRIMF{bit}" for bit in range(LEVELS)] + ["FORCE", "SENSE"]
 
-# tree, side of the pair, orientation, and the channels of its code lines and of its tree nets; the force rows lie
-# above the string and the sense rows below it, and both rows of a tree turn their A and B pins to the tree channel
-# between them, so the inner row takes its code lines from the tap channel and the outer row from the outer channel
+# tree, side, orientation, code and tree channels
+# Both rows of a tree turn their A and B pins to the tree channel between them, so the inner row takes its code
+# lines from the tap channel and the outer row from the outer channel.
 ROWS = {"R1": ("force", 0, "0", "C_low", "C_mid"), "R2": ("force", 1, "v", "C_top", "C_mid"),
         "S1": ("sense", 0, "v", "S_high", "S_mid"), "S2": ("sense", 1, "0", "S_bot", "S_mid")}
 TAP_CHANNELS = {"force": "C_low", "sense": "S_high"}
 
-# nm; gate columns keep the 2 um between high-voltage n-wells, which leaves room for risers between them
+# Lengths in nm. The gate pitches keep the 2 um between high-voltage n-wells, which leaves room for risers.
 FORCE_PITCH = 9500
 SENSE_PITCH = 7200
 INVERTER_GAP = 2500
@@ -24,13 +24,13 @@ TRACK_PITCH = 800
 TRACK_WIDTH = 400
 RISER_WIDTH = 400
 CHANNEL_MARGIN = 1500
-# a riser may leave its pin's track by this much, so a trunk's track is reserved that far around its pins
+# A riser may leave its pin's track by this much, so a trunk's track is reserved that far around its pins.
 REACH = 4500
 STEP = 50
 PORT_PITCH = 2500
 
 SPACING = {"metal1": 200, "metal2": 200, "metal3": 300, "metal4": 300}
-# metals of the cells that a wire of another net must keep clear of
+# cell metals routed around
 CELL_METALS = ["metal1", "metal2", "metal3"]
 
 
@@ -140,7 +140,7 @@ class Router:
                 shapes.append(("metal2", stub))
             if any(self.occupied.clash(layer, rect, net, strict=True) for layer, rect in shapes):
                 continue
-            # a via of the same net on the track must sit exactly on this one or clear its cuts
+            # A via of the same net on the track must sit exactly on this one or clear its cuts.
             landing = next(rect for layer, rect in pads if layer == "metal4")
             if any(other != landing for other in self.occupied.near(landing, net)):
                 continue
@@ -207,7 +207,7 @@ class FloorPlan:
         self.spine_x["VDD"] = self.spine_x["VSS"] + SUPPLY_WIDTH + 1000
         rows_left = self.spine_x["VDD"] + SUPPLY_WIDTH // 2 + 2500
 
-        # the leaf columns of both trees are centred on the taps
+        # leaf columns over the taps
         string = self.block.instance("r1_string")
         taps_centre = middle(string.pin("T1").centre[0], string.pin(f"T{TAPS}").centre[0])
         leaves = 2 ** (LEVELS - 1)
@@ -336,7 +336,7 @@ class FloorPlan:
             elif net in ("FORCE", "SENSE"):
                 xs = xs + [TRACK_WIDTH // 2]
                 self.edge_ports[net] = ((TRACK_WIDTH // 2, y), TRACK_WIDTH)
-            # a trunk whose risers all land at one x is drawn 1 um long, which keeps the least area of met4
+            # A trunk whose risers all land at one x is drawn 1 um long, which keeps the least area of met4.
             low, high = min(xs), max(xs)
             if high - low < 1000:
                 centre = middle(low, high)
@@ -360,11 +360,11 @@ class FloorPlan:
         pin = self.string.pin("T0")
         x, y = pin.centre[0], middle(pin.rect.y0, pin.rect.y1)
         router.via((x, y), "metal2", "metal4", "VSS")
-        # a lone via pad is under the least area of met3
+        # A lone via pad is under the least area of met3, so a larger patch of met3 is drawn.
         router.draw("metal3", Rect(x - 220, y - 400, x + 220, y + 400), "VSS")
         router.wire("metal4", (spine_x["VSS"], y), (x, y), TRACK_WIDTH, "VSS")
         router.via((spine_x["VSS"], y), "metal3", "metal4", "VSS")
-        # the ring's left side is as wide as its top side, which carries the pin B
+        # The ring's left side is as wide as its top side, which carries the pin B.
         ring = self.string.pin("B").rect
         ring_y = self.bottoms["string"] + half_down(self.string.bbox.height)
         router.wire("metal1", (spine_x["VSS"], ring_y), (ring.x0 + half_down(ring.height), ring_y), 400, "VSS")
@@ -396,7 +396,7 @@ class FloorPlan:
 
 def main():
     args = arguments("layout/r1.py")
-    # the trunks' tracks depend on x alone, so a first plan with empty channels sizes them
+    # The trunks' tracks depend on x alone, so a first plan with empty channels sizes them.
     _, heights = FloorPlan(args.build).tracks()
     plan = FloorPlan(args.build, heights)
     tracks, _ = plan.tracks()

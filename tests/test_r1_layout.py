@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "driver" / "gds" / "r1.gds"
 SIZING = ROOT / "build" / "driver" / "sizing" / "r1.json"
 PORTS = ["VDD", "VSS", "TRIMF0", "TRIMF1", "TRIMF2", "TRIMF3", "TRIMF4", "FORCE", "SENSE"]
-# nm; a port's pin must reach this near to the cell's boundary
+# port reach to the edge, nm
 EDGE = 1000
 
 
