@@ -120,14 +120,14 @@ class BuiltCell:
         if box.empty():
             raise BlockError(f"{cell}: {self.gds} draws nothing")
         self.bbox = Rect(box.left, box.bottom, box.right, box.top)
-        self.shapes = {}
+        self._shapes = {}
 
-    def metal(self, layer):
+    def shapes(self, layer):
         if layer not in METALS:
             raise BlockError(f"{layer} is not a wiring layer")
-        if layer not in self.shapes:
-            self.shapes[layer] = cell_shapes(self.gds, layer, self.pins)
-        return self.shapes[layer]
+        if layer not in self._shapes:
+            self._shapes[layer] = cell_shapes(self.gds, layer, self.pins)
+        return self._shapes[layer]
 
 
 class Instance:
@@ -168,7 +168,7 @@ class Instance:
         """The cell's merged shapes on one metal."""
         return [replace(shape, bbox=self.to_block(shape.bbox),
                         pieces=tuple(self.to_block(piece) for piece in shape.pieces))
-                for shape in self.built.metal(layer)]
+                for shape in self.built.shapes(layer)]
 
 
 def via_shapes(point, lower, upper, width=None, height=None):

@@ -94,6 +94,11 @@ def test_a_garbled_built_view_fails_naming_it(build):
     path.write_text("dev_n\n")
     with pytest.raises(BlockError, match=r"dev_n: cannot read the layout .*dev_n\.gds"):
         Block("demo", build).place("dev_n", 0, 0)
+    layout = db.Layout()
+    layout.create_cell("dev_n")
+    layout.write(str(path))
+    with pytest.raises(BlockError, match=r"dev_n: .*dev_n\.gds draws nothing"):
+        Block("demo", build).instance("dev_n")
 
 
 def labelled_cell(build, name, labels):
