@@ -6,8 +6,8 @@ A driver block is laid out by its placement script, ``layout/BLOCK.py``, with th
 block's own wires, vias, rings and port labels, and writes a Magic script. make runs it as
 ``python3 layout/BLOCK.py --build build/driver`` once every cell of ``cells/driver.toml`` is built, and then runs
 Magic on the script it wrote, which gives ``build/driver/gds/BLOCK.gds`` and ``build/driver/mag/BLOCK.mag``. LVS
-compares that layout with the block's schematic ``xschem/BLOCK.sch``, so the instance names and the port names of
-the script must be those of the schematic.
+compares that layout with the netlist of the block's schematic ``xschem/BLOCK.sch``, so the instance names and the
+port names of the script must be those of the schematic.
 
 What a script is given
 ----------------------
@@ -34,16 +34,17 @@ A script is given one argument, ``--build``, the folder of the built cells (``bu
      - written
      - the placement record: the ports in label order and every instance's name, cell, origin and orientation
 
-A cell without its .mag or its GDS, a GDS that cannot be read, and a label without a pin shape under it all stop
-the script with a ``BlockError`` that names the file.
+A cell without its .mag or its GDS, a GDS that cannot be read or draws nothing, a label without a pin shape under
+it and a metal shape that holds the pins of two ports all stop the script with a ``BlockError`` that names the
+file.
 
 The calls
 ---------
 
-Lengths follow one rule. ``place`` and ``instance`` take the origin in um. Every coordinate that the module
-returns (pins, bounding boxes, shapes) and every point given to ``wire``, ``via``, ``port`` and ``net_label`` is
-in nm on the 5 nm grid. Widths and sizes are in um. Layers are Magic's names (``locali``, ``metal1`` to
-``metal5``).
+``place`` and ``instance`` take the origin in um, and widths and sizes are in um. Every coordinate that the
+module returns (pins, bounding boxes, shapes) and every point given to ``wire``, ``via``, ``port`` and
+``net_label`` is in nm on the 5 nm grid. Layers are Magic's names (``locali``, ``metal1`` to ``metal5``). In the
+table, ``item`` is an instance that ``instance`` or ``place`` returned.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +56,8 @@ in nm on the 5 nm grid. Widths and sizes are in um. Layers are Magic's names (``
    * - ``block.instance(cell, x=0, y=0, orientation="0", name=None)``
      - the instance that ``place`` would place with the same arguments, without placing it
    * - ``block.place(cell, x, y, orientation="0", name=None)``
-     - the instance placed with the cell's origin at (x, y), appended to ``block.placed``
+     - the instance placed with the cell's origin at (x, y), appended to ``block.placed`` (named CELL_N, N its
+       index there, where no name is given)
    * - ``item.bbox``
      - the instance's bounding box (a ``Rect``)
    * - ``item.ports``
@@ -76,8 +78,8 @@ in nm on the 5 nm grid. Widths and sizes are in um. Layers are Magic's names (``
    * - ``via_shapes(point, lower, upper, width=None, height=None)``
      - the shapes that ``via`` paints, as (layer, rectangle)
    * - ``block.ring(kind, inner, width=None)``
-     - a closed ``ptap`` or ``nwell`` ring around the rectangle ``inner`` (by default the least width of a contacted tap), and
-       the ring's outer rectangle
+     - a closed ``ptap`` or ``nwell`` ring around the rectangle ``inner``, by default as wide as the least
+       contacted tap, and the ring's outer rectangle
    * - ``block.rect(layer, rect)``
      - one painted rectangle
    * - ``block.port(name, layer, point, size=0.4)``
@@ -103,7 +105,7 @@ What a script must draw
 - Ports. Both blocks run every port on met4 to the left edge of the block and label it there, a square of the
   wire's width at its end, in the port order of the block's subcircuit (the bias and R1 pages give the orders).
   The label order is the port order of the placement record.
-- Wires. Each wire is drawn as wide as its current needs. ``load_limits()`` of ``myskyclassdcells.limits`` gives
+- Wires. The script sizes each wire for the current it carries. ``load_limits()`` of ``myskyclassdcells.limits`` gives
   the kit's limits at the design temperature (``wire(layer)`` in mA per um of width, ``cut(layer)`` in mA per
   cut, with the kit's names ``met1`` and ``via2``). The bias block draws its supply trunks 2 um wide and its other
   trunks 0.4 um.
