@@ -143,6 +143,18 @@ def test_a_placement_script_reads_and_writes_the_build_it_is_given(tmp_path, nam
     assert (tmp_path / "sizing" / f"{name}.json").read_text() == (driver / "sizing" / f"{name}.json").read_text()
 
 
+def test_the_example_of_the_placement_page_runs(build):
+    text = (ROOT / "doc" / "placement.rst").read_text()
+    code = text.split(".. code-block:: python\n")[1].split("\n\n``")[0]
+    script = build / "pair.py"
+    script.write_text("\n".join(line[3:] for line in code.splitlines()).replace("osc_mn", "dev_n") + "\n")
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    subprocess.run([sys.executable, str(script), "--build", str(build)], env=environment, check=True)
+    lines = (build / "blocks" / "pair.tcl").read_text().splitlines()
+    assert [line.split()[:2] for line in lines if line.startswith("getcell")] == [["getcell", "dev_n"]] * 2
+    assert "label Y c metal2" in lines and lines.count("paint metal2") == 1
+
+
 # drawing
 def test_an_unknown_port_or_orientation_fails(build):
     block = Block("demo", build)
@@ -189,18 +201,6 @@ def test_a_net_label_names_a_net_and_makes_no_port(build):
     assert not after.startswith("port make")
     block.write()
     assert '"n1"' not in (build / "sizing" / "demo.json").read_text()
-
-
-def test_the_example_of_the_placement_page_runs(build):
-    text = (ROOT / "doc" / "placement.rst").read_text()
-    code = text.split(".. code-block:: python\n")[1].split("\n\n``")[0]
-    script = build / "pair.py"
-    script.write_text("\n".join(line[3:] for line in code.splitlines()).replace("osc_mn", "dev_n") + "\n")
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    subprocess.run([sys.executable, str(script), "--build", str(build)], env=environment, check=True)
-    lines = (build / "blocks" / "pair.tcl").read_text().splitlines()
-    assert [line.split()[:2] for line in lines if line.startswith("getcell")] == [["getcell", "dev_n"]] * 2
-    assert "label Y c metal2" in lines and lines.count("paint metal2") == 1
 
 
 def netlist(tmp_path, text):
