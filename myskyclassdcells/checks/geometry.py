@@ -9,7 +9,8 @@ import klayout.db as db
 
 from ..gallery import GalleryError, read_gallery
 from ..limits import DEFAULT_FILE, LimitsError, load_limits
-from .density import channels, check_density, worst
+from .density import check_density, worst
+from .extraction import channels
 from .layout import LABELS, PIN_DATATYPE, LayoutCheckError, cell_layout, read_layout, top_cell
 from .mim import check_array
 from .pattern import check_pattern, worst_centroid

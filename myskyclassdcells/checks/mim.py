@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .density import Item, cut_capacity, narrowest
+from .extraction import Item, cut_capacity, narrowest
 from .layout import CUTS, PLATE, PLATE_CUT, WIRES, LayoutCheckError
 from .pattern import DUMMY, PatternResult
 

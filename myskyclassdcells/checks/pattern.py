@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..primitives.arrangement import interleave_errors
-from .density import channels, gate_sides
+from .extraction import channels, gate_sides
 from .layout import LayoutCheckError
 
 DUMMY = "dummy"
