@@ -19,6 +19,7 @@ PRIMITIVES = {"bridge_switch": bridge_switch, "guard_ring": guard_ring, "switch_
               "device": device, "current_mirror": current_mirror, "differential_pair": differential_pair,
               "resistor": resistor, "mim_array": mim_array, "inverter": inverter, "nand2": nand2, "nor2": nor2,
               "transmission_gate": transmission_gate, "sr_latch": sr_latch}
+SUBSTRATE = "VSS"
 
 
 class GalleryError(ValueError):
@@ -50,6 +51,18 @@ def build_instance(entry):
         return PRIMITIVES[primitive](**entry)
     except TypeError as error:
         raise GalleryError(f"cell {entry.get('name')!r}: {error}") from error
+
+
+def substrate_ports(intent):
+    """Ports that tie the p-substrate: every port of a p-tap ring, which the substrate joins across cells."""
+    return {ring["port"] for ring in intent.get("rings", []) if ring.get("kind") == "ptap"}
+
+
+def top_nets(cell, intent):
+    """The net of each port of a cell in the gallery's top cell: SUBSTRATE where the port ties the p-substrate, else
+    CELL_PORT."""
+    substrate = substrate_ports(intent)
+    return {port: SUBSTRATE if port in substrate else f"{cell}_{port}" for port in intent["ports"]}
 
 
 def main(argv=None):

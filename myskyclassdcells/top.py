@@ -6,20 +6,14 @@ from pathlib import Path
 import klayout.db as db
 
 from .checks.layout import LABELS, PIN_DATATYPE
-from .gallery import GalleryError, read_gallery
+from .gallery import GalleryError, read_gallery, top_nets
 from .primitives.base import GENERATOR
 
 SPACE_NM = 20000
-SUBSTRATE = "VSS"
 
 
 class TopError(ValueError):
     pass
-
-
-def substrate_ports(intent):
-    """Ports that tie the p-substrate: every port of a p-tap ring, which the substrate joins across cells."""
-    return {ring["port"] for ring in intent.get("rings", []) if ring.get("kind") == "ptap"}
 
 
 def compose(cells, build, name):
@@ -47,8 +41,7 @@ def compose(cells, build, name):
         x += box.width() + SPACE_NM
 
         # top labels and pins over the cell's own, with nets named for the top
-        substrate = substrate_ports(intent)
-        nets = {port: SUBSTRATE if port in substrate else f"{cell}_{port}" for port in intent["ports"]}
+        nets = top_nets(cell, intent)
         for layer, (number, datatype) in LABELS.items():
             text_layer = layout.find_layer(number, datatype)
             pin_layer = layout.find_layer(number, PIN_DATATYPE)

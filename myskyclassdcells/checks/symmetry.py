@@ -3,8 +3,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..gallery import GalleryError, read_gallery
-from ..top import SUBSTRATE, substrate_ports
+from ..gallery import GalleryError, read_gallery, top_nets
 from .geometry import read_intent, spice_number
 from .layout import LayoutCheckError
 
@@ -88,8 +87,7 @@ def pair_nets(name, intent):
     ports = intent.get("ports")
     if not isinstance(ports, list) or not all(port in ports for port in MIRROR):
         raise LayoutCheckError(f"{name}: the sizing record lists no ports GA, GB, DA and DB")
-    substrate = substrate_ports(intent)
-    return {port: SUBSTRATE if port in substrate else f"{name}_{port}" for port in ports}
+    return top_nets(name, intent)
 
 
 def compare_cell(name, nets, capacitances, present):
