@@ -17,7 +17,7 @@ Every primitive with a device refuses a design current that its fingers cannot c
 the fast corner, with an error that names ``current_ma`` and gives the least finger count that carries it. The
 estimate is the largest drain current per um of width at |Vgs| = |Vds| = 5.5 V, process ff, over -40 C, 27 C
 and 125 C and a set of finger widths, tabulated against L in ``myskyclassdcells/data/channel_current.toml`` by
-``python3 -m myskyclassdcells.channel --write``. Every value is the largest at its L or any longer L that the
+``python3 -m myskyclassdcells.channel_table --write``. Every value is the largest at its L or any longer L that the
 generator sampled, and all of them came at -40 C.
 
 .. list-table:: Largest drain current (mA/um)

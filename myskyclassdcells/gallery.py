@@ -3,7 +3,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .channel import ChannelError
+from .primitives.channel_limit import ChannelError
 from .primitives.base import PrimitiveError
 from .primitives.bridge_switch import bridge_switch
 from .primitives.current_mirror import current_mirror

@@ -1,10 +1,10 @@
 import math
 
-from ..channel import check_channel
 from ..geometry import Layout, Rect, snap_up
 from ..limits import cuts_needed, load_limits, stack_width_um
 from ..tech import CUT_ARRAYS, DEVICE_PREFIX, MAGIC, MODEL_LIMITS, RULES, columns_in, contact_width, cut_count
 from .base import Device, Instance, PrimitiveError, check_device, check_name, check_number, grid_nm
+from .channel_limit import check_channel
 from .ring import contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
 
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")

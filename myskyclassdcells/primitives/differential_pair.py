@@ -1,6 +1,6 @@
-from ..channel import channel_limit_ma, check_channel
 from .arrangement import DUMMY, MAX_MULTIPLE, Role, arrange, balanced, drain_shares, expand
 from .base import Instance, PrimitiveError, check_device, check_name, check_number, grid_nm
+from .channel_limit import channel_limit_ma, check_channel
 from .matched import check_size, draw_matched, matched_record, shared_inputs
 
 DEVICES = ("nfet_g5v0d10v5", "nfet_05v0_nvt", "pfet_g5v0d10v5")

@@ -36,7 +36,7 @@ The project needs Magic, netgen, ngspice, KLayout (the Python module klayout.db)
 
 Each primitive draws what its design current needs. A width that is not given (`width`, `ring_width`) is sized from the current, and a width that is given and too narrow for the current raises an error. Each primitive checks its input and raises an error that names the parameter before anything is written.
 
-A design current that the channel cannot conduct is refused. The largest drain current per um of channel width of each device is estimated with ngspice from the kit's models at |Vgs| = |Vds| = 5.5 V and process ff, as the largest over -40 C, 27 C and 125 C, a set of finger widths from 0.42 um to 100 um and lengths sampled from the device's least L to 20 um. `python3 -m myskyclassdcells.channel --write` runs it in build/channel_run and writes `myskyclassdcells/data/channel_current.toml`, where each tabulated value is the largest found at its L or at any longer L. A finger takes the value at the greatest tabulated L that is not above its own L. A primitive that takes a device and a design current raises an error that names `current_ma` when the current is more than its fingers conduct at that value, and the message gives the least `fingers` (or `tail_fingers` for the tail of a pair) that carries it. A mirror's device carries its share of the ratio, and each side of a pair carries the whole tail current. A pair that is given no `units` is offered the least finger count that carries the current at the unit count which that finger count takes. The kit's pfet_g5v0d10v5 conducts more at some longer lengths (0.658 mA/um at L = 0.79 um against 0.511 mA/um at 0.5 um in the generator's run), so its value at the least L is 0.6576 mA/um. Between the generator's widths the same model peaks higher at two points that `tests/test_channel.py` simulates (6.8 mA/um at W = 3.05 um and L = 0.5 um, 0.276 mA/um at W = 2.74 um and L = 2 um, both at -40 C). The table does not bound them, and pytest lists the case as xfailed.
+A design current that the channel cannot conduct is refused. The largest drain current per um of channel width of each device is estimated with ngspice from the kit's models at |Vgs| = |Vds| = 5.5 V and process ff, as the largest over -40 C, 27 C and 125 C, a set of finger widths from 0.42 um to 100 um and lengths sampled from the device's least L to 20 um. `python3 -m myskyclassdcells.channel_table --write` runs it in build/channel_run and writes `myskyclassdcells/data/channel_current.toml`, where each tabulated value is the largest found at its L or at any longer L. A finger takes the value at the greatest tabulated L that is not above its own L. A primitive that takes a device and a design current raises an error that names `current_ma` when the current is more than its fingers conduct at that value, and the message gives the least `fingers` (or `tail_fingers` for the tail of a pair) that carries it. A mirror's device carries its share of the ratio, and each side of a pair carries the whole tail current. A pair that is given no `units` is offered the least finger count that carries the current at the unit count which that finger count takes. The kit's pfet_g5v0d10v5 conducts more at some longer lengths (0.658 mA/um at L = 0.79 um against 0.511 mA/um at 0.5 um in the generator's run), so its value at the least L is 0.6576 mA/um. Between the generator's widths the same model peaks higher at two points that `tests/test_channel.py` simulates (6.8 mA/um at W = 3.05 um and L = 0.5 um, 0.276 mA/um at W = 2.74 um and L = 2 um, both at -40 C). The table does not bound them, and pytest lists the case as xfailed.
 
 The source and drain stripes of the bridge switch stack li1 and met1 to met4 over the whole finger, with contact and via columns at every level. The number of columns at each level, the strap width and the diffusion width between gates are computed from the design current, so a stripe that one column of cuts cannot feed gets as many columns as it needs. Stacked layers are taken to share a stripe's current in proportion to their sheet conductance, and every via level is taken to carry the whole stripe current. Beyond the diffusion only the met3 and met4 run to the bus carries the stripe current, and the strap is sized for that run. licon and mcon columns fill the stripe between the gates, because the contacts (185 ohm a cut on n-diffusion and 585 ohm on p-diffusion in the kit's extraction rules) and the diffusion between them and the gate set most of the layout's share of the on-resistance. The buses are sized for the whole design current flowing to one end. The body ring, the guard ring and the bridge between them are sized for the body current in the same way, with the cut count of the ring's contact arrays checked as well as its width. The current limits are in `myskyclassdcells/data/current_limits.toml`. Metal and via limits are read at run time from the kit's technology LEF (sky130_fd_sc_hd__nom.tlef), licon and li1 limits are stated there with their reasoning, and every limit is derated from 90 C to 125 C. The sizing of each built instance is written to build/sizing.
 
