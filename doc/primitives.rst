@@ -1084,12 +1084,12 @@ Forty resistor cells drawn from two fixed seeds of random valid parameters (ever
 DRC and LVS in ``signoff run --only drc,lvs`` on a trial configuration, and the ring rule and the density check
 on each cell's own GDS. That run found, and the primitive was changed for, cells off the 5 nm grid by half a
 step (odd widths of n-diffusion) and n-diffusion rows longer than the latch-up reach (which now get tap
-columns). ``tests/test_resistor.py`` builds 60 random parameter sets and draws 4 of them with Magic on every run.
+columns). ``tests/test_resistor_primitive.py`` builds 60 random parameter sets and draws 4 of them with Magic on every run.
 
 Resistor sizes
 ~~~~~~~~~~~~~~
 
-The resistor check (``myskyclassdcells/checks/resistors.py``) compares every resistor body of a cell with its
+The resistor check (``myskyclassdcells/checks/resistor_bodies.py``) compares every resistor body of a cell with its
 device in the cell's subcircuit. A body is a rectangle of poly.res (66/13) or diff.res (65/13) that meets a head
 of poly or diffusion on two opposite sides. Its W is measured across the current and its L along it, which for a
 poly body is the length of its poly.res marker, the kit's l. A device takes W from ``w=`` or from the width in its

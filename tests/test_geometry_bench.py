@@ -9,7 +9,7 @@ import pytest
 from layouts import read_case, write_case
 from myskyclassdcells.checks.density import check_density, worst
 from myskyclassdcells.checks.extraction import Item
-from myskyclassdcells.checks.geometry import compare_devices, drawn_devices, main, netlist_devices, placed_cells
+from myskyclassdcells.checks.geometry_bench import compare_devices, drawn_devices, main, netlist_devices, placed_cells
 from myskyclassdcells.checks.layout import LayoutCheckError, read_cell
 from myskyclassdcells.checks.rings import check_ring
 from myskyclassdcells.limits import load_limits

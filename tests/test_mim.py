@@ -12,7 +12,7 @@ from layouts import read_case, write_case
 from myskyclassdcells import gallery
 from magic_drc import drc_errors
 from myskyclassdcells.checks.density import check_density, worst
-from myskyclassdcells.checks.geometry import check_cell
+from myskyclassdcells.checks.geometry_bench import check_cell
 from myskyclassdcells.checks.layout import LayoutCheckError, read_cell
 from myskyclassdcells.checks.mim import check_array, found_grid, read_units
 from myskyclassdcells.checks.pattern import DUMMY, PatternResult, worst_centroid

@@ -6,10 +6,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from myskyclassdcells.checks.geometry import main
+from myskyclassdcells.checks.geometry_bench import main
 from myskyclassdcells.checks.layout import DRAWN, LABELS, LayoutCheckError, read_cell
-from myskyclassdcells.checks.resistors import (Body, Match, Resistor, ResistorResult, check_resistor_rows,
-                                               check_resistors, read_subcircuit, worst_resistor)
+from myskyclassdcells.checks.resistor_bodies import (DrawnBody, Match, Resistor, ResistorResult, check_resistor_rows,
+                                                     check_resistors, read_subcircuit, worst_resistor)
 from myskyclassdcells.top import compose
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -142,8 +142,8 @@ def test_worst_body_in_both_orders(tmp_path, lengths, device):
 
 
 def result(cell, error_pct):
-    body = Body(db.Box(0, 0, 690, round(4000 * (1 + error_pct / 100))), "polyres", ("P", "N"), 690,
-                round(4000 * (1 + error_pct / 100)))
+    body = DrawnBody(db.Box(0, 0, 690, round(4000 * (1 + error_pct / 100))), "polyres", ("P", "N"), 690,
+                     round(4000 * (1 + error_pct / 100)))
     return ResistorResult(cell, [body], [Match(body, Resistor("XR1", ("P", "N"), "m", 0.69, 4.0, "polyres"))])
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from myskyclassdcells.checks.density import check_density, worst
-from myskyclassdcells.checks.geometry import check_cell
+from myskyclassdcells.checks.geometry_bench import check_cell
 from myskyclassdcells.checks.layout import LayoutCheckError, read_cell
 from myskyclassdcells.limits import load_limits
 from myskyclassdcells.primitives.base import PrimitiveError

@@ -332,7 +332,8 @@ def resistor_terminal(limits, cell, net, heads, current, items):
         items.append(Item(cell.name, net.name, f"via1 onto met2 at met1 piece {number}", current,
                           cut_capacity(limits, "via1", via1.count())))
     if not met2.is_empty():
-        items.append(Item(cell.name, net.name, "met2 track", current, stack_capacity(limits, {"met2": narrowest(met2)})))
+        items.append(Item(cell.name, net.name, "met2 track", current,
+                          stack_capacity(limits, {"met2": narrowest(met2)})))
     for layer in WIRES[3:]:
         if not net.on(layer).is_empty():
             raise LayoutCheckError(f"{cell.name}: the resistor node {net.name} has {layer}, which no path covers")

@@ -14,7 +14,7 @@ from .extraction import channels
 from .layout import LABELS, PIN_DATATYPE, LayoutCheckError, cell_layout, read_layout, top_cell
 from .mim import check_array
 from .pattern import check_pattern, worst_centroid
-from .resistors import check_resistor_rows, check_resistors, worst_resistor
+from .resistor_bodies import check_resistor_rows, check_resistors, worst_resistor
 from .rings import check_ring
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -121,7 +121,7 @@ def check_cell(limits, cell, intent):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m myskyclassdcells.checks.geometry")
+    parser = argparse.ArgumentParser(prog="python3 -m myskyclassdcells.checks.geometry_bench")
     parser.add_argument("gallery")
     parser.add_argument("--top", required=True, help="GDS of the top cell that places every gallery cell")
     parser.add_argument("--netlist", help="flat extracted netlist of that top cell, to compare the devices")

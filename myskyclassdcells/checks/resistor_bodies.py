@@ -17,7 +17,7 @@ PAIRS = {frozenset(("P", "N")): "R", frozenset(("PA", "NA")): "A", frozenset(("P
 
 
 @dataclass
-class Body:
+class DrawnBody:
     box: db.Box
     marker: str
     heads: tuple
@@ -42,7 +42,7 @@ class Resistor:
 
 @dataclass
 class Match:
-    body: Body
+    body: DrawnBody
     device: Resistor
 
     @property
@@ -85,7 +85,7 @@ def read_bodies(cell):
         heads = [(net.name, net.on(head_layer), net.on(head_layer).bbox()) for net in cell.nets
                  if not net.on(head_layer).is_empty()]
         for polygon in cell.regions[marker].each():
-            body = Body(polygon.bbox(), marker, (), 0, 0)
+            body = DrawnBody(polygon.bbox(), marker, (), 0, 0)
             if not polygon.is_box():
                 raise LayoutCheckError(f"{cell.name}: the {body.where()} is not a rectangle")
             if not (db.Region(body.box) - cell.regions[drawing]).is_empty():

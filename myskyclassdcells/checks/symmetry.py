@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..gallery import GalleryError, read_gallery, top_nets
-from .geometry import read_intent, spice_number
+from .geometry_bench import read_intent, spice_number
 from .layout import LayoutCheckError
 
 MIRROR = {"GA": "GB", "GB": "GA", "DA": "DB", "DB": "DA"}

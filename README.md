@@ -64,7 +64,7 @@ Every unit has the same plate, tabs and mimcc array. Its bottom plate has a met3
 
 ## Geometry checks
 
-Four invariants of every generated instance are checked on the GDS by the library's own code in `myskyclassdcells/checks`, with KLayout's Python module. The geometry bench (`python3 -m myskyclassdcells.checks.geometry`) runs all four on every gallery cell as placed in `primitives_gallery`, and prints `pattern_errors`, `centroid_error_nm`, `missing_dummies`, `open_rings`, `em_margin_pct` and `resistor_error_pct`, which sign-off holds to the rows `pattern`, `centroid`, `dummies`, `rings`, `current_density` and `resistors`.
+Four invariants of every generated instance are checked on the GDS by the library's own code in `myskyclassdcells/checks`, with KLayout's Python module. The geometry bench (`python3 -m myskyclassdcells.checks.geometry_bench`) runs all four on every gallery cell as placed in `primitives_gallery`, and prints `pattern_errors`, `centroid_error_nm`, `missing_dummies`, `open_rings`, `em_margin_pct` and `resistor_error_pct`, which sign-off holds to the rows `pattern`, `centroid`, `dummies`, `rings`, `current_density` and `resistors`.
 
 The ring rule takes each ring that a cell's sizing record lists, with its kind, its outer edge and the boxes that it guards. The tap diffusion under its implant that overlaps the ring's outer box, less what lies inside a guarded box, must be exactly one polygon with one hole for each guarded box, and each box must lie in its own hole. For an n-well ring the n-well must meet the same rule. The body ring of a bridge switch holds each finger group in its own hole between the tap columns. An n-well ring guards the hole of its well, 0.33 um inside the inner edge of its tap.
 
