@@ -1702,7 +1702,7 @@ device that moves the output.
      - 11.3
 
 The simulated delays are 1.22 to 1.27 times the hand estimate at every corner. pytest compares the tt
-figures, kept in ``tests/fixtures/logic_inv_tt.txt``, with the hand estimate within a factor of 1.5. The rows
+figures, kept in ``tests/cases/logic/logic_inv_tt.txt``, with the hand estimate within a factor of 1.5. The rows
 ``inv_threshold`` (0.35 to 0.65 of VDD) and ``inv_delay`` (at most 0.5 ns) hold these figures.
 
 SR latch

@@ -144,7 +144,7 @@ Results
 
 The figures below come from ``signoff sim signoff/classd.toml r1_code r1_temp -j 2`` on 2026-12-23 on the
 extracted block (parasitics ``rc``), in a scratch merge of branch r1sch at commit c6546e5 with the layout of branch
-r1lay at commit cdd00ef. The code lines of each run are the fixtures in ``tests/fixtures/r1``.
+r1lay at commit cdd00ef. The code lines of each run are the fixtures in ``tests/cases/r1``.
 
 .. list-table:: Code bench, at the corner's supply and temperature
    :header-rows: 1

@@ -13,7 +13,7 @@ import bias_dc
 import bias_startup
 from myskyclassdcells import mismatch
 
-FIXTURE = ROOT / "tests" / "fixtures" / "bias" / "bias_dc_tt.txt"
+CASE = ROOT / "tests" / "cases" / "bias" / "bias_dc_tt.txt"
 # sheet resistance of res_high_po in the kit's combined models at typical resistors (ohm)
 HIGH_PO_SHEET = 325.0
 
@@ -281,7 +281,7 @@ def test_startup_garbled_file_fails(tmp_path, damage):
 # hand calculation
 def fixture_figures():
     values = {}
-    for line in FIXTURE.read_text().splitlines():
+    for line in CASE.read_text().splitlines():
         if line.startswith("#") or not line.strip():
             continue
         name, value = line.split(" = ")

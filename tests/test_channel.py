@@ -15,7 +15,7 @@ from myskyclassdcells.primitives.device import device
 from myskyclassdcells.primitives.differential_pair import differential_pair
 from myskyclassdcells.primitives.switch_in_ring import switch_in_ring
 
-CASES = Path(__file__).parent / "cases"
+CASES = Path(__file__).parent / "cases" / "channel"
 NFET = "nfet_g5v0d10v5"
 
 
@@ -104,7 +104,7 @@ def test_pair_names_the_sides_when_the_tail_is_wide_enough():
 
 
 def test_least_count_at_an_exact_multiple():
-    table = load_table(CASES / "channel_table.toml")
+    table = load_table(CASES / "table.toml")
     # one finger of 2 um at L = 1 um carries 1.0 mA
     assert check_channel(NFET, 2000, 1000, 3, 3.0, table=table) == pytest.approx(3.0)
     with pytest.raises(PrimitiveError, match="at least fingers = 5 is needed"):
@@ -116,7 +116,7 @@ def test_least_count_at_an_exact_multiple():
 
 
 def test_lookup_takes_the_greatest_tabulated_length_not_above():
-    table = load_table(CASES / "channel_table.toml")
+    table = load_table(CASES / "table.toml")
     for length, per_um in ((500, 1.0), (750, 1.0), (995, 1.0), (1000, 0.5), (19995, 0.5), (20000, 0.1)):
         assert channel_limit_ma(NFET, 1000, length, table) == pytest.approx(per_um)
     assert channel_limit_ma("nfet_05v0_nvt", 3000, 1500, table) == pytest.approx(2.4)
@@ -124,7 +124,7 @@ def test_lookup_takes_the_greatest_tabulated_length_not_above():
 
 
 def test_lookup_outside_the_table_fails():
-    table = load_table(CASES / "channel_table.toml")
+    table = load_table(CASES / "table.toml")
     with pytest.raises(ChannelError, match="below the table's least L"):
         channel_limit_ma(NFET, 1000, 495, table)
     with pytest.raises(ChannelError, match="below the table's least L"):
@@ -134,12 +134,12 @@ def test_lookup_outside_the_table_fails():
 
 
 @pytest.mark.parametrize("name, message", [
-    ("channel_missing.toml", "cannot read"),
-    ("channel_garbled.toml", "not valid TOML"),
-    ("channel_incomplete.toml", "no l_um and ma_per_um for nfet_05v0_nvt"),
-    ("channel_unequal.toml", "garbles the table of nfet_g5v0d10v5"),
-    ("channel_short_range.toml", "spans L = 0.6 to 20 um"),
-    ("channel_rising.toml", "rises with L"),
+    ("missing.toml", "cannot read"),
+    ("garbled.toml", "not valid TOML"),
+    ("incomplete.toml", "no l_um and ma_per_um for nfet_05v0_nvt"),
+    ("unequal.toml", "garbles the table of nfet_g5v0d10v5"),
+    ("short_range.toml", "spans L = 0.6 to 20 um"),
+    ("rising.toml", "rises with L"),
 ])
 def test_bad_data_files_fail(name, message):
     with pytest.raises(ChannelError, match=message):
@@ -268,7 +268,7 @@ def test_a_broken_table_stops_the_gallery_with_its_message(tmp_path, monkeypatch
         raise ChannelError("the channel current file is not valid TOML")
 
     monkeypatch.setattr(channel_limit, "default_table", broken)
-    case = Path(__file__).parent / "cases" / "channel_gallery.toml"
+    case = CASES / "gallery.toml"
     assert gallery.main([str(case), "--build", str(tmp_path / "build")]) == 1
     assert "not valid TOML" in capsys.readouterr().err
     assert not (tmp_path / "build").exists()

@@ -377,9 +377,9 @@ def test_bench_fails_without_gds(tmp_path, capsys):
     assert "em_margin_pct" not in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("limits_file", ["missing.toml", "garbled_limits.toml", "limits_without_li1.toml"])
+@pytest.mark.parametrize("limits_file", ["missing.toml", "garbled.toml", "without_li1.toml"])
 def test_bench_fails_on_a_bad_limits_file(limits_file, capsys):
-    assert main([str(GALLERY), "--top", str(TOP), "--limits", str(CASES / limits_file)]) == 1
+    assert main([str(GALLERY), "--top", str(TOP), "--limits", str(CASES / "limits" / limits_file)]) == 1
     assert "em_margin_pct" not in capsys.readouterr().out
 
 

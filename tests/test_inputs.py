@@ -12,26 +12,26 @@ from myskyclassdcells.primitives.ring import guard_ring
 CASES = Path(__file__).parent / "cases"
 
 INVALID = {
-    "invalid_device": "device",
-    "nokit_device": "device",
-    "w_below_minimum": "w",
-    "l_below_minimum": "l",
-    "zero_fingers": "fingers",
-    "negative_current": "current_ma",
-    "missing_current": "current_ma",
-    "ring_unknown_kind": "kind",
-    "ring_missing_current": "current_ma",
-    "ring_negative_current": "current_ma",
-    "ring_too_narrow": "width",
-    "ringed_pfet": "device",
-    "ring_nwell_box_too_small": "inner_height",
-    "switch_ring_width_too_narrow": "current_ma",
-    "switch_ring_width_too_narrow_in_channel": "ring_width",
-    "fingers_past_latchup": "fingers",
+    "bridge_switch/invalid_device": "device",
+    "bridge_switch/nokit_device": "device",
+    "bridge_switch/w_below_minimum": "w",
+    "bridge_switch/l_below_minimum": "l",
+    "bridge_switch/zero_fingers": "fingers",
+    "bridge_switch/negative_current": "current_ma",
+    "bridge_switch/missing_current": "current_ma",
+    "guard_ring/unknown_kind": "kind",
+    "guard_ring/missing_current": "current_ma",
+    "guard_ring/negative_current": "current_ma",
+    "guard_ring/too_narrow": "width",
+    "switch_in_ring/ringed_pfet": "device",
+    "guard_ring/nwell_box_too_small": "inner_height",
+    "switch_in_ring/ring_width_too_narrow": "current_ma",
+    "switch_in_ring/ring_width_too_narrow_in_channel": "ring_width",
+    "switch_in_ring/fingers_past_latchup": "fingers",
 }
 
-# switch_ring_width_too_narrow asks 40 mA of 4 fingers of 10 um by 0.5 um, which conduct 38.1 mA, so its current
-# is refused before its ring width; switch_ring_width_too_narrow_in_channel tests the ring width at 38 mA
+# switch_in_ring/ring_width_too_narrow asks 40 mA of 4 fingers of 10 um by 0.5 um, which conduct 38.1 mA, so its
+# current is refused before its ring width; ring_width_too_narrow_in_channel tests the ring width at 38 mA
 @pytest.mark.parametrize("case", sorted(INVALID))
 def test_invalid_cell_writes_nothing(case, tmp_path, capsys):
     build = tmp_path / "build"
@@ -64,7 +64,7 @@ def test_edges_inside_limits():
 
 def test_current_just_past_one_via_column(tmp_path):
     # a 10 um finger holds 30 via1 cuts a column, 2.458 mA at 125 C, so four fingers take 4.915 mA in one column
-    assert gallery.main([str(CASES / "current_past_vias.toml"), "--build", str(tmp_path)]) == 0
+    assert gallery.main([str(CASES / "bridge_switch" / "current_past_vias.toml"), "--build", str(tmp_path)]) == 0
     one = json.loads((tmp_path / "sizing" / "one_via1_column.json").read_text())["fingers"]
     two = json.loads((tmp_path / "sizing" / "two_via1_columns.json").read_text())["fingers"]
     assert one["columns"]["via1"] == {"needed": 25, "columns": 1, "drawn": 30, "width_nm": 260}

@@ -17,7 +17,7 @@ from myskyclassdcells.sizing import SizingError
 
 # the segment lines of the logs of 'signoff sim signoff/primitives.toml ladder --corner tt' and of
 # 'signoff sim signoff/primitives.toml r1_tc --corner CORNER', each file's first line naming its run
-CASES = ROOT / "tests" / "cases" / "ladder"
+CASES = ROOT / "tests" / "cases" / "resistor"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
 PDK = KIT / "combined"
 FIXED_UNITS, MID_UNITS = 39, 55

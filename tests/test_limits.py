@@ -8,7 +8,7 @@ from myskyclassdcells.limits import (DEFAULT_FILE, LimitsError, cuts_needed, der
 from myskyclassdcells.primitives.bridge_switch import bridge_switch
 from myskyclassdcells.tech import pdk_root
 
-CASES = Path(__file__).parent / "cases"
+CASES = Path(__file__).parent / "cases" / "limits"
 LEF = pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 
 # hand values: the LEF's limits at 90 C and the Magic extraction sheet resistances
@@ -90,7 +90,7 @@ def test_missing_limits_file(tmp_path):
 
 def test_garbled_limits_file():
     with pytest.raises(LimitsError, match="not valid TOML"):
-        load_limits(CASES / "garbled_limits.toml")
+        load_limits(CASES / "garbled.toml")
 
 
 def test_limits_file_lacking_a_table(tmp_path):
@@ -101,7 +101,7 @@ def test_limits_file_lacking_a_table(tmp_path):
 
 
 def test_layer_without_limit():
-    limits = load_limits(CASES / "limits_without_li1.toml")
+    limits = load_limits(CASES / "without_li1.toml")
     with pytest.raises(LimitsError, match="li1"):
         limits.wire("li1")
     with pytest.raises(LimitsError, match="li1"):

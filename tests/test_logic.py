@@ -244,7 +244,7 @@ def test_density_check_sees_a_connector_on_a_gate_track(case, net, tmp_path):
 
 # the benches' own arithmetic, run by ngspice on stand-ins of known behaviour in place of the extracted cells
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
-FIXTURES = Path(__file__).resolve().parent / "fixtures"
+CASES = Path(__file__).resolve().parent / "cases" / "logic"
 FIGURE = re.compile(r"^([a-z_]+)\s+=\s+(\S+)", re.M)
 
 INVERTER = """.subckt logic_inv A Y VDD VSS
@@ -304,7 +304,7 @@ def test_latch_bench_low_level_just_past_its_limit(level, expected, tmp_path):
 
 def test_inverter_delay_near_the_hand_estimate():
     # C V / (2 I) with C the 50 fF load and the extracted output capacitance, I the saturation current at VDD
-    figures = read_figures(FIXTURES / "logic_inv_tt.txt")
+    figures = read_figures(CASES / "logic_inv_tt.txt")
     load = (50 + figures["cout_ff"]) * 1e-15
     for edge, current in (("tphl", figures["in_ma"]), ("tplh", figures["ip_ma"])):
         hand = load * 3.6 / (2 * current * 1e-3) * 1e9
@@ -315,6 +315,6 @@ def test_inverter_delay_near_the_hand_estimate():
 
 def test_fixture_without_a_figure_fails(tmp_path):
     garbled = tmp_path / "figures.txt"
-    garbled.write_text((FIXTURES / "logic_inv_tt.txt").read_text().replace("cout_ff", "cout"))
+    garbled.write_text((CASES / "logic_inv_tt.txt").read_text().replace("cout_ff", "cout"))
     with pytest.raises(AssertionError, match="cout_ff"):
         read_figures(garbled)

@@ -16,7 +16,7 @@ import r1_temp
 from myskyclassdcells import sizing
 from myskyclassdcells.netlist import logical_lines
 
-FIXTURES = ROOT / "tests" / "fixtures" / "r1"
+CASES = ROOT / "tests" / "cases" / "r1"
 FIXED_UNITS = 39
 HALF = 1.8
 
@@ -337,7 +337,7 @@ CORNERS = {"tt": (3.6, "typ"), "slow_cold": (2.7, "high"), "fast_hot": (5.5, "lo
 
 
 def fixture_figures(corner):
-    return code_figures((FIXTURES / f"r1_code_{corner}.txt").read_text(), CORNERS[corner][0])
+    return code_figures((CASES / f"r1_code_{corner}.txt").read_text(), CORNERS[corner][0])
 
 
 def unit_ohm(model, res, celsius=27):
@@ -369,7 +369,7 @@ def test_every_step_is_one_unit_at_tt():
 
 
 def fixture_drifts(corner):
-    text = (FIXTURES / f"r1_temp_{corner}.txt").read_text()
+    text = (CASES / f"r1_temp_{corner}.txt").read_text()
     return temp_figures(text, CORNERS[corner][0])
 
 

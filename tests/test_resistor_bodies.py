@@ -13,7 +13,7 @@ from myskyclassdcells.checks.resistor_bodies import (DrawnBody, Match, Resistor,
 from myskyclassdcells.top import compose
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).parent / "cases" / "resistors"
+CASES = Path(__file__).parent / "cases" / "resistor"
 BUILD = ROOT / "build"
 HEAD = 1000
 LIMIT = next(row["max"] for row in tomllib.loads((ROOT / "signoff" / "primitives.limits.toml").read_text())["spec"]

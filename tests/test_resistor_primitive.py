@@ -15,7 +15,7 @@ from myskyclassdcells.tech import magic_rcfile
 from magic_drc import DrcError, build_cell, drc_errors
 
 BUILD = Path(__file__).parent.parent / "build"
-CASES = Path(__file__).parent / "cases" / "resistors"
+CASES = Path(__file__).parent / "cases" / "resistor"
 
 
 def build(**parameters):
