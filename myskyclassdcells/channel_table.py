@@ -18,7 +18,7 @@ WIDTHS_UM = (0.42, 0.5, 0.6, 0.74, 0.8, 0.99, 1, 2, 2.99, 4.99, 5, 6.99, 9.99, 1
 LENGTHS_UM = (0.5, 0.6, 0.7, 0.8, 0.9, 1, 1.2, 1.5, 2, 3, 4, 6, 8, 12, 20)
 # ngspice refuses a print of too many vectors, so they are printed twenty at a time
 PRINT_GROUP = 20
-# the compatibility mode that the kit's ngspice init sets for its models
+# the kit's ngspice compatibility mode
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 VALUE = re.compile(r"^\s*i\((vd_\d+_\d+)\)\s*=\s*(\S+)\s*$")
 MARK = re.compile(r"^\s*temperature_c\s*=\s*(\S+)\s*$")

@@ -40,7 +40,7 @@ def compose(cells, build, name):
         top.insert(db.CellInstArray(child.cell_index(), place))
         x += box.width() + SPACE_NM
 
-        # top labels and pins over the cell's own, with nets named for the top
+        # top labels and pins
         nets = top_nets(cell, intent)
         for layer, (number, datatype) in LABELS.items():
             text_layer = layout.find_layer(number, datatype)

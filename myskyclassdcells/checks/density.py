@@ -107,7 +107,7 @@ def stripe_exits(limits, cell, net, stripe, pieces, current, name, items):
         items.append(Item(cell.name, net.name, f"{name} run {side} the row", current,
                           least_capacity(limits, layered)))
 
-        # where the run lands on a wire of the layer above it, those cuts carry the stripe current
+        # cuts onto the layer above
         top = max(runs, key=WIRES.index)
         if top != WIRES[-1]:
             upper = WIRES[WIRES.index(top) + 1]
@@ -288,7 +288,7 @@ def tie_terminal(limits, cell, net, current, items, units=()):
         items.append(Item(cell.name, net.name, f"{name} mcon", current, cut_capacity(limits, "mcon", mcon.count())))
         items.append(Item(cell.name, net.name, f"{name} li1/met1", current,
                           stack_capacity(limits, {"li1": narrowest(li1), "met1": narrowest(met1)})))
-    # wires between taps: li1 and met1 that lie on each other share the current
+    # wires between taps
     rest = {layer: net.on(layer) - covered for layer in ("li1", "met1")}
     links = (rest["li1"] + rest["met1"]).merged()
     for number, polygon in enumerate(links.each(), 1):

@@ -7,7 +7,7 @@ from .extraction import Item, cut_capacity, narrowest
 from .layout import CUTS, PLATE, PLATE_CUT, WIRES, LayoutCheckError
 from .pattern import DUMMY, PatternResult
 
-# each cut layer with the wiring layers below and above it
+# layers that each cut joins
 JOINS = {CUTS[upper]: (lower, upper) for lower, upper in zip(WIRES, WIRES[1:])}
 JOINS[PLATE_CUT] = (PLATE, "met4")
 
@@ -198,7 +198,7 @@ def plate_terminal(limits, cell, net, current, units, items):
         raise LayoutCheckError(f"{cell.name}: the wires and cuts of {net.name} are not a tree from its pin, so the "
                                f"current of each is not defined")
 
-    # each wire's current is all that its units draw beyond it, seen from the pin
+    # currents summed toward the pin
     root = sinks[0]
     parent, order, seen = {root: None}, [root], {root}
     for index in order:

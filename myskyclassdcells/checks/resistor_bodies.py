@@ -8,7 +8,7 @@ import klayout.db as db
 from .layout import LayoutCheckError
 from .pattern import DUMMY, PatternResult, centroid, order_errors
 
-# marker layer of a body: the kit's name, the layer of its heads in the nets, and the drawing under it
+# marker: kit name, head layer, drawing under it
 MARKERS = {"polyres": ("poly.res", "poly", "poly"), "diffres": ("diff.res", "sd", "diff")}
 RESISTOR_MODEL = re.compile(r"sky130_fd_pr__res_(?P<family>xhigh_po|high_po|generic_po|generic_nd(?:__hv)?|"
                             r"generic_pd(?:__hv)?)(?:_(?P<whole>\d+)p(?P<fraction>\d+))?")
@@ -254,7 +254,7 @@ def match_bodies(cell, bodies, devices, ports):
         raise LayoutCheckError(f"{cell}: {device.name} ({' '.join(device.nodes)} {device.model}) has no body "
                                f"in the layout")
 
-    # dummies, by the subcircuit node of their net and their marker, paired in order of size
+    # dummies by node, marker and size
     groups = {}
     for body in bodies:
         if body.heads[0] == body.heads[1]:
