@@ -10,7 +10,6 @@ from .mim import dummies_only, plate_terminal, plate_units, read_units
 FAR = 10 ** 9
 
 
-
 def worst(items):
     """The item of least margin; ties keep the first."""
     if not items:
