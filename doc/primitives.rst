@@ -17,7 +17,7 @@ Every primitive with a device refuses a design current that its fingers cannot c
 the fast corner, with an error that names ``current_ma`` and gives the least finger count that carries it. The
 estimate is the largest drain current per um of width at |Vgs| = |Vds| = 5.5 V, process ff, over -40 C, 27 C
 and 125 C and a set of finger widths, tabulated against L in ``myskyclassdcells/data/channel_current.toml`` by
-``python3 -m myskyclassdcells.channel --write``. Every value is the largest at its L or any longer L that the
+``python3 -m myskyclassdcells.channel_table --write``. Every value is the largest at its L or any longer L that the
 generator sampled, and all of them came at -40 C.
 
 .. list-table:: Largest drain current (mA/um)
@@ -1084,12 +1084,12 @@ Forty resistor cells drawn from two fixed seeds of random valid parameters (ever
 DRC and LVS in ``signoff run --only drc,lvs`` on a trial configuration, and the ring rule and the density check
 on each cell's own GDS. That run found, and the primitive was changed for, cells off the 5 nm grid by half a
 step (odd widths of n-diffusion) and n-diffusion rows longer than the latch-up reach (which now get tap
-columns). ``tests/test_resistor.py`` builds 60 random parameter sets and draws 4 of them with Magic on every run.
+columns). ``tests/test_resistor_primitive.py`` builds 60 random parameter sets and draws 4 of them with Magic on every run.
 
 Resistor sizes
 ~~~~~~~~~~~~~~
 
-The resistor check (``myskyclassdcells/checks/resistors.py``) compares every resistor body of a cell with its
+The resistor check (``myskyclassdcells/checks/resistor_bodies.py``) compares every resistor body of a cell with its
 device in the cell's subcircuit. A body is a rectangle of poly.res (66/13) or diff.res (65/13) that meets a head
 of poly or diffusion on two opposite sides. Its W is measured across the current and its L along it, which for a
 poly body is the length of its poly.res marker, the kit's l. A device takes W from ``w=`` or from the width in its
@@ -1702,7 +1702,7 @@ device that moves the output.
      - 11.3
 
 The simulated delays are 1.22 to 1.27 times the hand estimate at every corner. pytest compares the tt
-figures, kept in ``tests/fixtures/logic_inv_tt.txt``, with the hand estimate within a factor of 1.5. The rows
+figures, kept in ``tests/cases/logic/logic_inv_tt.txt``, with the hand estimate within a factor of 1.5. The rows
 ``inv_threshold`` (0.35 to 0.65 of VDD) and ``inv_delay`` (at most 0.5 ns) hold these figures.
 
 SR latch

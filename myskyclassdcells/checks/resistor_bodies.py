@@ -8,7 +8,7 @@ import klayout.db as db
 from .layout import LayoutCheckError
 from .pattern import DUMMY, PatternResult, centroid, order_errors
 
-# marker layer of a body: the kit's name, the layer of its heads in the nets, and the drawing under it
+# marker: kit name, head layer, drawing under it
 MARKERS = {"polyres": ("poly.res", "poly", "poly"), "diffres": ("diff.res", "sd", "diff")}
 RESISTOR_MODEL = re.compile(r"sky130_fd_pr__res_(?P<family>xhigh_po|high_po|generic_po|generic_nd(?:__hv)?|"
                             r"generic_pd(?:__hv)?)(?:_(?P<whole>\d+)p(?P<fraction>\d+))?")
@@ -17,7 +17,7 @@ PAIRS = {frozenset(("P", "N")): "R", frozenset(("PA", "NA")): "A", frozenset(("P
 
 
 @dataclass
-class Body:
+class DrawnBody:
     box: db.Box
     marker: str
     heads: tuple
@@ -42,7 +42,7 @@ class Resistor:
 
 @dataclass
 class Match:
-    body: Body
+    body: DrawnBody
     device: Resistor
 
     @property
@@ -85,7 +85,7 @@ def read_bodies(cell):
         heads = [(net.name, net.on(head_layer), net.on(head_layer).bbox()) for net in cell.nets
                  if not net.on(head_layer).is_empty()]
         for polygon in cell.regions[marker].each():
-            body = Body(polygon.bbox(), marker, (), 0, 0)
+            body = DrawnBody(polygon.bbox(), marker, (), 0, 0)
             if not polygon.is_box():
                 raise LayoutCheckError(f"{cell.name}: the {body.where()} is not a rectangle")
             if not (db.Region(body.box) - cell.regions[drawing]).is_empty():
@@ -254,7 +254,7 @@ def match_bodies(cell, bodies, devices, ports):
         raise LayoutCheckError(f"{cell}: {device.name} ({' '.join(device.nodes)} {device.model}) has no body "
                                f"in the layout")
 
-    # dummies, by the subcircuit node of their net and their marker, paired in order of size
+    # dummies by node, marker and size
     groups = {}
     for body in bodies:
         if body.heads[0] == body.heads[1]:

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from myskyclassdcells.checks.density import check_density, worst
-from myskyclassdcells.checks.geometry import check_cell
+from myskyclassdcells.checks.geometry_bench import check_cell
 from myskyclassdcells.checks.layout import LayoutCheckError, read_cell
 from myskyclassdcells.limits import load_limits
 from myskyclassdcells.primitives.base import PrimitiveError
@@ -15,7 +15,7 @@ from myskyclassdcells.tech import magic_rcfile
 from magic_drc import DrcError, build_cell, drc_errors
 
 BUILD = Path(__file__).parent.parent / "build"
-CASES = Path(__file__).parent / "cases" / "resistors"
+CASES = Path(__file__).parent / "cases" / "resistor"
 
 
 def build(**parameters):

@@ -7,8 +7,9 @@ import klayout.db as db
 import pytest
 
 from layouts import read_case, write_case
-from myskyclassdcells.checks.density import Item, check_density, worst
-from myskyclassdcells.checks.geometry import compare_devices, drawn_devices, main, netlist_devices, placed_cells
+from myskyclassdcells.checks.density import check_density, worst
+from myskyclassdcells.checks.extraction import Item
+from myskyclassdcells.checks.geometry_bench import compare_devices, drawn_devices, main, netlist_devices, placed_cells
 from myskyclassdcells.checks.layout import LayoutCheckError, read_cell
 from myskyclassdcells.checks.rings import check_ring
 from myskyclassdcells.limits import load_limits
@@ -376,9 +377,9 @@ def test_bench_fails_without_gds(tmp_path, capsys):
     assert "em_margin_pct" not in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("limits_file", ["missing.toml", "garbled_limits.toml", "limits_without_li1.toml"])
+@pytest.mark.parametrize("limits_file", ["missing.toml", "garbled.toml", "without_li1.toml"])
 def test_bench_fails_on_a_bad_limits_file(limits_file, capsys):
-    assert main([str(GALLERY), "--top", str(TOP), "--limits", str(CASES / limits_file)]) == 1
+    assert main([str(GALLERY), "--top", str(TOP), "--limits", str(CASES / "limits" / limits_file)]) == 1
     assert "em_margin_pct" not in capsys.readouterr().out
 
 
