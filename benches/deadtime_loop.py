@@ -121,7 +121,7 @@ def run(dead_times, folder=FOLDER):
 
 
 def main(arguments):
-    from myskyclassdcells import sizing
+    from myskyclassdcells import budget
 
     try:
         dead_times = [float(argument) * 1e-9 for argument in arguments] or [10e-9]
@@ -130,9 +130,9 @@ def main(arguments):
     except (LoopError, ValueError) as error:
         print(f"deadtime_loop: {error}", file=sys.stderr)
         return 1
-    unity_gain = sizing.loop_unity_gain(sizing.RFB * sizing.C_INT)
+    unity_gain = budget.loop_unity_gain(budget.RFB * budget.C_INT)
     for dead_time, (ratio, fourier) in results.items():
-        estimate = sizing.deadtime_thd(vdd, dead_time, sizing.CARRIER, sizing.POWER, sizing.TONE, unity_gain)
+        estimate = budget.deadtime_thd(vdd, dead_time, budget.CARRIER, budget.POWER, budget.TONE, unity_gain)
         name = f"td{dead_time * 1e9:g}ns"
         print(f"thdn_{name}_pct = {ratio * 100:.4g}")
         print(f"fourier_thd_{name}_pct = {fourier * 100:.4g}")

@@ -1,16 +1,16 @@
 import math
-import re
 import sys
 import tomllib
-from collections import namedtuple
 from pathlib import Path
 
+from .corner_factors import (SIMULATOR_TNOM_C, Corner, body_coefficients, capacitor_factor, compensating_share,
+                             end_point_share, first_order_coefficient, mim_square_side, process_factor, rc_factor,
+                             resistor_factor, temperature_factor)
 from .mismatch import MismatchError, coefficient
-from .tech import KIT, pdk_root
+from .modelfiles import FILE_NAMES, ModelError, card, corner_files, expression, model_path, parameters, \
+    rc_model_file, require, value
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "classd.limits.toml"
-
-Corner = namedtuple("Corner", "name vdd temp_c res cap")
 
 # nominal sizes
 CARRIER = 320e3
@@ -27,13 +27,6 @@ BAND = 20e3
 DEAD_TIME = 6e-9
 OFFSET_SHARES = (("pair", "nfet_g5v0d10v5", 0.5e-3), ("sources", "pfet_g5v0d10v5", 0.4e-3),
                  ("sinks", "nfet_g5v0d10v5", 0.25e-3))
-
-# the body instance of res_xhigh_po names no tnom, so ngspice refers its tc1 and tc2 to its own default TNOM
-SIMULATOR_TNOM_C = 27.0
-FILE_NAMES = {"typ": "typical", "high": "high", "low": "low"}
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?")
-ASSIGNMENT = re.compile(r"(\w+)\s*=\s*('[^']*'|\"[^\"]*\"|\{[^}]*\}|[^\s{'\"=]+)")
 
 
 class SizingError(ValueError):
@@ -103,244 +96,6 @@ def precharge_period(r2, c):
 
 def precharge_max_clock(r2, c):
     return 1 / precharge_period(r2, c)
-
-
-# kit model files
-def kit_folder(kit=None):
-    if kit is not None:
-        return Path(kit)
-    try:
-        return pdk_root() / KIT
-    except EnvironmentError as error:
-        raise SizingError(str(error)) from error
-
-
-def model_path(kit, *parts):
-    return kit_folder(kit).joinpath(*parts)
-
-
-def spice_number(text, where):
-    match = NUMBER.fullmatch(text.strip().lower())
-    if not match:
-        raise SizingError(f"{where}: {text!r} is not a number")
-    return float(match[1]) * SUFFIXES.get(match[2] or "", 1.0)
-
-
-def cards(path):
-    """Cards of a SPICE file with their continuation lines joined and comments dropped."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise SizingError(f"cannot read the model file {path}: {error}") from error
-    joined = []
-    for line in lines:
-        line = line.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not joined:
-                raise SizingError(f"{path}: a continuation line before any card")
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return joined
-
-
-def assignments(card):
-    return {name.lower(): value for name, value in ASSIGNMENT.findall(card)}
-
-
-def parameters(path):
-    found = {}
-    for card in cards(path):
-        if card.lower().startswith(".param"):
-            found.update(assignments(card[len(".param"):]))
-    return found
-
-
-def card(path, first_words):
-    """The one card whose first words are the given ones, case ignored."""
-    words = first_words.lower().split()
-    found = [text for text in cards(path) if text.lower().split()[:len(words)] == words]
-    if len(found) != 1:
-        raise SizingError(f"{path}: {len(found)} cards begin with {first_words!r}, not one")
-    return assignments(found[0])
-
-
-def value(table, name, path, params_path=None):
-    """A number from a card, or from the .param of params_path that its value names alone."""
-    if name not in table:
-        raise SizingError(f"{path}: no parameter {name}")
-    text = table[name].strip("{}'\" ")
-    if params_path is not None and re.fullmatch(r"[a-z_]\w*", text.lower()):
-        return value(parameters(params_path), text.lower(), params_path)
-    return spice_number(text, f"{path}: {name}")
-
-
-def expression(table, name, path):
-    if name not in table:
-        raise SizingError(f"{path}: no parameter {name}")
-    return re.sub(r"[\s{}'\"]", "", table[name]).lower()
-
-
-def require(text, part, path, what):
-    if part not in text:
-        raise SizingError(f"{path}: {what} is no longer computed as {part}")
-
-
-def corner_files(res, cap, kit=None):
-    try:
-        name = f"res_{FILE_NAMES[res]}__cap_{FILE_NAMES[cap]}"
-    except KeyError as error:
-        raise SizingError(f"res and cap are each typ, high or low, not {error}") from error
-    folder = model_path(kit, "libs.tech", "ngspice", "r+c")
-    return folder / f"{name}.spice", folder / f"{name}__lin.spice"
-
-
-def rc_model_file(kit=None):
-    return model_path(kit, "libs.tech", "ngspice", "sky130_fd_pr__model__r+c.model.spice")
-
-
-def device_file(device, kit=None):
-    return model_path(kit, "libs.ref", "sky130_fd_pr", "spice", f"sky130_fd_pr__{device}.model.spice")
-
-
-# resistor bodies
-def body_coefficients(device, kit=None):
-    """tc1, tc2 and tnom (C) of the resistor body as the kit's ngspice models compute it."""
-    if device == "res_high_po":
-        path = device_file(device, kit)
-        model = card(path, ".model rbody_model")
-        return (value(model, "tc1", path, rc_model_file(kit)), value(model, "tc2", path, rc_model_file(kit)),
-                value(model, "tnom", path))
-    if device == "res_xhigh_po":
-        # the body is a behavioural resistor with its own tc1 and tc2; the .model resbody beside it, whose tc1
-        # moves with var_mult, is named by no instance
-        path = device_file(device, kit)
-        body = card(path, "rbody t1 t2")
-        tnom = value(body, "tnom", path) if "tnom" in body else SIMULATOR_TNOM_C
-        return value(body, "tc1", path), value(body, "tc2", path), tnom
-    if device == "res_generic_nd__hv":
-        path = rc_model_file(kit)
-        model = card(path, ".model sky130_fd_pr__res_generic_nd__hv")
-        return value(model, "tc1r", path, path), value(model, "tc2r", path, path), value(model, "tnom", path)
-    raise SizingError(f"no body model for resistor {device!r}")
-
-
-def process_factor(device, corner, width=None, kit=None):
-    """Body resistance at the corner's res over the typical body, at one temperature."""
-    fixed, varied = corner_files(corner.res, corner.cap, kit)
-    if device == "res_high_po":
-        path = device_file(device, kit)
-        rsh = expression(card(path, ".model rbody_model"), "rsh", path)
-        require(rsh, "(1+sky130_fd_pr__res_high_po__var)", path, "the res_high_po body's sheet resistance")
-        return 1 + value(parameters(varied), "sky130_fd_pr__res_high_po__var", varied)
-    if device == "res_xhigh_po":
-        path = device_file(device, kit)
-        rbody = expression(parameters(path), "rbody", path)
-        require(rbody, "(1+sky130_fd_pr__res_xhigh_po__var_mult)", path, "the res_xhigh_po body")
-        return 1 + value(parameters(varied), "sky130_fd_pr__res_xhigh_po__var_mult", varied)
-    if device == "res_generic_nd__hv":
-        positive(width=width)
-        path = rc_model_file(kit)
-        model = card(path, ".model sky130_fd_pr__res_generic_nd__hv")
-        require(expression(model, "rsh", path), "rdn_hv", path, "the n-diffusion sheet resistance")
-        # ngspice narrows the body by 2 dw, so by -(tol_nfom + nfom_dw)
-        require(expression(model, "dw", path), "-tol_nfom/2-nfom_dw/2", path, "the n-diffusion width")
-        offset = value(parameters(path), "nfom_dw", path) * 1e6
-        nominal_fixed = corner_files("typ", "typ", kit)[0]
-        width_um = width * 1e6
-
-        def resistance(values_path):
-            table = parameters(values_path)
-            return (value(table, "rdn_hv", values_path)
-                    / (width_um + offset + value(table, "tol_nfom", values_path) * 1e6))
-        return resistance(fixed) / resistance(nominal_fixed)
-    raise SizingError(f"no body model for resistor {device!r}")
-
-
-def temperature_factor(tc1, tc2, delta):
-    return 1 + tc1 * delta + tc2 * delta ** 2
-
-
-def resistor_factor(corner, device, width=None, kit=None):
-    """Body resistance at the corner over the typical body at the model's tnom. The heads of res_high_po and
-    res_xhigh_po (their own tc1 and tc2) and res_xhigh_po's voltage and substrate factors are left out; ngspice
-    ignores res_high_po's voltage coefficients p2 to q3."""
-    tc1, tc2, tnom = body_coefficients(device, kit)
-    return process_factor(device, corner, width, kit) * temperature_factor(tc1, tc2, corner.temp_c - tnom)
-
-
-def capacitor_factor(corner, width, length, kit=None):
-    """cap_mim_m3_1 of the given size at the corner over the same capacitor at typical."""
-    positive(width=width, length=length)
-    path = device_file("cap_mim_m3_1", kit)
-    params = parameters(path)
-    require(expression(params, "wc", path), "w+m3_dw*1e6+tol_m3*1e6", path, "the MIM width")
-    require(expression(params, "lc", path), "l+m3_dw*1e6+tol_m3*1e6", path, "the MIM length")
-    require(expression(params, "carea", path), "camimc*(wc)*(lc)", path, "the MIM area capacitance")
-    require(expression(params, "cperim", path), "cpmimc*((wc)+(lc))*2", path, "the MIM perimeter capacitance")
-    element = card(path, "c1 c0 a")
-    if value(element, "tc1", path) or value(element, "tc2", path):
-        raise SizingError(f"{path}: the MIM capacitor now has a temperature coefficient, which the factor omits")
-    shrink = value(parameters(rc_model_file(kit)), "m3_dw", rc_model_file(kit)) * 1e6
-
-    def capacitance(files):
-        fixed, varied = files
-        tolerance = value(parameters(fixed), "tol_m3", fixed) * 1e6
-        table = parameters(varied)
-        wc = width * 1e6 + shrink + tolerance
-        lc = length * 1e6 + shrink + tolerance
-        return value(table, "camimc", varied) * wc * lc + value(table, "cpmimc", varied) * 2 * (wc + lc)
-    return capacitance(corner_files(corner.res, corner.cap, kit)) / capacitance(corner_files("typ", "typ", kit))
-
-
-def mim_square_side(capacitance, kit=None):
-    """Side of a square cap_mim_m3_1 of the given capacitance at typical, from camimc and cpmimc."""
-    positive(capacitance=capacitance)
-    fixed, varied = corner_files("typ", "typ", kit)
-    table = parameters(varied)
-    area, perimeter = value(table, "camimc", varied), value(table, "cpmimc", varied)
-    shrink = value(parameters(rc_model_file(kit)), "m3_dw", rc_model_file(kit)) * 1e6
-    tolerance = value(parameters(fixed), "tol_m3", fixed) * 1e6
-    side = (-4 * perimeter + math.sqrt(16 * perimeter ** 2 + 4 * area * capacitance)) / (2 * area)
-    return (side - shrink - tolerance) * 1e-6
-
-
-def rc_factor(corner, device, capacitor_width, capacitor_length, resistor_width=None, kit=None):
-    return (resistor_factor(corner, device, resistor_width, kit)
-            * capacitor_factor(corner, capacitor_width, capacitor_length, kit))
-
-
-# temperature compensation
-def first_order_coefficient(device, temp_c=27.0, kit=None):
-    """d R/d T over R of the body at temp_c (1/K)."""
-    tc1, tc2, tnom = body_coefficients(device, kit)
-    delta = temp_c - tnom
-    return (tc1 + 2 * tc2 * delta) / temperature_factor(tc1, tc2, delta)
-
-
-def compensating_share(negative="res_xhigh_po", positive_device="res_generic_nd__hv", temp_c=27.0, kit=None):
-    """Share of the negative-coefficient body in the resistance of a series pair whose first-order temperature
-    coefficient at temp_c is zero."""
-    falling = first_order_coefficient(negative, temp_c, kit)
-    rising = first_order_coefficient(positive_device, temp_c, kit)
-    if not falling < 0 < rising:
-        raise SizingError(f"{negative} ({falling:.4g}/K) and {positive_device} ({rising:.4g}/K) do not compensate")
-    return rising / (rising - falling)
-
-
-def end_point_share(negative="res_xhigh_po", positive_device="res_generic_nd__hv", cold_c=-40.0, hot_c=125.0,
-                    temp_c=27.0, kit=None):
-    """Share of the negative-coefficient body, at temp_c, that gives the pair one resistance at cold_c and hot_c."""
-    def swing(device):
-        tc1, tc2, tnom = body_coefficients(device, kit)
-        at = [temperature_factor(tc1, tc2, temp - tnom) for temp in (cold_c, hot_c, temp_c)]
-        return (at[1] - at[0]) / at[2]
-    falling, rising = swing(negative), swing(positive_device)
-    if not falling < 0 < rising:
-        raise SizingError(f"{negative} and {positive_device} do not compensate from {cold_c} C to {hot_c} C")
-    return rising / (rising - falling)
 
 
 # R1 unit
@@ -655,8 +410,8 @@ def main(limits=LIMITS, kit=None):
                  f"r1_xhigh_share_end_points = {end_point_share(kit=kit):.4f}"]
         for corner in found:
             lines += [f"{corner.name}.{name} = {number:.4g}" for name, number in figures(corner, nominal, lowest, kit)]
-    except SizingError as error:
-        print(f"sizing: {error}", file=sys.stderr)
+    except (SizingError, ModelError) as error:
+        print(f"budget: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0

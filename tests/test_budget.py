@@ -10,8 +10,10 @@ import pytest
 
 from benches import deadtime_loop
 from benches.deadtime_loop import LoopError, read_wrdata, thdn
-from myskyclassdcells import mismatch, sizing
-from myskyclassdcells.sizing import Corner, SizingError
+from myskyclassdcells import budget, corner_factors, mismatch, modelfiles
+from myskyclassdcells.budget import SizingError
+from myskyclassdcells.corner_factors import Corner
+from myskyclassdcells.modelfiles import ModelError
 from myskyclassdcells.tech import pdk_root
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,7 +46,7 @@ def spice(folder, name, text):
 
 
 def corner_models(res, cap):
-    name = f"res_{sizing.FILE_NAMES[res]}__cap_{sizing.FILE_NAMES[cap]}"
+    name = f"res_{modelfiles.FILE_NAMES[res]}__cap_{modelfiles.FILE_NAMES[cap]}"
     return (f".option scale=1.0u\n.param mc_mm_switch=0 mc_pr_switch=0\n"
             f".include {NGSPICE}/r+c/{name}.spice\n.include {NGSPICE}/r+c/{name}__lin.spice\n"
             f".include {NGSPICE}/parasitics/sky130_fd_pr__model__parasitic__res_po.model.spice\n")
@@ -70,85 +72,85 @@ def edit(path, old, new):
 # ramp, carrier and integrator
 def test_ramp_slope_by_hand():
     # 3.6 / (2 x 244e3 x 16e-12) = 3.6 / 7.808e-6 = 461066 V/s
-    assert sizing.ramp_slope(3.6, 244e3, 16e-12) == pytest.approx(461065.6, rel=1e-6)
+    assert budget.ramp_slope(3.6, 244e3, 16e-12) == pytest.approx(461065.6, rel=1e-6)
 
 
 def test_carrier_of_the_nominal_r1_and_c_ramp():
     # 1.25 / (244e3 x 16e-12) = 1.25 / 3.904e-6 = 320184 Hz; I = 3.6 / (2 x 244e3) = 7.377 uA, and
     # 7.377e-6 / (2 x 0.72 x 16e-12) gives the same
-    assert sizing.carrier_frequency_of_r1(244e3, 16e-12) == pytest.approx(320184.4, rel=1e-6)
-    assert sizing.carrier_frequency(3.6 / (2 * 244e3), 3.6, 16e-12) == pytest.approx(320184.4, rel=1e-6)
-    assert sizing.carrier_frequency(5.5 / (2 * 244e3), 5.5, 16e-12) == pytest.approx(320184.4, rel=1e-6)
+    assert budget.carrier_frequency_of_r1(244e3, 16e-12) == pytest.approx(320184.4, rel=1e-6)
+    assert budget.carrier_frequency(3.6 / (2 * 244e3), 3.6, 16e-12) == pytest.approx(320184.4, rel=1e-6)
+    assert budget.carrier_frequency(5.5 / (2 * 244e3), 5.5, 16e-12) == pytest.approx(320184.4, rel=1e-6)
 
 
 def test_carrier_slope_by_hand():
     # 4 x 0.36 x 320e3 = 460800 V/s, the same as 2 x 0.72 x 320e3
-    assert sizing.carrier_slope(3.6, 320e3) == pytest.approx(460800, rel=1e-12)
-    assert sizing.carrier_slope(3.6, 320e3) == pytest.approx(sizing.ramp_slope(3.6, 1.25 / (320e3 * 16e-12), 16e-12))
+    assert budget.carrier_slope(3.6, 320e3) == pytest.approx(460800, rel=1e-12)
+    assert budget.carrier_slope(3.6, 320e3) == pytest.approx(budget.ramp_slope(3.6, 1.25 / (320e3 * 16e-12), 16e-12))
 
 
 def test_ripple_slope_by_hand():
     # (3.6 / (2 x 870e3) + 0.2 / 435e3) / 20e-12 = (2.068966e-6 + 0.459770e-6) / 20e-12 = 126437 V/s
-    assert sizing.ripple_slope(3.6, 0.2, 870e3, 435e3, 20e-12) == pytest.approx(126436.8, rel=1e-6)
-    assert sizing.ripple_slope(3.6, 0, 870e3, 435e3, 20e-12) == pytest.approx(103448.3, rel=1e-6)
+    assert budget.ripple_slope(3.6, 0.2, 870e3, 435e3, 20e-12) == pytest.approx(126436.8, rel=1e-6)
+    assert budget.ripple_slope(3.6, 0, 870e3, 435e3, 20e-12) == pytest.approx(103448.3, rel=1e-6)
 
 
 def test_least_rfb_cint_at_the_two_carriers():
     # 1.5 VDD/(Rfb C) = 0.4 VDD f, so Rfb C = 3.75 / f: 11.719 us at 320 kHz and 13.021 us at 288 kHz
-    assert sizing.least_rfb_cint(320e3) == pytest.approx(11.71875e-6, rel=1e-12)
-    assert sizing.least_rfb_cint(288e3) == pytest.approx(13.02083e-6, rel=1e-6)
+    assert budget.least_rfb_cint(320e3) == pytest.approx(11.71875e-6, rel=1e-12)
+    assert budget.least_rfb_cint(288e3) == pytest.approx(13.02083e-6, rel=1e-6)
 
 
 def test_full_scale_ripple_equals_the_carrier_slope_at_the_bound():
     rfb, rin = 870e3, 435e3
-    c_int = sizing.least_rfb_cint(320e3) / rfb
-    full_scale = sizing.full_scale_input(3.6, rfb, rin)
+    c_int = budget.least_rfb_cint(320e3) / rfb
+    full_scale = budget.full_scale_input(3.6, rfb, rin)
     assert full_scale * rfb / rin == pytest.approx(3.6)
-    assert sizing.ripple_slope(3.6, full_scale, rfb, rin, c_int) == pytest.approx(sizing.carrier_slope(3.6, 320e3))
+    assert budget.ripple_slope(3.6, full_scale, rfb, rin, c_int) == pytest.approx(budget.carrier_slope(3.6, 320e3))
 
 
 @pytest.mark.parametrize("frequency", [320e3, 288e3])
 def test_stability_just_met_and_just_missed(frequency):
-    least = sizing.least_rfb_cint(frequency)
-    assert sizing.meets_stability(least * (1 + 1e-9), frequency)
-    assert not sizing.meets_stability(least * (1 - 1e-9), frequency)
-    assert sizing.stability_margin(least * 1.01, frequency) == pytest.approx(0.01)
-    assert sizing.stability_margin(least * 0.99, frequency) == pytest.approx(-0.01)
+    least = budget.least_rfb_cint(frequency)
+    assert budget.meets_stability(least * (1 + 1e-9), frequency)
+    assert not budget.meets_stability(least * (1 - 1e-9), frequency)
+    assert budget.stability_margin(least * 1.01, frequency) == pytest.approx(0.01)
+    assert budget.stability_margin(least * 0.99, frequency) == pytest.approx(-0.01)
 
 
 def test_stability_margin_of_the_nominal_rfb_cint():
     # 17.4 / 11.71875 - 1 = 0.48480
-    assert sizing.stability_margin(17.4e-6, 320e3) == pytest.approx(0.484800, rel=1e-5)
+    assert budget.stability_margin(17.4e-6, 320e3) == pytest.approx(0.484800, rel=1e-5)
 
 
 def test_precharge_of_the_paper_recomputed():
     # 2 x 23.4e3 x 25e-12 x ln 20 = 1.17e-6 x 2.995732 = 3.5050 us, so at most 285.3 kHz, not the printed 1.725 us
     # and 580 kHz
-    assert sizing.precharge_period(23.4e3, 25e-12) == pytest.approx(3.50501e-6, rel=1e-5)
-    assert sizing.precharge_max_clock(23.4e3, 25e-12) == pytest.approx(285.306e3, rel=1e-5)
-    assert sizing.precharge_period(23.4e3, 25e-12) > 2 * 1.725e-6
+    assert budget.precharge_period(23.4e3, 25e-12) == pytest.approx(3.50501e-6, rel=1e-5)
+    assert budget.precharge_max_clock(23.4e3, 25e-12) == pytest.approx(285.306e3, rel=1e-5)
+    assert budget.precharge_period(23.4e3, 25e-12) > 2 * 1.725e-6
 
 
 # corners
-@pytest.mark.parametrize("path", [sizing.LIMITS, ROOT / "signoff" / "primitives.limits.toml"])
+@pytest.mark.parametrize("path", [budget.LIMITS, ROOT / "signoff" / "primitives.limits.toml"])
 def test_corners_as_the_project_states_them(path):
-    assert sizing.corners(path) == [TT, SLOW_COLD, FAST_HOT]
+    assert budget.corners(path) == [TT, SLOW_COLD, FAST_HOT]
 
 
 def test_lowest_carrier_of_the_specification():
-    assert sizing.lowest_carrier() == 288e3
+    assert budget.lowest_carrier() == 288e3
 
 
 # values read from the kit: res_high_po body tc1 0.514e-3, tc2 1.22e-6, tnom 30 C, rsh times 1 +- 0.125; cap_mim_m3_1
 # camimc 2.00, 2.231 and 1.778 fF/um2, cpmimc 0.19, 0.35 and 0.03 fF/um, width m3_dw = -0.025 um plus tol_m3 = 0,
 # -0.0455 and +0.0455 um (typical, high, low)
 def test_values_read_from_the_kit():
-    assert sizing.body_coefficients("res_high_po") == (0.514e-3, 1.22e-6, 30.0)
-    assert sizing.process_factor("res_high_po", FAST_HOT) == pytest.approx(0.875, rel=1e-12)
-    assert sizing.process_factor("res_high_po", SLOW_COLD) == pytest.approx(1.125, rel=1e-12)
-    assert sizing.body_coefficients("res_xhigh_po") == (-1.47e-3, 2.7e-6, 27.0)
-    assert sizing.process_factor("res_xhigh_po", FAST_HOT) == pytest.approx(0.85, rel=1e-12)
-    assert sizing.body_coefficients("res_generic_nd__hv") == (1.405e-3, 4.233e-7, 30.0)
+    assert corner_factors.body_coefficients("res_high_po") == (0.514e-3, 1.22e-6, 30.0)
+    assert corner_factors.process_factor("res_high_po", FAST_HOT) == pytest.approx(0.875, rel=1e-12)
+    assert corner_factors.process_factor("res_high_po", SLOW_COLD) == pytest.approx(1.125, rel=1e-12)
+    assert corner_factors.body_coefficients("res_xhigh_po") == (-1.47e-3, 2.7e-6, 27.0)
+    assert corner_factors.process_factor("res_xhigh_po", FAST_HOT) == pytest.approx(0.85, rel=1e-12)
+    assert corner_factors.body_coefficients("res_generic_nd__hv") == (1.405e-3, 4.233e-7, 30.0)
 
 
 def test_rc_factor_at_fast_hot_by_hand():
@@ -156,10 +158,10 @@ def test_rc_factor_at_fast_hot_by_hand():
     # C of 20 um x 20 um: wc = 20 - 0.025 + 0.0455 = 20.0205 um, 1.778 x 20.0205^2 + 0.03 x 4 x 20.0205 = 715.0612 fF,
     # typical wc = 19.975 um, 2.00 x 19.975^2 + 0.19 x 4 x 19.975 = 813.1823 fF, so 0.8793369
     # RC: 0.9273604 x 0.8793369 = 0.8154623; over tt (0.998469 for R at 27 C): 0.8167127
-    assert sizing.resistor_factor(FAST_HOT, "res_high_po") == pytest.approx(0.9273604, rel=1e-6)
-    assert sizing.capacitor_factor(FAST_HOT, 20e-6, 20e-6) == pytest.approx(0.8793369, rel=1e-6)
-    assert sizing.rc_factor(FAST_HOT, "res_high_po", 20e-6, 20e-6) == pytest.approx(0.8154623, rel=1e-6)
-    ratio = sizing.rc_factor(FAST_HOT, "res_high_po", 20e-6, 20e-6) / sizing.rc_factor(TT, "res_high_po", 20e-6, 20e-6)
+    assert corner_factors.resistor_factor(FAST_HOT, "res_high_po") == pytest.approx(0.9273604, rel=1e-6)
+    assert corner_factors.capacitor_factor(FAST_HOT, 20e-6, 20e-6) == pytest.approx(0.8793369, rel=1e-6)
+    assert corner_factors.rc_factor(FAST_HOT, "res_high_po", 20e-6, 20e-6) == pytest.approx(0.8154623, rel=1e-6)
+    ratio = corner_factors.rc_factor(FAST_HOT, "res_high_po", 20e-6, 20e-6) / corner_factors.rc_factor(TT, "res_high_po", 20e-6, 20e-6)
     assert ratio == pytest.approx(0.8167127, rel=1e-6)
 
 
@@ -167,24 +169,24 @@ def test_rc_factor_at_slow_cold_by_hand():
     # R: 1.125 x (1 - 0.514e-3 x 70 + 1.22e-6 x 70^2) = 1.125 x 0.969998 = 1.0912478
     # C: wc = 19.9295 um, 2.231 x 19.9295^2 + 0.35 x 4 x 19.9295 = 914.0210 fF, over 813.1823 fF = 1.1240051
     # RC: 1.0912478 x 1.1240051 = 1.2265680; over tt: 1.2284488
-    assert sizing.resistor_factor(SLOW_COLD, "res_high_po") == pytest.approx(1.0912478, rel=1e-6)
-    assert sizing.capacitor_factor(SLOW_COLD, 20e-6, 20e-6) == pytest.approx(1.1240051, rel=1e-6)
-    assert sizing.rc_factor(SLOW_COLD, "res_high_po", 20e-6, 20e-6) == pytest.approx(1.2265680, rel=1e-6)
-    ratio = sizing.rc_factor(SLOW_COLD, "res_high_po", 20e-6, 20e-6) / sizing.rc_factor(TT, "res_high_po", 20e-6, 20e-6)
+    assert corner_factors.resistor_factor(SLOW_COLD, "res_high_po") == pytest.approx(1.0912478, rel=1e-6)
+    assert corner_factors.capacitor_factor(SLOW_COLD, 20e-6, 20e-6) == pytest.approx(1.1240051, rel=1e-6)
+    assert corner_factors.rc_factor(SLOW_COLD, "res_high_po", 20e-6, 20e-6) == pytest.approx(1.2265680, rel=1e-6)
+    ratio = corner_factors.rc_factor(SLOW_COLD, "res_high_po", 20e-6, 20e-6) / corner_factors.rc_factor(TT, "res_high_po", 20e-6, 20e-6)
     assert ratio == pytest.approx(1.2284488, rel=1e-6)
 
 
 def test_rc_factor_of_res_xhigh_po_at_fast_hot_by_hand():
     # 0.85 x (1 - 1.47e-3 x 98 + 2.7e-6 x 98^2) = 0.85 x 0.8818708 = 0.7495902, tnom 27 C so 1 at tt
-    assert sizing.resistor_factor(FAST_HOT, "res_xhigh_po") == pytest.approx(0.7495902, rel=1e-6)
-    assert sizing.resistor_factor(TT, "res_xhigh_po") == 1
+    assert corner_factors.resistor_factor(FAST_HOT, "res_xhigh_po") == pytest.approx(0.7495902, rel=1e-6)
+    assert corner_factors.resistor_factor(TT, "res_xhigh_po") == 1
 
 
 def test_diffusion_factor_by_hand():
     # w = 0.42 um: typical 114 / (0.42 + 0.017) = 260.8696, high 122.4 / (0.42 + 0.017 - 0.0483) = 314.8958 ohm a um,
     # so 1.2071006; at -40 C times 1 - 1.405e-3 x 70 + 4.233e-7 x 70^2 = 0.9037242, so 1.0908860
-    assert sizing.process_factor("res_generic_nd__hv", SLOW_COLD, 0.42e-6) == pytest.approx(1.2071006, rel=1e-6)
-    assert sizing.resistor_factor(SLOW_COLD, "res_generic_nd__hv", 0.42e-6) == pytest.approx(1.0908860, rel=1e-6)
+    assert corner_factors.process_factor("res_generic_nd__hv", SLOW_COLD, 0.42e-6) == pytest.approx(1.2071006, rel=1e-6)
+    assert corner_factors.resistor_factor(SLOW_COLD, "res_generic_nd__hv", 0.42e-6) == pytest.approx(1.0908860, rel=1e-6)
 
 
 @pytest.mark.parametrize("corner", [FAST_HOT, SLOW_COLD])
@@ -197,7 +199,7 @@ def test_res_high_po_factor_against_ngspice(tmp_path, corner):
                             f"V1 a 0 0.1\nX1 a 0 0 sky130_fd_pr__res_high_po w=1 l=1000\n"
                             f".control\noption temp={temp}\nop\nlet r = -0.1 / i(V1)\necho \"r = $&r\"\n.endc\n.end\n")
     ratio = decks["corner"]["r"] / decks["typical"]["r"]
-    assert ratio == pytest.approx(sizing.resistor_factor(corner, "res_high_po"), rel=3e-4)
+    assert ratio == pytest.approx(corner_factors.resistor_factor(corner, "res_high_po"), rel=3e-4)
 
 
 @pytest.mark.parametrize("corner", [FAST_HOT, SLOW_COLD])
@@ -211,13 +213,13 @@ def test_capacitor_factor_against_ngspice(tmp_path, corner):
                              f".control\nac lin 1 1meg 1meg\nlet c = mag(i(V1)) / (2 * pi * 1e6)\n"
                              f"echo \"c = $&c\"\n.endc\n.end\n")["c"]
     assert values["typical"] == pytest.approx(813.1823e-15, rel=1e-4)
-    assert values["corner"] / values["typical"] == pytest.approx(sizing.capacitor_factor(corner, 20e-6, 20e-6),
+    assert values["corner"] / values["typical"] == pytest.approx(corner_factors.capacitor_factor(corner, 20e-6, 20e-6),
                                                                  rel=1e-4)
 
 
 def test_mim_unit_of_one_picofarad():
     # side s of wc: 2.00 s^2 + 0.76 s = 1000 fF gives s = 22.1715 um, drawn 0.025 um wider
-    assert sizing.mim_square_side(1e-12) == pytest.approx(22.1965e-6, rel=1e-5)
+    assert corner_factors.mim_square_side(1e-12) == pytest.approx(22.1965e-6, rel=1e-5)
 
 
 # compensation of R1
@@ -233,17 +235,17 @@ def test_compensating_share_against_the_one_off_run():
     # (res_generic_nd__hv) at 27 C, so a share of 0.4901; the files give -1.47e-3 and 1.4084e-3, 0.4893
     falling, rising = slope_at_27(XHIGH_RUN), slope_at_27(DIFFUSION_RUN)
     assert falling == pytest.approx(-1.4643e-3, rel=1e-3) and rising == pytest.approx(1.4074e-3, rel=1e-3)
-    assert sizing.first_order_coefficient("res_xhigh_po") == pytest.approx(-1.47e-3, rel=1e-9)
-    assert sizing.first_order_coefficient("res_generic_nd__hv") == pytest.approx(1.408391e-3, rel=1e-6)
-    assert sizing.compensating_share() == pytest.approx(rising / (rising - falling), abs=0.005)
-    assert sizing.compensating_share() == pytest.approx(0.4893, abs=5e-4)
+    assert corner_factors.first_order_coefficient("res_xhigh_po") == pytest.approx(-1.47e-3, rel=1e-9)
+    assert corner_factors.first_order_coefficient("res_generic_nd__hv") == pytest.approx(1.408391e-3, rel=1e-6)
+    assert corner_factors.compensating_share() == pytest.approx(rising / (rising - falling), abs=0.005)
+    assert corner_factors.compensating_share() == pytest.approx(0.4893, abs=5e-4)
 
 
 def test_end_point_share_against_the_one_off_run():
     # (27.79 - 34.99) / 31.53 = -0.22835 and (2.967 - 2.358) / 2.598 = 0.23441, so 0.23441 / 0.46276 = 0.5065
     falling = (XHIGH_RUN[125] - XHIGH_RUN[-40]) / XHIGH_RUN[27]
     rising = (DIFFUSION_RUN[125] - DIFFUSION_RUN[-40]) / DIFFUSION_RUN[27]
-    assert sizing.end_point_share() == pytest.approx(rising / (rising - falling), abs=0.005)
+    assert corner_factors.end_point_share() == pytest.approx(rising / (rising - falling), abs=0.005)
 
 
 def pair_run(folder, models, diffusion):
@@ -254,7 +256,7 @@ def pair_run(folder, models, diffusion):
         text += (f"option temp={temp}\nop\nlet x = -0.1 / i(V1)\nlet n = -0.1 / i(V2)\n"
                  f"echo \"x{name} = $&x\"\necho \"n{name} = $&n\"\n")
     values = spice(folder, "pair", text + ".endc\n.end\n")
-    share = sizing.end_point_share()
+    share = corner_factors.end_point_share()
     return {temp: share * values[f"x{name}"] / values["x27"] + (1 - share) * values[f"n{name}"] / values["n27"]
             for temp, name in ((-40, "m40"), (27, "27"), (125, "125"))}
 
@@ -281,48 +283,48 @@ def test_compensated_pair_in_the_library_that_signoff_loads(tmp_path):
 # offset
 def test_threshold_coefficients_come_from_mismatch():
     for device in ("nfet_g5v0d10v5", "pfet_g5v0d10v5"):
-        assert sizing.threshold_coefficient(device) == mismatch.THRESHOLD_MV_UM[device] * 1e-9
+        assert budget.threshold_coefficient(device) == mismatch.THRESHOLD_MV_UM[device] * 1e-9
 
 
 def test_offset_split_by_hand():
     # 2 x (8.2e-9 / 0.5e-3)^2 = 5.3792e-10 m2 = 537.92 um2; sqrt(2) x 8.2e-9 / sqrt(160e-12) = 0.916788 mV
-    assert sizing.least_area("nfet_g5v0d10v5", 0.5e-3) == pytest.approx(537.92e-12, rel=1e-9)
-    assert sizing.input_sigma("nfet_g5v0d10v5", 160e-12) == pytest.approx(0.916788e-3, rel=1e-6)
+    assert budget.least_area("nfet_g5v0d10v5", 0.5e-3) == pytest.approx(537.92e-12, rel=1e-9)
+    assert budget.input_sigma("nfet_g5v0d10v5", 160e-12) == pytest.approx(0.916788e-3, rel=1e-6)
     # PMOS sources at half the pair's gm: 2 x (0.5 x 12e-9 / 0.4e-3)^2 = 450 um2, and back to 0.4 mV
-    assert sizing.least_area("pfet_g5v0d10v5", 0.4e-3, 0.5) == pytest.approx(450e-12, rel=1e-9)
-    assert sizing.input_sigma("pfet_g5v0d10v5", 450e-12, 0.5) == pytest.approx(0.4e-3, rel=1e-9)
+    assert budget.least_area("pfet_g5v0d10v5", 0.4e-3, 0.5) == pytest.approx(450e-12, rel=1e-9)
+    assert budget.input_sigma("pfet_g5v0d10v5", 450e-12, 0.5) == pytest.approx(0.4e-3, rel=1e-9)
     # NMOS sinks at 0.3 of the pair's gm: 2 x (0.3 x 8.2e-9 / 0.25e-3)^2 = 193.651 um2
-    assert sizing.least_area("nfet_g5v0d10v5", 0.25e-3, 0.3) == pytest.approx(193.6512e-12, rel=1e-6)
+    assert budget.least_area("nfet_g5v0d10v5", 0.25e-3, 0.3) == pytest.approx(193.6512e-12, rel=1e-6)
     # sqrt(0.5^2 + 0.4^2 + 0.25^2) = 0.687386 mV, at the output 3 x 3 x 0.687386 = 6.18648 mV
-    total = sizing.total_sigma(0.5e-3, 0.4e-3, 0.25e-3)
+    total = budget.total_sigma(0.5e-3, 0.4e-3, 0.25e-3)
     assert total == pytest.approx(0.687386e-3, rel=1e-6)
-    assert sizing.total_sigma(0.25e-3, 0.4e-3, 0.5e-3) == total
-    assert sizing.output_offset(total, 870e3, 435e3) == pytest.approx(2.062159e-3, rel=1e-6)
-    assert sizing.output_offset_3sigma(total, 870e3, 435e3) == pytest.approx(6.186477e-3, rel=1e-6)
+    assert budget.total_sigma(0.25e-3, 0.4e-3, 0.5e-3) == total
+    assert budget.output_offset(total, 870e3, 435e3) == pytest.approx(2.062159e-3, rel=1e-6)
+    assert budget.output_offset_3sigma(total, 870e3, 435e3) == pytest.approx(6.186477e-3, rel=1e-6)
 
 
 # loop gain and dead time
 def test_loop_unity_gain_by_hand():
     # 5 / (2 pi x 17.4e-6) = 45.734 kHz, at 1.22 and 0.80 of it 37.49 and 57.17 kHz; 320 kHz / pi = 101.86 kHz
-    assert sizing.loop_unity_gain(17.4e-6) == pytest.approx(45734.2, rel=1e-5)
-    assert sizing.loop_unity_gain(17.4e-6 * 1.22) == pytest.approx(37487.0, rel=1e-5)
-    assert sizing.loop_unity_gain(17.4e-6 * 0.80) == pytest.approx(57167.7, rel=1e-5)
-    assert sizing.unity_gain_bound(320e3) == pytest.approx(101859.2, rel=1e-6)
+    assert budget.loop_unity_gain(17.4e-6) == pytest.approx(45734.2, rel=1e-5)
+    assert budget.loop_unity_gain(17.4e-6 * 1.22) == pytest.approx(37487.0, rel=1e-5)
+    assert budget.loop_unity_gain(17.4e-6 * 0.80) == pytest.approx(57167.7, rel=1e-5)
+    assert budget.unity_gain_bound(320e3) == pytest.approx(101859.2, rel=1e-6)
 
 
 def test_deadtime_estimate_by_hand():
     # E = 2 x 3.6 x 10e-9 x 320e3 = 23.04 mV; 4 E/(pi n) over 1 + 46/(2.5 n): n = 3: 9.7785 / 7.1333 = 1.37082 mV,
     # n = 5: 5.8671 / 4.68 = 1.25366 mV, n = 7: 4.19079 / 3.62857 = 1.15494 mV; root-sum-square 2.18740 mV over
     # sqrt(2 x 10e-3 x 32) = 0.8 V is 0.27343 %
-    assert sizing.deadtime_error(3.6, 10e-9, 320e3) == pytest.approx(23.04e-3, rel=1e-12)
-    assert sizing.deadtime_thd(3.6, 10e-9, 320e3, 10e-3, 2.5e3, 46e3) == pytest.approx(2.73425e-3, rel=1e-5)
+    assert budget.deadtime_error(3.6, 10e-9, 320e3) == pytest.approx(23.04e-3, rel=1e-12)
+    assert budget.deadtime_thd(3.6, 10e-9, 320e3, 10e-3, 2.5e3, 46e3) == pytest.approx(2.73425e-3, rel=1e-5)
 
 
 def test_deadtime_estimate_counts_only_harmonics_in_band():
     # a band of 22.5 kHz adds n = 9: 4 x 23.04 / (9 pi) = 3.25949 mV over 1 + 46/22.5 = 3.04444, 1.07064 mV
-    wider = sizing.deadtime_thd(3.6, 10e-9, 320e3, 10e-3, 2.5e3, 46e3, band=22.5e3)
+    wider = budget.deadtime_thd(3.6, 10e-9, 320e3, 10e-3, 2.5e3, 46e3, band=22.5e3)
     assert wider == pytest.approx(math.sqrt(2.18739e-3 ** 2 + 1.07064e-3 ** 2) / 0.8, rel=1e-5)
-    assert sizing.deadtime_thd(3.6, 10e-9, 320e3, 10e-3, 2.5e3, 46e3, band=22.4e3) == pytest.approx(2.73425e-3,
+    assert budget.deadtime_thd(3.6, 10e-9, 320e3, 10e-3, 2.5e3, 46e3, band=22.4e3) == pytest.approx(2.73425e-3,
                                                                                                     rel=1e-5)
 
 
@@ -391,7 +393,7 @@ def loop(tmp_path_factory):
 # 1.3 % from 2 ns to 1 ns of maximum step (0.2784 % and 0.2821 %). A tolerance of 25 % still fails a factor of 2
 # (-50 % or +100 %).
 def test_deadtime_estimate_against_the_loop_at_10_ns(loop):
-    estimate = sizing.deadtime_thd(3.6, 10e-9, 320e3, 10e-3, 2.5e3, sizing.loop_unity_gain(870e3 * 20e-12))
+    estimate = budget.deadtime_thd(3.6, 10e-9, 320e3, 10e-3, 2.5e3, budget.loop_unity_gain(870e3 * 20e-12))
     assert loop[10e-9][0] == pytest.approx(estimate, rel=0.25)
 
 
@@ -400,7 +402,7 @@ def test_deadtime_estimate_against_the_loop_at_10_ns(loop):
                    "THD+N is not linear in the dead time as the estimate is (0.062 % at 4 ns, 0.278 % at 10 ns, "
                    "0.996 % at 25 ns), so the two meet near 10 ns only")
 def test_deadtime_estimate_against_the_loop_at_6_ns(loop):
-    estimate = sizing.deadtime_thd(3.6, 6e-9, 320e3, 10e-3, 2.5e3, sizing.loop_unity_gain(870e3 * 20e-12))
+    estimate = budget.deadtime_thd(3.6, 6e-9, 320e3, 10e-3, 2.5e3, budget.loop_unity_gain(870e3 * 20e-12))
     assert loop[6e-9][0] == pytest.approx(estimate, rel=0.25)
 
 
@@ -416,7 +418,7 @@ def test_loop_distortion_grows_with_dead_time(loop):
 
 # the entry point
 def test_entry_point_prints_every_corner():
-    result = subprocess.run([sys.executable, "-m", "myskyclassdcells.sizing"], cwd=ROOT, capture_output=True,
+    result = subprocess.run([sys.executable, "-m", "myskyclassdcells.budget"], cwd=ROOT, capture_output=True,
                             text=True)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
@@ -431,41 +433,41 @@ def test_entry_point_prints_every_corner():
 
 def test_entry_point_fails_without_the_kit(tmp_path):
     environment = {"PATH": "/usr/bin:/bin", "PDK_ROOT": str(tmp_path / "nokit")}
-    result = subprocess.run([sys.executable, "-m", "myskyclassdcells.sizing"], cwd=ROOT, capture_output=True,
+    result = subprocess.run([sys.executable, "-m", "myskyclassdcells.budget"], cwd=ROOT, capture_output=True,
                             text=True, env=environment)
     assert result.returncode == 1 and "cannot read the model file" in result.stderr and not result.stdout
 
 
 def test_main_fails_on_missing_limits(tmp_path, capsys):
-    assert sizing.main(limits=tmp_path / "classd.limits.toml") == 1
+    assert budget.main(limits=tmp_path / "classd.limits.toml") == 1
     assert "cannot read" in capsys.readouterr().err
 
 
 # refusals
 @pytest.mark.parametrize("bad", [None, 0, -1.0, math.nan, math.inf, True, "3.6"])
 @pytest.mark.parametrize("function, arguments", [
-    (sizing.ramp_slope, (3.6, 244e3, 16e-12)),
-    (sizing.carrier_frequency, (7.4e-6, 3.6, 16e-12)),
-    (sizing.carrier_frequency_of_r1, (244e3, 16e-12)),
-    (sizing.carrier_slope, (3.6, 320e3)),
-    (sizing.ripple_slope, (3.6, 0.2, 870e3, 435e3, 20e-12)),
-    (sizing.full_scale_input, (3.6, 870e3, 435e3)),
-    (sizing.least_rfb_cint, (320e3,)),
-    (sizing.stability_margin, (17.4e-6, 320e3)),
-    (sizing.precharge_period, (23.4e3, 25e-12)),
-    (sizing.input_sigma, ("nfet_g5v0d10v5", 160e-12, 1.0)),
-    (sizing.least_area, ("nfet_g5v0d10v5", 0.5e-3, 1.0)),
-    (sizing.total_sigma, (0.5e-3, 0.4e-3)),
-    (sizing.output_offset, (1e-3, 870e3, 435e3)),
-    (sizing.loop_unity_gain, (17.4e-6,)),
-    (sizing.unity_gain_bound, (320e3,)),
-    (sizing.deadtime_thd, (3.6, 10e-9, 320e3, 10e-3, 2.5e3, 46e3)),
+    (budget.ramp_slope, (3.6, 244e3, 16e-12)),
+    (budget.carrier_frequency, (7.4e-6, 3.6, 16e-12)),
+    (budget.carrier_frequency_of_r1, (244e3, 16e-12)),
+    (budget.carrier_slope, (3.6, 320e3)),
+    (budget.ripple_slope, (3.6, 0.2, 870e3, 435e3, 20e-12)),
+    (budget.full_scale_input, (3.6, 870e3, 435e3)),
+    (budget.least_rfb_cint, (320e3,)),
+    (budget.stability_margin, (17.4e-6, 320e3)),
+    (budget.precharge_period, (23.4e3, 25e-12)),
+    (budget.input_sigma, ("nfet_g5v0d10v5", 160e-12, 1.0)),
+    (budget.least_area, ("nfet_g5v0d10v5", 0.5e-3, 1.0)),
+    (budget.total_sigma, (0.5e-3, 0.4e-3)),
+    (budget.output_offset, (1e-3, 870e3, 435e3)),
+    (budget.loop_unity_gain, (17.4e-6,)),
+    (budget.unity_gain_bound, (320e3,)),
+    (budget.deadtime_thd, (3.6, 10e-9, 320e3, 10e-3, 2.5e3, 46e3)),
 ])
 def test_non_positive_or_missing_inputs_raise(function, arguments, bad):
     for i, argument in enumerate(arguments):
         if isinstance(argument, str):
             continue
-        if function is sizing.ripple_slope and i == 1 and bad == 0:
+        if function is budget.ripple_slope and i == 1 and bad == 0:
             continue
         changed = list(arguments)
         changed[i] = bad
@@ -474,78 +476,78 @@ def test_non_positive_or_missing_inputs_raise(function, arguments, bad):
 
 
 def test_zero_input_is_a_valid_ripple_input_and_a_negative_one_is_not():
-    assert sizing.ripple_slope(3.6, 0, 870e3, 435e3, 20e-12) > 0
+    assert budget.ripple_slope(3.6, 0, 870e3, 435e3, 20e-12) > 0
     with pytest.raises(SizingError, match="vin"):
-        sizing.ripple_slope(3.6, -0.1, 870e3, 435e3, 20e-12)
+        budget.ripple_slope(3.6, -0.1, 870e3, 435e3, 20e-12)
 
 
 def test_unknown_devices_raise():
     with pytest.raises(SizingError, match="nfet_g5v0d10v6"):
-        sizing.least_area("nfet_g5v0d10v6", 0.5e-3)
-    with pytest.raises(SizingError, match="res_generic_po"):
-        sizing.resistor_factor(TT, "res_generic_po")
-    with pytest.raises(SizingError, match="width"):
-        sizing.resistor_factor(TT, "res_generic_nd__hv")
-    with pytest.raises(SizingError, match="typ, high or low"):
-        sizing.resistor_factor(Corner("hot", 3.6, 125.0, "hot", "low"), "res_high_po")
-    with pytest.raises(SizingError, match="do not compensate"):
-        sizing.compensating_share("res_high_po")
+        budget.least_area("nfet_g5v0d10v6", 0.5e-3)
+    with pytest.raises(ModelError, match="res_generic_po"):
+        corner_factors.resistor_factor(TT, "res_generic_po")
+    with pytest.raises(ModelError, match="width"):
+        corner_factors.resistor_factor(TT, "res_generic_nd__hv")
+    with pytest.raises(ModelError, match="typ, high or low"):
+        corner_factors.resistor_factor(Corner("hot", 3.6, 125.0, "hot", "low"), "res_high_po")
+    with pytest.raises(ModelError, match="do not compensate"):
+        corner_factors.compensating_share("res_high_po")
 
 
 def test_missing_kit_raises(tmp_path):
-    for call in (lambda kit: sizing.resistor_factor(FAST_HOT, "res_high_po", kit=kit),
-                 lambda kit: sizing.resistor_factor(FAST_HOT, "res_xhigh_po", kit=kit),
-                 lambda kit: sizing.capacitor_factor(FAST_HOT, 20e-6, 20e-6, kit=kit),
-                 lambda kit: sizing.compensating_share(kit=kit)):
-        with pytest.raises(SizingError, match="cannot read the model file"):
+    for call in (lambda kit: corner_factors.resistor_factor(FAST_HOT, "res_high_po", kit=kit),
+                 lambda kit: corner_factors.resistor_factor(FAST_HOT, "res_xhigh_po", kit=kit),
+                 lambda kit: corner_factors.capacitor_factor(FAST_HOT, 20e-6, 20e-6, kit=kit),
+                 lambda kit: corner_factors.compensating_share(kit=kit)):
+        with pytest.raises(ModelError, match="cannot read the model file"):
             call(tmp_path / "nokit")
 
 
 def test_unset_pdk_root_raises(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(SizingError, match="PDK_ROOT"):
-        sizing.resistor_factor(FAST_HOT, "res_high_po")
+    with pytest.raises(ModelError, match="PDK_ROOT"):
+        corner_factors.resistor_factor(FAST_HOT, "res_high_po")
 
 
 def test_copied_kit_gives_the_same_factors(tmp_path):
     kit = copied_kit(tmp_path)
-    assert sizing.rc_factor(FAST_HOT, "res_high_po", 20e-6, 20e-6, kit=kit) == \
-        sizing.rc_factor(FAST_HOT, "res_high_po", 20e-6, 20e-6)
+    assert corner_factors.rc_factor(FAST_HOT, "res_high_po", 20e-6, 20e-6, kit=kit) == \
+        corner_factors.rc_factor(FAST_HOT, "res_high_po", 20e-6, 20e-6)
 
 
 @pytest.mark.parametrize("part, old, new, message, call", [
     ("libs.tech/ngspice/r+c/res_low__cap_low__lin.spice", "sky130_fd_pr__res_high_po__var = -0.125",
      "sky130_fd_pr__res_high_po__var = -O.125", "not a number",
-     lambda kit: sizing.resistor_factor(FAST_HOT, "res_high_po", kit=kit)),
+     lambda kit: corner_factors.resistor_factor(FAST_HOT, "res_high_po", kit=kit)),
     ("libs.tech/ngspice/r+c/res_low__cap_low__lin.spice", "camimc=  1.778e-15", "camimc=  1.778e-15x",
-     "not a number", lambda kit: sizing.capacitor_factor(FAST_HOT, 20e-6, 20e-6, kit=kit)),
+     "not a number", lambda kit: corner_factors.capacitor_factor(FAST_HOT, 20e-6, 20e-6, kit=kit)),
     ("libs.tech/ngspice/r+c/res_low__cap_low__lin.spice", "+ camimc=  1.778e-15", "+ camimc",
-     "no parameter camimc", lambda kit: sizing.capacitor_factor(FAST_HOT, 20e-6, 20e-6, kit=kit)),
+     "no parameter camimc", lambda kit: corner_factors.capacitor_factor(FAST_HOT, 20e-6, 20e-6, kit=kit)),
     ("libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice", ".param   tc1rpolybody= .514e-3", "",
-     "no parameter tc1rpolybody", lambda kit: sizing.resistor_factor(FAST_HOT, "res_high_po", kit=kit)),
+     "no parameter tc1rpolybody", lambda kit: corner_factors.resistor_factor(FAST_HOT, "res_high_po", kit=kit)),
     ("libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice", ".param   tc2rsn_h= 4.233e-7",
-     ".param   tc2rsn_h= 4.233e-7e", "not a number", lambda kit: sizing.compensating_share(kit=kit)),
+     ".param   tc2rsn_h= 4.233e-7e", "not a number", lambda kit: corner_factors.compensating_share(kit=kit)),
     ("libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_xhigh_po.model.spice", "+ tc1 = -1.47e-3", "+ tc1 = ",
-     "not a number|no parameter", lambda kit: sizing.resistor_factor(FAST_HOT, "res_xhigh_po", kit=kit)),
+     "not a number|no parameter", lambda kit: corner_factors.resistor_factor(FAST_HOT, "res_xhigh_po", kit=kit)),
     ("libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_high_po.model.spice",
      "rsh = {rsheet*(1+sky130_fd_pr__res_high_po__var)*(1+res_match)}", "rsh = {rsheet*(1+res_match)}",
-     "no longer computed", lambda kit: sizing.resistor_factor(FAST_HOT, "res_high_po", kit=kit)),
+     "no longer computed", lambda kit: corner_factors.resistor_factor(FAST_HOT, "res_high_po", kit=kit)),
     ("libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_mim_m3_1.model.spice", "tc1 = 0 tc2 = 0.0",
      "tc1 = 1e-4 tc2 = 0.0", "temperature coefficient",
-     lambda kit: sizing.capacitor_factor(FAST_HOT, 20e-6, 20e-6, kit=kit)),
+     lambda kit: corner_factors.capacitor_factor(FAST_HOT, 20e-6, 20e-6, kit=kit)),
 ])
 def test_garbled_or_changed_model_files_raise(tmp_path, part, old, new, message, call):
     kit = copied_kit(tmp_path)
     edit(kit / part, old, new)
-    with pytest.raises(SizingError, match=message):
+    with pytest.raises(ModelError, match=message):
         call(kit)
 
 
 def test_missing_corner_file_raises(tmp_path):
     kit = copied_kit(tmp_path)
     (kit / "libs.tech/ngspice/r+c/res_high__cap_high__lin.spice").unlink()
-    with pytest.raises(SizingError, match="cannot read the model file"):
-        sizing.resistor_factor(SLOW_COLD, "res_high_po", kit=kit)
+    with pytest.raises(ModelError, match="cannot read the model file"):
+        corner_factors.resistor_factor(SLOW_COLD, "res_high_po", kit=kit)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -559,11 +561,11 @@ def test_garbled_corners_raise(tmp_path, text, message):
     path = tmp_path / "classd.limits.toml"
     path.write_text(text)
     with pytest.raises(SizingError, match=message):
-        sizing.corners(path)
+        budget.corners(path)
 
 
 def test_missing_carrier_row_raises(tmp_path):
     path = tmp_path / "classd.limits.toml"
     path.write_text("[[spec]]\nname = \"carrier\"\nmax = 352\n")
     with pytest.raises(SizingError, match="least carrier"):
-        sizing.lowest_carrier(path)
+        budget.lowest_carrier(path)

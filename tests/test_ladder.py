@@ -12,8 +12,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import ladder
 import r1_tc
-from myskyclassdcells import sizing
-from myskyclassdcells.sizing import SizingError
+from myskyclassdcells import budget
+from myskyclassdcells.budget import SizingError
+from myskyclassdcells.modelfiles import ModelError
 
 # the segment lines of the logs of 'signoff sim signoff/primitives.toml ladder --corner tt' and of
 # 'signoff sim signoff/primitives.toml r1_tc --corner CORNER', each file's first line naming its run
@@ -37,16 +38,16 @@ def r1_unit():
     return cell["w"], cell["l"], cell["series"]["w"], cell["series"]["l"]
 
 
-def unit_parts(model, res, contacts=sizing.R1_CONTACTS_OHM):
-    return sizing.r1_unit_parts(model, res, *r1_unit(), contacts)
+def unit_parts(model, res, contacts=budget.R1_CONTACTS_OHM):
+    return budget.r1_unit_parts(model, res, *r1_unit(), contacts)
 
 
-def unit_ohm(model, res, celsius=27, contacts=sizing.R1_CONTACTS_OHM):
-    return sizing.series_ohm(unit_parts(model, res, contacts), celsius)
+def unit_ohm(model, res, celsius=27, contacts=budget.R1_CONTACTS_OHM):
+    return budget.series_ohm(unit_parts(model, res, contacts), celsius)
 
 
 def strip_ohm(corner, length):
-    sheet, head, _, _ = sizing.COMBINED_RESISTORS[CORNER_RES[corner]]
+    sheet, head, _, _ = budget.COMBINED_RESISTORS[CORNER_RES[corner]]
     width = 0.69 - 0.056
     return sheet * (length - 0.0592) / width + 2 * 188.2 / (width + 1.41) * head * factor(27, 25, -4.3e-4, -1.3e-5)
 
@@ -92,8 +93,8 @@ def test_drift_as_simulated_by_hand(corner):
     values = r1_tc.figures(*r1_tc.read_sweep((CASES / f"r1_tc_{corner}.txt").read_text()))
     parts = unit_parts("signoff", CORNER_RES[corner])
     for key, celsius in (("r1_drift_hot_pct", 125), ("r1_drift_cold_pct", -40)):
-        assert values[key] == pytest.approx(100 * sizing.series_drift(parts, celsius), abs=0.05)
-    assert values["r1_drift_pct"] == pytest.approx(100 * abs(sizing.worst_drift(parts)), abs=0.05)
+        assert values[key] == pytest.approx(100 * budget.series_drift(parts, celsius), abs=0.05)
+    assert values["r1_drift_pct"] == pytest.approx(100 * abs(budget.worst_drift(parts)), abs=0.05)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: ngspice leaves out the tc1 and tc2 of the kit's res_xhigh_po "
@@ -101,7 +102,7 @@ def test_drift_as_simulated_by_hand(corner):
                                        "combined models' coefficients give -1.94 %")
 def test_drift_from_model_coefficients():
     values = r1_tc.figures(*r1_tc.read_sweep((CASES / "r1_tc_tt.txt").read_text()))
-    hand = 100 * sizing.series_drift(unit_parts("combined", "typ"), 125)
+    hand = 100 * budget.series_drift(unit_parts("combined", "typ"), 125)
     assert values["r1_drift_hot_pct"] == pytest.approx(hand, abs=0.5)
 
 
@@ -109,23 +110,23 @@ def test_drift_from_model_coefficients():
 @pytest.mark.parametrize("model", ["device", "combined"])
 @pytest.mark.parametrize("corner", ["tt", "slow_cold", "fast_hot"])
 def test_drift_with_model_coefficients_within_budget(model, corner):
-    worst = sizing.worst_drift(unit_parts(model, CORNER_RES[corner]))
+    worst = budget.worst_drift(unit_parts(model, CORNER_RES[corner]))
     assert 100 * abs(worst) <= row("r1_tc")["max"]
 
 
 def test_every_code_drifts_as_the_unit():
     parts = unit_parts("combined", "high")
-    sweep = {celsius: [FIXED_UNITS * sizing.series_ohm(parts, celsius)]
-             + [sizing.series_ohm(parts, celsius)] * 31 for celsius in sizing.R1_CELSIUS}
+    sweep = {celsius: [FIXED_UNITS * budget.series_ohm(parts, celsius)]
+             + [budget.series_ohm(parts, celsius)] * 31 for celsius in budget.R1_CELSIUS}
     probes = {celsius: 1000 * (1 + 1e-3 * (celsius - 27)) for celsius in sweep}
     values = r1_tc.figures(probes, sweep)
-    assert values["r1_drift_pct"] == pytest.approx(100 * abs(sizing.worst_drift(parts)), rel=1e-9)
+    assert values["r1_drift_pct"] == pytest.approx(100 * abs(budget.worst_drift(parts)), rel=1e-9)
 
 
 def test_hand_drift_by_coefficient():
     assert factor(125, 27, 1e-3, 0) == pytest.approx(1.098)
     assert factor(-40, 25, 0, 1e-6) == pytest.approx(1.004225)
-    assert sizing.series_drift([(1000.0, 1e-3, 0.0, 27.0), (1000.0, 0.0, 0.0, 27.0)], 125) == pytest.approx(0.049)
+    assert budget.series_drift([(1000.0, 1e-3, 0.0, 27.0), (1000.0, 0.0, 0.0, 27.0)], 125) == pytest.approx(0.049)
     assert unit_ohm("combined", "typ", 125) < unit_ohm("signoff", "typ", 125)
 
 
@@ -133,10 +134,10 @@ def test_end_of_the_per_device_strip_by_hand():
     # w 2.85, l 2.68: body 2.68 x 2000 / 2.85 = 1880.70 ohm, end -46.62/2.85^2 + 331.73/2.85 + 20.576 = 131.233 ohm;
     # high resistors, var_mult 5: end + 5 sqrt(2) (17.23/2.85 + 2.318) = +59.140 ohm, body + (5 sqrt(2 x 8.36361^2
     # + (4.12632 x 2.68)^2) - 59.140)/2.85 = (80.962 - 59.140)/2.85 = +7.657 ohm
-    body, end, tc1, tc2 = sizing.xhigh_base("typ", 2.85, 2.68)
+    body, end, tc1, tc2 = budget.xhigh_base("typ", 2.85, 2.68)
     assert (body, end, tc1, tc2) == (pytest.approx(1880.702, rel=1e-6), pytest.approx(131.2329, rel=1e-6), -1.47e-3,
                                      2.7e-6)
-    high = sizing.xhigh_base("high", 2.85, 2.68)
+    high = budget.xhigh_base("high", 2.85, 2.68)
     assert high[1] - end == pytest.approx(59.140, rel=1e-4)
     assert high[0] - body == pytest.approx(7.657, rel=1e-3)
 
@@ -145,14 +146,14 @@ def test_end_of_the_per_device_strip_by_hand():
 
 def share_drift(share):
     width, _, diffusion_width, _ = r1_unit()
-    lengths = sizing.r1_unit_lengths(share, target_unit_ohm(), width, diffusion_width, sizing.R1_CONTACTS_OHM)
-    drifts = sizing.r1_worst_drifts(width, lengths[0], diffusion_width, lengths[1], sizing.R1_CONTACTS_OHM)
+    lengths = budget.r1_unit_lengths(share, target_unit_ohm(), width, diffusion_width, budget.R1_CONTACTS_OHM)
+    drifts = budget.r1_worst_drifts(width, lengths[0], diffusion_width, lengths[1], budget.R1_CONTACTS_OHM)
     return max(abs(drift) for drift in drifts.values())
 
 
-def share_of_limit(limit, margin=sizing.R1_DRIFT_MARGIN):
+def share_of_limit(limit, margin=budget.R1_DRIFT_MARGIN):
     width, _, diffusion_width, _ = r1_unit()
-    return sizing.r1_share(target_unit_ohm(), width, diffusion_width, sizing.R1_CONTACTS_OHM, limit, margin)
+    return budget.r1_share(target_unit_ohm(), width, diffusion_width, budget.R1_CONTACTS_OHM, limit, margin)
 
 
 @functools.cache
@@ -164,11 +165,11 @@ def test_unit_is_sized_for_the_share():
     width, length, diffusion_width, diffusion_length = r1_unit()
     share, worst = chosen_share()
     assert (share, round(100 * worst, 2)) == (0.4125, 3.74)
-    assert sizing.r1_unit_lengths(share, target_unit_ohm(), width, diffusion_width, sizing.R1_CONTACTS_OHM) == (
+    assert budget.r1_unit_lengths(share, target_unit_ohm(), width, diffusion_width, budget.R1_CONTACTS_OHM) == (
         length, diffusion_length)
     parts = unit_parts("signoff", "typ")
-    assert sizing.series_ohm(parts[:2], 27) / sizing.series_ohm(parts, 27) == pytest.approx(share, abs=1e-3)
-    drifts = sizing.r1_worst_drifts(*r1_unit(), sizing.R1_CONTACTS_OHM)
+    assert budget.series_ohm(parts[:2], 27) / budget.series_ohm(parts, 27) == pytest.approx(share, abs=1e-3)
+    drifts = budget.r1_worst_drifts(*r1_unit(), budget.R1_CONTACTS_OHM)
     assert max(abs(drift) for drift in drifts.values()) == pytest.approx(worst, abs=2e-4)
 
 
@@ -176,13 +177,13 @@ def test_share_one_step_up_breaks_the_margin():
     # 0.415 drifts 3.8015 % under the combined coefficient with high resistors, inside 4 % but not inside 3.8 %
     share, worst = chosen_share()
     above = share_drift(share + 0.0025)
-    assert worst <= row("r1_tc")["max"] / 100 - sizing.R1_DRIFT_MARGIN < above < row("r1_tc")["max"] / 100
+    assert worst <= row("r1_tc")["max"] / 100 - budget.R1_DRIFT_MARGIN < above < row("r1_tc")["max"] / 100
 
 
 @pytest.mark.parametrize("offset, stays", [(1e-5, True), (-1e-5, False)])
 def test_share_at_its_limit(offset, stays):
     share, worst = chosen_share()
-    found = share_of_limit(worst + sizing.R1_DRIFT_MARGIN + offset)
+    found = share_of_limit(worst + budget.R1_DRIFT_MARGIN + offset)
     if stays:
         assert found == (share, worst)
     else:
@@ -212,9 +213,9 @@ def test_largest_share_within_the_margin_in_either_order(monkeypatch, rising):
         return {("device", "typ"): drift / 2, ("combined", "high"): -drift} if rising else {
             ("device", "typ"): drift, ("combined", "high"): -drift / 2}
 
-    monkeypatch.setattr(sizing, "r1_unit_lengths", lambda share, *arguments: (share, 1.0))
-    monkeypatch.setattr(sizing, "r1_worst_drifts", drifts)
-    share, worst = sizing.r1_share(4757.6, 2.85, 0.42, 490.0, 0.0422, 0.001)
+    monkeypatch.setattr(budget, "r1_unit_lengths", lambda share, *arguments: (share, 1.0))
+    monkeypatch.setattr(budget, "r1_worst_drifts", drifts)
+    share, worst = budget.r1_share(4757.6, 2.85, 0.42, 490.0, 0.0422, 0.001)
     assert share == (0.41 if rising else 0.9)
     assert worst == pytest.approx(0.041 if rising else 0.0, abs=1e-12)
 
@@ -227,25 +228,25 @@ def test_contacts_at_the_kit_values_stay_within_the_margin():
         for res, ohm in licon.items():
             parts = unit_parts(model, res, contacts=0.0)
             diffusion = parts[2]
-            scale = 100.0 / sizing.series_ohm([unit_parts(model, "typ", contacts=0.0)[2]], 27)
+            scale = 100.0 / budget.series_ohm([unit_parts(model, "typ", contacts=0.0)[2]], 27)
             kit = parts + [(2 * ohm, 2.254e-4, -1.038e-6, 30.0), (diffusion[0] * scale, *diffusion[1:]),
                            (26.0, 0.0, 0.0, 27.0)]
-            assert abs(sizing.worst_drift(kit)) <= row("r1_tc")["max"] / 100 - sizing.R1_DRIFT_MARGIN
+            assert abs(budget.worst_drift(kit)) <= row("r1_tc")["max"] / 100 - budget.R1_DRIFT_MARGIN
 
 
 @pytest.mark.parametrize("call", [
-    lambda: sizing.r1_unit_parts("nokit", "typ", 2.85, 2.61, 0.42, 9.02, 490.0),
-    lambda: sizing.r1_unit_parts("device", "hot", 2.85, 2.61, 0.42, 9.02, 490.0),
-    lambda: sizing.r1_unit_parts("device", "typ", 2.85, 2.61, 0.42, 9.02, -1.0),
-    lambda: sizing.r1_unit_parts("combined", "typ", 2.85, 0.0, 0.42, 9.02, 490.0),
-    lambda: sizing.r1_unit_parts("combined", "typ", 2.85, 2.61, 0.42, float("nan"), 490.0),
-    lambda: sizing.r1_unit_lengths(1.0, 4757.6, 2.85, 0.42, 490.0),
-    lambda: sizing.r1_unit_lengths(0.01, 4757.6, 2.85, 0.42, 490.0),
-    lambda: sizing.r1_share(4757.6, 2.85, 0.42, 490.0, 0.0),
-    lambda: sizing.r1_share(4757.6, 2.85, 0.42, 490.0, 0.04, -0.002),
-    lambda: sizing.r1_share(4757.6, 2.85, 0.42, 490.0, 0.04, 0.04),
-    lambda: sizing.r1_share(4757.6, 2.85, 0.42, 490.0, 0.04, float("nan")),
-    lambda: sizing.r1_share(4757.6, 2.85, 0.42, 490.0, 0.04, "0.002"),
+    lambda: budget.r1_unit_parts("nokit", "typ", 2.85, 2.61, 0.42, 9.02, 490.0),
+    lambda: budget.r1_unit_parts("device", "hot", 2.85, 2.61, 0.42, 9.02, 490.0),
+    lambda: budget.r1_unit_parts("device", "typ", 2.85, 2.61, 0.42, 9.02, -1.0),
+    lambda: budget.r1_unit_parts("combined", "typ", 2.85, 0.0, 0.42, 9.02, 490.0),
+    lambda: budget.r1_unit_parts("combined", "typ", 2.85, 2.61, 0.42, float("nan"), 490.0),
+    lambda: budget.r1_unit_lengths(1.0, 4757.6, 2.85, 0.42, 490.0),
+    lambda: budget.r1_unit_lengths(0.01, 4757.6, 2.85, 0.42, 490.0),
+    lambda: budget.r1_share(4757.6, 2.85, 0.42, 490.0, 0.0),
+    lambda: budget.r1_share(4757.6, 2.85, 0.42, 490.0, 0.04, -0.002),
+    lambda: budget.r1_share(4757.6, 2.85, 0.42, 490.0, 0.04, 0.04),
+    lambda: budget.r1_share(4757.6, 2.85, 0.42, 490.0, 0.04, float("nan")),
+    lambda: budget.r1_share(4757.6, 2.85, 0.42, 490.0, 0.04, "0.002"),
 ])
 def test_garbled_unit_is_refused(call):
     with pytest.raises(SizingError):
@@ -261,8 +262,8 @@ def test_changed_kit_equation_is_refused(tmp_path):
     text = (source / name).read_text()
     assert "331.73/w" in text
     (folder / name).write_text(text.replace("331.73/w", "300.0/w"))
-    with pytest.raises(SizingError, match="rcon"):
-        sizing.xhigh_base("typ", 2.85, 2.61, kit=kit)
+    with pytest.raises(ModelError, match="rcon"):
+        budget.xhigh_base("typ", 2.85, 2.61, kit=kit)
 
 
 @pytest.mark.parametrize("cold, hot, worst", [(0.97, 1.02, -0.03), (0.98, 1.03, 0.03)])
@@ -271,7 +272,7 @@ def test_worst_hand_drift_in_either_order(cold, hot, worst):
     a = ((hot - 1) / 98 - (cold - 1) / -67) / (98 + 67)
     b = (cold - 1) / -67 - a * -67
     parts = [(1.0, b, a, 27.0)]
-    assert sizing.worst_drift(parts, (-40, 27, 125)) == pytest.approx(worst)
+    assert budget.worst_drift(parts, (-40, 27, 125)) == pytest.approx(worst)
 
 
 # the mismatch of a step, from the kit's coefficients
@@ -281,12 +282,12 @@ def test_step_sigma_by_hand():
     # 89.53 ohm, 6.3e-2 / sqrt(2.85) = 3.7318 %; sqrt(31.497^2 + 3.341^2) = 31.673 ohm over the unit of 1876.0 +
     # 89.53 + 114 x 8.84 / 0.437 (2306.1) + 490 = 4761.6 ohm, 0.6652 %
     assert r1_unit() == (2.85, 2.68, 0.42, 8.84)
-    assert sizing.r1_unit_sigma(*r1_unit(), sizing.R1_CONTACTS_OHM) == pytest.approx(6.652e-3, rel=2e-3)
+    assert budget.r1_unit_sigma(*r1_unit(), budget.R1_CONTACTS_OHM) == pytest.approx(6.652e-3, rel=2e-3)
 
 
 def test_step_sigma_leaves_the_worst_of_930_steps_within_the_row():
     # 930 steps of 30 samples, each about the mean of its own 31, at 4 sigma: 2 x 930 x 3.2e-5 = 0.06 expected over
-    sigma = sizing.r1_unit_sigma(*r1_unit(), sizing.R1_CONTACTS_OHM) * (30 / 31) ** 0.5
+    sigma = budget.r1_unit_sigma(*r1_unit(), budget.R1_CONTACTS_OHM) * (30 / 31) ** 0.5
     assert 4 * sigma <= row("r1_dnl_mismatch")["max"]
 
 
@@ -351,7 +352,7 @@ def test_sweep_sets_the_model_temperature(tmp_path):
     for celsius, ohm in found.items():
         assert ohm == pytest.approx(unit_ohm("signoff", "low", celsius, contacts=0.0), rel=1e-3)
     assert found[125] / found[27] - 1 == pytest.approx(
-        sizing.series_drift(unit_parts("signoff", "low", contacts=0.0), 125), abs=2e-4)
+        budget.series_drift(unit_parts("signoff", "low", contacts=0.0), 125), abs=2e-4)
 
 
 # stand-in for the r1_tc row in the kit's per-device models (libs.tech/ngspice), whose res_xhigh_po body carries
@@ -359,12 +360,12 @@ def test_sweep_sets_the_model_temperature(tmp_path):
 @pytest.mark.parametrize("section, res", [("tt", "typ"), ("hh", "high"), ("ll", "low")])
 def test_unit_drift_in_the_per_device_models(tmp_path, section, res):
     library = KIT / "ngspice" / "sky130.lib.spice"
-    found = simulate_unit(tmp_path, f".lib {library} {section}", 27, sizing.R1_CELSIUS)
-    contacts = sizing.R1_CONTACTS_OHM
+    found = simulate_unit(tmp_path, f".lib {library} {section}", 27, budget.R1_CELSIUS)
+    contacts = budget.R1_CONTACTS_OHM
     drifts = {celsius: (ohm + contacts) / (found[27] + contacts) - 1 for celsius, ohm in found.items()}
     parts = unit_parts("device", res)
     for celsius, drift in drifts.items():
-        assert drift == pytest.approx(sizing.series_drift(parts, celsius), abs=5e-4)
+        assert drift == pytest.approx(budget.series_drift(parts, celsius), abs=5e-4)
     worst = max(drifts.values(), key=abs)
     print(f"per-device models, {section}: {100 * drifts[-40]:+.2f} % at -40 C, {100 * drifts[125]:+.2f} % at "
           f"125 C, worst {100 * worst:+.2f} %")

@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT / "xschem"))
 import gen_r1
 import r1_code
 import r1_temp
-from myskyclassdcells import sizing
-from myskyclassdcells.netlist import logical_lines
+from myskyclassdcells import budget
+from myskyclassdcells.spicetext import logical_lines
 
 FIXTURES = ROOT / "tests" / "fixtures" / "r1"
 FIXED_UNITS = 39
@@ -341,7 +341,7 @@ def fixture_figures(corner):
 
 
 def unit_ohm(model, res, celsius=27):
-    return sizing.series_ohm(sizing.r1_unit_parts(model, res, *driver_unit(), sizing.R1_CONTACTS_OHM), celsius)
+    return budget.series_ohm(budget.r1_unit_parts(model, res, *driver_unit(), budget.R1_CONTACTS_OHM), celsius)
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
@@ -378,10 +378,10 @@ def fixture_drifts(corner):
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_block_drifts_as_its_unit_in_signoffs_simulator(corner):
     values = fixture_drifts(corner)
-    parts = sizing.r1_unit_parts("signoff", CORNERS[corner][1], *driver_unit(), sizing.R1_CONTACTS_OHM)
+    parts = budget.r1_unit_parts("signoff", CORNERS[corner][1], *driver_unit(), budget.R1_CONTACTS_OHM)
     for code in r1_temp.CODES:
         for celsius, label in ((-40, "m40"), (125, "125")):
-            hand = 100 * sizing.series_drift(parts, celsius)
+            hand = 100 * budget.series_drift(parts, celsius)
             assert values[f"drift{code}_{label}c_pct"] == pytest.approx(hand, abs=0.15)
 
 
@@ -398,5 +398,5 @@ def test_drift_row_holds_on_the_real_runs(corner):
 @pytest.mark.parametrize("model", ["device", "combined"])
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_unit_drift_under_the_kits_coefficients_within_the_row(model, corner):
-    parts = sizing.r1_unit_parts(model, CORNERS[corner][1], *driver_unit(), sizing.R1_CONTACTS_OHM)
-    assert 100 * abs(sizing.worst_drift(parts)) <= rows()["r1_drift"]["max"]
+    parts = budget.r1_unit_parts(model, CORNERS[corner][1], *driver_unit(), budget.R1_CONTACTS_OHM)
+    assert 100 * abs(budget.worst_drift(parts)) <= rows()["r1_drift"]["max"]
