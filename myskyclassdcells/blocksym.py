@@ -2,14 +2,15 @@ import argparse
 import sys
 from pathlib import Path
 
-from .netlist import NetlistError, logical_lines
+from .netlist import NetlistError
 from .primitives.base import GENERATOR
+from .spicetext import SpiceTextError, logical_lines
 from .writers.xschem import symbol
 
 
 def block_ports(netlist, name):
     """The ports of the block's subcircuit in the order of the netlist that xschem wrote from its schematic."""
-    for line in logical_lines(Path(netlist).read_text()):
+    for line in logical_lines(Path(netlist).read_text(), netlist):
         words = line.split()
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
             if len(words) < 3:
@@ -26,7 +27,7 @@ def main(argv=None):
     name = Path(args.netlist).stem
     try:
         ports = block_ports(args.netlist, name)
-    except (NetlistError, OSError) as error:
+    except (NetlistError, SpiceTextError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)

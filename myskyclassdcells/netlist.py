@@ -4,32 +4,21 @@ import sys
 from pathlib import Path
 
 from .primitives.base import GENERATOR
+from .spicetext import SpiceTextError, logical_lines
 
 
 class NetlistError(ValueError):
     pass
 
 
-def logical_lines(text):
-    """SPICE lines with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"a continuation with no line before it: {raw!r}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def subcircuits(text):
+def subcircuits(text, where="the netlist"):
     """Names of the subcircuits defined and of those instantiated in a netlist."""
+    try:
+        lines = logical_lines(text, where)
+    except SpiceTextError as error:
+        raise NetlistError(str(error)) from error
     defined, used = set(), set()
-    for line in logical_lines(text):
+    for line in lines:
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
@@ -52,7 +41,7 @@ def join(netlist, folders, kit_prefix="sky130_fd_pr__"):
     body = [line for line in text.splitlines() if line.strip().lower() != ".end"]
     parts = ["\n".join(body) + "\n"]
     pending = set()
-    defined, used = subcircuits(text)
+    defined, used = subcircuits(text, netlist)
     pending |= used - defined
     seen = set(defined)
     while pending:
@@ -63,7 +52,7 @@ def join(netlist, folders, kit_prefix="sky130_fd_pr__"):
         if not found:
             raise NetlistError(f"{netlist} instantiates {name}, whose subcircuit is in none of {', '.join(map(str, folders))}")
         child = found[0].read_text()
-        child_defined, child_used = subcircuits(child)
+        child_defined, child_used = subcircuits(child, found[0])
         if name not in child_defined:
             raise NetlistError(f"{found[0]} does not define {name}")
         parts.append(child)

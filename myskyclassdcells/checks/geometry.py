@@ -9,14 +9,13 @@ import klayout.db as db
 
 from ..gallery import GalleryError, read_gallery
 from ..limits import DEFAULT_FILE, LimitsError, load_limits
+from ..spicetext import SpiceTextError, assignments, logical_lines, read_text, spice_number
 from .density import channels, check_density, worst
 from .layout import LABELS, PIN_DATATYPE, LayoutCheckError, cell_layout, read_layout, top_cell
 from .mim import check_array
 from .pattern import check_pattern, worst_centroid
 from .resistors import check_resistor_rows, check_resistors, worst_resistor
 from .rings import check_ring
-
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 def read_intent(path):
@@ -55,37 +54,31 @@ def placed_cells(layout, top, expected):
     return [layout.cell(name) for name in expected]
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    try:
-        return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-    except (AttributeError, ValueError) as error:
-        raise LayoutCheckError(f"not a number: {text!r}") from error
-
-
 def netlist_devices(path):
     """Count and total width in um of the MOS devices of a flat extracted netlist, by n or p."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise LayoutCheckError(f"cannot read the extracted netlist {path}: {error}") from error
-    scale = re.search(r"^\s*\.option\s+.*\bscale\s*=\s*(\S+)", text, re.M | re.I)
-    scale = spice_number(scale.group(1)) * 1e6 if scale else 1.0
-    devices = {"n": [0, 0.0], "p": [0, 0.0]}
-    for line in re.sub(r"\n\+", " ", text).splitlines():
-        words = line.split()
-        if not words or words[0][0].lower() not in "xm":
-            continue
-        models = [word for word in words if re.search(r"[np]fet", word.lower())]
-        if not models:
-            continue
-        params = dict(word.lower().split("=", 1) for word in words if "=" in word)
-        if "w" not in params:
-            raise LayoutCheckError(f"{path}: a device without w: {line.strip()}")
-        width = spice_number(params["w"]) * scale * spice_number(params.get("m", "1"))
-        kind = "p" if "pfet" in models[0].lower() else "n"
-        devices[kind][0] += int(spice_number(params.get("m", "1")))
-        devices[kind][1] += width
+        lines = logical_lines(read_text(path, "extracted netlist"), str(path))
+        options = [assignments(line) for line in lines if line.split()[0].lower() == ".option"]
+        scales = [spice_number(found["scale"], f"{path}: scale", True) for found in options if "scale" in found]
+        scale = scales[0] * 1e6 if scales else 1.0
+        devices = {"n": [0, 0.0], "p": [0, 0.0]}
+        for line in lines:
+            words = line.split()
+            if words[0][0].lower() not in "xm":
+                continue
+            models = [word for word in words if re.search(r"[np]fet", word.lower())]
+            if not models:
+                continue
+            params = assignments(line)
+            if "w" not in params:
+                raise LayoutCheckError(f"{path}: a device without w: {line}")
+            count = spice_number(params.get("m", "1"), f"{path}: {words[0]} m", True)
+            width = spice_number(params["w"], f"{path}: {words[0]} w", True) * scale * count
+            kind = "p" if "pfet" in models[0].lower() else "n"
+            devices[kind][0] += int(count)
+            devices[kind][1] += width
+    except SpiceTextError as error:
+        raise LayoutCheckError(str(error)) from error
     if not any(count for count, _ in devices.values()):
         raise LayoutCheckError(f"{path} holds no MOS device")
     return devices

@@ -1,10 +1,10 @@
 import math
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
+from ..spicetext import SpiceTextError, logical_lines, read_text
 from .layout import LayoutCheckError
 from .pattern import DUMMY, PatternResult, centroid, order_errors
 
@@ -148,14 +148,12 @@ def parse_resistor(words, path, line):
 def read_subcircuit(path, cell):
     """Ports and resistor devices of the subcircuit of a cell."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise LayoutCheckError(f"cannot read the subcircuit {path}: {error}") from error
+        lines = logical_lines(read_text(path, "subcircuit"), str(path))
+    except SpiceTextError as error:
+        raise LayoutCheckError(str(error)) from error
     ports, devices, inside = None, [], False
-    for line in re.sub(r"\n\+", " ", text).splitlines():
+    for line in lines:
         words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
         head = words[0].lower()
         if head == ".subckt":
             inside = len(words) > 1 and words[1] == cell

@@ -1,11 +1,11 @@
 import argparse
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 from ..gallery import GalleryError, read_gallery
 from ..top import SUBSTRATE, substrate_ports
-from .geometry import read_intent, spice_number
+from ..spicetext import SpiceTextError, numbered_lines, read_text, spice_number
+from .geometry import read_intent
 from .layout import LayoutCheckError
 
 MIRROR = {"GA": "GB", "GB": "GA", "DA": "DB", "DB": "DA"}
@@ -38,21 +38,10 @@ class Comparison:
 
 def element_lines(path):
     try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise LayoutCheckError(f"cannot read the extracted netlist {path}: {error}") from error
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].startswith("+"):
-            if not lines:
-                raise LayoutCheckError(f"{path}:{number}: a continuation line with nothing to continue")
-            lines[-1][1].extend(" ".join(words)[1:].split())
-        else:
-            lines.append((number, words))
-    return [(number, words) for number, words in lines if not words[0].startswith(".")]
+        lines = numbered_lines(read_text(path, "extracted netlist"), str(path))
+    except SpiceTextError as error:
+        raise LayoutCheckError(str(error)) from error
+    return [(line.number, line.text.split()) for line in lines if not line.text.startswith(".")]
 
 
 def read_capacitances(path):
@@ -73,8 +62,8 @@ def read_capacitances(path):
         if letter != "c":
             continue
         try:
-            value = spice_number(words[3]) if len(words) > 3 else None
-        except (LayoutCheckError, ValueError):
+            value = spice_number(words[3], f"{path}:{number}", trailing_letters=True) if len(words) > 3 else None
+        except SpiceTextError:
             value = None
         if value is None or not 0 <= value < float("inf"):
             raise LayoutCheckError(f"{path}:{number}: cannot read the capacitor line {' '.join(words)}")
