@@ -1,7 +1,7 @@
-import math
-import os
 import sys
-from pathlib import Path
+
+import runlog
+from runlog import BenchError, read_columns, supply
 
 # Vds - Vdsat (V) of a replica of each device that the cascodes and their bias nodes keep in saturation
 MARGINS = {"mnd": "m_mnd", "mn2": "m_mn2", "mnc": "m_mnc", "mp2": "m_mp2", "mpc": "m_mpc", "mpg": "m_mpg"}
@@ -13,29 +13,9 @@ LOW_VDD, HIGH_VDD = 2.7, 5.5
 TOLERANCE = 0.005
 
 
-class BenchError(Exception):
-    pass
-
-
 def read_sweep(text):
     """Columns of the wrdata file of tb_bias_dc by name, each a list of floats over the swept supply."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise BenchError("the sweep file is empty")
-    if lines[0] != COLUMNS:
-        raise BenchError(f"the sweep file's header is {' '.join(lines[0])!r}, expected {' '.join(COLUMNS)!r}")
-    columns = {name: [] for name in COLUMNS}
-    for number, words in enumerate(lines[1:], 2):
-        if len(words) != len(COLUMNS):
-            raise BenchError(f"line {number} holds {len(words)} values, expected {len(COLUMNS)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BenchError(f"line {number} does not parse: {' '.join(words)!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"line {number} is not finite: {' '.join(words)!r}")
-        for name, value in zip(COLUMNS, values):
-            columns[name].append(value)
+    columns = read_columns(text, COLUMNS, "sweep file")
     if len(columns["v-sweep"]) < 2:
         raise BenchError("the sweep holds fewer than two points")
     return columns
@@ -65,8 +45,8 @@ def worst(values, key=abs):
 
 
 def figures(columns, vdd):
-    result = {"iq_ua": at(columns, "iq", vdd) * 1e6, "iq_27_ua": at(columns, "iq", LOW_VDD) * 1e6,
-              "iq_55_ua": at(columns, "iq", HIGH_VDD) * 1e6}
+    result = {"iq_ua": at(columns, "iq", vdd) * 1e6, "iq_2v7_ua": at(columns, "iq", LOW_VDD) * 1e6,
+              "iq_5v5_ua": at(columns, "iq", HIGH_VDD) * 1e6}
     currents, changes = {}, {}
     for output, column in OUTPUTS.items():
         current = at(columns, column, vdd)
@@ -74,8 +54,8 @@ def figures(columns, vdd):
         currents[output] = current * 1e6
         changes[output] = change_pct(low, high)
         result[f"{output}_ua"] = current * 1e6
-        result[f"{output}_27_ua"] = low * 1e6
-        result[f"{output}_55_ua"] = high * 1e6
+        result[f"{output}_2v7_ua"] = low * 1e6
+        result[f"{output}_5v5_ua"] = high * 1e6
         result[f"{output}_dvdd_pct"] = changes[output]
     for kind in ("ibp", "ibn"):
         group = {name: value for name, value in currents.items() if name.startswith(kind)}
@@ -91,23 +71,7 @@ def figures(columns, vdd):
 
 
 def main(argv):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = Path(argv[1]) if len(argv) > 1 else folder / "bias_dc.txt"
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        values = figures(read_sweep(path.read_text()), vdd)
-    except KeyError:
-        print("bias_dc: SIGNOFF_VDD is not set", file=sys.stderr)
-        return 1
-    except ValueError:
-        print(f"bias_dc: SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}", file=sys.stderr)
-        return 1
-    except (OSError, BenchError) as error:
-        print(f"bias_dc: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return runlog.main("bias_dc", argv, lambda text: figures(read_sweep(text), supply()), "bias_dc.txt")
 
 
 if __name__ == "__main__":

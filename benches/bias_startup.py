@@ -1,13 +1,14 @@
 import math
-import os
 import sys
-from pathlib import Path
+
+import runlog
+from runlog import BenchError, read_columns
 
 COLUMNS = ["time", "i(vp1)", "i(vn1)", "i(vp2)", "i(vn2)", "i(vp3)", "i(vn3)", "i(vp4)", "i(vn4)", "i(vp5)",
            "i(vn5)"]
 # each ramp's outputs against those of a copy held at the ramp's final supply from the start
-RAMPS = {"27": (("i(vp1)", "i(vp3)"), ("i(vn1)", "i(vn3)")),
-         "55": (("i(vp2)", "i(vp4)"), ("i(vn2)", "i(vn4)"))}
+RAMPS = {"2v7": (("i(vp1)", "i(vp3)"), ("i(vn1)", "i(vn3)")),
+         "5v5": (("i(vp2)", "i(vp4)"), ("i(vn2)", "i(vn4)"))}
 # the supply ramped to 5.5 V in 100 ns, whose peak is a figure of its own
 FAST = (("i(vp5)", "i(vp4)"), ("i(vn5)", "i(vn4)"))
 RAMP_END_US = 10.0
@@ -17,29 +18,9 @@ BAND = 0.05
 FLOOR_A = 0.3e-6
 
 
-class BenchError(Exception):
-    pass
-
-
 def read_waves(text):
     """Columns of the wrdata file of tb_bias_startup by name, with time in us."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise BenchError("the waveform file is empty")
-    if lines[0] != COLUMNS:
-        raise BenchError(f"the waveform file's header is {' '.join(lines[0])!r}, expected {' '.join(COLUMNS)!r}")
-    columns = {name: [] for name in COLUMNS}
-    for number, words in enumerate(lines[1:], 2):
-        if len(words) != len(COLUMNS):
-            raise BenchError(f"line {number} holds {len(words)} values, expected {len(COLUMNS)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BenchError(f"line {number} does not parse: {' '.join(words)!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"line {number} is not finite: {' '.join(words)!r}")
-        for name, value in zip(COLUMNS, values):
-            columns[name].append(value)
+    columns = read_columns(text, COLUMNS, "waveform file")
     times = columns["time"]
     if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise BenchError("the waveform's time does not rise")
@@ -100,20 +81,8 @@ def figures(columns):
 
 
 def main(argv):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = Path(argv[1]) if len(argv) > 1 else folder / "bias_startup.txt"
-    try:
-        values = figures(read_waves(path.read_text()))
-    except (OSError, BenchError) as error:
-        print(f"bias_startup: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        if math.isinf(value):
-            print(f"bias_startup: {name} has no finite value (a ramp that never settled, or a held copy at zero)",
-                  file=sys.stderr)
-            value = 1e6
-        print(f"{name} = {value:.6g}")
-    return 0
+    return runlog.main("bias_startup", argv, lambda text: figures(read_waves(text)), "bias_startup.txt",
+                       "a ramp that never settled, or a held copy at zero")
 
 
 if __name__ == "__main__":

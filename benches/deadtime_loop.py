@@ -5,7 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from runlog import ROOT, BenchError, read_columns
+
 DECK = Path(__file__).with_suffix(".sp")
 FOLDER = ROOT / "build" / "deadtime_loop"
 DATA = "deadtime_loop.dat"
@@ -20,21 +21,11 @@ class LoopError(ValueError):
 
 def read_wrdata(path):
     """Time and value columns of an ngspice wrdata file of one vector."""
-    times, values = [], []
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
+        columns = read_columns(Path(path).read_text(), ["time", "value"], f"wrdata file {path}", header=False)
+    except (OSError, BenchError) as error:
         raise LoopError(f"cannot read {path}: {error}") from error
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        try:
-            if len(words) != 2:
-                raise ValueError(f"{len(words)} columns")
-            times.append(float(words[0]))
-            values.append(float(words[1]))
-        except ValueError as error:
-            raise LoopError(f"{path}, line {number}: {error}") from error
-    return times, values
+    return columns["time"], columns["value"]
 
 
 def in_band_bins(values, window, low, band):
@@ -141,5 +132,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    sys.path.insert(0, str(ROOT))
     sys.exit(main(sys.argv[1:]))

@@ -1,8 +1,8 @@
-import math
-import os
 import re
 import sys
-from pathlib import Path
+
+import runlog
+from runlog import BenchError, number
 
 BITS = 5
 CODES = 2 ** BITS
@@ -13,30 +13,22 @@ LINE = re.compile(r"^(\w+) segment (\S+) (\S+)$")
 START = re.compile(r"^\w+ segment\b")
 
 
-class BenchError(Exception):
-    pass
-
-
 def read_segments(text, counts=SEGMENTS):
     """Segment resistances in ohm by string name, from the 'NAME segment INDEX OHM' lines of a run log."""
     found = {name: {} for name in counts}
-    for number, line in enumerate(text.splitlines(), 1):
+    for line_number, line in enumerate(text.splitlines(), 1):
         if not START.match(line.strip()):
             continue
         match = LINE.match(line.strip())
         if not match or match.group(1) not in counts:
-            raise BenchError(f"line {number} is not a segment line: {line!r}")
+            raise BenchError(f"line {line_number} is not a segment line: {line!r}")
         name, index, value = match.groups()
-        try:
-            index, ohm = int(index), float(value)
-        except ValueError:
-            raise BenchError(f"line {number} does not parse: {line!r}") from None
-        if not math.isfinite(ohm):
-            raise BenchError(f"line {number} is not a finite number: {line!r}")
-        if not 0 <= index < counts[name]:
-            raise BenchError(f"line {number} is out of range: {line!r}")
+        index, ohm = number(index, line_number, line), number(value, line_number, line)
+        if index != int(index) or not 0 <= index < counts[name]:
+            raise BenchError(f"line {line_number} is out of range: {line!r}")
+        index = int(index)
         if index in found[name]:
-            raise BenchError(f"line {number} repeats {name} segment {index}")
+            raise BenchError(f"line {line_number} repeats {name} segment {index}")
         found[name][index] = ohm
     for name, count in counts.items():
         missing = [index for index in range(count) if index not in found[name]]
@@ -92,15 +84,7 @@ def figures(segments):
 
 
 def main(argv):
-    log = Path(argv[1]) if len(argv) > 1 else Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    try:
-        values = figures(read_segments(log.read_text()))
-    except (OSError, KeyError, BenchError) as error:
-        print(f"ladder: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return runlog.main("ladder", argv, lambda text: figures(read_segments(text)))
 
 
 if __name__ == "__main__":

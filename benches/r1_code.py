@@ -1,8 +1,8 @@
-import math
-import os
 import re
 import sys
-from pathlib import Path
+
+import runlog
+from runlog import BenchError, number, supply
 
 CODES = 32
 # R_mid is the architecture's mid value: the fixed part is 0.75 of it and the whole string 1.35
@@ -10,20 +10,6 @@ MID_DIVISOR = 2.1
 # the bench holds the sense tap at VDD/2 to within microvolts, so a tap further off is an operating point gone wrong
 SENSE_TOLERANCE = 1e-3
 LINE = re.compile(r"^r1 code (\S+) force (\S+) sense (\S+) current (\S+)\s*$")
-
-
-class BenchError(Exception):
-    pass
-
-
-def number(text, line_number, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"line {line_number} does not parse: {line!r}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"line {line_number} is not a finite number: {line!r}")
-    return value
 
 
 def read_codes(text, prefix="r1 code", pattern=LINE):
@@ -92,28 +78,8 @@ def figures(found, vdd):
     return result
 
 
-def supply():
-    try:
-        return float(os.environ["SIGNOFF_VDD"])
-    except KeyError:
-        raise BenchError("SIGNOFF_VDD is not set") from None
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
-
-
 def main(argv):
-    try:
-        log = Path(argv[1]) if len(argv) > 1 else Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        values = figures(read_codes(log.read_text()), supply())
-    except KeyError:
-        print("r1_code: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    except (OSError, BenchError) as error:
-        print(f"r1_code: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return runlog.main("r1_code", argv, lambda text: figures(read_codes(text), supply()))
 
 
 if __name__ == "__main__":

@@ -1,30 +1,13 @@
-import math
-import os
 import re
 import sys
-from pathlib import Path
 
-from ladder import CODES, BenchError, tap_codes
+import runlog
+from ladder import CODES, tap_codes
+from runlog import REFERENCE_C, BenchError, check_probe, number, read_probe
 
-REFERENCE_C = 27
 COLD_C = -40
 HOT_C = 125
-# Rprobe of benches/r1_tc.sp, 1 kohm at the simulator's tnom of 27 C
-PROBE_OHM = 1000.0
-PROBE_TC1 = 1e-3
-PROBE_TOLERANCE = 1e-5
 SEGMENT = re.compile(r"^r1 at (\S+) C segment (\S+) (\S+)\s*$")
-PROBE = re.compile(r"^probe at (\S+) C (\S+)\s*$")
-
-
-def number(text, line_number, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"line {line_number} does not parse: {line!r}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"line {line_number} is not a finite number: {line!r}")
-    return value
 
 
 def read_sweep(text, segments=CODES):
@@ -33,13 +16,7 @@ def read_sweep(text, segments=CODES):
     for line_number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
         if stripped.startswith("probe at"):
-            match = PROBE.match(stripped)
-            if not match:
-                raise BenchError(f"line {line_number} is not a probe line: {line!r}")
-            celsius = number(match.group(1), line_number, line)
-            if celsius in probes:
-                raise BenchError(f"line {line_number} repeats the probe at {celsius:g} C")
-            probes[celsius] = number(match.group(2), line_number, line)
+            read_probe(probes, line_number, line)
         elif stripped.startswith("r1 at"):
             match = SEGMENT.match(stripped)
             if not match:
@@ -62,15 +39,6 @@ def read_sweep(text, segments=CODES):
         if missing:
             raise BenchError(f"no segment {', '.join(map(str, missing))} at {celsius:g} C in the log")
     return probes, {celsius: [at[index] for index in range(segments)] for celsius, at in found.items()}
-
-
-def check_probe(probes):
-    """Raise where the probe's resistance does not follow the temperature that its line states."""
-    for celsius, ohm in probes.items():
-        expected = PROBE_OHM * (1 + PROBE_TC1 * (celsius - REFERENCE_C))
-        if abs(ohm / expected - 1) > PROBE_TOLERANCE:
-            raise BenchError(f"the probe reads {ohm:g} ohm at {celsius:g} C, not {expected:g} ohm, so the "
-                             f"operating point did not run at that temperature")
 
 
 def drifts(sweep):
@@ -97,15 +65,7 @@ def figures(probes, sweep):
 
 
 def main(argv):
-    log = Path(argv[1]) if len(argv) > 1 else Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    try:
-        values = figures(*read_sweep(log.read_text()))
-    except (OSError, KeyError, BenchError) as error:
-        print(f"r1_tc: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return runlog.main("r1_tc", argv, lambda text: figures(*read_sweep(text)))
 
 
 if __name__ == "__main__":

@@ -1,19 +1,13 @@
-import os
 import re
 import sys
-from pathlib import Path
 
-from r1_code import BenchError, number, resistance, supply
+import runlog
+from r1_code import resistance
+from runlog import REFERENCE_C, BenchError, check_probe, number, read_probe, supply
 
-REFERENCE_C = 27
 TEMPERATURES = (-40, 27, 125)
 CODES = (0, 15, 31)
-# Rprobe of tb_r1_temp, 1 kohm at the simulator's tnom of 27 C
-PROBE_OHM = 1000.0
-PROBE_TC1 = 1e-3
-PROBE_TOLERANCE = 1e-5
 LINE = re.compile(r"^r1 at (\S+) C code (\S+) force (\S+) sense (\S+) current (\S+)\s*$")
-PROBE = re.compile(r"^probe at (\S+) C (\S+)\s*$")
 
 
 def read_sweep(text, vdd):
@@ -22,13 +16,7 @@ def read_sweep(text, vdd):
     for line_number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
         if stripped.startswith("probe at"):
-            match = PROBE.match(stripped)
-            if not match:
-                raise BenchError(f"line {line_number} is not a probe line: {line!r}")
-            celsius = number(match.group(1), line_number, line)
-            if celsius in probes:
-                raise BenchError(f"line {line_number} repeats the probe at {celsius:g} C")
-            probes[celsius] = number(match.group(2), line_number, line)
+            read_probe(probes, line_number, line)
         elif stripped.startswith("r1 at"):
             match = LINE.match(stripped)
             if not match:
@@ -52,15 +40,6 @@ def read_sweep(text, vdd):
     return probes, found
 
 
-def check_probe(probes):
-    """Raise where the probe's resistance does not follow the temperature that its line states."""
-    for celsius, ohm in probes.items():
-        expected = PROBE_OHM * (1 + PROBE_TC1 * (celsius - REFERENCE_C))
-        if abs(ohm / expected - 1) > PROBE_TOLERANCE:
-            raise BenchError(f"the probe reads {ohm:g} ohm at {celsius:g} C, not {expected:g} ohm, so the "
-                             f"operating point did not run at that temperature")
-
-
 def figures(probes, found):
     check_probe(probes)
     result = {}
@@ -79,18 +58,7 @@ def figures(probes, found):
 
 
 def main(argv):
-    try:
-        log = Path(argv[1]) if len(argv) > 1 else Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        values = figures(*read_sweep(log.read_text(), supply()))
-    except KeyError:
-        print("r1_temp: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    except (OSError, BenchError) as error:
-        print(f"r1_temp: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return runlog.main("r1_temp", argv, lambda text: figures(*read_sweep(text, supply())))
 
 
 if __name__ == "__main__":

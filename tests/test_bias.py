@@ -56,8 +56,8 @@ def run_script(script, path, env=None):
 # dc bench
 def test_dc_figures_of_a_flat_sweep():
     values = dc_figures(sweep_text())
-    assert values["ibp0_27_ua"] == pytest.approx(2.0)
-    assert values["ibp0_55_ua"] == pytest.approx(2.04)
+    assert values["ibp0_2v7_ua"] == pytest.approx(2.0)
+    assert values["ibp0_5v5_ua"] == pytest.approx(2.04)
     assert values["ibp_dvdd_pct"] == pytest.approx(2.0)
     assert values["iq_ua"] == pytest.approx(8.0)
 
@@ -198,21 +198,21 @@ def startup_figures(text):
 def test_startup_of_a_clean_ramp():
     values = startup_figures(wave_text())
     assert values["started"] == 1
-    assert values["settle_27_us"] == pytest.approx(11.5, abs=0.11)
+    assert values["settle_2v7_us"] == pytest.approx(11.5, abs=0.11)
 
 
 @pytest.mark.parametrize("reach, started", [(29.0, 1), (32.0, 0)])
 def test_startup_just_past_its_window_fails_its_row(reach, started):
     # a linear rise enters the 5 % band at 0.95 of its reach
     values = startup_figures(wave_text(settle={"i(vn2)": reach}))
-    assert values["start_55"] == started
+    assert values["start_5v5"] == started
     assert holds(rows()["bias_startup"], values["started"]) is bool(started)
 
 
 @pytest.mark.parametrize("order", [("i(vp1)", "i(vn1)"), ("i(vn1)", "i(vp1)")])
 def test_startup_latest_output_in_both_orders(order):
     values = startup_figures(wave_text(settle={order[0]: 14.0, order[1]: 24.0}))
-    assert values["settle_27_us"] == pytest.approx(0.95 * 24.0, abs=0.11)
+    assert values["settle_2v7_us"] == pytest.approx(0.95 * 24.0, abs=0.11)
 
 
 def test_startup_peaks_of_a_clean_ramp():
@@ -245,7 +245,7 @@ def test_startup_peak_against_a_held_copy_at_zero_fails(tmp_path):
 
 def test_startup_resting_at_zero_fails():
     values = startup_figures(wave_text(final={"i(vp1)": 1e-9}))
-    assert values["start_27"] == 0 and values["started"] == 0
+    assert values["start_2v7"] == 0 and values["started"] == 0
 
 
 def test_startup_against_a_reference_at_zero_fails():

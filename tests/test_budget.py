@@ -8,13 +8,16 @@ from pathlib import Path
 
 import pytest
 
-from benches import deadtime_loop
-from benches.deadtime_loop import LoopError, read_wrdata, thdn
 from myskyclassdcells import budget, corner_factors, mismatch, modelfiles
 from myskyclassdcells.budget import SizingError
 from myskyclassdcells.corner_factors import Corner
 from myskyclassdcells.modelfiles import ModelError
 from myskyclassdcells.tech import pdk_root
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import deadtime_loop
+from deadtime_loop import LoopError, read_wrdata, thdn
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = pdk_root() / "sky130A"
