@@ -9,12 +9,12 @@ CODES = 2 ** BITS
 MID_CODE = 16
 # the segment counts of res_ladder_bin5 and res_r1_comp, by the name that benches/ladder.sp prints
 SEGMENTS = {"bin": BITS, "r1": CODES}
-LINE = re.compile(r"^(\w+) segment (\S+) (\S+)$")
-START = re.compile(r"^\w+ segment\b")
+LINE = re.compile(r"^([a-z0-9]+)_segment_(\S+) = (\S+)$")
+START = re.compile(r"^[a-z0-9]+_segment_")
 
 
 def read_segments(text, counts=SEGMENTS):
-    """Segment resistances in ohm by string name, from the 'NAME segment INDEX OHM' lines of a run log."""
+    """Segment resistances in ohm by string name, from the 'NAME_segment_INDEX = OHM' lines of a run log."""
     found = {name: {} for name in counts}
     for line_number, line in enumerate(text.splitlines(), 1):
         if not START.match(line.strip()):

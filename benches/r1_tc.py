@@ -3,32 +3,46 @@ import sys
 
 import runlog
 from ladder import CODES, tap_codes
-from runlog import REFERENCE_C, BenchError, check_probe, number, read_probe
+from runlog import REFERENCE_C, BenchError, check_probe, number
 
 COLD_C = -40
 HOT_C = 125
-SEGMENT = re.compile(r"^r1 at (\S+) C segment (\S+) (\S+)\s*$")
+SEGMENT = re.compile(r"^r1_(m?)(\w+?)c_segment_(\S+) = (\S+)$")
+PROBE = re.compile(r"^probe_(m?)(\w+?)c_ohm = (\S+)$")
+
+
+def temperature(sign, magnitude, line_number, line):
+    """The temperature of a name, m40 being -40 C."""
+    value = number(magnitude, line_number, line)
+    return -value if sign else value
 
 
 def read_sweep(text, segments=CODES):
-    """Probe resistance and R1 segment resistances in ohm, by temperature, from the lines of a run log."""
+    """Probe resistance and R1 segment resistances in ohm, by temperature, from the 'probe_TEMPc_ohm = OHM' and
+    'r1_TEMPc_segment_INDEX = OHM' lines of a run log."""
     probes, found = {}, {}
     for line_number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
-        if stripped.startswith("probe at"):
-            read_probe(probes, line_number, line)
-        elif stripped.startswith("r1 at"):
+        if stripped.startswith("probe_"):
+            match = PROBE.match(stripped)
+            if not match:
+                raise BenchError(f"line {line_number} is not a probe line: {line!r}")
+            at = temperature(match.group(1), match.group(2), line_number, line)
+            if at in probes:
+                raise BenchError(f"line {line_number} repeats the probe at {at:g} C")
+            probes[at] = number(match.group(3), line_number, line)
+        elif stripped.startswith("r1_"):
             match = SEGMENT.match(stripped)
             if not match:
                 raise BenchError(f"line {line_number} is not a segment line: {line!r}")
-            celsius = number(match.group(1), line_number, line)
-            index = number(match.group(2), line_number, line)
+            at = temperature(match.group(1), match.group(2), line_number, line)
+            index = number(match.group(3), line_number, line)
             if index != int(index) or not 0 <= index < segments:
                 raise BenchError(f"line {line_number} is out of range: {line!r}")
-            at = found.setdefault(celsius, {})
-            if int(index) in at:
-                raise BenchError(f"line {line_number} repeats segment {int(index)} at {celsius:g} C")
-            at[int(index)] = number(match.group(3), line_number, line)
+            segment = found.setdefault(at, {})
+            if int(index) in segment:
+                raise BenchError(f"line {line_number} repeats segment {int(index)} at {at:g} C")
+            segment[int(index)] = number(match.group(4), line_number, line)
     for celsius in (COLD_C, REFERENCE_C, HOT_C):
         if celsius not in found:
             raise BenchError(f"no segment at {celsius} C in the log")

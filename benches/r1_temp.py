@@ -3,11 +3,12 @@ import sys
 
 import runlog
 from r1_code import resistance
-from runlog import REFERENCE_C, BenchError, check_probe, number, read_probe, supply
+from runlog import REFERENCE_C, BenchError, check_probe, number, supply
 
 TEMPERATURES = (-40, 27, 125)
 CODES = (0, 15, 31)
 LINE = re.compile(r"^r1 at (\S+) C code (\S+) force (\S+) sense (\S+) current (\S+)\s*$")
+PROBE = re.compile(r"^probe at (\S+) C (\S+)\s*$")
 
 
 def read_sweep(text, vdd):
@@ -16,7 +17,13 @@ def read_sweep(text, vdd):
     for line_number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
         if stripped.startswith("probe at"):
-            read_probe(probes, line_number, line)
+            match = PROBE.match(stripped)
+            if not match:
+                raise BenchError(f"line {line_number} is not a probe line: {line!r}")
+            celsius = number(match.group(1), line_number, line)
+            if celsius in probes:
+                raise BenchError(f"line {line_number} repeats the probe at {celsius:g} C")
+            probes[celsius] = number(match.group(2), line_number, line)
         elif stripped.startswith("r1 at"):
             match = LINE.match(stripped)
             if not match:

@@ -1,6 +1,5 @@
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -18,7 +17,6 @@ REFERENCE_C = 27
 PROBE_OHM = 1000.0
 PROBE_TC1 = 1e-3
 PROBE_TOLERANCE = 1e-5
-PROBE = re.compile(r"^probe at (\S+) C (\S+)\s*$")
 
 
 class BenchError(Exception):
@@ -72,17 +70,6 @@ def read_columns(text, names, what, header=True):
         for name, word in zip(names, words):
             columns[name].append(number(word, line_number, " ".join(words)))
     return columns
-
-
-def read_probe(probes, line_number, line):
-    """Add the probe's resistance (ohm) by temperature from a 'probe at CELSIUS C OHM' line."""
-    match = PROBE.match(line.strip())
-    if not match:
-        raise BenchError(f"line {line_number} is not a probe line: {line!r}")
-    celsius = number(match.group(1), line_number, line)
-    if celsius in probes:
-        raise BenchError(f"line {line_number} repeats the probe at {celsius:g} C")
-    probes[celsius] = number(match.group(2), line_number, line)
 
 
 def check_probe(probes):

@@ -63,8 +63,8 @@ def target_unit_ohm():
 
 
 def segment_log(segments):
-    lines = [f"bin segment {index} {ohm}" for index, ohm in enumerate(segments["bin"])]
-    return "\n".join(lines + [f"r1 segment {index} {ohm}" for index, ohm in enumerate(segments["r1"])])
+    lines = [f"bin_segment_{index} = {ohm}" for index, ohm in enumerate(segments["bin"])]
+    return "\n".join(lines + [f"r1_segment_{index} = {ohm}" for index, ohm in enumerate(segments["r1"])])
 
 
 IDEAL = {"bin": [1.0, 2.0, 4.0, 8.0, 16.0], "r1": [39.0] + [1.0] * 31}
@@ -465,14 +465,15 @@ def test_log_reads_back():
 
 
 @pytest.mark.parametrize("change", [
-    ("r1 segment 7 1.0\n", ""),
-    ("bin segment 4 16.0", "bin segment 4 16.0x"),
-    ("bin segment 4 16.0", "bin segment 4 nan"),
-    ("bin segment 4 16.0", "bin segment 4"),
-    ("bin segment 4 16.0", "bin segment 5 16.0"),
-    ("r1 segment 7 1.0", "r1 segment 7 1.0\nr1 segment 7 1.0"),
-    ("r1 segment 7 1.0", "r2 segment 7 1.0"),
-    ("r1 segment 7 1.0", "r1 segment seven 1.0"),
+    ("r1_segment_7 = 1.0\n", ""),
+    ("bin_segment_4 = 16.0", "bin_segment_4 = 16.0x"),
+    ("bin_segment_4 = 16.0", "bin_segment_4 = nan"),
+    ("bin_segment_4 = 16.0", "bin_segment_4 ="),
+    ("bin_segment_4 = 16.0", "bin_segment_5 = 16.0"),
+    ("r1_segment_7 = 1.0", "r1_segment_7 = 1.0\nr1_segment_7 = 1.0"),
+    ("r1_segment_7 = 1.0", "r2_segment_7 = 1.0"),
+    ("r1_segment_7 = 1.0", "r1_segment_seven = 1.0"),
+    ("r1_segment_7 = 1.0", "r1_segment_7 1.0"),
 ])
 def test_damaged_log_is_refused(change):
     text = segment_log(IDEAL) + "\n"
@@ -501,9 +502,9 @@ def sweep_log(unit_by_celsius, probe=True):
     lines = []
     for celsius, unit in unit_by_celsius.items():
         ohm = round(1000 * (1 + 1e-3 * (celsius - 27)), 6) if probe else 1000.0
-        lines.append(f"probe at {celsius} C {ohm}")
-        lines += [f"r1 at {celsius} C segment {index} {unit * count}"
-                  for index, count in enumerate([39] + [1] * 31)]
+        label = f"m{-celsius}" if celsius < 0 else f"{celsius}"
+        lines.append(f"probe_{label}c_ohm = {ohm}")
+        lines += [f"r1_{label}c_segment_{index} = {unit * count}" for index, count in enumerate([39] + [1] * 31)]
     return "\n".join(lines) + "\n"
 
 
@@ -532,7 +533,7 @@ def test_worst_drift_between_the_ends():
 
 
 def test_worst_code_is_found():
-    text = sweep_log(FLAT).replace("r1 at 125 C segment 31 1.0", "r1 at 125 C segment 31 1.5")
+    text = sweep_log(FLAT).replace("r1_125c_segment_31 = 1.0", "r1_125c_segment_31 = 1.5")
     values = r1_tc.figures(*r1_tc.read_sweep(text))
     assert values["r1_drift_hot_pct"] == pytest.approx(100 * 0.5 / 70)
 
@@ -549,14 +550,17 @@ def test_probe_that_ignores_the_sweep_is_refused():
 
 
 @pytest.mark.parametrize("change", [
-    ("probe at 27 C 1000.0\n", ""),
-    ("r1 at 125 C segment 12 1.0\n", ""),
-    ("r1 at 125 C segment 12 1.0", "r1 at 125 C segment 12 1.0e"),
-    ("r1 at 125 C segment 12 1.0", "r1 at 125 C segment 12.5 1.0"),
-    ("r1 at 125 C segment 12 1.0", "r1 at 125 C segment 32 1.0"),
-    ("r1 at 125 C segment 12 1.0", "r1 at 125 C segment 12 1.0\nr1 at 125 C segment 12 1.0"),
-    ("probe at -40 C 933.0", "probe at -40 C"),
-    ("probe at 27 C 1000.0", "probe at 27 C 1000.0\nprobe at 27 C 1000.0"),
+    ("probe_27c_ohm = 1000.0\n", ""),
+    ("r1_125c_segment_12 = 1.0\n", ""),
+    ("r1_125c_segment_12 = 1.0", "r1_125c_segment_12 = 1.0e"),
+    ("r1_125c_segment_12 = 1.0", "r1_125c_segment_12.5 = 1.0"),
+    ("r1_125c_segment_12 = 1.0", "r1_125c_segment_32 = 1.0"),
+    ("r1_125c_segment_12 = 1.0", "r1_125c_segment_12 = 1.0\nr1_125c_segment_12 = 1.0"),
+    ("r1_125c_segment_12 = 1.0", "r1_125xc_segment_12 = 1.0"),
+    ("r1_125c_segment_12 = 1.0", "r1_-125c_segment_12 = 1.0"),
+    ("probe_m40c_ohm = 933.0", "probe_m40c_ohm ="),
+    ("probe_m40c_ohm = 933.0", "probe_40c_ohm = 933.0"),
+    ("probe_27c_ohm = 1000.0", "probe_27c_ohm = 1000.0\nprobe_27c_ohm = 1000.0"),
 ])
 def test_damaged_sweep_is_refused(change):
     text = sweep_log(FLAT)
