@@ -21,8 +21,8 @@ work began. Each row gives the fix that the plan now contains and the test or ru
        about 30 kHz), against the specification's 0.3 %.
      - high
      - Break-before-make that senses the opposite power gate holds the dead time to at most 6 ns at every corner,
-       about 3 ns nominal. ``sizing.py`` carries a dead-time distortion term.
-     - ``dead_time`` row at every corner and at the ss, 125 C, 2.7 V crossing, the ``sizing.py`` term against a
+       about 3 ns nominal. ``budget.py`` carries a dead-time distortion term.
+     - ``dead_time`` row at every corner and at the ss, 125 C, 2.7 V crossing, the ``budget.py`` term against a
        behavioural loop run, and the ``thdn`` row. Not built yet.
    * - 2
      - The kit's technology LEF states no limit for licon or li1 and gives all its limits at Tj = 90 C. The
@@ -58,8 +58,8 @@ work began. Each row gives the fix that the plan now contains and the test or ru
        fast_hot (10.4 us), under the 11.7 us stability bound. The spread across corners was 2.6 to 1.
      - medium
      - Rin and Rfb in res_high_po (+0.5e-3 per kelvin), which gives 0.80 to 1.22 of nominal and at least 13.9 us.
-       ``sizing.py`` applies the temperature factor in every RC corner.
-     - ``sizing.py`` tests at each corner and the loop gain at three corners in the integrator's datasheet. Not
+       ``corner_factors.py`` applies the temperature factor in every RC corner.
+     - ``budget.py`` tests at each corner and the loop gain at three corners in the integrator's datasheet. Not
        built yet.
    * - 6
      - LVS does not compare resistor bodies. A trim-ladder LSB drawn twice as long or an Rfb 10 % short passes
@@ -90,9 +90,9 @@ work began. Each row gives the fix that the plan now contains and the test or ru
      - With the kit's 8.2 mV um per device a 160 um2 pair alone gives 0.92 mV. With the PMOS sources added the
        output 3 sigma is 10.3 mV, over the specification's 10 mV.
      - high
-     - Input sigma at most 0.7 mV, split in ``sizing.py`` into 0.5 mV for the pair (at least 540 um2 per device),
+     - Input sigma at most 0.7 mV, split in ``budget.py`` into 0.5 mV for the pair (at least 540 um2 per device),
        0.4 mV for the PMOS sources and 0.25 mV for the NMOS sinks.
-     - ``sizing.py`` offset split against a hand calculation and ``offset`` row over 30 samples. Not built yet.
+     - ``budget.py`` offset split against a hand calculation and ``offset`` row over 30 samples. Not built yet.
        The pair's share is the primitives' row ``pair_offset_opamp`` (at most 0.5 mV over 300 samples at tt) on
        pair_opamp, a cross-quad pair of 800 um2 a device, which gave 0.435 mV in ``signoff sim
        signoff/primitives.toml mismatch --corner tt --samples 300`` of 2026-12-22 against a hand value of 0.410 mV.

@@ -779,9 +779,11 @@ value leaves 18 %.
 Sizing
 ------
 
-``myskyclassdcells/sizing.py`` holds the driver's sizing equations as one function each, in SI units. Every
-function refuses a missing, non-positive or non-finite input with ``SizingError``. The figures below come from
-``python3 -m myskyclassdcells.sizing``, which reads the corners and the lowest carrier frequency from
+``myskyclassdcells/budget.py`` holds the driver's sizing equations as one function each, in SI units. Every
+function refuses a missing, non-positive or non-finite input with ``SizingError``. The corner factors are computed
+in ``myskyclassdcells/corner_factors.py`` from the kit's model files as ``myskyclassdcells/modelfiles.py`` reads
+them, and both refuse with ``ModelError``. The figures below come from
+``python3 -m myskyclassdcells.budget``, which reads the corners and the lowest carrier frequency from
 ``signoff/classd.limits.toml`` and prints its figures at each corner as ``name = value`` lines, unless a paragraph
 names another run. The carrier and the ramp slope are those of the trimmed R1 C_ramp (3.904 us) at each corner's
 supply. The paper is "Audio Power Amplifier Solutions for New Wireless Phones", and the thesis is "Study, Modeling
@@ -904,7 +906,7 @@ architecture's hand values (section Nominal sizes) of 0.80 and 1.22 rest on corn
 11.5 % for the MIM capacitance, and the 0.60 of res_xhigh_po at fast_hot (design review, finding 5) on a
 coefficient of -2.3e-3 per kelvin, which the ngspice models do not hold.
 
-``tests/test_sizing.py`` checks the res_high_po factor at fast_hot and slow_cold against ngspice runs of one body
+``tests/test_budget.py`` checks the res_high_po factor at fast_hot and slow_cold against ngspice runs of one body
 of 1000 squares within 0.03 %, and the capacitor factor against an AC analysis of a 20 um by 20 um cap_mim_m3_1
 within 0.01 %.
 
@@ -923,7 +925,7 @@ ngspice models carry a model of the same form beside the body, but no instance n
 
 Sign-off simulates with ``libs.tech/combined``, where the body of res_xhigh_po is a behavioural resistor that names
 that model. ngspice 45 applies no model temperature coefficient to a behavioural resistor, so the body there has
-none, and the test case of tests/test_sizing.py that runs the pair of share 0.506 in that library gives -4.6 % at
+none, and the test case of tests/test_budget.py that runs the pair of share 0.506 in that library gives -4.6 % at
 -40 C and +7.0 % at 125 C, against +1.0 % at both ends in the ngspice models. pytest lists the case as a miss,
 because it is over the 4 % that the carrier budget allows for the residual coefficient.
 
@@ -1319,7 +1321,7 @@ The combined models give a res_xhigh_po body a mismatch of 4.64e-2 um over the r
 6.3e-2 over the root of the width, one draw for both heads. The n-diffusion and the contacts have none in the kit.
 The binary strip's body scatters by 2.8 %, so the step from code 15 to 16, 16 strips against 15, scatters by about
 15 % of an LSB. The R1 unit's body of 2.85 um by 2.68 um scatters by 1.68 % of its 1876 ohm and the heads by 3.7 %
-of their 90 ohm, 0.665 % of the unit of 4762 ohm (``sizing.r1_unit_sigma``), and the 930 trim steps of the tt run
+of their 90 ohm, 0.665 % of the unit of 4762 ohm (``budget.r1_unit_sigma``), and the 930 trim steps of the tt run
 scatter by 0.686 %. A step is taken against the mean step of its own sample, which leaves 0.654 % of sigma by hand
 and 0.676 % in the run, so the row's 0.03 LSB lies 4.6 sigma out by hand and 4.4 sigma out in the run. The earlier
 unit of 0.69 um by 0.66 um scattered by 2.9 % and gave 0.045 to 0.084 LSB. Its body area is now 17 times larger,
@@ -1331,7 +1333,7 @@ Extraction
 Magic's extraction with wire resistance gives each R1 unit 490 ohm more than its two strips, 245 ohm in each head
 of its n-diffusion strip, nearly all of it the 185 ohm of the head's single licon in Magic's extraction rules. The
 run of the figures above gives 4.763 kohm a unit, and the two strips are 4.272 kohm by hand
-(``sizing.r1_unit_parts``). The contacts are 10 % of the unit and carry no temperature coefficient in this
+(``budget.r1_unit_parts``). The contacts are 10 % of the unit and carry no temperature coefficient in this
 extraction, so they enter every drift below as a part without one. In the combined models the licon on
 n-diffusion is 182 ohm (typical), 296 ohm (high) and 70 ohm (low), with tc1 = 2.254e-4 per kelvin. With those
 values in place of the extracted ones, the worst drift by hand below is 3.50 % at most, in the per-device files with
@@ -1356,7 +1358,7 @@ resistors), while the n-diffusion rises by 20.7 %. In the combined models the bo
 two heads 90 ohm at -4.3e-4 per kelvin, and with high resistors the body rises by 15 % and the n-diffusion hardly
 at all. The two sets therefore pull the compensating share apart most at high resistors.
 
-``sizing.r1_share`` sizes a unit midway between the reach rows (4757.6 ohm with its contacts, at 27 C as signoff
+``budget.r1_share`` sizes a unit midway between the reach rows (4757.6 ohm with its contacts, at 27 C as signoff
 simulates it) for each res_xhigh_po share on a step of 0.0025, and takes the drift of both sets at typical, high and
 low resistors from -40 C to 125 C by hand. It picks the largest share whose worst drift stays within the 4 % of
 r1_tc less a margin of 0.2 points (``sizing.R1_DRIFT_MARGIN``), which holds the error of the hand model and the

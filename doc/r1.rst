@@ -217,7 +217,7 @@ r1_drift is not met in signoff, and it is listed in signoff/pending as a 'tool:'
 model tc1 and tc2 of a resistor whose value is an equation (google/skywater-pdk issue 169), and the res_xhigh_po
 body in the kit's combined models, which signoff loads, is one. The simulated block therefore drifts by its
 n-diffusion share alone, exactly as one unit does in the same simulator (last line of the table, from
-``myskyclassdcells/sizing.py``), and ``tests/test_r1.py`` holds every code to that within 0.15 points. Every code
+``myskyclassdcells/budget.py``), and ``tests/test_r1.py`` holds every code to that within 0.15 points. Every code
 drifts alike because every code is whole units and the Kelvin connection keeps the switches out.
 
 The stand-in is the unit's drift under the kit's own coefficients, which every code follows for the same reason.
@@ -250,7 +250,7 @@ One unit at typical resistors and 27 C is the res_xhigh_po body, 2000 ohm per sq
 (2.85 - 0.056) = 0.938 squares (1876.0 ohm), its two heads (89.5 ohm), the n-diffusion body, 0.95 x 120 ohm per
 square over 8.84 / (0.42 + 2 x 0.0085) = 20.23 squares (2306.1 ohm), and the two contacts of the n-diffusion strip
 as Magic extracts them (490 ohm), 4761.6 ohm in all. The offsets and sheet values are those of the kit's combined
-models as ``myskyclassdcells/sizing.py`` reads them. Code 15 is 54 units, 257.12 kohm, against 257.37 kohm in the
+models as ``myskyclassdcells/budget.py`` reads them. Code 15 is 54 units, 257.12 kohm, against 257.37 kohm in the
 tt run (+0.10 %), and ``tests/test_r1.py`` holds the two within 3 %. The schematic netlist has no contacts, so
 its unit is 4271.6 ohm and code 15 is 230.66 kohm by hand, against 230.63 kohm in ``signoff sim
 signoff/classd.toml r1_code --corner tt --schematic`` of the same date (R_mid 221.69 kohm, force drop 26.4 mV). R_mid by hand is 109/2.1 units, 247.1 kohm,
