@@ -83,3 +83,48 @@ def test_cards_of_a_file(tmp_path):
     path = tmp_path / "models.spice"
     path.write_text("* models\n.param a = 1\n+ b = 2u ; inline\n.model r1 r tc1=1e-3\n")
     assert cards(path) == [".param a = 1 b = 2u", ".model r1 r tc1=1e-3"]
+
+
+# every reader of the library
+DEVICE = "X1 A B A B sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5"
+
+
+def readers():
+    """Each reader of SPICE text, the error it raises, and what it reads from the netlist of test_every_reader."""
+    from myskyclassdcells import blocksym, modelfiles, netlist
+    from myskyclassdcells.checks import geometry, resistors, symmetry
+    from myskyclassdcells.checks.layout import LayoutCheckError
+    return {
+        "netlist": (lambda path: netlist.subcircuits(path.read_text(), path), netlist.NetlistError,
+                    ({"top"}, {"sky130_fd_pr__nfet_g5v0d10v5"})),
+        "blocksym": (lambda path: blocksym.block_ports(path, "top"), SpiceTextError, ["A", "B"]),
+        "symmetry": (symmetry.element_lines, LayoutCheckError, [(3, DEVICE.split())]),
+        "resistors": (lambda path: resistors.read_subcircuit(path, "top"), LayoutCheckError, (["A", "B"], [])),
+        "geometry": (geometry.netlist_devices, LayoutCheckError, {"n": [1, 1.0], "p": [0, 0.0]}),
+        "modelfiles": (modelfiles.cards, modelfiles.ModelError, [".subckt top A B", DEVICE, ".ends"]),
+    }
+
+
+@pytest.mark.parametrize("reader", readers())
+def test_every_reader_joins_continuations(tmp_path, reader):
+    read, _, expected = readers()[reader]
+    path = tmp_path / "top.spice"
+    path.write_text(".subckt top A B\n* the device\nX1 A B A B\n+ sky130_fd_pr__nfet_g5v0d10v5\n"
+                    "+ w=1 l=0.5 ; width\n.ends\n")
+    assert read(path) == expected
+
+
+@pytest.mark.parametrize("reader", readers())
+def test_every_reader_refuses_a_continuation_with_nothing_to_continue(tmp_path, reader):
+    read, error, _ = readers()[reader]
+    path = tmp_path / "top.spice"
+    path.write_text("+ w=1\n.subckt top A B\n.ends\n")
+    with pytest.raises(error, match="nothing to continue"):
+        read(path)
+
+
+@pytest.mark.parametrize("reader", readers())
+def test_every_reader_refuses_a_missing_file(tmp_path, reader):
+    read, error, _ = readers()[reader]
+    with pytest.raises((error, OSError)):
+        read(tmp_path / "absent.spice")
