@@ -44,8 +44,10 @@ def join(netlist, folders, kit_prefix="sky130_fd_pr__"):
     defined, used = subcircuits(text, netlist)
     pending |= used - defined
     seen = set(defined)
+    # in name order, since the order of a set of names changes from run to run
     while pending:
-        name = pending.pop()
+        name = min(pending)
+        pending.remove(name)
         if name.startswith(kit_prefix):
             continue
         found = [Path(folder) / f"{name}.spice" for folder in folders if (Path(folder) / f"{name}.spice").is_file()]
