@@ -5,7 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from runlog import ROOT, BenchError, read_columns
+
 DECK = Path(__file__).with_suffix(".sp")
 FOLDER = ROOT / "build" / "deadtime_loop"
 DATA = "deadtime_loop.dat"
@@ -20,21 +21,11 @@ class LoopError(ValueError):
 
 def read_wrdata(path):
     """Time and value columns of an ngspice wrdata file of one vector."""
-    times, values = [], []
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
+        columns = read_columns(Path(path).read_text(), ["time", "value"], f"wrdata file {path}", header=False)
+    except (OSError, BenchError) as error:
         raise LoopError(f"cannot read {path}: {error}") from error
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        try:
-            if len(words) != 2:
-                raise ValueError(f"{len(words)} columns")
-            times.append(float(words[0]))
-            values.append(float(words[1]))
-        except ValueError as error:
-            raise LoopError(f"{path}, line {number}: {error}") from error
-    return times, values
+    return columns["time"], columns["value"]
 
 
 def in_band_bins(values, window, low, band):
@@ -121,7 +112,7 @@ def run(dead_times, folder=FOLDER):
 
 
 def main(arguments):
-    from myskyclassdcells import sizing
+    from myskyclassdcells import budget
 
     try:
         dead_times = [float(argument) * 1e-9 for argument in arguments] or [10e-9]
@@ -130,9 +121,9 @@ def main(arguments):
     except (LoopError, ValueError) as error:
         print(f"deadtime_loop: {error}", file=sys.stderr)
         return 1
-    unity_gain = sizing.loop_unity_gain(sizing.RFB * sizing.C_INT)
+    unity_gain = budget.loop_unity_gain(budget.RFB * budget.C_INT)
     for dead_time, (ratio, fourier) in results.items():
-        estimate = sizing.deadtime_thd(vdd, dead_time, sizing.CARRIER, sizing.POWER, sizing.TONE, unity_gain)
+        estimate = budget.deadtime_thd(vdd, dead_time, budget.CARRIER, budget.POWER, budget.TONE, unity_gain)
         name = f"td{dead_time * 1e9:g}ns"
         print(f"thdn_{name}_pct = {ratio * 100:.4g}")
         print(f"fourier_thd_{name}_pct = {fourier * 100:.4g}")
@@ -141,5 +132,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    sys.path.insert(0, str(ROOT))
     sys.exit(main(sys.argv[1:]))
