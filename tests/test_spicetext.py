@@ -92,15 +92,15 @@ DEVICE = "X1 A B A B sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5"
 def readers():
     """Each reader of SPICE text, the error it raises, and what it reads from the netlist of test_every_reader."""
     from myskyclassdcells import blocksym, modelfiles, netlist
-    from myskyclassdcells.checks import geometry, resistors, symmetry
+    from myskyclassdcells.checks import geometry_bench, resistor_bodies, symmetry
     from myskyclassdcells.checks.layout import LayoutCheckError
     return {
         "netlist": (lambda path: netlist.subcircuits(path.read_text(), path), netlist.NetlistError,
                     ({"top"}, {"sky130_fd_pr__nfet_g5v0d10v5"})),
         "blocksym": (lambda path: blocksym.block_ports(path, "top"), SpiceTextError, ["A", "B"]),
         "symmetry": (symmetry.element_lines, LayoutCheckError, [(3, DEVICE.split())]),
-        "resistors": (lambda path: resistors.read_subcircuit(path, "top"), LayoutCheckError, (["A", "B"], [])),
-        "geometry": (geometry.netlist_devices, LayoutCheckError, {"n": [1, 1.0], "p": [0, 0.0]}),
+        "resistors": (lambda path: resistor_bodies.read_subcircuit(path, "top"), LayoutCheckError, (["A", "B"], [])),
+        "geometry": (geometry_bench.netlist_devices, LayoutCheckError, {"n": [1, 1.0], "p": [0, 0.0]}),
         "modelfiles": (modelfiles.cards, modelfiles.ModelError, [".subckt top A B", DEVICE, ".ends"]),
     }
 
