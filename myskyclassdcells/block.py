@@ -6,8 +6,8 @@ from pathlib import Path
 from .checks.layout import LABELS, PIN_DATATYPE, read_layout, top_cell
 from .geometry import Layout, Rect, snap_up, to_nm
 from .primitives.base import GENERATOR, check_name
-from .primitives.ring import MIN_WIDTH, draw_tap_ring
-from .tech import GRID_NM
+from .primitives.ring import draw_tap_ring
+from .tech import GRID_NM, MIN_TAP_WIDTH
 
 MAGIC_LAYERS = {"li1": "locali", "met1": "metal1", "met2": "metal2", "met3": "metal3", "met4": "metal4",
                 "met5": "metal5"}
@@ -153,7 +153,7 @@ class Block:
 
     def ring(self, kind, inner, width=None):
         """A closed p-tap or n-well ring of the block around inner (a Rect in nm)."""
-        width_nm = to_nm(width) if width else MIN_WIDTH
+        width_nm = to_nm(width) if width else MIN_TAP_WIDTH
         draw_tap_ring(self.layout, inner, width_nm, kind)
         return inner.grown(width_nm)
 

@@ -48,6 +48,38 @@ RULES = {
     "hvi_space": Rule(700, "hvi.2a"),
 }
 
+# the library's own drawing values, in nm
+BODY_CURRENT_SHARE = 0.01
+LATCHUP_MARGIN = 1000
+LATCHUP_REACH = RULES["latchup_tap_distance"].value - LATCHUP_MARGIN
+
+# tap rings and tap columns
+MIN_TAP_WIDTH = RULES["licon"].value + 2 * RULES["tap_licon_enclosure"].value
+CORNER_GAP = 200
+
+# rows of fingers; contact columns stop COLUMN_END inside the diffusion
+COLUMN_END = 100
+LI_END = COLUMN_END - RULES["li_licon_end"].value
+STRAP_END = COLUMN_END - RULES["met1_mcon_end"].value
+ROW_END_CLEARANCE = 500
+MAX_FINGERS = 400
+
+# metal beyond a via contact area on each side
+VIA_ENDS = {"mcon": RULES["met1_mcon_end"].value, "via1": RULES["met1_via1_end"].value,
+            "via2": RULES["met2_via2_end"].value, "via3": RULES["met3_via3_end"].value}
+
+# met2 tracks, met3 risers and pins
+MIN_TRACK = RULES["via1"].value + 2 * RULES["met1_via1_end"].value
+TRACK_SPACE = 300
+RISER_SPACE = 400
+RISER_ENCLOSURE = 60
+PIN_HALF = 100
+
+# space from a cell's outermost wires to the edge of its ring's hole
+MATCHED_HOLE_MARGIN = 400
+RESISTOR_HOLE_MARGIN = 1200
+MIM_HOLE_MARGIN = 1000
+
 # Magic cif output: border, cut size and cut spacing of each contact type
 CUT_ARRAYS = {
     "licon": (0, 170, 170),

@@ -2,8 +2,7 @@ import re
 from pathlib import Path
 
 from ..limits import LimitsError
-from ..primitives.bridge_switch import COLUMN_END
-from ..tech import CUT_ARRAYS, cut_count, magic_techfile
+from ..tech import COLUMN_END, CUT_ARRAYS, cut_count, magic_techfile
 
 # Magic extraction names: contacts in mohm a cut, sheets in mohm a square
 CONTACTS = {"n": "mvndc", "p": "mvpdc", "mcon": "mcon", "via1": "m2c", "via2": "m3c", "via3": "via3"}

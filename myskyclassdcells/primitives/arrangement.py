@@ -6,6 +6,7 @@ from .base import PrimitiveError
 
 DUMMY = "dummy"
 MAX_MULTIPLE = 8
+NAMES = "ABCDEFGH"
 
 
 @dataclass(frozen=True)

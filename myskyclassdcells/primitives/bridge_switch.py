@@ -3,7 +3,9 @@ import math
 from ..channel import check_channel
 from ..geometry import Layout, Rect, snap_up
 from ..limits import cuts_needed, load_limits, stack_width_um
-from ..tech import CUT_ARRAYS, DEVICE_PREFIX, MAGIC, MODEL_LIMITS, RULES, columns_in, contact_width, cut_count
+from ..tech import (BODY_CURRENT_SHARE, COLUMN_END, CUT_ARRAYS, DEVICE_PREFIX, LATCHUP_REACH, LI_END, MAGIC,
+                    MAX_FINGERS, MODEL_LIMITS, ROW_END_CLEARANCE, RULES, STRAP_END, VIA_ENDS, columns_in,
+                    contact_width, cut_count)
 from .base import Device, Instance, PrimitiveError, check_device, check_name, check_number, grid_nm
 from .ring import contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
 
@@ -11,28 +13,17 @@ DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 STACK = ["li1", "met1", "met2", "met3", "met4"]
 RUN = ["met3", "met4"]
 VIAS = ["licon", "mcon", "via1", "via2", "via3"]
-MAX_FINGERS = 400
 
-# vertical plan below and above the diffusion, in nm; contact columns stop COLUMN_END inside the diffusion
-COLUMN_END = 100
-LI_END = COLUMN_END - RULES["li_licon_end"].value
-STRAP_END = COLUMN_END - RULES["met1_mcon_end"].value
+# vertical plan below and above the diffusion, in nm
 GATE_BAR_GAP = 300
 GATE_BAR = RULES["licon"].value + 2 * RULES["poly_licon_enclosure"].value
-TAP_CLEARANCE = 500
 POLY_TAP_CLEARANCE = 300
 MIN_STRAP = 400
 MIN_BUS = 1000
-LATCHUP_MARGIN = 1000
-BODY_CURRENT_SHARE = 0.01
 
 # body ring's inner edge below and above the diffusion
 BODY_BELOW = GATE_BAR_GAP + GATE_BAR + POLY_TAP_CLEARANCE
 BODY_ABOVE = RULES["poly_endcap"].value + POLY_TAP_CLEARANCE
-
-# metal beyond a via contact area on each side of the strap
-STRAP_ENDS = {"mcon": RULES["met1_mcon_end"].value, "via1": RULES["met1_via1_end"].value,
-              "via2": RULES["met2_via2_end"].value, "via3": RULES["met3_via3_end"].value}
 
 
 def check_inputs(name, device, w, l, fingers, current_ma):
@@ -69,7 +60,7 @@ def size_fingers(limits, width_nm, length_nm, fingers, current_ma):
     strap = 1000 * max(stack_width_um(limits, stripe_current, STACK, {"li1": li_width / 1000}),
                        stack_width_um(limits, stripe_current, RUN))
     strap = max([snap_up(strap, 10), MIN_STRAP] +
-                [snap_up(columns[via]["width_nm"] + 2 * end, 10) for via, end in STRAP_ENDS.items()])
+                [snap_up(columns[via]["width_nm"] + 2 * end, 10) for via, end in VIA_ENDS.items()])
     sd_width = snap_up(max(li_width + 2 * RULES["licon_gate_space"].value,
                            strap + RULES["met3_wide_space"].value - length_nm), 10)
 
@@ -85,7 +76,7 @@ def size_fingers(limits, width_nm, length_nm, fingers, current_ma):
 
     # at a long channel the strap is wider than the diffusion it sits on and reaches past the row end; the
     # taps may be wide metal, so the wide spacing is kept to them
-    clearance = max(TAP_CLEARANCE, snap_up((strap - sd_width) / 2 + RULES["met1_wide_space"].value, 10))
+    clearance = max(ROW_END_CLEARANCE, snap_up((strap - sd_width) / 2 + RULES["met1_wide_space"].value, 10))
     return {"stripe_current_ma": stripe_current, "strap_width_nm": strap, "li_width_nm": li_width,
             "sd_width_nm": sd_width, "pitch_nm": length_nm + sd_width, "tap_clearance_nm": clearance,
             "columns": columns}
@@ -111,12 +102,12 @@ def met1_space(*widths):
 
 
 def latchup_reach(plan):
-    return RULES["latchup_tap_distance"].value - LATCHUP_MARGIN - plan["tap_clearance_nm"]
+    return LATCHUP_REACH - plan["tap_clearance_nm"]
 
 
 def fits_latchup(plan, width_nm, length_nm):
     """A one-finger group lies within the latch-up distance of the taps at its ends or above and below it."""
-    vertical = width_nm + BODY_BELOW + BODY_ABOVE <= 2 * (RULES["latchup_tap_distance"].value - LATCHUP_MARGIN)
+    vertical = width_nm + BODY_BELOW + BODY_ABOVE <= 2 * LATCHUP_REACH
     return vertical or length_nm + 2 * plan["sd_width_nm"] <= 2 * latchup_reach(plan)
 
 

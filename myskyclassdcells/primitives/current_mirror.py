@@ -1,13 +1,12 @@
 import re
 
 from ..channel import check_channel
-from .arrangement import MAX_MULTIPLE, Role, arrange, balanced, expand, stripe_nets
+from .arrangement import MAX_MULTIPLE, NAMES, Role, arrange, balanced, expand, stripe_nets
 from .base import Instance, PrimitiveError, check_device, check_name, check_number
 from .matched import check_size, draw_matched, matched_record, shared_inputs
 
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5", "nfet_05v0_nvt")
 PATTERNS = ("interdigitated", "common_centroid")
-NAMES = "ABCDEFGH"
 
 
 def read_ratio(ratio):

@@ -3,12 +3,10 @@ import math
 from ..channel import check_channel
 from ..geometry import Layout, Rect, centered
 from ..limits import cuts_needed, load_limits
-from ..tech import GRID_NM, RULES, contact_width
+from ..tech import BODY_CURRENT_SHARE, GRID_NM, PIN_HALF, RISER_ENCLOSURE, RISER_SPACE, RULES, contact_width
 from .arrangement import Role
 from .base import Device, Instance, PrimitiveError, check_device, check_name, check_number, grid_nm
-from .bridge_switch import BODY_CURRENT_SHARE
-from .matched import (PIN_HALF, RISER_ENCLOSURE, RISER_SPACE, check_size, draw_matched, matched_record, riser_width,
-                      via_area)
+from .matched import check_size, draw_matched, matched_record, riser_width, via_area
 from .ring import given_width
 
 NMOS = ("nfet_g5v0d10v5",)

@@ -2,23 +2,18 @@ import math
 
 from ..geometry import Layout, Rect, centered, snap_up
 from ..limits import cuts_needed, load_limits, stack_width_um
-from ..tech import DEVICE_PREFIX, GRID_NM, MAGIC, MODEL_LIMITS, RULES, columns_in, contact_width, cut_count
+from ..tech import (BODY_CURRENT_SHARE, COLUMN_END, CORNER_GAP, DEVICE_PREFIX, GRID_NM, LATCHUP_REACH, LI_END, MAGIC,
+                    MATCHED_HOLE_MARGIN, MAX_FINGERS, MIN_TAP_WIDTH, MIN_TRACK, MODEL_LIMITS, PIN_HALF,
+                    RISER_ENCLOSURE, RISER_SPACE, ROW_END_CLEARANCE, RULES, STRAP_END, TRACK_SPACE, columns_in,
+                    contact_width, cut_count)
 from .arrangement import DUMMY, stripe_nets, with_dummies
 from .base import Device, PrimitiveError, check_number, grid_nm
-from .bridge_switch import BODY_CURRENT_SHARE, COLUMN_END, LATCHUP_MARGIN, LI_END, STRAP_END
-from .ring import CORNER_GAP, MIN_WIDTH, contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
+from .ring import contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
 
 # vertical plan of a row, in nm
 GATE_GAP = 400
 STRIPE_GAP = 400
-TRACK_SPACE = 300
-MIN_TRACK = RULES["via1"].value + 2 * RULES["met1_via1_end"].value
-HOLE_MARGIN = 400
-END_CLEARANCE = 500
-RISER_SPACE = 400
-RISER_ENCLOSURE = 60
 MIN_STRAP = RULES["via1"].value
-MAX_FINGERS = 400
 
 # Magic writes thick oxide (hvi) 185 nm around MV diffusion and tap and widens a shape narrower than 840 nm to
 # 840 nm, so a finger and a ring or tap bar at their least widths bring their oxides closer than hvi.2a allows
@@ -28,7 +23,6 @@ HVI_MIN_WIDTH = 840
 # gate contact: poly contact, li1 pad along the finger, mcon, met1 pad and via1 onto the gate track
 PAD_LI = (RULES["licon"].value, RULES["licon"].value + 2 * RULES["li_licon_end"].value)
 PAD_MET1 = MIN_TRACK
-PIN_HALF = 100
 
 
 def check_size(short, w, l, names=("w", "l")):
@@ -88,7 +82,7 @@ def plan_stripes(limits, width_nm, length_nm, current_ma):
     return {"stripe_current_ma": current_ma, "licon_columns": columns["licon"], "mcon_columns": columns["mcon"],
             "licon_width_nm": widths["licon"], "mcon_width_nm": widths["mcon"], "li_width_nm": li_width,
             "strap_width_nm": strap, "sd_width_nm": sd_width, "pitch_nm": length_nm + sd_width,
-            "end_clearance_nm": max(END_CLEARANCE, snap_up((strap - sd_width) / 2 + RULES["met1_wide_space"].value,
+            "end_clearance_nm": max(ROW_END_CLEARANCE, snap_up((strap - sd_width) / 2 + RULES["met1_wide_space"].value,
                                                            10))}
 
 
@@ -200,13 +194,13 @@ def plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, w
             contacts.append(gate_side[name])
     below = sum(height + TRACK_SPACE for height in heights["below"]) - TRACK_SPACE
     above = sum(height + TRACK_SPACE for height in heights["above"]) - TRACK_SPACE
-    bottom = HOLE_MARGIN + below + GATE_GAP
+    bottom = MATCHED_HOLE_MARGIN + below + GATE_GAP
     if not MAGIC[spec["device"]]["well"]:
-        oxide = 2 * HVI_ENCLOSURE + RULES["hvi_space"].value + oxide_growth(MIN_WIDTH) + oxide_growth(width_nm)
+        oxide = 2 * HVI_ENCLOSURE + RULES["hvi_space"].value + oxide_growth(MIN_TAP_WIDTH) + oxide_growth(width_nm)
         bottom = max(bottom, oxide)
     return dict(spec, width_nm=width_nm, one_sided=one_sided, fingers=fingers, stripes=stripes, gates=gates,
                 contacts=contacts, currents=currents, plan=plan, stacks=stacks, heights=heights, landing=landing,
-                bottom=bottom, height=bottom + width_nm + STRIPE_GAP + above + HOLE_MARGIN,
+                bottom=bottom, height=bottom + width_nm + STRIPE_GAP + above + MATCHED_HOLE_MARGIN,
                 length=len(fingers) * spec["length_nm"] + (len(fingers) + 1) * plan["sd_width_nm"])
 
 
@@ -245,7 +239,7 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
 
     # every row's plan, with the latch-up reach from the taps below and above it; rows whose width one
     # parameter sets are refused together, with the least of their widest fingers
-    reach = RULES["latchup_tap_distance"].value - LATCHUP_MARGIN
+    reach = LATCHUP_REACH
     laid, refused = [], {}
     several = [len(set(spec["fingers"]) - {DUMMY}) > 1 for spec in rows]
     holders = [{net for name in set(spec["fingers"]) - {DUMMY}
@@ -315,7 +309,8 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
     spans = [span for pair in riser_x.values() for span in pair]
     track_left = min([-overhang] + [x0 for x0, _ in spans]) - 100
     track_right = max([longest + overhang] + [x1 for _, x1 in spans]) + 100
-    inner_x = (min(-clearance, track_left - HOLE_MARGIN), max(longest + clearance, track_right + HOLE_MARGIN))
+    inner_x = (min(-clearance, track_left - MATCHED_HOLE_MARGIN),
+               max(longest + clearance, track_right + MATCHED_HOLE_MARGIN))
 
     margin = RULES["tap_licon_enclosure"].value
 

@@ -3,13 +3,12 @@ import re
 
 from ..geometry import Layout, Rect, snap_up
 from ..limits import cuts_needed, load_limits, stack_width_um
-from ..tech import DEVICE_PREFIX, GRID_NM, columns_in, contact_width
-from .arrangement import DUMMY
+from ..tech import (BODY_CURRENT_SHARE, DEVICE_PREFIX, GRID_NM, MIM_HOLE_MARGIN, PIN_HALF, VIA_ENDS, columns_in,
+                    contact_width)
+from .arrangement import DUMMY, NAMES
 from .base import Device, Instance, PrimitiveError, check_device, check_name, check_number, grid_nm, require
-from .bridge_switch import BODY_CURRENT_SHARE
 from .ring import contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
 
-NAMES = "ABCDEFGH"
 PATTERNS = ("array", "common_centroid")
 TIE = "VSS"
 SHIELD = "shield"
@@ -33,10 +32,7 @@ CONTACT_METAL4 = 10
 STACK_GAP = 300
 ARRANGE_PASSES = 200
 
-# a via contact area lies this far inside both wires that it joins (via.5a, via2.4a with via2.5, via3.5)
-INSETS = {"via1": 30, "via2": 45, "via3": 30}
-MIN_WIRE = contact_width("via3", 1) + 2 * INSETS["via3"]
-HOLE_MARGIN = 1000
+MIN_WIRE = contact_width("via3", 1) + 2 * VIA_ENDS["via3"]
 
 # Magic writes mimcc cuts on the grid of via3 cuts, and the LEF's via3 limit is stated for them
 CUT = "via3"
@@ -212,14 +208,14 @@ def wire_nm(limits, layer, current_ma):
 
 def via_span(limits, current_ma, across):
     """Width of a wire that holds the via3 cuts of current_ma where it crosses a wire of width across."""
-    columns = columns_in(CUT, across - 2 * INSETS[CUT])
+    columns = columns_in(CUT, across - 2 * VIA_ENDS[CUT])
     rows = max(1, math.ceil(cuts_needed(limits, CUT, current_ma) / columns))
-    return contact_width(CUT, rows) + 2 * INSETS[CUT]
+    return contact_width(CUT, rows) + 2 * VIA_ENDS[CUT]
 
 
 def crossing(via, x0, y0, x1, y1):
     """The contact area of via where two wires cross over x0..x1 by y0..y1."""
-    inset = INSETS[via]
+    inset = VIA_ENDS[via]
     return Rect(x0 + inset, y0 + inset, x1 - inset, y1 - inset)
 
 
@@ -315,7 +311,7 @@ def mim_array(name=None, capacitors=None, w=None, l=None, pattern=None, current_
     contact_rows = math.ceil(cuts / contact_columns)
     landing = cuts_needed(limits, CUT, largest)
     square = max(1, math.ceil(math.sqrt(landing)))
-    tab_cuts = contact_width(CUT, max(1, math.ceil(landing / square))) + 2 * INSETS[CUT]
+    tab_cuts = contact_width(CUT, max(1, math.ceil(landing / square))) + 2 * VIA_ENDS[CUT]
     bottom_tab = snap_up(max(MIN_WIRE, wire_nm(limits, "met3", largest), tab_cuts), 10)
     top_tab = snap_up(max(MIN_WIRE, wire_nm(limits, "met4", largest), tab_cuts), 10)
     if bottom_tab > length_nm or top_tab > width_nm:
@@ -447,7 +443,7 @@ def mim_array(name=None, capacitors=None, w=None, l=None, pattern=None, current_
     # shield and guard ring
     extent = Rect(via1.x0, bottom_buses[nets["B"][-1]][0], top_buses[nets["T"][-1]][1],
                   (rows - 1) * pitch_y + length_nm + PLATE_ENCLOSURE)
-    inner = extent.grown(HOLE_MARGIN)
+    inner = extent.grown(MIM_HOLE_MARGIN)
     inner = Rect(inner.x0 - inner.x0 % 10, inner.y0 - inner.y0 % 10, snap_up(inner.x1, 10), snap_up(inner.y1, 10))
     ring_nm, ring = fit_ring(limits, ring_current_ma, lambda width: contact_strips(inner, width), ring_nm,
                              "ring_width")
@@ -461,10 +457,10 @@ def mim_array(name=None, capacitors=None, w=None, l=None, pattern=None, current_
     for letter in names:
         top = bus_rects["T", f"T{letter}"]
         middle = (top.y0 + top.y1) // (2 * GRID_NM) * GRID_NM
-        layout.label(f"T{letter}", "metal4", Rect(top.x0, middle - 100, top.x1, middle + 100))
+        layout.label(f"T{letter}", "metal4", Rect(top.x0, middle - PIN_HALF, top.x1, middle + PIN_HALF))
         bottom = bus_rects["B", f"B{letter}"]
         middle = (bottom.x0 + bottom.x1) // (2 * GRID_NM) * GRID_NM
-        layout.label(f"B{letter}", "metal3", Rect(middle - 100, bottom.y0, middle + 100, bottom.y1))
+        layout.label(f"B{letter}", "metal3", Rect(middle - PIN_HALF, bottom.y0, middle + PIN_HALF, bottom.y1))
         ports += [f"T{letter}", f"B{letter}"]
     layout.label(TIE, "metal1", Rect(outer.x0, inner.y1, outer.x1, outer.y1))
     ports.append(TIE)

@@ -3,10 +3,10 @@ from dataclasses import dataclass
 
 from ..geometry import Layout, Rect, centered, snap_up
 from ..limits import cuts_needed, load_limits, stack_width_um
-from ..tech import DEVICE_PREFIX, GRID_NM, RULES, columns_in, contact_width
+from ..tech import (BODY_CURRENT_SHARE, CORNER_GAP, DEVICE_PREFIX, GRID_NM, LATCHUP_REACH, MIN_TAP_WIDTH, MIN_TRACK,
+                    PIN_HALF, RESISTOR_HOLE_MARGIN, RULES, TRACK_SPACE, columns_in, contact_width)
 from .base import Device, Instance, PrimitiveError, check_device, check_name, check_number, grid_nm, require
-from .bridge_switch import BODY_CURRENT_SHARE, LATCHUP_MARGIN
-from .ring import CORNER_GAP, MIN_WIDTH, contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
+from .ring import contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
 
 
 @dataclass(frozen=True)
@@ -49,18 +49,14 @@ SLOT_SPACE = 520
 POLY_HEAD_INSET = 80
 PAD_END = RULES["met1_mcon_end"].value
 PAD_SIDE = 30
-MIN_TRACK = RULES["via1"].value + 2 * RULES["met1_via1_end"].value
-TRACK_SPACE = 300
 CHANNEL_GAP = 400
 # poly resistor to MV N+ diffusion (rpm.3 + rpm.9 + hvntm.3) is 585 nm
 ROW_GAP = 700
-HOLE_MARGIN = 1200
 
 # n-diffusion must lie within 15 um of a p-tap (LU.2), so rows of diffusion strips get tap columns between groups
-TAP_WIDTH = MIN_WIDTH
+TAP_WIDTH = MIN_TAP_WIDTH
 TAP_ENCLOSURE = RULES["tap_licon_enclosure"].value
 TAP_CLEARANCE = 1000
-PIN_HALF = 100
 MAX_STRIPS = 400
 
 
@@ -227,13 +223,12 @@ def column_plan(rows, columns, pitch):
     diffusion = [row for row in rows if not BODIES[row["device"]].marker_nm]
     if not diffusion:
         return [index * pitch for index in range(columns)], []
-    reach = RULES["latchup_tap_distance"].value - LATCHUP_MARGIN
     widest = max(max(row["width_nm"], row["plan"]["pad_width_nm"]) for row in rows)
     extra = snap_up(max(0, TAP_WIDTH + 2 * TAP_CLEARANCE - (pitch - widest)), 2 * GRID_NM)
 
     # the middle of a group of n columns lies about (n + 1) pitches, the extra space and the ring's margin
     # across from the taps on its two sides
-    group = max(1, (2 * reach - extra - 2 * HOLE_MARGIN - pitch) // pitch)
+    group = max(1, (2 * LATCHUP_REACH - extra - 2 * RESISTOR_HOLE_MARGIN - pitch) // pitch)
     centres, taps = [], []
     for index in range(columns):
         if index and index % group == 0:
@@ -445,8 +440,8 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
     # ring around everything, with the dummies' heads strapped to it on met1
     left_edge = min(min(rect.x0 for rect in tracks.values()), centres[0] - pitch // 2)
     right_edge = max(max(rect.x1 for rect in tracks.values()), centres[-1] + pitch // 2)
-    inner = Rect((left_edge - HOLE_MARGIN) // 10 * 10, -HOLE_MARGIN, snap_up(right_edge + HOLE_MARGIN, 10),
-                 snap_up(total_height + HOLE_MARGIN, 10))
+    inner = Rect((left_edge - RESISTOR_HOLE_MARGIN) // 10 * 10, -RESISTOR_HOLE_MARGIN,
+                 snap_up(right_edge + RESISTOR_HOLE_MARGIN, 10), snap_up(total_height + RESISTOR_HOLE_MARGIN, 10))
     ring_nm, ring_sizing = fit_ring(limits, body_current_ma, lambda ring: contact_strips(inner, ring), ring_nm,
                                     "ring_width")
     draw_tap_ring(layout, inner, ring_nm, "ptap", well=False)

@@ -1,14 +1,12 @@
 from ..geometry import Layout, Rect, snap_up
 from ..limits import cuts_needed, load_limits, stack_width_um
-from ..tech import RULES, cuts_in
+from ..tech import CORNER_GAP, MIN_TAP_WIDTH, RULES, cuts_in
 from .base import Instance, check_name, check_number, grid_nm, require, PrimitiveError
 
 KINDS = {
     "ptap": {"tap": "mvpsubdiff", "tapc": "mvpsubdiffcont", "well": None, "port": "VSS"},
     "nwell": {"tap": "mvnsubdiff", "tapc": "mvnsubdiffcont", "well": "nwell", "port": "VDD"},
 }
-MIN_WIDTH = RULES["licon"].value + 2 * RULES["tap_licon_enclosure"].value
-CORNER_GAP = 200
 
 # an n-well ring's hole is the inner box less the well's enclosure of the tap, and must meet the well spacing
 MIN_INNER = {"ptap": 2 * CORNER_GAP + RULES["licon"].value,
@@ -104,7 +102,7 @@ def fit_ring(limits, current_ma, strips_of, width_nm=None, parameter="width"):
         sizing = ring_sizing(limits, width_nm, current_ma, strips_of(width_nm))
         check_ring(sizing, parameter)
         return width_nm, sizing
-    width = max(MIN_WIDTH, snap_up(width_needed(limits, current_ma), WIDTH_STEP))
+    width = max(MIN_TAP_WIDTH, snap_up(width_needed(limits, current_ma), WIDTH_STEP))
     while True:
         sizing = ring_sizing(limits, width, current_ma, strips_of(width))
         if shortfall(sizing) is None:
@@ -116,7 +114,7 @@ def given_width(parameter, value):
     """A ring width given by the caller, in nm, or None where the ring is to be sized from its current."""
     if value is None:
         return None
-    check_number(parameter, value, minimum=MIN_WIDTH / 1000)
+    check_number(parameter, value, minimum=MIN_TAP_WIDTH / 1000)
     return grid_nm(parameter, value)
 
 

@@ -1,7 +1,8 @@
 from ..geometry import Layout, Rect, snap_up
 from ..limits import load_limits, stack_width_um
+from ..tech import BODY_CURRENT_SHARE
 from .base import Instance, PrimitiveError, check_number, grid_nm
-from .bridge_switch import BODY_CURRENT_SHARE, check_inputs, draw_switch
+from .bridge_switch import check_inputs, draw_switch
 from .ring import contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
 
 RING_KINDS = {"nfet_g5v0d10v5": "ptap"}
