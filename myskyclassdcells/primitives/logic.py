@@ -1,7 +1,7 @@
 import math
 
 from ..channel import check_channel
-from ..geometry import Layout, Rect, centered
+from ..geometry import Layout, Rect, centered, half_down, middle, snap_down, snap_up
 from ..limits import cuts_needed, load_limits
 from ..tech import BODY_CURRENT_SHARE, GRID_NM, PIN_HALF, RISER_ENCLOSURE, RISER_SPACE, RULES, contact_width
 from .arrangement import Role
@@ -75,12 +75,12 @@ def supply_ties(layout, part, current_ma, limits, dx, dy):
     pads = []
     for place in tracks:
         track = rect_of(place["rect_nm"], dx, dy)
-        yc = (track.y0 + track.y1) // (2 * GRID_NM) * GRID_NM
+        yc = middle(track.y0, track.y1)
         for x0, x1 in ((outer.x0, outer.x0 + ring), (outer.x1 - ring, outer.x1)):
-            xc = (x0 + x1) // (2 * GRID_NM) * GRID_NM
+            xc = middle(x0, x1)
             if xc - RULES["via1"].value // 2 < x0 + RULES["met1_via1_end"].value:
                 raise PrimitiveError("ring_width", f"a ring of {ring / 1000} um holds no via1 column")
-            via = centered(xc, yc, RULES["via1"].value, via_height + via_height % 10)
+            via = centered(xc, yc, RULES["via1"].value, snap_up(via_height, 10))
             pad = Rect(x0, min(track.y0, via.y0 - RULES["met1_via1_end"].value), x1,
                        max(track.y1, via.y1 + RULES["met1_via1_end"].value))
             if pad.y0 < outer.y0 or pad.y1 > outer.y1:
@@ -93,8 +93,8 @@ def supply_ties(layout, part, current_ma, limits, dx, dy):
 
 
 def label_rect(track):
-    middle = (track.x0 + track.x1) // (2 * GRID_NM) * GRID_NM
-    return Rect(middle - PIN_HALF, track.y0, middle + PIN_HALF, track.y1)
+    centre = middle(track.x0, track.x1)
+    return Rect(centre - PIN_HALF, track.y0, centre + PIN_HALF, track.y1)
 
 
 def pin_track(parts, net):
@@ -133,7 +133,7 @@ def draw_logic(name, primitive, ports, sizes, roles, rows, terminals, inner, cur
     # the PMOS part above the NMOS part, both rings centred on one line
     below, above = low["layout"].bbox(), high["layout"].bbox()
     outer_n, outer_p = Rect(*low["sizing"]["ring_outer_nm"]), Rect(*high["sizing"]["ring_outer_nm"])
-    dx = ((outer_n.x0 + outer_n.x1) - (outer_p.x0 + outer_p.x1)) // (2 * GRID_NM) * GRID_NM
+    dx = half_down((outer_n.x0 + outer_n.x1) - (outer_p.x0 + outer_p.x1))
     dy = below.y1 + PART_GAP - above.y0
     high["offset"] = (dx, dy)
     layout = Layout()
@@ -161,11 +161,11 @@ def draw_logic(name, primitive, ports, sizes, roles, rows, terminals, inner, cur
         raise PrimitiveError("fingers_n", f"{len(ends)} nets joined between the risers, "
                                           f"{(right - left) / 1000} um apart, need {needed / 1000} um; "
                                           f"use more fingers")
-    x = ((left + right) // 2 - needed // 2) // (2 * GRID_NM) * (2 * GRID_NM)
+    x = snap_down((left + right) // 2 - needed // 2, 2 * GRID_NM)
     connectors = {}
     for net, (bottom, top, width) in ends.items():
-        middle = x + width // 2
-        vias = [via_area("via2", middle, track, width - 2 * RISER_ENCLOSURE, track.height) for track in (bottom, top)]
+        centre = x + width // 2
+        vias = [via_area("via2", centre, track, width - 2 * RISER_ENCLOSURE, track.height) for track in (bottom, top)]
         for via in vias:
             layout.paint("via2", via)
         layout.paint("metal3", Rect(x, vias[0].y0 - RISER_ENCLOSURE, x + width, vias[1].y1 + RISER_ENCLOSURE))

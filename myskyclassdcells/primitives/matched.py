@@ -1,6 +1,6 @@
 import math
 
-from ..geometry import Layout, Rect, centered, snap_up
+from ..geometry import Layout, Rect, centered, half_down, middle, snap_up
 from ..limits import cuts_needed, load_limits, stack_width_um
 from ..tech import (BODY_CURRENT_SHARE, COLUMN_END, CORNER_GAP, DEVICE_PREFIX, GRID_NM, LATCHUP_REACH, LI_END, MAGIC,
                     MATCHED_HOLE_MARGIN, MAX_FINGERS, MIN_TAP_WIDTH, MIN_TRACK, MODEL_LIMITS, PIN_HALF,
@@ -181,12 +181,12 @@ def plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, w
             else:
                 heights[side].append(MIN_TRACK)
     gates, contacts = [], []
-    middle = len(fingers) / 2
+    halfway = len(fingers) / 2
     for index, name in enumerate(fingers):
         if name == DUMMY:
             net = stripes[index]
             sides = landing[net]
-            side = sides[0] if len(sides) == 1 else ("below" if index < middle else "above")
+            side = sides[0] if len(sides) == 1 else ("below" if index < halfway else "above")
             gates.append(net)
             contacts.append(side)
         else:
@@ -269,8 +269,8 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
                                                 f"farther than {reach / 1000} um from the body taps above and below "
                                                 f"the row")
             while high - low > 1:
-                middle = (low + high) // 2
-                low, high = (middle, high) if farthest_from_taps(plan(middle * GRID_NM)) <= reach else (low, middle)
+                step = (low + high) // 2
+                low, high = (step, high) if farthest_from_taps(plan(step * GRID_NM)) <= reach else (low, step)
             widest = min(low * GRID_NM, refused.get(parameter, (0, low * GRID_NM))[1])
             refused[parameter] = (spec["width_nm"], widest)
         laid.append(row)
@@ -341,7 +341,7 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
         sd, pitch, strap = plan["sd_width_nm"], plan["pitch_nm"], plan["strap_width_nm"]
         y0 = box.y0 + row["bottom"]
         y1 = y0 + width_nm
-        shift = (longest - row["length"]) // (2 * GRID_NM) * GRID_NM
+        shift = half_down(longest - row["length"])
 
         # track rectangles down from the row and up from it, the nearest first
         places = {}
@@ -362,7 +362,7 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
         model = {"L": length_nm / 1000, "W": width_nm / 1000}
         for index, (name, gate, side) in enumerate(zip(row["fingers"], row["gates"], row["contacts"])):
             x0 = shift + sd + index * pitch
-            xc = x0 + length_nm // 10 * 5
+            xc = x0 + half_down(length_nm)
             track = places[(side, gate)]
             yc = (track.y0 + track.y1) // 2
             contact = centered(xc, yc, RULES["licon"].value, RULES["licon"].value)
@@ -438,10 +438,10 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
     if well:
         layout.paint(well, outer.grown(RULES["nwell_tap_enclosure"].value))
 
-    middle = (track_left + track_right) // (2 * GRID_NM) * GRID_NM
+    pin_x = middle(track_left, track_right)
     for net in ordered(net for row in laid for net in row["stripes"] + row["gates"]):
         top = max(tracks[net], key=lambda rect: rect.y1)
-        layout.label(net, "metal2", Rect(middle - PIN_HALF, top.y0, middle + PIN_HALF, top.y1))
+        layout.label(net, "metal2", Rect(pin_x - PIN_HALF, top.y0, pin_x + PIN_HALF, top.y1))
     layout.label("B", "metal1", Rect(outer.x0, inner.y1, outer.x1, outer.y1))
 
     sizing = {"body_ring": body, "derating": limits.derating,

@@ -1,10 +1,9 @@
 import math
 import re
 
-from ..geometry import Layout, Rect, snap_up
+from ..geometry import Layout, Rect, half_down, middle, snap_down, snap_up
 from ..limits import cuts_needed, load_limits, stack_width_um
-from ..tech import (BODY_CURRENT_SHARE, DEVICE_PREFIX, GRID_NM, MIM_HOLE_MARGIN, PIN_HALF, VIA_ENDS, columns_in,
-                    contact_width)
+from ..tech import BODY_CURRENT_SHARE, DEVICE_PREFIX, MIM_HOLE_MARGIN, PIN_HALF, VIA_ENDS, columns_in, contact_width
 from .arrangement import DUMMY, NAMES
 from .base import Device, Instance, PrimitiveError, check_device, check_name, check_number, grid_nm, require
 from .ring import contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
@@ -357,10 +356,10 @@ def mim_array(name=None, capacitors=None, w=None, l=None, pattern=None, current_
     cells = {(r, c): Rect(c * pitch_x, r * pitch_y, c * pitch_x + width_nm, r * pitch_y + length_nm)
              for r in range(rows) for c in range(columns)}
     contact_w, contact_h = contact_width(CUT, contact_columns), contact_width(CUT, contact_rows)
-    offset_x = (width_nm - contact_w) // (2 * GRID_NM) * GRID_NM
-    offset_y = (length_nm - contact_h) // (2 * GRID_NM) * GRID_NM
-    bottom_offset = (length_nm - bottom_tab) // (2 * GRID_NM) * GRID_NM
-    top_offset = (width_nm - top_tab) // (2 * GRID_NM) * GRID_NM
+    offset_x = half_down(width_nm - contact_w)
+    offset_y = half_down(length_nm - contact_h)
+    bottom_offset = half_down(length_nm - bottom_tab)
+    top_offset = half_down(width_nm - top_tab)
 
     bottom_slots = [slots(order["B"], straps["B"], c * pitch_x - STRAP_CLEARANCE, -1) for c in range(columns)]
     top_slots = [slots(order["T"], straps["T"], r * pitch_y - UNRELATED_METAL3, -1) for r in range(rows)]
@@ -389,11 +388,11 @@ def mim_array(name=None, capacitors=None, w=None, l=None, pattern=None, current_
         x0, x1 = bottom_slots[c][bottom]
         contacts.append(("via3", crossing("via3", x0, tab.y0, x1, tab.y1)))
         tab = Rect(cap.x0 + top_offset, lowest + r * pitch_y, cap.x0 + top_offset + top_tab,
-                   contact.y0 + contact_h // (2 * GRID_NM) * GRID_NM)
+                   contact.y0 + half_down(contact_h))
         wires.append(("metal4", tab))
-        pad_x = max(contact_w + 2 * CONTACT_METAL4, top_tab) // (2 * GRID_NM) * GRID_NM
-        pad_y = max(contact_h + 2 * CONTACT_METAL4, top_tab) // (2 * GRID_NM) * GRID_NM
-        centre_x = contact.x0 + contact_w // (2 * GRID_NM) * GRID_NM
+        pad_x = half_down(max(contact_w + 2 * CONTACT_METAL4, top_tab))
+        pad_y = half_down(max(contact_h + 2 * CONTACT_METAL4, top_tab))
+        centre_x = contact.x0 + half_down(contact_w)
         wires.append(("metal4", Rect(centre_x - pad_x, tab.y1 - pad_y, centre_x + pad_x, tab.y1 + pad_y)))
         y0, y1 = top_slots[r][top]
         contacts.append(("via3", crossing("via3", tab.x0, y0, tab.x1, y1)))
@@ -444,7 +443,7 @@ def mim_array(name=None, capacitors=None, w=None, l=None, pattern=None, current_
     extent = Rect(via1.x0, bottom_buses[nets["B"][-1]][0], top_buses[nets["T"][-1]][1],
                   (rows - 1) * pitch_y + length_nm + PLATE_ENCLOSURE)
     inner = extent.grown(MIM_HOLE_MARGIN)
-    inner = Rect(inner.x0 - inner.x0 % 10, inner.y0 - inner.y0 % 10, snap_up(inner.x1, 10), snap_up(inner.y1, 10))
+    inner = Rect(snap_down(inner.x0, 10), snap_down(inner.y0, 10), snap_up(inner.x1, 10), snap_up(inner.y1, 10))
     ring_nm, ring = fit_ring(limits, ring_current_ma, lambda width: contact_strips(inner, width), ring_nm,
                              "ring_width")
     layout.paint("metal1", inner)
@@ -456,11 +455,11 @@ def mim_array(name=None, capacitors=None, w=None, l=None, pattern=None, current_
     ports = []
     for letter in names:
         top = bus_rects["T", f"T{letter}"]
-        middle = (top.y0 + top.y1) // (2 * GRID_NM) * GRID_NM
-        layout.label(f"T{letter}", "metal4", Rect(top.x0, middle - PIN_HALF, top.x1, middle + PIN_HALF))
+        centre = middle(top.y0, top.y1)
+        layout.label(f"T{letter}", "metal4", Rect(top.x0, centre - PIN_HALF, top.x1, centre + PIN_HALF))
         bottom = bus_rects["B", f"B{letter}"]
-        middle = (bottom.x0 + bottom.x1) // (2 * GRID_NM) * GRID_NM
-        layout.label(f"B{letter}", "metal3", Rect(middle - PIN_HALF, bottom.y0, middle + PIN_HALF, bottom.y1))
+        centre = middle(bottom.x0, bottom.x1)
+        layout.label(f"B{letter}", "metal3", Rect(centre - PIN_HALF, bottom.y0, centre + PIN_HALF, bottom.y1))
         ports += [f"T{letter}", f"B{letter}"]
     layout.label(TIE, "metal1", Rect(outer.x0, inner.y1, outer.x1, outer.y1))
     ports.append(TIE)

@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from ..geometry import Layout, Rect, centered, snap_up
+from ..geometry import Layout, Rect, centered, half_down, middle, snap_down, snap_up
 from ..limits import cuts_needed, load_limits, stack_width_um
 from ..tech import (BODY_CURRENT_SHARE, CORNER_GAP, DEVICE_PREFIX, GRID_NM, LATCHUP_REACH, MIN_TAP_WIDTH, MIN_TRACK,
                     PIN_HALF, RESISTOR_HOLE_MARGIN, RULES, TRACK_SPACE, columns_in, contact_width)
@@ -62,7 +62,7 @@ MAX_STRIPS = 400
 
 def about(xc, width):
     """Left and right edge of a width about a centre, on the grid, half a grid step left where it must be."""
-    x0 = xc - width // (2 * GRID_NM) * GRID_NM
+    x0 = xc - half_down(width)
     return x0, x0 + width
 
 
@@ -210,8 +210,8 @@ def pair_order(count_a, count_b):
     if count_a % 2 and count_b % 2:
         return spread_order({"A": count_a, "B": count_b}), False
     half = spread_order({"A": count_a // 2, "B": count_b // 2}) if count_a > 1 or count_b > 1 else []
-    middle = ["A"] if count_a % 2 else ["B"] if count_b % 2 else []
-    return half + middle + list(reversed(half)), True
+    centre = ["A"] if count_a % 2 else ["B"] if count_b % 2 else []
+    return half + centre + list(reversed(half)), True
 
 
 def column_plan(rows, columns, pitch):
@@ -232,9 +232,7 @@ def column_plan(rows, columns, pitch):
     centres, taps = [], []
     for index in range(columns):
         if index and index % group == 0:
-            middle = (centres[-1] + pitch // 2 + extra // 2) // GRID_NM * GRID_NM
-            x0 = middle - TAP_WIDTH // (2 * GRID_NM) * GRID_NM
-            taps.append((x0, x0 + TAP_WIDTH))
+            taps.append(about(snap_down(centres[-1] + pitch // 2 + extra // 2), TAP_WIDTH))
         centres.append(index * pitch + len(taps) * extra)
     return centres, taps
 
@@ -404,7 +402,7 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
                     layout.paint(spec.contact, contact)
                     layout.paint("locali", Rect(contact.x0, c0 - RULES["li_licon_end"].value,
                                                 contact.x1, c1 + RULES["li_licon_end"].value))
-                mcon = centered(xc, (c0 + c1) // 2 // GRID_NM * GRID_NM, *plan["mcon_nm"])
+                mcon = centered(xc, middle(c0, c1), *plan["mcon_nm"])
                 layout.paint("viali", mcon)
                 pad = Rect(xc - plan["pad_width_nm"] // 2, mcon.y0 - PAD_END, xc + plan["pad_width_nm"] // 2,
                            mcon.y1 + PAD_END)
@@ -434,13 +432,13 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
             riser = Rect(xc - riser_half, track.y0, xc + riser_half, pad.y1) if side == "bottom" else \
                 Rect(xc - riser_half, pad.y0, xc + riser_half, track.y1)
             layout.paint("metal1", riser)
-            layout.paint("via1", centered(xc, (track.y0 + track.y1) // 2 // GRID_NM * GRID_NM,
-                                          via_span(2 * riser_half), via_span(track_width)))
+            layout.paint("via1", centered(xc, middle(track.y0, track.y1), via_span(2 * riser_half),
+                                          via_span(track_width)))
 
     # ring around everything, with the dummies' heads strapped to it on met1
     left_edge = min(min(rect.x0 for rect in tracks.values()), centres[0] - pitch // 2)
     right_edge = max(max(rect.x1 for rect in tracks.values()), centres[-1] + pitch // 2)
-    inner = Rect((left_edge - RESISTOR_HOLE_MARGIN) // 10 * 10, -RESISTOR_HOLE_MARGIN,
+    inner = Rect(snap_down(left_edge - RESISTOR_HOLE_MARGIN, 10), -RESISTOR_HOLE_MARGIN,
                  snap_up(right_edge + RESISTOR_HOLE_MARGIN, 10), snap_up(total_height + RESISTOR_HOLE_MARGIN, 10))
     ring_nm, ring_sizing = fit_ring(limits, body_current_ma, lambda ring: contact_strips(inner, ring), ring_nm,
                                     "ring_width")
@@ -469,8 +467,8 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
     ports = []
     for net in port_names:
         track = tracks[net]
-        middle = (track.x0 + track.x1) // (2 * GRID_NM) * GRID_NM
-        layout.label(net, "metal2", Rect(middle - PIN_HALF, track.y0, middle + PIN_HALF, track.y1))
+        centre = middle(track.x0, track.x1)
+        layout.label(net, "metal2", Rect(centre - PIN_HALF, track.y0, centre + PIN_HALF, track.y1))
         ports.append(net)
     outer = inner.grown(ring_nm)
     layout.label("B", "metal1", Rect(outer.x0, inner.y1, outer.x1, outer.y1))

@@ -1,4 +1,4 @@
-from ..geometry import Layout, Rect, snap_up
+from ..geometry import Layout, Rect, half_down, middle, snap_up
 from ..limits import load_limits, stack_width_um
 from ..tech import BODY_CURRENT_SHARE
 from .base import Instance, PrimitiveError, check_number, grid_nm
@@ -37,9 +37,9 @@ def switch_in_ring(name=None, device=None, w=None, l=None, fingers=None, current
     body_outer = Rect(*sizing["ring_outer_nm"])
     body_nm = sizing["body_ring"]["width_nm"]
     height = max(MIN_BRIDGE, snap_up(stack_width_um(limits, body_current, ["met1"]) * 1000, 20))
-    ymid = (body_outer.y0 + body_outer.y1) // 2 // 10 * 10
-    bridge = Rect(inner.x0 - guard_nm // 2 // 5 * 5, ymid - height // 2,
-                  body_outer.x0 + body_nm // 2 // 5 * 5, ymid + height // 2)
+    ymid = middle(body_outer.y0, body_outer.y1, 10)
+    bridge = Rect(inner.x0 - half_down(guard_nm), ymid - height // 2,
+                  body_outer.x0 + half_down(body_nm), ymid + height // 2)
     layout.paint("metal1", bridge)
 
     sizing.update({"primitive": "switch_in_ring", "device": short, "w_um": w, "l_um": l,
