@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass, field
 
 from ..channel import check_channel
 from ..geometry import Layout, Rect, centered, half_down, middle, snap_down, snap_up
@@ -19,21 +20,58 @@ DUMMIES = 1
 PART_GAP = 800
 
 
-def checked_sizes(nmos, pmos, wn, ln, fingers_n, wp, lp, fingers_p, current_ma, ring_width):
-    """The kit's short names, sizes in nm and finger counts of both devices, checked as every primitive does."""
-    short_n = check_device(nmos, NMOS, "nmos")
-    short_p = check_device(pmos, PMOS, "pmos")
-    check_size(short_n, wn, ln, ("wn", "ln"))
-    check_size(short_p, wp, lp, ("wp", "lp"))
-    check_number("fingers_n", fingers_n, minimum=1, integer=True)
-    check_number("fingers_p", fingers_p, minimum=1, integer=True)
-    check_number("current_ma", current_ma, positive=True)
-    ring_nm = given_width("ring_width", ring_width)
-    sizes = {"n": (short_n, grid_nm("wn", wn), grid_nm("ln", ln), int(fingers_n)),
-             "p": (short_p, grid_nm("wp", wp), grid_nm("lp", lp), int(fingers_p))}
-    for kind, (short, width_nm, length_nm, fingers) in sizes.items():
-        check_channel(short, width_nm, length_nm, fingers, current_ma, parameter=f"fingers_{kind}")
-    return sizes, ring_nm
+@dataclass(frozen=True)
+class LogicSizes:
+    """Devices and sizes of a logic cell as given, in um, with its design current and ring width."""
+    nmos: str
+    pmos: str
+    wn: float
+    ln: float
+    fingers_n: int
+    wp: float
+    lp: float
+    fingers_p: int
+    current_ma: float
+    ring_width: float = None
+
+
+@dataclass(frozen=True)
+class PartSize:
+    """The kit's short name, finger width and length in nm and finger count of one part's devices."""
+    device: str
+    width_nm: int
+    length_nm: int
+    fingers: int
+
+
+@dataclass(frozen=True)
+class LogicCircuit:
+    """A logic cell's devices by part (n, p) with their gate, drain and source nets, each part's rows of
+    (device, units) pairs, the ports and inner nets, and the nets (gates) that carry no design current."""
+    primitive: str
+    ports: list
+    roles: dict
+    rows: dict
+    inner: list = field(default_factory=list)
+    passive: tuple = ()
+
+
+def checked_sizes(sizes):
+    """Both parts' sizes in nm, checked as every primitive does, and the ring width in nm."""
+    short_n = check_device(sizes.nmos, NMOS, "nmos")
+    short_p = check_device(sizes.pmos, PMOS, "pmos")
+    check_size(short_n, sizes.wn, sizes.ln, ("wn", "ln"))
+    check_size(short_p, sizes.wp, sizes.lp, ("wp", "lp"))
+    check_number("fingers_n", sizes.fingers_n, minimum=1, integer=True)
+    check_number("fingers_p", sizes.fingers_p, minimum=1, integer=True)
+    check_number("current_ma", sizes.current_ma, positive=True)
+    ring_nm = given_width("ring_width", sizes.ring_width)
+    parts = {"n": PartSize(short_n, grid_nm("wn", sizes.wn), grid_nm("ln", sizes.ln), int(sizes.fingers_n)),
+             "p": PartSize(short_p, grid_nm("wp", sizes.wp), grid_nm("lp", sizes.lp), int(sizes.fingers_p))}
+    for kind, part in parts.items():
+        check_channel(part.device, part.width_nm, part.length_nm, part.fingers, sizes.current_ma,
+                      parameter=f"fingers_{kind}")
+    return parts, ring_nm
 
 
 def rect_of(values, dx=0, dy=0):
@@ -44,8 +82,7 @@ def draw_part(kind, size, roles, rows, terminals, ring_ma, ring_nm, limits, shar
     """One half of a logic cell: its rows in one body ring, from the matched-row generator, with the body
     named for its supply. The track of each shared net that faces the other part is sized for the net's current,
     because the connector lands there."""
-    short, width_nm, length_nm, _ = size
-    specs = [{"device": short, "width_nm": width_nm, "length_nm": length_nm, "fingers": row,
+    specs = [{"device": size.device, "width_nm": size.width_nm, "length_nm": size.length_nm, "fingers": row,
               "width_parameter": f"w{kind}"} for row in rows]
     currents = {net: terminals[net] for role in roles.values() for net in (role.gate, role.drain, role.source)}
     facing = {net: "top" if kind == "n" else "bottom" for net in shared}
@@ -110,7 +147,17 @@ def part_offset(part):
     return part.get("offset", (0, 0))
 
 
-def draw_logic(name, primitive, ports, sizes, roles, rows, terminals, inner, current_ma, ring_nm, limits, record):
+def expand(circuit, part_sizes, current_ma):
+    """Roles of the devices with their design current, rows of fingers, and the design current of every net."""
+    roles = {kind: {key: Role(key, *nets, current_ma) for key, nets in circuit.roles[kind].items()} for kind in "np"}
+    rows = {kind: [[key for key, count in row for _ in range(count * part_sizes[kind].fingers)]
+                for row in circuit.rows[kind]] for kind in "np"}
+    nets = {net for kind in "np" for role in roles[kind].values() for net in (role.gate, role.drain, role.source)}
+    terminals = {net: 0 if net in circuit.passive else current_ma for net in sorted(nets)}
+    return roles, rows, terminals
+
+
+def draw_logic(name, circuit, sizes, part_sizes, ring_nm, limits):
     """One cell of an NMOS part in a p-tap ring below a PMOS part in an n-well ring, with the nets that both parts
     hold joined by met3 over the rows.
 
@@ -118,6 +165,8 @@ def draw_logic(name, primitive, ports, sizes, roles, rows, terminals, inner, cur
     the tie; a supply that is only a body is labelled on its ring. Inner nets are labelled without a port, so
     that the geometry bench finds them.
     """
+    current_ma = sizes.current_ma
+    roles, rows, terminals = expand(circuit, part_sizes, current_ma)
     stripes = {role.source for kind in "np" for role in roles[kind].values()} | \
               {role.drain for kind in "np" for role in roles[kind].values()}
     held = [{net for role in roles[kind].values() for net in (role.gate, role.drain, role.source)} for kind in "np"]
@@ -126,7 +175,7 @@ def draw_logic(name, primitive, ports, sizes, roles, rows, terminals, inner, cur
     for kind in "np":
         ring_ma = current_ma if SUPPLY[kind] in stripes else current_ma * BODY_CURRENT_SHARE
         terminals.setdefault(SUPPLY[kind], ring_ma)
-        parts.append(draw_part(kind, sizes[kind], roles[kind], rows[kind], terminals, ring_ma, ring_nm, limits,
+        parts.append(draw_part(kind, part_sizes[kind], roles[kind], rows[kind], terminals, ring_ma, ring_nm, limits,
                                joined))
     low, high = parts
 
@@ -173,7 +222,8 @@ def draw_logic(name, primitive, ports, sizes, roles, rows, terminals, inner, cur
         x += width + RISER_SPACE
 
     # pins: ports in their order, then the inner nets
-    for net in ports + inner:
+    ports = list(circuit.ports)
+    for net in ports + list(circuit.inner):
         if net in ties and ties[net]:
             layout.label(net, "metal2", ties[net][0])
         elif net in SUPPLY.values():
@@ -193,7 +243,10 @@ def draw_logic(name, primitive, ports, sizes, roles, rows, terminals, inner, cur
                               outer_nm=list_of(rect_of(ring["outer_nm"], *offset))))
     every_role = {**roles["n"], **roles["p"]}
     stated = [row for part in parts for row in part_rows(part)]
-    sizing = {"primitive": primitive, **record, "design_current_ma": current_ma, "terminals_ma": terminals,
+    sizing = {"primitive": circuit.primitive, "nmos": part_sizes["n"].device, "pmos": part_sizes["p"].device,
+              "wn_um": sizes.wn, "ln_um": sizes.ln, "fingers_n": part_sizes["n"].fingers, "wp_um": sizes.wp,
+              "lp_um": sizes.lp, "fingers_p": part_sizes["p"].fingers,
+              "design_current_ma": current_ma, "terminals_ma": terminals,
               "rings": rings, "derating": limits.derating, "connectors_x_nm": connectors,
               "offset_p_nm": [dx, dy],
               "parts": {part["kind"]: {key: value for key, value in part["sizing"].items() if key != "rings"}
@@ -222,22 +275,11 @@ def list_of(rect):
     return [rect.x0, rect.y0, rect.x1, rect.y1]
 
 
-def logic_cell(primitive, name, ports, roles, rows, inner, nmos, pmos, wn, ln, fingers_n, wp, lp, fingers_p,
-               current_ma, ring_width, limits, passive=()):
-    """Checks every input, then draws; nets named in passive (gates) carry no design current."""
+def logic_cell(circuit, name, sizes, limits):
+    """Checks every input, then draws."""
     check_name(name)
-    sizes, ring_nm = checked_sizes(nmos, pmos, wn, ln, fingers_n, wp, lp, fingers_p, current_ma, ring_width)
-    limits = limits or load_limits()
-    role_sets = {kind: {key: Role(key, *nets, current_ma) for key, nets in roles[kind].items()} for kind in "np"}
-    row_sets = {kind: [[key for key, count in row for _ in range(count * sizes[kind][3])] for row in rows[kind]]
-                for kind in "np"}
-    nets = {net for kind in "np" for role in role_sets[kind].values()
-            for net in (role.gate, role.drain, role.source)}
-    terminals = {net: 0 if net in passive else current_ma for net in sorted(nets)}
-    record = {"nmos": sizes["n"][0], "pmos": sizes["p"][0], "wn_um": wn, "ln_um": ln, "fingers_n": sizes["n"][3],
-              "wp_um": wp, "lp_um": lp, "fingers_p": sizes["p"][3]}
-    return draw_logic(name, primitive, ports, sizes, role_sets, row_sets, terminals, list(inner), current_ma,
-                      ring_nm, limits, record)
+    part_sizes, ring_nm = checked_sizes(sizes)
+    return draw_logic(name, circuit, sizes, part_sizes, ring_nm, limits or load_limits())
 
 
 def inverter(name=None, wn=1, ln=0.5, fingers_n=2, wp=3, lp=0.5, fingers_p=2, current_ma=None,
@@ -245,8 +287,9 @@ def inverter(name=None, wn=1, ln=0.5, fingers_n=2, wp=3, lp=0.5, fingers_p=2, cu
     """Inverter Y = not A; fingers_n and fingers_p are the fingers of each device."""
     roles = {"n": {"N": ("A", "Y", "VSS")}, "p": {"P": ("A", "Y", "VDD")}}
     rows = {"n": [[("N", 1)]], "p": [[("P", 1)]]}
-    return logic_cell("inverter", name, ["A", "Y", "VDD", "VSS"], roles, rows, [], nmos, pmos, wn, ln, fingers_n,
-                      wp, lp, fingers_p, current_ma, ring_width, limits, passive=("A",))
+    circuit = LogicCircuit("inverter", ["A", "Y", "VDD", "VSS"], roles, rows, passive=("A",))
+    sizes = LogicSizes(nmos, pmos, wn, ln, fingers_n, wp, lp, fingers_p, current_ma, ring_width)
+    return logic_cell(circuit, name, sizes, limits)
 
 
 def nand2(name=None, wn=2, ln=0.5, fingers_n=1, wp=3, lp=0.5, fingers_p=1, current_ma=None,
@@ -258,8 +301,9 @@ def nand2(name=None, wn=2, ln=0.5, fingers_n=1, wp=3, lp=0.5, fingers_p=1, curre
     roles = {"n": {"NA": ("A", "Y", "N1"), "NB": ("B", "VSS", "N1")},
              "p": {"PA": ("A", "Y", "VDD"), "PB": ("B", "Y", "VDD")}}
     rows = {"n": [[("NA", 1), ("NB", 1)]], "p": [[("PA", 1), ("PB", 1)]]}
-    return logic_cell("nand2", name, ["A", "B", "Y", "VDD", "VSS"], roles, rows, ["N1"], nmos, pmos, wn, ln,
-                      fingers_n, wp, lp, fingers_p, current_ma, ring_width, limits, passive=("A", "B"))
+    circuit = LogicCircuit("nand2", ["A", "B", "Y", "VDD", "VSS"], roles, rows, ["N1"], passive=("A", "B"))
+    sizes = LogicSizes(nmos, pmos, wn, ln, fingers_n, wp, lp, fingers_p, current_ma, ring_width)
+    return logic_cell(circuit, name, sizes, limits)
 
 
 def nor2(name=None, wn=1, ln=0.5, fingers_n=1, wp=3, lp=0.5, fingers_p=1, current_ma=None,
@@ -273,8 +317,9 @@ def nor2(name=None, wn=1, ln=0.5, fingers_n=1, wp=3, lp=0.5, fingers_p=1, curren
     roles = {"n": {"NA": ("A", "Y", "VSS"), "NB": ("B", "Y", "VSS")},
              "p": {"PB": ("B", "Y", "N1"), "PA": ("A", "VDD", "N1")}}
     rows = {"n": [[("NA", 1), ("NB", 1)]], "p": [[("PA", 1), ("PB", 2), ("PA", 1)]]}
-    return logic_cell("nor2", name, ["A", "B", "Y", "VDD", "VSS"], roles, rows, ["N1"], nmos, pmos, wn, ln,
-                      fingers_n, wp, lp, fingers_p, current_ma, ring_width, limits, passive=("A", "B"))
+    circuit = LogicCircuit("nor2", ["A", "B", "Y", "VDD", "VSS"], roles, rows, ["N1"], passive=("A", "B"))
+    sizes = LogicSizes(nmos, pmos, wn, ln, fingers_n, wp, lp, fingers_p, current_ma, ring_width)
+    return logic_cell(circuit, name, sizes, limits)
 
 
 def transmission_gate(name=None, wn=1, ln=0.5, fingers_n=1, wp=2, lp=0.5, fingers_p=1, current_ma=None,
@@ -283,9 +328,10 @@ def transmission_gate(name=None, wn=1, ln=0.5, fingers_n=1, wp=2, lp=0.5, finger
     rings are sized for the body current (1 % of current_ma)."""
     roles = {"n": {"N": ("EN", "A", "B")}, "p": {"P": ("ENB", "A", "B")}}
     rows = {"n": [[("N", 1)]], "p": [[("P", 1)]]}
-    return logic_cell("transmission_gate", name, ["A", "B", "EN", "ENB", "VDD", "VSS"], roles, rows, [], nmos,
-                      pmos, wn, ln, fingers_n, wp, lp, fingers_p, current_ma, ring_width, limits,
-                      passive=("EN", "ENB"))
+    circuit = LogicCircuit("transmission_gate", ["A", "B", "EN", "ENB", "VDD", "VSS"], roles, rows,
+                           passive=("EN", "ENB"))
+    sizes = LogicSizes(nmos, pmos, wn, ln, fingers_n, wp, lp, fingers_p, current_ma, ring_width)
+    return logic_cell(circuit, name, sizes, limits)
 
 
 def sr_latch(name=None, wn=0.5, ln=0.5, fingers_n=2, wp=1.5, lp=0.5, fingers_p=2, current_ma=None,
@@ -298,5 +344,7 @@ def sr_latch(name=None, wn=0.5, ln=0.5, fingers_n=2, wp=1.5, lp=0.5, fingers_p=2
                    "PS": ("S", "VDD", "N2"), "PQ": ("Q", "QB", "N2")}}
     rows = {"n": [[("NR", 1), ("NQB", 1)], [("NS", 1), ("NQ", 1)]],
             "p": [[("PR", 1), ("PQB", 1)], [("PS", 1), ("PQ", 1)]]}
-    return logic_cell("sr_latch", name, ["S", "R", "Q", "QB", "VDD", "VSS"], roles, rows, ["N1", "N2"], nmos, pmos,
-                      wn, ln, fingers_n, wp, lp, fingers_p, current_ma, ring_width, limits, passive=("S", "R"))
+    circuit = LogicCircuit("sr_latch", ["S", "R", "Q", "QB", "VDD", "VSS"], roles, rows, ["N1", "N2"],
+                           passive=("S", "R"))
+    sizes = LogicSizes(nmos, pmos, wn, ln, fingers_n, wp, lp, fingers_p, current_ma, ring_width)
+    return logic_cell(circuit, name, sizes, limits)

@@ -241,17 +241,15 @@ def slots(nets, widths, start, step):
     return spans
 
 
-def mim_array(name=None, capacitors=None, w=None, l=None, pattern=None, current_ma=None, units=None, dummies=1,
-              device="cap_mim_m3_1", ring_current_ma=None, ring_width=None, strap_width=None, limits=None):
-    """MIM capacitors of equal units in one rectangular array inside dummies rings of dummy units, over a met1
-    shield, in a p-tap guard ring.
+def net_of(unit, side):
+    """The net of a unit's bottom (B) or top (T) plate."""
+    return TIE if unit == DUMMY else f"{side}{unit}"
 
-    capacitors gives each capacitor's unit count ([16]) or a ratio ("1:1") whose step is units units. pattern
-    "array" holds one capacitor; "common_centroid" holds several, each point-symmetric about the array's centre.
-    Capacitor A has the top plate port TA (met4) and the bottom plate port BA (met3), and so on. The dummies'
-    plates, the shield and the ring are tied to VSS. current_ma is the design current of each capacitor's plates,
-    one value for all or a list; without ring_current_ma the ring carries 1 % of their sum.
-    """
+
+def check_mim(name, capacitors, w, l, pattern, current_ma, units, dummies, device, ring_current_ma, ring_width,
+              strap_width):
+    """The parameters of a MIM array as the plan takes them: unit sizes, ring and strap widths in nm, the unit
+    count and design current of each capacitor."""
     check_name(name)
     short = check_device_name(device)
     kind = DEVICES[short]
@@ -269,7 +267,6 @@ def mim_array(name=None, capacitors=None, w=None, l=None, pattern=None, current_
     require("current_ma", current_ma)
     currents = read_currents(current_ma, len(counts))
     check_number("dummies", dummies, minimum=1, maximum=MAX_DUMMIES, integer=True)
-    dummies = int(dummies)
     if ring_current_ma is None:
         ring_current_ma = sum(currents) * BODY_CURRENT_SHARE
     check_number("ring_current_ma", ring_current_ma, positive=True)
@@ -278,34 +275,42 @@ def mim_array(name=None, capacitors=None, w=None, l=None, pattern=None, current_
     if strap_width is not None:
         check_number("strap_width", strap_width, minimum=MIN_WIRE / 1000)
         strap_nm = grid_nm("strap_width", strap_width)
-    limits = limits or load_limits()
+    return {"device": short, "kind": kind, "w": w, "l": l, "width_nm": width_nm, "length_nm": length_nm,
+            "names": list(NAMES[:len(counts)]), "counts": counts, "currents": currents, "pattern": pattern,
+            "dummies": int(dummies), "ring_current_ma": ring_current_ma, "ring_nm": ring_nm, "strap_nm": strap_nm}
 
-    names = list(NAMES[:len(counts)])
+
+def plan_grid(checked):
+    """Rows of unit names, bottom row first, inside the dummy rings."""
+    names, counts, dummies = checked["names"], checked["counts"], checked["dummies"]
     total = sum(counts)
-    estimate = (width_nm + 2 * UNRELATED_METAL3, length_nm + 2 * UNRELATED_METAL3)
+    estimate = (checked["width_nm"] + 2 * UNRELATED_METAL3, checked["length_nm"] + 2 * UNRELATED_METAL3)
     if total > MAX_UNITS:
         raise PrimitiveError("capacitors", f"{total} units exceed {MAX_UNITS} units")
     rows, columns = grid_shape(counts, dummies, *estimate)
     if (rows + 2 * dummies) * (columns + 2 * dummies) > MAX_UNITS:
         raise PrimitiveError("capacitors", f"{total} units in {rows} x {columns} with {dummies} dummy ring"
                                            f"{'s' * (dummies > 1)} exceed {MAX_UNITS} units")
-    if pattern == "array":
+    if checked["pattern"] == "array":
         filled = empty_places(rows, columns, rows * columns - total)
         active = [[DUMMY if row * columns + column in filled else names[0] for column in range(columns)]
                   for row in range(rows)]
     else:
         active = point_symmetric(dict(zip(names, counts)), rows, columns, *estimate)
-    grid = with_dummy_rings(active, dummies)
-    rows, columns = len(grid), len(grid[0])
+    return with_dummy_rings(active, dummies)
 
-    # unit: mimcc cuts and tabs for the largest unit current
-    unit_ma = {letter: current / count for letter, current, count in zip(names, currents, counts)}
+
+def plan_unit(checked, limits):
+    """mimcc cuts and plate tabs of a unit for the largest unit current, and their offsets in the unit."""
+    width_nm, length_nm = checked["width_nm"], checked["length_nm"]
+    unit_ma = {letter: current / count
+               for letter, current, count in zip(checked["names"], checked["currents"], checked["counts"])}
     largest = max(unit_ma.values())
     cuts = cuts_needed(limits, "mimcc", largest)
     across, high = columns_in(CUT, width_nm - 2 * CONTACT_INSET), columns_in(CUT, length_nm - 2 * CONTACT_INSET)
     if across * high < cuts:
-        raise PrimitiveError("current_ma", f"{largest:g} mA a unit needs {cuts} mimcc cuts, and a {w} x {l} um "
-                                           f"unit holds {across * high}")
+        raise PrimitiveError("current_ma", f"{largest:g} mA a unit needs {cuts} mimcc cuts, and a {checked['w']} x "
+                                           f"{checked['l']} um unit holds {across * high}")
     contact_columns = min(across, math.ceil(math.sqrt(cuts)))
     contact_rows = math.ceil(cuts / contact_columns)
     landing = cuts_needed(limits, CUT, largest)
@@ -315,22 +320,30 @@ def mim_array(name=None, capacitors=None, w=None, l=None, pattern=None, current_
     top_tab = snap_up(max(MIN_WIRE, wire_nm(limits, "met4", largest), tab_cuts), 10)
     if bottom_tab > length_nm or top_tab > width_nm:
         raise PrimitiveError("current_ma", f"{largest:g} mA a unit needs plate tabs of {bottom_tab / 1000} and "
-                                           f"{top_tab / 1000} um, wider than the {w} x {l} um unit")
+                                           f"{top_tab / 1000} um, wider than the {checked['w']} x {checked['l']} um "
+                                           f"unit")
+    contact_w, contact_h = contact_width(CUT, contact_columns), contact_width(CUT, contact_rows)
+    return {"unit_ma": unit_ma, "cuts": cuts, "contact_columns": contact_columns, "contact_rows": contact_rows,
+            "contact_w": contact_w, "contact_h": contact_h, "bottom_tab": bottom_tab, "top_tab": top_tab,
+            "offset_x": half_down(width_nm - contact_w), "offset_y": half_down(length_nm - contact_h),
+            "bottom_offset": half_down(length_nm - bottom_tab), "top_offset": half_down(width_nm - top_tab)}
 
-    # straps and buses
-    def net_of(unit, side):
-        return TIE if unit == DUMMY else f"{side}{unit}"
 
+def plan_wires(checked, grid, unit, limits):
+    """Nets, currents and widths of the plate straps and buses on both sides (B for the bottom plates, T for the
+    top plates)."""
+    names, strap_nm = checked["names"], checked["strap_nm"]
+    columns = len(grid[0])
     nets = {side: [TIE] + [f"{side}{letter}" for letter in names] for side in "BT"}
-    plate_ma = {side: {TIE: 0.0, **{f"{side}{letter}": current for letter, current in zip(names, currents)}}
+    plate_ma = {side: {TIE: 0.0, **{f"{side}{letter}": current for letter, current in zip(names, checked["currents"])}}
                 for side in "BT"}
-    share = {side: {TIE: 0.0, **{f"{side}{letter}": unit_ma[letter] for letter in names}} for side in "BT"}
+    share = {side: {TIE: 0.0, **{f"{side}{letter}": unit["unit_ma"][letter] for letter in names}} for side in "BT"}
     lines = {"B": [[row[c] for row in grid] for c in range(columns)], "T": grid}
-    layers = {"B": ("met4", "met3", bottom_tab), "T": ("met3", "met4", top_tab)}
+    layers = {"B": ("met4", "met3", unit["bottom_tab"]), "T": ("met3", "met4", unit["top_tab"])}
     strap_ma, straps, buses = {}, {}, {}
     for side in "BT":
         strap_layer, bus_layer, tab = layers[side]
-        strap_ma[side] = {net: max(sum(net_of(unit, side) == net for unit in line) for line in lines[side])
+        strap_ma[side] = {net: max(sum(net_of(name, side) == net for name in line) for line in lines[side])
                           * share[side][net] for net in nets[side]}
         straps[side] = {net: size_wire(limits, strap_layer, strap_ma[side][net], [(share[side][net], tab)],
                                        strap_nm, "strap_width") for net in nets[side]}
@@ -342,6 +355,16 @@ def mim_array(name=None, capacitors=None, w=None, l=None, pattern=None, current_
                                           [(share[side][net], tab), (strap_ma[side][net], buses[side][net])],
                                           strap_nm, "strap_width")
         straps[side][SHIELD] = strap_nm or MIN_WIRE
+    return {"nets": nets, "plate_ma": plate_ma, "strap_ma": strap_ma, "straps": straps, "buses": buses}
+
+
+def plan_array(checked, limits):
+    """Grid, unit, wires and channels of a MIM array, and the place of every strap and bus, in nm."""
+    grid = plan_grid(checked)
+    rows, columns = len(grid), len(grid[0])
+    unit = plan_unit(checked, limits)
+    wires = plan_wires(checked, grid, unit, limits)
+    nets, straps, buses = wires["nets"], wires["straps"], wires["buses"]
 
     # A tie strap lies at both sides of every channel, so that no plate strap has a unit of another capacitor
     # beside it and the capacitors of a pair see the same wiring.
@@ -350,81 +373,91 @@ def mim_array(name=None, capacitors=None, w=None, l=None, pattern=None, current_
               for side in "BT"}
     gap_x = UNRELATED_METAL3 + spread["B"] + STRAP_CLEARANCE
     gap_y = 2 * UNRELATED_METAL3 + spread["T"]
-    pitch_x, pitch_y = width_nm + gap_x, length_nm + gap_y
+    pitch_x, pitch_y = checked["width_nm"] + gap_x, checked["length_nm"] + gap_y
 
-    layout = Layout()
-    cells = {(r, c): Rect(c * pitch_x, r * pitch_y, c * pitch_x + width_nm, r * pitch_y + length_nm)
-             for r in range(rows) for c in range(columns)}
-    contact_w, contact_h = contact_width(CUT, contact_columns), contact_width(CUT, contact_rows)
-    offset_x = half_down(width_nm - contact_w)
-    offset_y = half_down(length_nm - contact_h)
-    bottom_offset = half_down(length_nm - bottom_tab)
-    top_offset = half_down(width_nm - top_tab)
-
+    # strap slots in each channel, buses beyond the array
     bottom_slots = [slots(order["B"], straps["B"], c * pitch_x - STRAP_CLEARANCE, -1) for c in range(columns)]
     top_slots = [slots(order["T"], straps["T"], r * pitch_y - UNRELATED_METAL3, -1) for r in range(rows)]
-    right = (columns - 1) * pitch_x + width_nm + UNRELATED_METAL3
-    top_buses = slots(nets["T"], buses["T"], right, 1)
-    bottom_buses = slots(nets["B"], buses["B"], -gap_y, -1)
-    left = min(x0 for x0, _ in bottom_slots[0].values())
-    last = max(x1 for _, x1 in bottom_slots[-1].values())
-    lowest = min(y0 for y0, _ in top_slots[0].values())
-    highest = max(y1 for _, y1 in top_slots[-1].values())
+    right = (columns - 1) * pitch_x + checked["width_nm"] + UNRELATED_METAL3
+    return dict(wires, grid=grid, unit=unit, pitch_x=pitch_x, pitch_y=pitch_y, bottom_slots=bottom_slots,
+                top_slots=top_slots, top_buses=slots(nets["T"], buses["T"], right, 1),
+                bottom_buses=slots(nets["B"], buses["B"], -gap_y, -1),
+                left=min(x0 for x0, _ in bottom_slots[0].values()),
+                last=max(x1 for _, x1 in bottom_slots[-1].values()),
+                lowest=min(y0 for y0, _ in top_slots[0].values()),
+                highest=max(y1 for _, y1 in top_slots[-1].values()))
 
-    wires, contacts = [], []
+
+def draw_units(checked, plan, wires, contacts):
+    """Plates, mimcc contact and tabs of every unit, onto the lists of wires and contacts; the devices and the
+    units' positions."""
+    kind, width_nm, length_nm = checked["kind"], checked["width_nm"], checked["length_nm"]
+    unit, grid = plan["unit"], plan["grid"]
+    pitch_x, pitch_y = plan["pitch_x"], plan["pitch_y"]
+    contact_w, contact_h = unit["contact_w"], unit["contact_h"]
     devices, numbers, positions = [], {}, []
-    for (r, c), cap in cells.items():
-        unit = grid[r][c]
-        bottom, top = net_of(unit, "B"), net_of(unit, "T")
+    for r in range(len(grid)):
+        for c in range(len(grid[0])):
+            cap = Rect(c * pitch_x, r * pitch_y, c * pitch_x + width_nm, r * pitch_y + length_nm)
+            name = grid[r][c]
+            bottom, top = net_of(name, "B"), net_of(name, "T")
 
-        # plates, contact and tabs
-        wires.append((kind["bottom"], cap.grown(PLATE_ENCLOSURE)))
-        wires.append((kind["cap"], cap))
-        contact = Rect(cap.x0 + offset_x, cap.y0 + offset_y, cap.x0 + offset_x + contact_w,
-                       cap.y0 + offset_y + contact_h)
-        contacts.append((kind["contact"], contact))
-        tab = Rect(left + c * pitch_x, cap.y0 + bottom_offset, cap.x0, cap.y0 + bottom_offset + bottom_tab)
-        wires.append(("metal3", tab))
-        x0, x1 = bottom_slots[c][bottom]
-        contacts.append(("via3", crossing("via3", x0, tab.y0, x1, tab.y1)))
-        tab = Rect(cap.x0 + top_offset, lowest + r * pitch_y, cap.x0 + top_offset + top_tab,
-                   contact.y0 + half_down(contact_h))
-        wires.append(("metal4", tab))
-        pad_x = half_down(max(contact_w + 2 * CONTACT_METAL4, top_tab))
-        pad_y = half_down(max(contact_h + 2 * CONTACT_METAL4, top_tab))
-        centre_x = contact.x0 + half_down(contact_w)
-        wires.append(("metal4", Rect(centre_x - pad_x, tab.y1 - pad_y, centre_x + pad_x, tab.y1 + pad_y)))
-        y0, y1 = top_slots[r][top]
-        contacts.append(("via3", crossing("via3", tab.x0, y0, tab.x1, y1)))
+            # plates, contact and tabs
+            wires.append((kind["bottom"], cap.grown(PLATE_ENCLOSURE)))
+            wires.append((kind["cap"], cap))
+            contact = Rect(cap.x0 + unit["offset_x"], cap.y0 + unit["offset_y"], cap.x0 + unit["offset_x"] + contact_w,
+                           cap.y0 + unit["offset_y"] + contact_h)
+            contacts.append((kind["contact"], contact))
+            tab = Rect(plan["left"] + c * pitch_x, cap.y0 + unit["bottom_offset"], cap.x0,
+                       cap.y0 + unit["bottom_offset"] + unit["bottom_tab"])
+            wires.append(("metal3", tab))
+            x0, x1 = plan["bottom_slots"][c][bottom]
+            contacts.append(("via3", crossing("via3", x0, tab.y0, x1, tab.y1)))
+            tab = Rect(cap.x0 + unit["top_offset"], plan["lowest"] + r * pitch_y,
+                       cap.x0 + unit["top_offset"] + unit["top_tab"], contact.y0 + half_down(contact_h))
+            wires.append(("metal4", tab))
+            pad_x = half_down(max(contact_w + 2 * CONTACT_METAL4, unit["top_tab"]))
+            pad_y = half_down(max(contact_h + 2 * CONTACT_METAL4, unit["top_tab"]))
+            centre_x = contact.x0 + half_down(contact_w)
+            wires.append(("metal4", Rect(centre_x - pad_x, tab.y1 - pad_y, centre_x + pad_x, tab.y1 + pad_y)))
+            y0, y1 = plan["top_slots"][r][top]
+            contacts.append(("via3", crossing("via3", tab.x0, y0, tab.x1, y1)))
 
-        numbers[unit] = numbers.get(unit, 0) + 1
-        label = "DUMMY" if unit == DUMMY else unit
-        devices.append(Device(f"XC{label}{numbers[unit]}", (top, bottom), DEVICE_PREFIX + short,
-                              {"w": width_nm / 1000, "l": length_nm / 1000}))
-        positions.append([cap.x0, cap.y0, cap.x1, cap.y1])
+            numbers[name] = numbers.get(name, 0) + 1
+            label = "DUMMY" if name == DUMMY else name
+            devices.append(Device(f"XC{label}{numbers[name]}", (top, bottom), DEVICE_PREFIX + checked["device"],
+                                  {"w": width_nm / 1000, "l": length_nm / 1000}))
+            positions.append([cap.x0, cap.y0, cap.x1, cap.y1])
+    return devices, positions
 
-    # straps and buses
-    top_of_tabs = (rows - 1) * pitch_y + bottom_offset + bottom_tab
-    for c in range(columns):
+
+def draw_straps(plan, wires, contacts):
+    """Plate straps, buses and the tie bus's stack down to the shield, onto the lists of wires and contacts; the
+    bus rectangles by side and net, and the via1 of the stack."""
+    grid, nets, unit = plan["grid"], plan["nets"], plan["unit"]
+    top_buses, bottom_buses = plan["top_buses"], plan["bottom_buses"]
+    left, lowest = plan["left"], plan["lowest"]
+    top_of_tabs = (len(grid) - 1) * plan["pitch_y"] + unit["bottom_offset"] + unit["bottom_tab"]
+    for c in range(len(grid[0])):
         for net in dict.fromkeys([net_of(row[c], "B") for row in grid] + [SHIELD]):
-            x0, x1 = bottom_slots[c][net]
+            x0, x1 = plan["bottom_slots"][c][net]
             y0, y1 = bottom_buses[TIE if net == SHIELD else net]
             wires.append(("metal4", Rect(x0, y0, x1, top_of_tabs)))
             contacts.append(("via3", crossing("via3", x0, y0, x1, y1)))
-    for r in range(rows):
-        for net in dict.fromkeys([net_of(unit, "T") for unit in grid[r]] + [SHIELD]):
-            y0, y1 = top_slots[r][net]
+    for r in range(len(grid)):
+        for net in dict.fromkeys([net_of(name, "T") for name in grid[r]] + [SHIELD]):
+            y0, y1 = plan["top_slots"][r][net]
             x0, x1 = top_buses[TIE if net == SHIELD else net]
             wires.append(("metal3", Rect(0, y0, x1, y1)))
             contacts.append(("via3", crossing("via3", x0, y0, x1, y1)))
     bus_rects = {}
     for net in nets["B"]:
         y0, y1 = bottom_buses[net]
-        bus_rects["B", net] = Rect(left, y0, top_buses[TIE][1] if net == TIE else last, y1)
+        bus_rects["B", net] = Rect(left, y0, top_buses[TIE][1] if net == TIE else plan["last"], y1)
         wires.append(("metal3", bus_rects["B", net]))
     for net in nets["T"]:
         x0, x1 = top_buses[net]
-        bus_rects["T", net] = Rect(x0, bottom_buses[TIE][0] if net == TIE else lowest, x1, highest)
+        bus_rects["T", net] = Rect(x0, bottom_buses[TIE][0] if net == TIE else lowest, x1, plan["highest"])
         wires.append(("metal4", bus_rects["T", net]))
     tie_bus = bus_rects["B", TIE]
     x0, x1 = top_buses[TIE]
@@ -438,20 +471,45 @@ def mim_array(name=None, capacitors=None, w=None, l=None, pattern=None, current_
     wires.append(("metal2", Rect(via1.x0, tie_bus.y0, via2.x1, tie_bus.y1)))
     contacts.append(("via2", crossing("via2", via2.x0, via2.y0, via2.x1, via2.y1)))
     contacts.append(("via1", crossing("via1", via1.x0, via1.y0, via1.x1, via1.y1)))
+    return bus_rects, via1
+
+
+def mim_array(name=None, capacitors=None, w=None, l=None, pattern=None, current_ma=None, units=None, dummies=1,
+              device="cap_mim_m3_1", ring_current_ma=None, ring_width=None, strap_width=None, limits=None):
+    """MIM capacitors of equal units in one rectangular array inside dummies rings of dummy units, over a met1
+    shield, in a p-tap guard ring.
+
+    capacitors gives each capacitor's unit count ([16]) or a ratio ("1:1") whose step is units units. pattern
+    "array" holds one capacitor; "common_centroid" holds several, each point-symmetric about the array's centre.
+    Capacitor A has the top plate port TA (met4) and the bottom plate port BA (met3), and so on. The dummies'
+    plates, the shield and the ring are tied to VSS. current_ma is the design current of each capacitor's plates,
+    one value for all or a list; without ring_current_ma the ring carries 1 % of their sum.
+    """
+    checked = check_mim(name, capacitors, w, l, pattern, current_ma, units, dummies, device, ring_current_ma,
+                        ring_width, strap_width)
+    limits = limits or load_limits()
+    plan = plan_array(checked, limits)
+    grid, nets, unit = plan["grid"], plan["nets"], plan["unit"]
+
+    wires, contacts = [], []
+    devices, positions = draw_units(checked, plan, wires, contacts)
+    bus_rects, via1 = draw_straps(plan, wires, contacts)
 
     # shield and guard ring
-    extent = Rect(via1.x0, bottom_buses[nets["B"][-1]][0], top_buses[nets["T"][-1]][1],
-                  (rows - 1) * pitch_y + length_nm + PLATE_ENCLOSURE)
+    extent = Rect(via1.x0, plan["bottom_buses"][nets["B"][-1]][0], plan["top_buses"][nets["T"][-1]][1],
+                  (len(grid) - 1) * plan["pitch_y"] + checked["length_nm"] + PLATE_ENCLOSURE)
     inner = extent.grown(MIM_HOLE_MARGIN)
     inner = Rect(snap_down(inner.x0, 10), snap_down(inner.y0, 10), snap_up(inner.x1, 10), snap_up(inner.y1, 10))
-    ring_nm, ring = fit_ring(limits, ring_current_ma, lambda width: contact_strips(inner, width), ring_nm,
-                             "ring_width")
+    ring_nm, ring = fit_ring(limits, checked["ring_current_ma"], lambda width: contact_strips(inner, width),
+                             checked["ring_nm"], "ring_width")
+    layout = Layout()
     layout.paint("metal1", inner)
     draw_tap_ring(layout, inner, ring_nm, "ptap", well=False)
     for layer, rect in wires + contacts:
         layout.paint(layer, rect)
     outer = inner.grown(ring_nm)
 
+    names, counts = checked["names"], checked["counts"]
     ports = []
     for letter in names:
         top = bus_rects["T", f"T{letter}"]
@@ -464,21 +522,24 @@ def mim_array(name=None, capacitors=None, w=None, l=None, pattern=None, current_
     layout.label(TIE, "metal1", Rect(outer.x0, inner.y1, outer.x1, outer.y1))
     ports.append(TIE)
 
+    plate_ma, strap_ma, straps, buses = plan["plate_ma"], plan["strap_ma"], plan["straps"], plan["buses"]
     terminals = {port: plate_ma[port[0]][port] for port in ports[:-1]}
-    terminals[TIE] = ring_current_ma
+    terminals[TIE] = checked["ring_current_ma"]
     sizing = {
-        "primitive": "mim_array", "device": short, "w_um": w, "l_um": l, "capacitors": dict(zip(names, counts)),
-        "pattern": pattern, "dummies": dummies, "design_current_ma": dict(zip(names, currents)),
+        "primitive": "mim_array", "device": checked["device"], "w_um": w, "l_um": l,
+        "capacitors": dict(zip(names, counts)), "pattern": pattern, "dummies": checked["dummies"],
+        "design_current_ma": dict(zip(names, checked["currents"])),
         "terminals_ma": terminals, "derating": limits.derating, "guard_ring": ring,
         "ring_outer_nm": [outer.x0, outer.y0, outer.x1, outer.y1],
         "rings": [ring_entry("guard", "ptap", TIE, [inner], outer)],
         "shield": {"layer": "met1", "box_nm": [inner.x0, inner.y0, inner.x1, inner.y1]},
-        "unit": {"mimcc": {"needed": cuts, "drawn": contact_columns * contact_rows},
-                 "bottom_tab_nm": bottom_tab, "top_tab_nm": top_tab, "pitch_nm": [pitch_x, pitch_y]},
+        "unit": {"mimcc": {"needed": unit["cuts"], "drawn": unit["contact_columns"] * unit["contact_rows"]},
+                 "bottom_tab_nm": unit["bottom_tab"], "top_tab_nm": unit["top_tab"],
+                 "pitch_nm": [plan["pitch_x"], plan["pitch_y"]]},
         "straps": {net: {"current_ma": strap_ma[side][net], "strap_nm": straps[side][net],
                          "bus_nm": buses[side][net], "bus_current_ma": plate_ma[side][net]}
                    for side in "BT" for net in nets[side][1:]},
-        "array": {"pattern": pattern, "unit_nm": [width_nm, length_nm], "centroid_held": True,
+        "array": {"pattern": pattern, "unit_nm": [checked["width_nm"], checked["length_nm"]], "centroid_held": True,
                   "capacitors": {letter: {"top": f"T{letter}", "bottom": f"B{letter}", "units": count}
                                  for letter, count in zip(names, counts)},
                   "dummy": TIE, "grid": grid, "positions_nm": positions},

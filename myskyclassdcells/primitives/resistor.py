@@ -253,15 +253,10 @@ def assign_tracks(links):
     return result, len(levels)
 
 
-def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, bits=None, fixed=0,
-             current_ma=None, series=None, dummies=1, body_current_ma=None, ring_width=None, limits=None):
-    """Strips of one resistor device in a row with dummies at both ends, joined in series on met2 tracks.
-
-    A ladder (`ladder` with a list of unit counts, `binary` or `thermometer` with `bits`) has a tap port T0 to
-    Tn at each end of each segment, a pair has ports PA, NA, PB, NB, a single resistor P and N, and the p-tap
-    ring that ties the dummies and the substrate is B. `series` (device, w, l) adds to every unit a strip of a
-    second device in a row below, in series, as a compensating resistor.
-    """
+def check_resistor(name, device, w, l, pattern, units, bits, fixed, current_ma, series, dummies, body_current_ma,
+                   ring_width):
+    """The parameters of a resistor as the plan takes them: its rows of strips (the series row first), the unit
+    counts of each resistor's segments, its currents and its ring width in nm."""
     check_name(name)
     short = check_resistor_device("device", device)
     width_nm, length_nm = check_body(short, "w", "l", w, l)
@@ -271,12 +266,10 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
     chains = chain_units(pattern, units, bits, fixed)
     check_number("current_ma", current_ma, positive=True)
     check_number("dummies", dummies, minimum=1, maximum=4, integer=True)
-    dummies = int(dummies)
     if body_current_ma is None:
         body_current_ma = current_ma * BODY_CURRENT_SHARE
     check_number("body_current_ma", body_current_ma, positive=True)
     ring_nm = given_width("ring_width", ring_width)
-    limits = limits or load_limits()
 
     rows = [{"device": short, "width_nm": width_nm, "length_nm": length_nm}]
     if series is not None:
@@ -288,28 +281,22 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
     strips = sum(sum(counts) for counts in chains.values())
     if strips * len(rows) > MAX_STRIPS:
         raise PrimitiveError("units", f"{strips * len(rows)} strips are more than {MAX_STRIPS}")
+    return {"name": name, "device": short, "pattern": pattern, "chains": chains, "rows": rows,
+            "series": series is not None, "strips": strips, "current_ma": current_ma, "dummies": int(dummies),
+            "body_current_ma": body_current_ma, "ring_nm": ring_nm}
 
-    # columns of the row left to right, each a unit of one resistor
-    if pattern == "pair":
-        order, held = pair_order(chains["A"][0], chains["B"][0])
-    else:
-        resistor_name = next(iter(chains))
-        order, held = [resistor_name] * strips, False
-    for index, row in enumerate(rows):
-        parameter = "series" if series is not None and index == 0 else "w"
-        row["plan"] = head_plan(limits, row["device"], row["width_nm"], current_ma, parameter)
-        spec = BODIES[row["device"]]
-        row["body_nm"] = row["length_nm"] - spec.marker_nm
-    pitch = max(max(row["width_nm"], row["plan"]["pad_width_nm"]) + BODIES[row["device"]].space_nm for row in rows)
-    pitch = snap_up(pitch, 2 * GRID_NM)
-    columns = dummies * 2 + len(order)
-    centres, taps = column_plan(rows, columns, pitch)
 
-    # walk each resistor's columns in order, alternately up and down, with a named node between segments
+def chain_devices(checked, order, columns):
+    """Devices, links and port names of every resistor's chain, and the owner of every column.
+
+    Each resistor's columns are walked in order, alternately up and down, with a named node between segments.
+    A link is the channel and the two columns that a node joins.
+    """
+    rows, pattern, dummies = checked["rows"], checked["pattern"], checked["dummies"]
     devices, links, port_names = [], {}, []
     owners = ["dummy"] * columns
     count = 0
-    for resistor_name, segments in chains.items():
+    for resistor_name, segments in checked["chains"].items():
         indexes = [dummies + index for index, owner in enumerate(order) if owner == resistor_name]
         bounds = [0]
         for units_in_segment in segments:
@@ -343,6 +330,27 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
             count += 1
             devices.append(Device(f"XRDUMMY{count}", ("B", "B", "B"), model_of(row["device"], row["width_nm"]),
                                   params_of(row["device"], row["width_nm"], row["length_nm"])))
+    return devices, links, port_names, owners
+
+
+def plan_rows(checked, limits):
+    """Columns, devices and links of a resistor, and the vertical plan of its channels, tracks and rows, in nm."""
+    rows, chains, current_ma = checked["rows"], checked["chains"], checked["current_ma"]
+
+    # columns of the row left to right, each a unit of one resistor
+    if checked["pattern"] == "pair":
+        order, held = pair_order(chains["A"][0], chains["B"][0])
+    else:
+        order, held = [next(iter(chains))] * checked["strips"], False
+    for index, row in enumerate(rows):
+        parameter = "series" if checked["series"] and index == 0 else "w"
+        row["plan"] = head_plan(limits, row["device"], row["width_nm"], current_ma, parameter)
+        row["body_nm"] = row["length_nm"] - BODIES[row["device"]].marker_nm
+    pitch = max(max(row["width_nm"], row["plan"]["pad_width_nm"]) + BODIES[row["device"]].space_nm for row in rows)
+    pitch = snap_up(pitch, 2 * GRID_NM)
+    columns = checked["dummies"] * 2 + len(order)
+    centres, taps = column_plan(rows, columns, pitch)
+    devices, links, port_names, owners = chain_devices(checked, order, columns)
 
     # vertical plan: bottom channel, rows bottom up with a channel between two rows, top channel
     channels = {}
@@ -353,12 +361,8 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
     track_width = max(MIN_TRACK, snap_up(stack_width_um(limits, current_ma, ["met2"]) * 1000, 10),
                       via_track(limits, current_ma, 2 * riser_half))
     track_pitch = track_width + TRACK_SPACE
-
-    def channel_height(side):
-        return CHANNEL_GAP + channels[side][1] * track_pitch
-
-    layout = Layout()
-    y = channel_height("bottom")
+    channel_height = {side: CHANNEL_GAP + channels[side][1] * track_pitch for side in channels}
+    y = channel_height["bottom"]
     placed = []
     for index, row in enumerate(rows):
         head = row["plan"]["head_nm"]
@@ -367,24 +371,31 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
                        "y1": bottom + row["body_nm"] + head})
         y = placed[-1]["y1"] + (ROW_GAP if index + 1 < len(rows) else 0)
     top_of_rows = y
-    total_height = top_of_rows + channel_height("top")
 
-    def track_rect(side, level, left, right):
+    # one met2 track a link, its level counted outwards from the rows
+    tracks = {}
+    for net, (side, left, right) in links.items():
+        level = channels[side][0][net]
         if side == "bottom":
-            y1 = channel_height("bottom") - CHANNEL_GAP // 2 - level * track_pitch
+            y1 = channel_height["bottom"] - CHANNEL_GAP // 2 - level * track_pitch
             y0 = y1 - track_width
         else:
             y0 = top_of_rows + CHANNEL_GAP // 2 + level * track_pitch
             y1 = y0 + track_width
-        return Rect(left - riser_half, y0, right + riser_half, y1)
+        tracks[net] = Rect(centres[left] - riser_half, y0, centres[right] + riser_half, y1)
+    return {"held": held, "pitch": pitch, "columns": columns, "centres": centres, "taps": taps, "devices": devices,
+            "links": links, "port_names": port_names, "owners": owners, "channels": channels, "placed": placed,
+            "riser_half": riser_half, "track_width": track_width, "tracks": tracks,
+            "height": top_of_rows + channel_height["top"]}
 
-    # strips, heads, contacts and pads
-    pads = {}
-    bodies = []
-    for level, item in enumerate(placed):
+
+def draw_strips(layout, plan):
+    """Bodies, heads, contacts and met1 pads of every strip; the pads by column, end and row, and the bodies."""
+    pads, bodies = {}, []
+    for level, item in enumerate(plan["placed"]):
         row, spec = item["row"], BODIES[item["row"]["device"]]
-        plan = row["plan"]
-        for column, xc in enumerate(centres):
+        heads = row["plan"]
+        for column, xc in enumerate(plan["centres"]):
             x0, x1 = about(xc, row["width_nm"])
             body = Rect(x0, item["body_y0"], x1, item["body_y1"])
             layout.paint(spec.body, body)
@@ -394,57 +405,58 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
                 head = Rect(x0, h0, x1, h1)
                 near = h1 if end == "bottom" else h0
                 sign = -1 if end == "bottom" else 1
-                c0, c1 = sorted((near + sign * plan["contact_y_nm"][0], near + sign * plan["contact_y_nm"][1]))
+                c0, c1 = sorted((near + sign * heads["contact_y_nm"][0], near + sign * heads["contact_y_nm"][1]))
                 layout.paint(spec.head, head)
                 if not spec.marker_nm:
-                    left, right = about(xc, plan["contact_x_nm"])
+                    left, right = about(xc, heads["contact_x_nm"])
                     contact = Rect(left, c0, right, c1)
                     layout.paint(spec.contact, contact)
                     layout.paint("locali", Rect(contact.x0, c0 - RULES["li_licon_end"].value,
                                                 contact.x1, c1 + RULES["li_licon_end"].value))
-                mcon = centered(xc, middle(c0, c1), *plan["mcon_nm"])
+                mcon = centered(xc, middle(c0, c1), *heads["mcon_nm"])
                 layout.paint("viali", mcon)
-                pad = Rect(xc - plan["pad_width_nm"] // 2, mcon.y0 - PAD_END, xc + plan["pad_width_nm"] // 2,
-                           mcon.y1 + PAD_END)
+                half = heads["pad_width_nm"] // 2
+                pad = Rect(xc - half, mcon.y0 - PAD_END, xc + half, mcon.y1 + PAD_END)
                 layout.paint("metal1", pad)
                 pads[(column, end, level)] = pad
-    outermost = {"bottom": 0, "top": len(placed) - 1}
+    return pads, bodies
 
-    def pad_of(column, end):
-        return pads[(column, end, outermost[end])]
 
-    # the straps between the two rows of a unit
-    if len(rows) == 2:
-        for column in range(columns):
+def draw_links(layout, plan, pads):
+    """The straps between the two rows of a unit, and the track, risers and via1 of every link."""
+    if len(plan["placed"]) == 2:
+        for column in range(plan["columns"]):
             low, high = pads[(column, "top", 0)], pads[(column, "bottom", 1)]
             layout.paint("metal1", Rect(low.x0, low.y0, low.x1, high.y1))
-
-    # tracks, risers and vias of every link
-    tracks = {}
-    for net, (side, left, right) in links.items():
-        level = channels[side][0][net]
-        track = track_rect(side, level, centres[left], centres[right])
+    outermost = {"bottom": 0, "top": len(plan["placed"]) - 1}
+    riser_half = plan["riser_half"]
+    for net, (side, left, right) in plan["links"].items():
+        track = plan["tracks"][net]
         layout.paint("metal2", track)
-        tracks[net] = track
         for column in sorted({left, right}):
-            pad = pad_of(column, side)
-            xc = centres[column]
+            pad = pads[(column, side, outermost[side])]
+            xc = plan["centres"][column]
             riser = Rect(xc - riser_half, track.y0, xc + riser_half, pad.y1) if side == "bottom" else \
                 Rect(xc - riser_half, pad.y0, xc + riser_half, track.y1)
             layout.paint("metal1", riser)
             layout.paint("via1", centered(xc, middle(track.y0, track.y1), via_span(2 * riser_half),
-                                          via_span(track_width)))
+                                          via_span(plan["track_width"])))
 
-    # ring around everything, with the dummies' heads strapped to it on met1
+
+def draw_ring(layout, checked, plan, pads, limits):
+    """The p-tap ring around everything, its tap columns, and the dummies' heads strapped to it on met1; the
+    ring's width and sizing, inner edge and holes."""
+    tracks, centres, pitch = plan["tracks"], plan["centres"], plan["pitch"]
+    columns, dummies = plan["columns"], checked["dummies"]
     left_edge = min(min(rect.x0 for rect in tracks.values()), centres[0] - pitch // 2)
     right_edge = max(max(rect.x1 for rect in tracks.values()), centres[-1] + pitch // 2)
     inner = Rect(snap_down(left_edge - RESISTOR_HOLE_MARGIN, 10), -RESISTOR_HOLE_MARGIN,
-                 snap_up(right_edge + RESISTOR_HOLE_MARGIN, 10), snap_up(total_height + RESISTOR_HOLE_MARGIN, 10))
-    ring_nm, ring_sizing = fit_ring(limits, body_current_ma, lambda ring: contact_strips(inner, ring), ring_nm,
-                                    "ring_width")
+                 snap_up(right_edge + RESISTOR_HOLE_MARGIN, 10), snap_up(plan["height"] + RESISTOR_HOLE_MARGIN, 10))
+    ring_nm, ring_sizing = fit_ring(limits, checked["body_current_ma"], lambda ring: contact_strips(inner, ring),
+                                    checked["ring_nm"], "ring_width")
     draw_tap_ring(layout, inner, ring_nm, "ptap", well=False)
     holes, left = [], inner.x0
-    for x0, x1 in taps:
+    for x0, x1 in plan["taps"]:
         column = Rect(x0, inner.y0, x1, inner.y1)
         contacts = Rect(x0 + TAP_ENCLOSURE, inner.y0 + CORNER_GAP, x1 - TAP_ENCLOSURE, inner.y1 - CORNER_GAP)
         layout.paint("mvpsubdiff", column)
@@ -453,7 +465,7 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
         holes.append(Rect(left, inner.y0, x0, inner.y1))
         left = x1
     holes.append(Rect(left, inner.y0, inner.x1, inner.y1))
-    for level in range(len(placed)):
+    for level in range(len(plan["placed"])):
         for end in ("bottom", "top"):
             for group, edge in ((range(dummies), inner.x0), (range(columns - dummies, columns), inner.x1)):
                 ends = [pads[(column, end, level)] for column in group]
@@ -462,11 +474,32 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
                     layout.paint("metal1", Rect(edge, y0, ends[-1].x1, y1))
                 else:
                     layout.paint("metal1", Rect(ends[0].x0, y0, edge, y1))
+    return ring_nm, ring_sizing, inner, holes
+
+
+def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, bits=None, fixed=0,
+             current_ma=None, series=None, dummies=1, body_current_ma=None, ring_width=None, limits=None):
+    """Strips of one resistor device in a row with dummies at both ends, joined in series on met2 tracks.
+
+    A ladder (`ladder` with a list of unit counts, `binary` or `thermometer` with `bits`) has a tap port T0 to
+    Tn at each end of each segment, a pair has ports PA, NA, PB, NB, a single resistor P and N, and the p-tap
+    ring that ties the dummies and the substrate is B. `series` (device, w, l) adds to every unit a strip of a
+    second device in a row below, in series, as a compensating resistor.
+    """
+    checked = check_resistor(name, device, w, l, pattern, units, bits, fixed, current_ma, series, dummies,
+                             body_current_ma, ring_width)
+    limits = limits or load_limits()
+    plan = plan_rows(checked, limits)
+
+    layout = Layout()
+    pads, bodies = draw_strips(layout, plan)
+    draw_links(layout, plan, pads)
+    ring_nm, ring_sizing, inner, holes = draw_ring(layout, checked, plan, pads, limits)
 
     # pins at the middle of each port's track
     ports = []
-    for net in port_names:
-        track = tracks[net]
+    for net in plan["port_names"]:
+        track = plan["tracks"][net]
         centre = middle(track.x0, track.x1)
         layout.label(net, "metal2", Rect(centre - PIN_HALF, track.y0, centre + PIN_HALF, track.y1))
         ports.append(net)
@@ -474,19 +507,20 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
     layout.label("B", "metal1", Rect(outer.x0, inner.y1, outer.x1, outer.y1))
     ports.append("B")
 
+    rows, channels = checked["rows"], plan["channels"]
     terminals = {port: current_ma for port in ports}
-    terminals["B"] = body_current_ma
-    strip_rows = [list(owners) for _ in rows]
+    terminals["B"] = checked["body_current_ma"]
     sizing = {
-        "primitive": "resistor", "device": short, "w_um": w, "l_um": l, "pattern": pattern,
+        "primitive": "resistor", "device": checked["device"], "w_um": w, "l_um": l, "pattern": pattern,
         "series": None if series is None else {"device": rows[0]["device"], "w_um": series["w"],
                                                "l_um": series["l"]},
-        "segments": {name: counts for name, counts in chains.items()}, "design_current_ma": current_ma,
+        "segments": {chain: counts for chain, counts in checked["chains"].items()}, "design_current_ma": current_ma,
         "terminals_ma": terminals, "derating": limits.derating,
         "ring": ring_sizing, "ring_outer_nm": [outer.x0, outer.y0, outer.x1, outer.y1],
-        "rings": [ring_entry("body", "ptap", "B", holes, outer)], "tap_columns_nm": [list(tap) for tap in taps],
-        "resistors": {"rows": strip_rows, "ports": port_names, "centroid_held": held, "pitch_nm": pitch,
-                      "bodies": bodies, "heads": [row["plan"] for row in rows],
-                      "tracks": {net: [side, channels[side][0][net]] for net, (side, _, _) in links.items()}},
+        "rings": [ring_entry("body", "ptap", "B", holes, outer)], "tap_columns_nm": [list(tap) for tap in plan["taps"]],
+        "resistors": {"rows": [list(plan["owners"]) for _ in rows], "ports": plan["port_names"],
+                      "centroid_held": plan["held"], "pitch_nm": plan["pitch"], "bodies": bodies,
+                      "heads": [row["plan"] for row in rows],
+                      "tracks": {net: [side, channels[side][0][net]] for net, (side, _, _) in plan["links"].items()}},
     }
-    return Instance(name, ports, layout, devices, sizing)
+    return Instance(name, ports, layout, plan["devices"], sizing)
