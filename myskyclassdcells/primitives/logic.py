@@ -239,8 +239,8 @@ def draw_logic(name, circuit, sizes, part_sizes, ring_nm, limits):
         offset = part_offset(part)
         for ring in part["sizing"]["rings"]:
             rings.append(dict(ring, port=part["body"],
-                              boxes_nm=[list_of(rect_of(box, *offset)) for box in ring["boxes_nm"]],
-                              outer_nm=list_of(rect_of(ring["outer_nm"], *offset))))
+                              boxes_nm=[box_nm(rect_of(box, *offset)) for box in ring["boxes_nm"]],
+                              outer_nm=box_nm(rect_of(ring["outer_nm"], *offset))))
     every_role = {**roles["n"], **roles["p"]}
     stated = [row for part in parts for row in part_rows(part)]
     sizing = {"primitive": circuit.primitive, "nmos": part_sizes["n"].device, "pmos": part_sizes["p"].device,
@@ -271,7 +271,8 @@ def part_rows(part):
             for row in part["sizing"]["rows"]]
 
 
-def list_of(rect):
+def box_nm(rect):
+    """A rectangle as the sizing record keeps it, [x0, y0, x1, y1]."""
     return [rect.x0, rect.y0, rect.x1, rect.y1]
 
 

@@ -205,7 +205,7 @@ def wire_nm(limits, layer, current_ma):
     return snap_up(stack_width_um(limits, current_ma, [layer]) * 1000, 10)
 
 
-def via_span(limits, current_ma, across):
+def landing_width(limits, current_ma, across):
     """Width of a wire that holds the via3 cuts of current_ma where it crosses a wire of width across."""
     columns = columns_in(CUT, across - 2 * VIA_ENDS[CUT])
     rows = max(1, math.ceil(cuts_needed(limits, CUT, current_ma) / columns))
@@ -222,7 +222,7 @@ def size_wire(limits, layer, current_ma, landings, given, parameter):
     """Width of a strap or bus on layer for current_ma whose via3 landings each carry (current, crossing width);
     a given width is checked instead and refused where it is too narrow."""
     needed = max([MIN_WIRE, wire_nm(limits, layer, current_ma)] +
-                 [via_span(limits, current, across) for current, across in landings])
+                 [landing_width(limits, current, across) for current, across in landings])
     if given is None:
         return snap_up(needed, 10)
     if given < needed:

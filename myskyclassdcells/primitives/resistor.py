@@ -10,7 +10,8 @@ from .ring import contact_strips, draw_tap_ring, fit_ring, given_width, ring_ent
 
 
 @dataclass(frozen=True)
-class Body:
+class ResistorDevice:
+    """A resistor device of the kit: Magic layers of its body, head and contact, model name, widths and sizes in nm."""
     body: str
     head: str
     contact: str
@@ -28,12 +29,12 @@ POLY_MARKER = 2 * 80
 POLY_BODY_LEAST = 350  # poly.1a
 POLY_LEAST_L = snap_up(POLY_BODY_LEAST + POLY_MARKER, GRID_NM)
 BODIES = {
-    "res_xhigh_po": Body("uhrpoly", "xpc", "xpc", "res_xhigh_po_{width}", (350, 690, 1410, 2850, 5730),
-                         2160, POLY_MARKER, POLY_LEAST_L, 400),
-    "res_high_po": Body("xhrpoly", "xpc", "xpc", "res_high_po_{width}", (350, 690, 1410, 2850, 5730),
-                        2160, POLY_MARKER, POLY_LEAST_L, 400),
-    "res_generic_nd__hv": Body("mvrdn", "mvndiff", "mvndc", "res_generic_nd__hv", (420, 100000),
-                               0, 0, 2100, 300),
+    "res_xhigh_po": ResistorDevice("uhrpoly", "xpc", "xpc", "res_xhigh_po_{width}", (350, 690, 1410, 2850, 5730),
+                                   2160, POLY_MARKER, POLY_LEAST_L, 400),
+    "res_high_po": ResistorDevice("xhrpoly", "xpc", "xpc", "res_high_po_{width}", (350, 690, 1410, 2850, 5730),
+                                  2160, POLY_MARKER, POLY_LEAST_L, 400),
+    "res_generic_nd__hv": ResistorDevice("mvrdn", "mvndiff", "mvndc", "res_generic_nd__hv", (420, 100000),
+                                         0, 0, 2100, 300),
 }
 LADDERS = ("ladder", "binary", "thermometer")
 PATTERNS = LADDERS + ("pair", "single")
@@ -60,13 +61,13 @@ TAP_CLEARANCE = 1000
 MAX_STRIPS = 400
 
 
-def about(xc, width):
+def centered_span(xc, width):
     """Left and right edge of a width about a centre, on the grid, half a grid step left where it must be."""
     x0 = xc - half_down(width)
     return x0, x0 + width
 
 
-def via_span(width):
+def widest_via1(width):
     """Width of the widest via1 area that a met1 and met2 width encloses, at least one cut."""
     return contact_width("via1", max(1, columns_in("via1", width - 2 * RULES["met1_via1_end"].value)))
 
@@ -232,7 +233,7 @@ def column_plan(rows, columns, pitch):
     centres, taps = [], []
     for index in range(columns):
         if index and index % group == 0:
-            taps.append(about(snap_down(centres[-1] + pitch // 2 + extra // 2), TAP_WIDTH))
+            taps.append(centered_span(snap_down(centres[-1] + pitch // 2 + extra // 2), TAP_WIDTH))
         centres.append(index * pitch + len(taps) * extra)
     return centres, taps
 
@@ -396,7 +397,7 @@ def draw_strips(layout, plan):
         row, spec = item["row"], BODIES[item["row"]["device"]]
         heads = row["plan"]
         for column, xc in enumerate(plan["centres"]):
-            x0, x1 = about(xc, row["width_nm"])
+            x0, x1 = centered_span(xc, row["width_nm"])
             body = Rect(x0, item["body_y0"], x1, item["body_y1"])
             layout.paint(spec.body, body)
             bodies.append({"column": column, "device": row["device"],
@@ -408,7 +409,7 @@ def draw_strips(layout, plan):
                 c0, c1 = sorted((near + sign * heads["contact_y_nm"][0], near + sign * heads["contact_y_nm"][1]))
                 layout.paint(spec.head, head)
                 if not spec.marker_nm:
-                    left, right = about(xc, heads["contact_x_nm"])
+                    left, right = centered_span(xc, heads["contact_x_nm"])
                     contact = Rect(left, c0, right, c1)
                     layout.paint(spec.contact, contact)
                     layout.paint("locali", Rect(contact.x0, c0 - RULES["li_licon_end"].value,
@@ -439,8 +440,8 @@ def draw_links(layout, plan, pads):
             riser = Rect(xc - riser_half, track.y0, xc + riser_half, pad.y1) if side == "bottom" else \
                 Rect(xc - riser_half, pad.y0, xc + riser_half, track.y1)
             layout.paint("metal1", riser)
-            layout.paint("via1", centered(xc, middle(track.y0, track.y1), via_span(2 * riser_half),
-                                          via_span(plan["track_width"])))
+            layout.paint("via1", centered(xc, middle(track.y0, track.y1), widest_via1(2 * riser_half),
+                                          widest_via1(plan["track_width"])))
 
 
 def draw_ring(layout, checked, plan, pads, limits):
