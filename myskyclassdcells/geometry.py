@@ -10,6 +10,7 @@ def snap_up(value_nm, grid=GRID_NM):
 
 
 def snap_down(value_nm, grid=GRID_NM):
+    """The grid step at or below value_nm."""
     return value_nm // grid * grid
 
 

@@ -48,8 +48,10 @@ RULES = {
     "hvi_space": Rule(700, "hvi.2a"),
 }
 
-# the library's own drawing values, in nm
+# body and ring current, as a share of the design current
 BODY_CURRENT_SHARE = 0.01
+
+# the library's own rules, in nm: latch-up reach from a tap, LU.2 less a margin
 LATCHUP_MARGIN = 1000
 LATCHUP_REACH = RULES["latchup_tap_distance"].value - LATCHUP_MARGIN
 

@@ -166,7 +166,7 @@ def draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma
         bottom = max(0, gate_strap_top + met1_space(x1 - x0) + RULES["met1_mcon_end"].value)
         return Rect(x0 + margin, bottom, x1 - margin, width_nm)
 
-    # body ring and tap columns, as wide as the body current needs
+    # body ring and tap columns
     def body_inner(row_length):
         return Rect(-clearance, -BODY_BELOW, row_length + clearance, width_nm + BODY_ABOVE)
 
@@ -193,7 +193,7 @@ def draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma
         bars.append(bar)
         stripes += [(x + index * pitch + sd // 2, "S" if index % 2 == 0 else "D") for index in range(count + 1)]
 
-    # source and drain stripes, stacked li1 to met4, with as many contact columns as the current needs
+    # source and drain stripes
     column = (COLUMN_END, width_nm - COLUMN_END)
     half = {via: entry["width_nm"] // 2 for via, entry in plan["columns"].items()}
     li_half = plan["li_width_nm"] // 2
@@ -206,7 +206,7 @@ def draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma
         layout.paint("via1", Rect(xc - half["via1"], column[0], xc + half["via1"], column[1]))
         layout.paint("via2", Rect(xc - half["via2"], column[0], xc + half["via2"], column[1]))
 
-    # gate strap: poly contacts and li1 on each bar, met1 and met2 across the row
+    # gate strap
     for bar in bars:
         pc = Rect(bar.x0 + RULES["poly_licon_end"].value, contact_y[0], bar.x1 - RULES["poly_licon_end"].value,
                   contact_y[1])
@@ -221,7 +221,7 @@ def draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma
                               gate_strap.x1 - RULES["met1_via1_end"].value, gate_strap.y1 - via_margin))
     layout.paint("metal2", gate_strap)
 
-    # body tie ring, with tap columns between groups that join its top side above the gate strap
+    # body tie ring and tap columns
     draw_tap_ring(layout, inner, ring_width_nm, kind, well=False)
     for x0, x1 in taps:
         layout.paint(names["tap"], Rect(x0, inner.y0, x1, inner.y1))
@@ -232,7 +232,7 @@ def draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma
         layout.paint("metal1", Rect(x0, gate_strap_top + met1_space(x1 - x0), x1, inner.y1))
     ring_outer = inner.grown(ring_width_nm)
 
-    # source bus below, drain bus above, each on met3 and met4
+    # source and drain buses
     bus_plan = size_bus(limits, current_ma, ring_outer.width)
     height = bus_plan["height_nm"]
     buses = {"S": Rect(ring_outer.x0, ring_outer.y0 - height, ring_outer.x1, ring_outer.y0),

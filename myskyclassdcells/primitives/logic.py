@@ -179,7 +179,7 @@ def draw_logic(name, circuit, sizes, part_sizes, ring_nm, limits):
                                joined))
     low, high = parts
 
-    # the PMOS part above the NMOS part, both rings centred on one line
+    # PMOS part above the NMOS part
     below, above = low["layout"].bbox(), high["layout"].bbox()
     outer_n, outer_p = Rect(*low["sizing"]["ring_outer_nm"]), Rect(*high["sizing"]["ring_outer_nm"])
     dx = half_down((outer_n.x0 + outer_n.x1) - (outer_p.x0 + outer_p.x1))
@@ -194,8 +194,7 @@ def draw_logic(name, circuit, sizes, part_sizes, ring_nm, limits):
         if part["body"] in stripes:
             ties[part["body"]] = supply_ties(layout, part, terminals[part["body"]], limits, *part_offset(part))
 
-    # met3 connectors from the highest NMOS track of each shared net to the lowest PMOS track, over the rows,
-    # each as wide as its net's current needs in met3 and in via2 at either end
+    # met3 connectors between the parts
     shared = [net for net in dict.fromkeys(place["net"] for place in low["tracks"])
               if net not in SUPPLY.values() and any(place["net"] == net for place in high["tracks"])]
     ends = {}
@@ -221,7 +220,7 @@ def draw_logic(name, circuit, sizes, part_sizes, ring_nm, limits):
         connectors[net] = [x, x + width]
         x += width + RISER_SPACE
 
-    # pins: ports in their order, then the inner nets
+    # port pins, then inner nets
     ports = list(circuit.ports)
     for net in ports + list(circuit.inner):
         if net in ties and ties[net]:

@@ -20,7 +20,7 @@ MIN_STRAP = RULES["via1"].value
 HVI_ENCLOSURE = 185
 HVI_MIN_WIDTH = 840
 
-# gate contact: poly contact, li1 pad along the finger, mcon, met1 pad and via1 onto the gate track
+# gate contact pads
 PAD_LI = (RULES["licon"].value, RULES["licon"].value + 2 * RULES["li_licon_end"].value)
 PAD_MET1 = MIN_TRACK
 
@@ -237,8 +237,8 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
     kind = "nwell" if well else "ptap"
     per_finger = finger_currents([row["fingers"] for row in rows], roles)
 
-    # every row's plan, with the latch-up reach from the taps below and above it; rows whose width one
-    # parameter sets are refused together, with the least of their widest fingers
+    # row plans within latch-up reach. Rows whose width one parameter sets are refused together, with the least
+    # of their widest fingers.
     reach = LATCHUP_REACH
     laid, refused = [], {}
     several = [len(set(spec["fingers"]) - {DUMMY}) > 1 for spec in rows]
@@ -290,8 +290,7 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
     for net in riser_nets:
         risers[net] = riser_width(limits, net_currents[net], [height for name, height in entries if name == net])
 
-    # horizontal plan: rows centred on the longest, which starts at x = 0, and risers on both sides, the nearest
-    # net first on each
+    # horizontal plan and risers
     clearance = max(row["plan"]["end_clearance_nm"] for row in laid)
     overhang = max(max(0, (row["plan"]["strap_width_nm"] - row["plan"]["sd_width_nm"]) // 2) for row in laid)
     longest = max(row["length"] for row in laid)
@@ -343,7 +342,7 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
         y1 = y0 + width_nm
         shift = half_down(longest - row["length"])
 
-        # track rectangles down from the row and up from it, the nearest first
+        # tracks below and above the row
         places = {}
         for side, start, step in (("below", y0 - GATE_GAP, -1), ("above", y1 + STRIPE_GAP, 1)):
             edge = start
@@ -357,7 +356,7 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
                                      "stripes": side in row["landing"].get(net, ()),
                                      "rect_nm": [rect.x0, rect.y0, rect.x1, rect.y1]})
 
-        # diffusion, gates and gate contacts; a dummy's met1 pad joins the straps of the stripes beside it
+        # diffusion, gates and gate contacts
         layout.paint(names["diff"], Rect(shift, y0, shift + row["length"], y1))
         model = {"L": length_nm / 1000, "W": width_nm / 1000}
         for index, (name, gate, side) in enumerate(zip(row["fingers"], row["gates"], row["contacts"])):
@@ -392,7 +391,7 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
                 devices.append(Device(f"XM{name}{counters[name]}", (role.drain, role.gate, role.source, "B"),
                                       DEVICE_PREFIX + row["device"], model))
 
-        # source and drain stripes with their straps to their tracks on one side or both
+        # source and drain stripes and straps
         for index, net in enumerate(row["stripes"]):
             xc = shift + index * pitch + sd // 2
             for layer, key in ((names["diffc"], "licon_width_nm"), ("viali", "mcon_width_nm")):

@@ -141,8 +141,7 @@ def point_symmetric(counts, rows, columns, pitch_x, pitch_y):
     weight = [[0.0 if i == j else 1.0 / math.dist(spots[i], spots[j]) ** 4 for j in range(total)]
               for i in range(total)]
 
-    # an even spread of the pairs along the lower half, row by row and every other row backwards, each
-    # capacitor's pairs at (j + 1/2) n / count of the n pairs
+    # first spread of the pairs along the lower half
     filled = empty_places(rows, columns, empty)
     label = [DUMMY if index in filled else None for index in range(total)]
     halves = {name: count // 2 for name, count in counts.items() if count // 2}

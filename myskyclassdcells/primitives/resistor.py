@@ -338,7 +338,7 @@ def plan_rows(checked, limits):
     """Columns, devices and links of a resistor, and the vertical plan of its channels, tracks and rows, in nm."""
     rows, chains, current_ma = checked["rows"], checked["chains"], checked["current_ma"]
 
-    # columns of the row left to right, each a unit of one resistor
+    # column order
     if checked["pattern"] == "pair":
         order, held = pair_order(chains["A"][0], chains["B"][0])
     else:
@@ -353,7 +353,7 @@ def plan_rows(checked, limits):
     centres, taps = column_plan(rows, columns, pitch)
     devices, links, port_names, owners = chain_devices(checked, order, columns)
 
-    # vertical plan: bottom channel, rows bottom up with a channel between two rows, top channel
+    # vertical plan, bottom up
     channels = {}
     for side in ("bottom", "top"):
         spans = {net: (centres[left], centres[right]) for net, (where, left, right) in links.items() if where == side}
@@ -373,7 +373,7 @@ def plan_rows(checked, limits):
         y = placed[-1]["y1"] + (ROW_GAP if index + 1 < len(rows) else 0)
     top_of_rows = y
 
-    # one met2 track a link, its level counted outwards from the rows
+    # met2 track of each link
     tracks = {}
     for net, (side, left, right) in links.items():
         level = channels[side][0][net]
@@ -497,7 +497,7 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
     draw_links(layout, plan, pads)
     ring_nm, ring_sizing, inner, holes = draw_ring(layout, checked, plan, pads, limits)
 
-    # pins at the middle of each port's track
+    # port pins
     ports = []
     for net in plan["port_names"]:
         track = plan["tracks"][net]

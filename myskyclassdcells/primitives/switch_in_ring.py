@@ -33,7 +33,7 @@ def switch_in_ring(name=None, device=None, w=None, l=None, fingers=None, current
                                "ring_width")
     draw_tap_ring(layout, inner, guard_nm, RING_KINDS[short])
 
-    # met1 bridge from the body ring to the guard ring, so both are one net
+    # met1 bridge between the rings
     body_outer = Rect(*sizing["ring_outer_nm"])
     body_nm = sizing["body_ring"]["width_nm"]
     height = max(MIN_BRIDGE, snap_up(stack_width_um(limits, body_current, ["met1"]) * 1000, 20))
