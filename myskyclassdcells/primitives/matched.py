@@ -1,34 +1,28 @@
 import math
 
-from ..geometry import Layout, Rect, centered, snap_up
+from ..geometry import Layout, Rect, centered, half_down, middle, snap_up
 from ..limits import cuts_needed, load_limits, stack_width_um
-from ..tech import DEVICE_PREFIX, GRID_NM, MAGIC, MODEL_LIMITS, RULES, columns_in, contact_width, cut_count
+from ..tech import (BODY_CURRENT_SHARE, COLUMN_END, CORNER_GAP, DEVICE_PREFIX, GRID_NM, LATCHUP_REACH, LI_END, MAGIC,
+                    MATCHED_HOLE_MARGIN, MAX_FINGERS, MIN_TAP_WIDTH, MIN_TRACK, MODEL_LIMITS, PIN_HALF,
+                    RISER_ENCLOSURE, RISER_SPACE, ROW_END_CLEARANCE, RULES, STRAP_END, TRACK_SPACE, columns_in,
+                    contact_width, cut_count)
 from .arrangement import DUMMY, stripe_nets, with_dummies
 from .base import Device, PrimitiveError, check_number, grid_nm
-from .bridge_switch import BODY_CURRENT_SHARE, COLUMN_END, LATCHUP_MARGIN, LI_END, STRAP_END
-from .ring import CORNER_GAP, MIN_WIDTH, contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
+from .ring import contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
 
 # vertical plan of a row, in nm
 GATE_GAP = 400
 STRIPE_GAP = 400
-TRACK_SPACE = 300
-MIN_TRACK = RULES["via1"].value + 2 * RULES["met1_via1_end"].value
-HOLE_MARGIN = 400
-END_CLEARANCE = 500
-RISER_SPACE = 400
-RISER_ENCLOSURE = 60
 MIN_STRAP = RULES["via1"].value
-MAX_FINGERS = 400
 
 # Magic writes thick oxide (hvi) 185 nm around MV diffusion and tap and widens a shape narrower than 840 nm to
 # 840 nm, so a finger and a ring or tap bar at their least widths bring their oxides closer than hvi.2a allows
 HVI_ENCLOSURE = 185
 HVI_MIN_WIDTH = 840
 
-# gate contact: poly contact, li1 pad along the finger, mcon, met1 pad and via1 onto the gate track
+# gate contact pads
 PAD_LI = (RULES["licon"].value, RULES["licon"].value + 2 * RULES["li_licon_end"].value)
 PAD_MET1 = MIN_TRACK
-PIN_HALF = 100
 
 
 def check_size(short, w, l, names=("w", "l")):
@@ -88,7 +82,7 @@ def plan_stripes(limits, width_nm, length_nm, current_ma):
     return {"stripe_current_ma": current_ma, "licon_columns": columns["licon"], "mcon_columns": columns["mcon"],
             "licon_width_nm": widths["licon"], "mcon_width_nm": widths["mcon"], "li_width_nm": li_width,
             "strap_width_nm": strap, "sd_width_nm": sd_width, "pitch_nm": length_nm + sd_width,
-            "end_clearance_nm": max(END_CLEARANCE, snap_up((strap - sd_width) / 2 + RULES["met1_wide_space"].value,
+            "end_clearance_nm": max(ROW_END_CLEARANCE, snap_up((strap - sd_width) / 2 + RULES["met1_wide_space"].value,
                                                            10))}
 
 
@@ -187,12 +181,12 @@ def plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, w
             else:
                 heights[side].append(MIN_TRACK)
     gates, contacts = [], []
-    middle = len(fingers) / 2
+    halfway = len(fingers) / 2
     for index, name in enumerate(fingers):
         if name == DUMMY:
             net = stripes[index]
             sides = landing[net]
-            side = sides[0] if len(sides) == 1 else ("below" if index < middle else "above")
+            side = sides[0] if len(sides) == 1 else ("below" if index < halfway else "above")
             gates.append(net)
             contacts.append(side)
         else:
@@ -200,13 +194,13 @@ def plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, w
             contacts.append(gate_side[name])
     below = sum(height + TRACK_SPACE for height in heights["below"]) - TRACK_SPACE
     above = sum(height + TRACK_SPACE for height in heights["above"]) - TRACK_SPACE
-    bottom = HOLE_MARGIN + below + GATE_GAP
+    bottom = MATCHED_HOLE_MARGIN + below + GATE_GAP
     if not MAGIC[spec["device"]]["well"]:
-        oxide = 2 * HVI_ENCLOSURE + RULES["hvi_space"].value + oxide_growth(MIN_WIDTH) + oxide_growth(width_nm)
+        oxide = 2 * HVI_ENCLOSURE + RULES["hvi_space"].value + oxide_growth(MIN_TAP_WIDTH) + oxide_growth(width_nm)
         bottom = max(bottom, oxide)
     return dict(spec, width_nm=width_nm, one_sided=one_sided, fingers=fingers, stripes=stripes, gates=gates,
                 contacts=contacts, currents=currents, plan=plan, stacks=stacks, heights=heights, landing=landing,
-                bottom=bottom, height=bottom + width_nm + STRIPE_GAP + above + HOLE_MARGIN,
+                bottom=bottom, height=bottom + width_nm + STRIPE_GAP + above + MATCHED_HOLE_MARGIN,
                 length=len(fingers) * spec["length_nm"] + (len(fingers) + 1) * plan["sd_width_nm"])
 
 
@@ -243,9 +237,9 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
     kind = "nwell" if well else "ptap"
     per_finger = finger_currents([row["fingers"] for row in rows], roles)
 
-    # every row's plan, with the latch-up reach from the taps below and above it; rows whose width one
-    # parameter sets are refused together, with the least of their widest fingers
-    reach = RULES["latchup_tap_distance"].value - LATCHUP_MARGIN
+    # row plans within latch-up reach. Rows whose width one parameter sets are refused together, with the least
+    # of their widest fingers.
+    reach = LATCHUP_REACH
     laid, refused = [], {}
     several = [len(set(spec["fingers"]) - {DUMMY}) > 1 for spec in rows]
     holders = [{net for name in set(spec["fingers"]) - {DUMMY}
@@ -275,8 +269,8 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
                                                 f"farther than {reach / 1000} um from the body taps above and below "
                                                 f"the row")
             while high - low > 1:
-                middle = (low + high) // 2
-                low, high = (middle, high) if farthest_from_taps(plan(middle * GRID_NM)) <= reach else (low, middle)
+                step = (low + high) // 2
+                low, high = (step, high) if farthest_from_taps(plan(step * GRID_NM)) <= reach else (low, step)
             widest = min(low * GRID_NM, refused.get(parameter, (0, low * GRID_NM))[1])
             refused[parameter] = (spec["width_nm"], widest)
         laid.append(row)
@@ -296,8 +290,7 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
     for net in riser_nets:
         risers[net] = riser_width(limits, net_currents[net], [height for name, height in entries if name == net])
 
-    # horizontal plan: rows centred on the longest, which starts at x = 0, and risers on both sides, the nearest
-    # net first on each
+    # horizontal plan and risers
     clearance = max(row["plan"]["end_clearance_nm"] for row in laid)
     overhang = max(max(0, (row["plan"]["strap_width_nm"] - row["plan"]["sd_width_nm"]) // 2) for row in laid)
     longest = max(row["length"] for row in laid)
@@ -315,7 +308,8 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
     spans = [span for pair in riser_x.values() for span in pair]
     track_left = min([-overhang] + [x0 for x0, _ in spans]) - 100
     track_right = max([longest + overhang] + [x1 for _, x1 in spans]) + 100
-    inner_x = (min(-clearance, track_left - HOLE_MARGIN), max(longest + clearance, track_right + HOLE_MARGIN))
+    inner_x = (min(-clearance, track_left - MATCHED_HOLE_MARGIN),
+               max(longest + clearance, track_right + MATCHED_HOLE_MARGIN))
 
     margin = RULES["tap_licon_enclosure"].value
 
@@ -346,9 +340,9 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
         sd, pitch, strap = plan["sd_width_nm"], plan["pitch_nm"], plan["strap_width_nm"]
         y0 = box.y0 + row["bottom"]
         y1 = y0 + width_nm
-        shift = (longest - row["length"]) // (2 * GRID_NM) * GRID_NM
+        shift = half_down(longest - row["length"])
 
-        # track rectangles down from the row and up from it, the nearest first
+        # tracks below and above the row
         places = {}
         for side, start, step in (("below", y0 - GATE_GAP, -1), ("above", y1 + STRIPE_GAP, 1)):
             edge = start
@@ -362,12 +356,12 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
                                      "stripes": side in row["landing"].get(net, ()),
                                      "rect_nm": [rect.x0, rect.y0, rect.x1, rect.y1]})
 
-        # diffusion, gates and gate contacts; a dummy's met1 pad joins the straps of the stripes beside it
+        # diffusion, gates and gate contacts
         layout.paint(names["diff"], Rect(shift, y0, shift + row["length"], y1))
         model = {"L": length_nm / 1000, "W": width_nm / 1000}
         for index, (name, gate, side) in enumerate(zip(row["fingers"], row["gates"], row["contacts"])):
             x0 = shift + sd + index * pitch
-            xc = x0 + length_nm // 10 * 5
+            xc = x0 + half_down(length_nm)
             track = places[(side, gate)]
             yc = (track.y0 + track.y1) // 2
             contact = centered(xc, yc, RULES["licon"].value, RULES["licon"].value)
@@ -397,7 +391,7 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
                 devices.append(Device(f"XM{name}{counters[name]}", (role.drain, role.gate, role.source, "B"),
                                       DEVICE_PREFIX + row["device"], model))
 
-        # source and drain stripes with their straps to their tracks on one side or both
+        # source and drain stripes and straps
         for index, net in enumerate(row["stripes"]):
             xc = shift + index * pitch + sd // 2
             for layer, key in ((names["diffc"], "licon_width_nm"), ("viali", "mcon_width_nm")):
@@ -443,10 +437,10 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
     if well:
         layout.paint(well, outer.grown(RULES["nwell_tap_enclosure"].value))
 
-    middle = (track_left + track_right) // (2 * GRID_NM) * GRID_NM
+    pin_x = middle(track_left, track_right)
     for net in ordered(net for row in laid for net in row["stripes"] + row["gates"]):
         top = max(tracks[net], key=lambda rect: rect.y1)
-        layout.label(net, "metal2", Rect(middle - PIN_HALF, top.y0, middle + PIN_HALF, top.y1))
+        layout.label(net, "metal2", Rect(pin_x - PIN_HALF, top.y0, pin_x + PIN_HALF, top.y1))
     layout.label("B", "metal1", Rect(outer.x0, inner.y1, outer.x1, outer.y1))
 
     sizing = {"body_ring": body, "derating": limits.derating,

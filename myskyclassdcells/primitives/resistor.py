@@ -1,16 +1,17 @@
 import math
 from dataclasses import dataclass
 
-from ..geometry import Layout, Rect, centered, snap_up
+from ..geometry import Layout, Rect, centered, half_down, middle, snap_down, snap_up
 from ..limits import cuts_needed, load_limits, stack_width_um
-from ..tech import DEVICE_PREFIX, GRID_NM, RULES, columns_in, contact_width
+from ..tech import (BODY_CURRENT_SHARE, CORNER_GAP, DEVICE_PREFIX, GRID_NM, LATCHUP_REACH, MIN_TAP_WIDTH, MIN_TRACK,
+                    PIN_HALF, RESISTOR_HOLE_MARGIN, RULES, TRACK_SPACE, columns_in, contact_width)
 from .base import Device, Instance, PrimitiveError, check_device, check_name, check_number, grid_nm, require
-from .bridge_switch import BODY_CURRENT_SHARE, LATCHUP_MARGIN
-from .ring import CORNER_GAP, MIN_WIDTH, contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
+from .ring import contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
 
 
 @dataclass(frozen=True)
-class Body:
+class ResistorDevice:
+    """A resistor device of the kit: Magic layers of its body, head and contact, model name, widths and sizes in nm."""
     body: str
     head: str
     contact: str
@@ -28,12 +29,12 @@ POLY_MARKER = 2 * 80
 POLY_BODY_LEAST = 350  # poly.1a
 POLY_LEAST_L = snap_up(POLY_BODY_LEAST + POLY_MARKER, GRID_NM)
 BODIES = {
-    "res_xhigh_po": Body("uhrpoly", "xpc", "xpc", "res_xhigh_po_{width}", (350, 690, 1410, 2850, 5730),
-                         2160, POLY_MARKER, POLY_LEAST_L, 400),
-    "res_high_po": Body("xhrpoly", "xpc", "xpc", "res_high_po_{width}", (350, 690, 1410, 2850, 5730),
-                        2160, POLY_MARKER, POLY_LEAST_L, 400),
-    "res_generic_nd__hv": Body("mvrdn", "mvndiff", "mvndc", "res_generic_nd__hv", (420, 100000),
-                               0, 0, 2100, 300),
+    "res_xhigh_po": ResistorDevice("uhrpoly", "xpc", "xpc", "res_xhigh_po_{width}", (350, 690, 1410, 2850, 5730),
+                                   2160, POLY_MARKER, POLY_LEAST_L, 400),
+    "res_high_po": ResistorDevice("xhrpoly", "xpc", "xpc", "res_high_po_{width}", (350, 690, 1410, 2850, 5730),
+                                  2160, POLY_MARKER, POLY_LEAST_L, 400),
+    "res_generic_nd__hv": ResistorDevice("mvrdn", "mvndiff", "mvndc", "res_generic_nd__hv", (420, 100000),
+                                         0, 0, 2100, 300),
 }
 LADDERS = ("ladder", "binary", "thermometer")
 PATTERNS = LADDERS + ("pair", "single")
@@ -49,28 +50,24 @@ SLOT_SPACE = 520
 POLY_HEAD_INSET = 80
 PAD_END = RULES["met1_mcon_end"].value
 PAD_SIDE = 30
-MIN_TRACK = RULES["via1"].value + 2 * RULES["met1_via1_end"].value
-TRACK_SPACE = 300
 CHANNEL_GAP = 400
 # poly resistor to MV N+ diffusion (rpm.3 + rpm.9 + hvntm.3) is 585 nm
 ROW_GAP = 700
-HOLE_MARGIN = 1200
 
 # n-diffusion must lie within 15 um of a p-tap (LU.2), so rows of diffusion strips get tap columns between groups
-TAP_WIDTH = MIN_WIDTH
+TAP_WIDTH = MIN_TAP_WIDTH
 TAP_ENCLOSURE = RULES["tap_licon_enclosure"].value
 TAP_CLEARANCE = 1000
-PIN_HALF = 100
 MAX_STRIPS = 400
 
 
-def about(xc, width):
+def centered_span(xc, width):
     """Left and right edge of a width about a centre, on the grid, half a grid step left where it must be."""
-    x0 = xc - width // (2 * GRID_NM) * GRID_NM
+    x0 = xc - half_down(width)
     return x0, x0 + width
 
 
-def via_span(width):
+def widest_via1(width):
     """Width of the widest via1 area that a met1 and met2 width encloses, at least one cut."""
     return contact_width("via1", max(1, columns_in("via1", width - 2 * RULES["met1_via1_end"].value)))
 
@@ -214,8 +211,8 @@ def pair_order(count_a, count_b):
     if count_a % 2 and count_b % 2:
         return spread_order({"A": count_a, "B": count_b}), False
     half = spread_order({"A": count_a // 2, "B": count_b // 2}) if count_a > 1 or count_b > 1 else []
-    middle = ["A"] if count_a % 2 else ["B"] if count_b % 2 else []
-    return half + middle + list(reversed(half)), True
+    centre = ["A"] if count_a % 2 else ["B"] if count_b % 2 else []
+    return half + centre + list(reversed(half)), True
 
 
 def column_plan(rows, columns, pitch):
@@ -227,19 +224,16 @@ def column_plan(rows, columns, pitch):
     diffusion = [row for row in rows if not BODIES[row["device"]].marker_nm]
     if not diffusion:
         return [index * pitch for index in range(columns)], []
-    reach = RULES["latchup_tap_distance"].value - LATCHUP_MARGIN
     widest = max(max(row["width_nm"], row["plan"]["pad_width_nm"]) for row in rows)
     extra = snap_up(max(0, TAP_WIDTH + 2 * TAP_CLEARANCE - (pitch - widest)), 2 * GRID_NM)
 
     # the middle of a group of n columns lies about (n + 1) pitches, the extra space and the ring's margin
     # across from the taps on its two sides
-    group = max(1, (2 * reach - extra - 2 * HOLE_MARGIN - pitch) // pitch)
+    group = max(1, (2 * LATCHUP_REACH - extra - 2 * RESISTOR_HOLE_MARGIN - pitch) // pitch)
     centres, taps = [], []
     for index in range(columns):
         if index and index % group == 0:
-            middle = (centres[-1] + pitch // 2 + extra // 2) // GRID_NM * GRID_NM
-            x0 = middle - TAP_WIDTH // (2 * GRID_NM) * GRID_NM
-            taps.append((x0, x0 + TAP_WIDTH))
+            taps.append(centered_span(snap_down(centres[-1] + pitch // 2 + extra // 2), TAP_WIDTH))
         centres.append(index * pitch + len(taps) * extra)
     return centres, taps
 
@@ -260,15 +254,10 @@ def assign_tracks(links):
     return result, len(levels)
 
 
-def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, bits=None, fixed=0,
-             current_ma=None, series=None, dummies=1, body_current_ma=None, ring_width=None, limits=None):
-    """Strips of one resistor device in a row with dummies at both ends, joined in series on met2 tracks.
-
-    A ladder (`ladder` with a list of unit counts, `binary` or `thermometer` with `bits`) has a tap port T0 to
-    Tn at each end of each segment, a pair has ports PA, NA, PB, NB, a single resistor P and N, and the p-tap
-    ring that ties the dummies and the substrate is B. `series` (device, w, l) adds to every unit a strip of a
-    second device in a row below, in series, as a compensating resistor.
-    """
+def check_resistor(name, device, w, l, pattern, units, bits, fixed, current_ma, series, dummies, body_current_ma,
+                   ring_width):
+    """The parameters of a resistor as the plan takes them: its rows of strips (the series row first), the unit
+    counts of each resistor's segments, its currents and its ring width in nm."""
     check_name(name)
     short = check_resistor_device("device", device)
     width_nm, length_nm = check_body(short, "w", "l", w, l)
@@ -278,12 +267,10 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
     chains = chain_units(pattern, units, bits, fixed)
     check_number("current_ma", current_ma, positive=True)
     check_number("dummies", dummies, minimum=1, maximum=4, integer=True)
-    dummies = int(dummies)
     if body_current_ma is None:
         body_current_ma = current_ma * BODY_CURRENT_SHARE
     check_number("body_current_ma", body_current_ma, positive=True)
     ring_nm = given_width("ring_width", ring_width)
-    limits = limits or load_limits()
 
     rows = [{"device": short, "width_nm": width_nm, "length_nm": length_nm}]
     if series is not None:
@@ -295,28 +282,22 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
     strips = sum(sum(counts) for counts in chains.values())
     if strips * len(rows) > MAX_STRIPS:
         raise PrimitiveError("units", f"{strips * len(rows)} strips are more than {MAX_STRIPS}")
+    return {"name": name, "device": short, "pattern": pattern, "chains": chains, "rows": rows,
+            "series": series is not None, "strips": strips, "current_ma": current_ma, "dummies": int(dummies),
+            "body_current_ma": body_current_ma, "ring_nm": ring_nm}
 
-    # columns of the row left to right, each a unit of one resistor
-    if pattern == "pair":
-        order, held = pair_order(chains["A"][0], chains["B"][0])
-    else:
-        resistor_name = next(iter(chains))
-        order, held = [resistor_name] * strips, False
-    for index, row in enumerate(rows):
-        parameter = "series" if series is not None and index == 0 else "w"
-        row["plan"] = head_plan(limits, row["device"], row["width_nm"], current_ma, parameter)
-        spec = BODIES[row["device"]]
-        row["body_nm"] = row["length_nm"] - spec.marker_nm
-    pitch = max(max(row["width_nm"], row["plan"]["pad_width_nm"]) + BODIES[row["device"]].space_nm for row in rows)
-    pitch = snap_up(pitch, 2 * GRID_NM)
-    columns = dummies * 2 + len(order)
-    centres, taps = column_plan(rows, columns, pitch)
 
-    # walk each resistor's columns in order, alternately up and down, with a named node between segments
+def chain_devices(checked, order, columns):
+    """Devices, links and port names of every resistor's chain, and the owner of every column.
+
+    Each resistor's columns are walked in order, alternately up and down, with a named node between segments.
+    A link is the channel and the two columns that a node joins.
+    """
+    rows, pattern, dummies = checked["rows"], checked["pattern"], checked["dummies"]
     devices, links, port_names = [], {}, []
     owners = ["dummy"] * columns
     count = 0
-    for resistor_name, segments in chains.items():
+    for resistor_name, segments in checked["chains"].items():
         indexes = [dummies + index for index, owner in enumerate(order) if owner == resistor_name]
         bounds = [0]
         for units_in_segment in segments:
@@ -350,8 +331,29 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
             count += 1
             devices.append(Device(f"XRDUMMY{count}", ("B", "B", "B"), model_of(row["device"], row["width_nm"]),
                                   params_of(row["device"], row["width_nm"], row["length_nm"])))
+    return devices, links, port_names, owners
 
-    # vertical plan: bottom channel, rows bottom up with a channel between two rows, top channel
+
+def plan_rows(checked, limits):
+    """Columns, devices and links of a resistor, and the vertical plan of its channels, tracks and rows, in nm."""
+    rows, chains, current_ma = checked["rows"], checked["chains"], checked["current_ma"]
+
+    # column order
+    if checked["pattern"] == "pair":
+        order, held = pair_order(chains["A"][0], chains["B"][0])
+    else:
+        order, held = [next(iter(chains))] * checked["strips"], False
+    for index, row in enumerate(rows):
+        parameter = "series" if checked["series"] and index == 0 else "w"
+        row["plan"] = head_plan(limits, row["device"], row["width_nm"], current_ma, parameter)
+        row["body_nm"] = row["length_nm"] - BODIES[row["device"]].marker_nm
+    pitch = max(max(row["width_nm"], row["plan"]["pad_width_nm"]) + BODIES[row["device"]].space_nm for row in rows)
+    pitch = snap_up(pitch, 2 * GRID_NM)
+    columns = checked["dummies"] * 2 + len(order)
+    centres, taps = column_plan(rows, columns, pitch)
+    devices, links, port_names, owners = chain_devices(checked, order, columns)
+
+    # vertical plan, bottom up
     channels = {}
     for side in ("bottom", "top"):
         spans = {net: (centres[left], centres[right]) for net, (where, left, right) in links.items() if where == side}
@@ -360,12 +362,8 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
     track_width = max(MIN_TRACK, snap_up(stack_width_um(limits, current_ma, ["met2"]) * 1000, 10),
                       via_track(limits, current_ma, 2 * riser_half))
     track_pitch = track_width + TRACK_SPACE
-
-    def channel_height(side):
-        return CHANNEL_GAP + channels[side][1] * track_pitch
-
-    layout = Layout()
-    y = channel_height("bottom")
+    channel_height = {side: CHANNEL_GAP + channels[side][1] * track_pitch for side in channels}
+    y = channel_height["bottom"]
     placed = []
     for index, row in enumerate(rows):
         head = row["plan"]["head_nm"]
@@ -374,25 +372,32 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
                        "y1": bottom + row["body_nm"] + head})
         y = placed[-1]["y1"] + (ROW_GAP if index + 1 < len(rows) else 0)
     top_of_rows = y
-    total_height = top_of_rows + channel_height("top")
 
-    def track_rect(side, level, left, right):
+    # met2 track of each link
+    tracks = {}
+    for net, (side, left, right) in links.items():
+        level = channels[side][0][net]
         if side == "bottom":
-            y1 = channel_height("bottom") - CHANNEL_GAP // 2 - level * track_pitch
+            y1 = channel_height["bottom"] - CHANNEL_GAP // 2 - level * track_pitch
             y0 = y1 - track_width
         else:
             y0 = top_of_rows + CHANNEL_GAP // 2 + level * track_pitch
             y1 = y0 + track_width
-        return Rect(left - riser_half, y0, right + riser_half, y1)
+        tracks[net] = Rect(centres[left] - riser_half, y0, centres[right] + riser_half, y1)
+    return {"held": held, "pitch": pitch, "columns": columns, "centres": centres, "taps": taps, "devices": devices,
+            "links": links, "port_names": port_names, "owners": owners, "channels": channels, "placed": placed,
+            "riser_half": riser_half, "track_width": track_width, "tracks": tracks,
+            "height": top_of_rows + channel_height["top"]}
 
-    # strips, heads, contacts and pads
-    pads = {}
-    bodies = []
-    for level, item in enumerate(placed):
+
+def draw_strips(layout, plan):
+    """Bodies, heads, contacts and met1 pads of every strip; the pads by column, end and row, and the bodies."""
+    pads, bodies = {}, []
+    for level, item in enumerate(plan["placed"]):
         row, spec = item["row"], BODIES[item["row"]["device"]]
-        plan = row["plan"]
-        for column, xc in enumerate(centres):
-            x0, x1 = about(xc, row["width_nm"])
+        heads = row["plan"]
+        for column, xc in enumerate(plan["centres"]):
+            x0, x1 = centered_span(xc, row["width_nm"])
             body = Rect(x0, item["body_y0"], x1, item["body_y1"])
             layout.paint(spec.body, body)
             bodies.append({"column": column, "device": row["device"],
@@ -401,57 +406,58 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
                 head = Rect(x0, h0, x1, h1)
                 near = h1 if end == "bottom" else h0
                 sign = -1 if end == "bottom" else 1
-                c0, c1 = sorted((near + sign * plan["contact_y_nm"][0], near + sign * plan["contact_y_nm"][1]))
+                c0, c1 = sorted((near + sign * heads["contact_y_nm"][0], near + sign * heads["contact_y_nm"][1]))
                 layout.paint(spec.head, head)
                 if not spec.marker_nm:
-                    left, right = about(xc, plan["contact_x_nm"])
+                    left, right = centered_span(xc, heads["contact_x_nm"])
                     contact = Rect(left, c0, right, c1)
                     layout.paint(spec.contact, contact)
                     layout.paint("locali", Rect(contact.x0, c0 - RULES["li_licon_end"].value,
                                                 contact.x1, c1 + RULES["li_licon_end"].value))
-                mcon = centered(xc, (c0 + c1) // 2 // GRID_NM * GRID_NM, *plan["mcon_nm"])
+                mcon = centered(xc, middle(c0, c1), *heads["mcon_nm"])
                 layout.paint("viali", mcon)
-                pad = Rect(xc - plan["pad_width_nm"] // 2, mcon.y0 - PAD_END, xc + plan["pad_width_nm"] // 2,
-                           mcon.y1 + PAD_END)
+                half = heads["pad_width_nm"] // 2
+                pad = Rect(xc - half, mcon.y0 - PAD_END, xc + half, mcon.y1 + PAD_END)
                 layout.paint("metal1", pad)
                 pads[(column, end, level)] = pad
-    outermost = {"bottom": 0, "top": len(placed) - 1}
+    return pads, bodies
 
-    def pad_of(column, end):
-        return pads[(column, end, outermost[end])]
 
-    # the straps between the two rows of a unit
-    if len(rows) == 2:
-        for column in range(columns):
+def draw_links(layout, plan, pads):
+    """The straps between the two rows of a unit, and the track, risers and via1 of every link."""
+    if len(plan["placed"]) == 2:
+        for column in range(plan["columns"]):
             low, high = pads[(column, "top", 0)], pads[(column, "bottom", 1)]
             layout.paint("metal1", Rect(low.x0, low.y0, low.x1, high.y1))
-
-    # tracks, risers and vias of every link
-    tracks = {}
-    for net, (side, left, right) in links.items():
-        level = channels[side][0][net]
-        track = track_rect(side, level, centres[left], centres[right])
+    outermost = {"bottom": 0, "top": len(plan["placed"]) - 1}
+    riser_half = plan["riser_half"]
+    for net, (side, left, right) in plan["links"].items():
+        track = plan["tracks"][net]
         layout.paint("metal2", track)
-        tracks[net] = track
         for column in sorted({left, right}):
-            pad = pad_of(column, side)
-            xc = centres[column]
+            pad = pads[(column, side, outermost[side])]
+            xc = plan["centres"][column]
             riser = Rect(xc - riser_half, track.y0, xc + riser_half, pad.y1) if side == "bottom" else \
                 Rect(xc - riser_half, pad.y0, xc + riser_half, track.y1)
             layout.paint("metal1", riser)
-            layout.paint("via1", centered(xc, (track.y0 + track.y1) // 2 // GRID_NM * GRID_NM,
-                                          via_span(2 * riser_half), via_span(track_width)))
+            layout.paint("via1", centered(xc, middle(track.y0, track.y1), widest_via1(2 * riser_half),
+                                          widest_via1(plan["track_width"])))
 
-    # ring around everything, with the dummies' heads strapped to it on met1
+
+def draw_ring(layout, checked, plan, pads, limits):
+    """The p-tap ring around everything, its tap columns, and the dummies' heads strapped to it on met1; the
+    ring's width and sizing, inner edge and holes."""
+    tracks, centres, pitch = plan["tracks"], plan["centres"], plan["pitch"]
+    columns, dummies = plan["columns"], checked["dummies"]
     left_edge = min(min(rect.x0 for rect in tracks.values()), centres[0] - pitch // 2)
     right_edge = max(max(rect.x1 for rect in tracks.values()), centres[-1] + pitch // 2)
-    inner = Rect((left_edge - HOLE_MARGIN) // 10 * 10, -HOLE_MARGIN, snap_up(right_edge + HOLE_MARGIN, 10),
-                 snap_up(total_height + HOLE_MARGIN, 10))
-    ring_nm, ring_sizing = fit_ring(limits, body_current_ma, lambda ring: contact_strips(inner, ring), ring_nm,
-                                    "ring_width")
+    inner = Rect(snap_down(left_edge - RESISTOR_HOLE_MARGIN, 10), -RESISTOR_HOLE_MARGIN,
+                 snap_up(right_edge + RESISTOR_HOLE_MARGIN, 10), snap_up(plan["height"] + RESISTOR_HOLE_MARGIN, 10))
+    ring_nm, ring_sizing = fit_ring(limits, checked["body_current_ma"], lambda ring: contact_strips(inner, ring),
+                                    checked["ring_nm"], "ring_width")
     draw_tap_ring(layout, inner, ring_nm, "ptap", well=False)
     holes, left = [], inner.x0
-    for x0, x1 in taps:
+    for x0, x1 in plan["taps"]:
         column = Rect(x0, inner.y0, x1, inner.y1)
         contacts = Rect(x0 + TAP_ENCLOSURE, inner.y0 + CORNER_GAP, x1 - TAP_ENCLOSURE, inner.y1 - CORNER_GAP)
         layout.paint("mvpsubdiff", column)
@@ -460,7 +466,7 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
         holes.append(Rect(left, inner.y0, x0, inner.y1))
         left = x1
     holes.append(Rect(left, inner.y0, inner.x1, inner.y1))
-    for level in range(len(placed)):
+    for level in range(len(plan["placed"])):
         for end in ("bottom", "top"):
             for group, edge in ((range(dummies), inner.x0), (range(columns - dummies, columns), inner.x1)):
                 ends = [pads[(column, end, level)] for column in group]
@@ -469,31 +475,53 @@ def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, b
                     layout.paint("metal1", Rect(edge, y0, ends[-1].x1, y1))
                 else:
                     layout.paint("metal1", Rect(ends[0].x0, y0, edge, y1))
+    return ring_nm, ring_sizing, inner, holes
 
-    # pins at the middle of each port's track
+
+def resistor(name=None, device=None, w=None, l=None, pattern=None, units=None, bits=None, fixed=0,
+             current_ma=None, series=None, dummies=1, body_current_ma=None, ring_width=None, limits=None):
+    """Strips of one resistor device in a row with dummies at both ends, joined in series on met2 tracks.
+
+    A ladder (`ladder` with a list of unit counts, `binary` or `thermometer` with `bits`) has a tap port T0 to
+    Tn at each end of each segment, a pair has ports PA, NA, PB, NB, a single resistor P and N, and the p-tap
+    ring that ties the dummies and the substrate is B. `series` (device, w, l) adds to every unit a strip of a
+    second device in a row below, in series, as a compensating resistor.
+    """
+    checked = check_resistor(name, device, w, l, pattern, units, bits, fixed, current_ma, series, dummies,
+                             body_current_ma, ring_width)
+    limits = limits or load_limits()
+    plan = plan_rows(checked, limits)
+
+    layout = Layout()
+    pads, bodies = draw_strips(layout, plan)
+    draw_links(layout, plan, pads)
+    ring_nm, ring_sizing, inner, holes = draw_ring(layout, checked, plan, pads, limits)
+
+    # port pins
     ports = []
-    for net in port_names:
-        track = tracks[net]
-        middle = (track.x0 + track.x1) // (2 * GRID_NM) * GRID_NM
-        layout.label(net, "metal2", Rect(middle - PIN_HALF, track.y0, middle + PIN_HALF, track.y1))
+    for net in plan["port_names"]:
+        track = plan["tracks"][net]
+        centre = middle(track.x0, track.x1)
+        layout.label(net, "metal2", Rect(centre - PIN_HALF, track.y0, centre + PIN_HALF, track.y1))
         ports.append(net)
     outer = inner.grown(ring_nm)
     layout.label("B", "metal1", Rect(outer.x0, inner.y1, outer.x1, outer.y1))
     ports.append("B")
 
+    rows, channels = checked["rows"], plan["channels"]
     terminals = {port: current_ma for port in ports}
-    terminals["B"] = body_current_ma
-    strip_rows = [list(owners) for _ in rows]
+    terminals["B"] = checked["body_current_ma"]
     sizing = {
-        "primitive": "resistor", "device": short, "w_um": w, "l_um": l, "pattern": pattern,
+        "primitive": "resistor", "device": checked["device"], "w_um": w, "l_um": l, "pattern": pattern,
         "series": None if series is None else {"device": rows[0]["device"], "w_um": series["w"],
                                                "l_um": series["l"]},
-        "segments": {name: counts for name, counts in chains.items()}, "design_current_ma": current_ma,
+        "segments": {chain: counts for chain, counts in checked["chains"].items()}, "design_current_ma": current_ma,
         "terminals_ma": terminals, "derating": limits.derating,
         "ring": ring_sizing, "ring_outer_nm": [outer.x0, outer.y0, outer.x1, outer.y1],
-        "rings": [ring_entry("body", "ptap", "B", holes, outer)], "tap_columns_nm": [list(tap) for tap in taps],
-        "resistors": {"rows": strip_rows, "ports": port_names, "centroid_held": held, "pitch_nm": pitch,
-                      "bodies": bodies, "heads": [row["plan"] for row in rows],
-                      "tracks": {net: [side, channels[side][0][net]] for net, (side, _, _) in links.items()}},
+        "rings": [ring_entry("body", "ptap", "B", holes, outer)], "tap_columns_nm": [list(tap) for tap in plan["taps"]],
+        "resistors": {"rows": [list(plan["owners"]) for _ in rows], "ports": plan["port_names"],
+                      "centroid_held": plan["held"], "pitch_nm": plan["pitch"], "bodies": bodies,
+                      "heads": [row["plan"] for row in rows],
+                      "tracks": {net: [side, channels[side][0][net]] for net, (side, _, _) in plan["links"].items()}},
     }
-    return Instance(name, ports, layout, devices, sizing)
+    return Instance(name, ports, layout, plan["devices"], sizing)

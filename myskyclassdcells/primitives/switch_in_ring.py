@@ -1,7 +1,8 @@
-from ..geometry import Layout, Rect, snap_up
+from ..geometry import Layout, Rect, half_down, middle, snap_up
 from ..limits import load_limits, stack_width_um
+from ..tech import BODY_CURRENT_SHARE
 from .base import Instance, PrimitiveError, check_number, grid_nm
-from .bridge_switch import BODY_CURRENT_SHARE, check_inputs, draw_switch
+from .bridge_switch import check_inputs, draw_switch
 from .ring import contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
 
 RING_KINDS = {"nfet_g5v0d10v5": "ptap"}
@@ -32,13 +33,13 @@ def switch_in_ring(name=None, device=None, w=None, l=None, fingers=None, current
                                "ring_width")
     draw_tap_ring(layout, inner, guard_nm, RING_KINDS[short])
 
-    # met1 bridge from the body ring to the guard ring, so both are one net
+    # met1 bridge between the rings
     body_outer = Rect(*sizing["ring_outer_nm"])
     body_nm = sizing["body_ring"]["width_nm"]
     height = max(MIN_BRIDGE, snap_up(stack_width_um(limits, body_current, ["met1"]) * 1000, 20))
-    ymid = (body_outer.y0 + body_outer.y1) // 2 // 10 * 10
-    bridge = Rect(inner.x0 - guard_nm // 2 // 5 * 5, ymid - height // 2,
-                  body_outer.x0 + body_nm // 2 // 5 * 5, ymid + height // 2)
+    ymid = middle(body_outer.y0, body_outer.y1, 10)
+    bridge = Rect(inner.x0 - half_down(guard_nm), ymid - height // 2,
+                  body_outer.x0 + half_down(body_nm), ymid + height // 2)
     layout.paint("metal1", bridge)
 
     sizing.update({"primitive": "switch_in_ring", "device": short, "w_um": w, "l_um": l,
