@@ -1,6 +1,7 @@
 PYTHON ?= python3
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GALLERY := cells/gallery.toml
 CELLS := $(shell $(PYTHON) -m myskyclassdcells.gallery $(GALLERY) --list)
