@@ -40,19 +40,16 @@ its source, so at equal currents I = (Vgs(MN1) - Vgs(MN2))/R. The PMOS mirror MP
 currents to be equal. The NMOS devices run in moderate inversion, so the current lies between the weak-inversion
 value n UT ln(4)/R and the strong-inversion value 2 (1 - 1/2)^2/(mu Cox (W/L) R^2).
 
-A simple beta multiplier of these devices changed its current by 13 % to 21 % from 2.7 V to 5.5 V in a scratch
-run of the kit's models, because the drains of MP2 and MN2 follow VDD. Both therefore have a cascode (MPc and
-MNc, L = 20 um), biased by a diode in a branch of its own (MPb, fed by the NMOS mirror device MND, and MNb, fed by
-the PMOS mirror device MPG). The cascodes are 20 um long because shorter ones (2 um) drew substrate current from
-impact ionisation at 4 V across them, which flowed into the loop and raised the current by 67 % from 2.7 V to
-5.5 V at fast_hot in a scratch run with ideal cascode bias sources. All mirror devices are 8 um (NMOS) or 16 um
-(PMOS) long.
+In a simple beta multiplier the drains of MP2 and MN2 follow VDD, so the current follows the supply. Both
+therefore have a cascode (MPc and MNc, L = 20 um), biased by a diode in a branch of its own (MPb, fed by the NMOS
+mirror device MND, and MNb, fed by the PMOS mirror device MPG). The cascodes are 20 um long to keep the substrate
+current of impact ionisation, which flows into the loop, low with up to 4 V across them. All mirror devices are
+8 um (NMOS) or 16 um (PMOS) long.
 
 MPb is 1.2 um wide and 8 um long. It sets the PMOS cascode bias cp at VDD less its own source-gate voltage, and
-the drain-source voltage of MP2 is that voltage less the source-gate voltage of MPc. A narrower MPb (0.5 um) needed
-2.4 V to 2.6 V, which left cp at 0.09 V to 0.29 V at 2.7 V and 125 C, so MND left saturation. At 1.2 um the least
-saturation margin of the devices that the cascodes keep in saturation is 0.12 V (see Results), MP2 at -40 C and
-MND at 125 C being the limits on either side.
+the drain-source voltage of MP2 is that voltage less the source-gate voltage of MPc. A narrower MPb needs a larger
+source-gate voltage, which lowers cp at 2.7 V and 125 C until MND leaves saturation. MP2 at -40 C and MND at 125 C
+set the least saturation margin on either side (Results).
 
 The outputs are plain mirror devices of MP1 and MN1 in the same common-centroid rows, so an output's current
 follows its own drain voltage with the output conductance of a 16 um PMOS or an 8 um NMOS.
@@ -65,7 +62,7 @@ follows its own drain voltage with the output conductance of a 16 um PMOS or an 
      - Type
      - W x fingers (um)
      - L (um)
-     - Current
+     - Design current
    * - MP1 (diode), MP2, IBP0 to IBP3, MPG
      - xmp (bias_mp_mirror), devices A, B, C to F, G, common-centroid in one row
      - pfet_g5v0d10v5
@@ -113,7 +110,7 @@ follows its own drain voltage with the output conductance of a 16 um PMOS or an 
      - pfet_g5v0d10v5
      - 0.42 x 1 each
      - 20
-     - 0.01 uA at 2.7 V, 0.63 uA at 5.5 V
+     - the start-up chain's current
    * - MKD (diode), MK1, MK2
      - xmk (bias_mn_kick), devices A, B, C, interdigitated
      - nfet_g5v0d10v5
@@ -125,10 +122,7 @@ follows its own drain voltage with the output conductance of a 16 um PMOS or an 
      - res_high_po
      - 1.41 wide, 8 strips of 20 in series
      - 160
-     - 2.0 uA, 36.9 kohm at 325 ohm per square
-
-The chain currents are those of a scratch ngspice run on the schematic netlist, with a 0 V source in series with
-MS1 (every other current here is a figure of the sign-off run below).
+     - 2.0 uA, 36.9 kohm at 325 ohm per square (without heads)
 
 Current and its spread
 ----------------------
@@ -149,10 +143,12 @@ together and MN2's source is the resistor. MN2 is therefore two equal device ins
 one on each side of the common-centroid NMOS mirror row and at the same height. The centroid of MN2 is then the
 centroid of MN1, so a linear gradient across the row moves both alike.
 
-The hand value of the outputs' mismatch takes the kit's threshold mismatch (8.2 mV um for nfet_g5v0d10v5, 12 mV um
-for pfet_g5v0d10v5) and the sheet mismatch of res_high_po (2.06e-2 um over the root of a strip's area), with the
-sensitivities of a scratch ngspice run on the schematic netlist at tt. There the current moved by 1.39 % for 1 mV
-between the gates of MN2 and MN1 and by -1.44 % for 1 % of R, and gm/Id was 5.53 /V for MP1 and 9.79 /V for MN1.
+The hand value of the outputs' mismatch, which ``tests/test_bias.py`` computes, takes the kit's threshold mismatch
+(8.2 mV um for nfet_g5v0d10v5, 12 mV um for pfet_g5v0d10v5) and the sheet mismatch of res_high_po (2.06e-2 um
+over the root of a strip's area). It multiplies them by four sensitivities that the test holds as constants (the
+change of the current for 1 mV between the gates of MN2 and MN1 and for 1 % of R, and gm/Id of MP1 and MN1). They
+were taken from an ngspice run on the schematic netlist at tt that no bench of the project repeats, so the hand
+values below rest on them as they stand.
 
 .. list-table:: Hand value of sigma over the mean, tt
    :header-rows: 1
@@ -197,31 +193,22 @@ to MS4 (gates at cn) then carries its full current into the diode MKD at node x,
 that current out of the PMOS mirror gate pb and the PMOS cascode bias cp. MK2 is needed because without current in
 the NMOS mirror cp rises to VDD less a threshold, which holds MPc off. Once the core runs, MSE (twice the width of
 MN1) sinks more than the chain supplies, x falls to a few millivolts and the kick stops. The running core
-also lifts cn to 1.3 V to 1.8 V, which takes the chain's gate drive from VDD to VDD less cn. The chain then
-carries 3 nA to 12 nA at 2.7 V and 0.41 uA to 0.94 uA at 5.5 V (tt, slow_cold, fast_hot and the -40 C and 125 C
-crossings of ss and ff), against 0.17 uA to 1.79 uA of the earlier chain with its gates at VSS.
+also lifts cn, which takes the chain's gate drive from VDD to VDD less cn.
 
-The kick is limited by the chain. The earlier kick devices pulled pb towards VSS with nothing to limit their
-current, and the outputs peaked at 10.7 uA to 152 uA during the supply ramps. The kick now carries six times the
-chain's current, so it is weak at 2.7 V, where the chain's gate drive is smallest, and strongest at 5.5 V and -40
-C. The ratio of six is a compromise between these ends. In scratch runs on the schematic netlist at slow_cold, a
-kick ratio of four settled at 29.6 us at 2.7 V (with MPb still 0.5 um wide), and a ratio of eight peaked at 2.09
-times the held value at 5.5 V. The extracted netlist settles several microseconds later than the schematic
-(28.77 us against 22.98 us at the ratio of six), so a ratio of four would fail the start-up row there.
+The kick is limited by the chain, so it is weak at 2.7 V, where the chain's gate drive is smallest, and strongest
+at 5.5 V and -40 C. The ratio of six is a compromise between the start-up time at 2.7 V and the peak at 5.5 V,
+which the rows bias_startup and bias_startup_peak hold.
 
 The chain is not switched off completely. A switch that the running core opens needs a node that is
 deterministic in the zero-current state and far from the switch's threshold in operation, and the core's diode
-nodes (pb, cp, nb, cn) stand at a diode voltage from their rail in both states. A latch that a PMOS mirror device
-set and the kick reset was tried in scratch runs. During a 10 us ramp to 2.7 V at tt its state was set by
-leakage and coupling, and it held the chain off for the first 12 us, so the gated chain was kept.
+nodes (pb, cp, nb, cn) stand at a diode voltage from their rail in both states. The chain's current in operation
+is not measured by a bench, and signoff/pending lists it.
 
 Layout
 ------
 
 The PMOS rows lie above a routing channel and the NMOS rows below it. Every pin rises on met3 to a met4 trunk of
-its net in the channel. The supply trunks are 2 um wide (392 um of VDD and 355 um of VSS, 9.2 ohm and 8.3 ohm at
-the kit's 47 mohm per square of met4), so the 28 uA that the block and its four PMOS outputs draw at fast_hot drop
-0.3 mV at most along them. The other trunks are 0.4 um wide. The trunk of every port runs to the left edge of the
+its net in the channel. The supply trunks are 2 um wide and the other trunks 0.4 um wide. The trunk of every port runs to the left edge of the
 cell and is labelled there. The inner nets that the benches probe (pb, p2, cp, nb, cn, n2, nr) are labelled on
 their trunks without being ports, so the extracted netlist keeps their names.
 

@@ -1,24 +1,30 @@
 Primitives
 ==========
 
-This datasheet gives the figures of the gallery instances of the bridge switch, the guard ring, the matched
-devices (single device, current mirror and differential pair) and the MIM capacitor array, and the mismatch of the
-gallery's current mirrors, differential pairs and MIM capacitors. Unless a row or a section says otherwise, a figure comes from the sign-off run
-``signoff run signoff/primitives.toml`` of 2026-12-22 (``make check``), on the layouts that ``make primitives``
-built from ``cells/gallery.toml``. The bridge switch and guard ring figures are the same as in the run of
-2026-12-21. The extracted figures use Magic's extraction through sign-off, with wire resistance
-(``parasitics = "rc"``) for ``bsw_n_driver``, ``bsw_p_driver`` and every mirror and pair, whose figures are
-those of the matched-row repair of the same day.
+Every primitive is drawn by the library from a few parameters and a design current, and sizes its wires, cuts and
+rings for that current. doc/usage.rst lists the parameters of each primitive and the cells of the gallery. Unless a
+table or a paragraph names another run, a figure of this page comes from ``signoff run signoff/primitives.toml`` of
+2026-12-23 on the cells of commit 0f71900, on the layouts that ``make primitives`` built from
+``cells/gallery.toml``, extracted by Magic through sign-off, with wire resistance (``parasitics = "rc"``) for
+``bsw_n_driver``, ``bsw_p_driver``, every mirror and pair and both ladders.
 
 Design current and channel
 --------------------------
 
 Every primitive with a device refuses a design current that its fingers cannot conduct at full gate drive at
-the fast corner, with an error that names ``current_ma`` and gives the least finger count that carries it. The
-estimate is the largest drain current per um of width at |Vgs| = |Vds| = 5.5 V, process ff, over -40 C, 27 C
-and 125 C and a set of finger widths, tabulated against L in ``myskyclassdcells/data/channel_current.toml`` by
-``python3 -m myskyclassdcells.channel --write``. Every value is the largest at its L or any longer L that the
-generator sampled, and all of them came at -40 C.
+the fast corner. The estimate is the largest drain current per um of width at |Vgs| = |Vds| = 5.5 V, process ff,
+over -40 C, 27 C and 125 C, finger widths from 0.42 um to 100 um and lengths sampled from the device's least L to
+20 um. ``python3 -m myskyclassdcells.channel --write`` runs these simulations in ``build/channel_run`` and writes
+``myskyclassdcells/data/channel_current.toml``, where each tabulated value is the largest found at its L or at any
+longer L. A finger takes the value at the greatest tabulated L that is not above its own L.
+
+A primitive that takes a device and a design current raises an error that names ``current_ma`` when the current
+is more than its fingers conduct at that value, and the message gives the least ``fingers`` (or ``tail_fingers``
+for the tail of a pair) that carries it. A mirror's device carries its share of the ratio, and each side of a pair
+carries the whole tail current. A pair that is given no ``units`` is offered the least finger count that carries
+the current at the unit count which that finger count takes.
+
+The table gives values of the committed file, as its generator wrote them. Every value there was found at -40 C.
 
 .. list-table:: Largest drain current (mA/um)
    :header-rows: 1
@@ -44,11 +50,85 @@ generator sampled, and all of them came at -40 C.
      - 0.3771
      - 0.09451
 
-A second simulation of 4 fingers of 2 um of nfet_g5v0d10v5 at L = 0.75 um, ff, 5.5 V and 27 C gave 4.767 mA,
-against the table's bound of 6.398 mA. The kit's pfet_g5v0d10v5 model peaks between the generator's widths at
-6.8 mA/um (W = 3.05 um, L = 0.5 um) and 0.276 mA/um (W = 2.74 um, L = 2 um) at -40 C, which the table does not
-bound, so a pfet current in those regions can be refused although the model would carry it. pytest lists the
-case as a miss.
+The kit's pfet_g5v0d10v5 conducts more at some longer lengths than at 0.5 um, so its value at the least L is the
+one that the file records at L = 0.79 um (``largest_at_l_um``). ``tests/test_channel.py`` simulates 4 fingers of
+2 um of nfet_g5v0d10v5 at L = 0.75 um, ff, 5.5 V and 27 C, between two tabulated lengths, and holds the table's
+bound to at least the simulated current and at most 1.5 times it. The same file simulates the pfet model at two
+points between the generator's widths, 6.8 mA/um at W = 3.05 um and L = 0.5 um and 0.276 mA/um at W = 2.74 um and
+L = 2 um, both at -40 C. The table does not bound them, so a pfet current in those regions can be refused although
+the model would carry it. pytest lists the case as xfailed.
+
+Geometry bench
+--------------
+
+Four invariants of every generated instance are checked on the GDS by the library's own code in
+``myskyclassdcells/checks``, with KLayout's Python module. The geometry bench (``python3 -m
+myskyclassdcells.checks.geometry``) runs all four on every gallery cell as placed in ``primitives_gallery``, and
+prints ``pattern_errors``, ``centroid_error_nm``, ``missing_dummies``, ``open_rings``, ``em_margin_pct`` and
+``resistor_error_pct``, which sign-off holds to the rows ``pattern``, ``centroid``, ``dummies``, ``rings``,
+``current_density`` and ``resistors``. The resistor check is described with the resistors (Resistor sizes).
+
+The ring rule takes each ring that a cell's sizing record lists, with its kind, its outer edge and the boxes that
+it guards. The tap diffusion under its implant that overlaps the ring's outer box, less what lies inside a guarded
+box, must be exactly one polygon with one hole for each guarded box, and each box must lie in its own hole. For an
+n-well ring the n-well must meet the same rule. The body ring of a bridge switch holds each finger group in its
+own hole between the tap columns.
+
+The density check follows each terminal's current on the connectivity that KLayout extracts from the GDS. Gates
+are found as poly over diffusion. Gates with one gate net between the same two nets form a device, and a device
+with a net that no other device touches carries that net's design current, shared among its gates by width. A
+gate with one net on both sides is a dummy and carries nothing. The gates of a device without a net of its own
+share the terminal's current by width. A source or drain stripe carries the current of the gates beside it, at
+most the terminal's current, through its licon, mcon and via columns, its stacked straps over the diffusion, the
+run of the straps out of the row, and the cuts where the run lands on the next wiring layer up. Beyond each edge of
+a row, up to the next row of diffusion, the wires of the terminal (met1 and above, because li1 is only a landing)
+carry along the row the current of the stripes that leave the row there, and the cuts between those layers carry
+it too. Where a cell has rows above one another, the wires of a terminal that pass beside a row carry the current
+of the stripes that leave rows on the far side from the terminal's pin. Only wires that run the row's whole height
+count there, as one piece or as pieces on adjacent layers joined by cuts, so a strap whose end overhangs the
+diffusion carries nothing past the row.
+
+Every node of a resistor chain, with a pin or without, carries the chain's design current through the licon and
+mcon of each resistor head that it touches, its met1, the via1 where that met1 meets a met2 track, and the track.
+Resistor bodies under the kit's poly.res (66/13) and diff.res (65/13) markers conduct nothing in this connectivity,
+so the two heads of a body are two nets. A tie terminal (a ring or a body tie) carries its whole current through
+the licon and mcon of each tap, the stacked li1 and met1 over it, and every wire between taps, measured across the
+direction from one tap to the next. The margin of each item is its capacity at the limits of
+``myskyclassdcells/data/current_limits.toml`` over its current, and ``em_margin_pct`` is the least margin of all
+items of all cells. A terminal without a design current, a pin without a net, a layer without a limit, a stripe
+that is not a rectangle or that has no path out of the row, and an unreadable GDS, sizing record, limits file or
+LEF stop the bench with an error and print no figure. The bench also compares the gates that it found with the
+devices of the extracted netlist of ``primitives_gallery``, count and width, n and p apart.
+
+The pattern check reads every cell whose sizing record states a pattern of matched devices. It finds each gate as
+poly over diffusion, takes the nets of its gate and of the diffusion on both sides, and assigns it to the stated
+device whose gate, drain and source nets those are. A gate with one net on both sides cannot conduct and is a
+dummy. Gates on one diffusion polygon form a row, rows are read bottom up and fingers left to right, and every
+finger whose device differs from the stated order counts as a pattern error, as does every finger that one list
+holds and the other lacks. Each row end whose finger is not a dummy counts as a missing dummy. In an interdigitated
+cell each row's active fingers are read in units of the size that the sizing record states, and every unit that
+breaks the interdigitated rule (Matched devices), or that holds fingers of more than one device, counts as a
+pattern error too. In every cell of several devices the centroid of each device is the area-weighted centre of its
+gates, and the centroid error is the largest distance between two of them. The bench prints each cell's centroid
+error, marking those of interdigitated cells as not held, and ``centroid_error_nm`` of the worst common-centroid
+cell (the common-centroid mirrors, the pairs, a resistor pair whose record states ``centroid_held`` and every MIM
+array), together with ``pattern_errors`` and ``missing_dummies`` summed over all cells. A device with no finger
+found, and an interdigitated record without its unit size, stop the bench with an error.
+
+A MIM array is measured from its GDS in the same way. The capm layer (89/44) is a conductor of its own, and a via3
+cut over capm joins it to met4 and not to met3. The pattern check takes every capm rectangle as a unit, with the
+net of its top plate and the net of the met3 under it, and assigns it to the stated capacitor whose plate ports
+those are, or to the dummies where both plates are on one net. Units are read on the grid of their centres, rows
+bottom up and columns left to right. Every place whose unit differs from the stated grid, or that one grid has and
+the other lacks, is a pattern error, and every place of the outer ring that holds no dummy is a missing dummy. The
+centroid of each capacitor is the area-weighted centre of its units, and the centroid error is the largest
+distance between two of the capacitors' centroids and the centre of the array. The density check follows each
+plate's current from its pin through its wires and cuts to the units, which draw it in proportion to their area.
+The wires and cut groups of a plate must form a tree from the pin, every cut group (via3 or mimcc) carries what
+flows beyond it, and every wire carries what flows through it over its narrowest width. The wires above met1 of a
+tie that holds only dummy units carry no current. A unit that is not a rectangle, a unit without one top and one
+bottom plate net, a plate without a pin or a design current, plate wires that form a loop or a layer below met3 on
+a plate, and a record without its grid stop the bench with an error.
 
 Bridge switch
 -------------
@@ -58,6 +138,30 @@ stripes, a body tie ring with tap columns between finger groups, a gate strap on
 bus below and a drain bus above the row on met3 and met4. Every stripe stacks li1 and met1 to met4 with contact
 and via columns at every level. Its strap is sized so that the met3 and met4 run from the row to the bus
 carries the stripe current alone, and its licon and mcon columns fill the diffusion between the gates.
+
+The number of columns at each level, the strap width and the diffusion width between gates are computed from the
+design current, so a stripe that one column of cuts cannot feed gets as many columns as it needs. Stacked layers
+are taken to share a stripe's current in proportion to their sheet conductance, and every via level is taken to
+carry the whole stripe current. Beyond the diffusion only the met3 and met4 run to the bus carries the stripe
+current, and the strap is sized for that run. The licon and mcon columns fill the stripe because the contacts
+(185 ohm a cut on n-diffusion and 585 ohm on p-diffusion in the kit's extraction rules) and the diffusion between
+them and the gate set most of the layout's share of the on-resistance. The buses are sized for the whole design
+current flowing to one end. The body ring, the guard ring and the bridge between them are sized for the body
+current in the same way, with the cut count of the ring's contact arrays checked as well as its width.
+
+The current limits are in ``myskyclassdcells/data/current_limits.toml``. Metal and via limits are read at run time
+from the kit's technology LEF (sky130_fd_sc_hd__nom.tlef), licon and li1 limits are stated in that file with their
+reasoning, and every limit is derated from 90 C to 125 C. The sizing of each built instance is written to
+``build/sizing``.
+
+Fingers are split into groups with a tap column between groups, so that no diffusion lies more than 15 um from a
+tap (latch-up rules LU.2 and LU.3 of Magic's deck). A finger up to 26.7 um wide is within that distance of the
+ring above and below it, whatever the row length. A wider finger whose source and drain columns would place
+diffusion out of reach of any tap is refused, and the error gives the finger count that the current needs.
+
+At long channels the strap is wider than the diffusion it sits on and reaches past the end of the row. The space
+from the row end to the body ring and to each tap column is therefore taken from the strap width and the
+wide-metal spacing of met1 (met1.3b), not from a fixed distance.
 
 .. list-table:: Drawn sizes
    :header-rows: 1
@@ -203,10 +307,9 @@ This extraction is not physical for these stripes. Sign-off extracts from the GD
 for licon and mcon in Magic's technology file grow and shrink each cut by 0.085 um and 0.095 um, which merges
 licon cuts 0.17 um apart and mcon cuts 0.19 um apart into one contact area. Magic's resistance extraction gives
 each merged area one node at its centre, so the diffusion is charged at full sheet resistance out to that centre
-and li1 carries the stripe current to it. bsw_n_driver's 6 licon and 5 mcon columns a stripe merge in this way.
-bsw_p_driver was drawn twice, once with one licon column a stripe and once with two, with nothing else changed,
-and extracted at 1.156 ohm and 1.246 ohm at slow_cold (``signoff sim`` on a trial configuration, 2026-12-21),
-although adding cuts can only lower a resistance.
+and li1 carries the stripe current to it. bsw_n_driver's 6 licon and 5 mcon columns a stripe and bsw_p_driver's
+2 licon columns a stripe merge in this way, so the extracted figures charge the diffusion more than the drawn cuts
+do.
 
 The own estimate in ``myskyclassdcells/checks/switch_ron.py`` stands in. It takes the kit's extraction values in
 the resistance style of each corner (nominal at tt, high at slow_cold, low at fast_hot). Each finger's current
@@ -281,6 +384,9 @@ ring and contact strips on every side, around a box centred on the origin. Its w
 its current when no width is given. An n-well ring guards the hole of its well, 0.33 um inside the tap's inner
 edge.
 
+The inner box must be at least 0.57 um on each side for a p-tap ring and 2.66 um for an n-well ring, whose hole
+must keep the 2.0 um spacing of high-voltage n-well (nwell.8).
+
 .. list-table::
    :header-rows: 1
 
@@ -337,8 +443,11 @@ sized for the whole tail current.
 A matched cell is matched in what it draws as well as in the order of its gates.
 
 * Every device has the same drain diffusion a finger, the dummies' stripes included. A row that would end on one
-  device's drain is not drawn, so a pair of one finger a unit takes 4 units, and a mirror takes the least
-  multiple of its ratio that meets this as well as its pattern.
+  device's drain is not drawn. A mirror that is given no ``units`` takes the least multiple of its ratio that
+  its pattern realises in this way, placing units in adjacent pairs where single units cannot share a source. A
+  pair that is given no ``units`` takes 2, or 4 where an odd number of fingers at each end of an ABBA row would
+  end it on A's drain (so a pair of one finger a unit takes 4 units), and a given ``units`` that ends a row so is
+  refused with an error that names ``fingers``.
 * An ABBA row has a dummy in its middle. Each side then has as many fingers whose source stripe is shared with a
   dummy, and so carries the current of one finger, as the other.
 * In a row of several devices the source has a met2 track on both sides of the row. Each device's drain track
@@ -352,21 +461,26 @@ A matched cell is matched in what it draws as well as in the order of its gates.
   the longest, and each net's pin is a label at the middle of its topmost track, so the source current enters
   the cell on its axis.
 
-A row of one device keeps its gates below and its stripes above. A row of several devices whose mirrored stacks
+In a row of one device the gates are contacted below the row onto a met2 track, and the source and drain stripes
+have met1 straps up to met2 tracks above it. A row of several devices whose mirrored stacks
 would leave its diffusion out of the taps' reach keeps the same one-sided plan, which its sizing record states
 (``one_sided``). No gallery cell does so. A finger is refused where the point of its diffusion farthest from
 the tap contacts below and above its hole lies more than 14 um from them. That point is the middle of the hole,
 or the edge of the diffusion nearest it where the tracks on one side are tall. The error names ``w`` (``tail_w``
-for a tail row) and gives the widest finger that fits, found on the 5 nm grid with the tracks that that width
-needs.
+for a tail row that is given one) and gives the widest finger that fits, found on the 5 nm grid with the tracks
+that that width needs, the least over all rows whose width that parameter sets. An n-channel row lies far enough
+above the tap below it that the thick oxide which Magic draws around both, widened to 0.84 um where they are
+narrower, keeps the 0.7 um spacing of hvi.2a, which moves a row of 0.42 um or 0.425 um fingers up by 5 nm. The
+nfet_05v0_nvt pair takes an nfet_g5v0d10v5 tail.
 
 A common-centroid arrangement is a palindrome in row-major order, which makes every device's centroid the
 centre of rows of equal length. An interdigitated arrangement spreads every device through every row. In each
 row the gaps between a device's consecutive units, counted around the row as a ring, differ by at most one unit.
-A device with one unit in a row sits in its middle unit, or in a two-row cell in the place mirrored from its one
-unit in the other row, and every device has a unit in every row. A row with the same units as the row below is
-that row reversed. Of the arrangements that keep this rule, the one whose device centroids lie closest together
-is drawn. The pattern check holds the same rule on the layout, reading each row's active fingers in units of the
+A device with one unit in a row sits in its middle unit, which needs an odd number of units, or in a two-row cell
+in the place mirrored from its one unit in the other row, and every device has a unit in every row. A row with the
+same units as the row below is that row reversed, which puts every device's centroid at the centre of the two
+rows. Of the arrangements that keep this rule, the one whose device centroids lie closest together is drawn, and
+a mirror given no ``units`` takes the least multiple of its ratio at which one exists. The pattern check holds the same rule on the layout, reading each row's active fingers in units of the
 stated size, and counts every unit that breaks it as a pattern error. ABBA puts half of A's units at each end of
 one row around B's, and cross-quad puts A then B in the lower row and B then A in the upper one.
 
@@ -543,12 +657,21 @@ row gives two fingers that no stated device owns, and the ``pattern`` row found 
 Side-to-side symmetry
 ~~~~~~~~~~~~~~~~~~~~~
 
-The symmetry bench (``myskyclassdcells/checks/symmetry.py``) reads the flat extracted netlist of
-``primitives_gallery`` and compares, for every pair, the capacitance of GA and DA to every other net of the
-cell with that of GB and DB to the mirrored net. The row ``cap_symmetry`` holds the largest difference to 5 %
-of the larger value or 0.5 fF, whichever is larger, at tt. The figures below are the worst comparison of each
-cell, as a fraction of its tolerance. Those before the repair come from ``signoff sim signoff/primitives.toml
-symmetry --corner tt`` on commit 04ebf8e, and those now from the sign-off run.
+The symmetry bench (``python3 -m myskyclassdcells.checks.symmetry``) compares the two sides of every differential
+pair of the gallery on the flat extracted netlist of ``primitives_gallery``. Side A is GA and DA, and side B is GB
+and DB. The mirror image of a net exchanges GA with GB and DA with DB and keeps every other net, including the body,
+which is VSS for a pair in a p-tap ring. The capacitance between two nets is the sum of every capacitor between
+them, in either order of its nodes. For GA and DA the capacitance to each other net of the cell is compared with
+the capacitance between the mirror images of the two nets, except where the mirror image is the same two nets (GA
+with GB, DA with DB). The tolerance of a comparison is 5 % of the larger value or 0.5 fF, whichever is larger. The
+bench prints the worst comparison of each cell and ``cap_asymmetry``, the largest difference over its tolerance,
+which the row ``cap_symmetry`` holds to at most 1 at tt. A netlist that cannot be read, a line that cannot be
+parsed, a gallery without a differential pair, a pair net that is on no element of the netlist, a pair without a
+capacitor on GA, GB, DA or DB and a missing sizing record stop the bench with an error and print no figure.
+``tests/test_symmetry.py`` also extracts one met2 track over field with Magic and compares it with the kit's area
+and perimeter capacitance of metal2.
+
+RUN_SYMMETRY
 
 .. list-table:: Worst side-to-side capacitance comparison
    :header-rows: 1
@@ -781,7 +904,7 @@ Sizing
 
 ``myskyclassdcells/sizing.py`` holds the driver's sizing equations as one function each, in SI units. Every
 function refuses a missing, non-positive or non-finite input with ``SizingError``. The figures below come from
-``python3 -m myskyclassdcells.sizing``, which reads the corners and the lowest carrier frequency from
+``python3 -m myskyclassdcells.sizing`` of 2026-12-23 on commit 0f71900, which reads the corners and the lowest carrier frequency from
 ``signoff/classd.limits.toml`` and prints its figures at each corner as ``name = value`` lines, unless a paragraph
 names another run. The carrier and the ramp slope are those of the trimmed R1 C_ramp (3.904 us) at each corner's
 supply. The paper is "Audio Power Amplifier Solutions for New Wireless Phones", and the thesis is "Study, Modeling
@@ -823,7 +946,7 @@ and Realization of an Audio Class-D Power Amplifier in 0.18 um CMOS Technology".
        1 + f_UG/(n f0), over the fundamental's peak at the output power into 32 ohm
      - the thesis, section 2.1.5
 
-The paper's own R2 = 23.4 kohm and C = 25 pF give T_min = 3.505 us and at most 285.3 kHz, not its printed
+The paper's own R2 = 23.4 kohm and C = 25 pF give by hand T_min = 3.505 us and at most 285.3 kHz, not its printed
 1.725 us and 580 kHz. The driver's oscillator has no precharged capacitor, so the bound applies only to a
 precharge or reset path that is added.
 
@@ -913,9 +1036,9 @@ Temperature compensation of R1
 
 Each piece of R1 is res_xhigh_po in series with res_generic_nd__hv. At 27 C the body of res_xhigh_po has
 -1.470e-3 per kelvin and the n-diffusion +1.408e-3 per kelvin, so a share of 0.489 res_xhigh_po cancels the
-first-order coefficient, and a share of 0.506 gives one resistance at -40 C and 125 C. The one-off ngspice run of
-both resistors at tt (31.53, 34.99 and 27.79 kohm, and 2.598, 2.358 and 2.967 kohm at 27 C, -40 C and 125 C)
-gives 0.490 and 0.507. These are the shares of the two bodies alone. The unit of res_r1_comp counts its heads and
+first-order coefficient, and a share of 0.506 gives one resistance at -40 C and 125 C
+(``r1_xhigh_share_first_order`` and ``r1_xhigh_share_end_points`` of the same run). These are the shares of the
+two bodies alone. The unit of res_r1_comp counts its heads and
 contacts too and lies between the two model sets (Resistor ladders and R1, Temperature coefficient). The
 architecture's 36 % follows from a coefficient of -2.5e-3 per kelvin. That is the
 coefficient of the model that the body instance names in ``libs.tech/combined``, -1.47e-3 - 5e-7 x 2000 ohm. The
@@ -955,7 +1078,8 @@ each device for a share s is 2 (g A_VT/s)^2.
      - 2152
 
 The least areas of the sources and sinks scale with g^2. The shares sum to 0.687 mV root-sum-square, which the
-gain of 2 makes 3 x 3 x 0.687 = 6.19 mV of output offset at 3 sigma. A pair of 160 um2 alone gives 0.917 mV.
+gain of 2 makes 3 x 3 x 0.687 = 6.19 mV of output offset at 3 sigma. A pair of 160 um2 alone gives 0.917 mV by
+hand.
 
 Dead-time distortion
 ~~~~~~~~~~~~~~~~~~~~
@@ -996,9 +1120,8 @@ up to 20 kHz, so nothing above the band counts. It also prints ngspice's own THD
      - 0.687
 
 The estimate meets the loop within 2 % at 10 ns, which is the case of the design review's finding 1. It is linear
-in the dead time and the loop is not, so it is 37 % high at 6 ns and 31 % low at 25 ns. The loop moves by 1.3 %
-between a 2 ns and a 1 ns maximum step. The estimate at 6 ns is 0.165 % at tt, 0.145 % at slow_cold and 0.214 % at
-fast_hot, where the 5.5 V supply raises the error more than the higher f_UG divides it. The architecture's
+in the dead time and the loop is not, so it is 37 % high at 6 ns and 31 % low at 25 ns. The estimate at 6 ns is
+0.165 % at tt, 0.145 % at slow_cold and 0.214 % at fast_hot (``deadtime_thd_6ns_pct`` of the sizing run), where the 5.5 V supply raises the error more than the higher f_UG divides it. The architecture's
 distortion budget allows 0.10 % for a dead time of 6 ns.
 
 Resistors
@@ -1033,9 +1156,16 @@ diffusion lies farther than 14 um from a tap (latch-up rule LU.2 of Magic's deck
      - n-diffusion, as many licon rows as the current needs
      - sky130_fd_pr__res_generic_nd__hv w=... l=...
 
-The l of a poly strip is the kit's, the length of the poly.res marker, which Magic writes over the body and
-80 nm into each head, so the drawn body is 0.16 um shorter. A test cell drawn with Magic 8.3.629 and extracted
-by Magic gave l = 10.16 for a body of 10 um.
+The poly resistors take the kit's discrete widths, because Magic extracts them as the models of those widths. The
+l of a poly strip is the kit's, the length of the poly.res marker, which Magic writes over the body and 80 nm into
+each head, so the drawn body is 0.16 um shorter. The least l of a poly strip is therefore 0.51 um, the 0.35 um
+body of poly.1a and 80 nm at each end, and a shorter l is refused with an error that names ``l`` and gives that
+length. The poly head of 2.16 um is that of licon.1c.
+
+A strip's heads are contacted to met1 pads, and each node of the chain has its met2 track with met1 risers and
+via1 at both ends. Every track is wide enough for the rows of via1 cuts that the current needs where a riser lands
+on it, because a riser as wide as its pad may hold only one or two columns. With ``series``, every unit is a strip
+of the main device in the upper row in series with a strip of the second device below it, joined by a met1 strap.
 
 .. list-table:: Gallery resistors (sign-off of 2026-12-22 on the cells of commit 4bed0ea)
    :header-rows: 1
@@ -1073,18 +1203,15 @@ strings and drops the dummies, so every body is compared with the subcircuit by 
 check of the geometry bench (Resistor sizes, below). A pair is a
 palindrome of A and B columns wherever at most one of its unit counts is odd, so both centroids lie on the row's
 middle. With two odd counts the columns are spread evenly and the sizing record marks the centroid as not held.
-The heads, pads, risers, via1 and tracks are sized from the chain's design current, and a poly strip whose head
-cannot hold the licon slots or mcon that its current needs is refused with the least width that carries it.
+The heads, pads, risers, via1 and tracks are sized from the chain's design current. A poly strip whose head cannot
+hold the licon slots or mcon that its current needs is refused with an error that names ``w`` and gives the least
+width that carries it, or, for the strip of the second device, names ``series`` and gives the least ``w`` of the
+series strip that carries it.
 
 Random parameters
 ~~~~~~~~~~~~~~~~~
 
-Forty resistor cells drawn from two fixed seeds of random valid parameters (every device, width, pattern,
-1 to 3 dummies, currents from 0.1 uA to 0.2 mA, and a series row of any device in about a third) passed
-DRC and LVS in ``signoff run --only drc,lvs`` on a trial configuration, and the ring rule and the density check
-on each cell's own GDS. That run found, and the primitive was changed for, cells off the 5 nm grid by half a
-step (odd widths of n-diffusion) and n-diffusion rows longer than the latch-up reach (which now get tap
-columns). ``tests/test_resistor.py`` builds 60 random parameter sets and draws 4 of them with Magic on every run.
+``tests/test_resistor.py`` builds 60 random parameter sets and draws 4 of them with Magic on every run.
 
 Resistor sizes
 ~~~~~~~~~~~~~~
@@ -1093,21 +1220,29 @@ The resistor check (``myskyclassdcells/checks/resistors.py``) compares every res
 device in the cell's subcircuit. A body is a rectangle of poly.res (66/13) or diff.res (65/13) that meets a head
 of poly or diffusion on two opposite sides. Its W is measured across the current and its L along it, which for a
 poly body is the length of its poly.res marker, the kit's l. A device takes W from ``w=`` or from the width in its
-model name, and L from ``l=``. Bodies are paired with devices by walking each series chain from a port through the
-far heads, and dummies (both heads on one net) are paired as a group on that net in order of size.
-``resistor_error_pct`` is the largest of ``|W_drawn/W_sub - 1|`` and ``|L_drawn/L_sub - 1|`` over every body of
-every cell, in %, and the row ``resistors`` holds it to 1 %.
+model name (``sky130_fd_pr__res_xhigh_po_0p69`` is 0.69 um wide), and L from ``l=``. The devices are the
+``sky130_fd_pr__res_*`` instances of the cell's subcircuit (``build/spice/CELL.spice``). Bodies are paired with
+devices by the circuit alone, with the labelled nets as ports. From each port that one body and one device meet,
+the walk pairs them and goes on through their far heads, so each series chain is followed from port to port, and
+a poly body must stand where the device is a poly resistor. Dummies (both heads on one net) are paired as a group
+on that net in order of size. ``resistor_error_pct`` is the largest of ``|W_drawn/W_sub - 1|`` and
+``|L_drawn/L_sub - 1|`` over every body of every cell, in %, the bench names the worst body with its drawn and
+stated W and L, and the row ``resistors`` holds it to 1 %. A body that breaks the rules above, a body without a
+device, a device without a body, a net where the walk finds more than one way on, and a subcircuit line that
+cannot be read stop the bench with an error that names the cell and the body or device. A gallery without a
+resistor stops the bench.
 
 signoff lvs compares each resistor's W and L within 1 % after merging resistors in series between nets that are
-not ports, and drops shorted dummies. A dummy of the wrong size therefore passes it. res_nd with both dummies
-drawn 8 um long instead of 10 um passed DRC and LVS in a trial run (``signoff run --only drc,lvs`` on a copy
-over commit 4bed0ea), and the resistor check gave 20 % for it.
+not ports, and drops shorted dummies. It therefore sees a wrong total length between two ports, but not a dummy of
+the wrong size or an error in one unit of a merged string that the other units make up.
 
 The walk also names each body's owner. Bodies between taps T(k-1) and Tk are segment Sk, bodies between PA and
 NA resistor A, between PB and NB resistor B and between P and N resistor R, and a body with both heads on the ring
-port B is a dummy. The rows that the sizing record states are compared column by column, as the fingers of
-matched devices are, and the counts are added to ``pattern_errors`` and ``missing_dummies``. The centroid error
-of a pair whose record states ``centroid_held`` is held by the row ``centroid``.
+port B is a dummy. Bodies whose heights overlap form a row, and rows are read bottom up and bodies left to right.
+The rows that the sizing record states are compared column by column, as the fingers of matched devices are, and
+the counts are added to ``pattern_errors`` and ``missing_dummies``. The centroid error of a pair whose record
+states ``centroid_held`` is the distance between the area-weighted centres of its A and B bodies, held by the row
+``centroid``.
 
 The figures below come from the geometry bench of the sign-off run of branch rescheck over commit 4bed0ea
 (``signoff run signoff/primitives.toml``, 2026-12-22), where the row ``resistors`` gave 0 %.
@@ -1321,9 +1456,8 @@ The binary strip's body scatters by 2.8 %, so the step from code 15 to 16, 16 st
 15 % of an LSB. The R1 unit's body of 2.85 um by 2.68 um scatters by 1.68 % of its 1876 ohm and the heads by 3.7 %
 of their 90 ohm, 0.665 % of the unit of 4762 ohm (``sizing.r1_unit_sigma``), and the 930 trim steps of the tt run
 scatter by 0.686 %. A step is taken against the mean step of its own sample, which leaves 0.654 % of sigma by hand
-and 0.676 % in the run, so the row's 0.03 LSB lies 4.6 sigma out by hand and 4.4 sigma out in the run. The earlier
-unit of 0.69 um by 0.66 um scattered by 2.9 % and gave 0.045 to 0.084 LSB. Its body area is now 17 times larger,
-because a sigma of 1 % would leave the worst of 930 steps near 3.3 %.
+and 0.676 % in the run, so the row's 0.03 LSB lies 4.6 sigma out by hand and 4.4 sigma out in the run. The body is
+this large because a sigma of 1 % would leave the worst of 930 steps near 3.3 %.
 
 Extraction
 ~~~~~~~~~~
@@ -1393,10 +1527,7 @@ architecture's window of about 40 % to 49 % (Carrier accuracy) leaves out the co
 per-device strip. With both counted the window is 38 % to 42 % of the unit. The share is taken near its top,
 because signoff's simulation sees the n-diffusion's drift alone, and every step up in share lowers that drift and
 with it the error of the carrier and the efficiency that signoff simulates at fast_hot (design review, findings 16
-and 17). signoff sees R1 rise by 7.03 % at fast_hot and 125 C, against 7.17 % at the share of least worst drift
-(0.4025, commit 0249e1a), which by the ratio of the two raises the carrier that signoff simulates at fast_hot by
-about 0.13 % (not simulated here). The earlier unit of 47 % res_xhigh_po rose by 6.44 % in the same bench, but it
-drifted by 4.75 % under the combined models' coefficient with high resistors.
+and 17).
 
 Note that one step of R1 is 1.94 % of R1 at the nominal value, and a larger share below it (2.58 % at code 0), so
 the trim can leave up to 1.29 % of frequency there, over the 1 % of the trim resolution budget.
@@ -1410,13 +1541,37 @@ mimcc cuts under a met4 pad. Capacitor A has the ports TA (met4) and BA (met3), 
 the shield and the guard ring are on VSS. The subcircuit lists every unit, dummies included, as its own instance
 ``XC.. TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=.. l=..``.
 
+Units are 2 um to 30 um on each side, the bounds of Magic's own SKY130 device generator for this device, and the
+array holds at most 400 units. The active units take the grid that needs the fewest units in all, the dummy rings
+included, of the grids that stand no farther from square on the layout than 2:1, or than the squarest grid that
+they fill exactly where that stands farther. Of grids of equal size the one nearest to square is taken, then the
+one of fewer rows. Where the units do not fill that grid, its empty places hold dummy units. They are taken from
+both ends of the bottom row inwards, each with the place that a half turn about the array's centre gives it, and
+the middle place is added where their number is odd, so every capacitor's centroid stays at the centre. A single
+capacitor of 83 square units with two dummy rings thus takes 7 by 13 places, 8 of them dummies, and 11 by 17 units
+in all.
+
+A single capacitor (``array``) fills the other places. Several capacitors (``common_centroid``) take the other
+places in pairs that the half turn exchanges, so that every capacitor's centroid is that centre. At most one
+capacitor may have an odd count, which takes the middle place of an odd grid, and two odd counts are refused with
+an error that says that their centroids cannot all be kept at the centre. Starting from an even spread of the
+pairs along the lower half of the grid, row by row and every other row backwards, two pairs of different
+capacitors are exchanged while that lowers the sum of 1/d^4 over every two units of one capacitor (d their
+distance on the layout), so that each capacitor's units spread through the array. Two capacitors whose counts
+differ by at most one form a checkerboard in a grid without empty places whose numbers of rows and columns add up
+to an even number, because the half turn then keeps a checkerboard's colours.
+
 Each unit's bottom plate has a met3 tab to the left, which runs under every strap of the channel beside it and
 lands on its own strap through via3. Its top plate pad has a met4 tab downwards, which runs over every strap of
 the channel below its row and lands on its own strap through via3. The bottom plate straps are met4, one for each
 net of the column, and end on one met3 bus for each bottom plate net below the array. The top plate straps are
 met3, one for each net of the row, and end on one met4 bus for each top plate net beside the array. A VSS strap
 lies at both sides of every channel. Every met3 shape that is not a unit's own plate keeps 1.34 um from every
-mimcap, as Magic's rule capm.11 requires. Every unit has the same plate, pad, tabs and mimcc array.
+mimcap, as Magic's rule capm.11 requires. Every unit has the same plate, pad, tabs and mimcc array. The tab widths,
+the mimcc count, the straps (sized for the most units of their net in one column or row) and the buses (sized for
+the whole plate current) follow from the design currents, and so do the via3 landings. A given ``strap_width`` is
+the width of every strap and bus and is refused where any of them needs more. A unit whose current needs more
+mimcc cuts than it holds, or tabs wider than the unit, is refused.
 
 The array sits over a met1 shield that fills the hole of the guard ring and joins the ring's met1, and nothing
 else lies under a unit. Met1 ties to the ring without a via, and its sheet resistance (125 mohm/sq in Magic's
