@@ -130,10 +130,10 @@ Current and its spread
 The current is set by R and by the difference of the gate-source voltages of MN1 and MN2 at a width ratio of 4.
 It therefore follows the resistor's corner (plus or minus 14 % of sheet resistance for res_high_po) and rises
 with temperature, as UT does and as the mobility falls, less the resistor's own coefficient of +0.514e-3 per
-kelvin. At tt the current is 1.99 uA against 2.09 uA from V(nr)/R with the drawn resistor (8 x 325 ohm x
-20/1.41, without heads), which ``tests/test_bias.py`` holds within a factor of 1.25 on the fixture of the tt run.
-The constant-gm property holds gm/I of the devices matched to MN1, not the current, so the current spreads from
-0.62 of its tt value at slow_cold to 1.74 at fast_hot.
+kelvin. At tt the bench gives 2.09 uA from V(nr) over the drawn resistor (8 x 325 ohm x 20/1.41, without heads),
+against the output current of the Results table, and ``tests/test_bias.py`` holds the two within a factor of 1.25
+on the fixture of the tt run. The constant-gm property holds gm/I of the devices matched to MN1, not the current, so
+the current spreads from 0.62 of its tt value at slow_cold to 1.74 at fast_hot.
 
 Mismatch
 --------
@@ -179,11 +179,9 @@ values below rest on them as they stand.
      - 2.39 %
 
 The rows bias_ibp_mismatch and bias_ibn_mismatch are the project's own, with limits of 1.3 times these hand
-values (2.3 % and 3.2 %), which leaves room for the scatter of a sigma from 30 samples (about 13 %). The run below
-gave 2.23 % and 3.08 %, 1.26 and 1.29 times the hand values. 300 samples of the same deck and netlist
-(``signoff sim signoff/classd.toml bias_dc --corner tt --samples 300 -j 2`` at commit 81ee4c2) gave 1.94 % and
-2.87 %, 1.10 and 1.20 times the hand values, so the 30 samples of the row lie on the high side of their scatter. ``tests/test_bias.py`` recomputes the hand values
-from the kit's coefficients and the devices of cells/driver.toml and holds the rows' limits to them.
+values (2.3 % and 3.2 %), which leaves room for the scatter of a sigma from 30 samples (about 13 %). The 30 samples
+of the run below gave 2.23 % and 3.08 %, 1.26 and 1.29 times the hand values. ``tests/test_bias.py`` recomputes the
+hand values from the kit's coefficients and the devices of cells/driver.toml and holds the rows' limits to them.
 
 Start-up
 --------
@@ -219,8 +217,8 @@ the placement script draws no other ring.
 Results
 -------
 
-The figures below come from ``signoff run signoff/classd.toml -j 2`` on branch bias2 at commit 81ee4c2
-(2026-12-22), on the extracted netlist, whose verdict was SIGNOFF OPEN with every bias row met. signoff extracts
+The figures below come from ``signoff run signoff/classd.toml -j 2`` of 2026-12-23 on the cells of commit 0f71900,
+on the extracted netlist, whose verdict was SIGNOFF OPEN with every bias row met. signoff extracts
 the wiring with its capacitance only (the default ``parasitics = "c"``).
 
 The DC bench (``xschem/tb_bias_dc.sch``, ``benches/bias_dc.py``) holds every output at VDD/2, sweeps VDD from
@@ -316,8 +314,8 @@ A fifth copy is ramped to 5.5 V in 100 ns, and its peak is printed as a figure t
      - 5.21 uA (4.07 times)
      - 3.55 uA (1.03 times)
 
-The start-up at 2.7 V at slow_cold (28.77 us against 30 us) and the peak at 5.5 V at slow_cold (1.90 against 2)
-are the closest figures of the block to their limits.
+The start-up at 2.7 V at slow_cold (against 30 us) and the peak at 5.5 V at slow_cold (against 2) are the closest
+figures of the block to their limits.
 
 Crossings
 ---------
@@ -325,11 +323,9 @@ Crossings
 signoff's ``at`` key runs a row at each corner's process, resistors and capacitors at other temperatures and
 supplies. The rows bias_x_* run the DC rows at -40 C and 125 C and at 2.7 V and 5.5 V (twelve runs of the DC
 bench) and the start-up rows at -40 C and 125 C (six runs of the start-up bench). In the run above every one was
-met. Their worst values were an own current of 14.25 uA (fast_hot), IBP from 1.225 uA (slow_cold, 2.7 V) to
-3.462 uA (fast_hot, 5.5 V), IBN from 1.197 uA to 3.445 uA, a change of 4.54 % (IBP) and 2.88 % (IBN) at
-slow_cold, a cascode margin of 0.119 V (slow_cold at -40 C) and 0.309 V for ss at 125 C, the latest start-up at
-28.77 us (slow_cold) and 25.09 us for tt at -40 C, and the greatest peak ratio 1.90 (slow_cold), with 1.62 for tt
-at -40 C and 1.31 for ff at -40 C. On the 100 ns ramp ff at -40 C peaked at 6.25 uA (3.34 times), the highest
+met, and the worst value of every row is that of a corner in the tables above. Of the crossings, the cascode
+margin of slow_cold at 125 C was 0.309 V, tt at -40 C started latest (25.09 us) and peaked highest (1.62), fast_hot
+at -40 C peaked at 1.31, and on the 100 ns ramp fast_hot at -40 C peaked at 6.25 uA (3.34 times), the highest
 current of the nine runs.
 
 The crossings sf and fs at 3.6 V, ss with low resistors and capacitors and ff with high ones (the
@@ -345,69 +341,57 @@ Rows
    * - Row
      - Figure
      - Limit
-     - Worst in the run above
    * - bias_iq, bias_x_iq
      - bias_dc.iq_ua
      - at most 20 uA
-     - 14.25 uA (fast_hot)
    * - bias_iq_tt
      - bias_dc.iq_ua, tt only
      - at most 15 uA
-     - 7.99 uA
    * - bias_startup, bias_x_startup
      - bias_startup.started
      - at least 1
-     - 1 in every run
    * - bias_startup_peak, bias_x_startup_peak
      - bias_startup.peak_ratio
      - at most 2
-     - 1.90 (slow_cold)
    * - bias_casc_margin, bias_x_casc_margin
      - bias_dc.casc_margin_v
      - at least 0 V
-     - 0.119 V (slow_cold)
    * - bias_ibp_low, bias_ibp_high and their bias_x_ rows
      - bias_dc.ibp_min_ua, bias_dc.ibp_max_ua
      - 1.0 uA to 4.2 uA
-     - 1.225 uA (slow_cold), 3.462 uA (fast_hot)
    * - bias_ibn_low, bias_ibn_high and their bias_x_ rows
      - bias_dc.ibn_min_ua, bias_dc.ibn_max_ua
      - 1.0 uA to 4.2 uA
-     - 1.197 uA (slow_cold), 3.445 uA (fast_hot)
    * - bias_ibp_vdd, bias_x_ibp_vdd
      - bias_dc.ibp_dvdd_pct
      - at most 6 %
-     - 4.54 % (slow_cold)
    * - bias_ibn_vdd, bias_x_ibn_vdd
      - bias_dc.ibn_dvdd_pct
      - at most 6 %
-     - 2.88 % (slow_cold)
    * - bias_ibp_mismatch
      - bias_dc.ibp0_ua, sigma over the mean of 30 samples at tt
      - at most 0.023
-     - 0.0223
    * - bias_ibn_mismatch
      - bias_dc.ibn0_ua, sigma over the mean of 30 samples at tt
      - at most 0.032
-     - 0.0308
 
 What later blocks may rely on
 -----------------------------
 
-Each output carries between 1.0 uA and 4.2 uA at every corner and crossing that was run, about 2.0 uA at tt,
-1.2 uA at slow_cold and 3.5 uA at fast_hot, and it changes by at most 6 % from 2.7 V to 5.5 V with its load at
-VDD/2. A block that needs a current constant over corners must not take it from this block, because the spread
-(0.62 to 1.74 of the tt value) is that of a constant-gm reference. Two outputs of the same kind differ by the
-mismatch of their own devices, and every output moves with the core, whose sigma at tt is about 1.7 % of the
-current (the MN1, MP1 and R lines of the table above). During a supply ramp of 10 us an output may reach twice its
-settled value, and on a ramp of 100 ns about four times. The currents were measured with the load at VDD/2, so a
-block whose load sits elsewhere adds the output's own conductance.
+Each output carries a current within the rows' 1.0 uA to 4.2 uA at every corner and crossing that was run, and it
+changes by at most the rows' 6 % from 2.7 V to 5.5 V with its load at VDD/2 (Results). A block that needs a current
+constant over corners must not take it from this block, because the spread over corners (Current and its spread) is
+that of a constant-gm reference. Two outputs of the same kind differ by the mismatch of their own devices, and every
+output moves with the core (the MN1, MP1 and R lines of the hand values in Mismatch). During a supply ramp of 10 us
+an output may reach the peak ratio of the start-up rows, and on a ramp of 100 ns the larger peak of the start-up
+table. The currents were measured with the load at VDD/2, so a block whose load sits elsewhere adds the output's own
+conductance.
 
 Open items
 ----------
 
 The crossings sf and fs at 3.6 V, ss with low resistors and capacitors and ff with high ones were not run. The
-start-up chain is gated, not switched off, and draws up to 0.94 uA at 5.5 V. The output compliance (the output's
-current at the ends of its load range) was last checked outside sign-off on the earlier sizing and not run again.
+start-up chain is gated, not switched off, and its current in operation is not measured by a bench. The output
+compliance (the output's current at the ends of its load range) is not run by any bench.
 The geometry bench of the driver (rings, pattern, dummies, centroid, current density) does not yet read this
 block, because classd_driver is not built.

@@ -263,8 +263,8 @@ On-resistance
 
 The bench ``benches/switch_ron.sp`` drives the gate fully on (VDD for the NMOS switch, 0 V for the PMOS switch),
 holds the body at its source and puts 50 mV across the channel. The limits are the design's 0.9 ohm (NMOS) and
-1.0 ohm (PMOS) with 10 % for the switch's own contacts, stripes and buses. Neither is met on the extracted
-netlist, and both rows are pending.
+1.0 ohm (PMOS) with 10 % for the switch's own contacts, stripes and buses. Neither row is met on the extracted
+netlist, and both are pending.
 
 .. list-table:: On-resistance (ohm)
    :header-rows: 1
@@ -294,11 +294,9 @@ netlist, and both rows are pending.
      - 0.995
      - 0.799
 
-The devices-only values come from ``signoff sim signoff/primitives.toml switch_ron --schematic`` of the same
-day. The extraction adds 0.163 ohm to the NMOS switch and 0.253 ohm to the PMOS switch at every corner. An
-operating-point analysis of the extracted netlists at slow_cold puts 0.149 ohm and 0.234 ohm of that in the
-resistors that Magic places between each finger's terminals and its stripe, and 0.015 ohm and 0.019 ohm in the
-metal.
+The devices-only values come from ``signoff sim signoff/primitives.toml switch_ron --schematic --corner
+tt,slow_cold,fast_hot`` of 2026-12-23 on the cells of commit 0f71900. The extraction adds 0.160 to 0.162 ohm to the
+NMOS switch and 0.252 to 0.253 ohm to the PMOS switch.
 
 The extracted wiring resistance is the kit's nominal value at every corner, because sign-off extracts one
 wiring netlist for all corners, so the extracted columns differ from each other by the devices alone.
@@ -315,7 +313,8 @@ The own estimate in ``myskyclassdcells/checks/switch_ron.py`` stands in. It take
 the resistance style of each corner (nominal at tt, high at slow_cold, low at fast_hot). Each finger's current
 enters the diffusion along the whole gate edge and meets the licon columns of its stripe in turn. The stripes,
 their runs and the buses are taken as evenly fed lines. ``tests/test_switch_ron.py`` adds it to the
-devices-only values.
+devices-only values. The table gives the estimate on the sizing records of commit 0f71900 and its sum with the
+devices-only values above.
 
 .. list-table:: Own estimate (ohm)
    :header-rows: 1
@@ -343,8 +342,7 @@ devices-only values.
      - 0.857
 
 The NMOS switch meets its limit at every corner. The PMOS switch misses it at slow_cold, where a licon cut on
-p-diffusion is 840 ohm. The metal part of the estimate is 1.7 times (NMOS) and 1.5 times (PMOS) Magic's metal
-share.
+p-diffusion is 840 ohm, and pytest lists that case as xfailed.
 
 Current density
 ~~~~~~~~~~~~~~~
@@ -363,8 +361,11 @@ The least margin of each cell in the geometry bench of the sign-off run:
    * - bsw_p_small
      - 2.5 %
      - source stripe run out of the row
-   * - bsw_n_driver, bsw_p_driver
+   * - bsw_n_driver
      - 0.007 %
+     - source bus, met3 and met4
+   * - bsw_p_driver
+     - 0.0 % (printed to one decimal)
      - source bus, met3 and met4
    * - bsw_n_long_ringed, bsw_p_long
      - 0.1 %
@@ -373,8 +374,8 @@ The least margin of each cell in the geometry bench of the sign-off run:
      - 0.2 %
      - source bus, met3 and met4
 
-A margin near zero is expected, because each width is the least that the current needs, rounded up to a 10 nm
-step.
+bsw_n_driver's margin is ``em_margin_pct``, the least of the gallery. A margin near zero is expected, because
+each width is the least that the current needs, rounded up to a 10 nm step.
 
 Guard ring
 ----------
@@ -423,10 +424,9 @@ must keep the 2.0 um spacing of high-voltage n-well (nwell.8).
      - 0.2 %
      - 537
 
-All 24 rings of the gallery (three guard rings alone, the body rings of the eight switches and of the eleven
-matched cells, and the guard rings of the two ringed switches) are closed under the ring rule in the same run (``open_rings = 0``). The planted fault
-``tests/faults/ring_gap.patch`` cuts the left side of ring_ptap's diffusion by 1 um under whole metal, and the
-faults check of the run found it through the ``rings`` row.
+All 45 rings that the sizing records of the gallery list are closed under the ring rule (``open_rings = 0``). The
+planted fault ``tests/faults/ring_gap.patch`` cuts the left side of ring_ptap's diffusion by 1 um under whole
+metal, and the faults check of the run found it through the ``rings`` row (1 open ring).
 
 Matched devices
 ---------------
@@ -622,37 +622,30 @@ row is not common-centroid, and its figure is given for comparison.
    :header-rows: 1
 
    * - Cell
-     - Before the repair
-     - Now
+     - Distance
    * - mirror_n_1to4
-     - not printed
      - 0.000
    * - mirror_n_1to1_id
-     - 8560 (dAABBd)
-     - 8560 (dAABBAABBd)
+     - 8560
    * - mirror_n_1to1_id2
-     - not printed (dAAd over dBBd)
      - 0.000
    * - mirror_n_1to3_id
-     - 5710 (dBBAABBBBd)
-     - 5707 (dBBAABBBBBBAABBBBd)
+     - 5707
    * - mirror_n_1to3_id2
-     - 8050 (dBBAAd over dBBBBd)
      - 0.000
    * - every common-centroid mirror and every pair
      - 0.000
-     - 0.000
 
-The figures before the repair are those of the review that opened the repair. In one row an interdigitated
-device's centroid stays a unit or less from the other's, because its units are spread evenly from end to end.
-In two rows the second row is the first reversed, which puts every centroid at the centre.
+In one row an interdigitated device's centroid stays a unit or less from the other's, because its units are spread
+evenly from end to end. In two rows the second row is the first reversed, which puts every centroid at the centre.
 
 Three planted faults show that the pattern rows see what DRC and LVS cannot. ``tests/faults/abba_halves.patch``
 draws every ABBA pair as AABB and states that order, so only the centroid differs, and the run's faults check
-found it through the ``centroid`` row. ``tests/faults/dummy_dropped.patch`` leaves out the dummies at the right
-end of every row and states the shorter rows, and the ``dummies`` row found it. ``tests/faults/gates_swapped.patch``
-wires the gates of the first and last active fingers of every row to each other's track, which in a cross-quad
-row gives two fingers that no stated device owns, and the ``pattern`` row found it.
+found it through the ``centroid`` row (11400 nm). ``tests/faults/dummy_dropped.patch`` leaves out the dummies at the
+right end of every row and states the shorter rows, and the ``dummies`` row found it (36 row ends).
+``tests/faults/gates_swapped.patch`` wires the gates of the first and last active fingers of every row to each
+other's track, which in a cross-quad row gives two fingers that no stated device owns, and the ``pattern`` row found
+it (22 pattern errors).
 
 Side-to-side symmetry
 ~~~~~~~~~~~~~~~~~~~~~
@@ -671,45 +664,34 @@ capacitor on GA, GB, DA or DB and a missing sizing record stop the bench with an
 ``tests/test_symmetry.py`` also extracts one met2 track over field with Magic and compares it with the kit's area
 and perimeter capacitance of metal2.
 
-RUN_SYMMETRY
+The table gives the worst comparison of each pair cell in the run, as a fraction of its tolerance.
 
 .. list-table:: Worst side-to-side capacitance comparison
    :header-rows: 1
 
    * - Cell
-     - Before: nets, A and B (fF)
-     - Before
-     - Now: nets, A and B (fF)
-     - Now
+     - Nets, A and B (fF)
+     - Over the tolerance
    * - pair_n_abba
-     - GA and GB to S, 4.310 and 2.050
-     - 4.52
      - GA and GB to S, 2.570 and 2.304
      - 0.53
    * - pair_n_crossquad
-     - GA to DB and GB to DA, 1.126 and 0.385
-     - 1.48
      - GA and GB to GT, 0.109 and 0.098
      - 0.02
    * - pair_nvt
-     - DA and DB to S, 3.021 and 1.389
-     - 3.26
      - GA and GB to S, 3.452 and 3.335
      - 0.24
    * - pair_opamp
-     - GA to DB and GB to DA, 2.329 and 0.416
-     - 3.83
-     - equal in every comparison
+     - GA to DA and GB to DB, 11.986 and 11.986
      - 0.00
    * - pair_n_abba_f1
-     - DA and DB to S, 2.570 and 1.380
-     - 2.38
      - GA and GB to S, 1.602 and 1.477
      - 0.25
 
-The remaining difference of pair_n_abba is that of the row itself: A's fingers lie beside the end dummies,
-whose gates are on S. The planted fault ``tests/faults/tracks_in_order.patch`` stacks every row's tracks as the
-generator did before the repair, and the row fails it (4.77 in a trial run of the fault on a copy).
+The remaining difference of pair_n_abba is that of the row itself: A's fingers lie beside the end dummies, whose
+gates are on S. The planted fault ``tests/faults/tracks_in_order.patch`` stacks the tracks of every row with all
+gate tracks below the row and all source and drain tracks above it, so that the second device of a pair gets the
+farther tracks, and the faults check of the run found it through the ``cap_symmetry`` row (4.768).
 
 Systematic offset and ratio error
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -717,62 +699,46 @@ Systematic offset and ratio error
 The bench ``benches/systematic.sp`` runs every mirror and pair of the gallery under the conditions of the
 mismatch bench below, without mismatch, on the netlists extracted with wire resistance (``parasitics = "rc"``).
 The extracted wiring resistance is the kit's nominal value at every corner. The offset is found by a sweep in
-steps of 1 uV. No row holds these figures. Those before the repair come from ``signoff sim
-signoff/primitives.toml systematic --corner tt`` on commit 04ebf8e with the bench added, and those now from the
-same command on 2026-12-22 after the repair. At slow_cold and fast_hot the offsets lie within 0.03 uV of these,
-and the ratio errors within 30 % of them.
+steps of 1 uV. No row holds these figures, so the sign-off run does not simulate the bench. They come from
+``signoff sim signoff/primitives.toml systematic --corner tt,slow_cold,fast_hot`` of 2026-12-23 on the cells of
+commit 0f71900. At slow_cold and fast_hot the offsets lie within 0.02 uV of those at tt, and the ratio errors
+within 23 % of them.
 
 .. list-table:: Systematic offset (uV) and ratio error (%) at tt
    :header-rows: 1
 
    * - Cell
-     - Before
-     - Now
+     - Offset or ratio error
    * - pair_opamp
-     - -49.20
      - 0.66
    * - pair_n_abba
-     - -25.52
      - 2.91
    * - pair_n_crossquad
-     - -21.38
      - -0.006
    * - pair_nvt
-     - -14.27
      - -3.06
    * - pair_n_abba_f1
-     - -0.28
      - -2.25
    * - mirror_n_1to4
-     - -0.004
      - 0.006
    * - mirror_p_1to1_cc
-     - -0.029
      - -0.020
    * - mirror_n_1to2_cc2
-     - 0.031
      - 0.030
    * - mirror_n_outputs, D2, D3, D4
-     - -0.040, -0.019, -0.006
      - -0.032, -0.021, -0.014
    * - mirror_n_1to1_id
-     - 0.015
      - 0.011
    * - mirror_n_1to1_id2
-     - 0.130
      - 0.003
    * - mirror_n_1to3_id
-     - 0.013
      - 0.019
    * - mirror_n_1to3_id2
-     - 0.152
      - 0.013
 
-The cross-quad pairs lost their offset with the source tracks on both sides, the risers on both sides and the
-pin on the cell's axis. The ABBA pairs lost most of theirs with the dummy in the middle of the row. Before it,
-A's end fingers shared their source stripes with a dummy and so dropped less across them than B's fingers,
-which share every source stripe with another finger. pair_n_abba_f1 was drawn before the repair as dABBAd,
-whose sources are all shared between A and B, but whose A had four drain stripes to B's one.
+The cross-quad pairs have the least offset, because their source tracks and risers lie on both sides of the rows
+and the pin lies on the cell's axis. In an ABBA row the dummy in the middle gives each side as many fingers whose
+source stripe is shared with a dummy as the other.
 
 Mismatch of mirrors and pairs
 -----------------------------
@@ -797,12 +763,13 @@ ratio sigma is gm/Id times it. Gate areas are counted from the fingers of each d
 The limits are 1.3 times the hand value, rounded up to two significant figures, except pair_offset_opamp, whose
 0.5 mV is the input pair's share of the offset budget (myskyclassdcells architecture, section Offset). Every sigma
 row of the gallery takes 300 samples, so that the sigma's own scatter, 1/sqrt(2 (N - 1)), is 4.1 % and a row
-within 1.3 times its hand value is not decided by the draw. At 30 samples it is 13 %, and mirror_ratio_out2 then
-gave 4.08 %, 1.47 times its hand value, on the sign-off run of 2026-12-22, while its blocks of 30 among the 300
-samples gave 2.25 % to 4.08 %. The 300-sample figures are those of ``signoff sim signoff/primitives.toml mismatch
---corner tt --samples 300`` of 2026-12-22 on the netlists of commit 60355ce extracted with wire resistance, which
-are the rows' own samples, and the 30-sample figures those of the earlier sign-off run. ``tests/test_mismatch.py``
-holds each 300-sample sigma within 30 % of its hand value.
+within 1.3 times its hand value is not decided by the draw. At 30 samples it is 13 %. The 300-sample figures are
+the rows' own, on the netlists extracted with wire resistance. The column of 30 samples gives the sigma of the
+first 30 of the same 300 samples, computed from the figures that each sample printed in the run. For
+mirror_ratio_out2 it is 4.08 %, 1.47 times its hand value and over the row's 3.7 %, and its ten blocks of 30 give
+2.25 % to 4.08 %.
+gm/Id varies by less than 0.2 % from sample to sample, and the table gives that of the first sample.
+``tests/test_mismatch.py`` holds each 300-sample sigma within 30 % of its hand value.
 
 .. list-table:: Sigma of the mirror ratio error (%) and of the pair offset (mV) at tt
    :header-rows: 1
@@ -813,7 +780,7 @@ holds each 300-sample sigma within 30 % of its hand value.
      - Hand
      - 300 samples
      - Ratio to hand
-     - 30 samples
+     - First 30 samples
      - Limit
    * - mirror_ratio_n14
      - mirror_n_1to4
@@ -1167,7 +1134,7 @@ via1 at both ends. Every track is wide enough for the rows of via1 cuts that the
 on it, because a riser as wide as its pad may hold only one or two columns. With ``series``, every unit is a strip
 of the main device in the upper row in series with a strip of the second device below it, joined by a met1 strap.
 
-.. list-table:: Gallery resistors (sign-off of 2026-12-22 on the cells of commit 4bed0ea)
+.. list-table:: Gallery resistors
    :header-rows: 1
 
    * - cell
@@ -1196,9 +1163,7 @@ of the main device in the upper row in series with a strip of the second device 
      - T0 to T32, B
      - 5896.8
 
-All four pass DRC, LVS and extraction in that run. The unit of res_r1_comp was enlarged afterwards (Resistor
-ladders and R1), and its row comes from ``signoff run --only drc,lvs,pex`` on a trial configuration that lists
-res_r1_comp alone, on the cells of commit ee2d685 (2026-12-22), which it passed. Sign-off's LVS compares resistors only after merging series
+All four pass DRC, LVS and extraction in the run. Sign-off's LVS compares resistors only after merging series
 strings and drops the dummies, so every body is compared with the subcircuit by the library's own resistor
 check of the geometry bench (Resistor sizes, below). A pair is a
 palindrome of A and B columns wherever at most one of its unit counts is odd, so both centroids lie on the row's
@@ -1244,8 +1209,7 @@ the counts are added to ``pattern_errors`` and ``missing_dummies``. The centroid
 states ``centroid_held`` is the distance between the area-weighted centres of its A and B bodies, held by the row
 ``centroid``.
 
-The figures below come from the geometry bench of the sign-off run of branch rescheck over commit 4bed0ea
-(``signoff run signoff/primitives.toml``, 2026-12-22), where the row ``resistors`` gave 0 %.
+In the geometry bench of the run the row ``resistors`` gave 0 %, and each cell gave the figures below.
 
 .. list-table:: Resistor cells in the geometry bench
    :header-rows: 1
@@ -1282,16 +1246,10 @@ The figures below come from the geometry bench of the sign-off run of branch res
      - not a pair
 
 The planted fault ``tests/faults/resistor_segment.patch`` draws the one unit of segment S1 of res_ladder_bin5
-twice as long and leaves the subcircuit unchanged. The faults check of the same run found it caught by the row
-``resistors`` (100 % against at most 1 %). The bench run by hand on a copy with the fault applied gave
-``resistor_error_pct = 100.000`` (XR1, L 8.000 um drawn and 4.000 um stated), without ``--netlist``, because
-signoff extract writes no netlist for a layout that fails LVS. DRC passed on that copy, and signoff lvs failed it
-too, because the unit lies alone between T0 and T1.
-
-The second planted fault, ``tests/faults/resistor_dummy.patch``, draws both dummies of res_nd 2 um shorter and
-leaves the subcircuit unchanged, which is the case that only the resistor check sees. A trial run of ``signoff
-run --only drc,lvs`` on a copy with it applied passed DRC and LVS on 2026-12-22, and the geometry bench on that
-copy gave ``resistor_error_pct = 20.000``.
+twice as long and leaves the subcircuit unchanged, and the faults check of the run found it through the row
+``resistors`` (100 %). The second planted fault, ``tests/faults/resistor_dummy.patch``, draws both dummies of
+res_nd 2 um shorter and leaves the subcircuit unchanged, which is the case that only the resistor check sees, and
+the same row found it (20 %).
 
 Resistor ladders and R1
 -----------------------
@@ -1373,7 +1331,7 @@ spread of -22 % to +33 % of frequency before trim about the nominal 244 kohm (No
 0.78 and 1.33 of it at 27 C and typical process. The drift row is the 4 % budget of the residual temperature
 coefficient.
 
-.. list-table:: Figures of ``signoff sim signoff/primitives.toml ladder`` and ``r1_tc`` at each corner, 2026-12-22, on the cells of commit ee2d685
+.. list-table:: Figures of the benches ``ladder`` and ``r1_tc`` at each corner
    :header-rows: 1
 
    * - Figure
@@ -1391,7 +1349,7 @@ coefficient.
    * - R1, least step (LSB)
      - 0.99983
      - 0.99984
-     - 0.99983
+     - 0.99982
    * - R1, DNL (LSB)
      - 0.00017
      - 0.00016
@@ -1444,19 +1402,20 @@ and 2.75 V).
 Mismatch
 ~~~~~~~~
 
-``signoff sim signoff/primitives.toml ladder --corner tt --samples 30`` of 2026-12-22 on the cells of commit
-ee2d685 gave a DNL of 0.0113 to 0.0244 LSB for R1, within 0.03 LSB on every sample, and 0.045 to 0.365 LSB for
-the binary ladder, every sample over it. The least step was 0.976 LSB for R1 and 0.635 LSB for the binary ladder
-at worst, so both stay monotonic. bin_dnl_mismatch is pending. The same samples at the other corners
-(``--corner slow_cold`` and ``--corner fast_hot``) gave 0.0127 to 0.0276 LSB and 0.0095 to 0.0206 LSB for R1.
+The 30 mismatch samples at tt of the run gave a DNL of 0.0113 to 0.0244 LSB for R1, within 0.03 LSB on every
+sample, and 0.045 to 0.365 LSB for the binary ladder, every sample over it. The least step was 0.976 LSB for R1 and
+0.635 LSB for the binary ladder at worst, so both stay monotonic. bin_dnl_mismatch is pending. The same samples at
+the other corners (``signoff sim signoff/primitives.toml ladder --samples 30 --corner slow_cold,fast_hot`` of
+2026-12-23 on the cells of commit 0f71900) gave 0.0127 to 0.0276 LSB (slow_cold) and 0.0095 to 0.0206 LSB
+(fast_hot) for R1, and 0.045 to 0.364 LSB and 0.045 to 0.369 LSB for the binary ladder.
 
 The combined models give a res_xhigh_po body a mismatch of 4.64e-2 um over the root of its area and its heads
 6.3e-2 over the root of the width, one draw for both heads. The n-diffusion and the contacts have none in the kit.
 The binary strip's body scatters by 2.8 %, so the step from code 15 to 16, 16 strips against 15, scatters by about
 15 % of an LSB. The R1 unit's body of 2.85 um by 2.68 um scatters by 1.68 % of its 1876 ohm and the heads by 3.7 %
-of their 90 ohm, 0.665 % of the unit of 4762 ohm (``sizing.r1_unit_sigma``), and the 930 trim steps of the tt run
-scatter by 0.686 %. A step is taken against the mean step of its own sample, which leaves 0.654 % of sigma by hand
-and 0.676 % in the run, so the row's 0.03 LSB lies 4.6 sigma out by hand and 4.4 sigma out in the run. The body is
+of their 90 ohm, 0.665 % of the unit of 4762 ohm (``sizing.r1_unit_sigma``), and the 930 trim steps of the tt
+samples scatter by 0.686 %, computed from the segments that each sample printed. A step is taken against the mean
+step of its own sample, which leaves 0.654 % of sigma by hand and 0.676 % in the run, so the row's 0.03 LSB lies 4.6 sigma out by hand and 4.4 sigma out in the run. The body is
 this large because a sigma of 1 % would leave the worst of 930 steps near 3.3 %.
 
 Extraction
@@ -1479,8 +1438,9 @@ ngspice does not apply the model tc1 and tc2 of a resistor whose value is an equ
 res_xhigh_po in the models that signoff loads is such a resistor, with tc1 = -1.47e-3 - 5e-7 times the sheet
 resistance (-2.47e-3 per kelvin at typical), so in every ngspice run with these models only its heads (-4.3e-4 per
 kelvin) and the n-diffusion (+1.405e-3 per kelvin) follow the temperature. A resistor of 1 kohm in an equation,
-with the model's tc1 of 1e-3, read 1000 ohm at 127 C in ngspice-45, and 1100 ohm with the same tc1 on its own
-line. The drift row is therefore pending with a ``tool:`` reason.
+with the model's tc1, is read by ngspice-45 at its value at every temperature, while the same tc1 on the
+resistor's own line is applied, which is why ``benches/r1_tc.py`` checks its sweep with a plain resistor. The drift
+row is therefore pending with a ``tool:`` reason.
 
 The kit's two model sets also differ in the strip itself. In the per-device files (libs.tech/ngspice) a strip of
 one of the kit's widths is that width's own subcircuit, which draws the __base model: a body of l times 2000 ohm
@@ -1507,8 +1467,8 @@ a number of equal units, so every code drifts as one unit does.
      - tt
      - resistors of slow_cold
      - resistors of fast_hot
-   * - per-device models (libs.tech/ngspice sections tt, hh and ll), with the extracted contacts added, in
-       ``tests/test_ladder.py``, 2026-12-22
+   * - per-device models (libs.tech/ngspice sections tt, hh and ll), with the extracted contacts added, as
+       ``python3 -m pytest -s tests/test_ladder.py`` printed them on 2026-12-23
      - -0.09, +2.17
      - -0.89, +3.20
      - +0.69, +1.17
@@ -1516,7 +1476,7 @@ a number of equal units, so every code drifts as one unit does.
      - +2.46, -1.94
      - +3.74, -3.71
      - +1.13, -0.11
-   * - ``signoff sim signoff/primitives.toml r1_tc`` at each corner, 2026-12-22, commit ee2d685
+   * - the bench ``r1_tc`` of the sign-off run at each corner
      - -4.51, +6.55
      - -4.25, +6.12
      - -4.81, +7.03
@@ -1606,13 +1566,10 @@ the bottom plates 40 % of the capacitance that a met2 shield would (34.5 against
      - 272.7 x 198.2
      - 54237
 
-Unless a table says otherwise, the figures of this section come from the trial sign-off run ``signoff run
-build/trial/mim/full.toml`` of 2026-12-22, which includes the locked limits, lists every gallery cell and
-``primitives_gallery`` and runs the geometry bench and the ratio bench, on the layouts that ``make primitives``
-built from ``cells/gallery.toml``. Both cells and ``primitives_gallery`` with them pass DRC, LVS and extraction
-there. The area is the ``area_um2`` figure of that run, and the sizes are those of the sizing records. At 20 uA
+Both cells pass DRC, LVS and extraction in the run. The area is the ``area_um2`` figure of the run, and the sizes
+are those of the sizing records. At 20 uA
 every width is the least that Magic's rules and one via3 cut allow, and the ring is the least p-tap ring. In the
-geometry bench of the same run both arrays have no unit out of the stated grid and no outer place without a dummy,
+geometry bench of the run both arrays have no unit out of the stated grid and no outer place without a dummy,
 their centroid error is 0.000 nm, and their rings are closed. The least current-density margins are 2612 %
 (mim_ramp) and 3290 % (mim_integrator), both at the one via3 cut where a strap lands on its bus.
 
@@ -1620,8 +1577,9 @@ Capacitance
 ~~~~~~~~~~~
 
 The bench ``benches/mim_capacitance.sp`` drives the top plates with 1 V of AC at 100 kHz on VDD/2 and takes each
-capacitor's capacitance from the AC current of its bottom plate, on the extracted cells. The figures come from
-``signoff sim build/trial/mim/sim.toml mim_capacitance`` of 2026-12-22. The hand value is the units' area and
+capacitor's capacitance from the AC current of its bottom plate, on the extracted cells. No row holds it, so the
+sign-off run does not simulate it. The figures come from ``signoff sim signoff/primitives.toml mim_capacitance
+--corner tt,slow_cold,fast_hot`` of 2026-12-23 on the cells of commit 0f71900. The hand value is the units' area and
 perimeter capacitance from camimc and cpmimc of the kit's resistor and capacitor corner files, with the drawn
 side less 0.025 um (m3_dw) plus the corner's tol_m3. ``tests/test_mim.py`` holds every figure within 1 % of its
 hand value and in the order of the corners.
@@ -1653,19 +1611,19 @@ hand value and in the order of the corners.
 Sign-off simulates the kit's continuous models, whose unit is 2.0 fF/um2 over the drawn side plus 0.15 um at tt
 and has no perimeter term. At tt this gives 999.0 fF a unit, and the extracted wiring between the plates of a
 capacitor adds 32.0 fF (mim_ramp) and 40.8 fF (each capacitor of mim_integrator), which together make the
-figures above. ``signoff extract build/trial/mim/sim.toml`` of the same day gave the other extracted
-capacitances of mim_integrator as 694 fF and 705 fF from BB and BA to VSS, 206 fF and 196 fF from TA and TB to
+figures above. The netlist of mim_integrator that the sign-off run extracted gives the other capacitances as
+694 fF and 705 fF from BB and BA to VSS, 206 fF and 196 fF from TA and TB to
 VSS, 184 fF between BA and BB, 142 fF between TA and TB and 1.86 fF from each top plate to the other capacitor's
-bottom plate. A trial build of the same day without the VSS strap at the far side of every channel extracted
-(``signoff extract`` on a trial configuration) at 40.7 fF between TA and BA and 59.0 fF between TB and BB, because
-each plate strap then had the other capacitor's units on one side.
+bottom plate. The VSS strap at the far side of every channel gives each plate strap the same neighbours on both
+sides, so the wiring between the plates of A and of B is equal.
 
 Ratio error
 ~~~~~~~~~~~
 
 The bench ``benches/mim_ratio.sp`` drives TA and TB together and prints C_A / C_B - 1 in % from the AC currents of
 BA and BB on the extracted mim_integrator, one mismatch sample a run. Without mismatch it prints 0 at tt,
-slow_cold and fast_hot (``signoff sim build/trial/mim/sim.toml mim_ratio --samples 0``).
+slow_cold and fast_hot (``signoff sim signoff/primitives.toml mim_ratio --samples 0 --corner
+tt,slow_cold,fast_hot`` of 2026-12-23 on the cells of commit 0f71900).
 
 The hand calculation in ``myskyclassdcells/mismatch.py`` takes the mismatch term of cap_mim_m3_1 in the kit's
 continuous models, which sign-off simulates (sw_mm_cmim of models_global.spice): 0.47 % um over the square root
@@ -1679,7 +1637,7 @@ model file of cap_mim_m3_1 states 2.8 % um over w - 0.025 um by l - 0.025 um ins
 
    * - Hand, continuous models
      - Limit
-     - 30 samples
+     - First 30 samples
      - 300 samples
      - Hand, per-device model file
    * - 0.00665
@@ -1688,12 +1646,9 @@ model file of cap_mim_m3_1 states 2.8 % um over w - 0.025 um by l - 0.025 um ins
      - 0.00684
      - 0.0399
 
-The row takes 300 samples, as every sigma row of the gallery does (see the mismatch section). The 300-sample
-figure was first that of ``signoff sim build/trial/mim/sim.toml mim_ratio --samples 300 --corner tt`` over the
-gallery of branch mim, and ``signoff sim signoff/primitives.toml mim_ratio --corner tt --samples 300`` of
-2026-12-22 on the netlists of commit 60355ce gave the same 0.00684 %. Its blocks of 30 give 0.00468 % to
-0.00852 %, and the 30-sample figure is that of the first trial sign-off run. The 300 samples meet the hand value
-within 3 %. pytest lists the comparison with the per-device model file as xfailed, because the two kit files
+The row takes 300 samples, as every sigma row of the gallery does (Mismatch of mirrors and pairs). The sigma of the
+first 30 of them and of each of the ten blocks of 30 (0.00468 % to 0.00852 %) is computed from the figures that
+each sample printed in the run. The 300 samples meet the hand value within 3 %. pytest lists the comparison with the per-device model file as xfailed, because the two kit files
 differ by a factor of six.
 
 Logic
@@ -1781,18 +1736,10 @@ the whole current.
      - 17.24 x 34.06
      - 0.41
 
-In ``signoff run build/trial/logic.toml --only drc,lvs,pex`` (a trial configuration of the five cells) on
-commit ee6960e, all five passed DRC, LVS and extraction, and they passed again in the sign-off run
-``signoff run signoff/primitives.toml`` of 2026-12-22 on commit ce534c9, whose spec check printed the figures of the
-tables below for every row of this section at every corner. That run drew the latch with one finger a device
-(1 um and 3 um), whose set delay was 1.117 ns, 1.526 ns and 0.899 ns (tt, slow_cold, fast_hot). Its planted fault
-dummy_dropped, which removes the dummies at the right end of every row, then left the latch's rows too short for
-its four met3 connectors between the risers, so the fault's build failed. The latch now has two fingers a device
-of half the width, which the fault's build draws, and its DRC, LVS and extraction passed again in the trial
-configuration. The geometry bench, run by hand on a trial gallery of
-the five cells with pair_n_abba and res_nd, found every ring closed, no finger out of its stated order, no row
-end without a dummy, and a least current-density margin of 1.2 % (the middle Y stripe of logic_inv, whose two
-fingers share it, 0.5 mA against 0.506 mA).
+All five pass DRC, LVS and extraction in the run. In its geometry bench every ring of the five is closed, no
+finger is out of its stated order and no row end is without a dummy. The least current-density margins are 1.2 %
+in logic_inv (the middle Y stripe, which its two fingers share, on its run above the row) and in logic_nor2 (N1,
+stripe 1 on its run below the row), 31.1 % in logic_nand2, 103.4 % in logic_tg and 71.4 % in logic_latch.
 
 Two features of the layout follow from the geometry bench. The bench refuses a net that reaches diffusion and has
 no pin, so the inner nets carry labels that are not ports. Its bus check takes every wire of a net between a row
@@ -1800,16 +1747,9 @@ and the next row as one bus, so a short track of one part that lies in the band 
 that exit. The NOR2 therefore states its PMOS B first, which places its output track above the PMOS row. The
 dummies of the NAND2 lie on Y at three of their four row ends, which adds their gate capacitance to the output.
 
-Up to commit 1a39c54 each connector landed on whatever track of its net lay nearest the other part. In
-logic_nor2 that was the NMOS track of Y above the row, where no stripe lands, 0.32 um of met2 (0.253 mA) that
-carried the NMOS current of 0.5 mA from the risers to the connector. The density check did not see it, because it
-adds up the parallel tracks of a net between two rows, and ``tests/test_logic.py`` keeps that as a listed miss. A
-latch of 3.333 mA (``fingers_n`` 7, ``wp`` 0.78, ``fingers_p`` 16) failed the check at -88.1 % on the same fault at
-Q. With both tracks of every connector sized, logic_nor2 is 0.32 um higher, the other four gallery cells are drawn
-as before, and that latch has a least margin of 0.2 % (N1, 3.333 mA against 3.338 mA). In ``signoff run
-signoff/primitives.toml --only drc,lvs`` on commit 264394a logic_nor2 passed DRC and LVS. In ``signoff sim
-signoff/primitives.toml geometry`` on commit f787287, which draws the same cells, its least margin was 1.2 % (N1
-stripe 1 run below the row), and the gates of the gallery agreed with its extracted netlist.
+The density check adds up the parallel tracks of a net between two rows, so a short track that alone carries a
+connector's current to the risers would not be seen. ``tests/test_logic.py`` keeps that case as a listed miss, with
+a planted bug that lands each connector on a gate track 0.32 um high.
 
 Inverter
 ~~~~~~~~
@@ -1824,7 +1764,7 @@ analysis at 100 MHz, so it contains the extracted wiring and the devices' juncti
 The hand estimate of each delay is C VDD / (2 I) with C = 50 fF + ``cout_ff`` and I the drive current of the
 device that moves the output.
 
-.. list-table:: logic_inv (``signoff sim signoff/primitives.toml logic_inv --corner CORNER``, 2026-12-22, cells of commit ee6960e)
+.. list-table:: logic_inv
    :header-rows: 1
 
    * - Corner
@@ -1870,7 +1810,7 @@ is above 0.9 VDD and QB below 0.1 VDD 3 ns after the set pulse (``set_ok``), whe
 where Q is still low 102 ns after it (``hold_low_ok``), and 0 otherwise. The set delay runs from S to Q through
 QB, so it passes two NOR2 stages, and the reset delay one.
 
-.. list-table:: logic_latch (``signoff sim signoff/primitives.toml logic_latch --corner CORNER``, 2026-12-22, the latch of two fingers a device)
+.. list-table:: logic_latch
    :header-rows: 1
 
    * - Corner

@@ -142,9 +142,10 @@ the temperature. The drift is R(T)/R(27 C) - 1.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/classd.toml r1_code r1_temp -j 2`` on 2026-12-23 on the
-extracted block (parasitics ``rc``), in a scratch merge of branch r1sch at commit c6546e5 with the layout of branch
-r1lay at commit cdd00ef. The code lines of each run are the fixtures in ``tests/fixtures/r1``.
+The figures below come from ``signoff run signoff/classd.toml -j 2`` of 2026-12-23 on the cells of commit 0f71900,
+on the extracted block (parasitics ``rc``). The fixtures in ``tests/fixtures/r1``, which the tests read, hold the
+code lines of these benches, and they equal this run's except in the last digit of one current (slow_cold, code
+27).
 
 .. list-table:: Code bench, at the corner's supply and temperature
    :header-rows: 1
@@ -223,7 +224,8 @@ drifts alike because every code is whole units and the Kelvin connection keeps t
 The stand-in is the unit's drift under the kit's own coefficients, which every code follows for the same reason.
 ``tests/test_ladder.py`` simulates the unit in the kit's per-device models (libs.tech/ngspice), whose body
 coefficient ngspice applies, and computes it by hand with the combined models' coefficient (-1.47e-3 - 5e-7 of the
-sheet resistance per kelvin). It was run in this branch with these results.
+sheet resistance per kelvin). The simulated figures are those that ``python3 -m pytest -s tests/test_ladder.py``
+printed on 2026-12-23 on commit 0f71900, and the hand figures are those of its hand model on the same commit.
 
 .. list-table:: Drift of one unit under the kit's coefficients, at -40 C and at 125 C
    :header-rows: 1
@@ -253,7 +255,8 @@ as Magic extracts them (490 ohm), 4761.6 ohm in all. The offsets and sheet value
 models as ``myskyclassdcells/sizing.py`` reads them. Code 15 is 54 units, 257.12 kohm, against 257.37 kohm in the
 tt run (+0.10 %), and ``tests/test_r1.py`` holds the two within 3 %. The schematic netlist has no contacts, so
 its unit is 4271.6 ohm and code 15 is 230.66 kohm by hand, against 230.63 kohm in ``signoff sim
-signoff/classd.toml r1_code --corner tt --schematic`` of the same date (R_mid 221.69 kohm, force drop 26.4 mV). R_mid by hand is 109/2.1 units, 247.1 kohm,
+signoff/classd.toml r1_code --corner tt --schematic`` of 2026-12-23 on commit 0f71900 (R_mid 221.69 kohm, force
+drop 26.4 mV). R_mid by hand is 109/2.1 units, 247.1 kohm,
 1.3 % above the architecture's 244 kohm.
 
 What the oscillator may rely on
