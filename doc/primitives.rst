@@ -54,8 +54,9 @@ The kit's pfet_g5v0d10v5 conducts more at some longer lengths than at 0.5 um, so
 one that the file records at L = 0.79 um (``largest_at_l_um``). ``tests/test_channel.py`` simulates 4 fingers of
 2 um of nfet_g5v0d10v5 at L = 0.75 um, ff, 5.5 V and 27 C, between two tabulated lengths, and holds the table's
 bound to at least the simulated current and at most 1.5 times it. The same file simulates the pfet model at two
-points between the generator's widths, 6.8 mA/um at W = 3.05 um and L = 0.5 um and 0.276 mA/um at W = 2.74 um and
-L = 2 um, both at -40 C. The table does not bound them, so a pfet current in those regions can be refused although
+points between the generator's widths, both at -40 C, where it conducts 10.3 times the table's bound (W = 3.05 um,
+L = 0.5 um) and 1.59 times it (W = 2.74 um, L = 2 um) in ``python3 -m pytest --runxfail`` of that case on
+2026-12-23 on commit 0f71900. The table does not bound them, so a pfet current in those regions can be refused although
 the model would carry it. pytest lists the case as xfailed.
 
 Geometry bench
@@ -1013,8 +1014,9 @@ ngspice models carry a model of the same form beside the body, but no instance n
 
 Sign-off simulates with ``libs.tech/combined``, where the body of res_xhigh_po is a behavioural resistor that names
 that model. ngspice 45 applies no model temperature coefficient to a behavioural resistor, so the body there has
-none, and the test case of tests/test_sizing.py that runs the pair of share 0.506 in that library gives -4.6 % at
--40 C and +7.0 % at 125 C, against +1.0 % at both ends in the ngspice models. pytest lists the case as a miss,
+none. The test case of tests/test_sizing.py that runs the pair of share 0.506 in that library gives -4.6 % at
+-40 C (``python3 -m pytest --runxfail`` of the case on 2026-12-23 on commit 0f71900), while the case beside it holds
+the same pair in the ngspice models to one value within 1.1 % at both ends. pytest lists the first case as a miss,
 because it is over the 4 % that the carrier budget allows for the residual coefficient.
 
 Offset
@@ -1437,10 +1439,9 @@ Temperature coefficient
 ngspice does not apply the model tc1 and tc2 of a resistor whose value is an equation. The body of the kit's
 res_xhigh_po in the models that signoff loads is such a resistor, with tc1 = -1.47e-3 - 5e-7 times the sheet
 resistance (-2.47e-3 per kelvin at typical), so in every ngspice run with these models only its heads (-4.3e-4 per
-kelvin) and the n-diffusion (+1.405e-3 per kelvin) follow the temperature. A resistor of 1 kohm in an equation,
-with the model's tc1, is read by ngspice-45 at its value at every temperature, while the same tc1 on the
-resistor's own line is applied, which is why ``benches/r1_tc.py`` checks its sweep with a plain resistor. The drift
-row is therefore pending with a ``tool:`` reason.
+kelvin) and the n-diffusion (+1.405e-3 per kelvin) follow the temperature. A tc1 on the resistor's own line is
+applied, which is how the plain resistor of ``benches/r1_tc.py`` proves its sweep. The drift row is therefore
+pending with a ``tool:`` reason.
 
 The kit's two model sets also differ in the strip itself. In the per-device files (libs.tech/ngspice) a strip of
 one of the kit's widths is that width's own subcircuit, which draws the __base model: a body of l times 2000 ohm
