@@ -205,10 +205,10 @@ is not measured by a bench, and signoff/pending lists it.
 Layout
 ------
 
-The PMOS rows lie above a routing channel and the NMOS rows below it. Every pin rises on met3 to a met4 trunk of
-its net in the channel. The supply trunks are 2 um wide and the other trunks 0.4 um wide. The trunk of every port runs to the left edge of the
-cell and is labelled there. The inner nets that the benches probe (pb, p2, cp, nb, cn, n2, nr) are labelled on
-their trunks without being ports, so the extracted netlist keeps their names.
+The PMOS rows lie above a routing channel and the NMOS rows below it. Every pin rises on met3 to a met4 trunk of its
+net in the channel. The supply trunks are 2 um wide and the other trunks 0.4 um wide. The trunk of every port runs
+to the left edge of the cell and is labelled there. The inner nets that the benches probe (pb, p2, cp, nb, cn, n2,
+nr) are labelled on their trunks without being ports, so the extracted netlist keeps their names.
 
 Every matched row has a dummy at each end, and every instance has its own body ring, a p-tap ring for each NMOS
 cell and the resistor and an n-tap ring in n-well for each PMOS cell. These rings are the block's guard rings, so
@@ -356,10 +356,10 @@ Rows
    * - bias_casc_margin, bias_x_casc_margin
      - bias_dc.casc_margin_v
      - at least 0 V
-   * - bias_ibp_low, bias_ibp_high and their bias_x_ rows
+   * - bias_ibp_low, bias_ibp_high and their ``bias_x_`` rows
      - bias_dc.ibp_min_ua, bias_dc.ibp_max_ua
      - 1.0 uA to 4.2 uA
-   * - bias_ibn_low, bias_ibn_high and their bias_x_ rows
+   * - bias_ibn_low, bias_ibn_high and their ``bias_x_`` rows
      - bias_dc.ibn_min_ua, bias_dc.ibn_max_ua
      - 1.0 uA to 4.2 uA
    * - bias_ibp_vdd, bias_x_ibp_vdd

@@ -11,12 +11,13 @@ table or a paragraph names another run, a figure of this page comes from ``signo
 Design current and channel
 --------------------------
 
-Every primitive with a device refuses a design current that its fingers cannot conduct at full gate drive at
-the fast corner. The estimate is the largest drain current per um of width at |Vgs| = |Vds| = 5.5 V, process ff,
-over -40 C, 27 C and 125 C, finger widths from 0.42 um to 100 um and lengths sampled from the device's least L to
-20 um. ``python3 -m myskyclassdcells.channel --write`` runs these simulations in ``build/channel_run`` and writes
-``myskyclassdcells/data/channel_current.toml``, where each tabulated value is the largest found at its L or at any
-longer L. A finger takes the value at the greatest tabulated L that is not above its own L.
+Every primitive with a device refuses a design current that its fingers cannot conduct at full gate drive at the
+fast corner. The estimate is the largest drain current per um of width at a gate-source and drain-source voltage of
+5.5 V in magnitude, process ff, over -40 C, 27 C and 125 C, finger widths from 0.42 um to 100 um and lengths sampled
+from the device's least L to 20 um. ``python3 -m myskyclassdcells.channel --write`` runs these simulations in
+``build/channel_run`` and writes ``myskyclassdcells/data/channel_current.toml``, where each tabulated value is the
+largest found at its L or at any longer L. A finger takes the value at the greatest tabulated L that is not above
+its own L.
 
 A primitive that takes a device and a design current raises an error that names ``current_ma`` when the current
 is more than its fingers conduct at that value, and the message gives the least ``fingers`` (or ``tail_fingers``
@@ -50,14 +51,14 @@ The table gives values of the committed file, as its generator wrote them. Every
      - 0.3771
      - 0.09451
 
-The kit's pfet_g5v0d10v5 conducts more at some longer lengths than at 0.5 um, so its value at the least L is the
-one that the file records at L = 0.79 um (``largest_at_l_um``). ``tests/test_channel.py`` simulates 4 fingers of
-2 um of nfet_g5v0d10v5 at L = 0.75 um, ff, 5.5 V and 27 C, between two tabulated lengths, and holds the table's
-bound to at least the simulated current and at most 1.5 times it. The same file simulates the pfet model at two
-points between the generator's widths, both at -40 C, where it conducts 10.3 times the table's bound (W = 3.05 um,
-L = 0.5 um) and 1.59 times it (W = 2.74 um, L = 2 um) in ``python3 -m pytest --runxfail`` of that case on
-2026-12-23 on commit 0f71900. The table does not bound them, so a pfet current in those regions can be refused although
-the model would carry it. pytest lists the case as xfailed.
+The kit's pfet_g5v0d10v5 conducts more at some longer lengths than at 0.5 um, so its value at the least L is the one
+that the file records at L = 0.79 um (``largest_at_l_um``). ``tests/test_channel.py`` simulates 4 fingers of 2 um of
+nfet_g5v0d10v5 at L = 0.75 um, ff, 5.5 V and 27 C, between two tabulated lengths, and holds the table's bound to at
+least the simulated current and at most 1.5 times it. The same file simulates the pfet model at two points between
+the generator's widths, both at -40 C, where it conducts 10.3 times the table's bound (W = 3.05 um, L = 0.5 um) and
+1.59 times it (W = 2.74 um, L = 2 um) in ``python3 -m pytest --runxfail`` of that case on 2026-12-23 on commit
+0f71900. The table does not bound them, so a pfet current in those regions can be refused although the model would
+carry it. pytest lists the case as xfailed.
 
 Geometry bench
 --------------
@@ -474,16 +475,17 @@ above the tap below it that the thick oxide which Magic draws around both, widen
 narrower, keeps the 0.7 um spacing of hvi.2a, which moves a row of 0.42 um or 0.425 um fingers up by 5 nm. The
 nfet_05v0_nvt pair takes an nfet_g5v0d10v5 tail.
 
-A common-centroid arrangement is a palindrome in row-major order, which makes every device's centroid the
-centre of rows of equal length. An interdigitated arrangement spreads every device through every row. In each
-row the gaps between a device's consecutive units, counted around the row as a ring, differ by at most one unit.
-A device with one unit in a row sits in its middle unit, which needs an odd number of units, or in a two-row cell
-in the place mirrored from its one unit in the other row, and every device has a unit in every row. A row with the
-same units as the row below is that row reversed, which puts every device's centroid at the centre of the two
-rows. Of the arrangements that keep this rule, the one whose device centroids lie closest together is drawn, and
-a mirror given no ``units`` takes the least multiple of its ratio at which one exists. The pattern check holds the same rule on the layout, reading each row's active fingers in units of the
-stated size, and counts every unit that breaks it as a pattern error. ABBA puts half of A's units at each end of
-one row around B's, and cross-quad puts A then B in the lower row and B then A in the upper one.
+A common-centroid arrangement is a palindrome in row-major order, which makes every device's centroid the centre of
+rows of equal length. An interdigitated arrangement spreads every device through every row. In each row the gaps
+between a device's consecutive units, counted around the row as a ring, differ by at most one unit. A device with
+one unit in a row sits in its middle unit, which needs an odd number of units, or in a two-row cell in the place
+mirrored from its one unit in the other row, and every device has a unit in every row. A row with the same units as
+the row below is that row reversed, which puts every device's centroid at the centre of the two rows. Of the
+arrangements that keep this rule, the one whose device centroids lie closest together is drawn, and a mirror given
+no ``units`` takes the least multiple of its ratio at which one exists. The pattern check holds the same rule on the
+layout, reading each row's active fingers in units of the stated size, and counts every unit that breaks it as a
+pattern error. ABBA puts half of A's units at each end of one row around B's, and cross-quad puts A then B in the
+lower row and B then A in the upper one.
 
 .. list-table:: Gallery instances (d is a dummy; rows bottom up)
    :header-rows: 1
@@ -754,23 +756,23 @@ off (GT tied to ST), a common mode of 1.35 V and both drains at VDD/2. The offse
 at which both drain currents are equal, interpolated linearly within a sweep in steps of 0.5 mV. On one sample a
 step of 0.05 mV gave the same four offsets within 2e-6 mV.
 
-The hand calculation in ``myskyclassdcells/mismatch.py`` takes the threshold mismatch of two devices as
-A_VT x sqrt(1/A1 + 1/A2), with A_VT = 8.2 mV um for nfet_g5v0d10v5, 12.0 mV um for pfet_g5v0d10v5 and 6.0 mV um
-for nfet_05v0_nvt. The kit has no mismatch coefficient of its own for nfet_05v0_nvt. Its model applies that of
-the 1.8 V native device, so the figures of pair_nvt below rest on a borrowed coefficient and are not a measured
-property of the device. The kit models no other mismatch for these devices. A pair's offset sigma is that difference at the area of one device, and a mirror's
-ratio sigma is gm/Id times it. Gate areas are counted from the fingers of each device in the sizing record.
+The hand calculation in ``myskyclassdcells/mismatch.py`` takes the threshold mismatch of two devices as A_VT x
+sqrt(1/A1 + 1/A2), with A_VT = 8.2 mV um for nfet_g5v0d10v5, 12.0 mV um for pfet_g5v0d10v5 and 6.0 mV um for
+nfet_05v0_nvt. The kit has no mismatch coefficient of its own for nfet_05v0_nvt. Its model applies that of the 1.8 V
+native device, so the figures of pair_nvt below rest on a borrowed coefficient and are not a measured property of
+the device. The kit models no other mismatch for these devices. A pair's offset sigma is that difference at the area
+of one device, and a mirror's ratio sigma is gm/Id times it. Gate areas are counted from the fingers of each device
+in the sizing record.
 
-The limits are 1.3 times the hand value, rounded up to two significant figures, except pair_offset_opamp, whose
-0.5 mV is the input pair's share of the offset budget (myskyclassdcells architecture, section Offset). Every sigma
-row of the gallery takes 300 samples, so that the sigma's own scatter, 1/sqrt(2 (N - 1)), is 4.1 % and a row
-within 1.3 times its hand value is not decided by the draw. At 30 samples it is 13 %. The 300-sample figures are
-the rows' own, on the netlists extracted with wire resistance. The column of 30 samples gives the sigma of the
-first 30 of the same 300 samples, computed from the figures that each sample printed in the run. For
-mirror_ratio_out2 it is 4.08 %, 1.47 times its hand value and over the row's 3.7 %, and its ten blocks of 30 give
-2.25 % to 4.08 %.
-gm/Id varies by less than 0.2 % from sample to sample, and the table gives that of the first sample.
-``tests/test_mismatch.py`` holds each 300-sample sigma within 30 % of its hand value.
+The limits are 1.3 times the hand value, rounded up to two significant figures, except pair_offset_opamp, whose 0.5
+mV is the input pair's share of the offset budget (myskyclassdcells architecture, section Offset). Every sigma row
+of the gallery takes 300 samples, so that the sigma's own scatter, 1/sqrt(2 (N - 1)), is 4.1 % and a row within 1.3
+times its hand value is not decided by the draw. At 30 samples it is 13 %. The 300-sample figures are the rows' own,
+on the netlists extracted with wire resistance. The column of 30 samples gives the sigma of the first 30 of the same
+300 samples, computed from the figures that each sample printed in the run. For mirror_ratio_out2 it is 4.08 %, 1.47
+times its hand value and over the row's 3.7 %, and its ten blocks of 30 give 2.25 % to 4.08 %. gm/Id varies by less
+than 0.2 % from sample to sample, and the table gives that of the first sample. ``tests/test_mismatch.py`` holds
+each 300-sample sigma within 30 % of its hand value.
 
 .. list-table:: Sigma of the mirror ratio error (%) and of the pair offset (mV) at tt
    :header-rows: 1
@@ -870,13 +872,13 @@ value leaves 18 %.
 Sizing
 ------
 
-``myskyclassdcells/sizing.py`` holds the driver's sizing equations as one function each, in SI units. Every
-function refuses a missing, non-positive or non-finite input with ``SizingError``. The figures below come from
-``python3 -m myskyclassdcells.sizing`` of 2026-12-23 on commit 0f71900, which reads the corners and the lowest carrier frequency from
-``signoff/classd.limits.toml`` and prints its figures at each corner as ``name = value`` lines, unless a paragraph
-names another run. The carrier and the ramp slope are those of the trimmed R1 C_ramp (3.904 us) at each corner's
-supply. The paper is "Audio Power Amplifier Solutions for New Wireless Phones", and the thesis is "Study, Modeling
-and Realization of an Audio Class-D Power Amplifier in 0.18 um CMOS Technology".
+``myskyclassdcells/sizing.py`` holds the driver's sizing equations as one function each, in SI units. Every function
+refuses a missing, non-positive or non-finite input with ``SizingError``. The figures below come from ``python3 -m
+myskyclassdcells.sizing`` of 2026-12-23 on commit 0f71900, which reads the corners and the lowest carrier frequency
+from ``signoff/classd.limits.toml`` and prints its figures at each corner as ``name = value`` lines, unless a
+paragraph names another run. The carrier and the ramp slope are those of the trimmed R1 C_ramp (3.904 us) at each
+corner's supply. The paper is "Audio Power Amplifier Solutions for New Wireless Phones", and the thesis is "Study,
+Modeling and Realization of an Audio Class-D Power Amplifier in 0.18 um CMOS Technology".
 
 .. list-table:: Equations
    :header-rows: 1
@@ -1060,7 +1062,7 @@ delay line, switches of 1 ohm with body diodes, 15 pF at each output and the 32 
 step. ``benches/deadtime_loop.py`` takes the load current over those four periods and computes only the DFT bins
 up to 20 kHz, so nothing above the band counts. It also prints ngspice's own THD of the last period.
 
-.. list-table:: THD+N (%) of ``python3 benches/deadtime_loop.py 0.5 4 6 10 25``
+.. list-table:: THD+N (%) of ``python3 benches/deadtime_loop.py 0.5 4 6 10 25`` of 2026-12-23 on commit 0f71900
    :header-rows: 1
 
    * - Dead time (ns)
@@ -1088,10 +1090,11 @@ up to 20 kHz, so nothing above the band counts. It also prints ngspice's own THD
      - 0.991
      - 0.687
 
-The estimate meets the loop within 2 % at 10 ns, which is the case of the design review's finding 1. It is linear
-in the dead time and the loop is not, so it is 37 % high at 6 ns and 31 % low at 25 ns. The estimate at 6 ns is
-0.165 % at tt, 0.145 % at slow_cold and 0.214 % at fast_hot (``deadtime_thd_6ns_pct`` of the sizing run), where the 5.5 V supply raises the error more than the higher f_UG divides it. The architecture's
-distortion budget allows 0.10 % for a dead time of 6 ns.
+The estimate meets the loop within 2 % at 10 ns, which is the case of the design review's finding 1. It is linear in
+the dead time and the loop is not, so it is 37 % high at 6 ns and 31 % low at 25 ns. The estimate at 6 ns is 0.165 %
+at tt, 0.145 % at slow_cold and 0.214 % at fast_hot (``deadtime_thd_6ns_pct`` of the sizing run), where the 5.5 V
+supply raises the error more than the higher f_UG divides it. The architecture's distortion budget allows 0.10 % for
+a dead time of 6 ns.
 
 Resistors
 ---------
@@ -1411,14 +1414,15 @@ the other corners (``signoff sim signoff/primitives.toml ladder --samples 30 --c
 2026-12-23 on the cells of commit 0f71900) gave 0.0127 to 0.0276 LSB (slow_cold) and 0.0095 to 0.0206 LSB
 (fast_hot) for R1, and 0.045 to 0.364 LSB and 0.045 to 0.369 LSB for the binary ladder.
 
-The combined models give a res_xhigh_po body a mismatch of 4.64e-2 um over the root of its area and its heads
-6.3e-2 over the root of the width, one draw for both heads. The n-diffusion and the contacts have none in the kit.
-The binary strip's body scatters by 2.8 %, so the step from code 15 to 16, 16 strips against 15, scatters by about
-15 % of an LSB. The R1 unit's body of 2.85 um by 2.68 um scatters by 1.68 % of its 1876 ohm and the heads by 3.7 %
-of their 90 ohm, 0.665 % of the unit of 4762 ohm (``sizing.r1_unit_sigma``), and the 930 trim steps of the tt
-samples scatter by 0.686 %, computed from the segments that each sample printed. A step is taken against the mean
-step of its own sample, which leaves 0.654 % of sigma by hand and 0.676 % in the run, so the row's 0.03 LSB lies 4.6 sigma out by hand and 4.4 sigma out in the run. The body is
-this large because a sigma of 1 % would leave the worst of 930 steps near 3.3 %.
+The combined models give a res_xhigh_po body a mismatch of 4.64e-2 um over the root of its area and its heads 6.3e-2
+over the root of the width, one draw for both heads. The n-diffusion and the contacts have none in the kit. The
+binary strip's body scatters by 2.8 %, so the step from code 15 to 16, 16 strips against 15, scatters by about 15 %
+of an LSB. The R1 unit's body of 2.85 um by 2.68 um scatters by 1.68 % of its 1876 ohm and the heads by 3.7 % of
+their 90 ohm, 0.665 % of the unit of 4762 ohm (``sizing.r1_unit_sigma``), and the 930 trim steps of the tt samples
+scatter by 0.686 %, computed from the segments that each sample printed. A step is taken against the mean step of
+its own sample, which leaves 0.654 % of sigma by hand and 0.676 % in the run, so the row's 0.03 LSB lies 4.6 sigma
+out by hand and 4.4 sigma out in the run. The body is this large because a sigma of 1 % would leave the worst of 930
+steps near 3.3 %.
 
 Extraction
 ~~~~~~~~~~
@@ -1568,11 +1572,11 @@ the bottom plates 40 % of the capacitance that a met2 shield would (34.5 against
      - 54237
 
 Both cells pass DRC, LVS and extraction in the run. The area is the ``area_um2`` figure of the run, and the sizes
-are those of the sizing records. At 20 uA
-every width is the least that Magic's rules and one via3 cut allow, and the ring is the least p-tap ring. In the
-geometry bench of the run both arrays have no unit out of the stated grid and no outer place without a dummy,
-their centroid error is 0.000 nm, and their rings are closed. The least current-density margins are 2612 %
-(mim_ramp) and 3290 % (mim_integrator), both at the one via3 cut where a strap lands on its bus.
+are those of the sizing records. At 20 uA every width is the least that Magic's rules and one via3 cut allow, and
+the ring is the least p-tap ring. In the geometry bench of the run both arrays have no unit out of the stated grid
+and no outer place without a dummy, their centroid error is 0.000 nm, and their rings are closed. The least
+current-density margins are 2612 % (mim_ramp) and 3290 % (mim_integrator), both at the one via3 cut where a strap
+lands on its bus.
 
 Capacitance
 ~~~~~~~~~~~
@@ -1648,9 +1652,9 @@ model file of cap_mim_m3_1 states 2.8 % um over w - 0.025 um by l - 0.025 um ins
      - 0.0399
 
 The row takes 300 samples, as every sigma row of the gallery does (Mismatch of mirrors and pairs). The sigma of the
-first 30 of them and of each of the ten blocks of 30 (0.00468 % to 0.00852 %) is computed from the figures that
-each sample printed in the run. The 300 samples meet the hand value within 3 %. pytest lists the comparison with the per-device model file as xfailed, because the two kit files
-differ by a factor of six.
+first 30 of them and of each of the ten blocks of 30 (0.00468 % to 0.00852 %) is computed from the figures that each
+sample printed in the run. The 300 samples meet the hand value within 3 %. pytest lists the comparison with the
+per-device model file as xfailed, because the two kit files differ by a factor of six.
 
 Logic
 -----

@@ -248,16 +248,15 @@ The worst of these, 3.74 %, lies within 4 %.
 Hand calculation
 ----------------
 
-One unit at typical resistors and 27 C is the res_xhigh_po body, 2000 ohm per square over (2.68 - 0.0592) /
-(2.85 - 0.056) = 0.938 squares (1876.0 ohm), its two heads (89.5 ohm), the n-diffusion body, 0.95 x 120 ohm per
-square over 8.84 / (0.42 + 2 x 0.0085) = 20.23 squares (2306.1 ohm), and the two contacts of the n-diffusion strip
-as Magic extracts them (490 ohm), 4761.6 ohm in all. The offsets and sheet values are those of the kit's combined
-models as ``myskyclassdcells/sizing.py`` reads them. Code 15 is 54 units, 257.12 kohm, against 257.37 kohm in the
-tt run (+0.10 %), and ``tests/test_r1.py`` holds the two within 3 %. The schematic netlist has no contacts, so
-its unit is 4271.6 ohm and code 15 is 230.66 kohm by hand, against 230.63 kohm in ``signoff sim
-signoff/classd.toml r1_code --corner tt --schematic`` of 2026-12-23 on commit 0f71900 (R_mid 221.69 kohm, force
-drop 26.4 mV). R_mid by hand is 109/2.1 units, 247.1 kohm,
-1.3 % above the architecture's 244 kohm.
+One unit at typical resistors and 27 C is the res_xhigh_po body, 2000 ohm per square over
+(2.68 - 0.0592) / (2.85 - 0.056) = 0.938 squares (1876.0 ohm), its two heads (89.5 ohm), the n-diffusion body, 0.95
+x 120 ohm per square over 8.84 / (0.42 + 2 x 0.0085) = 20.23 squares (2306.1 ohm), and the two contacts of the
+n-diffusion strip as Magic extracts them (490 ohm), 4761.6 ohm in all. The offsets and sheet values are those of the
+kit's combined models as ``myskyclassdcells/sizing.py`` reads them. Code 15 is 54 units, 257.12 kohm, against 257.37
+kohm in the tt run (+0.10 %), and ``tests/test_r1.py`` holds the two within 3 %. The schematic netlist has no
+contacts, so its unit is 4271.6 ohm and code 15 is 230.66 kohm by hand, against 230.63 kohm in ``signoff sim
+signoff/classd.toml r1_code --corner tt --schematic`` of 2026-12-23 on commit 0f71900 (R_mid 221.69 kohm, force drop
+26.4 mV). R_mid by hand is 109/2.1 units, 247.1 kohm, 1.3 % above the architecture's 244 kohm.
 
 What the oscillator may rely on
 -------------------------------
