@@ -1,7 +1,9 @@
 Usage
 =====
 
-The project is built and signed off with make from the top of the clone. make writes everything it builds into
+myskyclassdcells is a library of SKY130 analog layout primitives and a filterless class-D headphone driver (32 ohm,
+2.7 V to 5.5 V, -40 C to 125 C) built from them alone. The project is built and signed off with make from the top
+of the clone. make writes everything it builds into
 ``build/``, which is never committed. The library writes three views of every primitive instance (a Magic Tcl
 script, a SPICE subcircuit and an xschem symbol) and a sizing record (``build/sizing/CELL.json``) that holds the
 widths, cut counts and design currents that it chose.
@@ -13,7 +15,8 @@ The project needs Magic, netgen, ngspice, KLayout (the Python module ``klayout.d
 pytest, and the sign-off command ``signoff``, which runs DRC (the kit's KLayout deck and Magic's full rules), LVS
 (netgen) and extraction. The SKY130 kit must be installed as ``$PDK_ROOT/sky130A``. PDK_ROOT defaults to
 ``/opt/pdk``, and the Makefile exports it, so that every tool that make calls, Magic and ``signoff`` included, reads
-the same kit. xschem needs ``$HOME/.xschem`` to exist.
+the same kit. A kit elsewhere is named on the command line (``make PDK_ROOT=/path/to/pdk``) or in the environment.
+xschem needs ``$HOME/.xschem`` to exist.
 
 Make targets
 ------------
@@ -45,17 +48,41 @@ The symbols in ``xschem/primitives``, ``xschem/driver`` and ``xschem/`` are comm
 the built ones, so they must be copied after a change of the generator or of a block's ports.
 
 Sign-off is ``signoff run signoff/primitives.toml`` for the primitives and ``signoff run signoff/classd.toml`` for
-the driver. ``make signoff`` runs both, and fails when either fails. The last line of each run is its verdict, and
-only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list, ``signoff/pending``, where every item that is not built or not met is listed with its reason. CI prints that
-list after ``make check``.
+the driver. ``make signoff`` runs both, the primitives first, and fails when either fails. make prints the Magic,
+xschem and Python commands that it runs, and each sign-off run then prints one line a check (PASS, FAIL, OPEN or
+N/A, the check's name and its count of items) and ends with its verdict. The last line of ``make`` and of ``make
+check`` is therefore the driver's verdict, or make's own error line where a run failed. The tests of ``make check``
+print one character a test and a summary line with the counts of passed, failed and xfailed tests, each xfailed test
+with its reason.
+
+.. list-table:: Verdicts
+   :header-rows: 1
+
+   * - Last line
+     - Meaning
+   * - SIGNOFF PASS
+     - every check passed or had nothing to judge; only this is signed off
+   * - SIGNOFF OPEN
+     - some checks failed, and every one of them is listed in ``signoff/pending`` with its reason; the run exits 0
+       and is not signed off
+   * - SIGNOFF PARTIAL
+     - ``--only`` left checks out; the run is no sign-off
+   * - SIGNOFF FAIL
+     - a check failed that the pending list does not hold; make fails
+
+``signoff/pending`` lists every item that is not built or not met, one row a key with its reason. ``.ci/run`` runs
+``make check`` with every core and prints that list after it. While working on one cell or bench, ``signoff run
+CONFIG --only CHECKS`` runs some checks and ``signoff sim CONFIG BENCH --corner CORNER`` one bench, and every run
+leaves its logs and ``report.json`` in ``build/signoff/NAME/``.
 
 Primitives
 ----------
 
 Each primitive is one ``[[cell]]`` table of ``cells/gallery.toml`` or ``cells/driver.toml``, with its name, the
 primitive's name as ``primitive`` and the parameters below. ``python3 -m myskyclassdcells.gallery FILE --build DIR``
-writes the views of every cell of FILE, and ``--list`` prints the cells' names.
+writes the views of every cell of FILE (``build/tcl/CELL.tcl``, ``build/spice/CELL.spice``, ``build/sym/CELL.sym``
+and ``build/sizing/CELL.json``), ``--list`` prints the cells' names, and ``make primitives`` runs Magic on every
+script.
 
 .. list-table:: Primitives
    :header-rows: 1
