@@ -69,6 +69,8 @@ with its reason.
      - ``--only`` left checks out; the run is no sign-off
    * - SIGNOFF FAIL
      - a check failed that the pending list does not hold; make fails
+   * - SIGNOFF ERROR
+     - the configuration cannot be read; make fails
 
 ``signoff/pending`` lists every item that is not built or not met, one row a key with its reason. ``.ci/run`` runs
 ``make check`` with every core and prints that list after it. While working on one cell or bench, ``signoff run

@@ -52,6 +52,7 @@ The last line of a sign-off run is its verdict:
 | `SIGNOFF OPEN` | some checks failed, and every one of them is listed in `signoff/pending` with its reason; the run exits 0 and is not signed off |
 | `SIGNOFF PARTIAL` | `--only` left checks out; the run is no sign-off |
 | `SIGNOFF FAIL` | a check failed that the pending list does not hold; make fails |
+| `SIGNOFF ERROR` | the configuration cannot be read; make fails |
 
 While working on one cell or bench, run one check or one bench alone, for example
 `signoff run signoff/primitives.toml --only drc,lvs` or `signoff sim signoff/primitives.toml ladder --corner tt`.
