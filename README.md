@@ -37,19 +37,19 @@ From the top of the clone:
 `signoff run signoff/classd.toml`. It prints the Magic, xschem and Python commands that it runs, and then each
 sign-off run prints one line a check (PASS, FAIL, OPEN or N/A, the check's name and its count of items) and ends
 with its verdict. The classd run comes second, so the last line of `make` is the driver's verdict, with the
-primitives' verdict a few lines above it. Where either run fails, make ends with its own error line instead.
+primitives' verdict above the driver's checks. Where either run fails, make ends with its own error line instead.
 
 `make check` builds the same, runs the tests (`python3 -m pytest -q -rx tests`, which prints one character a test and
 a summary line with the counts of passed, failed and xfailed tests, each xfailed test with its reason), and then
-runs both sign-off runs as `make` does, so its last line is also the driver's verdict. `.ci/run` runs `make check` with every core and prints
-`signoff/pending` after it.
+runs both sign-off runs as `make` does, so its last line is also the driver's verdict. `.ci/run` runs `make check`
+with every core and prints `signoff/pending` after it.
 
 The last line of a sign-off run is its verdict:
 
 | last line | meaning |
 | --- | --- |
 | `SIGNOFF PASS` | every check passed or had nothing to judge; only this is signed off |
-| `SIGNOFF OPEN` | some checks failed, and every one of them is listed in `signoff/pending` with its reason; the run exits 0 and is not signed off |
+| `SIGNOFF OPEN` | every check that failed is listed in `signoff/pending` with its reason; exit 0, not signed off |
 | `SIGNOFF PARTIAL` | `--only` left checks out; the run is no sign-off |
 | `SIGNOFF FAIL` | a check failed that the pending list does not hold; make fails |
 | `SIGNOFF ERROR` | the configuration cannot be read; make fails |
@@ -85,8 +85,8 @@ that is missing or out of range stops the build with an error that names it.
 
 | path | content |
 | --- | --- |
-| `doc/usage.rst` | the make targets, every primitive's parameters, the gallery, the driver's blocks, the benches and the files of the project |
+| `doc/usage.rst` | make targets, every primitive's parameters, the gallery, the driver's blocks, benches, files |
 | `doc/primitives.rst` | how each primitive is drawn and sized, the geometry bench, and the figures of the gallery |
 | `doc/bias.rst`, `doc/r1.rst` | datasheets of the driver's bias block and of R1, the oscillator's trimmed resistor |
-| `doc/design_review.rst` | the failing cases that the design review of the architecture found, with their fixes |
+| `doc/design_review.rst` | the failing cases that the design review of the architecture found, and their fixes |
 | `signoff/pending` | every item that is not built or not met yet, one row a key with its reason; `.ci/run` prints it |
