@@ -1132,7 +1132,7 @@ The poly resistors take the kit's discrete widths, because Magic extracts them a
 l of a poly strip is the kit's, the length of the poly.res marker, which Magic writes over the body and 80 nm into
 each head, so the drawn body is 0.16 um shorter. The least l of a poly strip is therefore 0.51 um, the 0.35 um
 body of poly.1a and 80 nm at each end, and a shorter l is refused with an error that names ``l`` and gives that
-length. The poly head of 2.16 um is that of licon.1c.
+length. The length of the poly head in the table is that of licon.1c.
 
 A strip's heads are contacted to met1 pads, and each node of the chain has its met2 track with met1 risers and
 via1 at both ends. Every track is wide enough for the rows of via1 cuts that the current needs where a riser lands
