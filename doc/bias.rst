@@ -314,8 +314,8 @@ A fifth copy is ramped to 5.5 V in 100 ns, and its peak is printed as a figure t
      - 5.21 uA (4.07 times)
      - 3.55 uA (1.03 times)
 
-The start-up at 2.7 V at slow_cold (against 30 us) and the peak at 5.5 V at slow_cold (against 2) are the closest
-figures of the block to their limits.
+The start-up at 2.7 V at slow_cold and the peak at 5.5 V at slow_cold are the closest figures of the block to their
+limits.
 
 Crossings
 ---------
@@ -378,8 +378,8 @@ Rows
 What later blocks may rely on
 -----------------------------
 
-Each output carries a current within the rows' 1.0 uA to 4.2 uA at every corner and crossing that was run, and it
-changes by at most the rows' 6 % from 2.7 V to 5.5 V with its load at VDD/2 (Results). A block that needs a current
+Each output carries a current within the limits of its rows (Rows) at every corner and crossing that was run, and
+its change from 2.7 V to 5.5 V stays within its row with its load at VDD/2 (Results). A block that needs a current
 constant over corners must not take it from this block, because the spread over corners (Current and its spread) is
 that of a constant-gm reference. Two outputs of the same kind differ by the mismatch of their own devices, and every
 output moves with the core (the MN1, MP1 and R lines of the hand values in Mismatch). During a supply ramp of 10 us

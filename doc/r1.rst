@@ -1,5 +1,4 @@
-R1
-==
+R1 ==
 
 R1 is the trimmed resistor of the carrier oscillator. The oscillator's V/I converter drives its current into the
 port FORCE and reads the voltage of the selected tap at the port SENSE, so the converter sees the resistance from
@@ -243,7 +242,7 @@ printed on 2026-12-23 on commit 0f71900, and the hand figures are those of its h
      - +3.74 %, -3.71 %
      - +1.13 %, -0.11 %
 
-The worst of these, 3.74 %, lies within 4 %.
+The worst of these lies within the 4 % of r1_drift.
 
 Hand calculation
 ----------------
