@@ -260,12 +260,12 @@ signoff/classd.toml r1_code --corner tt --schematic`` of 2026-12-23 on commit 0f
 What the oscillator may rely on
 -------------------------------
 
-- The resistance from the selected tap to VSS is R(0) plus k equal units at code k, monotonic, with steps of
-  1.92 % to 1.93 % of R_mid at every corner.
-- R_mid is 247.4 kohm at tt. The corners move it by the resistors' corner and, in signoff's simulation, by the
-  n-diffusion's coefficient alone (251.1 kohm at slow_cold, 248.8 kohm at fast_hot).
-- FORCE must reach VDD/2 plus 0.13 V at 2.7 V and -40 C (code 0, slow_cold), and VDD/2 plus 27 mV at tt and
-  fast_hot.
+- The resistance from the selected tap to VSS is R(0) plus k equal units at code k, monotonic, with the steps of
+  the code bench at every corner.
+- R_mid at tt is that of the code bench. The corners move it by the resistors' corner and, in signoff's
+  simulation, by the n-diffusion's coefficient alone.
+- FORCE must reach VDD/2 plus the force drop of the code bench at the corner, which is largest at slow_cold and
+  code 0.
 - SENSE is a high-impedance node behind five transmission gates, and the amplifier that reads it must draw no DC
   current.
 - The benches give static figures only. A code change while the converter runs was not simulated, and the trees
