@@ -95,13 +95,12 @@ it, with the code and supply spines on the left edge. It is described in the scr
 Benches
 -------
 
-Both benches (``xschem/tb_r1_code.sch`` and ``xschem/tb_r1_temp.sch``) set the code with one voltage source per
-bit and FORCE with a voltage source, whose current is the current into the block. For each code the bench
-repeats the operating point, first with FORCE raised by the sense tap's shortfall from VDD/2 and then with secant
-steps, until SENSE is within 20 uV of VDD/2, starting from the previous code's FORCE. The sensed resistance is
-V(SENSE) over the current at FORCE. A behavioural source that drove FORCE from SENSE was tried first, and ngspice
-found operating points with FORCE at a rail and the tap outside the supplies at several codes at tt, so the bench
-holds the tap by repeated operating points instead. The post scripts refuse a run in which SENSE is more than
+Both benches (``xschem/tb_r1_code.sch`` and ``xschem/tb_r1_temp.sch``) set the code with one voltage source per bit
+and FORCE with a voltage source, whose current is the current into the block. For each code the bench repeats the
+operating point, first with FORCE raised by the sense tap's shortfall from VDD/2 and then with secant steps, until
+SENSE is within 20 uV of VDD/2, starting from the previous code's FORCE. The sensed resistance is V(SENSE) over the
+current at FORCE. Repeated operating points hold the tap where a behavioural source that drives FORCE from SENSE can
+let ngspice find an operating point with FORCE at a rail. The post scripts refuse a run in which SENSE is more than
 1 mV from VDD/2, or in which a code or a temperature is missing.
 
 The code bench (``benches/r1_code.py``) steps through all 32 codes at the corner's supply and temperature. A step
