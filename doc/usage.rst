@@ -2,11 +2,10 @@ Usage
 =====
 
 myskyclassdcells is a library of SKY130 analog layout primitives and a filterless class-D headphone driver (32 ohm,
-2.7 V to 5.5 V, -40 C to 125 C) built from them alone. The project is built and signed off with make from the top
-of the clone. make writes everything it builds into
-``build/``, which is never committed. The library writes three views of every primitive instance (a Magic Tcl
-script, a SPICE subcircuit and an xschem symbol) and a sizing record (``build/sizing/CELL.json``) that holds the
-widths, cut counts and design currents that it chose.
+2.7 V to 5.5 V, -40 C to 125 C) built from them alone. The project is built and signed off with make from the top of
+the clone. make writes everything it builds into ``build/``, which is never committed. The library writes three
+views of every primitive instance (a Magic Tcl script, a SPICE subcircuit and an xschem symbol) and a sizing record
+(``build/sizing/CELL.json``) that holds the widths, cut counts and design currents that it chose.
 
 Tools and kit
 -------------
