@@ -1178,10 +1178,8 @@ hold the licon slots or mcon that its current needs is refused with an error tha
 width that carries it, or, for the strip of the second device, names ``series`` and gives the least ``w`` of the
 series strip that carries it.
 
-Random parameters
-~~~~~~~~~~~~~~~~~
-
-``tests/test_resistor.py`` builds 60 random parameter sets and draws 4 of them with Magic on every run.
+``tests/test_resistor.py`` builds 60 random parameter sets of the resistor and draws 4 of them with Magic on every
+run.
 
 Resistor sizes
 ~~~~~~~~~~~~~~
