@@ -40,19 +40,16 @@ its source, so at equal currents I = (Vgs(MN1) - Vgs(MN2))/R. The PMOS mirror MP
 currents to be equal. The NMOS devices run in moderate inversion, so the current lies between the weak-inversion
 value n UT ln(4)/R and the strong-inversion value 2 (1 - 1/2)^2/(mu Cox (W/L) R^2).
 
-A simple beta multiplier of these devices changed its current by 13 % to 21 % from 2.7 V to 5.5 V in a scratch
-run of the kit's models, because the drains of MP2 and MN2 follow VDD. Both therefore have a cascode (MPc and
-MNc, L = 20 um), biased by a diode in a branch of its own (MPb, fed by the NMOS mirror device MND, and MNb, fed by
-the PMOS mirror device MPG). The cascodes are 20 um long because shorter ones (2 um) drew substrate current from
-impact ionisation at 4 V across them, which flowed into the loop and raised the current by 67 % from 2.7 V to
-5.5 V at fast_hot in a scratch run with ideal cascode bias sources. All mirror devices are 8 um (NMOS) or 16 um
-(PMOS) long.
+In a simple beta multiplier the drains of MP2 and MN2 follow VDD, so the current follows the supply. Both
+therefore have a cascode (MPc and MNc, L = 20 um), biased by a diode in a branch of its own (MPb, fed by the NMOS
+mirror device MND, and MNb, fed by the PMOS mirror device MPG). The cascodes are 20 um long to keep the substrate
+current of impact ionisation, which flows into the loop, low with up to 4 V across them. All mirror devices are
+8 um (NMOS) or 16 um (PMOS) long.
 
 MPb is 1.2 um wide and 8 um long. It sets the PMOS cascode bias cp at VDD less its own source-gate voltage, and
-the drain-source voltage of MP2 is that voltage less the source-gate voltage of MPc. A narrower MPb (0.5 um) needed
-2.4 V to 2.6 V, which left cp at 0.09 V to 0.29 V at 2.7 V and 125 C, so MND left saturation. At 1.2 um the least
-saturation margin of the devices that the cascodes keep in saturation is 0.12 V (see Results), MP2 at -40 C and
-MND at 125 C being the limits on either side.
+the drain-source voltage of MP2 is that voltage less the source-gate voltage of MPc. A narrower MPb needs a larger
+source-gate voltage, which lowers cp at 2.7 V and 125 C until MND leaves saturation. MP2 at -40 C and MND at 125 C
+set the least saturation margin on either side (Results).
 
 The outputs are plain mirror devices of MP1 and MN1 in the same common-centroid rows, so an output's current
 follows its own drain voltage with the output conductance of a 16 um PMOS or an 8 um NMOS.
@@ -65,7 +62,7 @@ follows its own drain voltage with the output conductance of a 16 um PMOS or an 
      - Type
      - W x fingers (um)
      - L (um)
-     - Current
+     - Design current
    * - MP1 (diode), MP2, IBP0 to IBP3, MPG
      - xmp (bias_mp_mirror), devices A, B, C to F, G, common-centroid in one row
      - pfet_g5v0d10v5
@@ -113,7 +110,7 @@ follows its own drain voltage with the output conductance of a 16 um PMOS or an 
      - pfet_g5v0d10v5
      - 0.42 x 1 each
      - 20
-     - 0.01 uA at 2.7 V, 0.63 uA at 5.5 V
+     - the start-up chain's current
    * - MKD (diode), MK1, MK2
      - xmk (bias_mn_kick), devices A, B, C, interdigitated
      - nfet_g5v0d10v5
@@ -125,10 +122,7 @@ follows its own drain voltage with the output conductance of a 16 um PMOS or an 
      - res_high_po
      - 1.41 wide, 8 strips of 20 in series
      - 160
-     - 2.0 uA, 36.9 kohm at 325 ohm per square
-
-The chain currents are those of a scratch ngspice run on the schematic netlist, with a 0 V source in series with
-MS1 (every other current here is a figure of the sign-off run below).
+     - 2.0 uA, 36.9 kohm at 325 ohm per square (without heads)
 
 Current and its spread
 ----------------------
@@ -136,10 +130,10 @@ Current and its spread
 The current is set by R and by the difference of the gate-source voltages of MN1 and MN2 at a width ratio of 4.
 It therefore follows the resistor's corner (plus or minus 14 % of sheet resistance for res_high_po) and rises
 with temperature, as UT does and as the mobility falls, less the resistor's own coefficient of +0.514e-3 per
-kelvin. At tt the current is 1.99 uA against 2.09 uA from V(nr)/R with the drawn resistor (8 x 325 ohm x
-20/1.41, without heads), which ``tests/test_bias.py`` holds within a factor of 1.25 on the fixture of the tt run.
-The constant-gm property holds gm/I of the devices matched to MN1, not the current, so the current spreads from
-0.62 of its tt value at slow_cold to 1.74 at fast_hot.
+kelvin. At tt the bench gives 2.09 uA from V(nr) over the drawn resistor (8 x 325 ohm x 20/1.41, without heads),
+against the output current of the Results table, and ``tests/test_bias.py`` holds the two within a factor of 1.25
+on the fixture of the tt run. The constant-gm property holds gm/I of the devices matched to MN1, not the current, so
+the current spreads from 0.62 of its tt value at slow_cold to 1.74 at fast_hot.
 
 Mismatch
 --------
@@ -149,10 +143,12 @@ together and MN2's source is the resistor. MN2 is therefore two equal device ins
 one on each side of the common-centroid NMOS mirror row and at the same height. The centroid of MN2 is then the
 centroid of MN1, so a linear gradient across the row moves both alike.
 
-The hand value of the outputs' mismatch takes the kit's threshold mismatch (8.2 mV um for nfet_g5v0d10v5, 12 mV um
-for pfet_g5v0d10v5) and the sheet mismatch of res_high_po (2.06e-2 um over the root of a strip's area), with the
-sensitivities of a scratch ngspice run on the schematic netlist at tt. There the current moved by 1.39 % for 1 mV
-between the gates of MN2 and MN1 and by -1.44 % for 1 % of R, and gm/Id was 5.53 /V for MP1 and 9.79 /V for MN1.
+The hand value of the outputs' mismatch, which ``tests/test_bias.py`` computes, takes the kit's threshold mismatch
+(8.2 mV um for nfet_g5v0d10v5, 12 mV um for pfet_g5v0d10v5) and the sheet mismatch of res_high_po (2.06e-2 um
+over the root of a strip's area). It multiplies them by four sensitivities that the test holds as constants (the
+change of the current for 1 mV between the gates of MN2 and MN1 and for 1 % of R, and gm/Id of MP1 and MN1). They
+were taken from an ngspice run on the schematic netlist at tt that no bench of the project repeats, so the hand
+values below rest on them as they stand.
 
 .. list-table:: Hand value of sigma over the mean, tt
    :header-rows: 1
@@ -183,11 +179,9 @@ between the gates of MN2 and MN1 and by -1.44 % for 1 % of R, and gm/Id was 5.53
      - 2.39 %
 
 The rows bias_ibp_mismatch and bias_ibn_mismatch are the project's own, with limits of 1.3 times these hand
-values (2.3 % and 3.2 %), which leaves room for the scatter of a sigma from 30 samples (about 13 %). The run below
-gave 2.23 % and 3.08 %, 1.26 and 1.29 times the hand values. 300 samples of the same deck and netlist
-(``signoff sim signoff/classd.toml bias_dc --corner tt --samples 300 -j 2`` at commit 81ee4c2) gave 1.94 % and
-2.87 %, 1.10 and 1.20 times the hand values, so the 30 samples of the row lie on the high side of their scatter. ``tests/test_bias.py`` recomputes the hand values
-from the kit's coefficients and the devices of cells/driver.toml and holds the rows' limits to them.
+values (2.3 % and 3.2 %), which leaves room for the scatter of a sigma from 30 samples (about 13 %). The 30 samples
+of the run below gave 2.23 % and 3.08 %, 1.26 and 1.29 times the hand values. ``tests/test_bias.py`` recomputes the
+hand values from the kit's coefficients and the devices of cells/driver.toml and holds the rows' limits to them.
 
 Start-up
 --------
@@ -197,33 +191,24 @@ to MS4 (gates at cn) then carries its full current into the diode MKD at node x,
 that current out of the PMOS mirror gate pb and the PMOS cascode bias cp. MK2 is needed because without current in
 the NMOS mirror cp rises to VDD less a threshold, which holds MPc off. Once the core runs, MSE (twice the width of
 MN1) sinks more than the chain supplies, x falls to a few millivolts and the kick stops. The running core
-also lifts cn to 1.3 V to 1.8 V, which takes the chain's gate drive from VDD to VDD less cn. The chain then
-carries 3 nA to 12 nA at 2.7 V and 0.41 uA to 0.94 uA at 5.5 V (tt, slow_cold, fast_hot and the -40 C and 125 C
-crossings of ss and ff), against 0.17 uA to 1.79 uA of the earlier chain with its gates at VSS.
+also lifts cn, which takes the chain's gate drive from VDD to VDD less cn.
 
-The kick is limited by the chain. The earlier kick devices pulled pb towards VSS with nothing to limit their
-current, and the outputs peaked at 10.7 uA to 152 uA during the supply ramps. The kick now carries six times the
-chain's current, so it is weak at 2.7 V, where the chain's gate drive is smallest, and strongest at 5.5 V and -40
-C. The ratio of six is a compromise between these ends. In scratch runs on the schematic netlist at slow_cold, a
-kick ratio of four settled at 29.6 us at 2.7 V (with MPb still 0.5 um wide), and a ratio of eight peaked at 2.09
-times the held value at 5.5 V. The extracted netlist settles several microseconds later than the schematic
-(28.77 us against 22.98 us at the ratio of six), so a ratio of four would fail the start-up row there.
+The kick is limited by the chain, so it is weak at 2.7 V, where the chain's gate drive is smallest, and strongest
+at 5.5 V and -40 C. The ratio of six is a compromise between the start-up time at 2.7 V and the peak at 5.5 V,
+which the rows bias_startup and bias_startup_peak hold.
 
 The chain is not switched off completely. A switch that the running core opens needs a node that is
 deterministic in the zero-current state and far from the switch's threshold in operation, and the core's diode
-nodes (pb, cp, nb, cn) stand at a diode voltage from their rail in both states. A latch that a PMOS mirror device
-set and the kick reset was tried in scratch runs. During a 10 us ramp to 2.7 V at tt its state was set by
-leakage and coupling, and it held the chain off for the first 12 us, so the gated chain was kept.
+nodes (pb, cp, nb, cn) stand at a diode voltage from their rail in both states. The chain's current in operation
+is not measured by a bench, and signoff/pending lists it.
 
 Layout
 ------
 
-The PMOS rows lie above a routing channel and the NMOS rows below it. Every pin rises on met3 to a met4 trunk of
-its net in the channel. The supply trunks are 2 um wide (392 um of VDD and 355 um of VSS, 9.2 ohm and 8.3 ohm at
-the kit's 47 mohm per square of met4), so the 28 uA that the block and its four PMOS outputs draw at fast_hot drop
-0.3 mV at most along them. The other trunks are 0.4 um wide. The trunk of every port runs to the left edge of the
-cell and is labelled there. The inner nets that the benches probe (pb, p2, cp, nb, cn, n2, nr) are labelled on
-their trunks without being ports, so the extracted netlist keeps their names.
+The PMOS rows lie above a routing channel and the NMOS rows below it. Every pin rises on met3 to a met4 trunk of its
+net in the channel. The supply trunks are 2 um wide and the other trunks 0.4 um wide. The trunk of every port runs
+to the left edge of the cell and is labelled there. The inner nets that the benches probe (pb, p2, cp, nb, cn, n2,
+nr) are labelled on their trunks without being ports, so the extracted netlist keeps their names.
 
 Every matched row has a dummy at each end, and every instance has its own body ring, a p-tap ring for each NMOS
 cell and the resistor and an n-tap ring in n-well for each PMOS cell. These rings are the block's guard rings, so
@@ -232,8 +217,8 @@ the placement script draws no other ring.
 Results
 -------
 
-The figures below come from ``signoff run signoff/classd.toml -j 2`` on branch bias2 at commit 81ee4c2
-(2026-12-22), on the extracted netlist, whose verdict was SIGNOFF OPEN with every bias row met. signoff extracts
+The figures below come from ``signoff run signoff/classd.toml -j 2`` of 2026-12-23 on the cells of commit 0f71900,
+on the extracted netlist, whose verdict was SIGNOFF OPEN with every bias row met. signoff extracts
 the wiring with its capacitance only (the default ``parasitics = "c"``).
 
 The DC bench (``xschem/tb_bias_dc.sch``, ``benches/bias_dc.py``) holds every output at VDD/2, sweeps VDD from
@@ -329,8 +314,8 @@ A fifth copy is ramped to 5.5 V in 100 ns, and its peak is printed as a figure t
      - 5.21 uA (4.07 times)
      - 3.55 uA (1.03 times)
 
-The start-up at 2.7 V at slow_cold (28.77 us against 30 us) and the peak at 5.5 V at slow_cold (1.90 against 2)
-are the closest figures of the block to their limits.
+The start-up at 2.7 V at slow_cold and the peak at 5.5 V at slow_cold are the closest figures of the block to their
+limits.
 
 Crossings
 ---------
@@ -338,11 +323,9 @@ Crossings
 signoff's ``at`` key runs a row at each corner's process, resistors and capacitors at other temperatures and
 supplies. The rows bias_x_* run the DC rows at -40 C and 125 C and at 2.7 V and 5.5 V (twelve runs of the DC
 bench) and the start-up rows at -40 C and 125 C (six runs of the start-up bench). In the run above every one was
-met. Their worst values were an own current of 14.25 uA (fast_hot), IBP from 1.225 uA (slow_cold, 2.7 V) to
-3.462 uA (fast_hot, 5.5 V), IBN from 1.197 uA to 3.445 uA, a change of 4.54 % (IBP) and 2.88 % (IBN) at
-slow_cold, a cascode margin of 0.119 V (slow_cold at -40 C) and 0.309 V for ss at 125 C, the latest start-up at
-28.77 us (slow_cold) and 25.09 us for tt at -40 C, and the greatest peak ratio 1.90 (slow_cold), with 1.62 for tt
-at -40 C and 1.31 for ff at -40 C. On the 100 ns ramp ff at -40 C peaked at 6.25 uA (3.34 times), the highest
+met, and the worst value of every row is that of a corner in the tables above. Of the crossings, the cascode
+margin of slow_cold at 125 C was 0.309 V, tt at -40 C started latest (25.09 us) and peaked highest (1.62), fast_hot
+at -40 C peaked at 1.31, and on the 100 ns ramp fast_hot at -40 C peaked at 6.25 uA (3.34 times), the highest
 current of the nine runs.
 
 The crossings sf and fs at 3.6 V, ss with low resistors and capacitors and ff with high ones (the
@@ -358,69 +341,57 @@ Rows
    * - Row
      - Figure
      - Limit
-     - Worst in the run above
    * - bias_iq, bias_x_iq
      - bias_dc.iq_ua
      - at most 20 uA
-     - 14.25 uA (fast_hot)
    * - bias_iq_tt
      - bias_dc.iq_ua, tt only
      - at most 15 uA
-     - 7.99 uA
    * - bias_startup, bias_x_startup
      - bias_startup.started
      - at least 1
-     - 1 in every run
    * - bias_startup_peak, bias_x_startup_peak
      - bias_startup.peak_ratio
      - at most 2
-     - 1.90 (slow_cold)
    * - bias_casc_margin, bias_x_casc_margin
      - bias_dc.casc_margin_v
      - at least 0 V
-     - 0.119 V (slow_cold)
-   * - bias_ibp_low, bias_ibp_high and their bias_x_ rows
+   * - bias_ibp_low, bias_ibp_high and their ``bias_x_`` rows
      - bias_dc.ibp_min_ua, bias_dc.ibp_max_ua
      - 1.0 uA to 4.2 uA
-     - 1.225 uA (slow_cold), 3.462 uA (fast_hot)
-   * - bias_ibn_low, bias_ibn_high and their bias_x_ rows
+   * - bias_ibn_low, bias_ibn_high and their ``bias_x_`` rows
      - bias_dc.ibn_min_ua, bias_dc.ibn_max_ua
      - 1.0 uA to 4.2 uA
-     - 1.197 uA (slow_cold), 3.445 uA (fast_hot)
    * - bias_ibp_vdd, bias_x_ibp_vdd
      - bias_dc.ibp_dvdd_pct
      - at most 6 %
-     - 4.54 % (slow_cold)
    * - bias_ibn_vdd, bias_x_ibn_vdd
      - bias_dc.ibn_dvdd_pct
      - at most 6 %
-     - 2.88 % (slow_cold)
    * - bias_ibp_mismatch
      - bias_dc.ibp0_ua, sigma over the mean of 30 samples at tt
      - at most 0.023
-     - 0.0223
    * - bias_ibn_mismatch
      - bias_dc.ibn0_ua, sigma over the mean of 30 samples at tt
      - at most 0.032
-     - 0.0308
 
 What later blocks may rely on
 -----------------------------
 
-Each output carries between 1.0 uA and 4.2 uA at every corner and crossing that was run, about 2.0 uA at tt,
-1.2 uA at slow_cold and 3.5 uA at fast_hot, and it changes by at most 6 % from 2.7 V to 5.5 V with its load at
-VDD/2. A block that needs a current constant over corners must not take it from this block, because the spread
-(0.62 to 1.74 of the tt value) is that of a constant-gm reference. Two outputs of the same kind differ by the
-mismatch of their own devices, and every output moves with the core, whose sigma at tt is about 1.7 % of the
-current (the MN1, MP1 and R lines of the table above). During a supply ramp of 10 us an output may reach twice its
-settled value, and on a ramp of 100 ns about four times. The currents were measured with the load at VDD/2, so a
-block whose load sits elsewhere adds the output's own conductance.
+Each output carries a current within the limits of its rows (Rows) at every corner and crossing that was run, and
+its change from 2.7 V to 5.5 V stays within its row with its load at VDD/2 (Results). A block that needs a current
+constant over corners must not take it from this block, because the spread over corners (Current and its spread) is
+that of a constant-gm reference. Two outputs of the same kind differ by the mismatch of their own devices, and every
+output moves with the core (the MN1, MP1 and R lines of the hand values in Mismatch). During a supply ramp of 10 us
+an output may reach the peak ratio of the start-up rows, and on a ramp of 100 ns the larger peak of the start-up
+table. The currents were measured with the load at VDD/2, so a block whose load sits elsewhere adds the output's own
+conductance.
 
 Open items
 ----------
 
 The crossings sf and fs at 3.6 V, ss with low resistors and capacitors and ff with high ones were not run. The
-start-up chain is gated, not switched off, and draws up to 0.94 uA at 5.5 V. The output compliance (the output's
-current at the ends of its load range) was last checked outside sign-off on the earlier sizing and not run again.
+start-up chain is gated, not switched off, and its current in operation is not measured by a bench. The output
+compliance (the output's current at the ends of its load range) is not run by any bench.
 The geometry bench of the driver (rings, pattern, dummies, centroid, current density) does not yet read this
 block, because classd_driver is not built.

@@ -1,24 +1,31 @@
 Primitives
 ==========
 
-This datasheet gives the figures of the gallery instances of the bridge switch, the guard ring, the matched
-devices (single device, current mirror and differential pair) and the MIM capacitor array, and the mismatch of the
-gallery's current mirrors, differential pairs and MIM capacitors. Unless a row or a section says otherwise, a figure comes from the sign-off run
-``signoff run signoff/primitives.toml`` of 2026-12-22 (``make check``), on the layouts that ``make primitives``
-built from ``cells/gallery.toml``. The bridge switch and guard ring figures are the same as in the run of
-2026-12-21. The extracted figures use Magic's extraction through sign-off, with wire resistance
-(``parasitics = "rc"``) for ``bsw_n_driver``, ``bsw_p_driver`` and every mirror and pair, whose figures are
-those of the matched-row repair of the same day.
+Every primitive is drawn by the library from a few parameters and a design current, and sizes its wires, cuts and
+rings for that current. doc/usage.rst lists the parameters of each primitive and the cells of the gallery. Unless a
+table or a paragraph names another run, a figure of this page comes from ``signoff run signoff/primitives.toml`` of
+2026-12-23 on the cells of commit 0f71900, on the layouts that ``make primitives`` built from
+``cells/gallery.toml``, extracted by Magic through sign-off, with wire resistance (``parasitics = "rc"``) for
+``bsw_n_driver``, ``bsw_p_driver``, every mirror and pair and both ladders.
 
 Design current and channel
 --------------------------
 
-Every primitive with a device refuses a design current that its fingers cannot conduct at full gate drive at
-the fast corner, with an error that names ``current_ma`` and gives the least finger count that carries it. The
-estimate is the largest drain current per um of width at |Vgs| = |Vds| = 5.5 V, process ff, over -40 C, 27 C
-and 125 C and a set of finger widths, tabulated against L in ``myskyclassdcells/data/channel_current.toml`` by
-``python3 -m myskyclassdcells.channel_table --write``. Every value is the largest at its L or any longer L that the
-generator sampled, and all of them came at -40 C.
+Every primitive with a device refuses a design current that its fingers cannot conduct at full gate drive at the
+fast corner. The estimate is the largest drain current per um of width at a gate-source and drain-source voltage of
+5.5 V in magnitude, process ff, over -40 C, 27 C and 125 C, finger widths from 0.42 um to 100 um and lengths sampled
+from the device's least L to 20 um. ``python3 -m myskyclassdcells.channel_table --write`` runs these simulations in
+``build/channel_run`` and writes ``myskyclassdcells/data/channel_current.toml``, where each tabulated value is the
+largest found at its L or at any longer L. A finger takes the value at the greatest tabulated L that is not above
+its own L.
+
+A primitive that takes a device and a design current raises an error that names ``current_ma`` when the current
+is more than its fingers conduct at that value, and the message gives the least ``fingers`` (or ``tail_fingers``
+for the tail of a pair) that carries it. A mirror's device carries its share of the ratio, and each side of a pair
+carries the whole tail current. A pair that is given no ``units`` is offered the least finger count that carries
+the current at the unit count which that finger count takes.
+
+The table gives values of the committed file, as its generator wrote them. Every value there was found at -40 C.
 
 .. list-table:: Largest drain current (mA/um)
    :header-rows: 1
@@ -44,11 +51,86 @@ generator sampled, and all of them came at -40 C.
      - 0.3771
      - 0.09451
 
-A second simulation of 4 fingers of 2 um of nfet_g5v0d10v5 at L = 0.75 um, ff, 5.5 V and 27 C gave 4.767 mA,
-against the table's bound of 6.398 mA. The kit's pfet_g5v0d10v5 model peaks between the generator's widths at
-6.8 mA/um (W = 3.05 um, L = 0.5 um) and 0.276 mA/um (W = 2.74 um, L = 2 um) at -40 C, which the table does not
-bound, so a pfet current in those regions can be refused although the model would carry it. pytest lists the
-case as a miss.
+The kit's pfet_g5v0d10v5 conducts more at some longer lengths than at 0.5 um, so its value at the least L is the one
+that the file records at L = 0.79 um (``largest_at_l_um``). ``tests/test_channel.py`` simulates 4 fingers of 2 um of
+nfet_g5v0d10v5 at L = 0.75 um, ff, 5.5 V and 27 C, between two tabulated lengths, and holds the table's bound to at
+least the simulated current and at most 1.5 times it. The same file simulates the pfet model at two points between
+the generator's widths, both at -40 C, where it conducts 10.3 times the table's bound (W = 3.05 um, L = 0.5 um) and
+1.59 times it (W = 2.74 um, L = 2 um) in ``python3 -m pytest --runxfail`` of that case on 2026-12-23 on commit
+0f71900. The table does not bound them, so a pfet current in those regions can be refused although the model would
+carry it. pytest lists the case as xfailed.
+
+Geometry bench
+--------------
+
+Four invariants of every generated instance are checked on the GDS by the library's own code in
+``myskyclassdcells/checks``, with KLayout's Python module. The geometry bench (``python3 -m
+myskyclassdcells.checks.geometry_bench``) runs all four on every gallery cell as placed in ``primitives_gallery``, and
+prints ``pattern_errors``, ``centroid_error_nm``, ``missing_dummies``, ``open_rings``, ``em_margin_pct`` and
+``resistor_error_pct``, which sign-off holds to the rows ``pattern``, ``centroid``, ``dummies``, ``rings``,
+``current_density`` and ``resistors``. The resistor check is described with the resistors (Resistor sizes).
+
+The ring rule takes each ring that a cell's sizing record lists, with its kind, its outer edge and the boxes that
+it guards. The tap diffusion under its implant that overlaps the ring's outer box, less what lies inside a guarded
+box, must be exactly one polygon with one hole for each guarded box, and each box must lie in its own hole. For an
+n-well ring the n-well must meet the same rule. The body ring of a bridge switch holds each finger group in its
+own hole between the tap columns.
+
+The density check follows each terminal's current on the connectivity that KLayout extracts from the GDS. Gates
+are found as poly over diffusion. Gates with one gate net between the same two nets form a device, and a device
+with a net that no other device touches carries that net's design current, shared among its gates by width. A
+gate with one net on both sides is a dummy and carries nothing. The gates of a device without a net of its own
+share the terminal's current by width. A source or drain stripe carries the current of the gates beside it, at
+most the terminal's current, through its licon, mcon and via columns, its stacked straps over the diffusion, the
+run of the straps out of the row, and the cuts where the run lands on the next wiring layer up. Beyond each edge of
+a row, up to the next row of diffusion, the wires of the terminal (met1 and above, because li1 is only a landing)
+carry along the row the current of the stripes that leave the row there, and the cuts between those layers carry
+it too. Where a cell has rows above one another, the wires of a terminal that pass beside a row carry the current
+of the stripes that leave rows on the far side from the terminal's pin. Only wires that run the row's whole height
+count there, as one piece or as pieces on adjacent layers joined by cuts, so a strap whose end overhangs the
+diffusion carries nothing past the row.
+
+Every node of a resistor chain, with a pin or without, carries the chain's design current through the licon and
+mcon of each resistor head that it touches, its met1, the via1 where that met1 meets a met2 track, and the track.
+Resistor bodies under the kit's poly.res (66/13) and diff.res (65/13) markers conduct nothing in this connectivity,
+so the two heads of a body are two nets. A tie terminal (a ring or a body tie) carries its whole current through
+the licon and mcon of each tap, the stacked li1 and met1 over it, and every wire between taps, measured across the
+direction from one tap to the next. The margin of each item is its capacity at the limits of
+``myskyclassdcells/data/current_limits.toml`` over its current, and ``em_margin_pct`` is the least margin of all
+items of all cells. A terminal without a design current, a pin without a net, a layer without a limit, a stripe
+that is not a rectangle or that has no path out of the row, and an unreadable GDS, sizing record, limits file or
+LEF stop the bench with an error and print no figure. The bench also compares the gates that it found with the
+devices of the extracted netlist of ``primitives_gallery``, count and width, n and p apart.
+
+The pattern check reads every cell whose sizing record states a pattern of matched devices. It finds each gate as
+poly over diffusion, takes the nets of its gate and of the diffusion on both sides, and assigns it to the stated
+device whose gate, drain and source nets those are. A gate with one net on both sides cannot conduct and is a
+dummy. Gates on one diffusion polygon form a row, rows are read bottom up and fingers left to right, and every
+finger whose device differs from the stated order counts as a pattern error, as does every finger that one list
+holds and the other lacks. Each row end whose finger is not a dummy counts as a missing dummy. In an interdigitated
+cell each row's active fingers are read in units of the size that the sizing record states, and every unit that
+breaks the interdigitated rule (Matched devices), or that holds fingers of more than one device, counts as a
+pattern error too. In every cell of several devices the centroid of each device is the area-weighted centre of its
+gates, and the centroid error is the largest distance between two of them. The bench prints each cell's centroid
+error, marking those of interdigitated cells as not held, and ``centroid_error_nm`` of the worst common-centroid
+cell (the common-centroid mirrors, the pairs, a resistor pair whose record states ``centroid_held`` and every MIM
+array), together with ``pattern_errors`` and ``missing_dummies`` summed over all cells. A device with no finger
+found, and an interdigitated record without its unit size, stop the bench with an error.
+
+A MIM array is measured from its GDS in the same way. The capm layer (89/44) is a conductor of its own, and a via3
+cut over capm joins it to met4 and not to met3. The pattern check takes every capm rectangle as a unit, with the
+net of its top plate and the net of the met3 under it, and assigns it to the stated capacitor whose plate ports
+those are, or to the dummies where both plates are on one net. Units are read on the grid of their centres, rows
+bottom up and columns left to right. Every place whose unit differs from the stated grid, or that one grid has and
+the other lacks, is a pattern error, and every place of the outer ring that holds no dummy is a missing dummy. The
+centroid of each capacitor is the area-weighted centre of its units, and the centroid error is the largest
+distance between two of the capacitors' centroids and the centre of the array. The density check follows each
+plate's current from its pin through its wires and cuts to the units, which draw it in proportion to their area.
+The wires and cut groups of a plate must form a tree from the pin, every cut group (via3 or mimcc) carries what
+flows beyond it, and every wire carries what flows through it over its narrowest width. The wires above met1 of a
+tie that holds only dummy units carry no current. A unit that is not a rectangle, a unit without one top and one
+bottom plate net, a plate without a pin or a design current, plate wires that form a loop or a layer below met3 on
+a plate, and a record without its grid stop the bench with an error.
 
 Bridge switch
 -------------
@@ -58,6 +140,30 @@ stripes, a body tie ring with tap columns between finger groups, a gate strap on
 bus below and a drain bus above the row on met3 and met4. Every stripe stacks li1 and met1 to met4 with contact
 and via columns at every level. Its strap is sized so that the met3 and met4 run from the row to the bus
 carries the stripe current alone, and its licon and mcon columns fill the diffusion between the gates.
+
+The number of columns at each level, the strap width and the diffusion width between gates are computed from the
+design current, so a stripe that one column of cuts cannot feed gets as many columns as it needs. Stacked layers
+are taken to share a stripe's current in proportion to their sheet conductance, and every via level is taken to
+carry the whole stripe current. Beyond the diffusion only the met3 and met4 run to the bus carries the stripe
+current, and the strap is sized for that run. The licon and mcon columns fill the stripe because the contacts
+(185 ohm a cut on n-diffusion and 585 ohm on p-diffusion in the kit's extraction rules) and the diffusion between
+them and the gate set most of the layout's share of the on-resistance. The buses are sized for the whole design
+current flowing to one end. The body ring, the guard ring and the bridge between them are sized for the body
+current in the same way, with the cut count of the ring's contact arrays checked as well as its width.
+
+The current limits are in ``myskyclassdcells/data/current_limits.toml``. Metal and via limits are read at run time
+from the kit's technology LEF (sky130_fd_sc_hd__nom.tlef), licon and li1 limits are stated in that file with their
+reasoning, and every limit is derated from 90 C to 125 C. The sizing of each built instance is written to
+``build/sizing``.
+
+Fingers are split into groups with a tap column between groups, so that no diffusion lies more than 15 um from a
+tap (latch-up rules LU.2 and LU.3 of Magic's deck). A finger up to 26.7 um wide is within that distance of the
+ring above and below it, whatever the row length. A wider finger whose source and drain columns would place
+diffusion out of reach of any tap is refused, and the error gives the finger count that the current needs.
+
+At long channels the strap is wider than the diffusion it sits on and reaches past the end of the row. The space
+from the row end to the body ring and to each tap column is therefore taken from the strap width and the
+wide-metal spacing of met1 (met1.3b), not from a fixed distance.
 
 .. list-table:: Drawn sizes
    :header-rows: 1
@@ -159,8 +265,8 @@ On-resistance
 
 The bench ``benches/switch_ron.sp`` drives the gate fully on (VDD for the NMOS switch, 0 V for the PMOS switch),
 holds the body at its source and puts 50 mV across the channel. The limits are the design's 0.9 ohm (NMOS) and
-1.0 ohm (PMOS) with 10 % for the switch's own contacts, stripes and buses. Neither is met on the extracted
-netlist, and both rows are pending.
+1.0 ohm (PMOS) with 10 % for the switch's own contacts, stripes and buses. Neither row is met on the extracted
+netlist, and both are pending.
 
 .. list-table:: On-resistance (ohm)
    :header-rows: 1
@@ -190,11 +296,9 @@ netlist, and both rows are pending.
      - 0.995
      - 0.799
 
-The devices-only values come from ``signoff sim signoff/primitives.toml switch_ron --schematic`` of the same
-day. The extraction adds 0.163 ohm to the NMOS switch and 0.253 ohm to the PMOS switch at every corner. An
-operating-point analysis of the extracted netlists at slow_cold puts 0.149 ohm and 0.234 ohm of that in the
-resistors that Magic places between each finger's terminals and its stripe, and 0.015 ohm and 0.019 ohm in the
-metal.
+The devices-only values come from ``signoff sim signoff/primitives.toml switch_ron --schematic --corner
+tt,slow_cold,fast_hot`` of 2026-12-23 on the cells of commit 0f71900. The extraction adds 0.160 to 0.162 ohm to the
+NMOS switch and 0.252 to 0.253 ohm to the PMOS switch.
 
 The extracted wiring resistance is the kit's nominal value at every corner, because sign-off extracts one
 wiring netlist for all corners, so the extracted columns differ from each other by the devices alone.
@@ -203,16 +307,16 @@ This extraction is not physical for these stripes. Sign-off extracts from the GD
 for licon and mcon in Magic's technology file grow and shrink each cut by 0.085 um and 0.095 um, which merges
 licon cuts 0.17 um apart and mcon cuts 0.19 um apart into one contact area. Magic's resistance extraction gives
 each merged area one node at its centre, so the diffusion is charged at full sheet resistance out to that centre
-and li1 carries the stripe current to it. bsw_n_driver's 6 licon and 5 mcon columns a stripe merge in this way.
-bsw_p_driver was drawn twice, once with one licon column a stripe and once with two, with nothing else changed,
-and extracted at 1.156 ohm and 1.246 ohm at slow_cold (``signoff sim`` on a trial configuration, 2026-12-21),
-although adding cuts can only lower a resistance.
+and li1 carries the stripe current to it. bsw_n_driver's 6 licon and 5 mcon columns a stripe and bsw_p_driver's
+2 licon columns a stripe merge in this way, so the extracted figures charge the diffusion more than the drawn cuts
+do.
 
 The own estimate in ``myskyclassdcells/checks/switch_ron.py`` stands in. It takes the kit's extraction values in
 the resistance style of each corner (nominal at tt, high at slow_cold, low at fast_hot). Each finger's current
 enters the diffusion along the whole gate edge and meets the licon columns of its stripe in turn. The stripes,
 their runs and the buses are taken as evenly fed lines. ``tests/test_switch_ron.py`` adds it to the
-devices-only values.
+devices-only values. The table gives the estimate on the sizing records of commit 0f71900 and its sum with the
+devices-only values above.
 
 .. list-table:: Own estimate (ohm)
    :header-rows: 1
@@ -240,8 +344,7 @@ devices-only values.
      - 0.857
 
 The NMOS switch meets its limit at every corner. The PMOS switch misses it at slow_cold, where a licon cut on
-p-diffusion is 840 ohm. The metal part of the estimate is 1.7 times (NMOS) and 1.5 times (PMOS) Magic's metal
-share.
+p-diffusion is 840 ohm, and pytest lists that case as xfailed.
 
 Current density
 ~~~~~~~~~~~~~~~
@@ -260,8 +363,11 @@ The least margin of each cell in the geometry bench of the sign-off run:
    * - bsw_p_small
      - 2.5 %
      - source stripe run out of the row
-   * - bsw_n_driver, bsw_p_driver
+   * - bsw_n_driver
      - 0.007 %
+     - source bus, met3 and met4
+   * - bsw_p_driver
+     - 0.0 % (printed to one decimal)
      - source bus, met3 and met4
    * - bsw_n_long_ringed, bsw_p_long
      - 0.1 %
@@ -270,8 +376,8 @@ The least margin of each cell in the geometry bench of the sign-off run:
      - 0.2 %
      - source bus, met3 and met4
 
-A margin near zero is expected, because each width is the least that the current needs, rounded up to a 10 nm
-step.
+bsw_n_driver's margin is ``em_margin_pct``, the least of the gallery. A margin near zero is expected, because
+each width is the least that the current needs, rounded up to a 10 nm step.
 
 Guard ring
 ----------
@@ -280,6 +386,9 @@ The guard ring is a closed p-tap ring, or an n-tap ring in a closed n-well ring,
 ring and contact strips on every side, around a box centred on the origin. Its width and its cuts are sized from
 its current when no width is given. An n-well ring guards the hole of its well, 0.33 um inside the tap's inner
 edge.
+
+The inner box must be at least 0.57 um on each side for a p-tap ring and 2.66 um for an n-well ring, whose hole
+must keep the 2.0 um spacing of high-voltage n-well (nwell.8).
 
 .. list-table::
    :header-rows: 1
@@ -317,10 +426,9 @@ edge.
      - 0.2 %
      - 537
 
-All 24 rings of the gallery (three guard rings alone, the body rings of the eight switches and of the eleven
-matched cells, and the guard rings of the two ringed switches) are closed under the ring rule in the same run (``open_rings = 0``). The planted fault
-``tests/faults/ring_gap.patch`` cuts the left side of ring_ptap's diffusion by 1 um under whole metal, and the
-faults check of the run found it through the ``rings`` row.
+All 45 rings that the sizing records of the gallery list are closed under the ring rule (``open_rings = 0``). The
+planted fault ``tests/faults/ring_gap.patch`` cuts the left side of ring_ptap's diffusion by 1 um under whole
+metal, and the faults check of the run found it through the ``rings`` row (1 open ring).
 
 Matched devices
 ---------------
@@ -337,8 +445,11 @@ sized for the whole tail current.
 A matched cell is matched in what it draws as well as in the order of its gates.
 
 * Every device has the same drain diffusion a finger, the dummies' stripes included. A row that would end on one
-  device's drain is not drawn, so a pair of one finger a unit takes 4 units, and a mirror takes the least
-  multiple of its ratio that meets this as well as its pattern.
+  device's drain is not drawn. A mirror that is given no ``units`` takes the least multiple of its ratio that
+  its pattern realises in this way, placing units in adjacent pairs where single units cannot share a source. A
+  pair that is given no ``units`` takes 2, or 4 where an odd number of fingers at each end of an ABBA row would
+  end it on A's drain (so a pair of one finger a unit takes 4 units), and a given ``units`` that ends a row so is
+  refused with an error that names ``fingers``.
 * An ABBA row has a dummy in its middle. Each side then has as many fingers whose source stripe is shared with a
   dummy, and so carries the current of one finger, as the other.
 * In a row of several devices the source has a met2 track on both sides of the row. Each device's drain track
@@ -352,23 +463,29 @@ A matched cell is matched in what it draws as well as in the order of its gates.
   the longest, and each net's pin is a label at the middle of its topmost track, so the source current enters
   the cell on its axis.
 
-A row of one device keeps its gates below and its stripes above. A row of several devices whose mirrored stacks
+In a row of one device the gates are contacted below the row onto a met2 track, and the source and drain stripes
+have met1 straps up to met2 tracks above it. A row of several devices whose mirrored stacks
 would leave its diffusion out of the taps' reach keeps the same one-sided plan, which its sizing record states
 (``one_sided``). No gallery cell does so. A finger is refused where the point of its diffusion farthest from
 the tap contacts below and above its hole lies more than 14 um from them. That point is the middle of the hole,
 or the edge of the diffusion nearest it where the tracks on one side are tall. The error names ``w`` (``tail_w``
-for a tail row) and gives the widest finger that fits, found on the 5 nm grid with the tracks that that width
-needs.
+for a tail row that is given one) and gives the widest finger that fits, found on the 5 nm grid with the tracks
+that that width needs, the least over all rows whose width that parameter sets. An n-channel row lies far enough
+above the tap below it that the thick oxide which Magic draws around both, widened to 0.84 um where they are
+narrower, keeps the 0.7 um spacing of hvi.2a, which moves a row of 0.42 um or 0.425 um fingers up by 5 nm. The
+nfet_05v0_nvt pair takes an nfet_g5v0d10v5 tail.
 
-A common-centroid arrangement is a palindrome in row-major order, which makes every device's centroid the
-centre of rows of equal length. An interdigitated arrangement spreads every device through every row. In each
-row the gaps between a device's consecutive units, counted around the row as a ring, differ by at most one unit.
-A device with one unit in a row sits in its middle unit, or in a two-row cell in the place mirrored from its one
-unit in the other row, and every device has a unit in every row. A row with the same units as the row below is
-that row reversed. Of the arrangements that keep this rule, the one whose device centroids lie closest together
-is drawn. The pattern check holds the same rule on the layout, reading each row's active fingers in units of the
-stated size, and counts every unit that breaks it as a pattern error. ABBA puts half of A's units at each end of
-one row around B's, and cross-quad puts A then B in the lower row and B then A in the upper one.
+A common-centroid arrangement is a palindrome in row-major order, which makes every device's centroid the centre of
+rows of equal length. An interdigitated arrangement spreads every device through every row. In each row the gaps
+between a device's consecutive units, counted around the row as a ring, differ by at most one unit. A device with
+one unit in a row sits in its middle unit, which needs an odd number of units, or in a two-row cell in the place
+mirrored from its one unit in the other row, and every device has a unit in every row. A row with the same units as
+the row below is that row reversed, which puts every device's centroid at the centre of the two rows. Of the
+arrangements that keep this rule, the one whose device centroids lie closest together is drawn, and a mirror given
+no ``units`` takes the least multiple of its ratio at which one exists. The pattern check holds the same rule on the
+layout, reading each row's active fingers in units of the stated size, and counts every unit that breaks it as a
+pattern error. ABBA puts half of A's units at each end of one row around B's, and cross-quad puts A then B in the
+lower row and B then A in the upper one.
 
 .. list-table:: Gallery instances (d is a dummy; rows bottom up)
    :header-rows: 1
@@ -508,85 +625,76 @@ row is not common-centroid, and its figure is given for comparison.
    :header-rows: 1
 
    * - Cell
-     - Before the repair
-     - Now
+     - Distance
    * - mirror_n_1to4
-     - not printed
      - 0.000
    * - mirror_n_1to1_id
-     - 8560 (dAABBd)
-     - 8560 (dAABBAABBd)
+     - 8560
    * - mirror_n_1to1_id2
-     - not printed (dAAd over dBBd)
      - 0.000
    * - mirror_n_1to3_id
-     - 5710 (dBBAABBBBd)
-     - 5707 (dBBAABBBBBBAABBBBd)
+     - 5707
    * - mirror_n_1to3_id2
-     - 8050 (dBBAAd over dBBBBd)
      - 0.000
    * - every common-centroid mirror and every pair
      - 0.000
-     - 0.000
 
-The figures before the repair are those of the review that opened the repair. In one row an interdigitated
-device's centroid stays a unit or less from the other's, because its units are spread evenly from end to end.
-In two rows the second row is the first reversed, which puts every centroid at the centre.
+In one row an interdigitated device's centroid stays a unit or less from the other's, because its units are spread
+evenly from end to end. In two rows the second row is the first reversed, which puts every centroid at the centre.
 
 Three planted faults show that the pattern rows see what DRC and LVS cannot. ``tests/faults/abba_halves.patch``
 draws every ABBA pair as AABB and states that order, so only the centroid differs, and the run's faults check
-found it through the ``centroid`` row. ``tests/faults/dummy_dropped.patch`` leaves out the dummies at the right
-end of every row and states the shorter rows, and the ``dummies`` row found it. ``tests/faults/gates_swapped.patch``
-wires the gates of the first and last active fingers of every row to each other's track, which in a cross-quad
-row gives two fingers that no stated device owns, and the ``pattern`` row found it.
+found it through the ``centroid`` row (11400 nm). ``tests/faults/dummy_dropped.patch`` leaves out the dummies at the
+right end of every row and states the shorter rows, and the ``dummies`` row found it (36 row ends).
+``tests/faults/gates_swapped.patch`` wires the gates of the first and last active fingers of every row to each
+other's track, which in a cross-quad row gives two fingers that no stated device owns, and the ``pattern`` row found
+it (22 pattern errors).
 
 Side-to-side symmetry
 ~~~~~~~~~~~~~~~~~~~~~
 
-The symmetry bench (``myskyclassdcells/checks/symmetry.py``) reads the flat extracted netlist of
-``primitives_gallery`` and compares, for every pair, the capacitance of GA and DA to every other net of the
-cell with that of GB and DB to the mirrored net. The row ``cap_symmetry`` holds the largest difference to 5 %
-of the larger value or 0.5 fF, whichever is larger, at tt. The figures below are the worst comparison of each
-cell, as a fraction of its tolerance. Those before the repair come from ``signoff sim signoff/primitives.toml
-symmetry --corner tt`` on commit 04ebf8e, and those now from the sign-off run.
+The symmetry bench (``python3 -m myskyclassdcells.checks.symmetry``) compares the two sides of every differential
+pair of the gallery on the flat extracted netlist of ``primitives_gallery``. Side A is GA and DA, and side B is GB
+and DB. The mirror image of a net exchanges GA with GB and DA with DB and keeps every other net, including the body,
+which is VSS for a pair in a p-tap ring. The capacitance between two nets is the sum of every capacitor between
+them, in either order of its nodes. For GA and DA the capacitance to each other net of the cell is compared with
+the capacitance between the mirror images of the two nets, except where the mirror image is the same two nets (GA
+with GB, DA with DB). The tolerance of a comparison is 5 % of the larger value or 0.5 fF, whichever is larger. The
+bench prints the worst comparison of each cell and ``cap_asymmetry``, the largest difference over its tolerance,
+which the row ``cap_symmetry`` holds to at most 1 at tt. A netlist that cannot be read, a line that cannot be
+parsed, a gallery without a differential pair, a pair net that is on no element of the netlist, a pair without a
+capacitor on GA, GB, DA or DB and a missing sizing record stop the bench with an error and print no figure.
+``tests/test_symmetry.py`` also extracts one met2 track over field with Magic and compares it with the kit's area
+and perimeter capacitance of metal2.
+
+The table gives the worst comparison of each pair cell in the run, as a fraction of its tolerance.
 
 .. list-table:: Worst side-to-side capacitance comparison
    :header-rows: 1
 
    * - Cell
-     - Before: nets, A and B (fF)
-     - Before
-     - Now: nets, A and B (fF)
-     - Now
+     - Nets, A and B (fF)
+     - Over the tolerance
    * - pair_n_abba
-     - GA and GB to S, 4.310 and 2.050
-     - 4.52
      - GA and GB to S, 2.570 and 2.304
      - 0.53
    * - pair_n_crossquad
-     - GA to DB and GB to DA, 1.126 and 0.385
-     - 1.48
      - GA and GB to GT, 0.109 and 0.098
      - 0.02
    * - pair_nvt
-     - DA and DB to S, 3.021 and 1.389
-     - 3.26
      - GA and GB to S, 3.452 and 3.335
      - 0.24
    * - pair_opamp
-     - GA to DB and GB to DA, 2.329 and 0.416
-     - 3.83
-     - equal in every comparison
+     - GA to DA and GB to DB, 11.986 and 11.986
      - 0.00
    * - pair_n_abba_f1
-     - DA and DB to S, 2.570 and 1.380
-     - 2.38
      - GA and GB to S, 1.602 and 1.477
      - 0.25
 
-The remaining difference of pair_n_abba is that of the row itself: A's fingers lie beside the end dummies,
-whose gates are on S. The planted fault ``tests/faults/tracks_in_order.patch`` stacks every row's tracks as the
-generator did before the repair, and the row fails it (4.77 in a trial run of the fault on a copy).
+The remaining difference of pair_n_abba is that of the row itself: A's fingers lie beside the end dummies, whose
+gates are on S. The planted fault ``tests/faults/tracks_in_order.patch`` stacks the tracks of every row with all
+gate tracks below the row and all source and drain tracks above it, so that the second device of a pair gets the
+farther tracks, and the faults check of the run found it through the ``cap_symmetry`` row (4.768).
 
 Systematic offset and ratio error
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -594,62 +702,46 @@ Systematic offset and ratio error
 The bench ``benches/systematic.sp`` runs every mirror and pair of the gallery under the conditions of the
 mismatch bench below, without mismatch, on the netlists extracted with wire resistance (``parasitics = "rc"``).
 The extracted wiring resistance is the kit's nominal value at every corner. The offset is found by a sweep in
-steps of 1 uV. No row holds these figures. Those before the repair come from ``signoff sim
-signoff/primitives.toml systematic --corner tt`` on commit 04ebf8e with the bench added, and those now from the
-same command on 2026-12-22 after the repair. At slow_cold and fast_hot the offsets lie within 0.03 uV of these,
-and the ratio errors within 30 % of them.
+steps of 1 uV. No row holds these figures, so the sign-off run does not simulate the bench. They come from
+``signoff sim signoff/primitives.toml systematic --corner tt,slow_cold,fast_hot`` of 2026-12-23 on the cells of
+commit 0f71900. At slow_cold and fast_hot the offsets lie within 0.02 uV of those at tt, and the ratio errors
+within 23 % of them.
 
 .. list-table:: Systematic offset (uV) and ratio error (%) at tt
    :header-rows: 1
 
    * - Cell
-     - Before
-     - Now
+     - Offset or ratio error
    * - pair_opamp
-     - -49.20
      - 0.66
    * - pair_n_abba
-     - -25.52
      - 2.91
    * - pair_n_crossquad
-     - -21.38
      - -0.006
    * - pair_nvt
-     - -14.27
      - -3.06
    * - pair_n_abba_f1
-     - -0.28
      - -2.25
    * - mirror_n_1to4
-     - -0.004
      - 0.006
    * - mirror_p_1to1_cc
-     - -0.029
      - -0.020
    * - mirror_n_1to2_cc2
-     - 0.031
      - 0.030
    * - mirror_n_outputs, D2, D3, D4
-     - -0.040, -0.019, -0.006
      - -0.032, -0.021, -0.014
    * - mirror_n_1to1_id
-     - 0.015
      - 0.011
    * - mirror_n_1to1_id2
-     - 0.130
      - 0.003
    * - mirror_n_1to3_id
-     - 0.013
      - 0.019
    * - mirror_n_1to3_id2
-     - 0.152
      - 0.013
 
-The cross-quad pairs lost their offset with the source tracks on both sides, the risers on both sides and the
-pin on the cell's axis. The ABBA pairs lost most of theirs with the dummy in the middle of the row. Before it,
-A's end fingers shared their source stripes with a dummy and so dropped less across them than B's fingers,
-which share every source stripe with another finger. pair_n_abba_f1 was drawn before the repair as dABBAd,
-whose sources are all shared between A and B, but whose A had four drain stripes to B's one.
+The cross-quad pairs have the least offset, because their source tracks and risers lie on both sides of the rows
+and the pin lies on the cell's axis. In an ABBA row the dummy in the middle gives each side as many fingers whose
+source stripe is shared with a dummy as the other.
 
 Mismatch of mirrors and pairs
 -----------------------------
@@ -664,22 +756,23 @@ off (GT tied to ST), a common mode of 1.35 V and both drains at VDD/2. The offse
 at which both drain currents are equal, interpolated linearly within a sweep in steps of 0.5 mV. On one sample a
 step of 0.05 mV gave the same four offsets within 2e-6 mV.
 
-The hand calculation in ``myskyclassdcells/mismatch.py`` takes the threshold mismatch of two devices as
-A_VT x sqrt(1/A1 + 1/A2), with A_VT = 8.2 mV um for nfet_g5v0d10v5, 12.0 mV um for pfet_g5v0d10v5 and 6.0 mV um
-for nfet_05v0_nvt. The kit has no mismatch coefficient of its own for nfet_05v0_nvt. Its model applies that of
-the 1.8 V native device, so the figures of pair_nvt below rest on a borrowed coefficient and are not a measured
-property of the device. The kit models no other mismatch for these devices. A pair's offset sigma is that difference at the area of one device, and a mirror's
-ratio sigma is gm/Id times it. Gate areas are counted from the fingers of each device in the sizing record.
+The hand calculation in ``myskyclassdcells/mismatch.py`` takes the threshold mismatch of two devices as A_VT x
+sqrt(1/A1 + 1/A2), with A_VT = 8.2 mV um for nfet_g5v0d10v5, 12.0 mV um for pfet_g5v0d10v5 and 6.0 mV um for
+nfet_05v0_nvt. The kit has no mismatch coefficient of its own for nfet_05v0_nvt. Its model applies that of the 1.8 V
+native device, so the figures of pair_nvt below rest on a borrowed coefficient and are not a measured property of
+the device. The kit models no other mismatch for these devices. A pair's offset sigma is that difference at the area
+of one device, and a mirror's ratio sigma is gm/Id times it. Gate areas are counted from the fingers of each device
+in the sizing record.
 
-The limits are 1.3 times the hand value, rounded up to two significant figures, except pair_offset_opamp, whose
-0.5 mV is the input pair's share of the offset budget (myskyclassdcells architecture, section Offset). Every sigma
-row of the gallery takes 300 samples, so that the sigma's own scatter, 1/sqrt(2 (N - 1)), is 4.1 % and a row
-within 1.3 times its hand value is not decided by the draw. At 30 samples it is 13 %, and mirror_ratio_out2 then
-gave 4.08 %, 1.47 times its hand value, on the sign-off run of 2026-12-22, while its blocks of 30 among the 300
-samples gave 2.25 % to 4.08 %. The 300-sample figures are those of ``signoff sim signoff/primitives.toml mismatch
---corner tt --samples 300`` of 2026-12-22 on the netlists of commit 60355ce extracted with wire resistance, which
-are the rows' own samples, and the 30-sample figures those of the earlier sign-off run. ``tests/test_mismatch.py``
-holds each 300-sample sigma within 30 % of its hand value.
+The limits are 1.3 times the hand value, rounded up to two significant figures, except pair_offset_opamp, whose 0.5
+mV is the input pair's share of the offset budget (myskyclassdcells architecture, section Offset). Every sigma row
+of the gallery takes 300 samples, so that the sigma's own scatter, 1/sqrt(2 (N - 1)), is 4.1 % and a row within 1.3
+times its hand value is not decided by the draw. At 30 samples it is 13 %. The 300-sample figures are the rows' own,
+on the netlists extracted with wire resistance. The column of 30 samples gives the sigma of the first 30 of the same
+300 samples, computed from the figures that each sample printed in the run. For mirror_ratio_out2 it is 4.08 %, 1.47
+times its hand value and over the row's 3.7 %, and its ten blocks of 30 give 2.25 % to 4.08 %. gm/Id varies by less
+than 0.2 % from sample to sample, and the table gives that of the first sample. ``tests/test_mismatch.py`` holds
+each 300-sample sigma within 30 % of its hand value.
 
 .. list-table:: Sigma of the mirror ratio error (%) and of the pair offset (mV) at tt
    :header-rows: 1
@@ -690,7 +783,7 @@ holds each 300-sample sigma within 30 % of its hand value.
      - Hand
      - 300 samples
      - Ratio to hand
-     - 30 samples
+     - First 30 samples
      - Limit
    * - mirror_ratio_n14
      - mirror_n_1to4
@@ -779,15 +872,14 @@ value leaves 18 %.
 Sizing
 ------
 
-``myskyclassdcells/budget.py`` holds the driver's sizing equations as one function each, in SI units. Every
-function refuses a missing, non-positive or non-finite input with ``SizingError``. The corner factors are computed
-in ``myskyclassdcells/corner_factors.py`` from the kit's model files as ``myskyclassdcells/modelfiles.py`` reads
-them, and both refuse with ``ModelError``. The figures below come from
-``python3 -m myskyclassdcells.budget``, which reads the corners and the lowest carrier frequency from
-``signoff/classd.limits.toml`` and prints its figures at each corner as ``name = value`` lines, unless a paragraph
-names another run. The carrier and the ramp slope are those of the trimmed R1 C_ramp (3.904 us) at each corner's
-supply. The paper is "Audio Power Amplifier Solutions for New Wireless Phones", and the thesis is "Study, Modeling
-and Realization of an Audio Class-D Power Amplifier in 0.18 um CMOS Technology".
+``myskyclassdcells/budget.py`` holds the driver's sizing equations as one function each, in SI units. Every function
+refuses a missing, non-positive or non-finite input with ``SizingError``. The corner factors are computed in
+``myskyclassdcells/corner_factors.py`` from the kit's model files as ``myskyclassdcells/modelfiles.py`` reads them.
+The figures below come from ``python3 -m myskyclassdcells.budget`` of 2026-12-23 on commit BUDGETRUN, which reads the
+corners and the lowest carrier frequency from ``signoff/classd.limits.toml`` and prints its figures at each corner as
+``name = value`` lines, unless a paragraph names another run. The carrier and the ramp slope are those of the
+trimmed R1 C_ramp (3.904 us) at each corner's supply. The paper is "Audio Power Amplifier Solutions for New Wireless Phones", and the thesis is "Study,
+Modeling and Realization of an Audio Class-D Power Amplifier in 0.18 um CMOS Technology".
 
 .. list-table:: Equations
    :header-rows: 1
@@ -825,7 +917,7 @@ and Realization of an Audio Class-D Power Amplifier in 0.18 um CMOS Technology".
        1 + f_UG/(n f0), over the fundamental's peak at the output power into 32 ohm
      - the thesis, section 2.1.5
 
-The paper's own R2 = 23.4 kohm and C = 25 pF give T_min = 3.505 us and at most 285.3 kHz, not its printed
+The paper's own R2 = 23.4 kohm and C = 25 pF give by hand T_min = 3.505 us and at most 285.3 kHz, not its printed
 1.725 us and 580 kHz. The driver's oscillator has no precharged capacitor, so the bound applies only to a
 precharge or reset path that is added.
 
@@ -915,9 +1007,9 @@ Temperature compensation of R1
 
 Each piece of R1 is res_xhigh_po in series with res_generic_nd__hv. At 27 C the body of res_xhigh_po has
 -1.470e-3 per kelvin and the n-diffusion +1.408e-3 per kelvin, so a share of 0.489 res_xhigh_po cancels the
-first-order coefficient, and a share of 0.506 gives one resistance at -40 C and 125 C. The one-off ngspice run of
-both resistors at tt (31.53, 34.99 and 27.79 kohm, and 2.598, 2.358 and 2.967 kohm at 27 C, -40 C and 125 C)
-gives 0.490 and 0.507. These are the shares of the two bodies alone. The unit of res_r1_comp counts its heads and
+first-order coefficient, and a share of 0.506 gives one resistance at -40 C and 125 C
+(``r1_xhigh_share_first_order`` and ``r1_xhigh_share_end_points`` of the same run). These are the shares of the
+two bodies alone. The unit of res_r1_comp counts its heads and
 contacts too and lies between the two model sets (Resistor ladders and R1, Temperature coefficient). The
 architecture's 36 % follows from a coefficient of -2.5e-3 per kelvin. That is the
 coefficient of the model that the body instance names in ``libs.tech/combined``, -1.47e-3 - 5e-7 x 2000 ohm. The
@@ -925,8 +1017,9 @@ ngspice models carry a model of the same form beside the body, but no instance n
 
 Sign-off simulates with ``libs.tech/combined``, where the body of res_xhigh_po is a behavioural resistor that names
 that model. ngspice 45 applies no model temperature coefficient to a behavioural resistor, so the body there has
-none, and the test case of tests/test_budget.py that runs the pair of share 0.506 in that library gives -4.6 % at
--40 C and +7.0 % at 125 C, against +1.0 % at both ends in the ngspice models. pytest lists the case as a miss,
+none. The test case of tests/test_budget.py that runs the pair of share 0.506 in that library gives -4.6 % at
+-40 C (``python3 -m pytest --runxfail`` of the case on 2026-12-23 on commit 0f71900), while the case beside it holds
+the same pair in the ngspice models to one value within 1.1 % at both ends. pytest lists the first case as a miss,
 because it is over the 4 % that the carrier budget allows for the residual coefficient.
 
 Offset
@@ -957,7 +1050,8 @@ each device for a share s is 2 (g A_VT/s)^2.
      - 2152
 
 The least areas of the sources and sinks scale with g^2. The shares sum to 0.687 mV root-sum-square, which the
-gain of 2 makes 3 x 3 x 0.687 = 6.19 mV of output offset at 3 sigma. A pair of 160 um2 alone gives 0.917 mV.
+gain of 2 makes 3 x 3 x 0.687 = 6.19 mV of output offset at 3 sigma. A pair of 160 um2 alone gives 0.917 mV by
+hand.
 
 Dead-time distortion
 ~~~~~~~~~~~~~~~~~~~~
@@ -969,7 +1063,7 @@ delay line, switches of 1 ohm with body diodes, 15 pF at each output and the 32 
 step. ``benches/deadtime_loop.py`` takes the load current over those four periods and computes only the DFT bins
 up to 20 kHz, so nothing above the band counts. It also prints ngspice's own THD of the last period.
 
-.. list-table:: THD+N (%) of ``python3 benches/deadtime_loop.py 0.5 4 6 10 25``
+.. list-table:: THD+N (%) of ``python3 benches/deadtime_loop.py 0.5 4 6 10 25`` of 2026-12-23 on commit 0f71900
    :header-rows: 1
 
    * - Dead time (ns)
@@ -997,11 +1091,11 @@ up to 20 kHz, so nothing above the band counts. It also prints ngspice's own THD
      - 0.991
      - 0.687
 
-The estimate meets the loop within 2 % at 10 ns, which is the case of the design review's finding 1. It is linear
-in the dead time and the loop is not, so it is 37 % high at 6 ns and 31 % low at 25 ns. The loop moves by 1.3 %
-between a 2 ns and a 1 ns maximum step. The estimate at 6 ns is 0.165 % at tt, 0.145 % at slow_cold and 0.214 % at
-fast_hot, where the 5.5 V supply raises the error more than the higher f_UG divides it. The architecture's
-distortion budget allows 0.10 % for a dead time of 6 ns.
+The estimate meets the loop within 2 % at 10 ns, which is the case of the design review's finding 1. It is linear in
+the dead time and the loop is not, so it is 37 % high at 6 ns and 31 % low at 25 ns. The estimate at 6 ns is 0.165 %
+at tt, 0.145 % at slow_cold and 0.214 % at fast_hot (``deadtime_thd_6ns_pct`` of the sizing run), where the 5.5 V
+supply raises the error more than the higher f_UG divides it. The architecture's distortion budget allows 0.10 % for
+a dead time of 6 ns.
 
 Resistors
 ---------
@@ -1035,11 +1129,18 @@ diffusion lies farther than 14 um from a tap (latch-up rule LU.2 of Magic's deck
      - n-diffusion, as many licon rows as the current needs
      - sky130_fd_pr__res_generic_nd__hv w=... l=...
 
-The l of a poly strip is the kit's, the length of the poly.res marker, which Magic writes over the body and
-80 nm into each head, so the drawn body is 0.16 um shorter. A test cell drawn with Magic 8.3.629 and extracted
-by Magic gave l = 10.16 for a body of 10 um.
+The poly resistors take the kit's discrete widths, because Magic extracts them as the models of those widths. The
+l of a poly strip is the kit's, the length of the poly.res marker, which Magic writes over the body and 80 nm into
+each head, so the drawn body is 0.16 um shorter. The least l of a poly strip is therefore 0.51 um, the 0.35 um
+body of poly.1a and 80 nm at each end, and a shorter l is refused with an error that names ``l`` and gives that
+length. The length of the poly head in the table is that of licon.1c.
 
-.. list-table:: Gallery resistors (sign-off of 2026-12-22 on the cells of commit 4bed0ea)
+A strip's heads are contacted to met1 pads, and each node of the chain has its met2 track with met1 risers and
+via1 at both ends. Every track is wide enough for the rows of via1 cuts that the current needs where a riser lands
+on it, because a riser as wide as its pad may hold only one or two columns. With ``series``, every unit is a strip
+of the main device in the upper row in series with a strip of the second device below it, joined by a met1 strap.
+
+.. list-table:: Gallery resistors
    :header-rows: 1
 
    * - cell
@@ -1068,25 +1169,18 @@ by Magic gave l = 10.16 for a body of 10 um.
      - T0 to T32, B
      - 5896.8
 
-All four pass DRC, LVS and extraction in that run. The unit of res_r1_comp was enlarged afterwards (Resistor
-ladders and R1), and its row comes from ``signoff run --only drc,lvs,pex`` on a trial configuration that lists
-res_r1_comp alone, on the cells of commit ee2d685 (2026-12-22), which it passed. Sign-off's LVS compares resistors only after merging series
+All four pass DRC, LVS and extraction in the run. Sign-off's LVS compares resistors only after merging series
 strings and drops the dummies, so every body is compared with the subcircuit by the library's own resistor
 check of the geometry bench (Resistor sizes, below). A pair is a
 palindrome of A and B columns wherever at most one of its unit counts is odd, so both centroids lie on the row's
 middle. With two odd counts the columns are spread evenly and the sizing record marks the centroid as not held.
-The heads, pads, risers, via1 and tracks are sized from the chain's design current, and a poly strip whose head
-cannot hold the licon slots or mcon that its current needs is refused with the least width that carries it.
+The heads, pads, risers, via1 and tracks are sized from the chain's design current. A poly strip whose head cannot
+hold the licon slots or mcon that its current needs is refused with an error that names ``w`` and gives the least
+width that carries it, or, for the strip of the second device, names ``series`` and gives the least ``w`` of the
+series strip that carries it.
 
-Random parameters
-~~~~~~~~~~~~~~~~~
-
-Forty resistor cells drawn from two fixed seeds of random valid parameters (every device, width, pattern,
-1 to 3 dummies, currents from 0.1 uA to 0.2 mA, and a series row of any device in about a third) passed
-DRC and LVS in ``signoff run --only drc,lvs`` on a trial configuration, and the ring rule and the density check
-on each cell's own GDS. That run found, and the primitive was changed for, cells off the 5 nm grid by half a
-step (odd widths of n-diffusion) and n-diffusion rows longer than the latch-up reach (which now get tap
-columns). ``tests/test_resistor_primitive.py`` builds 60 random parameter sets and draws 4 of them with Magic on every run.
+``tests/test_resistor_primitive.py`` builds 60 random parameter sets of the resistor and draws 4 of them with Magic
+on every run.
 
 Resistor sizes
 ~~~~~~~~~~~~~~
@@ -1095,24 +1189,31 @@ The resistor check (``myskyclassdcells/checks/resistor_bodies.py``) compares eve
 device in the cell's subcircuit. A body is a rectangle of poly.res (66/13) or diff.res (65/13) that meets a head
 of poly or diffusion on two opposite sides. Its W is measured across the current and its L along it, which for a
 poly body is the length of its poly.res marker, the kit's l. A device takes W from ``w=`` or from the width in its
-model name, and L from ``l=``. Bodies are paired with devices by walking each series chain from a port through the
-far heads, and dummies (both heads on one net) are paired as a group on that net in order of size.
-``resistor_error_pct`` is the largest of ``|W_drawn/W_sub - 1|`` and ``|L_drawn/L_sub - 1|`` over every body of
-every cell, in %, and the row ``resistors`` holds it to 1 %.
+model name (``sky130_fd_pr__res_xhigh_po_0p69`` is 0.69 um wide), and L from ``l=``. The devices are the
+``sky130_fd_pr__res_*`` instances of the cell's subcircuit (``build/spice/CELL.spice``). Bodies are paired with
+devices by the circuit alone, with the labelled nets as ports. From each port that one body and one device meet,
+the walk pairs them and goes on through their far heads, so each series chain is followed from port to port, and
+a poly body must stand where the device is a poly resistor. Dummies (both heads on one net) are paired as a group
+on that net in order of size. ``resistor_error_pct`` is the largest of ``|W_drawn/W_sub - 1|`` and
+``|L_drawn/L_sub - 1|`` over every body of every cell, in %, the bench names the worst body with its drawn and
+stated W and L, and the row ``resistors`` holds it to 1 %. A body that breaks the rules above, a body without a
+device, a device without a body, a net where the walk finds more than one way on, and a subcircuit line that
+cannot be read stop the bench with an error that names the cell and the body or device. A gallery without a
+resistor stops the bench.
 
 signoff lvs compares each resistor's W and L within 1 % after merging resistors in series between nets that are
-not ports, and drops shorted dummies. A dummy of the wrong size therefore passes it. res_nd with both dummies
-drawn 8 um long instead of 10 um passed DRC and LVS in a trial run (``signoff run --only drc,lvs`` on a copy
-over commit 4bed0ea), and the resistor check gave 20 % for it.
+not ports, and drops shorted dummies. It therefore sees a wrong total length between two ports, but not a dummy of
+the wrong size or an error in one unit of a merged string that the other units make up.
 
 The walk also names each body's owner. Bodies between taps T(k-1) and Tk are segment Sk, bodies between PA and
 NA resistor A, between PB and NB resistor B and between P and N resistor R, and a body with both heads on the ring
-port B is a dummy. The rows that the sizing record states are compared column by column, as the fingers of
-matched devices are, and the counts are added to ``pattern_errors`` and ``missing_dummies``. The centroid error
-of a pair whose record states ``centroid_held`` is held by the row ``centroid``.
+port B is a dummy. Bodies whose heights overlap form a row, and rows are read bottom up and bodies left to right.
+The rows that the sizing record states are compared column by column, as the fingers of matched devices are, and
+the counts are added to ``pattern_errors`` and ``missing_dummies``. The centroid error of a pair whose record
+states ``centroid_held`` is the distance between the area-weighted centres of its A and B bodies, held by the row
+``centroid``.
 
-The figures below come from the geometry bench of the sign-off run of branch rescheck over commit 4bed0ea
-(``signoff run signoff/primitives.toml``, 2026-12-22), where the row ``resistors`` gave 0 %.
+In the geometry bench of the run the row ``resistors`` gave 0 %, and each cell gave the figures below.
 
 .. list-table:: Resistor cells in the geometry bench
    :header-rows: 1
@@ -1149,16 +1250,10 @@ The figures below come from the geometry bench of the sign-off run of branch res
      - not a pair
 
 The planted fault ``tests/faults/resistor_segment.patch`` draws the one unit of segment S1 of res_ladder_bin5
-twice as long and leaves the subcircuit unchanged. The faults check of the same run found it caught by the row
-``resistors`` (100 % against at most 1 %). The bench run by hand on a copy with the fault applied gave
-``resistor_error_pct = 100.000`` (XR1, L 8.000 um drawn and 4.000 um stated), without ``--netlist``, because
-signoff extract writes no netlist for a layout that fails LVS. DRC passed on that copy, and signoff lvs failed it
-too, because the unit lies alone between T0 and T1.
-
-The second planted fault, ``tests/faults/resistor_dummy.patch``, draws both dummies of res_nd 2 um shorter and
-leaves the subcircuit unchanged, which is the case that only the resistor check sees. A trial run of ``signoff
-run --only drc,lvs`` on a copy with it applied passed DRC and LVS on 2026-12-22, and the geometry bench on that
-copy gave ``resistor_error_pct = 20.000``.
+twice as long and leaves the subcircuit unchanged, and the faults check of the run found it through the row
+``resistors`` (100 %). The second planted fault, ``tests/faults/resistor_dummy.patch``, draws both dummies of
+res_nd 2 um shorter and leaves the subcircuit unchanged, which is the case that only the resistor check sees, and
+the same row found it (20 %).
 
 Resistor ladders and R1
 -----------------------
@@ -1240,7 +1335,7 @@ spread of -22 % to +33 % of frequency before trim about the nominal 244 kohm (No
 0.78 and 1.33 of it at 27 C and typical process. The drift row is the 4 % budget of the residual temperature
 coefficient.
 
-.. list-table:: Figures of ``signoff sim signoff/primitives.toml ladder`` and ``r1_tc`` at each corner, 2026-12-22, on the cells of commit ee2d685
+.. list-table:: Figures of the benches ``ladder`` and ``r1_tc`` at each corner
    :header-rows: 1
 
    * - Figure
@@ -1258,7 +1353,7 @@ coefficient.
    * - R1, least step (LSB)
      - 0.99983
      - 0.99984
-     - 0.99983
+     - 0.99982
    * - R1, DNL (LSB)
      - 0.00017
      - 0.00016
@@ -1311,21 +1406,22 @@ and 2.75 V).
 Mismatch
 ~~~~~~~~
 
-``signoff sim signoff/primitives.toml ladder --corner tt --samples 30`` of 2026-12-22 on the cells of commit
-ee2d685 gave a DNL of 0.0113 to 0.0244 LSB for R1, within 0.03 LSB on every sample, and 0.045 to 0.365 LSB for
-the binary ladder, every sample over it. The least step was 0.976 LSB for R1 and 0.635 LSB for the binary ladder
-at worst, so both stay monotonic. bin_dnl_mismatch is pending. The same samples at the other corners
-(``--corner slow_cold`` and ``--corner fast_hot``) gave 0.0127 to 0.0276 LSB and 0.0095 to 0.0206 LSB for R1.
+The 30 mismatch samples at tt of the run gave a DNL of 0.0113 to 0.0244 LSB for R1, within 0.03 LSB on every
+sample, and 0.045 to 0.365 LSB for the binary ladder, every sample over it. The least step was 0.976 LSB for R1 and
+0.635 LSB for the binary ladder at worst, so both stay monotonic. bin_dnl_mismatch is pending. The same samples at
+the other corners (``signoff sim signoff/primitives.toml ladder --samples 30 --corner slow_cold,fast_hot`` of
+2026-12-23 on the cells of commit 0f71900) gave 0.0127 to 0.0276 LSB (slow_cold) and 0.0095 to 0.0206 LSB
+(fast_hot) for R1, and 0.045 to 0.364 LSB and 0.045 to 0.369 LSB for the binary ladder.
 
-The combined models give a res_xhigh_po body a mismatch of 4.64e-2 um over the root of its area and its heads
-6.3e-2 over the root of the width, one draw for both heads. The n-diffusion and the contacts have none in the kit.
-The binary strip's body scatters by 2.8 %, so the step from code 15 to 16, 16 strips against 15, scatters by about
-15 % of an LSB. The R1 unit's body of 2.85 um by 2.68 um scatters by 1.68 % of its 1876 ohm and the heads by 3.7 %
-of their 90 ohm, 0.665 % of the unit of 4762 ohm (``budget.r1_unit_sigma``), and the 930 trim steps of the tt run
-scatter by 0.686 %. A step is taken against the mean step of its own sample, which leaves 0.654 % of sigma by hand
-and 0.676 % in the run, so the row's 0.03 LSB lies 4.6 sigma out by hand and 4.4 sigma out in the run. The earlier
-unit of 0.69 um by 0.66 um scattered by 2.9 % and gave 0.045 to 0.084 LSB. Its body area is now 17 times larger,
-because a sigma of 1 % would leave the worst of 930 steps near 3.3 %.
+The combined models give a res_xhigh_po body a mismatch of 4.64e-2 um over the root of its area and its heads 6.3e-2
+over the root of the width, one draw for both heads. The n-diffusion and the contacts have none in the kit. The
+binary strip's body scatters by 2.8 %, so the step from code 15 to 16, 16 strips against 15, scatters by about 15 %
+of an LSB. The R1 unit's body of 2.85 um by 2.68 um scatters by 1.68 % of its 1876 ohm and the heads by 3.7 % of
+their 90 ohm, 0.665 % of the unit of 4762 ohm (``budget.r1_unit_sigma``), and the 930 trim steps of the tt samples
+scatter by 0.686 %, computed from the segments that each sample printed. A step is taken against the mean step of
+its own sample, which leaves 0.654 % of sigma by hand and 0.676 % in the run, so the row's 0.03 LSB lies 4.6 sigma
+out by hand and 4.4 sigma out in the run. The body is this large because a sigma of 1 % would leave the worst of 930
+steps near 3.3 %.
 
 Extraction
 ~~~~~~~~~~
@@ -1346,9 +1442,9 @@ Temperature coefficient
 ngspice does not apply the model tc1 and tc2 of a resistor whose value is an equation. The body of the kit's
 res_xhigh_po in the models that signoff loads is such a resistor, with tc1 = -1.47e-3 - 5e-7 times the sheet
 resistance (-2.47e-3 per kelvin at typical), so in every ngspice run with these models only its heads (-4.3e-4 per
-kelvin) and the n-diffusion (+1.405e-3 per kelvin) follow the temperature. A resistor of 1 kohm in an equation,
-with the model's tc1 of 1e-3, read 1000 ohm at 127 C in ngspice-45, and 1100 ohm with the same tc1 on its own
-line. The drift row is therefore pending with a ``tool:`` reason.
+kelvin) and the n-diffusion (+1.405e-3 per kelvin) follow the temperature. A tc1 on the resistor's own line is
+applied, which is how the plain resistor of ``benches/r1_tc.py`` proves its sweep. The drift row is therefore
+pending with a ``tool:`` reason.
 
 The kit's two model sets also differ in the strip itself. In the per-device files (libs.tech/ngspice) a strip of
 one of the kit's widths is that width's own subcircuit, which draws the __base model: a body of l times 2000 ohm
@@ -1361,7 +1457,7 @@ at all. The two sets therefore pull the compensating share apart most at high re
 ``budget.r1_share`` sizes a unit midway between the reach rows (4757.6 ohm with its contacts, at 27 C as signoff
 simulates it) for each res_xhigh_po share on a step of 0.0025, and takes the drift of both sets at typical, high and
 low resistors from -40 C to 125 C by hand. It picks the largest share whose worst drift stays within the 4 % of
-r1_tc less a margin of 0.2 points (``sizing.R1_DRIFT_MARGIN``), which holds the error of the hand model and the
+r1_tc less a margin of 0.2 points (``budget.R1_DRIFT_MARGIN``), which holds the error of the hand model and the
 spread of the contacts. That is 0.4125 of the unit (2.68 um of res_xhigh_po and 8.84 um of n-diffusion, 0.46 of the
 two strips without the contacts), where the worst drift is 3.74 %, in the combined models with high resistors at
 -40 C. The next share, 0.415, drifts by 3.80 % there, inside the budget but not inside the margin. Shares from
@@ -1375,8 +1471,8 @@ a number of equal units, so every code drifts as one unit does.
      - tt
      - resistors of slow_cold
      - resistors of fast_hot
-   * - per-device models (libs.tech/ngspice sections tt, hh and ll), with the extracted contacts added, in
-       ``tests/test_ladder.py``, 2026-12-22
+   * - per-device models (libs.tech/ngspice sections tt, hh and ll), with the extracted contacts added, as
+       ``python3 -m pytest -s tests/test_ladder.py`` printed them on 2026-12-23
      - -0.09, +2.17
      - -0.89, +3.20
      - +0.69, +1.17
@@ -1384,7 +1480,7 @@ a number of equal units, so every code drifts as one unit does.
      - +2.46, -1.94
      - +3.74, -3.71
      - +1.13, -0.11
-   * - ``signoff sim signoff/primitives.toml r1_tc`` at each corner, 2026-12-22, commit ee2d685
+   * - the bench ``r1_tc`` of the sign-off run at each corner
      - -4.51, +6.55
      - -4.25, +6.12
      - -4.81, +7.03
@@ -1395,10 +1491,7 @@ architecture's window of about 40 % to 49 % (Carrier accuracy) leaves out the co
 per-device strip. With both counted the window is 38 % to 42 % of the unit. The share is taken near its top,
 because signoff's simulation sees the n-diffusion's drift alone, and every step up in share lowers that drift and
 with it the error of the carrier and the efficiency that signoff simulates at fast_hot (design review, findings 16
-and 17). signoff sees R1 rise by 7.03 % at fast_hot and 125 C, against 7.17 % at the share of least worst drift
-(0.4025, commit 0249e1a), which by the ratio of the two raises the carrier that signoff simulates at fast_hot by
-about 0.13 % (not simulated here). The earlier unit of 47 % res_xhigh_po rose by 6.44 % in the same bench, but it
-drifted by 4.75 % under the combined models' coefficient with high resistors.
+and 17).
 
 Note that one step of R1 is 1.94 % of R1 at the nominal value, and a larger share below it (2.58 % at code 0), so
 the trim can leave up to 1.29 % of frequency there, over the 1 % of the trim resolution budget.
@@ -1412,13 +1505,37 @@ mimcc cuts under a met4 pad. Capacitor A has the ports TA (met4) and BA (met3), 
 the shield and the guard ring are on VSS. The subcircuit lists every unit, dummies included, as its own instance
 ``XC.. TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=.. l=..``.
 
+Units are 2 um to 30 um on each side, the bounds of Magic's own SKY130 device generator for this device, and the
+array holds at most 400 units. The active units take the grid that needs the fewest units in all, the dummy rings
+included, of the grids that stand no farther from square on the layout than 2:1, or than the squarest grid that
+they fill exactly where that stands farther. Of grids of equal size the one nearest to square is taken, then the
+one of fewer rows. Where the units do not fill that grid, its empty places hold dummy units. They are taken from
+both ends of the bottom row inwards, each with the place that a half turn about the array's centre gives it, and
+the middle place is added where their number is odd, so every capacitor's centroid stays at the centre. A single
+capacitor of 83 square units with two dummy rings thus takes 7 by 13 places, 8 of them dummies, and 11 by 17 units
+in all.
+
+A single capacitor (``array``) fills the other places. Several capacitors (``common_centroid``) take the other
+places in pairs that the half turn exchanges, so that every capacitor's centroid is that centre. At most one
+capacitor may have an odd count, which takes the middle place of an odd grid, and two odd counts are refused with
+an error that says that their centroids cannot all be kept at the centre. Starting from an even spread of the
+pairs along the lower half of the grid, row by row and every other row backwards, two pairs of different
+capacitors are exchanged while that lowers the sum of 1/d^4 over every two units of one capacitor (d their
+distance on the layout), so that each capacitor's units spread through the array. Two capacitors whose counts
+differ by at most one form a checkerboard in a grid without empty places whose numbers of rows and columns add up
+to an even number, because the half turn then keeps a checkerboard's colours.
+
 Each unit's bottom plate has a met3 tab to the left, which runs under every strap of the channel beside it and
 lands on its own strap through via3. Its top plate pad has a met4 tab downwards, which runs over every strap of
 the channel below its row and lands on its own strap through via3. The bottom plate straps are met4, one for each
 net of the column, and end on one met3 bus for each bottom plate net below the array. The top plate straps are
 met3, one for each net of the row, and end on one met4 bus for each top plate net beside the array. A VSS strap
 lies at both sides of every channel. Every met3 shape that is not a unit's own plate keeps 1.34 um from every
-mimcap, as Magic's rule capm.11 requires. Every unit has the same plate, pad, tabs and mimcc array.
+mimcap, as Magic's rule capm.11 requires. Every unit has the same plate, pad, tabs and mimcc array. The tab widths,
+the mimcc count, the straps (sized for the most units of their net in one column or row) and the buses (sized for
+the whole plate current) follow from the design currents, and so do the via3 landings. A given ``strap_width`` is
+the width of every strap and bus and is refused where any of them needs more. A unit whose current needs more
+mimcc cuts than it holds, or tabs wider than the unit, is refused.
 
 The array sits over a met1 shield that fills the hole of the guard ring and joins the ring's met1, and nothing
 else lies under a unit. Met1 ties to the ring without a via, and its sheet resistance (125 mohm/sq in Magic's
@@ -1453,22 +1570,20 @@ the bottom plates 40 % of the capacitance that a met2 shield would (34.5 against
      - 272.7 x 198.2
      - 54237
 
-Unless a table says otherwise, the figures of this section come from the trial sign-off run ``signoff run
-build/trial/mim/full.toml`` of 2026-12-22, which includes the locked limits, lists every gallery cell and
-``primitives_gallery`` and runs the geometry bench and the ratio bench, on the layouts that ``make primitives``
-built from ``cells/gallery.toml``. Both cells and ``primitives_gallery`` with them pass DRC, LVS and extraction
-there. The area is the ``area_um2`` figure of that run, and the sizes are those of the sizing records. At 20 uA
-every width is the least that Magic's rules and one via3 cut allow, and the ring is the least p-tap ring. In the
-geometry bench of the same run both arrays have no unit out of the stated grid and no outer place without a dummy,
-their centroid error is 0.000 nm, and their rings are closed. The least current-density margins are 2612 %
-(mim_ramp) and 3290 % (mim_integrator), both at the one via3 cut where a strap lands on its bus.
+Both cells pass DRC, LVS and extraction in the run. The area is the ``area_um2`` figure of the run, and the sizes
+are those of the sizing records. At 20 uA every width is the least that Magic's rules and one via3 cut allow, and
+the ring is the least p-tap ring. In the geometry bench of the run both arrays have no unit out of the stated grid
+and no outer place without a dummy, their centroid error is 0.000 nm, and their rings are closed. The least
+current-density margins are 2612 % (mim_ramp) and 3290 % (mim_integrator), both at the one via3 cut where a strap
+lands on its bus.
 
 Capacitance
 ~~~~~~~~~~~
 
 The bench ``benches/mim_capacitance.sp`` drives the top plates with 1 V of AC at 100 kHz on VDD/2 and takes each
-capacitor's capacitance from the AC current of its bottom plate, on the extracted cells. The figures come from
-``signoff sim build/trial/mim/sim.toml mim_capacitance`` of 2026-12-22. The hand value is the units' area and
+capacitor's capacitance from the AC current of its bottom plate, on the extracted cells. No row holds it, so the
+sign-off run does not simulate it. The figures come from ``signoff sim signoff/primitives.toml mim_capacitance
+--corner tt,slow_cold,fast_hot`` of 2026-12-23 on the cells of commit 0f71900. The hand value is the units' area and
 perimeter capacitance from camimc and cpmimc of the kit's resistor and capacitor corner files, with the drawn
 side less 0.025 um (m3_dw) plus the corner's tol_m3. ``tests/test_mim.py`` holds every figure within 1 % of its
 hand value and in the order of the corners.
@@ -1500,19 +1615,19 @@ hand value and in the order of the corners.
 Sign-off simulates the kit's continuous models, whose unit is 2.0 fF/um2 over the drawn side plus 0.15 um at tt
 and has no perimeter term. At tt this gives 999.0 fF a unit, and the extracted wiring between the plates of a
 capacitor adds 32.0 fF (mim_ramp) and 40.8 fF (each capacitor of mim_integrator), which together make the
-figures above. ``signoff extract build/trial/mim/sim.toml`` of the same day gave the other extracted
-capacitances of mim_integrator as 694 fF and 705 fF from BB and BA to VSS, 206 fF and 196 fF from TA and TB to
+figures above. The netlist of mim_integrator that the sign-off run extracted gives the other capacitances as
+694 fF and 705 fF from BB and BA to VSS, 206 fF and 196 fF from TA and TB to
 VSS, 184 fF between BA and BB, 142 fF between TA and TB and 1.86 fF from each top plate to the other capacitor's
-bottom plate. A trial build of the same day without the VSS strap at the far side of every channel extracted
-(``signoff extract`` on a trial configuration) at 40.7 fF between TA and BA and 59.0 fF between TB and BB, because
-each plate strap then had the other capacitor's units on one side.
+bottom plate. The VSS strap at the far side of every channel gives each plate strap the same neighbours on both
+sides, so the wiring between the plates of A and of B is equal.
 
 Ratio error
 ~~~~~~~~~~~
 
 The bench ``benches/mim_ratio.sp`` drives TA and TB together and prints C_A / C_B - 1 in % from the AC currents of
 BA and BB on the extracted mim_integrator, one mismatch sample a run. Without mismatch it prints 0 at tt,
-slow_cold and fast_hot (``signoff sim build/trial/mim/sim.toml mim_ratio --samples 0``).
+slow_cold and fast_hot (``signoff sim signoff/primitives.toml mim_ratio --samples 0 --corner
+tt,slow_cold,fast_hot`` of 2026-12-23 on the cells of commit 0f71900).
 
 The hand calculation in ``myskyclassdcells/mismatch.py`` takes the mismatch term of cap_mim_m3_1 in the kit's
 continuous models, which sign-off simulates (sw_mm_cmim of models_global.spice): 0.47 % um over the square root
@@ -1526,7 +1641,7 @@ model file of cap_mim_m3_1 states 2.8 % um over w - 0.025 um by l - 0.025 um ins
 
    * - Hand, continuous models
      - Limit
-     - 30 samples
+     - First 30 samples
      - 300 samples
      - Hand, per-device model file
    * - 0.00665
@@ -1535,13 +1650,10 @@ model file of cap_mim_m3_1 states 2.8 % um over w - 0.025 um by l - 0.025 um ins
      - 0.00684
      - 0.0399
 
-The row takes 300 samples, as every sigma row of the gallery does (see the mismatch section). The 300-sample
-figure was first that of ``signoff sim build/trial/mim/sim.toml mim_ratio --samples 300 --corner tt`` over the
-gallery of branch mim, and ``signoff sim signoff/primitives.toml mim_ratio --corner tt --samples 300`` of
-2026-12-22 on the netlists of commit 60355ce gave the same 0.00684 %. Its blocks of 30 give 0.00468 % to
-0.00852 %, and the 30-sample figure is that of the first trial sign-off run. The 300 samples meet the hand value
-within 3 %. pytest lists the comparison with the per-device model file as xfailed, because the two kit files
-differ by a factor of six.
+The row takes 300 samples, as every sigma row of the gallery does (Mismatch of mirrors and pairs). The sigma of the
+first 30 of them and of each of the ten blocks of 30 (0.00468 % to 0.00852 %) is computed from the figures that each
+sample printed in the run. The 300 samples meet the hand value within 3 %. pytest lists the comparison with the
+per-device model file as xfailed, because the two kit files differ by a factor of six.
 
 Logic
 -----
@@ -1628,18 +1740,10 @@ the whole current.
      - 17.24 x 34.06
      - 0.41
 
-In ``signoff run build/trial/logic.toml --only drc,lvs,pex`` (a trial configuration of the five cells) on
-commit ee6960e, all five passed DRC, LVS and extraction, and they passed again in the sign-off run
-``signoff run signoff/primitives.toml`` of 2026-12-22 on commit ce534c9, whose spec check printed the figures of the
-tables below for every row of this section at every corner. That run drew the latch with one finger a device
-(1 um and 3 um), whose set delay was 1.117 ns, 1.526 ns and 0.899 ns (tt, slow_cold, fast_hot). Its planted fault
-dummy_dropped, which removes the dummies at the right end of every row, then left the latch's rows too short for
-its four met3 connectors between the risers, so the fault's build failed. The latch now has two fingers a device
-of half the width, which the fault's build draws, and its DRC, LVS and extraction passed again in the trial
-configuration. The geometry bench, run by hand on a trial gallery of
-the five cells with pair_n_abba and res_nd, found every ring closed, no finger out of its stated order, no row
-end without a dummy, and a least current-density margin of 1.2 % (the middle Y stripe of logic_inv, whose two
-fingers share it, 0.5 mA against 0.506 mA).
+All five pass DRC, LVS and extraction in the run. In its geometry bench every ring of the five is closed, no
+finger is out of its stated order and no row end is without a dummy. The least current-density margins are 1.2 %
+in logic_inv (the middle Y stripe, which its two fingers share, on its run above the row) and in logic_nor2 (N1,
+stripe 1 on its run below the row), 31.1 % in logic_nand2, 103.4 % in logic_tg and 71.4 % in logic_latch.
 
 Two features of the layout follow from the geometry bench. The bench refuses a net that reaches diffusion and has
 no pin, so the inner nets carry labels that are not ports. Its bus check takes every wire of a net between a row
@@ -1647,16 +1751,9 @@ and the next row as one bus, so a short track of one part that lies in the band 
 that exit. The NOR2 therefore states its PMOS B first, which places its output track above the PMOS row. The
 dummies of the NAND2 lie on Y at three of their four row ends, which adds their gate capacitance to the output.
 
-Up to commit 1a39c54 each connector landed on whatever track of its net lay nearest the other part. In
-logic_nor2 that was the NMOS track of Y above the row, where no stripe lands, 0.32 um of met2 (0.253 mA) that
-carried the NMOS current of 0.5 mA from the risers to the connector. The density check did not see it, because it
-adds up the parallel tracks of a net between two rows, and ``tests/test_logic.py`` keeps that as a listed miss. A
-latch of 3.333 mA (``fingers_n`` 7, ``wp`` 0.78, ``fingers_p`` 16) failed the check at -88.1 % on the same fault at
-Q. With both tracks of every connector sized, logic_nor2 is 0.32 um higher, the other four gallery cells are drawn
-as before, and that latch has a least margin of 0.2 % (N1, 3.333 mA against 3.338 mA). In ``signoff run
-signoff/primitives.toml --only drc,lvs`` on commit 264394a logic_nor2 passed DRC and LVS. In ``signoff sim
-signoff/primitives.toml geometry`` on commit f787287, which draws the same cells, its least margin was 1.2 % (N1
-stripe 1 run below the row), and the gates of the gallery agreed with its extracted netlist.
+The density check adds up the parallel tracks of a net between two rows, so a short track that alone carries a
+connector's current to the risers would not be seen. ``tests/test_logic.py`` keeps that case as a listed miss, with
+a planted bug that lands each connector on a gate track 0.32 um high.
 
 Inverter
 ~~~~~~~~
@@ -1671,7 +1768,7 @@ analysis at 100 MHz, so it contains the extracted wiring and the devices' juncti
 The hand estimate of each delay is C VDD / (2 I) with C = 50 fF + ``cout_ff`` and I the drive current of the
 device that moves the output.
 
-.. list-table:: logic_inv (``signoff sim signoff/primitives.toml logic_inv --corner CORNER``, 2026-12-22, cells of commit ee6960e)
+.. list-table:: logic_inv
    :header-rows: 1
 
    * - Corner
@@ -1717,7 +1814,7 @@ is above 0.9 VDD and QB below 0.1 VDD 3 ns after the set pulse (``set_ok``), whe
 where Q is still low 102 ns after it (``hold_low_ok``), and 0 otherwise. The set delay runs from S to Q through
 QB, so it passes two NOR2 stages, and the reset delay one.
 
-.. list-table:: logic_latch (``signoff sim signoff/primitives.toml logic_latch --corner CORNER``, 2026-12-22, the latch of two fingers a device)
+.. list-table:: logic_latch
    :header-rows: 1
 
    * - Corner

@@ -1,5 +1,4 @@
-R1
-==
+R1 ==
 
 R1 is the trimmed resistor of the carrier oscillator. The oscillator's V/I converter drives its current into the
 port FORCE and reads the voltage of the selected tap at the port SENSE, so the converter sees the resistance from
@@ -96,13 +95,12 @@ it, with the code and supply spines on the left edge. It is described in the scr
 Benches
 -------
 
-Both benches (``xschem/tb_r1_code.sch`` and ``xschem/tb_r1_temp.sch``) set the code with one voltage source per
-bit and FORCE with a voltage source, whose current is the current into the block. For each code the bench
-repeats the operating point, first with FORCE raised by the sense tap's shortfall from VDD/2 and then with secant
-steps, until SENSE is within 20 uV of VDD/2, starting from the previous code's FORCE. The sensed resistance is
-V(SENSE) over the current at FORCE. A behavioural source that drove FORCE from SENSE was tried first, and ngspice
-found operating points with FORCE at a rail and the tap outside the supplies at several codes at tt, so the bench
-holds the tap by repeated operating points instead. The post scripts refuse a run in which SENSE is more than
+Both benches (``xschem/tb_r1_code.sch`` and ``xschem/tb_r1_temp.sch``) set the code with one voltage source per bit
+and FORCE with a voltage source, whose current is the current into the block. For each code the bench repeats the
+operating point, first with FORCE raised by the sense tap's shortfall from VDD/2 and then with secant steps, until
+SENSE is within 20 uV of VDD/2, starting from the previous code's FORCE. The sensed resistance is V(SENSE) over the
+current at FORCE. Repeated operating points hold the tap where a behavioural source that drives FORCE from SENSE can
+let ngspice find an operating point with FORCE at a rail. The post scripts refuse a run in which SENSE is more than
 1 mV from VDD/2, or in which a code or a temperature is missing.
 
 The code bench (``benches/r1_code.py``) steps through all 32 codes at the corner's supply and temperature. A step
@@ -142,9 +140,10 @@ the temperature. The drift is R(T)/R(27 C) - 1.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/classd.toml r1_code r1_temp -j 2`` on 2026-12-23 on the
-extracted block (parasitics ``rc``), in a scratch merge of branch r1sch at commit c6546e5 with the layout of branch
-r1lay at commit cdd00ef. The code lines of each run are the fixtures in ``tests/cases/r1``.
+The figures below come from ``signoff run signoff/classd.toml -j 2`` of 2026-12-23 on the cells of commit 0f71900,
+on the extracted block (parasitics ``rc``). The fixtures in ``tests/cases/r1``, which the tests read, hold the
+code lines of these benches, and they equal this run's except in the last digit of one current (slow_cold, code
+27).
 
 .. list-table:: Code bench, at the corner's supply and temperature
    :header-rows: 1
@@ -223,7 +222,8 @@ drifts alike because every code is whole units and the Kelvin connection keeps t
 The stand-in is the unit's drift under the kit's own coefficients, which every code follows for the same reason.
 ``tests/test_ladder.py`` simulates the unit in the kit's per-device models (libs.tech/ngspice), whose body
 coefficient ngspice applies, and computes it by hand with the combined models' coefficient (-1.47e-3 - 5e-7 of the
-sheet resistance per kelvin). It was run in this branch with these results.
+sheet resistance per kelvin). The simulated figures are those that ``python3 -m pytest -s tests/test_ladder.py``
+printed on 2026-12-23 on commit 0f71900, and the hand figures are those of its hand model on the same commit.
 
 .. list-table:: Drift of one unit under the kit's coefficients, at -40 C and at 125 C
    :header-rows: 1
@@ -241,30 +241,30 @@ sheet resistance per kelvin). It was run in this branch with these results.
      - +3.74 %, -3.71 %
      - +1.13 %, -0.11 %
 
-The worst of these, 3.74 %, lies within 4 %.
+The worst of these lies within the 4 % of r1_drift.
 
 Hand calculation
 ----------------
 
-One unit at typical resistors and 27 C is the res_xhigh_po body, 2000 ohm per square over (2.68 - 0.0592) /
-(2.85 - 0.056) = 0.938 squares (1876.0 ohm), its two heads (89.5 ohm), the n-diffusion body, 0.95 x 120 ohm per
-square over 8.84 / (0.42 + 2 x 0.0085) = 20.23 squares (2306.1 ohm), and the two contacts of the n-diffusion strip
-as Magic extracts them (490 ohm), 4761.6 ohm in all. The offsets and sheet values are those of the kit's combined
-models as ``myskyclassdcells/budget.py`` reads them. Code 15 is 54 units, 257.12 kohm, against 257.37 kohm in the
-tt run (+0.10 %), and ``tests/test_r1.py`` holds the two within 3 %. The schematic netlist has no contacts, so
-its unit is 4271.6 ohm and code 15 is 230.66 kohm by hand, against 230.63 kohm in ``signoff sim
-signoff/classd.toml r1_code --corner tt --schematic`` of the same date (R_mid 221.69 kohm, force drop 26.4 mV). R_mid by hand is 109/2.1 units, 247.1 kohm,
-1.3 % above the architecture's 244 kohm.
+One unit at typical resistors and 27 C is the res_xhigh_po body, 2000 ohm per square over
+(2.68 - 0.0592) / (2.85 - 0.056) = 0.938 squares (1876.0 ohm), its two heads (89.5 ohm), the n-diffusion body, 0.95
+x 120 ohm per square over 8.84 / (0.42 + 2 x 0.0085) = 20.23 squares (2306.1 ohm), and the two contacts of the
+n-diffusion strip as Magic extracts them (490 ohm), 4761.6 ohm in all. The offsets and sheet values are those of the
+kit's combined models as ``myskyclassdcells/budget.py`` reads them. Code 15 is 54 units, 257.12 kohm, against 257.37
+kohm in the tt run (+0.10 %), and ``tests/test_r1.py`` holds the two within 3 %. The schematic netlist has no
+contacts, so its unit is 4271.6 ohm and code 15 is 230.66 kohm by hand, against 230.63 kohm in ``signoff sim
+signoff/classd.toml r1_code --corner tt --schematic`` of 2026-12-23 on commit 0f71900 (R_mid 221.69 kohm, force drop
+26.4 mV). R_mid by hand is 109/2.1 units, 247.1 kohm, 1.3 % above the architecture's 244 kohm.
 
 What the oscillator may rely on
 -------------------------------
 
-- The resistance from the selected tap to VSS is R(0) plus k equal units at code k, monotonic, with steps of
-  1.92 % to 1.93 % of R_mid at every corner.
-- R_mid is 247.4 kohm at tt. The corners move it by the resistors' corner and, in signoff's simulation, by the
-  n-diffusion's coefficient alone (251.1 kohm at slow_cold, 248.8 kohm at fast_hot).
-- FORCE must reach VDD/2 plus 0.13 V at 2.7 V and -40 C (code 0, slow_cold), and VDD/2 plus 27 mV at tt and
-  fast_hot.
+- The resistance from the selected tap to VSS is R(0) plus k equal units at code k, monotonic, with the steps of
+  the code bench at every corner.
+- R_mid at tt is that of the code bench. The corners move it by the resistors' corner and, in signoff's
+  simulation, by the n-diffusion's coefficient alone.
+- FORCE must reach VDD/2 plus the force drop of the code bench at the corner, which is largest at slow_cold and
+  code 0.
 - SENSE is a high-impedance node behind five transmission gates, and the amplifier that reads it must draw no DC
   current.
 - The benches give static figures only. A code change while the converter runs was not simulated, and the trees
