@@ -878,8 +878,9 @@ refuses a missing, non-positive or non-finite input with ``SizingError``. The co
 The figures below come from ``python3 -m myskyclassdcells.budget`` of 2026-12-23 on commit BUDGETRUN, which reads the
 corners and the lowest carrier frequency from ``signoff/classd.limits.toml`` and prints its figures at each corner as
 ``name = value`` lines, unless a paragraph names another run. The carrier and the ramp slope are those of the
-trimmed R1 C_ramp (3.904 us) at each corner's supply. The paper is "Audio Power Amplifier Solutions for New Wireless Phones", and the thesis is "Study,
-Modeling and Realization of an Audio Class-D Power Amplifier in 0.18 um CMOS Technology".
+trimmed R1 C_ramp (3.904 us) at each corner's supply. The paper is "Audio Power Amplifier Solutions for New
+Wireless Phones", and the thesis is "Study, Modeling and Realization of an Audio Class-D Power Amplifier in 0.18 um
+CMOS Technology".
 
 .. list-table:: Equations
    :header-rows: 1
