@@ -875,7 +875,7 @@ Sizing
 ``myskyclassdcells/budget.py`` holds the driver's sizing equations as one function each, in SI units. Every function
 refuses a missing, non-positive or non-finite input with ``SizingError``. The corner factors are computed in
 ``myskyclassdcells/corner_factors.py`` from the kit's model files as ``myskyclassdcells/modelfiles.py`` reads them.
-The figures below come from ``python3 -m myskyclassdcells.budget`` of 2026-12-23 on commit BUDGETRUN, which reads the
+The figures below come from ``python3 -m myskyclassdcells.budget`` of 2026-12-23 on commit d49ce41, which reads the
 corners and the lowest carrier frequency from ``signoff/classd.limits.toml`` and prints its figures at each corner as
 ``name = value`` lines, unless a paragraph names another run. The carrier and the ramp slope are those of the
 trimmed R1 C_ramp (3.904 us) at each corner's supply. The paper is "Audio Power Amplifier Solutions for New
