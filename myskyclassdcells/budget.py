@@ -1,8 +1,8 @@
 import math
 import sys
-import tomllib
 from pathlib import Path
 
+from .datafiles import read_toml
 from .corner_factors import (SIMULATOR_TNOM_C, Corner, body_coefficients, capacitor_factor, compensating_share,
                              end_point_share, first_order_coefficient, mim_square_side, process_factor, rc_factor,
                              resistor_factor, temperature_factor)
@@ -335,10 +335,7 @@ def deadtime_thd(vdd, dead_time, carrier, power, tone, unity_gain, load=LOAD, ba
 
 # corners and the driver's figures
 def read_limits(path=LIMITS):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"cannot read {path}: {error}") from error
+    return read_toml(path, SizingError)
 
 
 def corners(path=LIMITS):

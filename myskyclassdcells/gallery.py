@@ -1,8 +1,7 @@
 import argparse
 import sys
-import tomllib
-from pathlib import Path
 
+from .datafiles import read_toml
 from .primitives.channel_limit import ChannelError
 from .primitives.base import PrimitiveError
 from .primitives.bridge_switch import bridge_switch
@@ -27,12 +26,7 @@ class GalleryError(ValueError):
 
 
 def read_gallery(path):
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise GalleryError(f"cannot read {path}: {error}") from error
-    except tomllib.TOMLDecodeError as error:
-        raise GalleryError(f"{path} is not valid TOML: {error}") from error
+    data = read_toml(path, GalleryError)
     cells = data.get("cell")
     if not isinstance(cells, list) or not cells:
         raise GalleryError(f"{path} lists no [[cell]]")

@@ -1,10 +1,10 @@
 import math
 import os
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .datafiles import read_toml
 from .tech import magic_techfile
 
 BOLTZMANN_EV = 8.617333262e-5
@@ -89,12 +89,7 @@ def derating_factor(activation_ev, exponent, reference_c, design_c):
 
 
 def load_limits(path=DEFAULT_FILE, lef=None, techfile=None):
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise LimitsError(f"cannot read the limits file {path}: {error}") from error
-    except tomllib.TOMLDecodeError as error:
-        raise LimitsError(f"the limits file {path} is not valid TOML: {error}") from error
+    data = read_toml(path, LimitsError, "the limits file")
 
     try:
         derating = derating_factor(float(data["derating"]["activation_energy_ev"]),

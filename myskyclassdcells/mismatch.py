@@ -1,7 +1,6 @@
-import json
 import math
-from pathlib import Path
 
+from .datafiles import read_json
 from .primitives.current_mirror import NAMES
 
 # Threshold mismatch of one device in mV um, from sw_mm_vth0_* in the kit's models_global.spice. The kit's
@@ -44,11 +43,7 @@ def mirror_ratio_sigma_pct(device, reference_area, output_area, gm_over_id):
 
 
 def read_sizing(path):
-    path = Path(path)
-    try:
-        return json.loads(path.read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise MismatchError(f"cannot read the sizing record {path}: {error}") from error
+    return read_json(path, MismatchError, "the sizing record")
 
 
 def device_areas(record):

@@ -558,7 +558,7 @@ def test_missing_corner_file_raises(tmp_path):
     ("[[corner]]\nname = \"tt\"\nvdd = \"high\"\ntemp = 27\n", "lacks or garbles"),
     ("[[corner]]\nname = \"tt\"\nvdd = 3.6\ntemp = 27\nres = \"hot\"\ncap = \"low\"\n", "has res"),
     ("[[corner]]\nname = \"slow_cold\"\nvdd = 2.7\ntemp = -40\nres = \"high\"\ncap = \"high\"\n", "no corner tt"),
-    ("[[corner]\nname = \"tt\"\n", "cannot read"),
+    ("[[corner]\nname = \"tt\"\n", "is not valid TOML"),
 ])
 def test_garbled_corners_raise(tmp_path, text, message):
     path = tmp_path / "classd.limits.toml"

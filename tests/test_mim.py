@@ -587,7 +587,7 @@ def test_ratio_refusals(call):
 def test_garbled_mim_sizing_record(tmp_path):
     path = tmp_path / "mim_integrator.json"
     path.write_text('{"device": "cap_mim_m3_1", "capacitors": ')
-    with pytest.raises(MismatchError, match="cannot read"):
+    with pytest.raises(MismatchError, match="the sizing record .* is not valid JSON"):
         read_sizing(path)
 
 

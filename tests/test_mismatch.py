@@ -107,7 +107,7 @@ def test_missing_sizing_record_raises(tmp_path):
 def test_unparsed_sizing_record_raises(tmp_path):
     path = tmp_path / "mirror_n_1to4.json"
     path.write_text('{"device": "nfet_g5v0d10v5", "rows": [')
-    with pytest.raises(MismatchError, match="cannot read"):
+    with pytest.raises(MismatchError, match="the sizing record .* is not valid JSON"):
         read_sizing(path)
 
 

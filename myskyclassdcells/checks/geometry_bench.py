@@ -1,12 +1,11 @@
 import argparse
-import json
 import math
 import re
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
+from ..datafiles import read_json
 from ..gallery import GalleryError, read_gallery
 from ..limits import DEFAULT_FILE, LimitsError, load_limits
 from ..spicetext import SpiceTextError, assignments, logical_lines, read_text, spice_number
@@ -20,12 +19,7 @@ from .rings import check_ring
 
 
 def read_intent(path):
-    try:
-        data = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise LayoutCheckError(f"cannot read {path}: {error}") from error
-    except json.JSONDecodeError as error:
-        raise LayoutCheckError(f"{path} is not valid JSON: {error}") from error
+    data = read_json(path, LayoutCheckError)
     if not isinstance(data, dict):
         raise LayoutCheckError(f"{path} is not a sizing record")
     return data

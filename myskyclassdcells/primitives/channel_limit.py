@@ -1,8 +1,8 @@
 import functools
 import math
-import tomllib
 from pathlib import Path
 
+from ..datafiles import read_toml
 from ..tech import MODEL_LIMITS
 from .base import PrimitiveError
 
@@ -16,12 +16,7 @@ class ChannelError(ValueError):
 
 def load_table(path=DEFAULT_FILE):
     """Tabulated L in nm and current per um in mA of every device, shortest L first."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise ChannelError(f"cannot read the channel current file {path}: {error}") from error
-    except tomllib.TOMLDecodeError as error:
-        raise ChannelError(f"the channel current file {path} is not valid TOML: {error}") from error
+    data = read_toml(path, ChannelError, "the channel current file")
     table = {}
     for device in DEVICES:
         entry = data.get(device)
