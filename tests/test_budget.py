@@ -156,27 +156,23 @@ def test_values_read_from_the_kit():
     assert corner_factors.body_coefficients("res_generic_nd__hv") == (1.405e-3, 4.233e-7, 30.0)
 
 
-def test_rc_factor_at_fast_hot_by_hand():
-    # R: 0.875 x (1 + 0.514e-3 x 95 + 1.22e-6 x 95^2) = 0.875 x 1.0598405 = 0.9273604
-    # C of 20 um x 20 um: wc = 20 - 0.025 + 0.0455 = 20.0205 um, 1.778 x 20.0205^2 + 0.03 x 4 x 20.0205 = 715.0612 fF,
-    # typical wc = 19.975 um, 2.00 x 19.975^2 + 0.19 x 4 x 19.975 = 813.1823 fF, so 0.8793369
-    # RC: 0.9273604 x 0.8793369 = 0.8154623; over tt (0.998469 for R at 27 C): 0.8167127
-    assert corner_factors.resistor_factor(FAST_HOT, "res_high_po") == pytest.approx(0.9273604, rel=1e-6)
-    assert corner_factors.capacitor_factor(FAST_HOT, 20e-6, 20e-6) == pytest.approx(0.8793369, rel=1e-6)
-    assert corner_factors.rc_factor(FAST_HOT, "res_high_po", 20e-6, 20e-6) == pytest.approx(0.8154623, rel=1e-6)
-    ratio = corner_factors.rc_factor(FAST_HOT, "res_high_po", 20e-6, 20e-6) / corner_factors.rc_factor(TT, "res_high_po", 20e-6, 20e-6)
-    assert ratio == pytest.approx(0.8167127, rel=1e-6)
-
-
-def test_rc_factor_at_slow_cold_by_hand():
-    # R: 1.125 x (1 - 0.514e-3 x 70 + 1.22e-6 x 70^2) = 1.125 x 0.969998 = 1.0912478
-    # C: wc = 19.9295 um, 2.231 x 19.9295^2 + 0.35 x 4 x 19.9295 = 914.0210 fF, over 813.1823 fF = 1.1240051
-    # RC: 1.0912478 x 1.1240051 = 1.2265680; over tt: 1.2284488
-    assert corner_factors.resistor_factor(SLOW_COLD, "res_high_po") == pytest.approx(1.0912478, rel=1e-6)
-    assert corner_factors.capacitor_factor(SLOW_COLD, 20e-6, 20e-6) == pytest.approx(1.1240051, rel=1e-6)
-    assert corner_factors.rc_factor(SLOW_COLD, "res_high_po", 20e-6, 20e-6) == pytest.approx(1.2265680, rel=1e-6)
-    ratio = corner_factors.rc_factor(SLOW_COLD, "res_high_po", 20e-6, 20e-6) / corner_factors.rc_factor(TT, "res_high_po", 20e-6, 20e-6)
-    assert ratio == pytest.approx(1.2284488, rel=1e-6)
+# fast_hot, R: 0.875 x (1 + 0.514e-3 x 95 + 1.22e-6 x 95^2) = 0.875 x 1.0598405 = 0.9273604
+# C of 20 um x 20 um: wc = 20 - 0.025 + 0.0455 = 20.0205 um, 1.778 x 20.0205^2 + 0.03 x 4 x 20.0205 = 715.0612 fF,
+# typical wc = 19.975 um, 2.00 x 19.975^2 + 0.19 x 4 x 19.975 = 813.1823 fF, so 0.8793369
+# RC: 0.9273604 x 0.8793369 = 0.8154623; over tt (0.998469 for R at 27 C): 0.8167127
+# slow_cold, R: 1.125 x (1 - 0.514e-3 x 70 + 1.22e-6 x 70^2) = 1.125 x 0.969998 = 1.0912478
+# C: wc = 19.9295 um, 2.231 x 19.9295^2 + 0.35 x 4 x 19.9295 = 914.0210 fF, over 813.1823 fF = 1.1240051
+# RC: 1.0912478 x 1.1240051 = 1.2265680; over tt: 1.2284488
+@pytest.mark.parametrize("corner, resistor, capacitor, product, over_tt", [
+    (FAST_HOT, 0.9273604, 0.8793369, 0.8154623, 0.8167127),
+    (SLOW_COLD, 1.0912478, 1.1240051, 1.2265680, 1.2284488),
+])
+def test_rc_factor_by_hand(corner, resistor, capacitor, product, over_tt):
+    assert corner_factors.resistor_factor(corner, "res_high_po") == pytest.approx(resistor, rel=1e-6)
+    assert corner_factors.capacitor_factor(corner, 20e-6, 20e-6) == pytest.approx(capacitor, rel=1e-6)
+    assert corner_factors.rc_factor(corner, "res_high_po", 20e-6, 20e-6) == pytest.approx(product, rel=1e-6)
+    typical = corner_factors.rc_factor(TT, "res_high_po", 20e-6, 20e-6)
+    assert corner_factors.rc_factor(corner, "res_high_po", 20e-6, 20e-6) / typical == pytest.approx(over_tt, rel=1e-6)
 
 
 def test_rc_factor_of_res_xhigh_po_at_fast_hot_by_hand():
