@@ -3,7 +3,7 @@ import re
 from .arrangement import MAX_MULTIPLE, NAMES, Role, arrange, balanced, expand, stripe_nets
 from .base import Instance, PrimitiveError, check_device, check_name, check_number
 from .channel_limit import check_channel
-from .matched import check_size, draw_matched, matched_record, shared_inputs
+from .matched import MatchedRows, RingSize, check_size, draw_matched, matched_record, shared_inputs
 
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5", "nfet_05v0_nvt")
 PATTERNS = ("interdigitated", "common_centroid")
@@ -103,7 +103,8 @@ def current_mirror(name=None, device=None, w=None, l=None, fingers=None, ratio=N
     if not diode:
         currents["G"] = 0
     rows_spec = [{"device": short, "width_nm": width_nm, "length_nm": length_nm, "fingers": row} for row in fingered]
-    layout, devices, sizing = draw_matched(rows_spec, roles, dummies, currents, body_current_ma, ring_nm, limits)
+    layout, devices, sizing = draw_matched(MatchedRows(rows_spec, roles, dummies, currents),
+                                           RingSize(body_current_ma, ring_nm), limits)
     held = pattern == "common_centroid"
     sizing.update({"primitive": "current_mirror", "device": short, "w_um": w, "l_um": l, "fingers": fingers,
                    "ratio": ratio, "units": units, "pattern": pattern, "diode": diode,

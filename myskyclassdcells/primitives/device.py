@@ -1,7 +1,7 @@
 from .arrangement import Role, arrange, expand
 from .base import Instance, check_device, check_name, check_number
 from .channel_limit import check_channel
-from .matched import check_size, draw_matched, matched_record, shared_inputs
+from .matched import MatchedRows, RingSize, check_size, draw_matched, matched_record, shared_inputs
 
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5", "nfet_05v0_nvt")
 
@@ -28,7 +28,8 @@ def device(name=None, device=None, w=None, l=None, fingers=None, current_ma=None
     rows_spec = [{"device": short, "width_nm": width_nm, "length_nm": length_nm, "fingers": expand(row, 1)}
                  for row in units]
     currents = {"D": current_ma, "S": current_ma, "G": 0}
-    layout, devices, sizing = draw_matched(rows_spec, roles, dummies, currents, body_current_ma, ring_nm, limits)
+    layout, devices, sizing = draw_matched(MatchedRows(rows_spec, roles, dummies, currents),
+                                           RingSize(body_current_ma, ring_nm), limits)
     sizing.update({"primitive": "device", "device": short, "w_um": w, "l_um": l, "fingers": int(fingers),
                    "design_current_ma": current_ma,
                    "terminals_ma": dict(currents, B=body_current_ma),

@@ -1,7 +1,7 @@
 from .arrangement import DUMMY, MAX_MULTIPLE, Role, arrange, balanced, drain_shares, expand
 from .base import Instance, PrimitiveError, check_device, check_name, check_number, grid_nm
 from .channel_limit import channel_limit_ma, check_channel
-from .matched import check_size, draw_matched, matched_record, shared_inputs
+from .matched import MatchedRows, RingSize, check_size, draw_matched, matched_record, shared_inputs
 
 DEVICES = ("nfet_g5v0d10v5", "nfet_05v0_nvt", "pfet_g5v0d10v5")
 TAIL_DEVICES = {"nfet_g5v0d10v5": "nfet_g5v0d10v5", "nfet_05v0_nvt": "nfet_g5v0d10v5",
@@ -96,7 +96,8 @@ def differential_pair(name=None, device=None, w=None, l=None, fingers=None, curr
         check_channel(tail, rows[0]["width_nm"], rows[0]["length_nm"], int(tail_fingers), current_ma,
                       parameter="tail_fingers")
     partners = {"GA": "GB", "GB": "GA", "DA": "DB", "DB": "DA"}
-    layout, devices, sizing = draw_matched(rows, roles, dummies, currents, body_current_ma, ring_nm, limits, partners)
+    layout, devices, sizing = draw_matched(MatchedRows(rows, roles, dummies, currents, partners),
+                                           RingSize(body_current_ma, ring_nm), limits)
     sizing.update({"primitive": "differential_pair", "device": short, "w_um": w, "l_um": l,
                    "fingers": int(fingers), "units": int(units), "pattern": pattern, "tail_device": tail,
                    "design_current_ma": current_ma, "terminals_ma": dict(currents, B=body_current_ma),

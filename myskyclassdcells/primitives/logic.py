@@ -7,7 +7,7 @@ from ..tech import BODY_CURRENT_SHARE, GRID_NM, PIN_HALF, RISER_ENCLOSURE, RISER
 from .arrangement import Role
 from .base import Device, Instance, PrimitiveError, check_device, check_name, check_number, grid_nm
 from .channel_limit import check_channel
-from .matched import check_size, draw_matched, matched_record, riser_width, via_area
+from .matched import MatchedRows, RingSize, check_size, draw_matched, matched_record, riser_width, via_area
 from .ring import given_width
 
 NMOS = ("nfet_g5v0d10v5",)
@@ -86,8 +86,8 @@ def draw_part(kind, size, roles, rows, terminals, ring_ma, ring_nm, limits, shar
               "width_parameter": f"w{kind}"} for row in rows]
     currents = {net: terminals[net] for role in roles.values() for net in (role.gate, role.drain, role.source)}
     facing = {net: "top" if kind == "n" else "bottom" for net in shared}
-    layout, devices, sizing = draw_matched(specs, roles, DUMMIES, currents, ring_ma, ring_nm, limits,
-                                           carried=facing)
+    layout, devices, sizing = draw_matched(MatchedRows(specs, roles, DUMMIES, currents, carried=facing),
+                                           RingSize(ring_ma, ring_nm), limits)
     body = SUPPLY[kind]
     renamed = []
     for device in devices:

@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass, field
 
 from ..geometry import Layout, Rect, centered, half_down, middle, snap_up
 from ..limits import cuts_needed, load_limits, stack_width_um
@@ -217,200 +218,273 @@ def farthest_from_taps(row):
     return min(bottom + width, top + width, (bottom + width + top) / 2) + to_contact
 
 
-def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width_nm, limits, partners=None,
-                 carried=None):
-    """Layout, devices and sizing of rows of fingers of matched devices in one body ring.
+@dataclass(frozen=True)
+class MatchedRows:
+    """Rows of fingers of matched devices as the generator takes them.
 
     Each row gives its device, finger width and length in nm, its active fingers by device name, and optionally
-    the parameter that set its width (w if not given); the bottom row comes first. Every row sits in its own hole
-    of the body ring between met2 tracks below and above it (track_sides), and a dummy's gate is tied to the
-    stripes beside it. Every net with tracks in more than one place has a met3 riser on each side of the rows,
-    running the whole height of the tracks so that every riser crosses every track; partners maps each net of a
-    pair to its other side's, whose riser takes its place on the right. Each net's pin is at the middle of its
-    topmost track. carried maps a net to the end of the rows ("top" or "bottom") whose outermost track of that net
-    is sized for the net's current, for a wire that lands there from outside the ring.
+    the parameter that set its width (w if not given); the bottom row comes first. roles gives each device's
+    gate, drain and source, net_currents the design current of every net. partners maps each net of a pair to
+    its other side's, whose riser takes its place on the right. carried maps a net to the end of the rows ("top"
+    or "bottom") whose outermost track of that net is sized for the net's current, for a wire that lands there
+    from outside the ring.
     """
+    rows: list
+    roles: dict
+    dummies: int
+    net_currents: dict
+    partners: dict = field(default_factory=dict)
+    carried: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class RingSize:
+    """Design current of a body ring in mA and its width in nm, None to size it from the current."""
+    current_ma: float
+    width_nm: int = None
+
+
+def check_rows(rows):
+    """The well of the rows, which must be all n-channel or all p-channel."""
     wells = {MAGIC[row["device"]]["well"] for row in rows}
     if len(wells) > 1:
         raise PrimitiveError("device", "n-channel and p-channel rows cannot share one body ring")
-    well = wells.pop()
-    kind = "nwell" if well else "ptap"
-    per_finger = finger_currents([row["fingers"] for row in rows], roles)
+    return wells.pop()
 
-    # row plans within latch-up reach. Rows whose width one parameter sets are refused together, with the least
-    # of their widest fingers.
-    reach = LATCHUP_REACH
-    laid, refused = [], {}
-    several = [len(set(spec["fingers"]) - {DUMMY}) > 1 for spec in rows]
+
+def row_ends(matched):
+    """Carried nets by row number: a net's top end lies in the highest row that holds it, its bottom end in the
+    lowest."""
+    roles = matched.roles
     holders = [{net for name in set(spec["fingers"]) - {DUMMY}
-                for net in (roles[name].gate, roles[name].drain, roles[name].source)} for spec in rows]
-    outer = {}
-    for net, end in (carried or {}).items():
+                for net in (roles[name].gate, roles[name].drain, roles[name].source)} for spec in matched.rows]
+    ends = {}
+    for net, end in matched.carried.items():
         found = [index for index, nets in enumerate(holders) if net in nets]
         if found:
-            outer.setdefault(found[-1] if end == "top" else found[0], {})[net] = end
-    for number, (spec, matched) in enumerate(zip(rows, several)):
-        shielded = matched and not all(several)
+            ends.setdefault(found[-1] if end == "top" else found[0], {})[net] = end
+    return ends
 
-        def plan(width, spec=spec, shielded=shielded, matched=matched, ends=outer.get(number)):
-            row = plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, width, carried=ends)
-            if farthest_from_taps(row) > reach and matched:
-                return plan_row(limits, spec, roles, dummies, per_finger, net_currents, shielded, width, True,
-                                ends)
+
+def widest_in_reach(plan, spec):
+    """The widest finger on the grid whose row plan keeps all diffusion within latch-up reach of the taps."""
+    reach = LATCHUP_REACH
+    least = MODEL_LIMITS[spec["device"]]["w"][0]
+    low, high = least // GRID_NM, spec["width_nm"] // GRID_NM
+    if farthest_from_taps(plan(low * GRID_NM)) > reach:
+        raise PrimitiveError(spec.get("width_parameter", "w"),
+                             f"even {least / 1000} um fingers with their tracks leave diffusion farther than "
+                             f"{reach / 1000} um from the body taps above and below the row")
+    while high - low > 1:
+        step = (low + high) // 2
+        low, high = (step, high) if farthest_from_taps(plan(step * GRID_NM)) <= reach else (low, step)
+    return low * GRID_NM
+
+
+def plan_rows(matched, limits):
+    """Plans of every row within latch-up reach, a row of several devices made one-sided where two-sided it
+    reaches too far. Rows whose width one parameter sets are refused together, with the least of their widest
+    fingers."""
+    roles, reach = matched.roles, LATCHUP_REACH
+    per_finger = finger_currents([spec["fingers"] for spec in matched.rows], roles)
+    several = [len(set(spec["fingers"]) - {DUMMY}) > 1 for spec in matched.rows]
+    ends = row_ends(matched)
+    laid, refused = [], {}
+    for number, (spec, mixed) in enumerate(zip(matched.rows, several)):
+        shielded = mixed and not all(several)
+
+        def plan(width, spec=spec, shielded=shielded, mixed=mixed, carried=ends.get(number)):
+            row = plan_row(limits, spec, roles, matched.dummies, per_finger, matched.net_currents, shielded, width,
+                           carried=carried)
+            if farthest_from_taps(row) > reach and mixed:
+                return plan_row(limits, spec, roles, matched.dummies, per_finger, matched.net_currents, shielded,
+                                width, True, carried)
             return row
 
         row = plan(spec["width_nm"])
         if farthest_from_taps(row) > reach:
             parameter = spec.get("width_parameter", "w")
-            least = MODEL_LIMITS[spec["device"]]["w"][0]
-            low, high = least // GRID_NM, spec["width_nm"] // GRID_NM
-            if farthest_from_taps(plan(low * GRID_NM)) > reach:
-                raise PrimitiveError(parameter, f"even {least / 1000} um fingers with their tracks leave diffusion "
-                                                f"farther than {reach / 1000} um from the body taps above and below "
-                                                f"the row")
-            while high - low > 1:
-                step = (low + high) // 2
-                low, high = (step, high) if farthest_from_taps(plan(step * GRID_NM)) <= reach else (low, step)
-            widest = min(low * GRID_NM, refused.get(parameter, (0, low * GRID_NM))[1])
-            refused[parameter] = (spec["width_nm"], widest)
+            fits = widest_in_reach(plan, spec)
+            refused[parameter] = (spec["width_nm"], min(fits, refused.get(parameter, (0, fits))[1]))
         laid.append(row)
     if refused:
         parameter, (width, widest) = next(iter(refused.items()))
         raise PrimitiveError(parameter, f"{width / 1000} um fingers with their tracks leave diffusion farther than "
                                         f"{reach / 1000} um from the body taps above and below the row; at most "
                                         f"{widest / 1000} um fits")
+    return laid
 
+
+def plan_risers(laid, net_currents, limits):
+    """Width of the met3 riser of every net with tracks in more than one place, nets in the order of their first
+    track."""
     entries = [(net, height) for row in laid for side in ("below", "above")
                for net, height in zip(row["stacks"][side], row["heights"][side])]
     track_count = {}
     for net, _ in entries:
         track_count[net] = track_count.get(net, 0) + 1
-    riser_nets = [net for net in ordered(net for net, _ in entries) if track_count[net] > 1]
-    risers = {}
-    for net in riser_nets:
-        risers[net] = riser_width(limits, net_currents[net], [height for name, height in entries if name == net])
+    return {net: riser_width(limits, net_currents[net], [height for name, height in entries if name == net])
+            for net in ordered(net for net, _ in entries) if track_count[net] > 1}
 
-    # horizontal plan and risers
+
+def plan_columns(laid, risers, partners):
+    """x spans of the risers on both sides of the rows, of the tracks and of the holes, and the longest row."""
     clearance = max(row["plan"]["end_clearance_nm"] for row in laid)
     overhang = max(max(0, (row["plan"]["strap_width_nm"] - row["plan"]["sd_width_nm"]) // 2) for row in laid)
     longest = max(row["length"] for row in laid)
-    riser_x = {net: [] for net in riser_nets}
-    right_order = [(partners or {}).get(net, net) for net in riser_nets]
-    if sorted(right_order) != sorted(riser_nets):
-        right_order = riser_nets
+    riser_x = {net: [] for net in risers}
+    right_order = [partners.get(net, net) for net in risers]
+    if sorted(right_order) != sorted(risers):
+        right_order = list(risers)
     left, right = -clearance, longest + clearance
-    for net in riser_nets:
+    for net in risers:
         riser_x[net].append((left - risers[net], left))
         left -= risers[net] + RISER_SPACE
     for net in right_order:
         riser_x[net].append((right, right + risers[net]))
         right += risers[net] + RISER_SPACE
     spans = [span for pair in riser_x.values() for span in pair]
-    track_left = min([-overhang] + [x0 for x0, _ in spans]) - 100
-    track_right = max([longest + overhang] + [x1 for _, x1 in spans]) + 100
-    inner_x = (min(-clearance, track_left - MATCHED_HOLE_MARGIN),
-               max(longest + clearance, track_right + MATCHED_HOLE_MARGIN))
+    track_x = (min([-overhang] + [x0 for x0, _ in spans]) - 100,
+               max([longest + overhang] + [x1 for _, x1 in spans]) + 100)
+    inner_x = (min(-clearance, track_x[0] - MATCHED_HOLE_MARGIN),
+               max(longest + clearance, track_x[1] + MATCHED_HOLE_MARGIN))
+    return {"longest": longest, "riser_x": riser_x, "track_x": track_x, "inner_x": inner_x}
 
+
+def row_holes(laid, inner_x, ring_width_nm):
+    holes, y = [], 0
+    for row in laid:
+        holes.append(Rect(inner_x[0], y, inner_x[1], y + row["height"]))
+        y += row["height"] + ring_width_nm
+    return holes
+
+
+def spanned(holes):
+    return Rect(holes[0].x0, holes[0].y0, holes[-1].x1, holes[-1].y1)
+
+
+def bar_contacts(lower, upper):
     margin = RULES["tap_licon_enclosure"].value
+    return Rect(lower.x0 + CORNER_GAP, lower.y1 + margin, lower.x1 - CORNER_GAP, upper.y0 - margin)
 
-    def holes(ring):
-        result, y = [], 0
-        for row in laid:
-            result.append(Rect(inner_x[0], y, inner_x[1], y + row["height"]))
-            y += row["height"] + ring
-        return result
 
-    def bar_contacts(lower, upper):
-        return Rect(lower.x0 + CORNER_GAP, lower.y1 + margin, lower.x1 - CORNER_GAP, upper.y0 - margin)
+def plan_matched(matched, ring, limits):
+    """Rows, risers, columns, body ring width and holes of the rows in one body ring, in nm."""
+    laid = plan_rows(matched, limits)
+    columns = plan_columns(laid, plan_risers(laid, matched.net_currents, limits), matched.partners)
 
-    def strips(ring):
-        boxes = holes(ring)
-        inner = Rect(boxes[0].x0, boxes[0].y0, boxes[-1].x1, boxes[-1].y1)
-        return contact_strips(inner, ring) + [bar_contacts(lower, upper) for lower, upper in zip(boxes, boxes[1:])]
+    def strips(width):
+        holes = row_holes(laid, columns["inner_x"], width)
+        return contact_strips(spanned(holes), width) + [bar_contacts(lower, upper)
+                                                        for lower, upper in zip(holes, holes[1:])]
 
-    ring_width_nm, body = fit_ring(limits, body_current_ma, strips, ring_width_nm, "ring_width")
-    boxes = holes(ring_width_nm)
-    inner = Rect(boxes[0].x0, boxes[0].y0, boxes[-1].x1, boxes[-1].y1)
-    layout = Layout()
-    tracks, devices, counters, track_places = {}, [], {}, []
+    ring_width_nm, body = fit_ring(limits, ring.current_ma, strips, ring.width_nm, "ring_width")
+    return dict(columns, rows=laid, ring_width_nm=ring_width_nm, body_ring=body,
+                holes=row_holes(laid, columns["inner_x"], ring_width_nm))
 
-    for number, (row, box) in enumerate(zip(laid, boxes)):
-        names = MAGIC[row["device"]]
-        plan, length_nm, width_nm = row["plan"], row["length_nm"], row["width_nm"]
-        sd, pitch, strap = plan["sd_width_nm"], plan["pitch_nm"], plan["strap_width_nm"]
-        y0 = box.y0 + row["bottom"]
-        y1 = y0 + width_nm
-        shift = half_down(longest - row["length"])
 
-        # tracks below and above the row
-        places = {}
-        for side, start, step in (("below", y0 - GATE_GAP, -1), ("above", y1 + STRIPE_GAP, 1)):
-            edge = start
-            for net, height in zip(row["stacks"][side], row["heights"][side]):
-                rect = Rect(track_left, edge - height, track_right, edge) if step < 0 else \
-                    Rect(track_left, edge, track_right, edge + height)
-                edge += step * (height + TRACK_SPACE)
-                tracks.setdefault(net, []).append(rect)
-                places.setdefault((side, net), rect)
-                track_places.append({"net": net, "row": number, "side": side,
-                                     "stripes": side in row["landing"].get(net, ()),
-                                     "rect_nm": [rect.x0, rect.y0, rect.x1, rect.y1]})
+def row_tracks(row, y0, track_x):
+    """Side, net and rectangle of every track below and above a row whose diffusion starts at y0, nearest
+    first."""
+    found = []
+    for side, start, step in (("below", y0 - GATE_GAP, -1), ("above", y0 + row["width_nm"] + STRIPE_GAP, 1)):
+        edge = start
+        for net, height in zip(row["stacks"][side], row["heights"][side]):
+            rect = Rect(track_x[0], edge - height, track_x[1], edge) if step < 0 else \
+                Rect(track_x[0], edge, track_x[1], edge + height)
+            edge += step * (height + TRACK_SPACE)
+            found.append((side, net, rect))
+    return found
 
-        # diffusion, gates and gate contacts
-        layout.paint(names["diff"], Rect(shift, y0, shift + row["length"], y1))
-        model = {"L": length_nm / 1000, "W": width_nm / 1000}
-        for index, (name, gate, side) in enumerate(zip(row["fingers"], row["gates"], row["contacts"])):
-            x0 = shift + sd + index * pitch
-            xc = x0 + half_down(length_nm)
-            track = places[(side, gate)]
-            yc = (track.y0 + track.y1) // 2
-            contact = centered(xc, yc, RULES["licon"].value, RULES["licon"].value)
+
+def draw_fingers(layout, matched, row, origin, places, counters):
+    """Gates and gate contacts of one row's fingers, each on its gate track; the devices."""
+    names = MAGIC[row["device"]]
+    shift, y0 = origin
+    length_nm, y1 = row["length_nm"], y0 + row["width_nm"]
+    sd, pitch, strap = row["plan"]["sd_width_nm"], row["plan"]["pitch_nm"], row["plan"]["strap_width_nm"]
+    model = {"L": length_nm / 1000, "W": row["width_nm"] / 1000}
+    devices = []
+    for index, (name, gate, side) in enumerate(zip(row["fingers"], row["gates"], row["contacts"])):
+        x0 = shift + sd + index * pitch
+        xc = x0 + half_down(length_nm)
+        track = places[(side, gate)]
+        yc = (track.y0 + track.y1) // 2
+        contact = centered(xc, yc, RULES["licon"].value, RULES["licon"].value)
+        if side == "below":
+            poly = Rect(x0, contact.y0 - RULES["poly_licon_end"].value, x0 + length_nm,
+                        y1 + RULES["poly_endcap"].value)
+        else:
+            poly = Rect(x0, y0 - RULES["poly_endcap"].value, x0 + length_nm,
+                        contact.y1 + RULES["poly_licon_end"].value)
+        layout.paint("poly", poly)
+        if names.get("channel"):
+            layout.paint(names["channel"], Rect(x0, y0, x0 + length_nm, y1))
+        layout.paint("polycont", contact)
+        layout.paint("locali", centered(xc, yc, *PAD_LI))
+        layout.paint("viali", contact)
+        counters[name] = counters.get(name, 0) + 1
+        if name == DUMMY:
+            left, right = x0 - sd // 2, x0 + length_nm + sd // 2
+            layout.paint("metal1", Rect(left - strap // 2, yc - PAD_MET1 // 2, right + strap // 2,
+                                        yc + PAD_MET1 // 2))
+            nets = (row["stripes"][index], gate, row["stripes"][index + 1], "B")
+            devices.append(Device(f"XDUMMY{counters[name]}", nets, DEVICE_PREFIX + row["device"], model))
+        else:
+            layout.paint("metal1", centered(xc, yc, PAD_MET1, PAD_MET1))
+            layout.paint("via1", centered(xc, yc, RULES["via1"].value, RULES["via1"].value))
+            role = matched.roles[name]
+            devices.append(Device(f"XM{name}{counters[name]}", (role.drain, role.gate, role.source, "B"),
+                                  DEVICE_PREFIX + row["device"], model))
+    return devices
+
+
+def draw_stripes(layout, row, origin, places):
+    """Source and drain stripes of one row and their met1 straps out to their tracks."""
+    names, plan = MAGIC[row["device"]], row["plan"]
+    shift, y0 = origin
+    y1 = y0 + row["width_nm"]
+    strap = plan["strap_width_nm"]
+    for index, net in enumerate(row["stripes"]):
+        xc = shift + index * plan["pitch_nm"] + plan["sd_width_nm"] // 2
+        for layer, key in ((names["diffc"], "licon_width_nm"), ("viali", "mcon_width_nm")):
+            half = plan[key] // 2
+            layout.paint(layer, Rect(xc - half, y0 + COLUMN_END, xc + half, y1 - COLUMN_END))
+        half = plan["li_width_nm"] // 2
+        layout.paint("locali", Rect(xc - half, y0 + LI_END, xc + half, y1 - LI_END))
+        low, high = y0 + STRAP_END, y1 - STRAP_END
+        for side in row["landing"][net]:
+            track = places[(side, net)]
             if side == "below":
-                poly = Rect(x0, contact.y0 - RULES["poly_licon_end"].value, x0 + length_nm,
-                            y1 + RULES["poly_endcap"].value)
+                low = track.y0
             else:
-                poly = Rect(x0, y0 - RULES["poly_endcap"].value, x0 + length_nm,
-                            contact.y1 + RULES["poly_licon_end"].value)
-            layout.paint("poly", poly)
-            if names.get("channel"):
-                layout.paint(names["channel"], Rect(x0, y0, x0 + length_nm, y1))
-            layout.paint("polycont", contact)
-            layout.paint("locali", centered(xc, yc, *PAD_LI))
-            layout.paint("viali", contact)
-            counters[name] = counters.get(name, 0) + 1
-            if name == DUMMY:
-                left, right = x0 - sd // 2, x0 + length_nm + sd // 2
-                layout.paint("metal1", Rect(left - strap // 2, yc - PAD_MET1 // 2, right + strap // 2,
-                                            yc + PAD_MET1 // 2))
-                nets = (row["stripes"][index], gate, row["stripes"][index + 1], "B")
-                devices.append(Device(f"XDUMMY{counters[name]}", nets, DEVICE_PREFIX + row["device"], model))
-            else:
-                layout.paint("metal1", centered(xc, yc, PAD_MET1, PAD_MET1))
-                layout.paint("via1", centered(xc, yc, RULES["via1"].value, RULES["via1"].value))
-                role = roles[name]
-                devices.append(Device(f"XM{name}{counters[name]}", (role.drain, role.gate, role.source, "B"),
-                                      DEVICE_PREFIX + row["device"], model))
+                high = track.y1
+            layout.paint("via1", via_area("via1", xc, track, strap, track.height - 2 * RULES["met1_via1_end"].value))
+        layout.paint("metal1", Rect(xc - strap // 2, low, xc + strap // 2, high))
 
-        # source and drain stripes and straps
-        for index, net in enumerate(row["stripes"]):
-            xc = shift + index * pitch + sd // 2
-            for layer, key in ((names["diffc"], "licon_width_nm"), ("viali", "mcon_width_nm")):
-                half = plan[key] // 2
-                layout.paint(layer, Rect(xc - half, y0 + COLUMN_END, xc + half, y1 - COLUMN_END))
-            half = plan["li_width_nm"] // 2
-            layout.paint("locali", Rect(xc - half, y0 + LI_END, xc + half, y1 - LI_END))
-            low, high = y0 + STRAP_END, y1 - STRAP_END
-            for side in row["landing"][net]:
-                track = places[(side, net)]
-                if side == "below":
-                    low = track.y0
-                else:
-                    high = track.y1
-                layout.paint("via1", via_area("via1", xc, track, strap,
-                                              track.height - 2 * RULES["met1_via1_end"].value))
-            layout.paint("metal1", Rect(xc - strap // 2, low, xc + strap // 2, high))
 
-    # tracks and risers
+def draw_rows(layout, matched, plan):
+    """Diffusion, gates and stripes of every row; the met2 tracks of each net, every track's place and the
+    devices."""
+    tracks, track_places, devices, counters = {}, [], [], {}
+    for number, (row, hole) in enumerate(zip(plan["rows"], plan["holes"])):
+        origin = (half_down(plan["longest"] - row["length"]), hole.y0 + row["bottom"])
+        places = {}
+        for side, net, rect in row_tracks(row, origin[1], plan["track_x"]):
+            tracks.setdefault(net, []).append(rect)
+            places.setdefault((side, net), rect)
+            track_places.append({"net": net, "row": number, "side": side,
+                                 "stripes": side in row["landing"].get(net, ()),
+                                 "rect_nm": [rect.x0, rect.y0, rect.x1, rect.y1]})
+        layout.paint(MAGIC[row["device"]]["diff"], Rect(origin[0], origin[1], origin[0] + row["length"],
+                                                        origin[1] + row["width_nm"]))
+        devices += draw_fingers(layout, matched, row, origin, places, counters)
+        draw_stripes(layout, row, origin, places)
+    return tracks, track_places, devices
+
+
+def draw_risers(layout, tracks, riser_x):
+    """The met2 tracks, and each net's met3 risers across all tracks with via2 onto those of its net."""
     lowest = min(rect.y0 for rects in tracks.values() for rect in rects) - RISER_ENCLOSURE
     highest = max(rect.y1 for rects in tracks.values() for rect in rects) + RISER_ENCLOSURE
     for net, rects in tracks.items():
@@ -422,10 +496,14 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
                 layout.paint("via2", via_area("via2", (x0 + x1) // 2, rect, x1 - x0 - 2 * RISER_ENCLOSURE,
                                               rect.height))
 
-    # body ring with a tap bar between rows
-    names = MAGIC[laid[0]["device"]]
-    draw_tap_ring(layout, inner, ring_width_nm, kind, well=False)
-    for lower, upper in zip(boxes, boxes[1:]):
+
+def draw_body(layout, plan, well):
+    """The body ring with a tap bar between rows, and the n-well of a p-channel ring; the ring's outer edge."""
+    names = MAGIC[plan["rows"][0]["device"]]
+    holes, width = plan["holes"], plan["ring_width_nm"]
+    inner = spanned(holes)
+    draw_tap_ring(layout, inner, width, "nwell" if well else "ptap", well=False)
+    for lower, upper in zip(holes, holes[1:]):
         bar = Rect(inner.x0, lower.y1, inner.x1, upper.y0)
         contacts = bar_contacts(lower, upper)
         layout.paint(names["tap"], bar)
@@ -433,26 +511,48 @@ def draw_matched(rows, roles, dummies, net_currents, body_current_ma, ring_width
         layout.paint("locali", bar)
         layout.paint("viali", contacts)
         layout.paint("metal1", bar)
-    outer = inner.grown(ring_width_nm)
+    outer = inner.grown(width)
     if well:
         layout.paint(well, outer.grown(RULES["nwell_tap_enclosure"].value))
+    return outer
 
-    pin_x = middle(track_left, track_right)
-    for net in ordered(net for row in laid for net in row["stripes"] + row["gates"]):
+
+def matched_sizing(plan, track_places, outer, well, limits):
+    return {"body_ring": plan["body_ring"], "derating": limits.derating,
+            "ring_outer_nm": [outer.x0, outer.y0, outer.x1, outer.y1],
+            "rows": [{"device": row["device"], "w_um": row["width_nm"] / 1000, "l_um": row["length_nm"] / 1000,
+                      "fingers": row["fingers"], "stripes": row["stripes"], "gates": row["gates"],
+                      "tracks": row["stacks"], "one_sided": row["one_sided"], "stripe_plan": row["plan"],
+                      "hole_nm": [row["bottom"], row["bottom"] + row["width_nm"], row["height"]]}
+                     for row in plan["rows"]],
+            "risers": {net: [list(span) for span in spans] for net, spans in plan["riser_x"].items()},
+            "tracks_nm": track_places,
+            "rings": [ring_entry("body", "ntap" if well else "ptap", "B", plan["holes"], outer)]}
+
+
+def draw_matched(matched, ring, limits):
+    """Layout, devices and sizing of rows of fingers of matched devices in one body ring.
+
+    Every row sits in its own hole of the body ring between met2 tracks below and above it (track_sides), and a
+    dummy's gate is tied to the stripes beside it. Every net with tracks in more than one place has a met3 riser
+    on each side of the rows, running the whole height of the tracks so that every riser crosses every track.
+    Each net's pin is at the middle of its topmost track.
+    """
+    well = check_rows(matched.rows)
+    plan = plan_matched(matched, ring, limits)
+    layout = Layout()
+    tracks, track_places, devices = draw_rows(layout, matched, plan)
+    draw_risers(layout, tracks, plan["riser_x"])
+    outer = draw_body(layout, plan, well)
+
+    # pins
+    pin_x = middle(*plan["track_x"])
+    for net in ordered(net for row in plan["rows"] for net in row["stripes"] + row["gates"]):
         top = max(tracks[net], key=lambda rect: rect.y1)
         layout.label(net, "metal2", Rect(pin_x - PIN_HALF, top.y0, pin_x + PIN_HALF, top.y1))
+    inner = spanned(plan["holes"])
     layout.label("B", "metal1", Rect(outer.x0, inner.y1, outer.x1, outer.y1))
-
-    sizing = {"body_ring": body, "derating": limits.derating,
-              "ring_outer_nm": [outer.x0, outer.y0, outer.x1, outer.y1],
-              "rows": [{"device": row["device"], "w_um": row["width_nm"] / 1000, "l_um": row["length_nm"] / 1000,
-                        "fingers": row["fingers"], "stripes": row["stripes"], "gates": row["gates"],
-                        "tracks": row["stacks"], "one_sided": row["one_sided"], "stripe_plan": row["plan"],
-                        "hole_nm": [row["bottom"], row["bottom"] + row["width_nm"], row["height"]]} for row in laid],
-              "risers": {net: [list(span) for span in spans] for net, spans in riser_x.items()},
-              "tracks_nm": track_places,
-              "rings": [ring_entry("body", "ntap" if well else "ptap", "B", boxes, outer)]}
-    return layout, devices, sizing
+    return layout, devices, matched_sizing(plan, track_places, outer, well, limits)
 
 
 def via_area(via, xc, track, width, height):
