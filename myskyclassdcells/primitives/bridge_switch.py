@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 
 from ..geometry import Layout, Rect, snap_up
 from ..limits import cuts_needed, load_limits, stack_width_um
@@ -25,8 +26,24 @@ MIN_BUS = 1000
 BODY_BELOW = GATE_BAR_GAP + GATE_BAR + POLY_TAP_CLEARANCE
 BODY_ABOVE = RULES["poly_endcap"].value + POLY_TAP_CLEARANCE
 
+# gate bar and its contacts below the diffusion, and the top of the met1 gate strap over them
+BAR_TOP = -GATE_BAR_GAP
+BAR_BOTTOM = BAR_TOP - GATE_BAR
+BAR_CONTACT = (BAR_BOTTOM + RULES["poly_licon_enclosure"].value, BAR_TOP - RULES["poly_licon_enclosure"].value)
+GATE_STRAP_TOP = BAR_CONTACT[1] + RULES["met1_mcon_end"].value
 
-def check_inputs(name, device, w, l, fingers, current_ma):
+
+@dataclass(frozen=True)
+class SwitchSize:
+    """The kit's short name, finger width and length in nm, finger count and design current of a switch."""
+    device: str
+    width_nm: int
+    length_nm: int
+    fingers: int
+    current_ma: float
+
+
+def check_switch(name, device, w, l, fingers, current_ma):
     check_name(name)
     short = check_device(device, DEVICES)
     bins = MODEL_LIMITS[short]
@@ -36,7 +53,7 @@ def check_inputs(name, device, w, l, fingers, current_ma):
     check_number("current_ma", current_ma, positive=True)
     width_nm, length_nm = grid_nm("w", w), grid_nm("l", l)
     check_channel(short, width_nm, length_nm, int(fingers), current_ma)
-    return short, width_nm, length_nm, int(fingers)
+    return SwitchSize(short, width_nm, length_nm, int(fingers), current_ma)
 
 
 def size_fingers(limits, width_nm, length_nm, fingers, current_ma):
@@ -146,132 +163,157 @@ def row_plan(groups, length_nm, plan, tap_width):
     return origins, taps, x
 
 
-def draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma, ring_width_nm, limits):
-    """Layout, devices and sizing of the switch; ring_width_nm of None sizes the body ring from its current."""
-    names = MAGIC[short]
-    kind = "nwell" if names["well"] else "ptap"
-    plan = plan_fingers(limits, width_nm, length_nm, fingers, current_ma)
-    sd, pitch, strap = plan["sd_width_nm"], plan["pitch_nm"], plan["strap_width_nm"]
-    clearance = plan["tap_clearance_nm"]
-    groups = finger_groups(fingers, length_nm, plan)
-    bar_top = -GATE_BAR_GAP
-    bar_bottom = bar_top - GATE_BAR
+def tap_contacts(x0, x1, width_nm):
+    """Contacts of a tap column, inside its met1, which keeps the wide-metal space to the gate strap."""
     margin = RULES["tap_licon_enclosure"].value
-    enclosure = RULES["met1_mcon_end"].value
-    contact_y = (bar_bottom + RULES["poly_licon_enclosure"].value, bar_top - RULES["poly_licon_enclosure"].value)
-    gate_strap_top = contact_y[1] + enclosure
+    bottom = max(0, GATE_STRAP_TOP + met1_space(x1 - x0) + RULES["met1_mcon_end"].value)
+    return Rect(x0 + margin, bottom, x1 - margin, width_nm)
 
-    # a tap column's met1 keeps the wide-metal space to the gate strap, and its contacts stay inside that met1
-    def tap_contacts(x0, x1):
-        bottom = max(0, gate_strap_top + met1_space(x1 - x0) + RULES["met1_mcon_end"].value)
-        return Rect(x0 + margin, bottom, x1 - margin, width_nm)
 
-    # body ring and tap columns
+def plan_switch(size, body_current_ma, ring_width_nm, limits):
+    """Stripe plan, finger groups, body ring and tap columns, diffusions, gate bars, stripes, gate strap and
+    buses of the switch, in nm."""
+    width_nm, length_nm = size.width_nm, size.length_nm
+    plan = plan_fingers(limits, width_nm, length_nm, size.fingers, size.current_ma)
+    sd, pitch, clearance = plan["sd_width_nm"], plan["pitch_nm"], plan["tap_clearance_nm"]
+    groups = finger_groups(size.fingers, length_nm, plan)
+
     def body_inner(row_length):
         return Rect(-clearance, -BODY_BELOW, row_length + clearance, width_nm + BODY_ABOVE)
 
     def body_strips(ring):
         _, taps, row_length = row_plan(groups, length_nm, plan, ring)
-        return contact_strips(body_inner(row_length), ring) + [tap_contacts(x0, x1) for x0, x1 in taps]
+        return contact_strips(body_inner(row_length), ring) + [tap_contacts(x0, x1, width_nm) for x0, x1 in taps]
 
     ring_width_nm, body = fit_ring(limits, body_current_ma, body_strips, ring_width_nm, "ring_width")
     origins, taps, row_length = row_plan(groups, length_nm, plan, ring_width_nm)
     inner = body_inner(row_length)
-    layout = Layout()
-
-    # diffusion, gates and gate bar of each group
-    stripes, bars, rows = [], [], []
+    outer = inner.grown(ring_width_nm)
+    diffusions, bars, stripes = [], [], []
     for x, count in zip(origins, groups):
-        row = count * length_nm + (count + 1) * sd
-        rows.append(Rect(x, 0, x + row, width_nm))
-        layout.paint(names["diff"], rows[-1])
-        for finger in range(count):
-            x0 = x + sd + finger * pitch
-            layout.paint("poly", Rect(x0, bar_bottom, x0 + length_nm, width_nm + RULES["poly_endcap"].value))
-        bar = Rect(x + sd, bar_bottom, x + sd + (count - 1) * pitch + length_nm, bar_top)
-        layout.paint("poly", bar)
-        bars.append(bar)
+        diffusions.append(Rect(x, 0, x + count * length_nm + (count + 1) * sd, width_nm))
+        bars.append(Rect(x + sd, BAR_BOTTOM, x + sd + (count - 1) * pitch + length_nm, BAR_TOP))
         stripes += [(x + index * pitch + sd // 2, "S" if index % 2 == 0 else "D") for index in range(count + 1)]
+    inset = RULES["poly_licon_end"].value - RULES["met1_mcon_end"].value
+    gate_strap = Rect(bars[0].x0 + inset, BAR_CONTACT[0] - RULES["met1_mcon_end"].value, bars[-1].x1 - inset,
+                      GATE_STRAP_TOP)
+    bus = size_bus(limits, size.current_ma, outer.width)
+    buses = {"S": Rect(outer.x0, outer.y0 - bus["height_nm"], outer.x1, outer.y0),
+             "D": Rect(outer.x0, outer.y1, outer.x1, outer.y1 + bus["height_nm"])}
+    return {"fingers": plan, "groups": groups, "origins": origins, "taps": taps, "ring_width_nm": ring_width_nm,
+            "body_ring": body, "inner": inner, "outer": outer, "diffusions": diffusions, "bars": bars,
+            "stripes": stripes, "gate_strap": gate_strap, "bus": bus, "buses": buses}
 
-    # source and drain stripes
-    column = (COLUMN_END, width_nm - COLUMN_END)
-    half = {via: entry["width_nm"] // 2 for via, entry in plan["columns"].items()}
-    li_half = plan["li_width_nm"] // 2
-    for xc, _ in stripes:
-        layout.paint(names["diffc"], Rect(xc - half["licon"], column[0], xc + half["licon"], column[1]))
+
+def draw_gates(layout, names, size, plan):
+    """Diffusion, gate fingers and poly gate bar of each finger group."""
+    sd, pitch = plan["fingers"]["sd_width_nm"], plan["fingers"]["pitch_nm"]
+    for diffusion, bar, count in zip(plan["diffusions"], plan["bars"], plan["groups"]):
+        layout.paint(names["diff"], diffusion)
+        for finger in range(count):
+            x0 = diffusion.x0 + sd + finger * pitch
+            layout.paint("poly", Rect(x0, BAR_BOTTOM, x0 + size.length_nm,
+                                      size.width_nm + RULES["poly_endcap"].value))
+        layout.paint("poly", bar)
+
+
+def stripe_column(plan, via, xc, width_nm):
+    half = plan["fingers"]["columns"][via]["width_nm"] // 2
+    return Rect(xc - half, COLUMN_END, xc + half, width_nm - COLUMN_END)
+
+
+def draw_stripes(layout, names, size, plan):
+    """Contacts, li1 and met1 and met2 straps of every source and drain stripe."""
+    width_nm, strap = size.width_nm, plan["fingers"]["strap_width_nm"]
+    li_half = plan["fingers"]["li_width_nm"] // 2
+    for xc, _ in plan["stripes"]:
+        layout.paint(names["diffc"], stripe_column(plan, "licon", xc, width_nm))
         layout.paint("locali", Rect(xc - li_half, LI_END, xc + li_half, width_nm - LI_END))
-        layout.paint("viali", Rect(xc - half["mcon"], column[0], xc + half["mcon"], column[1]))
+        layout.paint("viali", stripe_column(plan, "mcon", xc, width_nm))
         for metal in ("metal1", "metal2"):
             layout.paint(metal, Rect(xc - strap // 2, STRAP_END, xc + strap // 2, width_nm - STRAP_END))
-        layout.paint("via1", Rect(xc - half["via1"], column[0], xc + half["via1"], column[1]))
-        layout.paint("via2", Rect(xc - half["via2"], column[0], xc + half["via2"], column[1]))
+        layout.paint("via1", stripe_column(plan, "via1", xc, width_nm))
+        layout.paint("via2", stripe_column(plan, "via2", xc, width_nm))
 
-    # gate strap
-    for bar in bars:
-        pc = Rect(bar.x0 + RULES["poly_licon_end"].value, contact_y[0], bar.x1 - RULES["poly_licon_end"].value,
-                  contact_y[1])
+
+def draw_gate_strap(layout, plan):
+    """Poly contacts along every gate bar and the met1 and met2 gate strap over them."""
+    for bar in plan["bars"]:
+        pc = Rect(bar.x0 + RULES["poly_licon_end"].value, BAR_CONTACT[0], bar.x1 - RULES["poly_licon_end"].value,
+                  BAR_CONTACT[1])
         layout.paint("polycont", pc)
         layout.paint("locali", Rect(bar.x0, pc.y0, bar.x1, pc.y1))
         layout.paint("viali", pc)
-    inset = RULES["poly_licon_end"].value - enclosure
-    gate_strap = Rect(bars[0].x0 + inset, contact_y[0] - enclosure, bars[-1].x1 - inset, gate_strap_top)
+    gate_strap = plan["gate_strap"]
     layout.paint("metal1", gate_strap)
     via_margin = (gate_strap.height - RULES["via1"].value) // 2
     layout.paint("via1", Rect(gate_strap.x0 + RULES["met1_via1_end"].value, gate_strap.y0 + via_margin,
                               gate_strap.x1 - RULES["met1_via1_end"].value, gate_strap.y1 - via_margin))
     layout.paint("metal2", gate_strap)
 
-    # body tie ring and tap columns
-    draw_tap_ring(layout, inner, ring_width_nm, kind, well=False)
-    for x0, x1 in taps:
-        layout.paint(names["tap"], Rect(x0, inner.y0, x1, inner.y1))
-        contacts = tap_contacts(x0, x1)
-        layout.paint(names["tapc"], contacts)
-        layout.paint("locali", Rect(x0, gate_strap_top + RULES["li_space"].value, x1, inner.y1))
-        layout.paint("viali", contacts)
-        layout.paint("metal1", Rect(x0, gate_strap_top + met1_space(x1 - x0), x1, inner.y1))
-    ring_outer = inner.grown(ring_width_nm)
 
-    # source and drain buses
-    bus_plan = size_bus(limits, current_ma, ring_outer.width)
-    height = bus_plan["height_nm"]
-    buses = {"S": Rect(ring_outer.x0, ring_outer.y0 - height, ring_outer.x1, ring_outer.y0),
-             "D": Rect(ring_outer.x0, ring_outer.y1, ring_outer.x1, ring_outer.y1 + height)}
-    for xc, terminal in stripes:
+def draw_body(layout, names, size, plan):
+    """The body tie ring and its tap columns between finger groups."""
+    inner = plan["inner"]
+    draw_tap_ring(layout, inner, plan["ring_width_nm"], "nwell" if names["well"] else "ptap", well=False)
+    for x0, x1 in plan["taps"]:
+        layout.paint(names["tap"], Rect(x0, inner.y0, x1, inner.y1))
+        contacts = tap_contacts(x0, x1, size.width_nm)
+        layout.paint(names["tapc"], contacts)
+        layout.paint("locali", Rect(x0, GATE_STRAP_TOP + RULES["li_space"].value, x1, inner.y1))
+        layout.paint("viali", contacts)
+        layout.paint("metal1", Rect(x0, GATE_STRAP_TOP + met1_space(x1 - x0), x1, inner.y1))
+
+
+def draw_buses(layout, size, plan):
+    """Each stripe's met3 and met4 run out to its bus, source below and drain above, and the buses."""
+    strap, buses = plan["fingers"]["strap_width_nm"], plan["buses"]
+    for xc, terminal in plan["stripes"]:
         if terminal == "S":
-            rect = Rect(xc - strap // 2, buses["S"].y0, xc + strap // 2, width_nm - STRAP_END)
+            rect = Rect(xc - strap // 2, buses["S"].y0, xc + strap // 2, size.width_nm - STRAP_END)
         else:
             rect = Rect(xc - strap // 2, STRAP_END, xc + strap // 2, buses["D"].y1)
         layout.paint("metal3", rect)
         layout.paint("metal4", rect)
-        layout.paint("via3", Rect(xc - half["via3"], column[0], xc + half["via3"], column[1]))
-    array_half = bus_plan["via3_array_height_nm"] // 2
+        layout.paint("via3", stripe_column(plan, "via3", xc, size.width_nm))
+    array_half = plan["bus"]["via3_array_height_nm"] // 2
     for bus in buses.values():
         layout.paint("metal3", bus)
         layout.paint("metal4", bus)
         ymid = (bus.y0 + bus.y1) // 2
         layout.paint("via3", Rect(bus.x0 + COLUMN_END, ymid - array_half, bus.x1 - COLUMN_END, ymid + array_half))
 
+
+def draw_switch(size, body_current_ma, ring_width_nm, limits):
+    """Layout, devices and sizing of the switch; ring_width_nm of None sizes the body ring from its current."""
+    names = MAGIC[size.device]
+    plan = plan_switch(size, body_current_ma, ring_width_nm, limits)
+    layout = Layout()
+    draw_gates(layout, names, size, plan)
+    draw_stripes(layout, names, size, plan)
+    draw_gate_strap(layout, plan)
+    draw_body(layout, names, size, plan)
+    draw_buses(layout, size, plan)
+    inner, outer = plan["inner"], plan["outer"]
     if names["well"]:
-        layout.paint(names["well"], ring_outer.grown(RULES["nwell_tap_enclosure"].value))
+        layout.paint(names["well"], outer.grown(RULES["nwell_tap_enclosure"].value))
 
-    layout.label("D", "metal4", buses["D"])
-    layout.label("G", "metal2", gate_strap)
-    layout.label("S", "metal4", buses["S"])
-    layout.label("B", "metal1", Rect(ring_outer.x0, inner.y1, ring_outer.x1, ring_outer.y1))
+    layout.label("D", "metal4", plan["buses"]["D"])
+    layout.label("G", "metal2", plan["gate_strap"])
+    layout.label("S", "metal4", plan["buses"]["S"])
+    layout.label("B", "metal1", Rect(outer.x0, inner.y1, outer.x1, outer.y1))
 
-    devices = []
-    for finger in range(fingers):
-        devices.append(Device(f"XM{finger + 1}", ("D", "G", "S", "B"), DEVICE_PREFIX + short,
-                              {"L": length_nm / 1000, "W": width_nm / 1000}))
-
-    sizing = {"fingers": plan, "bus": bus_plan, "body_ring": body, "derating": limits.derating,
-              "design_current_ma": current_ma, "ring_outer_nm": [ring_outer.x0, ring_outer.y0,
-                                                                 ring_outer.x1, ring_outer.y1],
-              "body_inner_nm": [inner.x0, inner.y0, inner.x1, inner.y1], "finger_groups": groups,
-              "tap_columns_nm": [list(tap) for tap in taps],
+    model = {"L": size.length_nm / 1000, "W": size.width_nm / 1000}
+    devices = [Device(f"XM{finger + 1}", ("D", "G", "S", "B"), DEVICE_PREFIX + size.device, model)
+               for finger in range(size.fingers)]
+    current_ma = size.current_ma
+    sizing = {"fingers": plan["fingers"], "bus": plan["bus"], "body_ring": plan["body_ring"],
+              "derating": limits.derating, "design_current_ma": current_ma,
+              "ring_outer_nm": [outer.x0, outer.y0, outer.x1, outer.y1],
+              "body_inner_nm": [inner.x0, inner.y0, inner.x1, inner.y1], "finger_groups": plan["groups"],
+              "tap_columns_nm": [list(tap) for tap in plan["taps"]],
               "terminals_ma": {"D": current_ma, "G": 0, "S": current_ma, "B": body_current_ma},
-              "rings": [ring_entry("body", "ntap" if names["well"] else "ptap", "B", rows, ring_outer)]}
+              "rings": [ring_entry("body", "ntap" if names["well"] else "ptap", "B", plan["diffusions"], outer)]}
     return layout, devices, sizing
 
 
@@ -283,13 +325,12 @@ def bridge_switch(name=None, device=None, w=None, l=None, fingers=None, current_
     the dead time, at most 2 x 6 ns of a 2.84 us carrier period (0.4 %). Without ring_width the body ring is drawn
     as wide as the body current needs.
     """
-    short, width_nm, length_nm, fingers = check_inputs(name, device, w, l, fingers, current_ma)
+    size = check_switch(name, device, w, l, fingers, current_ma)
     if body_current_ma is None:
         body_current_ma = current_ma * BODY_CURRENT_SHARE
     check_number("body_current_ma", body_current_ma, positive=True)
     ring_nm = given_width("ring_width", ring_width)
     limits = limits or load_limits()
-    layout, devices, sizing = draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current_ma,
-                                          ring_nm, limits)
-    sizing.update({"primitive": "bridge_switch", "device": short, "w_um": w, "l_um": l})
+    layout, devices, sizing = draw_switch(size, body_current_ma, ring_nm, limits)
+    sizing.update({"primitive": "bridge_switch", "device": size.device, "w_um": w, "l_um": l})
     return Instance(name, ["D", "G", "S", "B"], layout, devices, sizing)

@@ -2,7 +2,7 @@ from ..geometry import Layout, Rect, half_down, middle, snap_up
 from ..limits import load_limits, stack_width_um
 from ..tech import BODY_CURRENT_SHARE
 from .base import Instance, PrimitiveError, check_number, grid_nm
-from .bridge_switch import check_inputs, draw_switch
+from .bridge_switch import check_switch, draw_switch
 from .ring import contact_strips, draw_tap_ring, fit_ring, given_width, ring_entry
 
 RING_KINDS = {"nfet_g5v0d10v5": "ptap"}
@@ -15,7 +15,8 @@ def switch_in_ring(name=None, device=None, w=None, l=None, fingers=None, current
 
     Without ring_width the body ring, the guard ring and the bridge are drawn as wide as the body current needs.
     """
-    short, width_nm, length_nm, fingers = check_inputs(name, device, w, l, fingers, current_ma)
+    size = check_switch(name, device, w, l, fingers, current_ma)
+    short = size.device
     if short not in RING_KINDS:
         raise PrimitiveError("device", f"{short} has no guard ring that may be tied to its body")
     check_number("clearance", clearance, minimum=1.0)
@@ -24,8 +25,7 @@ def switch_in_ring(name=None, device=None, w=None, l=None, fingers=None, current
     limits = limits or load_limits()
     body_current = current_ma * BODY_CURRENT_SHARE
 
-    switch, devices, sizing = draw_switch(short, width_nm, length_nm, fingers, current_ma, body_current,
-                                          ring_nm, limits)
+    switch, devices, sizing = draw_switch(size, body_current, ring_nm, limits)
     layout = Layout()
     layout.add(switch)
     inner = switch.bbox().grown(clearance_nm)
