@@ -26,7 +26,7 @@ MIN_BUS = 1000
 BODY_BELOW = GATE_BAR_GAP + GATE_BAR + POLY_TAP_CLEARANCE
 BODY_ABOVE = RULES["poly_endcap"].value + POLY_TAP_CLEARANCE
 
-# gate bar and its contacts below the diffusion, and the top of the met1 gate strap over them
+# gate bar and gate strap, below the diffusion
 BAR_TOP = -GATE_BAR_GAP
 BAR_BOTTOM = BAR_TOP - GATE_BAR
 BAR_CONTACT = (BAR_BOTTOM + RULES["poly_licon_enclosure"].value, BAR_TOP - RULES["poly_licon_enclosure"].value)

@@ -397,32 +397,36 @@ def row_tracks(row, y0, track_x):
     return found
 
 
+def draw_gate(layout, row, x0, y0, side, track):
+    """One finger's gate from the diffusion at y0 to its contact on its gate track below or above the row; the
+    contact's centre."""
+    names, length_nm = MAGIC[row["device"]], row["length_nm"]
+    y1 = y0 + row["width_nm"]
+    xc, yc = x0 + half_down(length_nm), (track.y0 + track.y1) // 2
+    contact = centered(xc, yc, RULES["licon"].value, RULES["licon"].value)
+    if side == "below":
+        poly = Rect(x0, contact.y0 - RULES["poly_licon_end"].value, x0 + length_nm, y1 + RULES["poly_endcap"].value)
+    else:
+        poly = Rect(x0, y0 - RULES["poly_endcap"].value, x0 + length_nm, contact.y1 + RULES["poly_licon_end"].value)
+    layout.paint("poly", poly)
+    if names.get("channel"):
+        layout.paint(names["channel"], Rect(x0, y0, x0 + length_nm, y1))
+    layout.paint("polycont", contact)
+    layout.paint("locali", centered(xc, yc, *PAD_LI))
+    layout.paint("viali", contact)
+    return xc, yc
+
+
 def draw_fingers(layout, matched, row, origin, places, counters):
-    """Gates and gate contacts of one row's fingers, each on its gate track; the devices."""
-    names = MAGIC[row["device"]]
+    """Gates of one row's fingers, a dummy's tied on met1 to the stripes beside it; the devices."""
     shift, y0 = origin
-    length_nm, y1 = row["length_nm"], y0 + row["width_nm"]
+    length_nm = row["length_nm"]
     sd, pitch, strap = row["plan"]["sd_width_nm"], row["plan"]["pitch_nm"], row["plan"]["strap_width_nm"]
     model = {"L": length_nm / 1000, "W": row["width_nm"] / 1000}
     devices = []
     for index, (name, gate, side) in enumerate(zip(row["fingers"], row["gates"], row["contacts"])):
         x0 = shift + sd + index * pitch
-        xc = x0 + half_down(length_nm)
-        track = places[(side, gate)]
-        yc = (track.y0 + track.y1) // 2
-        contact = centered(xc, yc, RULES["licon"].value, RULES["licon"].value)
-        if side == "below":
-            poly = Rect(x0, contact.y0 - RULES["poly_licon_end"].value, x0 + length_nm,
-                        y1 + RULES["poly_endcap"].value)
-        else:
-            poly = Rect(x0, y0 - RULES["poly_endcap"].value, x0 + length_nm,
-                        contact.y1 + RULES["poly_licon_end"].value)
-        layout.paint("poly", poly)
-        if names.get("channel"):
-            layout.paint(names["channel"], Rect(x0, y0, x0 + length_nm, y1))
-        layout.paint("polycont", contact)
-        layout.paint("locali", centered(xc, yc, *PAD_LI))
-        layout.paint("viali", contact)
+        xc, yc = draw_gate(layout, row, x0, y0, side, places[(side, gate)])
         counters[name] = counters.get(name, 0) + 1
         if name == DUMMY:
             left, right = x0 - sd // 2, x0 + length_nm + sd // 2
