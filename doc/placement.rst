@@ -63,8 +63,8 @@ table, ``item`` is an instance that ``instance`` or ``place`` returned.
    * - ``item.ports``
      - the cell's port names
    * - ``item.pin(port)``, ``item.pins(port)``
-     - the port's one pin, or all its pins where the cell labels it more than once (``Pin``: name, layer, rect
-       and centre)
+     - the port's one pin, or all its pins where the cell labels it more than once (``PinRect``: name, layer,
+       rect and centre)
    * - ``item.shapes(layer)``
      - the cell's merged shapes on one metal (``Shape``: index on the layer, bbox, the rectangles it splits into,
        and the port whose pin it holds, or None)

@@ -33,7 +33,7 @@ class BlockError(ValueError):
 
 
 @dataclass(frozen=True)
-class Pin:
+class PinRect:
     name: str
     layer: str
     rect: Rect
@@ -74,7 +74,7 @@ def cell_pins(path):
                 raise BlockError(f"{path}: the label {text.text.string} on {layer} has no pin shape")
             box = boxes[0]
             pins.setdefault(text.text.string, []).append(
-                Pin(text.text.string, MAGIC_LAYERS[layer], Rect(box.left, box.bottom, box.right, box.top)))
+                PinRect(text.text.string, MAGIC_LAYERS[layer], Rect(box.left, box.bottom, box.right, box.top)))
     return pins, top.bbox()
 
 
@@ -130,7 +130,7 @@ class BuiltCell:
         return self._shapes[layer]
 
 
-class Instance:
+class Placed:
     """An instance of a built cell with its origin at (x, y) nm in the block, whose pins, bounding box and shapes
     are given in the block's coordinates."""
 
@@ -155,7 +155,7 @@ class Instance:
     def pins(self, port):
         if port not in self.built.pins:
             raise BlockError(f"{self.name} ({self.cell}) has no port {port}")
-        return [Pin(pin.name, pin.layer, self.to_block(pin.rect)) for pin in self.built.pins[port]]
+        return [PinRect(pin.name, pin.layer, self.to_block(pin.rect)) for pin in self.built.pins[port]]
 
     def pin(self, port):
         """The port's one pin; a port labelled in several places needs pins(port)."""
@@ -204,7 +204,7 @@ class Block:
         """The instance that place would place, read from the cell's built view, without placing it."""
         if cell not in self._built:
             self._built[cell] = BuiltCell(self.build, cell)
-        return Instance(self._built[cell], name or f"{cell}_{len(self.placed)}", to_nm(x), to_nm(y), orientation)
+        return Placed(self._built[cell], name or f"{cell}_{len(self.placed)}", to_nm(x), to_nm(y), orientation)
 
     def place(self, cell, x, y, orientation="0", name=None):
         """The instance of cell placed with its origin at (x, y) um."""

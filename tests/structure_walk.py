@@ -45,6 +45,16 @@ def imports(name, path, known):
     return edges
 
 
+def class_homes(root):
+    """Module names of every class of the package, by class name."""
+    homes = {}
+    for name, path in modules(root).items():
+        for node in ast.walk(ast.parse(path.read_text(), str(path))):
+            if isinstance(node, ast.ClassDef):
+                homes.setdefault(node.name, []).append(name)
+    return homes
+
+
 def unit(name, packages):
     """A module, or the subpackage that holds it when packages is true."""
     parts = name.split(".")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from structure_walk import StructureError, circles, modules
+from structure_walk import StructureError, circles, class_homes, modules
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -32,6 +32,17 @@ def test_no_module_imports_one_that_imports_it_back():
 
 def test_no_subpackage_imports_one_that_imports_it_back():
     assert circles(ROOT, packages=True) == []
+
+
+def test_no_two_classes_of_the_library_share_a_name():
+    assert {name: homes for name, homes in class_homes(ROOT).items() if len(homes) > 1} == {}
+
+
+def test_a_class_name_in_two_modules_is_found(tmp_path):
+    root = package(tmp_path, {"a.py": "class Pin:\n    pass\n", "sub/b.py": "def f():\n    class Pin:\n        pass\n",
+                              "c.py": "class Other:\n    pass\n"})
+    homes = class_homes(root)
+    assert homes["Pin"] == ["myskyclassdcells.a", "myskyclassdcells.sub.b"] and homes["Other"] == ["myskyclassdcells.c"]
 
 
 def test_two_modules_importing_each_other(tmp_path):
