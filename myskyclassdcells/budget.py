@@ -5,7 +5,7 @@ from pathlib import Path
 from .datafiles import read_toml
 from .corner_factors import (SIMULATOR_TNOM_C, Corner, body_coefficients, capacitor_factor, compensating_share,
                              end_point_share, first_order_coefficient, mim_square_side, process_factor, rc_factor,
-                             resistor_factor, temperature_factor)
+                             require_positive, resistor_factor, temperature_factor)
 from .mismatch import MismatchError, coefficient
 from .modelfiles import FILE_NAMES, ModelError, card, corner_files, expression, model_path, parameters, \
     rc_model_file, require, value
@@ -34,9 +34,7 @@ class SizingError(ValueError):
 
 
 def positive(**values):
-    for name, number in values.items():
-        if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number) or number <= 0:
-            raise SizingError(f"{name} must be a positive finite number, not {number!r}")
+    require_positive(SizingError, **values)
 
 
 # ramp and carrier

@@ -10,10 +10,15 @@ Corner = namedtuple("Corner", "name vdd temp_c res cap")
 SIMULATOR_TNOM_C = 27.0
 
 
-def positive(**values):
+def require_positive(error, **values):
+    """Raise error naming the first value that is not a positive finite number."""
     for name, number in values.items():
         if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number) or number <= 0:
-            raise ModelError(f"{name} must be a positive finite number, not {number!r}")
+            raise error(f"{name} must be a positive finite number, not {number!r}")
+
+
+def positive(**values):
+    require_positive(ModelError, **values)
 
 
 # resistor bodies
